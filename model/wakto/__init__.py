@@ -1,0 +1,1 @@
+"""Wakto's benches and loop model."""

@@ -1,0 +1,101 @@
+"""Runs the benches' own ngspice decks and reads what they write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open|could not find a valid modelname|Too (few|many) parameters|"
+                   r"is not a valid .* line|^Undefined parameter|Unknown subckt|unknown subckt", re.M)
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ROOT = Path(__file__).resolve().parents[2]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that gave no usable result, or a bench that was started without its inputs."""
+
+
+def given_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run the bench through signoff (signoff sim signoff/wakto.toml BENCH --corner tt)")
+    path = Path(value)
+    if not path.is_file():
+        raise SimulationError(f"{name} names {path}, which is not a file")
+    return path
+
+
+def work_folder():
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value or not Path(value).is_dir():
+        raise SimulationError("SIGNOFF_DIR is not set to a folder: run the bench through signoff")
+    return Path(value)
+
+
+def corner():
+    """(name, vdd, temp) of the corner that signoff set."""
+    try:
+        return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"the corner is not set ({error}): run the bench through signoff") from None
+
+
+def includes(*levels):
+    """The model header and the leaf cells from signoff, then the project's levels above the leaves."""
+    lines = [f'.include "{given_file("SIGNOFF_HEADER")}"', f'.include "{given_file("SIGNOFF_NETLIST")}"']
+    for level in levels:
+        path = ROOT / "cells" / f"{level}.spice"
+        if not path.is_file():
+            raise SimulationError(f"the level {level} has no file {path}")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, body, minutes=20, levels=()):
+    """Run one deck in folder and return its log. Any ngspice error, failed measure or time-out raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n{includes(*levels)}{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        first = ERROR.search(log)
+        raise SimulationError(f"ngspice failed on {deck}: {first.group(0).strip() if first else f'exit code {done.returncode}'}; see {name}.log")
+    if failed := [match[1] or match[2] for match in FAILED_MEASURE.finditer(log)]:
+        raise SimulationError(f"the measure {failed[0]} of {deck} failed; see {name}.log")
+    return log
+
+
+def values(log):
+    """{name: last value} of the 'name = number' lines of a log."""
+    return {match[1].lower(): float(match[2]) for match in VALUE.finditer(log)}
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no data file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise SimulationError(f"{path} does not start with a header naming time (set wr_singlescale and wr_vecnames)")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise SimulationError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
+        raise SimulationError(f"{path} has {data.shape} values for {len(names)} columns")
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}
