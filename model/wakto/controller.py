@@ -1,0 +1,53 @@
+"""The integral path in the decks: Icarus through d_cosim, its outputs buffered by kit cells."""
+
+import subprocess
+from pathlib import Path
+
+from .ngspice import ROOT, SimulationError
+
+SOURCES = ["rtl/integral_path.sv", "rtl/integral_cosim.sv"]
+FRACTION_BITS = 13
+
+
+def preset_word(code):
+    """The accumulator word for a fine code with fraction; 8 integer and 13 fraction bits, saturating."""
+    word = round(code * 2 ** FRACTION_BITS)
+    if not 0 <= word < 2 ** 21:
+        raise SimulationError(f"fine code {code:.3f} lies outside the accumulator's 0..256")
+    return word
+
+
+def compile_controller(folder, code, ki=2, acq_cycles=0):
+    """Build the controller for one run, with its preset, in the run's own folder."""
+    folder = Path(folder)
+    target = folder / "integral.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target), "-s", "integral_cosim",
+               f"-Pintegral_cosim.PRESET={preset_word(code)}", f"-Pintegral_cosim.KI={ki}",
+               f"-Pintegral_cosim.ACQ_CYCLES={acq_cycles}", *[str(ROOT / source) for source in SOURCES]]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise SimulationError("iverilog is not on PATH") from None
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
+    return target
+
+
+def lines(vvp, clock, early, reset, outputs):
+    """Deck lines: adc bridges on clock, reset and early, the controller, dac bridges into kit buffers.
+
+    outputs names the nine buffered nets, fine bits 0..7 then dith."""
+    if len(outputs) != 9:
+        raise SimulationError("the controller drives nine nets: f0..f7 and dith")
+    digital = [f"ctl_o{bit}" for bit in range(9)]
+    text = [
+        "* CONTROLLER",
+        f"actl_in [{clock} {reset} {early}] [ctl_clk ctl_rst ctl_early] ctl_adc",
+        ".model ctl_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p",
+        f"actl [ctl_clk ctl_rst ctl_early] [{' '.join(digital)}] ctl_cosim",
+        f'.model ctl_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f"actl_out [{' '.join(digital)}] [{' '.join(f'ctl_a{bit}' for bit in range(9))}] ctl_dac",
+        ".model ctl_dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+    ]
+    text += [f"xctl_buf{bit} {net} ctl_a{bit} vdd 0 sg13g2_buf_1" for bit, net in enumerate(outputs)]
+    return "\n".join(text) + "\n"

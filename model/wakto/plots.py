@@ -1,0 +1,25 @@
+"""Small PNG plots of the benches' runs."""
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def lock_transient(path, corner, settled, transistors):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=80)
+    for ratio, (table, reference, errors) in settled.items():
+        top.plot(range(len(errors)), errors * 1e12, label=f"settling run, N = {ratio}")
+    for ratio, (_, _, closed, open_errors) in transistors.items():
+        bottom.plot(closed * 1e12, "o-", label=f"transistors, N = {ratio}")
+        bottom.plot(open_errors * 1e12, "x--", label=f"open loop, N = {ratio}")
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title(f"Lock transient at {corner} (schematic)")
+    bottom.set_xlabel("reference cycle")
+    bottom.set_ylabel("fb - ref (ps)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -1,0 +1,85 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from wakto import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_missing_header_is_a_clear_error(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ngspice.SimulationError, match="SIGNOFF_HEADER is not set"):
+        ngspice.includes()
+
+
+def test_missing_netlist_file_is_a_clear_error(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(ngspice.SimulationError, match="not a file"):
+        ngspice.includes()
+
+
+def test_missing_level_is_a_clear_error(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("*\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    with pytest.raises(ngspice.SimulationError, match="has no file"):
+        ngspice.includes("nolevel")
+
+
+def test_corner_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(ngspice.SimulationError, match="corner"):
+        ngspice.corner()
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "one point two")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(ngspice.SimulationError, match="corner"):
+        ngspice.corner()
+
+
+def test_table_reads_and_garbled_tables_fail(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    table = ngspice.read_table(good)
+    assert list(table["v(b)"]) == [2, 4]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(a)\n0 1\n1e-9 x\n")
+    with pytest.raises(ngspice.SimulationError, match="not numbers"):
+        ngspice.read_table(bad)
+    headless = tmp_path / "headless.txt"
+    headless.write_text("0 1\n1 2\n")
+    with pytest.raises(ngspice.SimulationError, match="header"):
+        ngspice.read_table(headless)
+    with pytest.raises(ngspice.SimulationError, match="no data file"):
+        ngspice.read_table(tmp_path / "absent.txt")
+
+
+def test_values_from_a_log():
+    log = "x = 1.5e-3\nnoise here\ny = -2\nz = 3 ohms\n"
+    assert ngspice.values(log) == {"x": 1.5e-3, "y": -2.0}
+
+
+def test_a_failing_deck_raises(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("*\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(tmp_path / "run", "broken", "x1 a b nosuchcell\n.tran 1n 10n\n")
+    log = ngspice.run(tmp_path / "run", "good", "r1 a 0 1k\nv1 a 0 1\n.op\n.control\nrun\nlet va = v(a)\nprint va\n.endc\n")
+    assert ngspice.values(log)["va"] == 1.0
+
+
+def test_bench_without_signoff_stops_with_a_message():
+    done = subprocess.run([sys.executable, "-m", "wakto.bench", "loop"], cwd=ROOT, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT / "model")})
+    assert done.returncode == 1
+    assert "run the bench through signoff" in done.stderr
+    done = subprocess.run([sys.executable, "-m", "wakto.bench", "nobench"], cwd=ROOT, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT / "model")})
+    assert done.returncode == 2
