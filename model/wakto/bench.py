@@ -4,11 +4,12 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import edges, oscfit, plots, settle, tank, tencycle
+from . import edges, oscfit, plots, settle, tencycle
 from .ngspice import SimulationError, corner, work_folder
 
 PLANTED = {32: 100e-12, 31: -100e-12}
 LAST_CYCLES = 100
+SETTLING_CYCLES = 150
 
 
 def say(name, value):
@@ -27,10 +28,10 @@ def report_fit(fit):
 
 
 def spe(folder, vdd):
-    fit = fits(folder, [32])[32]
+    fit = oscfit.gains(folder, 32)
     report_fit(fit)
-    vtank = tank.dc_level(folder, fit.coarse, round(fit.code0))
-    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, vtank, start_error=0.05e-9, cycles=250)
+    vtank = oscfit.dc_level(folder, fit.coarse, round(fit.code0))
+    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, vtank, start_error=0.05e-9, cycles=SETTLING_CYCLES)
     say("phase_error_ps", settle.balance(errors, LAST_CYCLES) * 1e12)
     say("phase_spread_ps", float(errors[-LAST_CYCLES:].std()) * 1e12)
 
@@ -40,10 +41,10 @@ def loop(folder, vdd, name):
     found = fits(folder, [32, 31])
     for fit in found.values():
         report_fit(fit)
-    vtank = {ratio: tank.dc_level(folder, fit.coarse, round(fit.code0)) for ratio, fit in found.items()}
+    vtank = {ratio: oscfit.dc_level(folder, fit.coarse, round(fit.code0)) for ratio, fit in found.items()}
 
     def settling(ratio):
-        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, vtank[ratio])
+        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, vtank[ratio], cycles=SETTLING_CYCLES)
 
     def ten(ratio):
         return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, vtank[ratio], PLANTED[ratio])

@@ -27,6 +27,13 @@ class Fit:
         return self.fc + self.kf * (code - self.code0) + self.kvp * dv + self.kvp2 * dv ** 2
 
 
+def dc_level(folder, coarse, fine):
+    """Mean tank voltage over the last cycles: where the varactor's tank side sits in the settling run."""
+    table = tank.simulate(folder, f"dc_c{coarse}_f{fine}", coarse, fine, 0, VCM)
+    last = table["time"] > table["time"][-1] * 0.6
+    return float(((table["v(tankp)"] + table["v(tankn)"])[last]).mean() / 2)
+
+
 def band(folder, target, tag):
     """The coarse band whose fine-bank middle lies nearest the target: a binary search, then its neighbours."""
     measured = {}
@@ -45,6 +52,19 @@ def band(folder, target, tag):
             high = middle
     near = [coarse for coarse in (low - 1, low, low + 1) if 0 <= coarse <= 31]
     return min(near, key=lambda coarse: abs(at(coarse) - target)), measured
+
+
+def gains(folder, ratio, coarse=16, tag=None):
+    """Fine and varactor gains in one band, for a bench that needs the loop gain but not the band."""
+    tag = tag or f"gain{ratio}"
+    middle = tank.frequency(folder, f"{tag}_fc", coarse, FINE_MID, 0, VCM)
+    up = tank.frequency(folder, f"{tag}_fup", coarse, FINE_MID + 32, 0, VCM)
+    high = tank.frequency(folder, f"{tag}_vhi", coarse, FINE_MID, 0, VCM + 0.1)
+    low = tank.frequency(folder, f"{tag}_vlo", coarse, FINE_MID, 0, VCM - 0.1)
+    kf = (up - middle) / 32
+    if kf <= 0:
+        raise SimulationError(f"fine code 160 does not raise the frequency over 128 in band {coarse}")
+    return Fit(ratio, coarse, FINE_MID, ratio * REFERENCE_HZ, kf, (high - low) / 0.2, (high + low - 2 * middle) / (2 * 0.1 ** 2))
 
 
 def fit(folder, ratio, tag=None):

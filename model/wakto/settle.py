@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import controller, edges
+from . import controller, edges, tank
 from .ngspice import ROOT, read_table, run
 
 PERIOD = 8e-9
@@ -13,6 +13,7 @@ def deck(fit, vvp, theta, cycles, vtank):
     """Deck body of the settling run. The reference's first rising edge comes at 2 ns."""
     stop = cycles * PERIOD + 2e-9
     return f"""
+.include "{tank.stdcells()}"
 .include "{ROOT / 'benches' / 'phase_osc.spice'}"
 * SUPPLY AND REFERENCE
 vsup vdd 0 {{vdd}}
@@ -21,7 +22,7 @@ rref refsrc ref_in 50
 cref ref_in 0 5f
 xrefbuf ref_in ref vdd 0 refbuf
 xen en vdd 0 sg13g2_tiehi
-
+{controller.reset_lines('vdd')}
 * BIAS, DETECTORS AND PROPORTIONAL PATH
 xbias en ibias_cp ibias_vco vcm vdd 0 bias
 * the oscillator's tail diode stands here as a replica load
@@ -41,9 +42,8 @@ xosc vh {' '.join(FINE_NETS)} fb vdd 0 phase_osc fc={fit.fc:.9e} ratio={fit.rati
 + code0={fit.code0:.6f} kvp={fit.kvp:.6e} kvp2={fit.kvp2:.6e} vcm=0.6 theta={theta:.6f} vlogic={{vdd}}
 cfb fb 0 10f
 
-{controller.lines(vvp, 'ref', 'early', 'vdd', FINE_NETS)}
-.tran 5p {stop:.4e}
-.options maxstep=20p
+{controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS)}
+.tran 5p {stop:.4e} 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

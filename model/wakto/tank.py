@@ -3,10 +3,14 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 from . import edges
 from .ngspice import SimulationError, read_table, run
 
 VCM = 0.6
+TANK_CM = 0.65
+KICK = 0.04
 STEP = 5e-12
 PERIOD_GUESS = 0.27e-9
 
@@ -72,7 +76,9 @@ cpso psp 0 2f
 cpsn2 psn 0 2f
 
 * START
-.ic v(tankp)={VCM + 0.3:.2f} v(tankn)={VCM - 0.3:.2f}
+* The coil is a DC short, so the imbalance sets its starting current (kick/2.5 ohm): +-40 mV
+* stores about the energy of the steady swing, and the tank starts near its final amplitude.
+.ic v(tankp)={TANK_CM + KICK:.3f} v(tankn)={TANK_CM - KICK:.3f}
 .tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}
 .save v(tankp) v(tankn) v(clk_out) i(vcore) i(vbuf)
 .control
@@ -92,10 +98,79 @@ def simulate(folder, name, coarse, fine, dith, vh, cycles=30):
     return read_table(folder / data)
 
 
-def frequency(folder, name, coarse, fine, dith, vh):
+def oscillation(table, cycles=10):
+    """Frequency (Hz) from the rising zero crossings of v(tankp)-v(tankn) over the last cycles."""
+    return edges.frequency(table["time"], table["v(tankp)"] - table["v(tankn)"], 0.0, cycles)
+
+
+def swing(table, cycles=10):
+    """Peak differential swing (V) over the last cycles."""
+    difference = table["v(tankp)"] - table["v(tankn)"]
+    start = edges.crossings(table["time"], difference, 0.0)[-1 - cycles]
+    last = difference[table["time"] >= start]
+    return (last.max() - last.min()) / 2
+
+
+def duty(table, vdd, cycles=10):
+    """Share of each clk_out period spent above vdd/2 (%), over the last cycles."""
+    time, clock = table["time"], table["v(clk_out)"]
+    rising = edges.crossings(time, clock, vdd / 2)
+    falling = edges.crossings(time, clock, vdd / 2, rising=False)
+    if len(rising) < cycles + 1:
+        raise edges.MeasurementError(f"clk_out has {len(rising)} rising edges, {cycles + 1} needed")
+    start, stop = rising[-1 - cycles], rising[-1]
+    falls = falling[(falling > start) & (falling < stop)]
+    if len(falls) != cycles:
+        raise edges.MeasurementError(f"clk_out has {len(falls)} falling edges in {cycles} periods")
+    return 100 * np.sum(falls - rising[-1 - cycles:-1]) / (stop - start)
+
+
+def current(table, source, cycles=10):
+    """Mean current (A) drawn from a supply source over the last cycles."""
+    start = edges.crossings(table["time"], table["v(tankp)"] - table["v(tankn)"], 0.0)[-1 - cycles]
+    window = table["time"] >= start
+    time = table["time"][window]
+    return -np.trapezoid(table[f"i({source})"][window], time) / (time[-1] - time[0])
+
+
+def frequency(folder, name, coarse, fine, dith, vh, cycles=30):
     """Oscillation frequency (Hz) over the last 10 cycles of a run from a tank imbalance."""
-    table = simulate(folder, name, coarse, fine, dith, vh)
+    table = simulate(folder, name, coarse, fine, dith, vh, cycles)
     try:
-        return edges.frequency(table["time"], table["v(tankp)"] - table["v(tankn)"], 0.0, cycles=10)
+        return oscillation(table)
     except edges.MeasurementError as error:
         raise SimulationError(f"{name}: no frequency at coarse {coarse} fine {fine} dith {dith} vh {vh}: {error}") from None
+
+
+def ratios(steps):
+    """Each bank bit's step over the step of the bit below it."""
+    return [steps[bit] / steps[bit - 1] for bit in range(1, len(steps))]
+
+
+def tuning_figures(low, high, fine_freqs, below, above, top, middle=16, fine_top=255, vh_step=0.2):
+    """Bench figures from band ends (Hz, fine 0 and fine_top, every band), the middle band's fine
+    codes 0, 1, 2 .. 128, the varactor runs vh_step apart and the top band with dither on."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != high.shape or len(low) < 17 or len(fine_freqs) != 9:
+        raise ValueError("need both ends of every band and the middle band at fine codes 0, 1, 2 .. 128")
+    coarse_steps = [low[1 << bit] - low[0] for bit in range(5)]
+    fine_steps = [frequency - fine_freqs[0] for frequency in fine_freqs[1:]]
+    carries = [fine_steps[bit] - sum(fine_steps[:bit]) for bit in range(1, 8)]
+    dither_step = top - high[-1]
+    spans = high - low
+    overlap = (high[:-1] - low[1:]) / np.minimum(spans[:-1], spans[1:])
+    sense = bool(np.all(np.diff(low) > 0) and np.all(np.diff(high) > 0) and np.all(spans > 0)
+                 and min(fine_steps) > 0 and min(carries) > 0 and dither_step > 0)
+    figures = {
+        "fmin_ghz": low[0] / 1e9,
+        "fmax_ghz": top / 1e9,
+        "overlap_frac": overlap.min(),
+        "code_sense": int(sense),
+        "kvp_mhz_per_v": (above - below) / vh_step / 1e6,
+        "kf_mhz": spans[middle] / fine_top / 1e6,
+    }
+    figures.update({f"coarse_ratio_b{bit}": ratio for bit, ratio in enumerate(ratios(coarse_steps), 1)})
+    figures.update({f"fine_ratio_b{bit}": ratio for bit, ratio in enumerate(ratios(fine_steps), 1)})
+    figures["dither_mhz"] = dither_step / 1e6
+    figures["coarse_step_mhz"] = np.diff(low).mean() / 1e6
+    return figures

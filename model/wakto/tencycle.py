@@ -2,12 +2,13 @@
 
 import numpy as np
 
-from . import controller, edges
+from . import controller, edges, tank
 from .ngspice import read_table, run
 from .settle import FINE_NETS, PERIOD
 
 CORRECTION_SHARE = 0.2
 WRONG_WAY = 5e-12
+LEVELS = ("vco", "divider", "wakto")
 
 
 def deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, vtank):
@@ -16,6 +17,7 @@ def deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, vtank):
     enable = (f"vpp ppsrc 0 pwl(0 0 {pp_on:.4e} 0 {pp_on + 100e-12:.4e} {{vdd}})\nxppbuf pp_en ppsrc vdig 0 sg13g2_buf_1"
               if pp_on is not None else "xtie_pp pp_en vdig 0 sg13g2_tielo")
     return f"""
+.include "{tank.stdcells()}"
 * SUPPLIES: vsup feeds the analog blocks; vdig the controller's kit interface cells
 vsup vdd 0 {{vdd}}
 vdg vdig 0 {{vdd}}
@@ -33,9 +35,10 @@ xtop ref_in ndiv31 pp_en vco_en c0 c1 c2 c3 c4 {' '.join(FINE_NETS)} ref early f
 cout clk_out 0 100f
 xoutload clk_load clk_out vdig 0 sg13g2_inv_1
 
-{controller.lines(vvp, 'ref', 'early', 'vdig', FINE_NETS).replace(' vdd 0 sg13g2_buf_1', ' vdig 0 sg13g2_buf_1')}
+{controller.reset_lines('vdig')}
+{controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS).replace(' vdd 0 sg13g2_buf_1', ' vdig 0 sg13g2_buf_1')}
 .ic v(xtop.tankp)={vtank + 0.3:.3f} v(xtop.tankn)={vtank - 0.3:.3f}
-.tran 2p {stop:.4e}
+.tran 2p {stop:.4e} 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -67,7 +70,7 @@ def simulate(folder, name, fit, ndiv31, vdd, vtank, planted, cycles=10):
     """Open-loop aim run, then the closed run; returns the figures and the closed run's table."""
     work = folder / name
     vvp = controller.compile_controller(work, fit.code0)
-    run(work, "aim", deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9, vtank), minutes=30)
+    run(work, "aim", deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9, vtank), minutes=30, levels=LEVELS)
     aim = read_table(work / "tencycle.txt")
     feedback = edges.crossings(aim["time"], aim["v(fb)"], vdd / 2)
     reference = edges.crossings(aim["time"], aim["v(ref)"], vdd / 2)
@@ -83,7 +86,7 @@ def simulate(folder, name, fit, ndiv31, vdd, vtank, planted, cycles=10):
         ref_delay -= PERIOD
     pp_on = first - planted - 2.6e-9
     stop = first + (cycles + 0.6) * period
-    run(work, "closed", deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, vtank), minutes=45)
+    run(work, "closed", deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, vtank), minutes=45, levels=LEVELS)
     table = read_table(work / "tencycle.txt")
     reference = edges.crossings(table["time"], table["v(ref)"], vdd / 2)
     feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
