@@ -1,0 +1,85 @@
+Design review of the plan
+=========================
+
+Two rounds of review were held on the plan before circuits existed. Each reader worked
+concrete cases through it and reported only faults that could be shown. The table keeps the
+failing case, its severity, the fix and the test or run that covers it. The latest results are
+in ``docs/review.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - N = 2P + S with P = 16 and S = 0 or 1 gives 32 and 33, so N = 31 runs at 4.125 GHz
+     - high
+     - P = 15 with S = 2 (N = 32) or S = 1 (N = 31)
+     - divider bench (``divider.ratio_error``), loop ``count_error`` at both N
+   * - R2
+     - the crossover was taken for the closed-loop bandwidth; k = 0.10 peaks or leaves the
+       window with corner spread
+     - high
+     - k = 0.08, k within 0.070 to 0.105, f_z at most f_bw/6, pump reference flat in temperature
+     - loop model (not built yet)
+   * - R3
+     - an inverter-chain delay of 2 ns, extracted at the slow corner, closes the transfer phase
+     - high
+     - td = 1.6 ns from an rppd and cmim RC into a Schmitt trigger, NOR-pair gaps of about 300 ps
+     - phases bench (``phit_ns`` at least 1.2 ns, ``gap_ns`` at least 0.25 ns)
+   * - R4
+     - 128 fine units cannot hold the 2 ms ramp after band search at Kf -30 %
+     - high
+     - 255 + 1 units, 21-bit saturating accumulator, 1024-cycle counts
+     - tank bench; model ramps (not built yet)
+   * - R5
+     - a 1.5 ns linear range needs vs 0.75 V off vcm, past the rails
+     - medium
+     - linear range of about 0.3 ns, settling run started 0.2 ns off
+     - settling run in the loop bench
+   * - R6
+     - the flop and the controller captured on the same edge, racing clock-to-q
+     - high
+     - capture on the falling reference edge, retime on the rising edge
+     - bbflop bench (``clkq_ns``, ``resolved``), RTL testbench
+   * - R7
+     - the flop's decision delay was left out of the static-phase-error budget
+     - high
+     - decision delay cancelled by design, systematic at most 5 ps
+     - spe bench
+   * - R8
+     - a 4 GHz behavioural carrier makes the settling run too long for CI
+     - medium
+     - phase-domain oscillator and divider that emit only feedback edges
+     - loop bench run time
+   * - S1
+     - a change of ndiv31 while locked leaves the loop unlocked, since TRACK never returns to
+       the band search and a 95 MHz step is far outside the proportional path's reach
+     - high
+     - return to BAND_SEARCH when ndiv31 changes, and on loss of lock unless manual is set
+     - logic bench with a switch in each direction (controller not built yet)
+   * - S2
+     - a feedback pulse one prescaler cycle wide lets the bang-bang flop read a level that says
+       "late" for most of the cycle, so TRACK entered with fb 3 ns early runs the fine code to
+       its end while the model, using sign(e), locks
+     - high
+     - fb high for about half its period at both ratios; the model samples that level, and TRACK
+       is started from phases across the whole cycle
+     - divider bench (``divider.fb_duty_pct`` within 40 to 60 %); model cases (not built yet)
+   * - S3
+     - the sticky loss-of-lock flag is cleared by a read, but the register port has no read
+       strobe, so a host that leaves addr at STATUS clears the flag on the next cycle
+     - medium
+     - clear the flag by writing 1 to its STATUS bit; reads leave it unchanged
+     - logic bench with addr held at STATUS while lock is lost (controller not built yet)
+   * - S4
+     - the fine bank's binary groups used m= on a project subcircuit, which ngspice can drop
+       silently, leaving a span of 8 units and 247 units of fixed capacitance missing
+     - high
+     - groups nested as subcircuits that each hold two of the previous one; no m= on any
+       project subcircuit, the coarse bank included
+     - tank bench step ratios of each bank bit in the same vco level that the loop decks use
