@@ -20,7 +20,9 @@ module integral_path #(
   localparam logic [21:0] ACC_MAX = 22'h1f_ffff;
 
   logic        early_fall;
+  logic        fill_fall;
   logic        early_q;
+  logic        sign_valid;
   logic [11:0] step;
   logic [21:0] acc_up;
   logic [21:0] acc_down;
@@ -31,12 +33,23 @@ module integral_path #(
   // EARLY/LATE CAPTURE
   // The falling edge gives the bang-bang flop half a cycle to resolve before the sign is used.
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) early_fall <= 1'b0;
-    else        early_fall <= early;
+    if (!rst_n) begin
+      early_fall <= 1'b0;
+      fill_fall  <= 1'b0;
+    end else begin
+      early_fall <= early;
+      fill_fall  <= 1'b1;
+    end
 
+  // The accumulator waits after reset until a captured sign has been retimed.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) early_q <= 1'b0;
-    else        early_q <= early_fall;
+    if (!rst_n) begin
+      early_q    <= 1'b0;
+      sign_valid <= 1'b0;
+    end else begin
+      early_q    <= early_fall;
+      sign_valid <= fill_fall;
+    end
 
   // ACCUMULATOR
   assign step     = acq ? {ki, 6'd0} : {6'd0, ki};
@@ -49,7 +62,7 @@ module integral_path #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)    acc_q <= RESET_ACC;
     else if (load) acc_q <= preset;
-    else if (run)  acc_q <= acc_next[20:0];
+    else if (run && sign_valid) acc_q <= acc_next[20:0];
 
   assign fine_int = acc_q[20:13];
 

@@ -35,14 +35,15 @@ def reference():
     phase = 0
     after = []
     for edge in range(WINDOW[1] + 1):
-        # Captured on the falling edge two cycles back, retimed on the last rising edge.
-        falling = FIRST_EDGE + PERIOD * (edge - 2) + PERIOD / 2
-        is_early = early_level(falling) if edge >= 2 else 0
-        step = KI * 64 if edge < ACQ_CYCLES else KI
         total = phase + (acc & 8191)
         dith = total >> 13
         phase = total & 8191
-        acc = max(acc - step, 0) if is_early else min(acc + step, ACC_MAX)
+        # Captured on the falling edge two cycles back, retimed on the last rising edge; the
+        # first two edges after reset hold, since no falling edge precedes the first.
+        if edge >= 2:
+            is_early = early_level(FIRST_EDGE + PERIOD * (edge - 2) + PERIOD / 2)
+            step = KI * 64 if edge < ACQ_CYCLES else KI
+            acc = max(acc - step, 0) if is_early else min(acc + step, ACC_MAX)
         after.append((acc >> 13, dith))
     return after
 

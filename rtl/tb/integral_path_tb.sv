@@ -106,8 +106,12 @@ module integral_path_tb;
     check(acc_q == RESET_ACC && dith == 1'b0, "reset value");
     cycles(3);
     check(acc_q == RESET_ACC, "reset holds through clock edges");
-    #2 rst_n = 1'b1;
-    cycles(4);
+    #2 rst_n = 1'b1;  // clock high, so one falling edge comes before the next rising edge
+    @(posedge clk) #1;
+    check(acc_q == RESET_ACC, "accumulator waits for the first captured sign");
+    @(posedge clk) #1;
+    check(acc_q == RESET_ACC + 1, "first captured sign summed");
+    cycles(2);
     check(outputs_known(), "outputs known after reset");
 
     // load

@@ -39,7 +39,9 @@ and retimed on the rising edge before it reaches the adder.
 | accumulator, `fine_int` and `dith` change | n + 2 |
 
 From capture to the accumulator this is 1.5 cycles. A sign that changes just after a falling edge
-waits one more cycle. The model carries the same delay.
+waits one more cycle. The model carries the same delay. After reset the accumulator holds until a
+captured sign has been retimed (the first two rising edges when reset ends with the clock low), so
+the reset values of the capture registers never reach the sum.
 
 ## Accumulator
 
@@ -62,7 +64,7 @@ parameters set the rest:
 | parameter | default | function |
 |---|---|---|
 | KI | 1 | KI in LSB |
-| ACQ_CYCLES | 256 | rising edges after reset with the x64 gain |
+| ACQ_CYCLES | 256 | rising edges after reset with the x64 gain, the held ones included |
 | PRESET | 21'h100000 | accumulator after reset (fine code 128) |
 
 `run` is tied high and `load` low; the accumulator starts at `PRESET` through `RESET_ACC`, so the
@@ -72,7 +74,7 @@ fine code never passes through 0 after reset. The ngspice side is described in
 ## Verification
 
 `make -C rtl test` runs `rtl/tb/integral_path_tb.sv` in Icarus (iverilog -g2012). It checks reset
-values and unknowns, load, the sign in both directions, the x1 and x64 steps (exactly 64 times
+values and unknowns, the hold until the first captured sign, load, the sign in both directions, the x1 and x64 steps (exactly 64 times
 apart), saturation and hold at both ends, `run = 0`, the dither count over 8192 cycles for the
 fractions 1234 and 6977, and the capture edge. Its last line reads `N passed, M failed`, and it
 exits non-zero on a failure. `make -C rtl cosim` runs `tests/test_cosim.py`, which compiles the

@@ -46,23 +46,22 @@ one step late. The deck was run at four maximum steps (tt models, 27 C, 2000 ref
 
 | max step | fine_reset | fine_early | fine_late | dith_avg | level_avg | wall time |
 |---|---|---|---|---|---|---|
-| 50 ps | 127 | 118 | 121 | 0.29076 | 121.2908 | 320 s |
-| 100 ps | 127 | 118 | 121 | 0.29061 | 121.2906 | 181 s |
-| 200 ps | 127 | 118 | 121 | 0.29069 | 121.2907 | 164 s |
-| 500 ps | 127 | 118 | 121 | 0.29085 | 121.2908 | 100 s |
+| 50 ps | 127 | 118 | 120 | 0.79034 | 120.7903 | 191 s |
+| 100 ps | 127 | 118 | 120 | 0.79032 | 120.7903 | 133 s |
+| 200 ps | 127 | 118 | 120 | 0.79028 | 120.7903 | 98 s |
+| 500 ps | 127 | 118 | 120 | 0.79017 | 120.7902 | 73 s |
 
-The pipeline gives 127, 118, 121, 0.29036 and 121.29036. The codes do not move with the step, and
-the averages stay within 0.0005 of the pipeline. A rise and fall mismatch of about 10 ps in the
-buffers over some 220 dither pulses would give that much; it was not measured apart. The deck's early edges sit 2.5 ns from the capturing falling edge. In the
-loop the flop's output may come as late as the specification's 3.5 ns clock-to-q, 0.5 ns before
-the capture, so a loop deck keeps its maximum step at 100 ps or less. The committed deck uses
-100 ps.
+The register pipeline gives 127, 118, 120, 0.79036 and 120.79036. The codes do not move with the
+step, and the averages stay within 0.0002 of the pipeline. The deck's early edges sit 2.5 ns from
+the capturing falling edge. In the loop the flop's output may come as late as the specification's
+3.5 ns clock-to-q, 0.5 ns before the capture, so a loop deck keeps its maximum step at 100 ps or
+less. The committed deck uses 100 ps.
 
 ## Run time
 
-2000 reference cycles (16 us) take 181 s of wall time at a 100 ps step on one thread; the whole
-pytest case (compile and run) took 163 s and 191 s on the shared machine. The same logic with ideal sources and no kit cells runs the 16 us in 7 s,
-so the kit cells set the time, not d_cosim.
+2000 reference cycles (16 us) take 133 s of wall time at a 100 ps step on one thread, and the
+whole pytest case (compile and run) 132 s. The same logic with ideal sources and no kit cells runs
+the 16 us in 7 s, so the kit cells set the time, not d_cosim.
 
 ## Problems met
 
