@@ -61,7 +61,8 @@ less. The committed deck uses 100 ps.
 
 2000 reference cycles (16 us) take 133 s of wall time at a 100 ps step on one thread, and the
 whole pytest case (compile and run) 132 s. The same logic with ideal sources and no kit cells runs
-the 16 us in 7 s, so the kit cells set the time, not d_cosim.
+the 16 us in 7 s, so the kit cells set the time, not d_cosim. Times come from a shared machine: an earlier set of
+the same runs took up to 1.7 times as long, and a run at `delay=1p` took 129 s at 100 ps.
 
 ## Problems met
 
