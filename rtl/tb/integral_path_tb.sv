@@ -25,7 +25,7 @@ module integral_path_tb;
 
   always #4 clk = ~clk;  // 125 MHz reference
 
-  // HELPERS
+  // CHECKS AND STEPS
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
     else begin
