@@ -105,7 +105,12 @@ let dif2 = uw2 - dw2
 let dif3 = uw3 - dw3
 let pfdzero = 5e-12 - dif2*(-10e-12)/(dif3 - dif2)
 
-let pfdzerops = pfdzero*1e12
+* skews below are taken at the ports: the driver inverters' own delay difference is removed
+meas tran tr2 when v(ref)=$&half rise=1 td=17e-9
+meas tran tf2 when v(fb)=$&half rise=1 td=17e-9
+let portdelta = (tf2 - tr2 - 5e-12)*1e12
+set portdelta = "$&portdelta"
+let pfdzerops = pfdzero*1e12 + portdelta
 set pfdzero = "$&pfdzerops"
 
 * BALANCE SEARCH
@@ -134,7 +139,9 @@ while $n < 12
   let n = $n + 1
   set n = "$&n"
 end
-let offset = ($lo + $hi)/2 - $pfdzero
+let threshold = ($lo + $hi)/2 + $portdelta
+let offset = threshold - $pfdzero
+echo "threshold_ps = $&threshold"
 echo "pfd_zero_ps = $pfdzero"
 echo "offset_ps = $&offset"
 .endc
