@@ -75,6 +75,10 @@ def run_deck(tmp_path):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env,
                             capture_output=True, text=True, timeout=1800)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    # A missing or foreign image is no error to ngspice: the outputs just stay at 0.
+    log = result.stdout + result.stderr
+    assert "Unable to open input file" not in log, "d_cosim could not open the image"
+    assert "mismatched XSPICE/co-simulator" not in log, "the image's vectors do not match the instance"
     figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
     return {name: float(value) for name, value in figures.items()}
 

@@ -25,6 +25,9 @@ aintegral [d_early d_rst_n d_clk] [d_dith d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f
   `[d_early d_rst_n d_clk]` is `in[2:0] = {early, rst_n, clk}` and the output list is
   `out[8:0] = {dith, fine_int[7:0]}`. The wrapper has one input and one output vector, so the
   order never depends on how a tool lists ports.
+- A missing image is no error. ngspice prints "X.vvp: Unable to open input file" and
+  "mismatched XSPICE/co-simulator input counts: 3/0", runs with every output at 0 and exits 0.
+  The test fails on either message, and any deck with d_cosim should check that a code moves.
 - `delay` is the d_cosim output delay (default 1 ns). At 1p ngspice warns "output scheduled with
   impossible delay (-2e-15)" for the first output event at 1 ps; 10p gives no warning.
 
