@@ -74,8 +74,8 @@ fine code never passes through 0 after reset. The ngspice side is described in
 ## Verification
 
 `make -C rtl test` runs `rtl/tb/integral_path_tb.sv` in Icarus (iverilog -g2012). It checks reset
-values and unknowns, the hold until the first captured sign, load, the sign in both directions, the x1 and x64 steps (exactly 64 times
-apart), saturation and hold at both ends, `run = 0`, the dither count over 8192 cycles for the
-fractions 1234 and 6977, and the capture edge. Its last line reads `N passed, M failed`, and it
-exits non-zero on a failure. `make -C rtl cosim` runs `tests/test_cosim.py`, which compiles the
-wrapper and runs the d_cosim deck between kit cells.
+values and unknowns, the hold until the first captured sign, load, the sign in both directions,
+the x1 and x64 steps (exactly 64 times apart), saturation and hold at both ends, `run = 0`, the
+dither count over 8192 cycles for the fractions 1234 and 6977, and the capture edge. Its last
+line reads `N passed, M failed`, and it exits non-zero on a failure. `make -C rtl cosim` runs
+`tests/test_cosim.py`, which compiles the wrapper and runs the d_cosim deck between kit cells.
