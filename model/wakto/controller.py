@@ -53,7 +53,7 @@ def lines(vvp, clock, early, reset, outputs):
         f"actl_in [{early} {reset} {clock}] [ctl_early ctl_rst ctl_clk] ctl_adc",
         ".model ctl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         f"actl [ctl_early ctl_rst ctl_clk] [{' '.join(reversed(digital))}] ctl_cosim",
-        f'.model ctl_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+        f'.model ctl_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
         f"actl_out [{' '.join(digital)}] [{' '.join(analog)}] ctl_dac",
         ".model ctl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
     ]

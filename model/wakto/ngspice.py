@@ -9,7 +9,7 @@ import numpy as np
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|could not find a valid modelname|Too (few|many) parameters|"
-                   r"is not a valid .* line|^Undefined parameter|Unknown subckt|unknown subckt", re.M)
+                   r"is not a valid .* line|^Undefined parameter|Unknown subckt|unknown subckt|mismatched XSPICE", re.M)
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ROOT = Path(__file__).resolve().parents[2]
