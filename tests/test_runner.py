@@ -83,3 +83,19 @@ def test_bench_without_signoff_stops_with_a_message():
     done = subprocess.run([sys.executable, "-m", "wakto.bench", "nobench"], cwd=ROOT, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT / "model")})
     assert done.returncode == 2
+
+
+def test_a_controller_image_that_is_missing_fails_the_run(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("*\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    body = f"""
+vclk clk 0 pulse(0 1 1n 100p 100p 4n 8n)
+aadc [clk clk clk] [d0 d1 d2] adc
+.model adc adc_bridge in_low=0.5 in_high=0.5
+actl [d0 d1 d2] [o0 o1 o2 o3 o4 o5 o6 o7 o8] ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["{tmp_path / 'absent.vvp'}"] delay=10p
+.tran 100p 20n
+"""
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(tmp_path / "run", "noimage", body)
