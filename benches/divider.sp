@@ -46,13 +46,15 @@ CL31 fb31 0 10f
 * Start-up (bias of the input stage, counter ring) is over by 14 ns; four fb periods follow.
 * Every edge time starts from a value that fails the rows (periods of 1 ns, negative high
 * time), so a divider that stops toggling reads as an error and never divides by zero.
-* The fb edge delay is traced back through the counter clock and the prescaler clock to the
-* differential zero crossing of the tank that started it.
+* The fb edge delay is traced back stage by stage (counter clock, prescaler output, prescaler
+* clock, the three differential input stages) to the tank zero crossing that started it. Each
+* search window is longer than its stage's delay and shorter than the next edge of that node.
 .control
 run
 meas tran vsup avg v(vdd32) from=1n to=2n
-meas tran ts1 when v(tp)=0.6 rise=10
-meas tran ts2 when v(tp)=0.6 rise=110
+let vsrc = v(tp) - v(tn)
+meas tran ts1 when vsrc=0 rise=10
+meas tran ts2 when vsrc=0 rise=110
 let tin = (ts2 - ts1)/100
 let vmid = vsup/2
 let vin = v(clkp) - v(clkn)
@@ -60,6 +62,14 @@ let ckc32 = v(xd32.xcnt.ck)
 let ckc31 = v(xd31.xcnt.ck)
 let ckp32 = v(xd32.xpre.ck)
 let ckp31 = v(xd31.xpre.ck)
+let pout32 = v(xd32.pout)
+let pout31 = v(xd31.pout)
+let cdf32 = v(xd32.xpre.cp) - v(xd32.xpre.cn)
+let cdf31 = v(xd31.xpre.cp) - v(xd31.xpre.cn)
+let bdf32 = v(xd32.xpre.bp) - v(xd32.xpre.bn)
+let bdf31 = v(xd31.xpre.bp) - v(xd31.xpre.bn)
+let adf32 = v(xd32.xpre.ap) - v(xd32.xpre.an)
+let adf31 = v(xd31.xpre.ap) - v(xd31.xpre.an)
 foreach n 32 31
   let t1 = 1n
   let t2 = 2n
@@ -102,13 +112,26 @@ foreach n 32 31
   print fb_duty_pct
   let fb_period_ns = mean(per)*1e9
   print fb_period_ns
-  let tc = t3 - 0.45n
+  let tc = 0
+  let tq = 0
   let tp = 0
+  let tcd = 0
+  let tbd = 0
+  let tad = 0
   let tx = 0
-  meas tran tc when ckc$n=$&vmid rise=1 td=$&tc
-  let tw = tc - tin
+  let tw = t3 - 0.45n
+  meas tran tc when ckc$n=$&vmid rise=1 td=$&tw
+  let tw = tc - tin/2
+  meas tran tq when pout$n=$&vmid fall=1 td=$&tw
+  let tw = tq - tin
   meas tran tp when ckp$n=$&vmid rise=1 td=$&tw
-  let tw = tp - tin
+  let tw = tp - tin/2
+  meas tran tcd when cdf$n=0 fall=1 td=$&tw
+  let tw = tcd - tin/2
+  meas tran tbd when bdf$n=0 rise=1 td=$&tw
+  let tw = tbd - tin/2
+  meas tran tad when adf$n=0 fall=1 td=$&tw
+  let tw = tad - tin/2
   meas tran tx when vin=0 rise=1 td=$&tw
   let fb_delay_ns = (t3 - tx)*1e9
   print fb_delay_ns
