@@ -49,9 +49,23 @@ rsubn subn vss 300
 * Sets the band centres (fine code 128) near 3.62 and 4.32 GHz for the lowest and highest bands.
 xcfix tankp tankn cap_cmim w=6.2u l=6.2u
 
-* CORE AND VARACTOR
+* CORE
 xcore tankp tankn itail en vdd vss vco_core
-xpvar vh tankp tankn vss pvar
+
+* VARACTOR
+* The gates are AC coupled and biased at 0.875 vdd, about vh + Vth, so the swing crosses the C-V
+* step near its middle. Tied to the tank directly they sat at the tank's CM (0.62..0.75 V over the
+* corners) and Kvp moved from 69 to 117 MHz/V; coupled, it stays within 102..112 MHz/V.
+xpvar vh varp varn vss pvar
+xccp tankp varp cap_cmim w=14u l=14u                               $ 294 fF, 2.5x the varactor
+xccn tankn varn cap_cmim w=14u l=14u
+xrbp varp vb vss rhigh w=0.5u l=7u                                 $ about 20 kohm
+xrbn varn vb vss rhigh w=0.5u l=7u
+xrb1 vdd vb vss rhigh w=0.5u l=6.8u                                $ 1:7 divider, 7 uA
+xrb2 vb vss vss rhigh w=0.5u l=47u
+xcb vb vss cap_cmim w=8u l=8u
+cvp varp vss 2f                                                   $ wire estimate
+cvn varn vss 2f                                                   $ wire estimate
 
 * COARSE BANK
 xc0_0 tankp tankn c0 vdd vss coarse_unit
