@@ -6,10 +6,14 @@ Wakto proportional path: non-overlap phases, planted charge and hold-node ripple
 .include ../cells/refbuf.spice
 .include ../cells/propath.spice
 .include ../cells/bias.spice
-.options method=trap
+* a 1 Tohm shunt on every node lets the operating point converge at the slow corner and -40 C
+.options method=trap rshunt=1e12
 
-* SUPPLY
+* SUPPLIES
+* separate sources only to read each block's power
 vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vddp vddp 0 {vdd}
 
 * ENABLES THROUGH KIT BUFFERS
 ven ensrc 0 {vdd}
@@ -24,7 +28,7 @@ xvco ibvco ibvco 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=0.95p ps=10.68u p
 vref refsrc 0 pulse(0 {vdd} 0.95n 100p 100p 3.9n 8n)
 rref refsrc ref_in 50
 cpad ref_in 0 5f
-xrefbuf ref_in ref vdd 0 refbuf
+xrefbuf ref_in ref vddr 0 refbuf
 
 * REF LOADS: DETECTOR, FLOP AND CONTROLLER INPUTS
 xl1 rl1 ref vdd 0 sg13g2_inv_2
@@ -45,7 +49,7 @@ xdn1 dnb dnin vdd 0 sg13g2_inv_2
 xdn2 dn dnb vdd 0 sg13g2_inv_2
 
 * DEVICE UNDER TEST
-x1 up upb dn dnb ref enp vcm vh ibcp vdd 0 propath
+x1 up upb dn dnb ref enp vcm vh ibcp vddp 0 propath
 xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 
 .tran 5p 66n
@@ -64,6 +68,11 @@ xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 .meas tran g_tl trig v(x1.phit) val='vdd/2' fall=1 td=40.5n targ v(x1.phitl) val='vdd/2' fall=1 td=40.5n
 .meas tran g_pb trig v(x1.phip) val='vdd/2' fall=1 td=40.5n targ v(x1.phitl) val='vdd/2' rise=1 td=40.5n
 .meas tran g_lr trig v(x1.phitl) val='vdd/2' fall=1 td=40.5n targ v(x1.phir) val='vdd/2' rise=1 td=40.5n
+
+* POWER AND REFERENCE EDGE OVER CYCLE 5
+.meas tran i_refbuf avg i(vddr) from=40.95n to=48.95n
+.meas tran i_propath avg i(vddp) from=40.95n to=48.95n
+.meas tran ref_tr trig v(ref) val='0.2*vdd' rise=1 td=40.5n targ v(ref) val='0.8*vdd' rise=1 td=40.5n
 
 * HOLD-NODE RIPPLE OVER CYCLE 5, NO PUMP PULSE
 .meas tran vh_max max v(vh) from=40.95n to=48.95n
@@ -90,6 +99,9 @@ xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 .meas tran gap_ns param='g_pb*1e9'
 .meas tran gap_ns param='g_lr*1e9'
 .meas tran feedthrough_mv param='(vh_max-vh_min)*1e3'
+.meas tran refbuf_uw param='-i_refbuf*vdd*1e6'
+.meas tran propath_uw param='-i_propath*vdd*1e6'
+.meas tran ref_rise_ps param='ref_tr*1e12'
 .meas tran upwidth_ps param='upw_s*1e12'
 .meas tran dvh_mv param='(vh_after-vh_before)*1e3'
 .meas tran vh_offset_mv param='(vh_before-vcm_before)*1e3'

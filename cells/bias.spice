@@ -25,8 +25,8 @@ xms3 vgp st vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 
 * OUTPUT MIRRORS
 * the pump reference sums a rising core share and a falling threshold share, flat within a few per cent
-xm5 ibias_cp vgp vdd vdd sg13_lv_pmos w=1.75u l=1u as=0.595p ad=0.595p ps=4.18u pd=4.18u  $ core share, about 5 uA
-xm7 ibias_cp z vdd vdd sg13_lv_pmos w=6.4u l=1u as=2.176p ad=2.176p ps=13.48u pd=13.48u  $ threshold share, about 15 uA
+xm5 ibias_cp vgp vdd vdd sg13_lv_pmos w=1.71u l=1u as=0.581p ad=0.581p ps=4.1u pd=4.1u  $ core share, about 5 uA
+xm7 ibias_cp z vdd vdd sg13_lv_pmos w=6.24u l=1u as=2.122p ad=2.122p ps=13.16u pd=13.16u  $ threshold share, about 15 uA
 xm6 ibias_vco vgp vdd vdd sg13_lv_pmos w=6u l=1u m=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 100 uA to the oscillator tail
 
 * ENABLE

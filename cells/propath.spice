@@ -34,18 +34,32 @@ xk2 q qb vdd vss sg13g2_inv_1
 
 .subckt propath up upb dn dnb ref en vcm vh ibias vdd vss
 * PUMP BIAS
-* 20 uA from the bias cell lands on the diode; each source is eight unit devices, and each diode leg
-* carries 1/8 replicas of its pump's switch and enable devices so the mirrors see the same drops
+* 20 uA from the bias cell lands on the diode; each pump branch is eight copies (m=8) of the unit
+* source, switch and enable devices, and every mirror leg carries one copy, so the drops match exactly
 xmn0 ibias ibias sn0 vss sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn0s sn0 vdd sn0e vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn0e sn0e vdd vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-xmn1 vbp ibias sn1 vss sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ 20 uA into the PMOS diode
-xmn1s sn1 vdd sn1e vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn1e sn1e vdd vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-xmp0 vbp vbp sp0 vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmp0s sp0 vss sp0e vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp0e sp0e vss vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xcbn ibias vss cap_cmim w=25.8e-6 l=25.8e-6  $ 1 pF, holds the mirror gate against source kicks
+
+* UP-DOWN MATCHING REPLICA
+* a 1/8 pump with both sources on; the amplifier moves vbp until its midpoint vr sits at vcm, so the up
+* source equals the down source at vs = vcm whatever the corner (a plain PMOS diode mirror left up
+* 8 % low at tt and 14 % low at the slow corner, from channel-length modulation)
+xmr1 vr ibias sr1 vss sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmr1s sr1 vdd sr1e vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr1e sr1e vdd vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmr2 vr vbp sr2 vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmr2s sr2 vss sr2e vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr2e sr2e vss vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* MATCHING AMPLIFIER
+* five-transistor OTA on about 4 uA; vr on the diode side makes it non-inverting from vr to vbp, and
+* the 1 pF on vbp is its dominant pole
+xma0 tail ibias vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xma1 da vr tail vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xma2 vbp vcm tail vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xma3 da da vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xma4 vbp da vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbp vdd vbp cap_cmim w=25.8e-6 l=25.8e-6  $ 1 pF
 
 * SOURCE-SWITCHED PUMP
@@ -53,17 +67,17 @@ xcbp vdd vbp cap_cmim w=25.8e-6 l=25.8e-6  $ 1 pF
 * survives at the slow corner; the switches sit at the sources, so their gate edges never reach pout.
 * en low opens the series enables and the pump carries no current at all.
 xenb enb en vdd vss sg13g2_inv_1
-xmpen spe enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xmpsw sp upb spe vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpen spe enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpsw sp upb spe vdd sg13_lv_pmos w=1u l=0.13u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpcs pout vbp sp vdd sg13_lv_pmos w=3u l=0.5u m=8 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 160 uA
 xmncs pout ibias sn vss sg13_lv_nmos w=0.75u l=0.5u m=8 as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ 160 uA
-xmnsw sn dn sne vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmnen sne en vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmnsw sn dn sne vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnen sne en vss vss sg13_lv_nmos w=0.75u l=0.13u m=8 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * DETECTOR LOAD MATCH
 * up and dnb see the same gate load as upb and dn
-xmpul vdd up vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmndl vss dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmpul vdd up vdd vdd sg13_lv_pmos w=1u l=0.13u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmndl vss dnb vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * DUMP SWITCH
 * holds pout at vcm outside phiP, so no stray pump charge is kept
@@ -113,10 +127,10 @@ xmnh vh enb vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmph vh en vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * TRANSFER AND RESET DELAYS
-* refd lags ref by about 1.0 ns and refd2 by about 1.75 ns: rppd*cmim into Schmitt triggers, never an
+* refd lags ref by about 0.9 ns and refd2 by about 1.6 ns: rppd*cmim into Schmitt triggers, never an
 * inverter chain; refd ends phiP and starts phiT, refd2 ends phiR, so the reset gets its own window
 xtdrv tdin ref vdd vss sg13g2_inv_1
-xrtd tdin tdrc vss rppd w=0.5e-6 l=9.5e-6 b=0  $ about 5 kohm
+xrtd tdin tdrc vss rppd w=0.5e-6 l=8.5e-6 b=0  $ about 4.5 kohm
 xctd tdrc vss cap_cmim w=8e-6 l=8e-6  $ about 97 fF
 xstd tdrc refd vdd vss propath_schmitt
 xtdrv2 tdin2 ref vdd vss sg13g2_inv_1
@@ -179,4 +193,5 @@ cw15 tdrc vss 2f  $ wire estimate
 cw18 tdrc2 vss 2f  $ wire estimate
 cw16 sp vss 2f  $ wire estimate
 cw17 sn vss 2f  $ wire estimate
+cw19 vr vss 3f  $ wire estimate
 .ends propath

@@ -1,0 +1,100 @@
+Wakto proportional path: hold-node step against phase error, both signs
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/refbuf.spice
+.include ../cells/propath.spice
+.include ../cells/bias.spice
+* a 1 Tohm shunt on every node lets the operating point converge at the slow corner and -40 C
+.options method=trap rshunt=1e12
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* ENABLES THROUGH KIT BUFFERS
+ven ensrc 0 {vdd}
+xenbias enbias ensrc vdd 0 sg13g2_buf_1
+xenp enp ensrc vdd 0 sg13g2_buf_1
+
+* BIAS
+xbias enbias ibcp ibvco vcm vdd 0 bias
+xvco ibvco ibvco 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=0.95p ps=10.68u pd=5.38u  $ oscillator tail diode
+
+* REFERENCE: 125 MHz, 100 ps edges, 50 ohm source into the pad
+vref refsrc 0 pulse(0 {vdd} 0.95n 100p 100p 3.9n 8n)
+rref refsrc ref_in 50
+cpad ref_in 0 5f
+xrefbuf ref_in ref vdd 0 refbuf
+
+* REF LOADS: DETECTOR, FLOP AND CONTROLLER INPUTS
+xl1 rl1 ref vdd 0 sg13g2_inv_2
+xl2 rl2 ref vdd 0 sg13g2_inv_2
+xl3 rl3 ref vdd 0 sg13g2_inv_2
+xl4 rl4 ref vdd 0 sg13g2_inv_2
+cwref ref 0 30f  $ wire estimate
+
+* DETECTOR OUTPUTS THROUGH KIT CELLS
+* as a tri-state detector drives them: the leading input's pulse starts first, both end together
+* 200 ps after the lagging edge; one error every fourth cycle, so vh has settled back in between
+vup upsrc 0 pwl(0 0 40.935n 0 40.965n {vdd} 41.135n {vdd} 41.165n 0 72.935n 0 72.965n {vdd} 73.185n {vdd} 73.215n 0 104.985n 0 105.015n {vdd} 105.185n {vdd} 105.215n 0 136.935n 0 136.965n {vdd} 137.235n {vdd} 137.265n 0 169.035n 0 169.065n {vdd} 169.235n {vdd} 169.265n 0 200.935n 0 200.965n {vdd} 201.435n {vdd} 201.465n 0 233.235n 0 233.265n {vdd} 233.435n {vdd} 233.465n 0)
+rup upsrc upin 50
+xup1 upb upin vdd 0 sg13g2_inv_2
+xup2 up upb vdd 0 sg13g2_inv_2
+vdn dnsrc 0 pwl(0 0 40.935n 0 40.965n {vdd} 41.135n {vdd} 41.165n 0 72.985n 0 73.015n {vdd} 73.185n {vdd} 73.215n 0 104.935n 0 104.965n {vdd} 105.185n {vdd} 105.215n 0 137.035n 0 137.065n {vdd} 137.235n {vdd} 137.265n 0 168.935n 0 168.965n {vdd} 169.235n {vdd} 169.265n 0 201.235n 0 201.265n {vdd} 201.435n {vdd} 201.465n 0 232.935n 0 232.965n {vdd} 233.435n {vdd} 233.465n 0)
+rdn dnsrc dnin 50
+xdn1 dnb dnin vdd 0 sg13g2_inv_2
+xdn2 dn dnb vdd 0 sg13g2_inv_2
+
+* DEVICE UNDER TEST
+x1 up upb dn dnb ref enp vcm vh ibcp vdd 0 propath
+xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
+
+.tran 5p 242n
+
+* HOLD NODE 0.5 NS BEFORE AND 5.5 NS AFTER EACH REFERENCE EDGE; ERROR AS THE PULSE-WIDTH DIFFERENCE
+.meas tran wu_z0 trig v(up) val='vdd/2' rise=1 td=39.95n targ v(up) val='vdd/2' fall=1 td=39.95n
+.meas tran wd_z0 trig v(dn) val='vdd/2' rise=1 td=39.95n targ v(dn) val='vdd/2' fall=1 td=39.95n
+.meas tran b_z0 find v(vh) at=40.45n
+.meas tran a_z0 find v(vh) at=46.45n
+.meas tran wu_p50 trig v(up) val='vdd/2' rise=1 td=71.95n targ v(up) val='vdd/2' fall=1 td=71.95n
+.meas tran wd_p50 trig v(dn) val='vdd/2' rise=1 td=71.95n targ v(dn) val='vdd/2' fall=1 td=71.95n
+.meas tran b_p50 find v(vh) at=72.45n
+.meas tran a_p50 find v(vh) at=78.45n
+.meas tran wu_m50 trig v(up) val='vdd/2' rise=1 td=103.95n targ v(up) val='vdd/2' fall=1 td=103.95n
+.meas tran wd_m50 trig v(dn) val='vdd/2' rise=1 td=103.95n targ v(dn) val='vdd/2' fall=1 td=103.95n
+.meas tran b_m50 find v(vh) at=104.45n
+.meas tran a_m50 find v(vh) at=110.45n
+.meas tran wu_p100 trig v(up) val='vdd/2' rise=1 td=135.95n targ v(up) val='vdd/2' fall=1 td=135.95n
+.meas tran wd_p100 trig v(dn) val='vdd/2' rise=1 td=135.95n targ v(dn) val='vdd/2' fall=1 td=135.95n
+.meas tran b_p100 find v(vh) at=136.45n
+.meas tran a_p100 find v(vh) at=142.45n
+.meas tran wu_m100 trig v(up) val='vdd/2' rise=1 td=167.95n targ v(up) val='vdd/2' fall=1 td=167.95n
+.meas tran wd_m100 trig v(dn) val='vdd/2' rise=1 td=167.95n targ v(dn) val='vdd/2' fall=1 td=167.95n
+.meas tran b_m100 find v(vh) at=168.45n
+.meas tran a_m100 find v(vh) at=174.45n
+.meas tran wu_p300 trig v(up) val='vdd/2' rise=1 td=199.95n targ v(up) val='vdd/2' fall=1 td=199.95n
+.meas tran wd_p300 trig v(dn) val='vdd/2' rise=1 td=199.95n targ v(dn) val='vdd/2' fall=1 td=199.95n
+.meas tran b_p300 find v(vh) at=200.45n
+.meas tran a_p300 find v(vh) at=206.45n
+.meas tran wu_m300 trig v(up) val='vdd/2' rise=1 td=231.95n targ v(up) val='vdd/2' fall=1 td=231.95n
+.meas tran wd_m300 trig v(dn) val='vdd/2' rise=1 td=231.95n targ v(dn) val='vdd/2' fall=1 td=231.95n
+.meas tran b_m300 find v(vh) at=232.45n
+.meas tran a_m300 find v(vh) at=238.45n
+
+* FIGURES
+.meas tran error_z0_ps param='(wu_z0-wd_z0)*1e12'
+.meas tran dvh_z0_mv param='(a_z0-b_z0)*1e3'
+.meas tran error_p50_ps param='(wu_p50-wd_p50)*1e12'
+.meas tran dvh_p50_mv param='(a_p50-b_p50)*1e3'
+.meas tran error_m50_ps param='(wu_m50-wd_m50)*1e12'
+.meas tran dvh_m50_mv param='(a_m50-b_m50)*1e3'
+.meas tran error_p100_ps param='(wu_p100-wd_p100)*1e12'
+.meas tran dvh_p100_mv param='(a_p100-b_p100)*1e3'
+.meas tran error_m100_ps param='(wu_m100-wd_m100)*1e12'
+.meas tran dvh_m100_mv param='(a_m100-b_m100)*1e3'
+.meas tran error_p300_ps param='(wu_p300-wd_p300)*1e12'
+.meas tran dvh_p300_mv param='(a_p300-b_p300)*1e3'
+.meas tran error_m300_ps param='(wu_m300-wd_m300)*1e12'
+.meas tran dvh_m300_mv param='(a_m300-b_m300)*1e3'
+.end

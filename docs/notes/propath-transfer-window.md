@@ -13,13 +13,14 @@ time. Both grow at the slow corner, and the dead time (two gaps of at least 250 
 cannot shrink, so a 1.6 ns td leaves no room.
 
 ## Fix
-- td is now about 1.0 ns at tt (0.76 ns fast, 1.31 ns slow). phiP still ends more than 1 ns after the
-  reference edge at the fast corner, well after the last pump pulse of the linear range (0.3 ns of
-  error plus the detector's reset pulse).
+- td is now about 0.9 ns at tt (0.71 ns fast, 1.25 ns slow). phiP's bottom plate still opens about
+  0.9 ns after the reference edge at the fast corner, after the last pump pulse of the linear range
+  (0.3 ns of error plus the detector's reset pulse).
 - The end of phiR no longer hangs on refd. A second RC and Schmitt trigger (refd2, about 1.6 ns at tt)
   ends the reset phase, and phiP waits one delay after phiR only, so the reset keeps its own window.
 - The late copies rise with their early copies (the OR takes the early phase before its driver).
 
-phiT is now 2.07 ns at tt, 1.42 ns at slow and 2.56 ns at fast; the narrowest gap is 0.34 ns (fast).
+phiT is now 2.13 ns at tt, 1.49 ns at slow, 2.61 ns at fast and 1.38 ns at the slow corner taken to
+-40 C; the narrowest gap is 0.34 ns (fast).
 The phases bench prints td_ns, td2_ns and phip_start_ns (the start of phiP relative to the reference
 edge) next to the judged widths and gaps.

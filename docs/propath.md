@@ -1,0 +1,123 @@
+# Proportional path, bias and reference buffer
+
+The proportional path turns each reference cycle's phase error into a step on the hold node vh of
+the proportional varactor. A source-switched charge pump dumps the detector's up and dn pulses onto
+the sampling capacitor Cs during phiP. During phiT the top plate of Cs is joined to the hold
+capacitor Ch while its bottom plate sits on vcm, so the two share charge. During phiR both plates of
+Cs return to vcm. The three phases come from the reference and two RC-timed copies of it (refd and
+refd2, each an rppd*cmim RC into a Schmitt trigger) through a ring of three NOR gates with RC gap
+delays, so no phase ever overlaps another.
+
+Every figure below is from the schematic (kit devices with junction areas and estimated wire loads).
+Nothing here has been drawn or extracted yet, and no mismatch run has been made.
+
+## Ports
+
+| cell | port | direction | function |
+|---|---|---|---|
+| refbuf | ref_in | in | 125 MHz reference from the pad or clock tree |
+| refbuf | ref | out | buffered reference to pfd, bbflop, propath and the controller |
+| propath | up, upb | in | detector's up pulse (ref leads) and its complement; upb drives the PMOS source switch |
+| propath | dn, dnb | in | detector's dn pulse and its complement; dn drives the NMOS source switch |
+| propath | ref | in | buffered reference, times the phases |
+| propath | en | in | high: pump and transfer active; low: pump off, vh held at vcm |
+| propath | vcm | in | 0.6 V reference from the bias cell |
+| propath | vh | out | hold node, to the proportional varactor |
+| propath | ibias | in | 20 uA from the bias cell into an NMOS diode |
+| bias | en | in | high: bias on; low: all currents off |
+| bias | ibias_cp | out | 20 uA sourced into propath's ibias diode |
+| bias | ibias_vco | out | about 100 uA sourced into the oscillator's tail diode |
+| bias | vcm | out | vdd/2 from an rppd divider with 4 pF of cmim decap |
+
+## Design
+
+- Pump: Icp is eight copies (m=8) of a unit source, switch and enable device on each side, mirrored
+  from the 20 uA diode. A 1/8 replica pump with both sources on and an OTA that holds its midpoint at
+  vcm sets the PMOS gate, so up equals dn at vs = vcm at every corner.
+- Cs = 0.40 pF and Ch = 0.15 pF of cap_cmim. Ch's budget is 0.20 pF with about 10 fF of switch
+  junctions and wire and the varactor's 40 fF.
+- Switches are complementary. The hold-node switch carries half-size dummies on both sides, and
+  each phase has a complementary driver whose two outputs cross mid-rail together.
+- At the end of phiP the bottom plate opens first (phipe, then phip). At the end of phiT the hold-node
+  switch opens first (phit, then phitl), because a floating bottom plate would carry its switch's
+  injection onto vh (docs/notes/propath-transfer-order.md).
+- refd lags ref by about 0.9 ns and refd2 by about 1.6 ns at tt, shorter than the plan's 1.6 ns for
+  refd, so that phiT keeps 1.2 ns at the slow corner (docs/notes/propath-transfer-window.md).
+- The bias is a constant-gm core on rppd plus a threshold-referenced branch (Vgs/R); the pump
+  reference sums a rising and a falling share and stays within 4 % from -40 to 125 C.
+
+## Figures (schematic)
+
+Phases bench (`signoff sim signoff/wakto.toml phases --corner C`). Windows are at mid-supply and
+relative to the rising edge of ref.
+
+| figure | tt | slow | fast | slow, -40 C | fast, 125 C, 1.14 V |
+|---|---|---|---|---|---|
+| phit_ns (at least 1.2) | 2.13 | 1.49 | 2.61 | 1.38 | 2.45 |
+| smallest gap_ns (at least 0.25) | 0.47 | 0.64 | 0.34 | 0.66 | 0.38 |
+| td_ns / td2_ns | 0.94 / 1.55 | 1.25 / 1.99 | 0.71 / 1.18 | 1.30 / 2.27 | 0.78 / 1.21 |
+| phiP starts at (ns) | -1.47 | -0.75 | -2.08 | -0.50 | -1.95 |
+| phir_ns | 0.67 | 0.78 | 0.57 | 0.87 | 0.52 |
+| dvh_mv, 100 ps up pulse | 36.6 | 20.3 | 44.7 | 22.0 | 42.0 |
+| vh - vcm with no pulse (mV) | 3.2 | 15.1 | 0.9 | -14.4 | 7.7 |
+| vh peak-to-peak, no pulse (mV) | 23.6 | 33.5 | 23.4 | 17.5 | 27.2 |
+| propath power (uW) | 272 | 242 | 306 | | |
+| refbuf power (uW) | 20 | 18 | 23 | | |
+| ref rise 20-80 % (ps) | 61 | 84 | 45 | | |
+
+The peak-to-peak ripple on vh is mostly spikes shorter than 100 ps at the transfer edges; one such
+spike of 17 mV for about 50 ps holds 0.2 mV at the reference frequency. The spur bench judges the
+fundamental.
+
+Pump currents (`scripts/propath_pump.sh C`: a DC sweep of the pump output on a copy of the cell with
+that node brought out as a port, ref held low so that phiP is on and the dump switch off):
+
+| corner | vs | up (uA) | dn (uA) | up - dn |
+|---|---|---|---|---|
+| tt | vcm - 0.2 V | 159.4 | 150.2 | +6.0 % |
+| tt | vcm | 157.3 | 157.6 | -0.2 % |
+| tt | vcm + 0.2 V | 153.3 | 163.3 | -6.3 % |
+| slow | vcm - 0.2 V | 148.3 | 138.2 | +7.1 % |
+| slow | vcm | 146.4 | 146.9 | -0.4 % |
+| slow | vcm + 0.2 V | 141.1 | 152.1 | -7.6 % |
+| fast | vcm - 0.2 V | 173.6 | 163.5 | +6.0 % |
+| fast | vcm | 171.1 | 171.3 | -0.1 % |
+| fast | vcm + 0.2 V | 167.2 | 177.6 | -6.1 % |
+
+Charge transfer at tt (`scripts/propath_bench.sh transfer tt`): the detector's pulses as a
+tri-state detector makes them (both end 200 ps after the lagging edge), one error every fourth
+cycle. The step with zero error is 8.1 mV, the net charge of the pump's switching transients; the
+table gives the step less that value.
+
+| error (ps) | -303 | -103 | -53 | 47 | 97 | 297 |
+|---|---|---|---|---|---|---|
+| hold-node step (mV) | -58.4 | -18.0 | -8.0 | 10.5 | 19.9 | 55.7 |
+
+The slope is about 0.19 mV/ps, 72 % of Icp/Cs x Cs/(Cs+Ch) = 0.267 mV/ps. The pump output's own
+capacitance (about 40 fF, dumped every cycle) and the top plate's switch junctions (about 70 fF,
+which share with Ch) take the rest, so the loop model must use the measured transfer.
+
+![phases](plots/propath_phases_tt.png)
+![transfer](plots/propath_transfer_tt.png)
+
+Bias bench (`signoff sim signoff/wakto.toml bias --corner C`):
+
+| figure | tt | slow | fast | slow, -40 C | fast, 125 C, 1.14 V | tt, -40 C | tt, 125 C |
+|---|---|---|---|---|---|---|---|
+| iref_ua (18 to 22) | 19.77 | 18.67 | 20.71 | 18.67 | 21.48 | 20.58 | 20.48 |
+| ivco_ua | 97.1 | 114.2 | 93.2 | 61.5 | 160.3 | 75.9 | 138.5 |
+| vcm_v | 0.602 | 0.572 | 0.632 | 0.571 | 0.574 | 0.601 | 0.603 |
+| power_uw (with both loads) | 272 | 282 | 298 | 196 | 379 | 230 | 351 |
+
+## Run times
+
+One thread each: phases 36 to 42 s a corner, bias about 1 s, transfer about 150 s and the pump
+sweep about 2 s (hand runs).
+
+## Open items
+
+- No layout, extraction or mismatch samples yet; the pump mismatch above is systematic only.
+- Icp at vcm moves -8 % (slow) to +7 % (fast) with the pump reference and the mirror, and up and dn
+  part by 6 to 8 % at vcm +- 0.2 V from the sources' output resistance; cascodes would cost compliance.
+- phiR is 0.52 ns at the fast corner and 125 C with 1.14 V, about two time constants of the reset
+  switches, so part of the previous sample stays on Cs there.
