@@ -41,12 +41,13 @@ def main(pfd_runs, mismatch_run):
 
     # PFD TRANSFER
     fig, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=100)
-    for corner in CORNERS:
+    for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
         rows = widths(Path(pfd_runs.format(corner=corner)) / "pfd.log")
         skew = [r[0] for r in rows]
-        left.plot(skew, [r[1] - r[2] for r in rows], marker=".", label=corner)
-        right.plot(skew, [r[1] for r in rows], marker=".", label=f"up {corner}")
-        right.plot(skew, [r[2] for r in rows], marker=".", linestyle="--", label=f"dn {corner}")
+        left.plot(skew, [r[1] - r[2] for r in rows], marker=".", color=colour, label=corner)
+        right.plot(skew, [r[1] for r in rows], marker=".", color=colour, label=f"up {corner}")
+        right.plot(skew, [r[2] for r in rows], marker=".", color=colour, linestyle="--",
+                   label=f"dn {corner}")
     left.set_xlabel("skew fb - ref (ps)")
     left.set_ylabel("up - dn width (ps)")
     left.grid(True, alpha=0.3)
