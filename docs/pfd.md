@@ -31,10 +31,10 @@ transfer gate and one inverter, so the complementary switch gates of the pump cr
 A NAND mutex decides which of d (fb) and ck (ref) rose first. Both inputs reach it through equal
 inverter pairs with equal loads, so its threshold sits at zero skew by symmetry and no delay on d
 has to track the decision time over corners. A filter after each half of the mutex (a pmos fed
-from the other half) keeps both grants low while the pair is metastable. A window of about 0.6 ns
-(tt) after each ck rising edge lets the grant into an SR latch, which holds q until the next
-window. The window keeps a later change of d or ck (ck falling while d waits, or d falling while
-ck is high) out of q.
+from the other half) keeps both grants low while the pair is metastable. A window after each ck
+rising edge (0.56 ns at tt, 0.83 ns slow, 0.40 ns fast) lets the grant into an SR latch, which
+holds q until the next window. The window keeps a later change of d or ck (ck falling while d
+waits, or d falling while ck is high) out of q.
 
 | port | direction | function |
 |---|---|---|

@@ -7,5 +7,5 @@ and the up/down mismatch charge that this brings. The long devices are about fou
 than estimated because their own gate capacitance loads the previous stage too.
 
 Fix: the delay is one minimum-length inverter between the NAND and the two stages that drive the
-flops. The minimum pulse is now 190 ps at the fast corner, still above 150 ps (benches/pfd.sp,
-`reset_ps`).
+flops. With the final device sizes the minimum pulse is 192 ps at the fast corner, still above
+150 ps, and 266 ps at tt and 373 ps slow (benches/pfd.sp, `reset_ps`).
