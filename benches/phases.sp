@@ -52,7 +52,7 @@ xdn2 dn dnb vdd 0 sg13g2_inv_2
 x1 up upb dn dnb ref enp vcm vh ibcp vddp 0 propath
 xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 
-.tran 5p 66n
+.tran 5p 72n
 
 * PHASES IN CYCLE 5 (REFERENCE EDGE NEAR 41 NS)
 .meas tran td_s trig v(ref) val='vdd/2' rise=1 td=40.5n targ v(x1.refd) val='vdd/2' rise=1 td=40.5n
@@ -78,11 +78,12 @@ xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 .meas tran vh_max max v(vh) from=40.95n to=48.95n
 .meas tran vh_min min v(vh) from=40.95n to=48.95n
 
-* PLANTED PULSE IN CYCLE 7: HOLD NODE BEFORE AND AFTER THE TRANSFER
+* PLANTED PULSE IN CYCLE 7: HOLD NODE BEFORE AND AFTER THE TRANSFER, AND ONE CYCLE LATER
 .meas tran upw_s trig v(up) val='vdd/2' rise=1 td=56n targ v(up) val='vdd/2' fall=1 td=56n
 .meas tran vh_before find v(vh) at=58.45n
 .meas tran vcm_before find v(vcm) at=58.45n
 .meas tran vh_after find v(vh) at=62.95n
+.meas tran vh_next find v(vh) at=70.95n
 
 * FIGURES
 .meas tran td_ns param='td_s*1e9'
@@ -104,5 +105,6 @@ xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 .meas tran ref_rise_ps param='ref_tr*1e12'
 .meas tran upwidth_ps param='upw_s*1e12'
 .meas tran dvh_mv param='(vh_after-vh_before)*1e3'
+.meas tran hold_pole param='(vh_next-vh_before)/(vh_after-vh_before)'
 .meas tran vh_offset_mv param='(vh_before-vcm_before)*1e3'
 .end

@@ -85,8 +85,9 @@ xmnd pout phipb vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 xmpd pout phip vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SAMPLING CAPACITOR
-* Cs 0.40 pF, bottom plate (MINUS) on the switched vcm side
-xcs cst csb cap_cmim w=16.28e-6 l=16.28e-6
+* Cs is 0.40 pF as the transfer sees it: 0.33 pF of cmim and about 70 fF of switch junctions, dummy
+* channels and wire on the top plate, which share with Ch as Cs does; bottom plate (MINUS) on vcm
+xcs cst csb cap_cmim w=14.78e-6 l=14.78e-6
 
 * PHIP: TOP PLATE TO PUMP
 xmnp cst phip pout vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -119,8 +120,9 @@ xmnbr csb phir vcm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1
 xmpbr csb phirb vcm vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * HOLD CAPACITOR
-* Ch budget 0.20 pF: 0.15 pF cmim, about 10 fF of switch junctions and wire, 40 fF of varactor
-xch vh vss cap_cmim w=9.95e-6 l=9.95e-6
+* Ch budget 0.20 pF: 0.114 pF cmim, about 46 fF of switch junctions, dummy channels and wire (small-signal
+* at 10 MHz), 40 fF of varactor
+xch vh vss cap_cmim w=8.67e-6 l=8.67e-6
 
 * HOLD AT VCM WHILE DISABLED
 xmnh vh enb vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -34,8 +34,10 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 - Pump: Icp is eight copies (m=8) of a unit source, switch and enable device on each side, mirrored
   from the 20 uA diode. A 1/8 replica pump with both sources on and an OTA that holds its midpoint at
   vcm sets the PMOS gate, so up equals dn at vs = vcm at every corner.
-- Cs = 0.40 pF and Ch = 0.15 pF of cap_cmim. Ch's budget is 0.20 pF with about 10 fF of switch
-  junctions and wire and the varactor's 40 fF.
+- Cs = 0.40 pF and Ch = 0.20 pF as the transfer sees them: 0.33 pF of cmim plus about 70 fF of
+  top-plate parasitics, and 0.114 pF of cmim plus about 46 fF of switch parasitics and the varactor's
+  40 fF (small-signal AC at 10 MHz: 0.440 pF on the pump output with Cs joined, 0.201 pF on vh;
+  docs/notes/propath-parasitic-capacitance.md).
 - Switches are complementary. The hold-node switch carries half-size dummies on both sides, and
   each phase has a complementary driver whose two outputs cross mid-rail together.
 - At the end of phiP the bottom plate opens first (phipe, then phip). At the end of phiT the hold-node
@@ -58,12 +60,18 @@ relative to the rising edge of ref.
 | td_ns / td2_ns | 0.94 / 1.55 | 1.25 / 1.99 | 0.71 / 1.18 | 1.30 / 2.27 | 0.78 / 1.21 |
 | phiP starts at (ns) | -1.47 | -0.75 | -2.08 | -0.50 | -1.95 |
 | phir_ns | 0.67 | 0.78 | 0.57 | 0.87 | 0.52 |
-| dvh_mv, 100 ps up pulse | 36.6 | 20.3 | 44.7 | 22.0 | 42.0 |
-| vh - vcm with no pulse (mV) | 3.2 | 15.1 | 0.9 | -14.4 | 7.7 |
-| vh peak-to-peak, no pulse (mV) | 23.6 | 33.5 | 23.4 | 17.5 | 27.2 |
-| propath power (uW) | 272 | 242 | 306 | | |
-| refbuf power (uW) | 20 | 18 | 23 | | |
-| ref rise 20-80 % (ps) | 61 | 84 | 45 | | |
+| dvh_mv, 100 ps up pulse | 42.4 | 25.8 | 51.2 | 24.3 | 48.9 |
+| hold_pole (vh decay in the next cycle) | 0.43 | 0.30 | 0.42 | not settled | 0.34 |
+| vh - vcm with no pulse (mV) | 3.9 | 12.8 | 2.0 | -8.2 | 8.3 |
+| vh peak-to-peak, no pulse (mV) | 26.9 | 33.8 | 27.7 | 20.9 | 29.5 |
+| propath power (uW) | 272 | 242 | 306 | 241 | 260 |
+| refbuf power (uW) | 20 | 18 | 23 | 18 | 19 |
+| ref rise 20-80 % (ps) | 61 | 84 | 45 | 73 | 59 |
+
+A hold pole above a = 1/3 is the part of the previous sample that the reset leaves on Cs (about 15 %
+at tt). At the slow corner taken to -40 C the mid-rail switches are six times weaker than at 125 C
+(a 1 um NMOS and 1 um PMOS pair is 72 kohm); vh then settles by only about 0.64 of its error each
+cycle and had not reached rest within the run, so the bench's ratio there means nothing.
 
 The peak-to-peak ripple on vh is mostly spikes shorter than 100 ps at the transfer edges; one such
 spike of 17 mV for about 50 ps holds 0.2 mV at the reference frequency. The spur bench judges the
@@ -86,16 +94,16 @@ that node brought out as a port, ref held low so that phiP is on and the dump sw
 
 Charge transfer at tt (`scripts/propath_bench.sh transfer tt`): the detector's pulses as a
 tri-state detector makes them (both end 200 ps after the lagging edge), one error every fourth
-cycle. The step with zero error is 8.1 mV, the net charge of the pump's switching transients; the
+cycle. The step with zero error is 10.3 mV, the net charge of the pump's switching transients; the
 table gives the step less that value.
 
 | error (ps) | -303 | -103 | -53 | 47 | 97 | 297 |
 |---|---|---|---|---|---|---|
-| hold-node step (mV) | -58.4 | -18.0 | -8.0 | 10.5 | 19.9 | 55.7 |
+| hold-node step (mV) | -67.6 | -21.5 | -10.0 | 11.3 | 22.0 | 63.1 |
 
-The slope is about 0.19 mV/ps, 72 % of Icp/Cs x Cs/(Cs+Ch) = 0.267 mV/ps. The pump output's own
-capacitance (about 40 fF, dumped every cycle) and the top plate's switch junctions (about 70 fF,
-which share with Ch) take the rest, so the loop model must use the measured transfer.
+The slope is about 0.22 mV/ps, 83 % of Icp/Cs x Cs/(Cs+Ch) = 0.262 mV/ps at the measured 157 uA.
+The pump output's own 40 fF, dumped every cycle, takes 9 %; the loop model must use the measured
+transfer in any case.
 
 ![phases](plots/propath_phases_tt.png)
 ![transfer](plots/propath_transfer_tt.png)
@@ -119,5 +127,7 @@ sweep about 2 s (hand runs).
 - No layout, extraction or mismatch samples yet; the pump mismatch above is systematic only.
 - Icp at vcm moves -8 % (slow) to +7 % (fast) with the pump reference and the mirror, and up and dn
   part by 6 to 8 % at vcm +- 0.2 V from the sources' output resistance; cascodes would cost compliance.
-- phiR is 0.52 ns at the fast corner and 125 C with 1.14 V, about two time constants of the reset
-  switches, so part of the previous sample stays on Cs there.
+- phiR is 0.52 to 0.87 ns, about two time constants of the reset switches, so part of the previous
+  sample stays on Cs (hold pole 0.43 at tt against 1/3).
+- At the slow corner taken to -40 C the mid-rail switches lose most of their overdrive and both the
+  transfer and the reset are far from settled; bootstrapped switch gates are the likely remedy.
