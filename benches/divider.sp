@@ -43,12 +43,12 @@ CL31 fb31 0 10f
 .tran 4p 56n
 
 * MEASUREMENTS
+* Edges are found by vector arithmetic on the waveforms, not by .meas: a divider that stops
+* toggling gives edge times of 1 s or 0 s, which fail the rows, and no measure can fail.
 * Start-up (bias of the input stage, counter ring) is over by 14 ns; four fb periods follow.
-* Every edge time starts from a value that fails the rows (periods of 1 ns, negative high
-* time), so a divider that stops toggling reads as an error and never divides by zero.
 * The fb edge delay is traced back stage by stage (counter clock, prescaler output, prescaler
 * clock, the three differential input stages) to the tank zero crossing that started it. Each
-* search window is longer than its stage's delay and shorter than the next edge of that node.
+* window is longer than its stage's delay and shorter than the period of that node.
 .control
 run
 meas tran vsup avg v(vdd32) from=1n to=2n
@@ -57,13 +57,19 @@ meas tran ts1 when vsrc=0 rise=10
 meas tran ts2 when vsrc=0 rise=110
 let tin = (ts2 - ts1)/100
 let vmid = vsup/2
+let nt = length(time)
+let tt = time
+let ta = tt[0,nt-2]
+let tb = tt[1,nt-1]
 let vin = v(clkp) - v(clkn)
+let fbs32 = v(fb32)
+let fbs31 = v(fb31)
 let ckc32 = v(xd32.xcnt.ck)
 let ckc31 = v(xd31.xcnt.ck)
-let ckp32 = v(xd32.xpre.ck)
-let ckp31 = v(xd31.xpre.ck)
 let pout32 = v(xd32.pout)
 let pout31 = v(xd31.pout)
+let ckp32 = v(xd32.xpre.ck)
+let ckp31 = v(xd31.xpre.ck)
 let cdf32 = v(xd32.xpre.cp) - v(xd32.xpre.cn)
 let cdf31 = v(xd31.xpre.cp) - v(xd31.xpre.cn)
 let bdf32 = v(xd32.xpre.bp) - v(xd32.xpre.bn)
@@ -71,24 +77,34 @@ let bdf31 = v(xd31.xpre.bp) - v(xd31.xpre.bn)
 let adf32 = v(xd32.xpre.ap) - v(xd32.xpre.an)
 let adf31 = v(xd31.xpre.ap) - v(xd31.xpre.an)
 foreach n 32 31
-  let t1 = 1n
-  let t2 = 2n
-  let t3 = 3n
-  let t4 = 4n
-  let t5 = 5n
-  let f1 = 0
-  let f2 = 0
-  let f3 = 0
-  let f4 = 0
-  meas tran t1 when v(fb$n)=$&vmid rise=1 td=14n
-  meas tran t2 when v(fb$n)=$&vmid rise=2 td=14n
-  meas tran t3 when v(fb$n)=$&vmid rise=3 td=14n
-  meas tran t4 when v(fb$n)=$&vmid rise=4 td=14n
-  meas tran t5 when v(fb$n)=$&vmid rise=5 td=14n
-  meas tran f1 when v(fb$n)=$&vmid fall=1 td=$&t1
-  meas tran f2 when v(fb$n)=$&vmid fall=1 td=$&t2
-  meas tran f3 when v(fb$n)=$&vmid fall=1 td=$&t3
-  meas tran f4 when v(fb$n)=$&vmid fall=1 td=$&t4
+
+* fb edges
+  let s = fbs$n
+  let xa = s[0,nt-2]
+  let xb = s[1,nt-1]
+  let te = ta + (vmid - xa)/(xb - xa + (xb eq xa))*(tb - ta)
+  let up = (xa lt vmid) and (xb ge vmid)
+  let dn = (xa ge vmid) and (xb lt vmid)
+  let m = up and (te gt 14n)
+  let t1 = vecmin(te*m + (1 - m))
+  let m = up and (te gt (t1 + 1p))
+  let t2 = vecmin(te*m + (1 - m))
+  let m = up and (te gt (t2 + 1p))
+  let t3 = vecmin(te*m + (1 - m))
+  let m = up and (te gt (t3 + 1p))
+  let t4 = vecmin(te*m + (1 - m))
+  let m = up and (te gt (t4 + 1p))
+  let t5 = vecmin(te*m + (1 - m))
+  let m = dn and (te gt (t1 + 1p))
+  let f1 = vecmin(te*m + (1 - m))
+  let m = dn and (te gt (t2 + 1p))
+  let f2 = vecmin(te*m + (1 - m))
+  let m = dn and (te gt (t3 + 1p))
+  let f3 = vecmin(te*m + (1 - m))
+  let m = dn and (te gt (t4 + 1p))
+  let f4 = vecmin(te*m + (1 - m))
+
+* ratio and duty
   let per = vector(4)
   let per[0] = t2 - t1
   let per[1] = t3 - t2
@@ -102,7 +118,7 @@ foreach n 32 31
   let cycles = per/tin
   let ratio_error = vecmax(abs(floor(cycles + 0.5) - $n))
   print ratio_error
-  let duty = 100*hi/per
+  let duty = 100*hi/(per + (per eq 0))
   let dlo = vecmin(duty)
   let dhi = vecmax(duty)
   let fb_duty_pct = dhi
@@ -112,29 +128,54 @@ foreach n 32 31
   print fb_duty_pct
   let fb_period_ns = mean(per)*1e9
   print fb_period_ns
-  let tc = 0
-  let tq = 0
-  let tp = 0
-  let tcd = 0
-  let tbd = 0
-  let tad = 0
-  let tx = 0
-  let tw = t3 - 0.45n
-  meas tran tc when ckc$n=$&vmid rise=1 td=$&tw
-  let tw = tc - tin/2
-  meas tran tq when pout$n=$&vmid fall=1 td=$&tw
-  let tw = tq - tin
-  meas tran tp when ckp$n=$&vmid rise=1 td=$&tw
-  let tw = tp - tin/2
-  meas tran tcd when cdf$n=0 fall=1 td=$&tw
-  let tw = tcd - tin/2
-  meas tran tbd when bdf$n=0 rise=1 td=$&tw
-  let tw = tbd - tin/2
-  meas tran tad when adf$n=0 fall=1 td=$&tw
-  let tw = tad - tin/2
-  meas tran tx when vin=0 rise=1 td=$&tw
+
+* fb edge delay from the tank crossing
+  let s = ckc$n
+  let xa = s[0,nt-2]
+  let xb = s[1,nt-1]
+  let te = ta + (vmid - xa)/(xb - xa + (xb eq xa))*(tb - ta)
+  let m = (xa lt vmid) and (xb ge vmid) and (te lt t3) and (te gt t3 - 0.45n)
+  let tc = vecmax(te*m)
+  let s = pout$n
+  let xa = s[0,nt-2]
+  let xb = s[1,nt-1]
+  let te = ta + (vmid - xa)/(xb - xa + (xb eq xa))*(tb - ta)
+  let m = (xa ge vmid) and (xb lt vmid) and (te lt tc) and (te gt tc - tin/2)
+  let tq = vecmax(te*m)
+  let s = ckp$n
+  let xa = s[0,nt-2]
+  let xb = s[1,nt-1]
+  let te = ta + (vmid - xa)/(xb - xa + (xb eq xa))*(tb - ta)
+  let m = (xa lt vmid) and (xb ge vmid) and (te lt tq) and (te gt tq - tin)
+  let tp = vecmax(te*m)
+  let s = cdf$n
+  let xa = s[0,nt-2]
+  let xb = s[1,nt-1]
+  let te = ta - xa/(xb - xa + (xb eq xa))*(tb - ta)
+  let m = (xa ge 0) and (xb lt 0) and (te lt tp) and (te gt tp - tin/2)
+  let tcd = vecmax(te*m)
+  let s = bdf$n
+  let xa = s[0,nt-2]
+  let xb = s[1,nt-1]
+  let te = ta - xa/(xb - xa + (xb eq xa))*(tb - ta)
+  let m = (xa lt 0) and (xb ge 0) and (te lt tcd) and (te gt tcd - tin/2)
+  let tbd = vecmax(te*m)
+  let s = adf$n
+  let xa = s[0,nt-2]
+  let xb = s[1,nt-1]
+  let te = ta - xa/(xb - xa + (xb eq xa))*(tb - ta)
+  let m = (xa ge 0) and (xb lt 0) and (te lt tbd) and (te gt tbd - tin/2)
+  let tad = vecmax(te*m)
+  let s = vin
+  let xa = s[0,nt-2]
+  let xb = s[1,nt-1]
+  let te = ta - xa/(xb - xa + (xb eq xa))*(tb - ta)
+  let m = (xa lt 0) and (xb ge 0) and (te lt tad) and (te gt tad - tin/2)
+  let tx = vecmax(te*m)
   let fb_delay_ns = (t3 - tx)*1e9
   print fb_delay_ns
+
+* supply
   meas tran idd avg i(v$n) from=14n to=56n
   let power_mw = -idd*vsup*1e3
   print power_mw

@@ -37,11 +37,13 @@ XM18 mcb mc vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=
 * The flop inverts, so o1 = /Q1 takes a1 = Q1 + Q2*mc at the rising edge and no gate sits in
 * its loop. The mc branch (XM21, XM22) has no clock device: it conducts only while Q2 is high,
 * where a1 must be high anyway, and keeping it out of a three-high stack is what lets the
-* divide-by-3 loop reach 4.3 GHz at the slow corner.
-XM19 u1 ck vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; precharge a1
-XM20 a1 o1 u1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM21 u2 o2 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM22 a1 mcb u2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* divide-by-3 loop reach 4.3 GHz at the slow corner. o1 and o2 drive the devices next to the
+* rail, not a1: o1 floats low while the clock is low, and a1's rise coupled through a drain
+* on a1 lifted it by 0.4 V and cost the divide-by-2 loop its margin.
+XM19 a1 ck u1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u         ; precharge a1
+XM20 u1 o1 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM21 u2 mcb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM22 a1 o2 u2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XM23 a1 o1 d1 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XM24 d1 o2 vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XM25 d1 mcb vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -72,7 +74,7 @@ XM42 f2 b2 vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.6
 * out = /Q1: it falls once a prescaler cycle, and the counter clocks on its inverse.
 XM43 q1x o1 vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XM44 q1x o1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XM45 out q1x vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XM45 out q1x vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u    ; counter clock inverter, ~15 fF
 XM46 out q1x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * WIRE ESTIMATES
