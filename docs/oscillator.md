@@ -1,0 +1,102 @@
+# Oscillator
+
+The oscillator is a complementary cross-coupled LC oscillator on a 2.0 nH differential coil. Its
+tank holds a 5-bit binary coarse bank of switched cmim pairs, a fine bank of 255 unit MOS
+capacitors plus one dither unit, and an AC-coupled inversion-mode varactor on the proportional
+path's hold node (vh). An AC-coupled, self-biased inverter chain turns the tank swing into the
+output clock. A higher coarse or fine code always gives a higher frequency, and so does a higher
+vh.
+
+Every figure on this page is from the schematic (transistors with junction areas and estimated
+wire loads) unless it is marked otherwise. Nothing here has been drawn or extracted.
+
+## Cells
+
+| cell | ports | contents |
+|---|---|---|
+| vco | vh c0..c4 f0..f7 dith itail en tankp tankn vdd vss | coil, core, banks, varactor and its bias; defines the fine groups |
+| vco_core | tankp tankn itail en vdd vss | NMOS 2 x 64/0.26 um, PMOS 2 x 96/0.26 um, tail mirror 32:1 from the 100 uA diode on itail |
+| coarse_unit | tankp tankn b vdd vss | 2 x 24 fF cmim, 6/0.13 um NMOS switch driven by an inverter of b, plates biased from b through 100 kohm rhigh |
+| fine_unit | tankp tankn b vdd vss | 2 x NMOS 0.4/0.28 um, gates on the tank, source and drain on b |
+| pvar | vh tankp tankn vss | 2 x NMOS 13/0.5 um (rfmode=1), source and drain on vh |
+| outbuf | tankp tankn clk_out vdd vss | 96 fF coupling, first inverter 4/8 um with 20 kohm rppd feedback, then 8/16 and 16/32 um; replica first stage on tankn |
+
+Code inputs are logic levels from kit buffers. b high removes a unit's capacitance: in a coarse
+unit it opens the switch and lifts both plates to vdd, and in a fine unit it depletes the
+channel. Bit ci drives 2^i coarse units, and bit fi drives a group of 2^i fine units built from
+nested groups (fine_g1 .. fine_g128); no instance carries m=.
+
+The coil is a pi model: 2.0 nH with 5.0 ohm in series (Q = 10 at 4 GHz) and 30 fF to the
+substrate at each port through 300 ohm. A 57 fF cmim across the tank places the bands. The
+varactor gates see the tank through 294 fF cmim and sit at 0.875 vdd, set by an rhigh divider,
+so that the swing crosses the varactor's C-V step near its middle at every corner.
+
+`en` low turns the tail off: the tail gate is switched from the diode to vss.
+
+## Figures
+
+Tank bench (`benches/tank.py`) at band 16 for the gains, the output buffer into 100 fF plus a
+kit inverter, two kit inverters and 5 fF a side standing for the prescaler input.
+
+| figure | tt | slow | fast | limit or target |
+|---|---|---|---|---|
+| fmin (GHz), band 0, fine 0 | 3.501 | 3.508 | 3.472 | at most 3.86 |
+| fmax (GHz), band 31, fine 255, dither on | 4.455 | 4.553 | 4.336 | at least 4.04 |
+| least band overlap (share of a band) | 0.900 | 0.878 | 0.923 | at least 0.3334 |
+| code sense (1 = every band and fine bit goes up) | 1 | 1 | 1 | 1 |
+| mean coarse step (MHz) | 21.6 | 24.8 | 18.1 | about 22 |
+| Kf (MHz a fine unit) | 0.85 | 0.80 | 0.93 | 1.0 +-30 % |
+| dither unit (MHz), band 31 | 1.26 | 1.23 | 1.27 |  |
+| Kvp (MHz/V) at vh = 0.6 V | 104.6 | 111.5 | 101.1 | about 100 |
+| coarse step ratios b1..b4 | 2.01..2.13 | 2.02..2.14 | 2.02..2.11 | 2.0 +-10 % |
+| fine step ratios b1..b7 | 1.98..2.04 | 1.98..2.04 | 1.99..2.03 | 2.0 +-10 % |
+| clk_out duty (%) | 50.6 | 52.8 | 50.2 | 45..55 |
+| least differential swing over the band runs (V peak) | 0.95 | 0.73 | 1.07 | at least 0.8 |
+| core and bias leg (mW) | 2.7 | 2.1 | 3.4 | about 4 |
+| output buffer (mW) | 1.9 | 1.5 | 2.2 | about 4 |
+
+Run with `signoff sim signoff/wakto.toml tank --corner tt` (slow, fast), or `make tank
+CORNER=slow`. The bench runs 75 decks of about 11..13 s each, 14 to 16 minutes a corner on one
+thread (919 s at tt, 822 s at slow, 958 s at fast).
+
+The least swing at the slow corner, 0.73 V in band 0, is below the 0.8 V target; in band 16 it
+is 0.83 V. A tail mirror of 40:1 raises it only to 0.78 V (hand run), since the tail is already
+near triode, so the fix needs more headroom in the core and is open.
+
+Each band's fine span (about 170 MHz in band 0 to 280 MHz in band 31 at tt) is far wider than
+the band step of about 22 MHz, so adjacent bands overlap by 0.90 of a band. The band search runs
+with the fine code at 128, where bands 0 and 31 sit about 85 and 140 MHz above fmin and
+below fmax. The binary step ratios of the coarse bank rise to 2.13 for bit 4 because the
+frequency is a convex function of the capacitance removed; each ratio stays within 10 % of 2.
+
+Power is 2.7 mW for the core and its bias leg and 1.9 mW for the output buffer at tt, below the
+4 mW budgets. The tank's loss (Q about 8 with the banks, an estimate) makes the swing voltage limited near
+2 mA, so more tail current would not raise it (see `docs/notes/vco-tail-headroom.md`).
+
+![Bands at tt](plots/tuning_tt.png)
+
+The same plot at the slow and fast corners is in `plots/tuning_slow.png` and
+`plots/tuning_fast.png`.
+
+## Measurement
+
+Each deck starts the tank from `.ic` with +-40 mV about 0.65 V, runs 16 cycles with a step of
+5 ps (trap), and takes the frequency from the rising zero crossings of v(tankp)-v(tankn) over the
+last 10 cycles. The small imbalance matters because the coil is a DC short (see
+`docs/notes/vco-tank-start.md`). At tt a 30-cycle run reads within 0.04 % of a 16-cycle run and gives the
+same fine step within 0.01 MHz. The gains are measured at band 16: Kf over the whole fine span, Kvp from
+vh = 0.5 V to 0.7 V at fine code 128. The dither step is taken in the top band. The duty is the
+share of each clk_out period above vdd/2 over the last 10 cycles at band 16, fine code 128.
+
+`model/wakto/tank.py` writes the deck (`deck`) and reads the frequency (`frequency`); the loop's
+oscillator fit uses the same functions.
+
+## Not done
+
+- The swing at the slow corner falls below 0.8 V in the lowest bands (above).
+- Phase noise and the impulse sensitivity function have not been simulated.
+- No mismatch run: the banks' step ratios are from nominal devices.
+- The blocks have not been run at the crossings of the corners (slow and cold, fast and hot at
+  low supply).
+- The tail current reference is an ideal 100 uA source in the tank bench; the bias block replaces
+  it in the loop.
