@@ -83,8 +83,8 @@ The same plot at the slow and fast corners is in `plots/tuning_slow.png` and
 Each deck starts the tank from `.ic` with +-40 mV about 0.65 V, runs 16 cycles with a step of
 5 ps (trap), and takes the frequency from the rising zero crossings of v(tankp)-v(tankn) over the
 last 10 cycles. The small imbalance matters because the coil is a DC short (see
-`docs/notes/vco-tank-start.md`). At tt a 30-cycle run reads within 0.04 % of a 16-cycle run and gives the
-same fine step within 0.01 MHz. The gains are measured at band 16: Kf over the whole fine span, Kvp from
+`docs/notes/vco-tank-start.md`). At tt a 30-cycle run reads within 0.04 % of a 16-cycle
+run and gives the same fine step within 0.01 MHz. The gains are measured at band 16: Kf over the whole fine span, Kvp from
 vh = 0.5 V to 0.7 V at fine code 128. The dither step is taken in the top band. The duty is the
 share of each clk_out period above vdd/2 over the last 10 cycles at band 16, fine code 128.
 
