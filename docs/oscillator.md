@@ -31,6 +31,10 @@ substrate at each port through 300 ohm. A 57 fF cmim across the tank places the 
 varactor gates see the tank through 294 fF cmim and sit at 0.875 vdd, set by an rhigh divider,
 so that the swing crosses the varactor's C-V step near its middle at every corner.
 
+The varactor loads vh with 126 fF at tt (118 fF slow, 137 fF fast), the charge that a 20 mV
+step of vh draws while the tank oscillates at band 16, fine code 128 (hand runs of the tank deck
+without its hold capacitor, not part of the bench). This capacitance is part of Ch.
+
 `en` low turns the tail off: the tail gate is switched from the diode to vss.
 
 ## Figures
