@@ -16,38 +16,36 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def fits(folder, ratios):
+def fits(folder, ratios, vcm):
     """The oscillator fitted for each ratio, side by side (one ngspice thread each)."""
     with ThreadPoolExecutor(len(ratios)) as pool:
-        return dict(zip(ratios, pool.map(lambda ratio: oscfit.fit(folder, ratio), ratios)))
+        return dict(zip(ratios, pool.map(lambda ratio: oscfit.fit(folder, ratio, vcm), ratios)))
 
 
 def report_fit(fit):
-    print(f"* N = {fit.ratio}: band {fit.coarse}, fine {fit.code0:.3f}, Kf {fit.kf / 1e6:.4f} MHz, "
+    print(f"* N = {fit.ratio}: vcm {fit.vcm:.4f} V, band {fit.coarse}, fine {fit.code0:.3f}, Kf {fit.kf / 1e6:.4f} MHz, "
           f"Kvp {fit.kvp / 1e6:.2f} MHz/V, curvature {fit.kvp2 / 1e6:.2f} MHz/V^2")
 
 
 def spe(folder, vdd):
-    fit = oscfit.gains(folder, 32)
+    fit = oscfit.gains(folder, 32, oscfit.vcm_level(folder))
     report_fit(fit)
-    vtank = oscfit.dc_level(folder, fit.coarse, round(fit.code0))
-    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, vtank, start_error=0.05e-9, cycles=SETTLING_CYCLES)
+    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, start_error=0.05e-9, cycles=SETTLING_CYCLES)
     say("phase_error_ps", settle.balance(errors, LAST_CYCLES) * 1e12)
     say("phase_spread_ps", float(errors[-LAST_CYCLES:].std()) * 1e12)
 
 
 def loop(folder, vdd, name):
     started = time.time()
-    found = fits(folder, [32, 31])
+    found = fits(folder, [32, 31], oscfit.vcm_level(folder))
     for fit in found.values():
         report_fit(fit)
-    vtank = {ratio: oscfit.dc_level(folder, fit.coarse, round(fit.code0)) for ratio, fit in found.items()}
 
     def settling(ratio):
-        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, vtank[ratio], cycles=SETTLING_CYCLES)
+        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, cycles=SETTLING_CYCLES)
 
     def ten(ratio):
-        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, vtank[ratio], PLANTED[ratio])
+        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio])
 
     with ThreadPoolExecutor(2) as pool:
         settled = dict(zip((32, 31), pool.map(settling, (32, 31))))

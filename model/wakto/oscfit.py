@@ -3,18 +3,19 @@
 import dataclasses
 
 from . import tank
-from .ngspice import SimulationError
+from .ngspice import SimulationError, run, values
 
 REFERENCE_HZ = 125e6
-VCM = 0.6
 FINE_MID = 128
+FIT_CYCLES = 16
 
 
 @dataclasses.dataclass
 class Fit:
-    """f = fc + kf*(code - code0) + kvp*(vh - vcm) + kvp2*(vh - vcm)**2 about the preset band."""
+    """f = fc + kf*(code - code0) + kvp*(vh - vcm) + kvp2*(vh - vcm)**2 about the preset band, vcm being the bias block's."""
 
     ratio: int
+    vcm: float
     coarse: int
     code0: float
     fc: float
@@ -23,24 +24,44 @@ class Fit:
     kvp2: float
 
     def frequency(self, code, vh):
-        dv = vh - VCM
+        dv = vh - self.vcm
         return self.fc + self.kf * (code - self.code0) + self.kvp * dv + self.kvp2 * dv ** 2
 
 
-def dc_level(folder, coarse, fine):
-    """Mean tank voltage over the last cycles: where the varactor's tank side sits in the settling run."""
-    table = tank.simulate(folder, f"dc_c{coarse}_f{fine}", coarse, fine, 0, VCM)
-    last = table["time"] > table["time"][-1] * 0.6
-    return float(((table["v(tankp)"] + table["v(tankn)"])[last]).mean() / 2)
+def measure(folder, name, coarse, fine, vh):
+    """Tank frequency from a 16-cycle run, as the tank bench takes it."""
+    return tank.frequency(folder, name, coarse, fine, 0, vh, cycles=FIT_CYCLES)
 
 
-def band(folder, target, tag):
+def vcm_level(folder):
+    """The bias block's vcm at the corner: where vh rests while the proportional path is off, as in the fine search."""
+    log = run(folder, "vcm", f"""
+.include "{tank.stdcells()}"
+vsup vdd 0 {{vdd}}
+xen en vdd 0 sg13g2_tiehi
+xbias en ibias_cp ibias_vco vcm vdd 0 bias
+xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xvcoload ibias_vco ibias_vco 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=0.95p ps=10.68u pd=5.38u
+.op
+.control
+run
+let vcm_level = v(vcm)
+print vcm_level
+.endc
+""")
+    level = values(log).get("vcm_level")
+    if level is None or not 0.3 < level < 0.9:
+        raise SimulationError(f"the bias block's vcm is {level} V at this corner; see vcm.log")
+    return level
+
+
+def band(folder, target, vcm, tag):
     """The coarse band whose fine-bank middle lies nearest the target: a binary search, then its neighbours."""
     measured = {}
 
     def at(coarse):
         if coarse not in measured:
-            measured[coarse] = tank.frequency(folder, f"{tag}_c{coarse}", coarse, FINE_MID, 0, VCM)
+            measured[coarse] = measure(folder, f"{tag}_c{coarse}", coarse, FINE_MID, vcm)
         return measured[coarse]
 
     low, high = 0, 31
@@ -54,26 +75,26 @@ def band(folder, target, tag):
     return min(near, key=lambda coarse: abs(at(coarse) - target)), measured
 
 
-def gains(folder, ratio, coarse=16, tag=None):
+def gains(folder, ratio, vcm, coarse=16, tag=None):
     """Fine and varactor gains in one band, for a bench that needs the loop gain but not the band."""
     tag = tag or f"gain{ratio}"
-    middle = tank.frequency(folder, f"{tag}_fc", coarse, FINE_MID, 0, VCM)
-    up = tank.frequency(folder, f"{tag}_fup", coarse, FINE_MID + 32, 0, VCM)
-    high = tank.frequency(folder, f"{tag}_vhi", coarse, FINE_MID, 0, VCM + 0.1)
-    low = tank.frequency(folder, f"{tag}_vlo", coarse, FINE_MID, 0, VCM - 0.1)
+    middle = measure(folder, f"{tag}_fc", coarse, FINE_MID, vcm)
+    up = measure(folder, f"{tag}_fup", coarse, FINE_MID + 32, vcm)
+    high = measure(folder, f"{tag}_vhi", coarse, FINE_MID, vcm + 0.1)
+    low = measure(folder, f"{tag}_vlo", coarse, FINE_MID, vcm - 0.1)
     kf = (up - middle) / 32
     if kf <= 0:
         raise SimulationError(f"fine code 160 does not raise the frequency over 128 in band {coarse}")
-    return Fit(ratio, coarse, FINE_MID, ratio * REFERENCE_HZ, kf, (high - low) / 0.2, (high + low - 2 * middle) / (2 * 0.1 ** 2))
+    return Fit(ratio, vcm, coarse, FINE_MID, ratio * REFERENCE_HZ, kf, (high - low) / 0.2, (high + low - 2 * middle) / (2 * 0.1 ** 2))
 
 
-def fit(folder, ratio, tag=None):
+def fit(folder, ratio, vcm, tag=None):
     """Band, fine gain and varactor gain at the preset code that puts the oscillator on ratio*fref."""
     tag = tag or f"fit{ratio}"
     target = ratio * REFERENCE_HZ
-    coarse, measured = band(folder, target, tag)
+    coarse, measured = band(folder, target, vcm, tag)
     middle = measured[coarse]
-    up = tank.frequency(folder, f"{tag}_fup", coarse, FINE_MID + 32, 0, VCM)
+    up = measure(folder, f"{tag}_fup", coarse, FINE_MID + 32, vcm)
     kf = (up - middle) / 32
     if kf <= 0:
         raise SimulationError(f"fine code 160 does not raise the frequency over 128 in band {coarse} ({middle:.6g} -> {up:.6g} Hz)")
@@ -81,10 +102,10 @@ def fit(folder, ratio, tag=None):
     if not 8 <= code <= 247:
         raise SimulationError(f"band {coarse} needs fine code {code:.1f} for {target / 1e9:.4f} GHz, outside its span")
     near = round(code)
-    fc = tank.frequency(folder, f"{tag}_fc", coarse, near, 0, VCM)
-    high = tank.frequency(folder, f"{tag}_vhi", coarse, near, 0, VCM + 0.1)
-    low = tank.frequency(folder, f"{tag}_vlo", coarse, near, 0, VCM - 0.1)
+    fc = measure(folder, f"{tag}_fc", coarse, near, vcm)
+    high = measure(folder, f"{tag}_vhi", coarse, near, vcm + 0.1)
+    low = measure(folder, f"{tag}_vlo", coarse, near, vcm - 0.1)
     kvp = (high - low) / 0.2
     kvp2 = (high + low - 2 * fc) / (2 * 0.1 ** 2)
     code0 = near + (target - fc) / kf
-    return Fit(ratio, coarse, code0, target, kf, kvp, kvp2)
+    return Fit(ratio, vcm, coarse, code0, target, kf, kvp, kvp2)

@@ -9,7 +9,7 @@ PERIOD = 8e-9
 FINE_NETS = [f"f{bit}" for bit in range(8)] + ["dith"]
 
 
-def deck(fit, vvp, theta, cycles, vtank):
+def deck(fit, vvp, theta, cycles):
     """Deck body of the settling run. The reference's first rising edge comes at 2 ns."""
     stop = cycles * PERIOD + 2e-9
     return f"""
@@ -32,14 +32,15 @@ xbb fb ref early earlyb vdd 0 bbflop
 cbbq early 0 5f
 xprop up upb dn dnb ref en vcm vh ibias_cp vdd 0 propath
 
-* VARACTOR ON THE HOLD NODE; ITS TANK SIDE SITS AT THE TANK'S DC LEVEL
-xpvar vh tankp tankn 0 pvar
-vtankp tankp 0 {vtank:.4f}
-vtankn tankn 0 {vtank:.4f}
+* VARACTOR ON THE HOLD NODE
+* Its gates sit at the vco level's coupling bias of 0.875 vdd; the tank swing on them is left out.
+xpvar vh varp varn 0 pvar
+vvarp varp 0 {{0.875*vdd}}
+vvarn varn 0 {{0.875*vdd}}
 
 * PHASE-DOMAIN OSCILLATOR AND DIVIDER
 xosc vh {' '.join(FINE_NETS)} fb vdd 0 phase_osc fc={fit.fc:.9e} ratio={fit.ratio} fref=125e6 kf={fit.kf:.6e}
-+ code0={fit.code0:.6f} kvp={fit.kvp:.6e} kvp2={fit.kvp2:.6e} vcm=0.6 theta={theta:.6f} vlogic={{vdd}}
++ code0={fit.code0:.6f} kvp={fit.kvp:.6e} kvp2={fit.kvp2:.6e} vcm={fit.vcm:.5f} theta={theta:.6f} vlogic={{vdd}}
 cfb fb 0 10f
 
 {controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS)}
@@ -76,16 +77,18 @@ def balance(errors, last=100):
     return float(np.mean(errors[-last:]))
 
 
-def simulate(folder, name, fit, vdd, vtank, start_error=0.2e-9, cycles=200, ki=2):
-    """Run the settling run started start_error late; returns (table, reference edges, errors)."""
-    vvp = controller.compile_controller(folder / name, fit.code0, ki=ki)
+def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, ki=2, acq_cycles=256):
+    """Run the settling run started start_error late; returns (table, reference edges, errors).
+
+    The controller starts as it enters tracking: KI times 64 for acq_cycles, then KI."""
+    vvp = controller.compile_controller(folder / name, fit.code0, ki=ki, acq_cycles=acq_cycles)
     theta = -125e6 * (2e-9 + start_error)
     for attempt in range(2):
         # The refbuf and buffer delays move the first error: a short run measures it, and theta is corrected.
-        run(folder / name, "aim", deck(fit, vvp, theta, 4, vtank))
+        run(folder / name, "aim", deck(fit, vvp, theta, 4))
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
         theta -= 125e6 * (start_error - errors[0])
-    run(folder / name, "settle", deck(fit, vvp, theta, cycles, vtank), minutes=40)
+    run(folder / name, "settle", deck(fit, vvp, theta, cycles), minutes=40)
     table = read_table(folder / name / "settle.txt")
     reference, errors = phase_errors(table, vdd)
     return table, reference, errors

@@ -62,18 +62,15 @@ xden en vdd vdd 0 sg13g2_buf_1
 xvco vh c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 dith itail en tankp tankn vddc 0 vco
 
 * LOADS
-* The output buffer drives 100 fF and a kit inverter; two kit inverters and 5 fF a side stand for
-* the prescaler's input.
+* The output buffer drives 100 fF and a kit inverter; the prescaler itself loads the tank, dividing
+* by 2, with its output loaded like the counter's clock input.
 xbuf tankp tankn clk_out vddo 0 outbuf
 cclk clk_out 0 100f
 xclk clk_next clk_out vdd 0 sg13g2_inv_1
-xpsp psp tankp vdd 0 sg13g2_inv_2
-xpsn psn tankn vdd 0 sg13g2_inv_2
-cpsp tankp 0 5f
-cpsn tankn 0 5f
 cnext clk_next 0 2f
-cpso psp 0 2f
-cpsn2 psn 0 2f
+xmc mc vdd 0 sg13g2_tielo
+xpre tankp tankn mc pre_out vdd 0 tspc23
+cpre pre_out 0 10f
 
 * START
 * The coil is a DC short, so the imbalance sets its starting current (kick/2.5 ohm): +-40 mV

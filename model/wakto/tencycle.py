@@ -11,7 +11,7 @@ WRONG_WAY = 5e-12
 LEVELS = ("vco", "divider", "wakto")
 
 
-def deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, vtank):
+def deck(fit, vvp, ndiv31, ref_delay, pp_on, stop):
     """Deck body: the whole IP with the controller; pp_on None keeps the proportional path off."""
     coarse = [f"xtie_c{bit} c{bit} vdig 0 {'sg13g2_tiehi' if fit.coarse >> bit & 1 else 'sg13g2_tielo'}" for bit in range(5)]
     enable = (f"vpp ppsrc 0 pwl(0 0 {pp_on:.4e} 0 {pp_on + 100e-12:.4e} {{vdd}})\nxppbuf pp_en ppsrc vdig 0 sg13g2_buf_1"
@@ -37,7 +37,8 @@ xoutload clk_load clk_out vdig 0 sg13g2_inv_1
 
 {controller.reset_lines('vdig')}
 {controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS).replace(' vdd 0 sg13g2_buf_1', ' vdig 0 sg13g2_buf_1')}
-.ic v(xtop.tankp)={vtank + 0.3:.3f} v(xtop.tankn)={vtank - 0.3:.3f}
+* The coil is a DC short: a small imbalance starts the tank near its final amplitude.
+.ic v(xtop.tankp)=0.69 v(xtop.tankn)=0.61
 .tran 2p {stop:.4e} 0 5p
 .control
 set wr_singlescale
@@ -66,11 +67,11 @@ def power_mw(time, current, vdd, start, stop):
     return float(-np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * vdd * 1e3)
 
 
-def simulate(folder, name, fit, ndiv31, vdd, vtank, planted, cycles=10):
+def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10):
     """Open-loop aim run, then the closed run; returns the figures and the closed run's table."""
     work = folder / name
     vvp = controller.compile_controller(work, fit.code0)
-    run(work, "aim", deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9, vtank), minutes=30, levels=LEVELS)
+    run(work, "aim", deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9), minutes=30, levels=LEVELS)
     aim = read_table(work / "tencycle.txt")
     feedback = edges.crossings(aim["time"], aim["v(fb)"], vdd / 2)
     reference = edges.crossings(aim["time"], aim["v(ref)"], vdd / 2)
@@ -86,7 +87,7 @@ def simulate(folder, name, fit, ndiv31, vdd, vtank, planted, cycles=10):
         ref_delay -= PERIOD
     pp_on = first - planted - 2.6e-9
     stop = first + (cycles + 0.6) * period
-    run(work, "closed", deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, vtank), minutes=45, levels=LEVELS)
+    run(work, "closed", deck(fit, vvp, ndiv31, ref_delay, pp_on, stop), minutes=45, levels=LEVELS)
     table = read_table(work / "tencycle.txt")
     reference = edges.crossings(table["time"], table["v(ref)"], vdd / 2)
     feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
