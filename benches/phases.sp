@@ -6,8 +6,8 @@ Wakto proportional path: non-overlap phases, planted charge and hold-node ripple
 .include ../cells/refbuf.spice
 .include ../cells/propath.spice
 .include ../cells/bias.spice
-* a 1 Tohm shunt on every node lets the operating point converge at the slow corner and -40 C
-.options method=trap rshunt=1e12
+* a 10 Gohm shunt on every node lets the operating point converge at the slow corner and -40 C
+.options method=trap rshunt=1e10
 
 * SUPPLIES
 * separate sources only to read each block's power
@@ -16,9 +16,11 @@ vddr vddr 0 {vdd}
 vddp vddp 0 {vdd}
 
 * ENABLES THROUGH KIT BUFFERS
+* propath's en rises at 12 ns, so vh starts from vcm instead of the operating point's arbitrary value
 ven ensrc 0 {vdd}
 xenbias enbias ensrc vdd 0 sg13g2_buf_1
-xenp enp ensrc vdd 0 sg13g2_buf_1
+venp enpsrc 0 pulse(0 {vdd} 12n 100p 100p 1 2)
+xenp enp enpsrc vdd 0 sg13g2_buf_1
 
 * BIAS
 xbias enbias ibcp ibvco vcm vdd 0 bias
@@ -78,12 +80,11 @@ xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 .meas tran vh_max max v(vh) from=40.95n to=48.95n
 .meas tran vh_min min v(vh) from=40.95n to=48.95n
 
-* PLANTED PULSE IN CYCLE 7: HOLD NODE BEFORE AND AFTER THE TRANSFER, AND ONE CYCLE LATER
+* PLANTED PULSE IN CYCLE 7: HOLD NODE (FROM VCM) BEFORE AND AFTER THE TRANSFER, AND ONE CYCLE LATER
 .meas tran upw_s trig v(up) val='vdd/2' rise=1 td=56n targ v(up) val='vdd/2' fall=1 td=56n
-.meas tran vh_before find v(vh) at=58.45n
-.meas tran vcm_before find v(vcm) at=58.45n
-.meas tran vh_after find v(vh) at=62.95n
-.meas tran vh_next find v(vh) at=70.95n
+.meas tran vh_before find par('v(vh)-v(vcm)') at=58.45n
+.meas tran vh_after find par('v(vh)-v(vcm)') at=62.95n
+.meas tran vh_next find par('v(vh)-v(vcm)') at=70.95n
 
 * FIGURES
 .meas tran td_ns param='td_s*1e9'
@@ -106,5 +107,5 @@ xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 .meas tran upwidth_ps param='upw_s*1e12'
 .meas tran dvh_mv param='(vh_after-vh_before)*1e3'
 .meas tran hold_pole param='(vh_next-vh_before)/(vh_after-vh_before)'
-.meas tran vh_offset_mv param='(vh_before-vcm_before)*1e3'
+.meas tran vh_offset_mv param='vh_before*1e3'
 .end

@@ -6,16 +6,18 @@ Wakto proportional path: hold-node step against phase error, both signs
 .include ../cells/refbuf.spice
 .include ../cells/propath.spice
 .include ../cells/bias.spice
-* a 1 Tohm shunt on every node lets the operating point converge at the slow corner and -40 C
-.options method=trap rshunt=1e12
+* a 10 Gohm shunt on every node lets the operating point converge at the slow corner and -40 C
+.options method=trap rshunt=1e10
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * ENABLES THROUGH KIT BUFFERS
+* propath's en rises at 12 ns, so vh starts from vcm instead of the operating point's arbitrary value
 ven ensrc 0 {vdd}
 xenbias enbias ensrc vdd 0 sg13g2_buf_1
-xenp enp ensrc vdd 0 sg13g2_buf_1
+venp enpsrc 0 pulse(0 {vdd} 12n 100p 100p 1 2)
+xenp enp enpsrc vdd 0 sg13g2_buf_1
 
 * BIAS
 xbias enbias ibcp ibvco vcm vdd 0 bias
@@ -36,12 +38,12 @@ cwref ref 0 30f  $ wire estimate
 
 * DETECTOR OUTPUTS THROUGH KIT CELLS
 * as a tri-state detector drives them: the leading input's pulse starts first, both end together
-* 200 ps after the lagging edge; one error every fourth cycle, so vh has settled back in between
-vup upsrc 0 pwl(0 0 40.935n 0 40.965n {vdd} 41.135n {vdd} 41.165n 0 72.935n 0 72.965n {vdd} 73.185n {vdd} 73.215n 0 104.985n 0 105.015n {vdd} 105.185n {vdd} 105.215n 0 136.935n 0 136.965n {vdd} 137.235n {vdd} 137.265n 0 169.035n 0 169.065n {vdd} 169.235n {vdd} 169.265n 0 200.935n 0 200.965n {vdd} 201.435n {vdd} 201.465n 0 233.235n 0 233.265n {vdd} 233.435n {vdd} 233.465n 0)
+* 200 ps after the lagging edge; one error every fourth cycle from cycle 8, so vh has settled back
+vup upsrc 0 pwl(0 0 64.935n 0 64.965n {vdd} 65.135n {vdd} 65.165n 0 96.935n 0 96.965n {vdd} 97.185n {vdd} 97.215n 0 128.985n 0 129.015n {vdd} 129.185n {vdd} 129.215n 0 160.935n 0 160.965n {vdd} 161.235n {vdd} 161.265n 0 193.035n 0 193.065n {vdd} 193.235n {vdd} 193.265n 0 224.935n 0 224.965n {vdd} 225.435n {vdd} 225.465n 0 257.235n 0 257.265n {vdd} 257.435n {vdd} 257.465n 0)
 rup upsrc upin 50
 xup1 upb upin vdd 0 sg13g2_inv_2
 xup2 up upb vdd 0 sg13g2_inv_2
-vdn dnsrc 0 pwl(0 0 40.935n 0 40.965n {vdd} 41.135n {vdd} 41.165n 0 72.985n 0 73.015n {vdd} 73.185n {vdd} 73.215n 0 104.935n 0 104.965n {vdd} 105.185n {vdd} 105.215n 0 137.035n 0 137.065n {vdd} 137.235n {vdd} 137.265n 0 168.935n 0 168.965n {vdd} 169.235n {vdd} 169.265n 0 201.235n 0 201.265n {vdd} 201.435n {vdd} 201.465n 0 232.935n 0 232.965n {vdd} 233.435n {vdd} 233.465n 0)
+vdn dnsrc 0 pwl(0 0 64.935n 0 64.965n {vdd} 65.135n {vdd} 65.165n 0 96.985n 0 97.015n {vdd} 97.185n {vdd} 97.215n 0 128.935n 0 128.965n {vdd} 129.185n {vdd} 129.215n 0 161.035n 0 161.065n {vdd} 161.235n {vdd} 161.265n 0 192.935n 0 192.965n {vdd} 193.235n {vdd} 193.265n 0 225.235n 0 225.265n {vdd} 225.435n {vdd} 225.465n 0 256.935n 0 256.965n {vdd} 257.435n {vdd} 257.465n 0)
 rdn dnsrc dnin 50
 xdn1 dnb dnin vdd 0 sg13g2_inv_2
 xdn2 dn dnb vdd 0 sg13g2_inv_2
@@ -50,37 +52,37 @@ xdn2 dn dnb vdd 0 sg13g2_inv_2
 x1 up upb dn dnb ref enp vcm vh ibcp vdd 0 propath
 xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 
-.tran 5p 242n
+.tran 5p 266n
 
-* HOLD NODE 0.5 NS BEFORE AND 5.5 NS AFTER EACH REFERENCE EDGE; ERROR AS THE PULSE-WIDTH DIFFERENCE
-.meas tran wu_z0 trig v(up) val='vdd/2' rise=1 td=39.95n targ v(up) val='vdd/2' fall=1 td=39.95n
-.meas tran wd_z0 trig v(dn) val='vdd/2' rise=1 td=39.95n targ v(dn) val='vdd/2' fall=1 td=39.95n
-.meas tran b_z0 find v(vh) at=40.45n
-.meas tran a_z0 find v(vh) at=46.45n
-.meas tran wu_p50 trig v(up) val='vdd/2' rise=1 td=71.95n targ v(up) val='vdd/2' fall=1 td=71.95n
-.meas tran wd_p50 trig v(dn) val='vdd/2' rise=1 td=71.95n targ v(dn) val='vdd/2' fall=1 td=71.95n
-.meas tran b_p50 find v(vh) at=72.45n
-.meas tran a_p50 find v(vh) at=78.45n
-.meas tran wu_m50 trig v(up) val='vdd/2' rise=1 td=103.95n targ v(up) val='vdd/2' fall=1 td=103.95n
-.meas tran wd_m50 trig v(dn) val='vdd/2' rise=1 td=103.95n targ v(dn) val='vdd/2' fall=1 td=103.95n
-.meas tran b_m50 find v(vh) at=104.45n
-.meas tran a_m50 find v(vh) at=110.45n
-.meas tran wu_p100 trig v(up) val='vdd/2' rise=1 td=135.95n targ v(up) val='vdd/2' fall=1 td=135.95n
-.meas tran wd_p100 trig v(dn) val='vdd/2' rise=1 td=135.95n targ v(dn) val='vdd/2' fall=1 td=135.95n
-.meas tran b_p100 find v(vh) at=136.45n
-.meas tran a_p100 find v(vh) at=142.45n
-.meas tran wu_m100 trig v(up) val='vdd/2' rise=1 td=167.95n targ v(up) val='vdd/2' fall=1 td=167.95n
-.meas tran wd_m100 trig v(dn) val='vdd/2' rise=1 td=167.95n targ v(dn) val='vdd/2' fall=1 td=167.95n
-.meas tran b_m100 find v(vh) at=168.45n
-.meas tran a_m100 find v(vh) at=174.45n
-.meas tran wu_p300 trig v(up) val='vdd/2' rise=1 td=199.95n targ v(up) val='vdd/2' fall=1 td=199.95n
-.meas tran wd_p300 trig v(dn) val='vdd/2' rise=1 td=199.95n targ v(dn) val='vdd/2' fall=1 td=199.95n
-.meas tran b_p300 find v(vh) at=200.45n
-.meas tran a_p300 find v(vh) at=206.45n
-.meas tran wu_m300 trig v(up) val='vdd/2' rise=1 td=231.95n targ v(up) val='vdd/2' fall=1 td=231.95n
-.meas tran wd_m300 trig v(dn) val='vdd/2' rise=1 td=231.95n targ v(dn) val='vdd/2' fall=1 td=231.95n
-.meas tran b_m300 find v(vh) at=232.45n
-.meas tran a_m300 find v(vh) at=238.45n
+* HOLD NODE FROM VCM 0.5 NS BEFORE AND 5.5 NS AFTER EACH REFERENCE EDGE; ERROR AS THE WIDTH DIFFERENCE
+.meas tran wu_z0 trig v(up) val='vdd/2' rise=1 td=63.95n targ v(up) val='vdd/2' fall=1 td=63.95n
+.meas tran wd_z0 trig v(dn) val='vdd/2' rise=1 td=63.95n targ v(dn) val='vdd/2' fall=1 td=63.95n
+.meas tran b_z0 find par('v(vh)-v(vcm)') at=64.45n
+.meas tran a_z0 find par('v(vh)-v(vcm)') at=70.45n
+.meas tran wu_p50 trig v(up) val='vdd/2' rise=1 td=95.95n targ v(up) val='vdd/2' fall=1 td=95.95n
+.meas tran wd_p50 trig v(dn) val='vdd/2' rise=1 td=95.95n targ v(dn) val='vdd/2' fall=1 td=95.95n
+.meas tran b_p50 find par('v(vh)-v(vcm)') at=96.45n
+.meas tran a_p50 find par('v(vh)-v(vcm)') at=102.45n
+.meas tran wu_m50 trig v(up) val='vdd/2' rise=1 td=127.95n targ v(up) val='vdd/2' fall=1 td=127.95n
+.meas tran wd_m50 trig v(dn) val='vdd/2' rise=1 td=127.95n targ v(dn) val='vdd/2' fall=1 td=127.95n
+.meas tran b_m50 find par('v(vh)-v(vcm)') at=128.45n
+.meas tran a_m50 find par('v(vh)-v(vcm)') at=134.45n
+.meas tran wu_p100 trig v(up) val='vdd/2' rise=1 td=159.95n targ v(up) val='vdd/2' fall=1 td=159.95n
+.meas tran wd_p100 trig v(dn) val='vdd/2' rise=1 td=159.95n targ v(dn) val='vdd/2' fall=1 td=159.95n
+.meas tran b_p100 find par('v(vh)-v(vcm)') at=160.45n
+.meas tran a_p100 find par('v(vh)-v(vcm)') at=166.45n
+.meas tran wu_m100 trig v(up) val='vdd/2' rise=1 td=191.95n targ v(up) val='vdd/2' fall=1 td=191.95n
+.meas tran wd_m100 trig v(dn) val='vdd/2' rise=1 td=191.95n targ v(dn) val='vdd/2' fall=1 td=191.95n
+.meas tran b_m100 find par('v(vh)-v(vcm)') at=192.45n
+.meas tran a_m100 find par('v(vh)-v(vcm)') at=198.45n
+.meas tran wu_p300 trig v(up) val='vdd/2' rise=1 td=223.95n targ v(up) val='vdd/2' fall=1 td=223.95n
+.meas tran wd_p300 trig v(dn) val='vdd/2' rise=1 td=223.95n targ v(dn) val='vdd/2' fall=1 td=223.95n
+.meas tran b_p300 find par('v(vh)-v(vcm)') at=224.45n
+.meas tran a_p300 find par('v(vh)-v(vcm)') at=230.45n
+.meas tran wu_m300 trig v(up) val='vdd/2' rise=1 td=255.95n targ v(up) val='vdd/2' fall=1 td=255.95n
+.meas tran wd_m300 trig v(dn) val='vdd/2' rise=1 td=255.95n targ v(dn) val='vdd/2' fall=1 td=255.95n
+.meas tran b_m300 find par('v(vh)-v(vcm)') at=256.45n
+.meas tran a_m300 find par('v(vh)-v(vcm)') at=262.45n
 
 * FIGURES
 .meas tran error_z0_ps param='(wu_z0-wd_z0)*1e12'

@@ -60,18 +60,21 @@ relative to the rising edge of ref.
 | td_ns / td2_ns | 0.94 / 1.55 | 1.25 / 1.99 | 0.71 / 1.18 | 1.30 / 2.27 | 0.78 / 1.21 |
 | phiP starts at (ns) | -1.47 | -0.75 | -2.08 | -0.50 | -1.95 |
 | phir_ns | 0.67 | 0.78 | 0.57 | 0.87 | 0.52 |
-| dvh_mv, 100 ps up pulse | 42.4 | 25.8 | 51.2 | 24.3 | 48.9 |
-| hold_pole (vh decay in the next cycle) | 0.43 | 0.30 | 0.42 | not settled | 0.34 |
-| vh - vcm with no pulse (mV) | 3.9 | 12.8 | 2.0 | -8.2 | 8.3 |
-| vh peak-to-peak, no pulse (mV) | 26.9 | 33.8 | 27.7 | 20.9 | 29.5 |
-| propath power (uW) | 272 | 242 | 306 | 241 | 260 |
+| dvh_mv, 100 ps up pulse | 41.9 | 31.7 | 48.9 | 15.4 | 52.7 |
+| hold_pole (vh decay in the next cycle) | 0.50 | 0.53 | 0.45 | 1.07 | 0.43 |
+| vh - vcm with no pulse (mV) | 1.6 | 6.3 | 1.7 | -5.7 | 4.7 |
+| vh peak-to-peak, no pulse (mV) | 22.5 | 22.5 | 26.6 | 21.0 | 23.2 |
+| propath power (uW) | 272 | 241 | 306 | 241 | 260 |
 | refbuf power (uW) | 20 | 18 | 23 | 18 | 19 |
 | ref rise 20-80 % (ps) | 61 | 84 | 45 | 73 | 59 |
 
-A hold pole above a = 1/3 is the part of the previous sample that the reset leaves on Cs (about 15 %
-at tt). At the slow corner taken to -40 C the mid-rail switches are six times weaker than at 125 C
-(a 1 um NMOS and 1 um PMOS pair is 72 kohm); vh then settles by only about 0.64 of its error each
-cycle and had not reached rest within the run, so the bench's ratio there means nothing.
+propath's en rises at 12 ns in the bench, so vh starts from vcm; the hold-node figures are taken
+from vcm. The 100 ps pulse carries more than Icp x 100 ps because the source switches add their own
+charge at each edge. A hold pole above a = 1/3 is the part of the previous sample that the reset
+leaves on Cs: about 25 % at tt and 30 % at the slow corner, where phiR is only 0.6 to 0.8 ns. At the
+slow corner taken to -40 C the mid-rail switches are six times weaker than at 125 C (a 1 um NMOS and
+1 um PMOS pair is 72 kohm), vh closes only about a third of its error each cycle and had not reached
+rest within the run, so the bench's ratio there means nothing.
 
 The peak-to-peak ripple on vh is mostly spikes shorter than 100 ps at the transfer edges; one such
 spike of 17 mV for about 50 ps holds 0.2 mV at the reference frequency. The spur bench judges the
@@ -94,16 +97,17 @@ that node brought out as a port, ref held low so that phiP is on and the dump sw
 
 Charge transfer at tt (`scripts/propath_bench.sh transfer tt`): the detector's pulses as a
 tri-state detector makes them (both end 200 ps after the lagging edge), one error every fourth
-cycle. The step with zero error is 10.3 mV, the net charge of the pump's switching transients; the
+cycle from cycle 8, vh read from vcm. The step with zero error is 11.1 mV, the net charge of the
+pump's switching transients (the first case, so a few mV uncertain while vcm still settles); the
 table gives the step less that value.
 
 | error (ps) | -303 | -103 | -53 | 47 | 97 | 297 |
 |---|---|---|---|---|---|---|
-| hold-node step (mV) | -67.6 | -21.5 | -10.0 | 11.3 | 22.0 | 63.1 |
+| hold-node step (mV) | -61.1 | -19.0 | -8.4 | 11.5 | 20.7 | 58.1 |
 
-The slope is about 0.22 mV/ps, 83 % of Icp/Cs x Cs/(Cs+Ch) = 0.262 mV/ps at the measured 157 uA.
-The pump output's own 40 fF, dumped every cycle, takes 9 %; the loop model must use the measured
-transfer in any case.
+The slope is 0.20 mV/ps over +-50, +-100 and +-300 ps, 76 % of Icp/Cs x Cs/(Cs+Ch) = 0.262 mV/ps at
+the measured 157 uA. The pump output's own 40 fF, dumped every cycle, takes 9 %, and part of each
+sample leaks into vcm with the reset; the loop model must use the measured transfer.
 
 ![phases](plots/propath_phases_tt.png)
 ![transfer](plots/propath_transfer_tt.png)
@@ -128,6 +132,6 @@ sweep about 2 s (hand runs).
 - Icp at vcm moves -8 % (slow) to +7 % (fast) with the pump reference and the mirror, and up and dn
   part by 6 to 8 % at vcm +- 0.2 V from the sources' output resistance; cascodes would cost compliance.
 - phiR is 0.52 to 0.87 ns, about two time constants of the reset switches, so part of the previous
-  sample stays on Cs (hold pole 0.43 at tt against 1/3).
+  sample stays on Cs (hold pole 0.50 at tt and 0.53 at slow against 1/3).
 - At the slow corner taken to -40 C the mid-rail switches lose most of their overdrive and both the
   transfer and the reset are far from settled; bootstrapped switch gates are the likely remedy.

@@ -15,7 +15,7 @@ with the 0.33 pF of Cs) then has a time constant of about 2.6 ns in a 0.87 ns ph
 pair about 2 ns in a 1.38 ns phiT.
 
 ## Fix so far
-The operating point converges with a 1 Tohm shunt on every node in the phases and transfer decks. The
+The operating point converges with a 10 Gohm shunt on every node in the phases and transfer decks. The
 switches themselves are not mended: wider gates would add to the parasitics that already load Cs and
 Ch (propath-parasitic-capacitance.md). Bootstrapped gates for the transfer and reset switches, which
 hold Vgs near vdd whatever the channel voltage, are the likely remedy. Until then this crossing is
