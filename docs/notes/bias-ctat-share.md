@@ -12,5 +12,5 @@ from 0.455 to 0.535 V over the range, so the resistor added a rising share.
 ## Fix
 A separate threshold-referenced branch: a wide NMOS (20 um / 1 um) runs near threshold from a copy of
 the core current, and a second NMOS holds its gate-source voltage across a 21 kohm rppd. That current
-falls by about 20 % from -40 to 125 C. The pump reference is 0.29 parts core share and 1.07 parts
-threshold share (in units of the core's 6 um mirror), which is flat within 4 % at tt.
+falls by about 20 % from -40 to 125 C. The pump reference is 0.285 parts core share and 1.04 parts
+threshold share (in units of the core's 6 um mirror), which is flat within 4.1 % at tt.
