@@ -6,7 +6,7 @@ Feedback divider ratio and duty, N = 32 and N = 31 from one 4 GHz tank
 .include ../cells/tspc23.spice
 .include ../cells/counter.spice
 .include ../cells/divider.spice
-.options method=trap rshunt=1e9
+.options method=trap
 .param fin=4g vcm=0.6 amp=0.35
 
 * TANK STAND-IN
@@ -20,10 +20,12 @@ CTP clkp 0 3f
 CTN clkn 0 3f
 
 * SUPPLIES
-* One source for each divider, so that each one's current can be read.
-V32 vdd32 0 {vdd}
-V31 vdd31 0 {vdd}
-VTIE vddt 0 {vdd}
+* One source for each divider, so that each one's current can be read. The supplies ramp up in
+* 0.5 ns from an all-zero operating point: the dynamic flops and self-biased stages leave no
+* well-posed operating point at full supply, and the counter must come up from power-up anyway.
+V32 vdd32 0 pwl(0 0 0.5n {vdd})
+V31 vdd31 0 pwl(0 0 0.5n {vdd})
+VTIE vddt 0 pwl(0 0 0.5n {vdd})
 
 * DIVIDERS
 XLO sel32 vddt 0 sg13g2_tielo

@@ -1,10 +1,11 @@
 # Divider bench: operating point, measures and the edge delay trace
 
 - The transient operating point of the two dividers failed to converge (gmin and source stepping
-  both failed, then "timestep too small"), depending on small edits of the deck. The dynamic
-  nodes of the TSPC flops and the self-biased input stages leave nearly floating nodes at DC.
-  Fix: `.options rshunt=1e9` (1 Gohm from every node to ground, far above any node's impedance
-  at the clock rate).
+  both failed, then "timestep too small"), at tt after small edits of the deck and at the fast
+  process at 125 C and 1.14 V. The dynamic nodes of the TSPC flops and the self-biased input
+  stages leave nearly floating nodes at DC. `.options rshunt=1e9` mended tt but not the hot fast
+  case. Fix: the supplies ramp from 0 V to vdd in 0.5 ns, so the operating point is the trivial
+  all-zero one and the run is a power-up, which the counter must survive anyway.
 - With `.meas ... when` on fb, a divider that stopped toggling left failed measures that the
   ratio and duty rested on, and the run was void in place of failing. Fix: the edges are found by
   vector arithmetic on the waveforms; a missing edge gives a time of 1 s (or 0 s for the delay
