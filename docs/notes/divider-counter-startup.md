@@ -13,4 +13,7 @@ so they are right one clock after the ring. A walk of the prescaler and counter 
 300 random power-up states gives the right count from the third feedback edge on at both ratios
 (at most two wrong periods after the first edge).
 
+One-off transistor runs at tt (N = 32), started by .ic on the flops' storage nodes in the
+3-state and the 5-state stray cycle, counted 32 from the second and the first fb period.
+
 Fix: a mirror majority gate and an inverter in front of j4 (counter.spice, XM9 to XM20).
