@@ -1,7 +1,7 @@
 # Divider: speed at the slow corner
 
 The prescaler must divide the tank at up to 4.3 GHz at the slow corner (ss, 1.14 V, 125 C, res
-and cap wcs). The divider bench was run there by hand with the source frequency and swing
+and cap wcs). The divider bench was run there once, outside sign-off, with the source frequency and swing
 changed by parameter:
 
     signoff sim signoff/wakto.toml divider -j 1 --corner slow --at fin=4.3e9 --at amp=0.25 --at vcm=0.45
