@@ -10,8 +10,8 @@ every three-input function at each stage found that stage 4 taking MAJ(j1, j3, j
 j3 keeps the 15 legal transitions unchanged and leaves no other cycle; the worst power-up state
 reaches the legal ring in 9 counter clocks. The mc and fb flops decode the next state of the ring,
 so they are right one clock after the ring. A walk of the prescaler and counter together from
-300 random power-up states gives the right count from the third feedback edge on at both ratios
-(at most two wrong periods after the first edge).
+200 random power-up states gives the right count and duty from the third feedback edge on at
+both ratios, at most two wrong periods after the first edge (tests/test_divider_logic.py).
 
 One-off transistor runs at tt (N = 32), started by .ic on the flops' storage nodes in the
 3-state and the 5-state stray cycle, counted 32 from the second and the first fb period.
