@@ -17,7 +17,7 @@ def preset_word(code):
     return word
 
 
-def compile_controller(folder, code, ki=2, acq_cycles=0):
+def compile_controller(folder, code, ki=3, acq_cycles=0):
     """Build the controller for one run, with its preset, in the run's own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

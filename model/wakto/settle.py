@@ -77,7 +77,7 @@ def balance(errors, last=100):
     return float(np.mean(errors[-last:]))
 
 
-def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, ki=2, acq_cycles=256):
+def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, ki=3, acq_cycles=256):
     """Run the settling run started start_error late; returns (table, reference edges, errors).
 
     The controller starts as it enters tracking: KI times 64 for acq_cycles, then KI."""
