@@ -44,6 +44,8 @@ xosc vh {' '.join(FINE_NETS)} fb vdd 0 phase_osc fc={fit.fc:.9e} ratio={fit.rati
 cfb fb 0 10f
 
 {controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS)}
+* A 10 Gohm shunt on every node lets the operating point of the dynamic and switched nodes converge.
+.options rshunt=1e10
 .tran 5p {stop:.4e} 0 50p
 .control
 set wr_singlescale
