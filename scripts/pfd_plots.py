@@ -1,4 +1,4 @@
-"""Plots of the pfd transfer and the bbflop balance with mismatch from the hand-run logs."""
+"""Plots of the pfd transfer and the bbflop balance with mismatch from the logs of signoff sim."""
 
 import re
 import sys
@@ -42,7 +42,7 @@ def main(pfd_runs, mismatch_run):
     # PFD TRANSFER
     fig, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=100)
     for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
-        rows = widths(Path(pfd_runs.format(corner=corner)) / "pfd.log")
+        rows = widths(Path(pfd_runs.format(corner=corner)) / "run.log")
         skew = [r[0] for r in rows]
         left.plot(skew, [r[1] - r[2] for r in rows], marker=".", color=colour, label=corner)
         right.plot(skew, [r[1] for r in rows], marker=".", color=colour, label=f"up {corner}")
@@ -60,7 +60,7 @@ def main(pfd_runs, mismatch_run):
     fig.savefig(target / "pfd_transfer.png")
 
     # BALANCE WITH MISMATCH
-    samples = [f for f in (figures(p) for p in sorted(Path(mismatch_run).glob("bbflop_*.log"))) if f]
+    samples = [f for f in (figures(p) for p in sorted(Path(mismatch_run).glob("tt_sample_*/run.log"))) if f]
     if not samples:
         raise SystemExit(f"{mismatch_run}: no mismatch samples")
     fig, axis = plt.subplots(figsize=(4.0, 3.0), dpi=100)
@@ -76,6 +76,7 @@ def main(pfd_runs, mismatch_run):
 
 
 if __name__ == "__main__":
-    runs = sys.argv[1] if len(sys.argv) > 1 else "/tmp/wakto_pfd/pfd2_{corner}"
-    mismatch = sys.argv[2] if len(sys.argv) > 2 else "/tmp/wakto_pfd/mismatch"
+    # signoff sim signoff/wakto.toml pfd --corner C, and bbflop --corner tt --samples 10, leave these
+    runs = sys.argv[1] if len(sys.argv) > 1 else str(ROOT / "build/signoff/wakto.sim.pfd/spec/pfd/{corner}")
+    mismatch = sys.argv[2] if len(sys.argv) > 2 else str(ROOT / "build/signoff/wakto.sim.bbflop/spec/bbflop")
     sys.exit(main(runs, mismatch))

@@ -108,10 +108,10 @@ Neither cell is drawn; the gate area is the sum of W x L.
 | bench | how it is run | time a corner |
 |---|---|---|
 | benches/bbflop.sp | `signoff sim signoff/wakto.toml bbflop --corner tt` (slow, fast) | 130 s |
-| benches/pfd.sp | `scripts/pfd_bench.sh tt` (slow, fast), ngspice by hand | 55 to 70 s |
+| benches/pfd.sp | `signoff sim signoff/wakto.toml pfd --corner tt` (slow, fast); no row judges it | 55 to 70 s |
 | benches/bbflop_acq.sp | a deck in the bbflop bench's form, not yet listed in sign-off | 50 s |
-| mismatch | `scripts/bbflop_mismatch.sh 11 10` (tt, seeds 11 to 20) | 140 s a sample |
-| plots | `python3 scripts/pfd_plots.py` after the two scripts | |
+| mismatch | `signoff sim signoff/wakto.toml bbflop --corner tt --samples 10` (the figures below came from an earlier hand run of the same deck on seeds 11 to 20) | 140 s a sample |
+| plots | `python3 scripts/pfd_plots.py` after those runs | |
 
 The bbflop bench runs six reference cycles with skews of +20, -20, +5, -5, +1 and -1 ps, so that
 every decision turns q over, then finds the threshold by bisection: each of twelve short runs

@@ -1,6 +1,6 @@
 # PFD: zero point scatters with mismatch
 
-With the kit's mismatch models (mos_tt_mismatch, ten seeds, scripts/bbflop_mismatch.sh) the
+With the kit's mismatch models (mos_tt_mismatch, ten seeds in a hand run of benches/bbflop.sp; `signoff sim signoff/wakto.toml bbflop --samples 10` draws the same kind of samples) the
 pfd's zero, referred to the skew at its ports, scatters with a standard deviation of 4.5 ps
 (3 sigma 13.5 ps), three times the bbflop threshold's 1.7 ps. The first sizes gave a zero of
 +4.8 ps on seed 11. Doubling the widths of the input inverters, the slave path and the output
