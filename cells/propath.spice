@@ -74,6 +74,12 @@ xmncs pout ibias sn vss sg13_lv_nmos w=0.75u l=0.5u m=8 as=0.255p ad=0.255p ps=2
 xmnsw sn dn sne vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnen sne en vss vss sg13_lv_nmos w=0.75u l=0.13u m=8 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
+* SOURCE-NODE CHARGE MATCH
+* after a pulse each source node drifts back through its current source, and that charge reaches pout;
+* sp holds more (four times the gate area, 0.77 V of swing against 0.48 V on sn), so this cap on sn
+* evens the two tails and the detector's reset pulse on both sides leaves no step on vh
+xcsn sn vss cap_cmim w=4.62e-6 l=4.62e-6  $ 32 fF
+
 * DETECTOR LOAD MATCH
 * up and dnb see the same gate load as upb and dn
 xmpul vdd up vdd vdd sg13_lv_pmos w=1u l=0.13u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u

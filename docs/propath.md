@@ -34,6 +34,10 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 - Pump: Icp is eight copies (m=8) of a unit source, switch and enable device on each side, mirrored
   from the 20 uA diode. A 1/8 replica pump with both sources on and an OTA that holds its midpoint at
   vcm sets the PMOS gate, so up equals dn at vs = vcm at every corner.
+- After each pulse the source nodes sp and sn drift back through their current sources, and that
+  charge reaches the pump output. A 32 fF cmim on sn makes the dn tail carry as much as the up tail,
+  so the reset pulse that the detector puts on both sides leaves no step on vh
+  (docs/notes/propath-offset.md).
 - Cs = 0.40 pF and Ch = 0.20 pF as the transfer sees them: 0.33 pF of cmim plus about 70 fF of
   top-plate parasitics, and 0.114 pF of cmim plus about 46 fF of switch parasitics and the varactor's
   40 fF (small-signal AC at 10 MHz: 0.440 pF on the pump output with Cs joined, 0.201 pF on vh;
@@ -60,15 +64,16 @@ relative to the rising edge of ref.
 | td_ns / td2_ns | 0.94 / 1.55 | 1.25 / 1.99 | 0.71 / 1.18 | 1.30 / 2.27 | 0.78 / 1.21 |
 | phiP starts at (ns) | -1.47 | -0.75 | -2.08 | -0.50 | -1.95 |
 | phir_ns | 0.67 | 0.78 | 0.57 | 0.87 | 0.52 |
-| dvh_mv, 100 ps up pulse | 41.9 | 31.7 | 48.9 | 15.4 | 52.7 |
+| dvh_mv, 100 ps up pulse | 41.9 | 31.7 | 49.0 | 15.4 | 52.7 |
 | hold_pole (vh decay in the next cycle) | 0.50 | 0.53 | 0.45 | 1.07 | 0.43 |
-| vh - vcm with no pulse (mV) | 1.6 | 6.3 | 1.7 | -5.7 | 4.7 |
-| vh peak-to-peak, no pulse (mV) | 22.5 | 22.5 | 26.6 | 21.0 | 23.2 |
+| vh - vcm with no pulse (mV) | 1.2 | 6.3 | 1.4 | -5.7 | 4.7 |
+| vh peak-to-peak, no pulse (mV) | 22.3 | 22.5 | 26.6 | 21.0 | 23.2 |
 | propath power (uW) | 272 | 241 | 306 | 241 | 260 |
 | refbuf power (uW) | 20 | 18 | 23 | 18 | 19 |
 | ref rise 20-80 % (ps) | 61 | 84 | 45 | 73 | 59 |
 
-propath's en rises at 12 ns in the bench, so vh starts from vcm; the hold-node figures are taken
+The tt, slow and fast columns are from the cell with the source-node cap; the two crossing columns
+were run before it was added. propath's en rises at 12 ns in the bench, so vh starts from vcm; the hold-node figures are taken
 from vcm. The 100 ps pulse carries more than Icp x 100 ps because the source switches add their own
 charge at each edge. A hold pole above a = 1/3 is the part of the previous sample that the reset
 leaves on Cs: about 25 % at tt and 30 % at the slow corner, where phiR is only 0.6 to 0.8 ns. At the
@@ -95,19 +100,32 @@ that node brought out as a port, ref held low so that phiP is on and the dump sw
 | fast | vcm | 171.1 | 171.3 | -0.1 % |
 | fast | vcm + 0.2 V | 167.2 | 177.6 | -6.1 % |
 
-Charge transfer at tt (`scripts/propath_bench.sh transfer tt`): the detector's pulses as a
-tri-state detector makes them (both end 200 ps after the lagging edge), one error every fourth
-cycle from cycle 8, vh read from vcm. The step with zero error is 11.1 mV, the net charge of the
-pump's switching transients (the first case, so a few mV uncertain while vcm still settles); the
-table gives the step less that value.
+Charge transfer (`scripts/propath_bench.sh transfer C`): the detector's pulses as a tri-state
+detector makes them (both end 200 ps after the lagging edge), one error every fourth cycle from
+cycle 8 after zero-error pulses in cycles 2 to 4, vh read from vcm 0.5 ns before the reference edge
+and 0.5 ns before the next one. offset_mv is the step at zero error; hold_pole is the part of the
++-100 ps steps left one cycle later.
 
-| error (ps) | -303 | -103 | -53 | 47 | 97 | 297 |
-|---|---|---|---|---|---|---|
-| hold-node step (mV) | -61.1 | -19.0 | -8.4 | 11.5 | 20.7 | 58.1 |
+| corner | -300 | -100 | -50 | 0 (offset_mv) | +50 | +100 | +300 |
+|---|---|---|---|---|---|---|---|
+| tt, error (ps) | -303 | -103 | -53 | -3 | 47 | 97 | 297 |
+| tt, step (mV) | -60.0 | -18.5 | -8.0 | 2.4 | 11.6 | 21.2 | 59.3 |
+| slow, error (ps) | -305 | -105 | -55 | -4 | 46 | 96 | 296 |
+| slow, step (mV) | -52.1 | -18.0 | -9.2 | -0.5 | 8.3 | 17.1 | 49.4 |
+| fast, error (ps) | -302 | -102 | -52 | -2 | 48 | 98 | 298 |
+| fast, step (mV) | -69.5 | -20.3 | -8.1 | 4.1 | 14.6 | 25.7 | 69.5 |
 
-The slope is 0.20 mV/ps over +-50, +-100 and +-300 ps, 76 % of Icp/Cs x Cs/(Cs+Ch) = 0.262 mV/ps at
-the measured 157 uA. The pump output's own 40 fF, dumped every cycle, takes 9 %, and part of each
-sample leaks into vcm with the reset; the loop model must use the measured transfer.
+| figure | tt | slow | fast |
+|---|---|---|---|
+| slope over +-300 ps (mV/ps) | 0.199 | 0.169 | 0.232 |
+| hold_pole, +100 / -100 ps | 0.39 / 0.42 | 0.46 / 0.50 | 0.35 / 0.39 |
+
+The tt slope is 76 % of Icp/Cs x Cs/(Cs+Ch) = 0.262 mV/ps at the measured 157 uA. The pump
+output's own 40 fF, dumped every cycle, takes 9 %, and part of each sample leaks into vcm with the
+reset; the loop model must use the measured transfer. The zero-error step came down from about
+11 mV with the source-node charge match (docs/notes/propath-offset.md) but still exceeds 2 mV at tt
+and fast. The hold pole with pulses on both sides is 0.35 to 0.50; the phases bench's planted pulse
+on up alone reads higher because the up tail is not balanced there.
 
 ![phases](plots/propath_phases_tt.png)
 ![transfer](plots/propath_transfer_tt.png)
@@ -123,7 +141,7 @@ Bias bench (`signoff sim signoff/wakto.toml bias --corner C`):
 
 ## Run times
 
-One thread each: phases 36 to 42 s a corner, bias about 1 s, transfer about 150 s and the pump
+One thread each: phases 36 to 42 s a corner, bias about 1 s, transfer 150 to 170 s and the pump
 sweep about 2 s (hand runs).
 
 ## Open items
@@ -131,7 +149,12 @@ sweep about 2 s (hand runs).
 - No layout, extraction or mismatch samples yet; the pump mismatch above is systematic only.
 - Icp at vcm moves -8 % (slow) to +7 % (fast) with the pump reference and the mirror, and up and dn
   part by 6 to 8 % at vcm +- 0.2 V from the sources' output resistance; cascodes would cost compliance.
-- phiR is 0.52 to 0.87 ns, about two time constants of the reset switches, so part of the previous
-  sample stays on Cs (hold pole 0.50 at tt and 0.53 at slow against 1/3).
+- phiR is 0.52 to 0.87 ns, about two time constants of the reset switches, so about 8 % of the
+  previous sample stays on Cs at tt (transfer hold pole 0.39 to 0.42 at tt and up to 0.50 at slow,
+  against 1/3).
+- The zero-error step is 2.4 mV at tt, -0.5 mV at slow and 4.1 mV at fast. It moves by 2 to 5 mV
+  with the pump's pulse history (the first pulse after enable differs from later ones), so something with a
+  memory of several cycles is left besides the tails (the pump's bias nodes vbp and ibias are
+  suspected, not yet checked); the transfer bench has no case with pulses in every cycle yet.
 - At the slow corner taken to -40 C the mid-rail switches lose most of their overdrive and both the
   transfer and the reset are far from settled; bootstrapped switch gates are the likely remedy.
