@@ -153,8 +153,8 @@ sweep about 2 s (hand runs).
   previous sample stays on Cs at tt (transfer hold pole 0.39 to 0.42 at tt and up to 0.50 at slow,
   against 1/3).
 - The zero-error step is 2.4 mV at tt, -0.5 mV at slow and 4.1 mV at fast. It moves by 2 to 5 mV
-  with the pump's pulse history (the first pulse after enable differs from later ones), so something with a
-  memory of several cycles is left besides the tails (the pump's bias nodes vbp and ibias are
-  suspected, not yet checked); the transfer bench has no case with pulses in every cycle yet.
+  with the pump's pulse history (the first pulse after enable differs from later ones), because the
+  source nodes recover over tens of ns and each tail depends on where its node starts. The transfer
+  bench has no case with pulses in every cycle yet, as in lock.
 - At the slow corner taken to -40 C the mid-rail switches lose most of their overdrive and both the
   transfer and the reset are far from settled; bootstrapped switch gates are the likely remedy.

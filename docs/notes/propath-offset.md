@@ -10,7 +10,7 @@ specification's 20 ps.
 ## Cause
 The pump's two source switches leave their source nodes with unequal charge. After a pulse, each
 source node drifts back through its current source, and that charge reaches pout. sp swings 0.77 V
-(0.39 V off, 1.16 V on) on a PMOS source of 12 um^2 of gate, while sn swings 0.48 V (0.50 V off,
+(0.39 V off after a long idle, 1.16 V on) on a PMOS source of 12 um^2 of gate, while sn swings 0.48 V (0.50 V off,
 0.02 V on) on an NMOS source of 3 um^2. The up tail carries more charge than the dn tail, and a
 reset pulse on both sides leaves the difference on Cs.
 
@@ -53,11 +53,12 @@ before. With same-point reads but no pulses ahead, the cell with xcsn gave -0.2 
 The design aim of 2 mV (about 10 ps of static phase error) is met at slow only. The zero-error step
 moves by 2 to 5 mV with the pump's pulse history: the same zero-error pulse gives -0.2 mV at tt as
 the first pulse after enable and +2.4 mV four cycles after three earlier ones, and at slow the first
-pulse gives +2.5 mV more than the later ones. Something with a memory of several cycles is left
-besides the tails; the bias nodes vbp and ibias, which the source nodes kick through the sources'
-gate capacitance, are suspected but not yet checked. The cap was sized on the first-pulse case, so
-it is about 8 fF short at tt on the later ones. The bench still has no case with pulses in every
-cycle, as in lock.
+pulse gives +2.5 mV more than the later ones. The memory is in the source nodes themselves, which
+recover over tens of ns: at the start of the zero-error case at tt, sp sits at 0.39 V after a long
+idle and at 0.75 V four cycles after a pulse (0.79 V one cycle after), and sn at 0.46 V and 0.44 V
+(0.40 V). The bias nodes move by less than 0.2 mV between the two runs (vbp 0.477 V, ibias 0.639 V),
+so they are not the cause. The cap was sized on the first-pulse case, so it is about 8 fF short at
+tt on the later ones. The bench still has no case with pulses in every cycle, as in lock.
 
 The tails themselves stay, about 20 mV equivalent on each side. A pulse on one side alone (as in the
 phases bench's planted pulse) still carries its tail, and part of that tail reaches the next phiP,
