@@ -47,9 +47,12 @@ def loop(folder, vdd, name):
     def ten(ratio):
         return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio])
 
-    with ThreadPoolExecutor(2) as pool:
-        settled = dict(zip((32, 31), pool.map(settling, (32, 31))))
-        transistors = dict(zip((32, 31), pool.map(ten, (32, 31))))
+    # Four ngspice runs side by side, one thread each: the ten-cycle runs are the longest.
+    with ThreadPoolExecutor(4) as pool:
+        ten_cycle = {ratio: pool.submit(ten, ratio) for ratio in (32, 31)}
+        settling_run = {ratio: pool.submit(settling, ratio) for ratio in (32, 31)}
+        settled = {ratio: job.result() for ratio, job in settling_run.items()}
+        transistors = {ratio: job.result() for ratio, job in ten_cycle.items()}
     for ratio in (32, 31):
         table, reference, errors = settled[ratio]
         print(f"* settling run N = {ratio}: {len(errors)} cycles, first error {errors[0] * 1e12:.1f} ps")

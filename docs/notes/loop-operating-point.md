@@ -1,0 +1,14 @@
+# Ten-cycle run: operating point did not converge
+
+The first closed run of the ten-cycle deck at tt stopped before its first time point: gmin
+stepping and source stepping both failed, and the transient fallback ended with "timestep too
+small". The open-loop aim run of the same deck, which differs only in the reference's delay and
+in pp_en coming from a tie cell instead of a buffered PWL source, had converged.
+
+Cause: the whole deck holds dynamic and switched nodes (TSPC stages, the sampled capacitor's
+plates, the fine bank's gates) that have no DC path while their switches are off, so the
+operating point is near-singular and converges or not by chance.
+
+Fix: every loop deck now carries `.options rshunt=1e10`, a 10 Gohm shunt on each node, as the
+phases and transfer benches already did. Source stepping then converged on the same deck. The
+shunt draws 60 pA at 0.6 V, far below any current in the loop.
