@@ -42,6 +42,7 @@ xen en vdd 0 sg13g2_tiehi
 xbias en ibias_cp ibias_vco vcm vdd 0 bias
 xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xvcoload ibias_vco ibias_vco 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=0.95p ps=10.68u pd=5.38u
+.nodeset v(vcm)={{0.5*vdd}}
 .op
 .control
 run

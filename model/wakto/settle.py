@@ -46,6 +46,8 @@ cfb fb 0 10f
 {controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS)}
 * A 10 Gohm shunt on every node lets the operating point of the dynamic and switched nodes converge.
 .options rshunt=1e10
+* The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.
+.nodeset v(vcm)={{0.5*vdd}}
 .tran 5p {stop:.4e} 0 50p
 .control
 set wr_singlescale
