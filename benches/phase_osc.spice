@@ -14,7 +14,8 @@ cx x vss 1n
 rx x vss 1e15
 
 * FEEDBACK EDGES
-* tanh gain 100 gives about 30 ps edges at 125 MHz; a kit buffer makes the real edge.
+* tanh gain 100 gives about 30 ps edges at 125 MHz; a kit buffer makes the real edge, as fast as
+* the counter's own output stage (about 37 ps from 20 to 80 % at tt).
 bfb fbraw vss v = {vlogic * 0.5 * (1 + tanh(100 * sin(2 * pi * (fref * time + v(x) / ratio + theta))))}
-xbuf fb fbraw vdd vss sg13g2_buf_2
+xbuf fb fbraw vdd vss sg13g2_buf_4
 .ends phase_osc

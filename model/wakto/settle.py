@@ -21,7 +21,10 @@ vref refsrc 0 pulse(0 {{vdd}} 2n 100p 100p 3.9n 8n)
 rref refsrc ref_in 50
 cref ref_in 0 5f
 xrefbuf ref_in ref vdd 0 refbuf
-xen en vdd 0 sg13g2_tiehi
+cwref ref 0 20f
+* The proportional path comes on at 0.5 ns, so that vh starts from vcm as it leaves the fine search.
+ven ensrc 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
+xenbuf en ensrc vdd 0 sg13g2_buf_1
 {controller.reset_lines('vdd')}
 * BIAS, DETECTORS AND PROPORTIONAL PATH
 xbias en ibias_cp ibias_vco vcm vdd 0 bias
