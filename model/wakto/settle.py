@@ -22,9 +22,7 @@ rref refsrc ref_in 50
 cref ref_in 0 5f
 xrefbuf ref_in ref vdd 0 refbuf
 cwref ref 0 20f
-* The proportional path comes on at 0.5 ns, so that vh starts from vcm as it leaves the fine search.
-ven ensrc 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
-xenbuf en ensrc vdd 0 sg13g2_buf_1
+xen en vdd 0 sg13g2_tiehi
 {controller.reset_lines('vdd')}
 * BIAS, DETECTORS AND PROPORTIONAL PATH
 xbias en ibias_cp ibias_vco vcm vdd 0 bias
@@ -51,6 +49,8 @@ cfb fb 0 10f
 .options rshunt=1e10
 * The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.
 .nodeset v(vcm)={{0.5*vdd}}
+* vh and both plates of Cs start from vcm, as they leave the fine search.
+.ic v(vh)={fit.vcm:.5f} v(xprop.cst)={fit.vcm:.5f} v(xprop.csb)={fit.vcm:.5f}
 .tran 5p {stop:.4e} 0 50p
 .control
 set wr_singlescale
