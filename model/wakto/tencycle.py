@@ -39,8 +39,8 @@ xoutload clk_load clk_out vdig 0 sg13g2_inv_1
 {controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS).replace(' vdd 0 sg13g2_buf_1', ' vdig 0 sg13g2_buf_1')}
 * The coil is a DC short: a small imbalance starts the tank near its final amplitude.
 .ic v(xtop.tankp)=0.69 v(xtop.tankn)=0.61
-* A 10 Gohm shunt on every node lets the operating point of the dynamic and switched nodes converge.
-.options rshunt=1e10
+* A 1 Gohm shunt on every node lets the operating point of the dynamic and switched nodes converge.
+.options rshunt=1e9
 * The bias block's vcm divider needs a hint, or the operating point can fail.
 .nodeset v(xtop.vcm)={{0.5*vdd}}
 .tran 2p {stop:.4e} 0 5p

@@ -12,3 +12,7 @@ operating point is near-singular and converges or not by chance.
 Fix: every loop deck now carries `.options rshunt=1e10`, a 10 Gohm shunt on each node, as the
 phases and transfer benches already did. Source stepping then converged on the same deck. The
 shunt draws 60 pA at 0.6 V, far below any current in the loop.
+
+At the fast corner the open-loop run at N = 31 failed the same way with the 10 Gohm shunt and
+the nodeset on vcm. With a 1 Gohm shunt its operating point converged by dynamic gmin stepping,
+so the ten-cycle decks use 1 Gohm (0.6 nA at 0.6 V: 24 uV a cycle on the 0.2 pF hold node).
