@@ -40,7 +40,15 @@ without its hold capacitor, not part of the bench). This capacitance is part of 
 ## Figures
 
 Tank bench (`benches/tank.py`) at band 16 for the gains, the output buffer into 100 fF plus a
-kit inverter, two kit inverters and 5 fF a side standing for the prescaler input.
+kit inverter, two kit inverters and 5 fF a side standing for the prescaler input, in the runs that
+made the table below (`signoff sim signoff/wakto.toml tank --corner C`).
+
+The bench now loads the tank with the prescaler cell itself, as the loop's whole deck does, so
+that the loop's oscillator fit sees the same tank. The sign-off run of 2026-12-21 (started on
+be0e735) gave, at tt / slow / fast: fmin 3.501 / 3.508 / 3.471 GHz, fmax 4.456 / 4.555 / 4.336 GHz,
+least overlap 0.900 / 0.879 / 0.924, duty 50.6 / 52.9 / 50.2 %, Kvp 105.5 / 112.9 / 101.6 MHz/V,
+Kf 0.85 / 0.81 / 0.94 MHz and least swing 0.94 / 0.72 / 1.06 V, so the load moved no figure by
+more than 1 %.
 
 | figure | tt | slow | fast | limit or target |
 |---|---|---|---|---|
