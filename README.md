@@ -71,6 +71,12 @@ Other measured figures (tank bench, same run): Kvp 105.5 / 112.9 / 101.6 MHz/V a
 0.81 / 0.94 MHz at tt / slow / fast, code sense 1 at every corner. The loop bench took 1723 s at
 tt on this run (two simulations side by side while the rest of sign-off ran; it now runs four).
 
+Plots (schematic): `docs/plots/tuning_tt.png` (every band with the fine bank at both ends, tank
+bench of the same sign-off run), `docs/plots/lock_tt.png` (settling runs above, ten-cycle
+transistor runs against the open loop below, loop bench of the same run; its settling runs still
+show the start from the operating point's vh that 76f038b mends), and the block plots in
+`docs/plots/` named in each block's datasheet.
+
 Not built yet, and listed in `signoff/pending`: the controller's states, band search and lock
 detector, the loop model (bandwidth, peaking, temperature ramps, calibration failure, agreement
 with the settling run), the jitter estimate, the reference-spur bench, the drawn proportional
