@@ -45,8 +45,8 @@ xosc vh {' '.join(FINE_NETS)} fb vdd 0 phase_osc fc={fit.fc:.9e} ratio={fit.rati
 cfb fb 0 10f
 
 {controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS)}
-* A 10 Gohm shunt on every node lets the operating point of the dynamic and switched nodes converge.
-.options rshunt=1e10
+* A 1 Gohm shunt on every node lets the operating point of the dynamic and switched nodes converge.
+.options rshunt=1e9
 * The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.
 .nodeset v(vcm)={{0.5*vdd}}
 * vh and both plates of Cs start from vcm, as they leave the fine search.

@@ -11,3 +11,8 @@ not find the start-up branch's solution.
 
 Fix: every loop deck gives `.nodeset v(vcm)` at half the supply. On the failing sample the
 operating point then converged by dynamic gmin stepping in 3 s.
+
+The nodeset was not enough once the settling run also set vh and both plates of Cs to vcm by
+.ic: in the next sign-off run five of the ten samples failed the same way. With the 1 Gohm node
+shunt that the ten-cycle run already used, the operating points of all five converged (dynamic
+gmin or source stepping), so the settling run uses 1 Gohm too.
