@@ -39,7 +39,7 @@ corner the ten-cycle run at N = 31 stopped at its operating point in this run; c
 mends that (docs/notes/loop-operating-point.md), and `.ci/run` prints the current figures.
 Figures in brackets are from the later `.ci/run` of a fresh clone of aa5a066, whose settling run
 has the counter's edge rate and the vcm start: there five mismatch samples of the spe bench
-stopped at their operating points, and the 1 Gohm node shunt of the last commit mended them
+stopped at their operating points, and the 1 Gohm node shunt of 32c5307 mended them
 (samples 1 and 10 rerun with that commit's bench: +1.8 and +3.2 ps; samples 2 and 3 of that run:
 +2.6 and +2.0 ps). The slow corner's loop in that run: residual 14.7 / 14.9 ps, count 0 / 0,
 correction 1 / 1.
@@ -50,7 +50,7 @@ correction 1 / 1.
 | tuning_high | tank.fmax_ghz | >= 4.04 GHz | 4.456 | 4.555 | 4.336 | met |
 | band_overlap | tank.overlap_frac | >= 0.3334 | 0.900 | 0.879 | 0.924 | met |
 | static_phase_error | spe.phase_error_ps | within 20 ps | -14.4 (+1.7) | -18.4 (+4.6) | -10.4 (+1.0) | met |
-| static_phase_error_mismatch | spe.phase_error_ps, 10 samples at tt | within 20 ps | -13.1 to -17.0 (8 samples); +1.8 to +3.2 (4 samples) | | | operating points of some samples failed; mended in the last commit |
+| static_phase_error_mismatch | spe.phase_error_ps, 10 samples at tt | within 20 ps | -13.1 to -17.0 (8 samples); +1.8 to +3.2 (4 samples) | | | operating points of some samples failed; mended in 32c5307 |
 | power | loop.power_mw (ten-cycle run, analog blocks) | <= 30 mW | 6.96 / 6.92 (N = 32 / 31) | | | met |
 | lock_typical, lock | loop.residual_ps (settling run, last 100 of 150 cycles, N = 32 / 31) | <= 20 ps | 6.2 / 6.5 | 8.7 / 9.1 | 13.0 / 12.8 (from its log) | met at tt and slow |
 | count_typical, count | loop.count_error (ten-cycle run, N = 32 / 31) | 0 | 0 / 0 | 0 / 0 | 0 / no run | met at tt and slow |
