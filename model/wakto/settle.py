@@ -90,7 +90,7 @@ def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, ki=3, acq_c
     The controller starts as it enters tracking: KI times 64 for acq_cycles, then KI."""
     vvp = controller.compile_controller(folder / name, fit.code0, ki=ki, acq_cycles=acq_cycles)
     theta = -125e6 * (2e-9 + start_error)
-    for attempt in range(2):
+    for _ in range(2):
         # The refbuf and buffer delays move the first error: a short run measures it, and theta is corrected.
         run(folder / name, "aim", deck(fit, vvp, theta, 4))
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
