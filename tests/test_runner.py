@@ -99,3 +99,21 @@ actl [d0 d1 d2] [o0 o1 o2 o3 o4 o5 o6 o7 o8] ctl
 """
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(tmp_path / "run", "noimage", body)
+
+
+def test_only_an_operating_point_failure_is_retried(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("*\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    tried = []
+
+    def body(shunt):
+        tried.append(shunt)
+        return "x1 a b nosuchcell\n.tran 1n 10n\n"
+
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_converging(tmp_path / "run", "broken", body)
+    assert tried == [1e9]
+    log = ngspice.run_converging(tmp_path / "run", "good", lambda shunt: f"r1 a 0 1k\nv1 a 0 1\n.options rshunt={shunt:g}\n.op\n"
+                                 ".control\nrun\nlet va = v(a)\nprint va\n.endc\n")
+    assert ngspice.values(log)["va"] == 1.0

@@ -78,6 +78,22 @@ def run(folder, name, body, minutes=20, levels=()):
     return log
 
 
+def run_converging(folder, name, body, shunts=(1e9, 3e9, 1e8), minutes=20, levels=()):
+    """run() with body(shunt) for each node shunt in turn, while only the operating point fails to converge.
+
+    Whole-transistor decks hold dynamic and switched nodes with no DC path; which shunt lets
+    Newton's method find the operating point is a matter of chance, not of the circuit."""
+    for shunt in shunts:
+        try:
+            return run(folder, name, body(shunt), minutes, levels)
+        except SimulationError as error:
+            log = Path(folder) / f"{name}.log"
+            if not log.is_file() or "operating point could not be simulated" not in log.read_text():
+                raise
+            failed = error
+    raise failed
+
+
 def values(log):
     """{name: last value} of the 'name = number' lines of a log."""
     return {match[1].lower(): float(match[2]) for match in VALUE.finditer(log)}

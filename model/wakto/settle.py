@@ -3,13 +3,13 @@
 import numpy as np
 
 from . import controller, edges, tank
-from .ngspice import ROOT, read_table, run
+from .ngspice import ROOT, read_table, run_converging
 
 PERIOD = 8e-9
 FINE_NETS = [f"f{bit}" for bit in range(8)] + ["dith"]
 
 
-def deck(fit, vvp, theta, cycles):
+def deck(fit, vvp, theta, cycles, shunt=1e9):
     """Deck body of the settling run. The reference's first rising edge comes at 2 ns."""
     stop = cycles * PERIOD + 2e-9
     return f"""
@@ -45,8 +45,8 @@ xosc vh {' '.join(FINE_NETS)} fb vdd 0 phase_osc fc={fit.fc:.9e} ratio={fit.rati
 cfb fb 0 10f
 
 {controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS)}
-* A 1 Gohm shunt on every node lets the operating point of the dynamic and switched nodes converge.
-.options rshunt=1e9
+* A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
+.options rshunt={shunt:g}
 * The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.
 .nodeset v(vcm)={{0.5*vdd}}
 * vh and both plates of Cs start from vcm, as they leave the fine search.
@@ -92,10 +92,10 @@ def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, ki=3, acq_c
     theta = -125e6 * (2e-9 + start_error)
     for _ in range(2):
         # The refbuf and buffer delays move the first error: a short run measures it, and theta is corrected.
-        run(folder / name, "aim", deck(fit, vvp, theta, 4))
+        run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, shunt))
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
         theta -= 125e6 * (start_error - errors[0])
-    run(folder / name, "settle", deck(fit, vvp, theta, cycles), minutes=40)
+    run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, shunt), minutes=40)
     table = read_table(folder / name / "settle.txt")
     reference, errors = phase_errors(table, vdd)
     return table, reference, errors

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import controller, edges, tank
-from .ngspice import read_table, run
+from .ngspice import read_table, run_converging
 from .settle import FINE_NETS, PERIOD
 
 CORRECTION_SHARE = 0.2
@@ -11,7 +11,7 @@ WRONG_WAY = 5e-12
 LEVELS = ("vco", "divider", "wakto")
 
 
-def deck(fit, vvp, ndiv31, ref_delay, pp_on, stop):
+def deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, shunt=1e9):
     """Deck body: the whole IP with the controller; pp_on None keeps the proportional path off."""
     coarse = [f"xtie_c{bit} c{bit} vdig 0 {'sg13g2_tiehi' if fit.coarse >> bit & 1 else 'sg13g2_tielo'}" for bit in range(5)]
     enable = (f"vpp ppsrc 0 pwl(0 0 {pp_on:.4e} 0 {pp_on + 100e-12:.4e} {{vdd}})\nxppbuf pp_en ppsrc vdig 0 sg13g2_buf_1"
@@ -39,8 +39,8 @@ xoutload clk_load clk_out vdig 0 sg13g2_inv_1
 {controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS).replace(' vdd 0 sg13g2_buf_1', ' vdig 0 sg13g2_buf_1')}
 * The coil is a DC short: a small imbalance starts the tank near its final amplitude.
 .ic v(xtop.tankp)=0.69 v(xtop.tankn)=0.61
-* A 1 Gohm shunt on every node lets the operating point of the dynamic and switched nodes converge.
-.options rshunt=1e9
+* A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
+.options rshunt={shunt:g}
 * The bias block's vcm divider needs a hint, or the operating point can fail.
 .nodeset v(xtop.vcm)={{0.5*vdd}}
 .tran 2p {stop:.4e} 0 5p
@@ -75,7 +75,7 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10):
     """Open-loop aim run, then the closed run; returns the figures and the closed run's table."""
     work = folder / name
     vvp = controller.compile_controller(work, fit.code0)
-    run(work, "aim", deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9), minutes=30, levels=LEVELS)
+    run_converging(work, "aim", lambda shunt: deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9, shunt), minutes=30, levels=LEVELS)
     aim = read_table(work / "tencycle.txt")
     feedback = edges.crossings(aim["time"], aim["v(fb)"], vdd / 2)
     reference = edges.crossings(aim["time"], aim["v(ref)"], vdd / 2)
@@ -91,7 +91,7 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10):
         ref_delay -= PERIOD
     pp_on = first - planted - 2.6e-9
     stop = first + (cycles + 0.6) * period
-    run(work, "closed", deck(fit, vvp, ndiv31, ref_delay, pp_on, stop), minutes=45, levels=LEVELS)
+    run_converging(work, "closed", lambda shunt: deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, shunt), minutes=45, levels=LEVELS)
     table = read_table(work / "tencycle.txt")
     reference = edges.crossings(table["time"], table["v(ref)"], vdd / 2)
     feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
