@@ -41,8 +41,10 @@ Figures in brackets are from the later `.ci/run` of a fresh clone of aa5a066, wh
 has the counter's edge rate and the vcm start: there five mismatch samples of the spe bench
 stopped at their operating points, and the 1 Gohm node shunt of 32c5307 mended them
 (samples 1 and 10 rerun with that commit's bench: +1.8 and +3.2 ps; samples 2 and 3 of that run:
-+2.6 and +2.0 ps). The slow corner's loop in that run: residual 14.7 / 14.9 ps, count 0 / 0,
-correction 1 / 1.
++2.6 and +2.0 ps). The loop in that run: residual 4.7 / 5.6 ps at tt (read from its settling
+tables; its ten-cycle run at N = 31 stopped at the operating point, which 2a111b8 retries with
+another node shunt), 14.7 / 14.9 ps at slow and 7.7 / 7.0 ps at fast, count 0 and correction 1 at
+both N at slow and fast, power 5.6 mW at slow and 8.2 mW at fast.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
