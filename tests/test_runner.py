@@ -114,6 +114,7 @@ def test_only_an_operating_point_failure_is_retried(monkeypatch, tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run_converging(tmp_path / "run", "broken", body)
     assert tried == [1e9]
-    log = ngspice.run_converging(tmp_path / "run", "good", lambda shunt: f"r1 a 0 1k\nv1 a 0 1\n.options rshunt={shunt:g}\n.op\n"
+    log, shunt = ngspice.run_converging(tmp_path / "run", "good", lambda shunt: f"r1 a 0 1k\nv1 a 0 1\n.options rshunt={shunt:g}\n.op\n"
                                  ".control\nrun\nlet va = v(a)\nprint va\n.endc\n")
     assert ngspice.values(log)["va"] == 1.0
+    assert shunt == 1e9

@@ -81,11 +81,13 @@ def run(folder, name, body, minutes=20, levels=()):
 def run_converging(folder, name, body, shunts=(1e9, 3e9, 1e8), minutes=20, levels=()):
     """run() with body(shunt) for each node shunt in turn, while only the operating point fails to converge.
 
+    Returns the log and the shunt that converged, so that a later deck can start from the same one.
+
     Whole-transistor decks hold dynamic and switched nodes with no DC path; which shunt lets
     Newton's method find the operating point is a matter of chance, not of the circuit."""
     for shunt in shunts:
         try:
-            return run(folder, name, body(shunt), minutes, levels)
+            return run(folder, name, body(shunt), minutes, levels), shunt
         except SimulationError as error:
             log = Path(folder) / f"{name}.log"
             if not log.is_file() or "operating point could not be simulated" not in log.read_text():

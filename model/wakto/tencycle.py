@@ -75,7 +75,7 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10):
     """Open-loop aim run, then the closed run; returns the figures and the closed run's table."""
     work = folder / name
     vvp = controller.compile_controller(work, fit.code0)
-    run_converging(work, "aim", lambda shunt: deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9, shunt), minutes=30, levels=LEVELS)
+    _, shunt = run_converging(work, "aim", lambda shunt: deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9, shunt), minutes=30, levels=LEVELS)
     aim = read_table(work / "tencycle.txt")
     feedback = edges.crossings(aim["time"], aim["v(fb)"], vdd / 2)
     reference = edges.crossings(aim["time"], aim["v(ref)"], vdd / 2)
@@ -91,7 +91,9 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10):
         ref_delay -= PERIOD
     pp_on = first - planted - 2.6e-9
     stop = first + (cycles + 0.6) * period
-    run_converging(work, "closed", lambda shunt: deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, shunt), minutes=45, levels=LEVELS)
+    # The closed run starts from the aim run's shunt, so that the divider powers up in the same state.
+    shunts = (shunt, *(other for other in (1e9, 3e9, 1e8) if other != shunt))
+    run_converging(work, "closed", lambda shunt: deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, shunt), shunts, 45, LEVELS)
     table = read_table(work / "tencycle.txt")
     reference = edges.crossings(table["time"], table["v(ref)"], vdd / 2)
     feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
