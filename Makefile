@@ -3,14 +3,18 @@ CONFIG  := signoff/wakto.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: lock test unit rtl-test signoff bench tank divider phases bbflop bias spe loop plots clean
+.PHONY: lock test packages unit rtl-test signoff bench plots clean
 
 # MAIN JOB: THE LOOP BENCH AT THE TYPICAL CORNER
-lock:
+lock: packages
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # TESTS: UNIT TESTS, THE RTL TESTBENCH, THEN SIGN-OFF WHOLE
-test: unit rtl-test signoff
+test: packages unit rtl-test signoff
+
+# The benches import numpy and matplotlib, and the unit tests need pytest.
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -23,13 +27,10 @@ signoff:
 
 # ONE BENCH AT ONE CORNER: make bench B=divider CORNER=slow
 bench:
-	@test -n "$(B)" || { echo "give the bench as B=NAME (tank divider phases bbflop bias spe loop)"; exit 2; }
+	@test -n "$(B)" || { echo "give the bench as B=NAME (see the [[bench]] entries of $(CONFIG))"; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
 
-tank divider phases bbflop bias spe loop:
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
-
-# PLOTS FROM THE LAST SIM RUNS INTO docs/plots
+# PLOTS FROM THE LAST SIM RUNS INTO doc/plots
 plots:
 	$(PYTHON) scripts/collect_plots.py
 

@@ -4,7 +4,7 @@ Design review of the plan
 Two rounds of review were held on the plan before circuits existed. Each reader worked
 concrete cases through it and reported only faults that could be shown. The table keeps the
 failing case, its severity, the fix and the test or run that covers it. The latest results are
-in ``docs/review.md``.
+in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-"""Copy the PNG plots of the last bench runs at the typical corner into docs/plots."""
+"""Copy the PNG plots of the last bench runs at the typical corner into doc/plots."""
 
 import shutil
 import sys
@@ -9,7 +9,7 @@ PLOTS = {"tank": "tuning.png", "loop": "lock.png"}
 
 
 def main():
-    target = ROOT / "docs" / "plots"
+    target = ROOT / "doc" / "plots"
     target.mkdir(parents=True, exist_ok=True)
     missing = []
     for bench, name in PLOTS.items():

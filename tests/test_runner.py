@@ -77,11 +77,11 @@ def test_a_failing_deck_raises(monkeypatch, tmp_path):
 
 def test_bench_without_signoff_stops_with_a_message():
     done = subprocess.run([sys.executable, "-m", "wakto.bench", "loop"], cwd=ROOT, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT / "model")})
+                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT / "benches")})
     assert done.returncode == 1
     assert "run the bench through signoff" in done.stderr
     done = subprocess.run([sys.executable, "-m", "wakto.bench", "nobench"], cwd=ROOT, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT / "model")})
+                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT / "benches")})
     assert done.returncode == 2
 
 

@@ -36,7 +36,7 @@ the behavioural feedback edge now has the counter's own edge rate and the hold n
 vcm. A 100-cycle settling run at tt with the spe bench's gains, run outside sign-off after the
 first of these, stayed within -1.7 to +4.4 ps over its last 50 cycles (schematic). At the fast
 corner the ten-cycle run at N = 31 stopped at its operating point in this run; commit aa5a066
-mends that (docs/notes/loop-operating-point.md), and `.ci/run` prints the current figures.
+mends that (doc/notes/loop-operating-point.md), and `.ci/run` prints the current figures.
 Figures in brackets are from the later `.ci/run` of a fresh clone of aa5a066, whose settling run
 has the counter's edge rate and the vcm start: there five mismatch samples of the spe bench
 stopped at their operating points, and the 1 Gohm node shunt of 32c5307 mended them
@@ -79,11 +79,11 @@ Other measured figures (tank bench, same run): Kvp 105.5 / 112.9 / 101.6 MHz/V a
 0.81 / 0.94 MHz at tt / slow / fast, code sense 1 at every corner. The loop bench took 1723 s at
 tt on this run (two simulations side by side while the rest of sign-off ran; it now runs four).
 
-Plots (schematic): `docs/plots/tuning_tt.png` (every band with the fine bank at both ends, tank
-bench of the same sign-off run), `docs/plots/lock_tt.png` (settling runs above, ten-cycle
+Plots (schematic): `doc/plots/tuning_tt.png` (every band with the fine bank at both ends, tank
+bench of the same sign-off run), `doc/plots/lock_tt.png` (settling runs above, ten-cycle
 transistor runs against the open loop below, loop bench of the same run; its settling runs still
 show the start from the operating point's vh that 76f038b mends), and the block plots in
-`docs/plots/` named in each block's datasheet.
+`doc/plots/` named in each block's datasheet.
 
 Not built yet, and listed in `signoff/pending`: the controller's states, band search and lock
 detector, the loop model (bandwidth, peaking, temperature ramps, calibration failure, agreement
@@ -103,7 +103,7 @@ make test     # unit tests, the RTL testbench, then signoff run signoff/wakto.to
 ```
 
 One bench at one corner: `make bench B=divider CORNER=slow` (benches: tank, divider, phases,
-bbflop, bias, spe, loop). Python packages are in `requirements.txt`.
+bbflop, bias, spe, loop). Both make targets install the Python packages of `requirements.txt` first.
 
 ## Layout of the repository
 
@@ -111,9 +111,8 @@ bbflop, bias, spe, loop). Python packages are in `requirements.txt`.
 |---|---|
 | cells/ | one SPICE subcircuit a block; `vco`, `divider` and `wakto` are the levels above the leaves |
 | rtl/ | the integral path and sigma-delta modulator, with their testbench |
-| benches/ | ngspice decks and the tank bench script |
-| model/wakto/ | the loop bench (block fits, settling run, ten-cycle run) and its measurements |
+| benches/ | ngspice decks, the tank bench script, and `wakto/`: the Python that runs ngspice for the spe, loop and model benches, with its measurements |
+| model/ | the real-number loop model in SystemVerilog |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| docs/ | review table, design notes, plots |
-| doc/ | the design review of the plan |
+| doc/ | the design review of the plan, the review table, block datasheets, design notes, plots |
 | tests/ | unit tests of the project's own measurement code; cases in tests/cases |

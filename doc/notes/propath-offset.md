@@ -38,7 +38,7 @@ the first after enable, 25 fF left +2.3 mV at tt, and 32 fF left +0.3 mV at tt, 
 -0.5 mV at fast.
 
 ## Figures
-Transfer bench, `scripts/propath_bench.sh transfer C` (offset_mv, the step at zero error, with
+Transfer bench, the transfer deck run by hand (now `signoff sim signoff/wakto.toml transfer --corner C`) (offset_mv, the step at zero error, with
 zero-error pulses in cycles 2 to 4 ahead of the case). Before is the cell without xcsn on the same
 bench. The first bench (vh read in mid-cycle, no pulses ahead of the case) gave +11.1 mV at tt
 before. With same-point reads but no pulses ahead, the cell with xcsn gave -0.2 mV at tt.

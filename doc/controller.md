@@ -1,7 +1,7 @@
 # Controller
 
 The controller runs on the buffered reference. Only its integral path and sigma-delta modulator
-are built so far (rtl/integral_path.sv, docs/integral_path.md); the loop decks start it from
+are built so far (rtl/integral_path.sv, doc/integral_path.md); the loop decks start it from
 preset codes. This page holds the rules that the rest of it must follow when it is built.
 
 ## States

@@ -17,4 +17,4 @@ amplifier then left 5 % because the pump's 4 um and 8 um switch fingers dropped 
 - Every pump branch is eight copies (m=8) of the same unit source, switch and enable device that
   each mirror leg holds once, so the drops match exactly.
 
-Up and dn now agree within 0.4 % at vcm at tt, slow and fast (scripts/propath_pump.sh).
+Up and dn now agree within 0.4 % at vcm at tt, slow and fast (a hand-run DC sweep, since retired).

@@ -83,7 +83,7 @@ frequency is a convex function of the capacitance removed; each ratio stays with
 
 Power is 2.7 mW for the core and its bias leg and 1.9 mW for the output buffer at tt, below the
 4 mW budgets. The tank's loss (Q about 8 with the banks, an estimate) makes the swing voltage limited near
-2 mA, so more tail current would not raise it (see `docs/notes/vco-tail-headroom.md`).
+2 mA, so more tail current would not raise it (see `doc/notes/vco-tail-headroom.md`).
 
 ![Bands at tt](plots/tuning_tt.png)
 
@@ -95,12 +95,12 @@ The same plot at the slow and fast corners is in `plots/tuning_slow.png` and
 Each deck starts the tank from `.ic` with +-40 mV about 0.65 V, runs 16 cycles with a step of
 5 ps (trap), and takes the frequency from the rising zero crossings of v(tankp)-v(tankn) over the
 last 10 cycles. The small imbalance matters because the coil is a DC short (see
-`docs/notes/vco-tank-start.md`). At tt a 30-cycle run reads within 0.04 % of a 16-cycle
+`doc/notes/vco-tank-start.md`). At tt a 30-cycle run reads within 0.04 % of a 16-cycle
 run and gives the same fine step within 0.01 MHz. The gains are measured at band 16: Kf over the whole fine span, Kvp from
 vh = 0.5 V to 0.7 V at fine code 128. The dither step is taken in the top band. The duty is the
 share of each clk_out period above vdd/2 over the last 10 cycles at band 16, fine code 128.
 
-`model/wakto/tank.py` writes the deck (`deck`) and reads the frequency (`frequency`); the loop's
+`benches/wakto/tank.py` writes the deck (`deck`) and reads the frequency (`frequency`); the loop's
 oscillator fit uses the same functions.
 
 ## Not done

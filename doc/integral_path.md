@@ -69,7 +69,7 @@ parameters set the rest:
 
 `run` is tied high and `load` low; the accumulator starts at `PRESET` through `RESET_ACC`, so the
 fine code never passes through 0 after reset. The ngspice side is described in
-`docs/notes/rtl-cosim.md`.
+`doc/notes/rtl-cosim.md`.
 
 ## Verification
 

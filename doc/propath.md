@@ -37,18 +37,18 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 - After each pulse the source nodes sp and sn drift back through their current sources, and that
   charge reaches the pump output. A 32 fF cmim on sn makes the dn tail carry as much as the up tail,
   so the reset pulse that the detector puts on both sides leaves no step on vh
-  (docs/notes/propath-offset.md).
+  (doc/notes/propath-offset.md).
 - Cs = 0.40 pF and Ch = 0.20 pF as the transfer sees them: 0.33 pF of cmim plus about 70 fF of
   top-plate parasitics, and 0.114 pF of cmim plus about 46 fF of switch parasitics and the varactor's
   40 fF (small-signal AC at 10 MHz: 0.440 pF on the pump output with Cs joined, 0.201 pF on vh;
-  docs/notes/propath-parasitic-capacitance.md).
+  doc/notes/propath-parasitic-capacitance.md).
 - Switches are complementary. The hold-node switch carries half-size dummies on both sides, and
   each phase has a complementary driver whose two outputs cross mid-rail together.
 - At the end of phiP the bottom plate opens first (phipe, then phip). At the end of phiT the hold-node
   switch opens first (phit, then phitl), because a floating bottom plate would carry its switch's
-  injection onto vh (docs/notes/propath-transfer-order.md).
+  injection onto vh (doc/notes/propath-transfer-order.md).
 - refd lags ref by about 0.9 ns and refd2 by about 1.6 ns at tt, shorter than the plan's 1.6 ns for
-  refd, so that phiT keeps 1.2 ns at the slow corner (docs/notes/propath-transfer-window.md).
+  refd, so that phiT keeps 1.2 ns at the slow corner (doc/notes/propath-transfer-window.md).
 - The bias is a constant-gm core on rppd plus a threshold-referenced branch (Vgs/R); the pump
   reference sums a rising and a falling share and stays within 4 % from -40 to 125 C.
 
@@ -85,8 +85,9 @@ The peak-to-peak ripple on vh is mostly spikes shorter than 100 ps at the transf
 spike of 17 mV for about 50 ps holds 0.2 mV at the reference frequency. The spur bench judges the
 fundamental.
 
-Pump currents (`scripts/propath_pump.sh C`: a DC sweep of the pump output on a copy of the cell with
-that node brought out as a port, ref held low so that phiP is on and the dump switch off):
+Pump currents (a hand-run DC sweep, since retired, of of the pump output on a copy of the cell with
+that node brought out as a port, ref held low so that phiP is on and the dump switch off; no bench
+runs this sweep now):
 
 | corner | vs | up (uA) | dn (uA) | up - dn |
 |---|---|---|---|---|
@@ -100,7 +101,8 @@ that node brought out as a port, ref held low so that phiP is on and the dump sw
 | fast | vcm | 171.1 | 171.3 | -0.1 % |
 | fast | vcm + 0.2 V | 167.2 | 177.6 | -6.1 % |
 
-Charge transfer (`scripts/propath_bench.sh transfer C`): the detector's pulses as a tri-state
+Charge transfer (`signoff sim signoff/wakto.toml transfer --corner C`; the table was made by an
+earlier hand-run script with the same deck): the detector's pulses as a tri-state
 detector makes them (both end 200 ps after the lagging edge), one error every fourth cycle from
 cycle 8 after zero-error pulses in cycles 2 to 4, vh read from vcm 0.5 ns before the reference edge
 and 0.5 ns before the next one. offset_mv is the step at zero error; hold_pole is the part of the
@@ -123,7 +125,7 @@ and 0.5 ns before the next one. offset_mv is the step at zero error; hold_pole i
 The tt slope is 76 % of Icp/Cs x Cs/(Cs+Ch) = 0.262 mV/ps at the measured 157 uA. The pump
 output's own 40 fF, dumped every cycle, takes 9 %, and part of each sample leaks into vcm with the
 reset; the loop model must use the measured transfer. The zero-error step came down from about
-11 mV with the source-node charge match (docs/notes/propath-offset.md) but still exceeds 2 mV at tt
+11 mV with the source-node charge match (doc/notes/propath-offset.md) but still exceeds 2 mV at tt
 and fast. The hold pole with pulses on both sides is 0.35 to 0.50; the phases bench's planted pulse
 on up alone reads higher because the up tail is not balanced there.
 
