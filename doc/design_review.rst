@@ -83,3 +83,82 @@ in ``doc/review.md``.
      - groups nested as subcircuits that each hold two of the previous one; no m= on any
        project subcircuit, the coarse bank included
      - tank bench step ratios of each bank bit in the same vco level that the loop decks use
+
+Review of the first loop
+------------------------
+
+The first loop (every analog block as transistors, schematic, locked at tt, slow and fast) was
+read as at a design review, with short runs of its benches at the crossings. The plan of the
+work that follows was then read once more against the requirements (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R9
+     - at ss, 1.14 V and -40 C the mid-rail switch pair of the proportional path is about
+       72 kohm, so the hold pole reaches 0.89 to 0.97 and the path nearly integrates
+     - high
+     - longer transfer and reset windows, wider or bootstrapped complementary switches with
+       half-size dummies, made when the block is drawn
+     - transfer and phases benches at -40 C and 125 C at every corner; model ramps
+   * - R10
+     - at slow the oscillator reaches 4.555 GHz while the divider miscounts from 4.45 GHz, so a
+       search or preset in the top bands counts wrong
+     - high
+     - the divider counts right up to 1.05 times the highest frequency the controller can
+       command at each corner, with the tuning range trimmed where needed
+     - divider row with ``at`` up to that frequency; logic bench case started from the top band
+   * - R11
+     - the ten-cycle run's open loop drifts by up to 108 ps over nine cycles, since its preset
+       code comes from the tank fit, so the correction row judged against a moving reference
+     - high
+     - the aim run finds the preset code, fraction included, at which the whole deck runs at
+       N times fref
+     - open-loop drift a cycle held within 1 ps by a project row; ten-cycle correction printed
+       beside the model's and held within 30 %
+   * - R12
+     - two documentation folders, results from several runs, hand-run scripts with their own
+       corner tables, the bench harness under model/, and a ``make lock`` that needs a manual
+       install first
+     - medium
+     - one doc/ folder, one results table from one named run, benches only through
+       ``signoff sim``, the harness under benches/, model/ for the loop model, make targets that
+       install their Python packages, CI under 80 minutes
+     - the tree itself and the bench times of the closing run
+   * - P1
+     - a lock detector that waits for a 1024-cycle count cannot set within the settling run
+     - high
+     - lock decided from the tracking loop (both bang-bang signs in each of a few short
+       windows), the count kept for loss of lock; acquisition length and window are register
+       fields that the settling run may shorten
+     - ``loop.lock_flag`` at every corner
+   * - P2
+     - with a bang-bang integral path the bandwidth and peaking depend on the phase error, so the
+       rows passed or failed on an unstated stimulus
+     - high
+     - the transfer is measured by phase modulation at three amplitudes with the dither, the rms
+       error printed beside each, and every value judged
+     - model bench ``bw_mhz``, ``peaking_db`` and ``rms_error_ps`` at each amplitude
+   * - P3
+     - the switch repair of R9 inside the controller work would force every loop row to be met
+       twice
+     - medium
+     - R9 moves to the drawing of the proportional path
+     - layout work
+   * - P4
+     - the plan still built the fine groups with m= and offered NMOS-only switches
+     - medium
+     - the plan nests the groups and keeps complementary switches with half-size dummies
+     - tank bench step ratios (S4)
+   * - P5
+     - the new measurements had no tests: a 10 log for a 20 log or the crossover for the -3 dB
+       point would pass
+     - high
+     - short tests of each measurement with known answers
+     - pytest: bandwidth, peaking, model error, ramp extremes, lock flags, garbled inputs
