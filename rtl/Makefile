@@ -1,15 +1,27 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
+YOSYS    ?= yosys
 PYTEST   ?= python3 -m pytest
 BUILD    ?= ../build/rtl
 
-SOURCES  = integral_path.sv
-COSIM    = integral_cosim.sv $(SOURCES)
+SOURCES    = integral_path.sv
+CONTROLLER = controller.sv controller_registers.sv feedback_counter.sv code_search.sv lock_detector.sv \
+             $(SOURCES)
+COSIM      = integral_cosim.sv controller_cosim.sv $(CONTROLLER)
 
-.PHONY: test cosim clean
+.PHONY: test reset synth cosim clean
 
-test: $(BUILD)/integral_path_tb.vvp
-	$(VVP) -n $<
+test: $(BUILD)/integral_path_tb.vvp $(BUILD)/controller_tb.vvp
+	$(VVP) -n $(BUILD)/integral_path_tb.vvp
+	$(VVP) -n $(BUILD)/controller_tb.vvp
+
+reset: $(BUILD)/reset_tb.vvp
+	@$(VVP) -n $<
+
+# Generic synthesis: fails on a latch or a design check.
+synth:
+	$(YOSYS) -q -p "read_slang $(CONTROLLER) --top controller; synth -top controller; \
+	  check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH*; tee -o /dev/stdout stat"
 
 # The d_cosim deck builds its own image with the case's parameters.
 cosim:
@@ -17,6 +29,12 @@ cosim:
 
 $(BUILD)/integral_path_tb.vvp: tb/integral_path_tb.sv $(SOURCES) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+$(BUILD)/controller_tb.vvp: tb/controller_tb.sv $(CONTROLLER) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+$(BUILD)/reset_tb.vvp: tb/reset_tb.sv $(CONTROLLER) | $(BUILD)
+	@$(IVERILOG) -g2012 -Wall -o $@ $^
 
 $(BUILD):
 	mkdir -p $@

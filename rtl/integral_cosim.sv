@@ -41,7 +41,9 @@ module integral_cosim #(
     .preset   (PRESET),
     .fine_int (fine_int),
     .dith     (dith),
-    .acc_q    (acc_q)
+    .acc_q      (acc_q),
+    .sign_early (),
+    .sign_valid ()
   );
 
   assign out = {dith, fine_int};

@@ -14,7 +14,9 @@ module integral_path #(
   input  logic [20:0] preset,
   output logic [7:0]  fine_int,
   output logic        dith,
-  output logic [20:0] acc_q
+  output logic [20:0] acc_q,
+  output logic        sign_early,  // retimed sign the accumulator uses
+  output logic        sign_valid
 );
 
   localparam logic [21:0] ACC_MAX = 22'h1f_ffff;
@@ -22,7 +24,6 @@ module integral_path #(
   logic        early_fall;
   logic        fill_fall;
   logic        early_q;
-  logic        sign_valid;
   logic [11:0] step;
   logic [21:0] acc_up;
   logic [21:0] acc_down;
@@ -64,7 +65,8 @@ module integral_path #(
     else if (load) acc_q <= preset;
     else if (run && sign_valid) acc_q <= acc_next[20:0];
 
-  assign fine_int = acc_q[20:13];
+  assign fine_int   = acc_q[20:13];
+  assign sign_early = early_q;
 
   // SIGMA-DELTA
   assign phase_sum = {1'b0, phase_q} + {1'b0, acc_q[12:0]};

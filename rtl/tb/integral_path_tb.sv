@@ -17,6 +17,8 @@ module integral_path_tb;
   logic [7:0]  fine_int;
   logic        dith;
   logic [20:0] acc_q;
+  logic        sign_early;
+  logic        sign_valid;
 
   int passed = 0;
   int failed = 0;

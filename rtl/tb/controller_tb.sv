@@ -1,0 +1,431 @@
+// Self-checking testbench of the controller with a behavioural feedback clock.
+`timescale 1ns/1ps
+
+module controller_tb;
+
+  localparam logic [2:0] CTRL       = 3'd0;
+  localparam logic [2:0] LOOP       = 3'd1;
+  localparam logic [2:0] COARSE_SET = 3'd2;
+  localparam logic [2:0] FINE_SET   = 3'd3;
+  localparam logic [2:0] STATUS     = 3'd4;
+  localparam logic [2:0] COARSE     = 3'd5;
+  localparam logic [2:0] FINE       = 3'd6;
+  localparam logic [2:0] FRAC_SET   = 3'd7;
+
+  localparam logic [2:0] RESET       = 3'd0;
+  localparam logic [2:0] BIAS_WAIT   = 3'd1;
+  localparam logic [2:0] VCO_START   = 3'd2;
+  localparam logic [2:0] BAND_SEARCH = 3'd3;
+  localparam logic [2:0] FINE_SEARCH = 3'd4;
+  localparam logic [2:0] TRACK       = 3'd5;
+  localparam logic [2:0] FAIL        = 3'd6;
+
+  // CTRL bits
+  localparam logic [7:0] ENABLE = 8'h01;
+  localparam logic [7:0] NDIV31 = 8'h02;
+  localparam logic [7:0] MANUAL = 8'h04;
+  localparam logic [7:0] PP_OFF = 8'h08;
+  localparam logic [7:0] WARM   = 8'h10;
+  localparam logic [7:0] WIN4   = 8'h60;  // lock_win 3: windows of 4 cycles
+
+  localparam real PERIOD = 8.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       fb = 1'b0;
+  logic       early = 1'b0;
+  logic [2:0] addr = 3'd0;
+  logic [7:0] wdata = 8'd0;
+  logic       we = 1'b0;
+  logic [7:0] rdata;
+  logic [4:0] coarse;
+  logic [7:0] fine;
+  logic       dith;
+  logic       ndiv31;
+  logic       pp_en;
+  logic       vco_en;
+  logic       locked;
+  logic       lol;
+  logic       calfail;
+
+  // second controller: manual, warm and enabled from reset
+  logic [7:0] quick_rdata;
+  logic [4:0] quick_coarse;
+  logic [7:0] quick_fine;
+  logic       quick_dith;
+  logic       quick_ndiv31;
+  logic       quick_pp_en;
+  logic       quick_vco_en;
+  logic       quick_locked;
+  logic       quick_lol;
+  logic       quick_calfail;
+
+  int passed = 0;
+  int failed = 0;
+
+  controller dut (.*);
+
+  controller #(
+    .CTRL_RESET   (8'h15),
+    .COARSE_RESET (8'd5),
+    .FINE_RESET   (8'd100),
+    .FRAC_RESET   (8'h80)
+  ) quick (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .fb      (fb),
+    .early   (early),
+    .addr    (3'd4),
+    .wdata   (8'd0),
+    .we      (1'b0),
+    .rdata   (quick_rdata),
+    .coarse  (quick_coarse),
+    .fine    (quick_fine),
+    .dith    (quick_dith),
+    .ndiv31  (quick_ndiv31),
+    .pp_en   (quick_pp_en),
+    .vco_en  (quick_vco_en),
+    .locked  (quick_locked),
+    .lol     (quick_lol),
+    .calfail (quick_calfail)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;  // 125 MHz reference
+
+  // FEEDBACK CLOCK
+  // Fixed period, stopped, or an oscillator over the codes divided by 31 or 32:
+  // f = 4 GHz (1 + 0.012 (coarse - 19.4) + 0.0004 (fine + dith - 128) + shift).
+  localparam int FIXED = 0;
+  localparam int CODES = 1;
+  localparam int DEAD  = 2;
+
+  int  fb_mode = FIXED;
+  real fb_period = PERIOD;
+  real shift = 0.0;
+
+  function automatic real oscillator_period();
+    real frequency;
+    frequency = 4.0 * (1.0 + 0.012 * (real'(coarse) - 19.4)
+                     + 0.0004 * (real'(fine) + real'(dith) - 128.0) + shift);
+    return (ndiv31 ? 31.0 : 32.0) / frequency;
+  endfunction
+
+  initial begin
+    #3.1;
+    forever begin
+      if (fb_mode == DEAD) #(PERIOD);
+      else begin
+        fb = 1'b1;
+        #((fb_mode == CODES ? oscillator_period() : fb_period) / 2);
+        fb = 1'b0;
+        #((fb_mode == CODES ? oscillator_period() : fb_period) / 2);
+      end
+    end
+  end
+
+  // GRAY CROSSING
+  // Every fb edge must change exactly one bit of the word that leaves the fb domain.
+  logic [11:0] gray_last = 12'd0;
+  logic [11:0] gray_change;
+  int          gray_errors = 0;
+
+  always @(dut.u_feedback_counter.gray_fb) begin
+    gray_change = dut.u_feedback_counter.gray_fb ^ gray_last;
+    if ((gray_change == 12'd0 || (gray_change & (gray_change - 12'd1)) != 12'd0) && rst_n === 1'b1)
+      gray_errors++;
+    gray_last = dut.u_feedback_counter.gray_fb;
+  end
+
+  // EARLY SIGN
+  // The sign changes 1.5 ns after a rising edge, like the flop's clock-to-q.
+  localparam int HOLD_LATE  = 0;
+  localparam int HOLD_EARLY = 1;
+  localparam int ALTERNATE  = 2;
+
+  int early_mode = HOLD_LATE;
+
+  always @(posedge clk) begin
+    #1.5;
+    case (early_mode)
+      HOLD_LATE:  early = 1'b0;
+      HOLD_EARLY: early = 1'b1;
+      default:    early = ~early;
+    endcase
+  end
+
+  // CHECKS AND STEPS
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s at %0t: state=%0d coarse=%0d fine=%0d locked=%b lol=%b calfail=%b",
+               what, $time, dut.state, coarse, fine, locked, lol, calfail);
+    end
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic write_reg(input logic [2:0] where, input logic [7:0] value);
+    addr  = where;
+    wdata = value;
+    we    = 1'b1;
+    @(posedge clk) #1;
+    we    = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [2:0] where, output logic [7:0] value);
+    addr = where;
+    #0.5 value = rdata;
+  endtask
+
+  function automatic logic [2:0] state_now();
+    return dut.state;
+  endfunction
+
+  task automatic wait_state(input logic [2:0] wanted, input int limit, output int taken);
+    taken = 0;
+    while (state_now() != wanted && taken < limit) begin
+      cycles(1);
+      taken++;
+    end
+  endtask
+
+  task automatic reset_all();
+    fb_mode    = FIXED;
+    fb_period  = PERIOD;
+    shift      = 0.0;
+    early_mode = HOLD_LATE;
+    we         = 1'b0;
+    addr       = 3'd0;
+    @(negedge clk);
+    rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    cycles(1);
+  endtask
+
+  // Manual tracking from the register port: short acquisition, 4-cycle lock windows.
+  task automatic manual_track(input logic [7:0] fine_value, input logic [7:0] frac_value);
+    int taken;
+    write_reg(FINE_SET, fine_value);
+    write_reg(FRAC_SET, frac_value);
+    write_reg(COARSE_SET, 8'd9);
+    write_reg(LOOP, 8'hc3);  // acq 3: 4 cycles, ki 3
+    write_reg(CTRL, ENABLE | MANUAL | WARM | WIN4);
+    wait_state(TRACK, 10, taken);
+  endtask
+
+  logic [7:0] value;
+  logic [7:0] expected_count;
+  int         taken;
+  int         before_cycles;
+  int         counts_seen;
+  int         count_misses;
+  real        expected;
+  real        periods[4] = '{7.1, 8.014, 9.7, 6.3};
+
+  initial begin
+    $timeformat(-9, 1, " ns", 10);
+    rst_n = 1'b0;
+    #1;
+
+    // RESET VALUES
+    check(coarse == 5'd16 && fine == 8'd128 && dith == 1'b0, "codes in reset");
+    check({pp_en, vco_en, ndiv31, locked, lol, calfail} == 6'd0, "flags in reset");
+    check(quick_fine == 8'd100 && quick_coarse == 5'd5, "manual codes from reset");
+    check(quick_vco_en && !quick_pp_en, "quick controller in reset");
+    #20 rst_n = 1'b1;
+
+    // MANUAL WARM START FROM RESET VALUES
+    @(posedge clk) #1;
+    check(quick.state == RESET, "first edge after reset only arms");
+    @(posedge clk) #1;
+    check(quick.state == TRACK && quick_pp_en, "tracking at the second edge");
+    check(quick_rdata[6:4] == TRACK, "tracking read in STATUS");
+    check(quick_fine == 8'd100 && quick_coarse == 5'd5, "manual codes in tracking");
+
+    // REGISTER READS AND WRITES
+    read_reg(CTRL, value);       check(value == 8'h00, "CTRL reset");
+    read_reg(LOOP, value);       check(value == 8'h03, "LOOP reset");
+    read_reg(COARSE_SET, value); check(value == 8'd16, "COARSE_SET reset");
+    read_reg(FINE_SET, value);   check(value == 8'd128, "FINE_SET reset");
+    read_reg(STATUS, value);     check(value == 8'h00, "STATUS reset");
+    read_reg(COARSE, value);     check(value == 8'd16, "COARSE reset");
+    read_reg(FINE, value);       check(value == 8'd128, "FINE reset");
+    read_reg(FRAC_SET, value);   check(value == 8'd0, "FRAC_SET reset");
+    #0.5;
+
+    write_reg(CTRL, 8'hfa);       read_reg(CTRL, value);       check(value == 8'h7a, "CTRL write, bit 7 reads 0");
+    write_reg(LOOP, 8'h5c);       read_reg(LOOP, value);       check(value == 8'h5c, "LOOP write");
+    write_reg(COARSE_SET, 8'hf3); read_reg(COARSE_SET, value); check(value == 8'h13, "COARSE_SET write");
+    write_reg(FINE_SET, 8'h3e);   read_reg(FINE_SET, value);   check(value == 8'h3e, "FINE_SET write");
+    write_reg(FRAC_SET, 8'ha5);   read_reg(FRAC_SET, value);   check(value == 8'ha5, "FRAC_SET write");
+    write_reg(STATUS, 8'hff);     read_reg(STATUS, value);     check(value == 8'h00, "STATUS read only");
+    write_reg(COARSE, 8'h0f);     read_reg(COARSE, value);     check(value == 8'd19, "COARSE follows COARSE_SET");
+    write_reg(FINE, 8'h0f);       read_reg(FINE, value);       check(value == 8'd128, "FINE holds code 128 in automatic mode");
+    check(ndiv31 && !vco_en && state_now() == RESET, "ndiv31 out, held in RESET while disabled");
+    #0.5;
+
+    // MANUAL START THROUGH BIAS_WAIT AND VCO_START
+    reset_all();
+    write_reg(COARSE_SET, 8'd7);
+    write_reg(FINE_SET, 8'd200);
+    write_reg(FRAC_SET, 8'h40);
+    write_reg(CTRL, ENABLE | MANUAL);
+    check(vco_en, "vco_en with enable");
+    cycles(1);
+    check(state_now() == BIAS_WAIT, "BIAS_WAIT after enable");
+    wait_state(VCO_START, 100, taken);
+    check(taken == 64, "BIAS_WAIT lasts 64 cycles");
+    wait_state(TRACK, 400, taken);
+    check(taken == 256, "VCO_START lasts 256 cycles");
+    check(pp_en && coarse == 5'd7 && fine == 8'd200, "manual codes and pp_en in TRACK");
+    check(dut.u_integral_path.acc_q == {8'd200, 8'h40, 5'd0}, "accumulator holds FINE_SET and FRAC_SET");
+    write_reg(CTRL, ENABLE | MANUAL | PP_OFF);
+    check(!pp_en && state_now() == TRACK, "pp_off holds the proportional path off");
+    write_reg(CTRL, ENABLE | MANUAL | NDIV31);
+    cycles(3);
+    check(state_now() == TRACK && pp_en, "manual ignores a ratio change");
+    write_reg(COARSE_SET, 8'd11);
+    write_reg(FINE_SET, 8'd60);
+    cycles(1);
+    check(coarse == 5'd11 && fine == 8'd60, "manual writes reach the codes in TRACK");
+    write_reg(CTRL, 8'h00);
+    cycles(1);
+    check(state_now() == RESET && !vco_en && !pp_en, "enable low returns to RESET");
+
+    // INTEGRATION, LOCK AND STICKY LOSS OF LOCK
+    reset_all();
+    fb_period = PERIOD;
+    early_mode = HOLD_EARLY;
+    manual_track(8'd100, 8'd0);
+    check(state_now() == TRACK, "manual warm start reaches TRACK");
+    cycles(300);
+    check(fine < 8'd100 && !locked, "early lowers the fine code, no lock on one sign");
+    early_mode = ALTERNATE;
+    cycles(40);
+    check(locked, "lock after four windows of both signs");
+    read_reg(STATUS, value);
+    check(value[0] && value[6:4] == TRACK, "STATUS shows lock");
+    early_mode = HOLD_LATE;
+    cycles(6);
+    check(locked && !lol, "one held window is no slip");
+    cycles(10);
+    check(!locked && lol, "two held windows are a slip");
+    check(state_now() == TRACK, "manual stays in TRACK after a loss of lock");
+    addr = STATUS;
+    cycles(2000);
+    check(lol && rdata[1], "lol survives addr held at STATUS");
+    write_reg(STATUS, 8'hfd);
+    check(lol, "writing 0 leaves lol");
+    write_reg(STATUS, 8'h02);
+    check(!lol, "writing 1 clears lol");
+    early_mode = ALTERNATE;
+    cycles(40);
+    check(locked, "lock again after the slip");
+
+    // LOSS OF LOCK AT A RAIL
+    reset_all();
+    early_mode = HOLD_LATE;
+    manual_track(8'd255, 8'd200);
+    cycles(250);
+    check(!lol && fine == 8'd255, "fine at the top rail, not yet lost");
+    cycles(30);
+    check(lol, "256 cycles at the top rail are a loss of lock");
+
+    // LOSS OF LOCK BY COUNT
+    reset_all();
+    early_mode = ALTERNATE;
+    fb_period = 8.014;  // 1022.2 edges a window, even ps for the half period
+    manual_track(8'd128, 8'd0);
+    cycles(2200);
+    check(!lol && locked, "a count two off holds lock");
+    fb_period = 8.024;  // 1020.9
+    cycles(2200);
+    check(lol, "a count three off is a loss of lock");
+
+    // AUTOMATIC SEARCH
+    reset_all();
+    fb_mode = CODES;
+    early_mode = ALTERNATE;
+    write_reg(CTRL, ENABLE | WARM);
+    wait_state(BAND_SEARCH, 3, taken);
+    check(state_now() == BAND_SEARCH && fine == 8'd128 && !pp_en, "band search at fine 128");
+    wait_state(FINE_SEARCH, 12000, taken);
+    check(coarse == 5'd19, "band search keeps the nearest band");
+    wait_state(TRACK, 14000, taken);
+    check(state_now() == TRACK && fine >= 8'd138 && fine <= 8'd142, "fine search near code 140");
+    check(pp_en && !calfail, "TRACK after the searches");
+
+    // RATIO CHANGE
+    write_reg(CTRL, ENABLE | WARM | NDIV31);
+    cycles(1);
+    check(state_now() == BAND_SEARCH && ndiv31, "ratio change returns to BAND_SEARCH");
+    wait_state(FINE_SEARCH, 12000, taken);
+    check(coarse == 5'd17, "band for the ratio of 31");
+    write_reg(CTRL, ENABLE | WARM);
+    cycles(1);
+    check(state_now() == BAND_SEARCH, "ratio change in FINE_SEARCH returns to BAND_SEARCH");
+    wait_state(TRACK, 26000, taken);
+    check(coarse == 5'd19 && state_now() == TRACK, "search again at the ratio of 32");
+
+    // LOSS OF LOCK IN AUTOMATIC MODE
+    shift = 0.012;
+    wait_state(BAND_SEARCH, 3000, taken);
+    check(state_now() == BAND_SEARCH && lol, "loss of lock returns to BAND_SEARCH");
+    wait_state(TRACK, 26000, taken);
+    check(coarse == 5'd18 && state_now() == TRACK, "search after the frequency moved");
+
+    // CALIBRATION FAILURE
+    reset_all();
+    fb_period = 10.0;
+    write_reg(CTRL, ENABLE | WARM);
+    wait_state(FAIL, 26000, taken);
+    check(state_now() == FAIL && calfail && coarse == 5'd31 && fine == 8'd255, "too slow: FAIL at the top");
+    cycles(2000);
+    check(state_now() == FAIL && !pp_en, "FAIL holds");
+    write_reg(CTRL, 8'h00);
+    cycles(1);
+    check(state_now() == RESET && calfail, "calfail kept in RESET");
+    fb_period = 6.0;
+    write_reg(CTRL, ENABLE | WARM);
+    cycles(1);
+    check(!calfail, "calfail cleared at the start");
+    wait_state(FAIL, 26000, taken);
+    check(state_now() == FAIL && calfail && coarse == 5'd0 && fine == 8'd0, "too fast: FAIL at the bottom");
+
+    reset_all();
+    fb_mode = DEAD;
+    write_reg(CTRL, ENABLE | WARM);
+    wait_state(FAIL, 26000, taken);
+    check(state_now() == FAIL && coarse == 5'd31 && fine == 8'd255, "dead oscillator: FAIL at the top");
+
+    // GRAY CROSSING COUNT
+    // The counter runs free in RESET; each window must hold the edges of 1024 cycles to one count.
+    reset_all();
+    foreach (periods[index]) begin
+      fb_period = periods[index];
+      expected = 1024.0 * PERIOD / periods[index];
+      @(posedge dut.u_feedback_counter.done);  // window under way at the change
+      counts_seen = 0;
+      count_misses = 0;
+      repeat (4) begin
+        @(posedge dut.u_feedback_counter.done) #0.1;
+        counts_seen++;
+        if ((real'(dut.u_feedback_counter.count) - expected) >= 1.0
+            || (expected - real'(dut.u_feedback_counter.count)) >= 1.0)
+          count_misses++;
+      end
+      check(counts_seen == 4 && count_misses == 0, $sformatf("count at a period of %.3f ns", periods[index]));
+    end
+    check(gray_errors == 0, "one Gray bit changes per feedback edge");
+
+    if (failed != 0) $fatal(0, "controller testbench failed");
+    $finish(0);
+  end
+
+  final $display("%0d passed, %0d failed", passed, failed);
+
+endmodule
