@@ -4,9 +4,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
+from wakto import controller
+from wakto.ngspice import SimulationError
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_integral.sp"
 IMAGE = ROOT / "build" / "rtl" / "cosim_integral.vvp"
+CONTROLLER_DECK = ROOT / "tests" / "cases" / "cosim_controller.sp"
 
 KI = 32
 ACQ_CYCLES = 32
@@ -53,12 +59,15 @@ def window_average(values):
     return inner / (len(values) - 1)
 
 
-def run_deck(tmp_path):
+def check_tools():
     for tool in ("ngspice", "iverilog"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     assert spiceinit.is_file(), f"{spiceinit} is missing"
+    return spiceinit
 
+
+def build_integral():
     IMAGE.parent.mkdir(parents=True, exist_ok=True)
     subprocess.run(
         ["iverilog", "-g2012",
@@ -69,8 +78,13 @@ def run_deck(tmp_path):
          str(ROOT / "rtl" / "integral_cosim.sv"), str(ROOT / "rtl" / "integral_path.sv")],
         check=True)
 
+
+def run_deck(tmp_path, deck=DECK, build=build_integral):
+    spiceinit = check_tools()
+    build()
+
     shutil.copy(spiceinit, tmp_path / ".spiceinit")
-    (tmp_path / "deck.sp").write_text(DECK.read_text().replace("$ROOT", str(ROOT)))
+    (tmp_path / "deck.sp").write_text(deck.read_text().replace("$ROOT", str(ROOT)))
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env,
                             capture_output=True, text=True, timeout=1800)
@@ -106,3 +120,94 @@ def test_cosim_integral(tmp_path):
     assert abs(figures["dith_avg"] - dith_expected) < 0.003
     assert abs(figures["level_avg"] - level_expected) < 0.003
 
+
+
+# CONTROLLER
+# Manual warm start with KI = 0 written through the port: the codes hold their presets in TRACK.
+CONTROLLER_PRESET = {"ctrl": 0x00, "loop": 0x03, "coarse": 11, "code": 165.5,
+                     "write_ctrl": controller.ENABLE | controller.MANUAL | controller.WARM | controller.lock_window(4),
+                     "write_loop": controller.loop_word(ki=0, acq_cycles=4)}
+CONTROLLER_NETS = {**{f"fine{bit}": f"f{bit}" for bit in range(8)}, **{f"coarse{bit}": f"c{bit}" for bit in range(5)},
+                   **{name: name for name in ("dith", "calfail", "lol", "locked", "vco_en", "pp_en", "ndiv31")}}
+
+
+def build_controller():
+    controller.compile_controller_cosim(IMAGE.parent, name="cosim_controller.vvp", **CONTROLLER_PRESET)
+
+
+def test_controller_deck_matches_builder():
+    lines = controller.controller_lines("$ROOT/build/rtl/cosim_controller.vvp", "ref", "early", "fb", "rst_n",
+                                        CONTROLLER_NETS)
+    assert lines in CONTROLLER_DECK.read_text(), "the deck's controller lines differ from controller_lines"
+    header = CONTROLLER_DECK.read_text().splitlines()[1]
+    assert "WRITE_CTRL=0x75 WRITE_LOOP=0xc0" in header
+    assert CONTROLLER_PRESET["write_ctrl"] == 0x75 and CONTROLLER_PRESET["write_loop"] == 0xC0
+
+
+def test_cosim_controller(tmp_path):
+    figures = run_deck(tmp_path, CONTROLLER_DECK, build_controller)
+    expected = {
+        "vco_reset": 0, "vco_run": 1,        # enable written at the first edge
+        "pp_first": 0, "pp_second": 1,       # TRACK at the second edge
+        "fine_first": 128, "fine_second": 165, "fine_end": 165, "fine_min": 165, "fine_max": 165,
+        "coarse_first": 11, "coarse_end": 11,
+        "locked_early": 0, "locked_end": 1,
+        "lol_max": 0, "calfail_max": 0, "ndiv31_max": 0,
+    }
+    for name, value in expected.items():
+        assert name in figures, f"{name} not printed"
+        assert figures[name] == value, f"{name} = {figures[name]}, expected {value}"
+    # FRAC_SET 128 is half a step: the dither unit is on every other cycle.
+    assert abs(figures["dith_avg"] - 0.5) < 0.01
+
+
+# BUILDER
+def test_fine_registers():
+    assert controller.fine_registers(125.85) == (125, 218)
+    assert controller.fine_registers(165.5) == (165, 128)
+    assert controller.fine_registers(0) == (0, 0)
+    assert controller.fine_registers(255.996) == (255, 255)
+    for bad in (256.0, -0.01, "code", None, float("nan")):
+        with pytest.raises(SimulationError):
+            controller.fine_registers(bad)
+
+
+def test_register_words():
+    assert controller.loop_word(3, 256) == 0x03
+    assert controller.loop_word(63, 4) == 0xFF
+    assert controller.loop_word(0, 64) == 0x40
+    assert controller.lock_window(32) == 0x00 and controller.lock_window(4) == 0x60
+    for ki, acq in ((64, 256), (-1, 256), (3, 128), (3.0, 256)):
+        with pytest.raises(SimulationError):
+            controller.loop_word(ki, acq)
+    with pytest.raises(SimulationError):
+        controller.lock_window(12)
+
+
+def test_controller_lines():
+    lines = controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"fine0": "f0", "pp_en": "pp"},
+                                        supply="vdig")
+    instance = next(line for line in lines.splitlines() if line.startswith("actl "))
+    inputs, outputs = re.findall(r"\[([^]]*)\]", instance)
+    assert inputs.split() == ["ctl_fb", "ctl_early", "ctl_rst", "ctl_clk"]
+    assert outputs.split()[0] == "ctl_d_calfail" and outputs.split()[-1] == "ctl_d_fine0"
+    assert len(outputs.split()) == 20
+    assert "actl_in [fb early rst_n ref]" in lines
+    buffers = [line for line in lines.splitlines() if line.endswith("sg13g2_buf_1")]
+    assert len(buffers) == 20 and all(" vdig 0 " in line for line in buffers)
+    assert "xctl_fine0 f0 ctl_a_fine0 vdig 0 sg13g2_buf_1" in buffers
+    assert "xctl_pp_en pp ctl_a_pp_en vdig 0 sg13g2_buf_1" in buffers
+    with pytest.raises(SimulationError):
+        controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"fine8": "f8"})
+    with pytest.raises(SimulationError):
+        controller.controller_lines("x.vvp", "ref", "", "fb", "rst_n", {})
+    with pytest.raises(SimulationError):
+        controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"fine0": "f", "fine1": "f"})
+
+
+def test_compile_controller_cosim_rejects(tmp_path):
+    for bad in ({"coarse": 32}, {"ctrl": 0x80}, {"write_loop": 256}, {"code": 300}, {"loop": -1}):
+        with pytest.raises(SimulationError):
+            controller.compile_controller_cosim(tmp_path, **bad)
+    image = controller.compile_controller_cosim(tmp_path, code=100.25, write_ctrl=0x15)
+    assert image.is_file() and image.stat().st_size > 0

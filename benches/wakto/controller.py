@@ -59,3 +59,112 @@ def lines(vvp, clock, early, reset, outputs):
     ]
     text += [f"xctl_buf{bit} {net} ctl_a{bit} vdd 0 sg13g2_buf_1" for bit, net in enumerate(outputs)]
     return "\n".join(text) + "\n"
+
+
+# CONTROLLER THROUGH D_COSIM
+CONTROLLER_SOURCES = ["rtl/controller_cosim.sv", "rtl/controller.sv", "rtl/controller_registers.sv",
+                      "rtl/feedback_counter.sv", "rtl/code_search.sv", "rtl/lock_detector.sv",
+                      "rtl/integral_path.sv"]
+# out[19:0] of controller_cosim, most significant bit first
+OUTPUTS = (["calfail", "lol", "locked", "vco_en", "pp_en", "ndiv31"]
+           + [f"coarse{bit}" for bit in range(4, -1, -1)] + ["dith"] + [f"fine{bit}" for bit in range(7, -1, -1)])
+
+# CTRL bits
+ENABLE = 0x01
+NDIV31 = 0x02
+MANUAL = 0x04
+PP_OFF = 0x08
+WARM = 0x10
+ACQ_CYCLES = {256: 0, 64: 1, 16: 2, 4: 3}
+LOCK_CYCLES = {32: 0, 16: 1, 8: 2, 4: 3}
+
+
+def lock_window(cycles):
+    """CTRL.lock_win bits for a lock-detector window of 32, 16, 8 or 4 cycles."""
+    if cycles not in LOCK_CYCLES:
+        raise SimulationError(f"lock window of {cycles!r} cycles: the controller has 32, 16, 8 or 4")
+    return LOCK_CYCLES[cycles] << 5
+
+
+def loop_word(ki=3, acq_cycles=256):
+    """LOOP register: KI in accumulator LSB a cycle and an acquisition phase of 256, 64, 16 or 4 cycles."""
+    if not isinstance(ki, int) or not 0 <= ki <= 63:
+        raise SimulationError(f"KI {ki!r} lies outside the register's 0..63")
+    if acq_cycles not in ACQ_CYCLES:
+        raise SimulationError(f"acquisition of {acq_cycles!r} cycles: the controller has 256, 64, 16 or 4")
+    return ACQ_CYCLES[acq_cycles] << 6 | ki
+
+
+def fine_registers(code):
+    """FINE_SET and FRAC_SET for a fine code with fraction, the fraction rounded to 1/256 of a step."""
+    try:
+        word = round(float(code) * 256)
+    except (TypeError, ValueError, OverflowError):
+        raise SimulationError(f"fine code {code!r} is not a number") from None
+    if not 0 <= word < 2 ** 16:
+        raise SimulationError(f"fine code {code!r} lies outside the registers' 0..255.996")
+    return word >> 8, word & 0xFF
+
+
+def _byte(name, value, top=255):
+    if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= top:
+        raise SimulationError(f"{name} {value!r} lies outside 0..{top}")
+    return value
+
+
+def compile_controller_cosim(folder, *, ctrl=ENABLE | MANUAL | WARM, loop=0x03, coarse=16, code=128.0,
+                             write_ctrl=None, write_loop=None, name="controller.vvp"):
+    """Build controller_cosim for one run in the run's own folder and return the image's path.
+
+    ctrl, loop, coarse and code (fine code with fraction) are the register values from reset;
+    write_ctrl and write_loop are written through the register port at the first and second
+    rising clock edges after reset (None writes nothing)."""
+    fine, frac = fine_registers(code)
+    parameters = {"CTRL": _byte("CTRL", ctrl, 127), "LOOP": _byte("LOOP", loop), "COARSE": _byte("coarse", coarse, 31),
+                  "FINE": fine, "FRAC": frac,
+                  "WRITE_CTRL": -1 if write_ctrl is None else _byte("CTRL write", write_ctrl, 127),
+                  "WRITE_LOOP": -1 if write_loop is None else _byte("LOOP write", write_loop)}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / name
+    command = ["iverilog", "-g2012", "-o", str(target), "-s", "controller_cosim",
+               *[f"-Pcontroller_cosim.{key}={value}" for key, value in parameters.items()],
+               *[str(ROOT / source) for source in CONTROLLER_SOURCES]]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise SimulationError("iverilog is not on PATH") from None
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
+    return target
+
+
+def controller_lines(vvp, clock, early, fb, reset, outputs, supply="vdd"):
+    """Deck lines: adc bridges on fb, early, reset and clock, controller_cosim, dac bridges into kit buffers.
+
+    outputs maps output names (OUTPUTS: calfail, lol, locked, vco_en, pp_en, ndiv31, coarse4..0,
+    dith, fine7..0) to the deck's nets. Every output drives a kit sg13g2_buf_1; those not named
+    drive a net ctl_<name>."""
+    for role, net in (("clock", clock), ("early", early), ("fb", fb), ("reset", reset), ("supply", supply)):
+        if not isinstance(net, str) or not net.strip():
+            raise SimulationError(f"the controller's {role} net is missing")
+    unknown = sorted(set(outputs) - set(OUTPUTS))
+    if unknown:
+        raise SimulationError(f"controller_cosim has no output {', '.join(unknown)}")
+    nets = {name: outputs.get(name, f"ctl_{name}") for name in OUTPUTS}
+    if len(set(nets.values())) != len(nets):
+        raise SimulationError("two controller outputs share a net")
+    digital = " ".join(f"ctl_d_{name}" for name in OUTPUTS)
+    analog = " ".join(f"ctl_a_{name}" for name in OUTPUTS)
+    # d_cosim takes each vector most significant bit first: in[3:0] = {fb, early, rst_n, clk}.
+    text = [
+        "* CONTROLLER",
+        f"actl_in [{fb} {early} {reset} {clock}] [ctl_fb ctl_early ctl_rst ctl_clk] controller_adc",
+        ".model controller_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f"actl [ctl_fb ctl_early ctl_rst ctl_clk] [{digital}] controller_cosim",
+        f'.model controller_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+        f"actl_out [{digital}] [{analog}] controller_dac",
+        ".model controller_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
+    ]
+    text += [f"xctl_{name} {nets[name]} ctl_a_{name} {supply} 0 sg13g2_buf_1" for name in OUTPUTS]
+    return "\n".join(text) + "\n"
