@@ -6,6 +6,15 @@ with the bang-bang integral path and its sigma-delta modulator (rtl/integral_pat
 doc/integral_path.md). It holds a small register block for the host. Every flop is reset by
 rst_n; the feedback counter runs in the fb domain and crosses into the ref domain in Gray code.
 
+| file | module | content |
+|---|---|---|
+| rtl/controller.sv | controller | sequencer, code multiplexing, instances |
+| rtl/controller_registers.sv | controller_registers | host registers, sticky loss-of-lock flag, read multiplexer |
+| rtl/feedback_counter.sv | feedback_counter | fb-domain counter, Gray crossing, 1024-cycle count window |
+| rtl/code_search.sv | code_search | binary search and neighbour comparison, one instance for coarse and one for fine |
+| rtl/lock_detector.sv | lock_detector | lock windows, slip, rail and count checks |
+| rtl/integral_path.sv | integral_path | accumulator and sigma-delta |
+
 ## Ports
 
 | port | dir | width | meaning |
@@ -22,16 +31,33 @@ rst_n; the feedback counter runs in the fb domain and crosses into the ref domai
 | fine | out | 8 | integer fine code |
 | dith | out | 1 | sigma-delta output into the dither unit |
 | ndiv31 | out | 1 | divide by 31 when high, 32 when low |
-| pp_en | out | 1 | proportional path enabled (TRACK only) |
-| vco_en | out | 1 | bias and oscillator enabled |
+| pp_en | out | 1 | proportional path enabled: TRACK and not pp_off |
+| vco_en | out | 1 | bias and oscillator enabled, CTRL.enable |
 | locked | out | 1 | copy of STATUS.locked |
 | lol | out | 1 | copy of STATUS.lol |
 | calfail | out | 1 | copy of STATUS.calfail |
 
+## Parameters
+
+The register reset values are module parameters, so that a top level can bring the controller up
+with its own power-on settings.
+
+| parameter | default | register |
+|---|---|---|
+| CTRL_RESET | 8'h00 | CTRL |
+| LOOP_RESET | 8'h03 | LOOP |
+| COARSE_RESET | 8'd16 | COARSE_SET |
+| FINE_RESET | 8'd128 | FINE_SET |
+| FRAC_RESET | 8'd0 | FRAC_SET |
+
+With CTRL_RESET = 8'h15 (enable, manual and warm) the controller enters TRACK at the second rising
+clk edge after rst_n rises, and fine and dith follow FINE_RESET and FRAC_RESET from reset on,
+because the accumulator's reset value is the manual code whenever CTRL_RESET has manual set.
+
 ## Registers
 
-Every field resets to the product default in the last column. The reset values are module
-parameters, so that a top level can bring the controller up with its own power-on settings.
+Every field resets to the product default in the last column. Writes to STATUS other than the lol
+bit, and writes to COARSE and FINE, are ignored. CTRL bit 7 and STATUS bits 3 and 7 read 0.
 
 | addr | name | bits | access | meaning | default |
 |---|---|---|---|---|---|
@@ -47,7 +73,7 @@ parameters, so that a top level can bring the controller up with its own power-o
 | 3 | FINE_SET | 7:0 | rw | fine code in manual mode | 128 |
 | 4 | STATUS | 0 locked | r | lock detector set | |
 | | | 1 lol | r, write 1 to clear | loss of lock seen since last cleared; reads leave it | |
-| | | 2 calfail | r | calibration failed: the target lies outside every band | |
+| | | 2 calfail | r | calibration failed: the target lies outside every band; cleared when the sequence next leaves RESET | |
 | | | 6:4 state | r | RESET 0, BIAS_WAIT 1, VCO_START 2, BAND_SEARCH 3, FINE_SEARCH 4, TRACK 5, FAIL 6 | |
 | 5 | COARSE | 4:0 | r | coarse band in use | |
 | 6 | FINE | 7:0 | r | integer fine code in use | |
@@ -55,8 +81,21 @@ parameters, so that a top level can bring the controller up with its own power-o
 
 ## States
 
-RESET, BIAS_WAIT (64 cycles), VCO_START, BAND_SEARCH, FINE_SEARCH and TRACK, as in the plan, and
-FAIL after a calibration failure.
+| state | code | pp_en | coarse | accumulator | leaves for |
+|---|---|---|---|---|---|
+| RESET | 0 | 0 | COARSE_SET | held at the start code | BIAS_WAIT, or with warm BAND_SEARCH (TRACK if manual), one edge after enable |
+| BIAS_WAIT | 1 | 0 | COARSE_SET | start code | VCO_START after 64 cycles |
+| VCO_START | 2 | 0 | COARSE_SET | start code | BAND_SEARCH (TRACK if manual) after 256 cycles |
+| BAND_SEARCH | 3 | 0 | code under test | 128.0 | FINE_SEARCH |
+| FINE_SEARCH | 4 | 0 | band found | code under test | TRACK, or FAIL |
+| TRACK | 5 | !pp_off | band found (COARSE_SET if manual) | integrating | BAND_SEARCH on loss of lock or a ratio change, unless manual |
+| FAIL | 6 | 0 | held | held | RESET when enable is cleared |
+
+The start code is {FINE_SET, FRAC_SET} with manual set and 128.0 without. A low enable returns
+every state to RESET at the next edge. vco_en follows CTRL.enable, so it is high in every state
+after RESET and stays high in FAIL. VCO_START lasts 256 cycles (2 us), which covers the start-up
+of the oscillator and the divider with margin. The first edge after rst_n rises only arms the
+sequencer, because the release of rst_n is asynchronous to clk.
 
 - BAND_SEARCH holds pp_en low and fine at 128 and searches the coarse band by counts of feedback
   cycles over 1024 reference cycles (3.9 MHz a count at 4 GHz). After the binary search the band
@@ -75,12 +114,116 @@ FAIL after a calibration failure.
   sign of the error correctly over the whole cycle except within about 0.2 ns of the half-cycle
   point (benches/bbflop_acq.sp).
 
+## Frequency count
+
+The feedback counter is a 12-bit binary counter on the rising edge of fb. Its next value is also
+registered in Gray code, and only that register leaves the fb domain, so each fb edge changes one
+bit and a reference edge that samples during a change reads either the old or the new count. Two
+ref flops synchronise the Gray word, and it is decoded to binary in the ref domain. A count is
+the difference of two decoded samples taken 1024 reference edges apart. Both samples see the
+same synchroniser latency, so it cancels, and the count is the true number of feedback edges in
+the window rounded up or down (+-1 count). The 12 bits wrap only above 4096 edges a window, four
+times the reference rate.
+
+Each code change restarts the counter: the window starts 32 cycles (256 ns) after the new code
+reaches the outputs, so the oscillator, the divider and the synchroniser have settled before the
+first sample. One count takes 1058 cycles from the code change.
+
+When fb stops (oscillator dead, divider stalled) every count is 0. The search reads that as an
+oscillator too slow, raises every bit, ends at coarse 31 and fine 255 with a count below 1024,
+and goes to FAIL with calfail set.
+
+## Searches
+
+Both searches use the same sequence on 5 (coarse) or 8 (fine) bits:
+
+1. Binary search from the top bit: a trial bit is kept when the count is 1024 or less, so the
+   result is the highest code that is not fast.
+2. The result is counted again, then its lower and upper neighbours (a neighbour outside the
+   code range is skipped).
+3. A neighbour replaces the kept code only when its count lies nearer 1024 by more than one count,
+   the count's own resolution. A search beyond the last band then ends on that band and not on a
+   neighbour whose count happened to come out one higher.
+
+The band search takes 8 counts (7 at either end of the range) and the fine search 11, in all
+about 20100 cycles (161 us). Calibration fails when the fine search ends at coarse 31 and fine
+255 with a count below 1024, or at coarse 0 and fine 0 with a count above 1024. The fine search
+leaves the accumulator at the kept code with fraction 0, and TRACK starts from it.
+
+A ratio change in BAND_SEARCH restarts the band search, and one in FINE_SEARCH returns to
+BAND_SEARCH. Setting manual in either search goes to TRACK with the manual codes.
+
+## Tracking
+
+The acquisition phase runs for 256 >> (2 acq) rising edges from the edge that enters TRACK, with
+the accumulator step at 64 KI, and the step is KI after it. The lock detector and the loss-of-lock
+checks start when the acquisition phase ends and stop when TRACK is left.
+
 ## Lock and loss of lock
 
-Lock is decided from the tracking loop itself, so that it can set within about 100 cycles: after
-the acquisition phase, four windows of lock_win cycles in a row must each hold both bang-bang
-signs. Loss of lock is a feedback count that differs from 1024 by more than 2 over a 1024-cycle
-window, one bang-bang sign held for a whole window twice in a row (a slip), or fine at 0 or 255
-for 256 cycles. The loss-of-lock flag in STATUS is sticky: a write of 1 to its bit clears it, and
-reads leave it unchanged, because the register port has no read strobe and a host may leave addr
-at STATUS.
+Lock is decided from the tracking loop itself, so that it can set within about 100 cycles. The
+detector uses the retimed sign that the accumulator uses, in windows of 32 >> lock_win cycles
+that run back to back. A window is good when it holds both signs. After the acquisition phase,
+four good windows in a row set locked. A window with one sign clears the run of good windows but
+not locked.
+
+Loss of lock is any of:
+
+| check | rule | armed |
+|---|---|---|
+| count | a feedback count differs from 1024 by more than 2 | from the end of acquisition; windows of 1024 cycles every 1058 |
+| slip | one bang-bang sign held for a whole window, the same sign in two windows in a row | while locked; a held sign is expected while the loop pulls in |
+| rail | fine at 0 or at 255 for 256 cycles in a row | from the end of acquisition |
+
+A loss of lock clears locked and restarts the lock windows and the rail count. It sets the
+loss-of-lock flag in STATUS, which is sticky: a write of 1 to its bit clears it, and reads leave
+it unchanged, because the register port has no read strobe and a host may leave addr at STATUS.
+A loss of lock in the cycle of a clearing write sets the flag. Without manual the controller
+returns to BAND_SEARCH. With manual it stays in TRACK, and lock can set again.
+
+## Manual mode
+
+With manual set the controller takes its codes from the registers and never searches:
+
+- coarse follows COARSE_SET in every state except FAIL;
+- the accumulator holds {FINE_SET, FRAC_SET, 5'b0} before TRACK, and a write of FINE_SET or
+  FRAC_SET in TRACK reloads it at the next edge;
+- a ratio change and a loss of lock leave it in TRACK.
+
+With pp_off and KI = 0 this gives the open-loop codes for tuning measurements. Clearing manual in
+TRACK keeps the codes in use, and a later loss of lock or ratio change starts a search.
+
+## Co-simulation wrapper
+
+`rtl/controller_cosim.sv` puts the controller behind one input vector and one output vector for
+the d_cosim model of ngspice, whose port order then cannot depend on the tool:
+
+| vector | bits |
+|---|---|
+| in[3:0] | {fb, early, rst_n, clk} |
+| out[19:0] | {calfail, lol, locked, vco_en, pp_en, ndiv31, coarse[4:0], dith, fine[7:0]} |
+
+| parameter | default | function |
+|---|---|---|
+| CTRL, LOOP, COARSE, FINE, FRAC | 8'h00, 8'h03, 16, 128, 0 | register reset values |
+| WRITE_CTRL | -1 | CTRL value written at the first rising edge after reset (-1: none) |
+| WRITE_LOOP | -1 | LOOP value written at the second rising edge after reset (-1: none) |
+
+The writes go through the register port, so a deck can shorten the acquisition phase and the lock
+window as a host would. benches/wakto/controller.py builds the image (`compile_controller_cosim`)
+and writes the deck lines (`controller_lines`): adc bridges at mid supply on the inputs, the
+d_cosim instance, and dac bridges into one kit sg13g2_buf_1 on every output.
+
+## Verification
+
+| command | what it checks | result (2026-12-22, commit 4a020f2) |
+|---|---|---|
+| `make -C rtl test` | rtl/tb/controller_tb.sv: reset values, register access, manual start through BIAS_WAIT and VCO_START and from reset values, pp_off, lock, slip, sticky lol with addr held at STATUS, rail and count losses, band and fine search on a behavioural oscillator, ratio changes, loss of lock in automatic mode, calfail too slow, too fast and with fb stopped, counts at four fb periods and one Gray bit per fb edge | 71 passed, 0 failed |
+| `make -C rtl reset` | rtl/tb/reset_tb.sv: every output bit of three controllers (product defaults, enabled from reset, manual warm start) in reset and at both clock edges of the first 400 cycles | reset_unknowns = 0 |
+| `make -C rtl synth` | yosys (read_slang, generic synth): no latch, design check clean | 1726 cells, 303 flops |
+| `pytest tests/test_cosim.py -k cosim_controller` | tests/cases/cosim_controller.sp, ngspice with d_cosim between kit cells (tt, 27 C, 150 cycles): manual codes, pp_en at the second edge, lock with 4-cycle windows, dither at FRAC_SET 128 | passed, 40 s |
+
+The testbench's fb is a behavioural clock: a fixed period, stopped, or an oscillator over the
+codes (4 GHz (1 + 0.012 (coarse - 19.4) + 0.0004 (fine + dith - 128)) divided by 31 or 32). The
+closed loop around the model is a separate bench. The reset test was seen to fail: with the
+reset of the lock detector's locked flop removed it printed reset_unknowns = 8.

@@ -22,6 +22,8 @@ clock.
 | fine_int | out | 8 | `acc_q[20:13]` |
 | dith | out | 1 | sigma-delta carry, registered |
 | acc_q | out | 21 | accumulator, for benches |
+| sign_early | out | 1 | retimed sign the accumulator uses, for the lock detector |
+| sign_valid | out | 1 | a captured sign has been retimed since reset |
 
 The parameter `RESET_ACC` (default 0) is the accumulator value while `rst_n` is low. Every
 register has a known value in reset.
