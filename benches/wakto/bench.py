@@ -1,6 +1,7 @@
 """The spe and loop benches: block measurements at the corner, the settling run and the ten-cycle run."""
 
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,6 +11,8 @@ from .ngspice import SimulationError, corner, work_folder
 PLANTED = {32: 100e-12, 31: -100e-12}
 LAST_CYCLES = 100
 SETTLING_CYCLES = 150
+# ngspice runs at once, one thread each; 4 in CI, lowered while other benches share the machine.
+PROCESSES = 3
 
 
 def say(name, value):
@@ -41,13 +44,15 @@ def loop(folder, vdd, name):
     for fit in found.values():
         report_fit(fit)
 
+    slots = threading.BoundedSemaphore(PROCESSES)
+
     def settling(ratio):
-        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, cycles=SETTLING_CYCLES)
+        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, cycles=SETTLING_CYCLES, slots=slots)
 
     def ten(ratio):
-        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio])
+        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], slots=slots)
 
-    # Four ngspice runs side by side, one thread each: the ten-cycle runs are the longest.
+    # The ten-cycle chains are the longest and take their slots first.
     with ThreadPoolExecutor(4) as pool:
         ten_cycle = {ratio: pool.submit(ten, ratio) for ratio in (32, 31)}
         settling_run = {ratio: pool.submit(settling, ratio) for ratio in (32, 31)}
@@ -61,7 +66,8 @@ def loop(folder, vdd, name):
     for ratio in (32, 31):
         figures = transistors[ratio][0]
         print(f"* ten-cycle run N = {ratio}, planted {PLANTED[ratio] * 1e12:+.0f} ps")
-        for key in ("count_error", "correction_sign", "power_mw", "initial_error_ps", "final_error_ps", "open_final_error_ps"):
+        for key in ("count_error", "correction_sign", "power_mw", "open_drift_ps", "tencycle_correction_ps", "preset_code",
+                    "initial_error_ps", "final_error_ps", "open_initial_error_ps", "open_final_error_ps"):
             say(key, figures[key])
     plots.lock_transient(folder / "lock.png", name, settled, transistors)
     print(f"* loop bench took {time.time() - started:.0f} s")

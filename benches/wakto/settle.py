@@ -1,5 +1,7 @@
 """The settling run: transistor detectors, pump and sampling network around the phase-domain oscillator."""
 
+import contextlib
+
 import numpy as np
 
 from . import controller, edges, tank
@@ -84,18 +86,22 @@ def balance(errors, last=100):
     return float(np.mean(errors[-last:]))
 
 
-def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, ki=3, acq_cycles=256):
+def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, ki=3, acq_cycles=256, slots=None):
     """Run the settling run started start_error late; returns (table, reference edges, errors).
 
-    The controller starts as it enters tracking: KI times 64 for acq_cycles, then KI."""
+    The controller starts as it enters tracking: KI times 64 for acq_cycles, then KI. Each ngspice run
+    holds slots, a context manager that bounds the runs at once across the bench."""
+    slots = slots or contextlib.nullcontext()
     vvp = controller.compile_controller(folder / name, fit.code0, ki=ki, acq_cycles=acq_cycles)
     theta = -125e6 * (2e-9 + start_error)
     for _ in range(2):
         # The refbuf and buffer delays move the first error: a short run measures it, and theta is corrected.
-        run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, shunt))
+        with slots:
+            run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, shunt))
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
         theta -= 125e6 * (start_error - errors[0])
-    run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, shunt), minutes=40)
+    with slots:
+        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, shunt), minutes=40)
     table = read_table(folder / name / "settle.txt")
     reference, errors = phase_errors(table, vdd)
     return table, reference, errors

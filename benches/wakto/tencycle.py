@@ -1,5 +1,8 @@
 """The ten-cycle run on transistors alone, started in lock with a planted phase error."""
 
+import contextlib
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from . import controller, edges, tank
@@ -9,13 +12,16 @@ from .settle import FINE_NETS, PERIOD
 CORRECTION_SHARE = 0.2
 WRONG_WAY = 5e-12
 LEVELS = ("vco", "divider", "wakto")
+AIM_STOP = 36e-9
+SETTLED = 12e-9
+AIM_SPREAD = 2
 
 
 def deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, shunt=1e9):
-    """Deck body: the whole IP with the controller; pp_on None keeps the proportional path off."""
+    """Deck body: the whole IP with the controller; pp_on None holds the proportional path's enable low."""
     coarse = [f"xtie_c{bit} c{bit} vdig 0 {'sg13g2_tiehi' if fit.coarse >> bit & 1 else 'sg13g2_tielo'}" for bit in range(5)]
-    enable = (f"vpp ppsrc 0 pwl(0 0 {pp_on:.4e} 0 {pp_on + 100e-12:.4e} {{vdd}})\nxppbuf pp_en ppsrc vdig 0 sg13g2_buf_1"
-              if pp_on is not None else "xtie_pp pp_en vdig 0 sg13g2_tielo")
+    # The open decks keep the enable's buffer, so that they differ from the closed deck in its source alone.
+    source = f"pwl(0 0 {pp_on:.4e} 0 {pp_on + 100e-12:.4e} {{vdd}})" if pp_on is not None else "0"
     return f"""
 .include "{tank.stdcells()}"
 * SUPPLIES: vsup feeds the analog blocks; vdig the controller's kit interface cells
@@ -29,7 +35,8 @@ cref ref_in 0 5f
 {chr(10).join(coarse)}
 xtie_n ndiv31 vdig 0 {'sg13g2_tiehi' if ndiv31 else 'sg13g2_tielo'}
 xtie_en vco_en vdig 0 sg13g2_tiehi
-{enable}
+vpp ppsrc 0 {source}
+xppbuf pp_en ppsrc vdig 0 sg13g2_buf_1
 
 xtop ref_in ndiv31 pp_en vco_en c0 c1 c2 c3 c4 {' '.join(FINE_NETS)} ref early fb vh clk_out vdd 0 wakto
 cout clk_out 0 100f
@@ -62,6 +69,25 @@ def correction_sign(open_errors, closed_errors, planted):
     return int(pulled[-1] > CORRECTION_SHARE * abs(planted) and np.all(pulled > -WRONG_WAY))
 
 
+def drift(errors):
+    """Least-squares slope of the phase error against the reference cycle (s a cycle); positive = feedback slower."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or len(errors) < 3 or not np.all(np.isfinite(errors)):
+        raise edges.MeasurementError("the drift needs three finite phase errors or more")
+    return float(np.polyfit(np.arange(len(errors)), errors, 1)[0])
+
+
+def aim_code(codes, periods, period=PERIOD):
+    """The fine code, fraction included, at which the feedback period is the reference's, between two runs."""
+    (first, second), (slow, fast) = codes, periods
+    if first == second or not all(np.isfinite([slow, fast])) or min(slow, fast) <= 0:
+        raise edges.MeasurementError("the aim needs two runs at two codes with finite periods")
+    if (fast - slow) * (second - first) >= 0:
+        raise edges.MeasurementError(f"a higher fine code did not shorten the feedback period ({codes}: {periods} s)")
+    # Frequency is near linear in the code, so interpolate 1/period rather than the period.
+    return first + (1 / period - 1 / slow) * (second - first) / (1 / fast - 1 / slow)
+
+
 def power_mw(time, current, vdd, start, stop):
     """Mean supply power over [start, stop] from the source current (ngspice gives it negative when sourcing)."""
     time, current = np.asarray(time, float), np.asarray(current, float)
@@ -71,44 +97,93 @@ def power_mw(time, current, vdd, start, stop):
     return float(-np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * vdd * 1e3)
 
 
-def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10):
-    """Open-loop aim run, then the closed run; returns the figures and the closed run's table."""
-    work = folder / name
-    vvp = controller.compile_controller(work, fit.code0)
-    _, shunt = run_converging(work, "aim", lambda shunt: deck(fit, vvp, ndiv31, 0.5e-9, None, 36e-9, shunt), minutes=30, levels=LEVELS)
-    aim = read_table(work / "tencycle.txt")
-    feedback = edges.crossings(aim["time"], aim["v(fb)"], vdd / 2)
-    reference = edges.crossings(aim["time"], aim["v(ref)"], vdd / 2)
-    settled = feedback[feedback > 12e-9]
+def settled_feedback(table, vdd):
+    """Feedback edges after the tank has settled, their mean period and the first reference edge of an aim run."""
+    feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
+    reference = edges.crossings(table["time"], table["v(ref)"], vdd / 2)
+    settled = feedback[feedback > SETTLED]
     if len(settled) < 2 or len(reference) < 1:
-        raise edges.MeasurementError(f"the open-loop run gave {len(feedback)} feedback edges by 36 ns")
-    period = float(np.mean(np.diff(settled)))
-    buffer_delay = reference[0] - 0.55e-9
-    first = settled[0]
+        raise edges.MeasurementError(f"the open-loop run gave {len(feedback)} feedback edges by {AIM_STOP * 1e9:.0f} ns")
+    return settled[0], float(np.mean(np.diff(settled))), reference[0]
+
+
+def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
+    """Aim runs, then the open and closed runs side by side; returns the figures and both runs' errors.
+
+    slots is a context manager that each ngspice run holds, to bound the runs at once across the bench."""
+    slots = slots or contextlib.nullcontext()
+    work = folder / name
+    ratio = 31 if ndiv31 else 32
+
+    def aim(code, tag, shunts=(1e9, 3e9, 1e8)):
+        # The integral path is held (KI = 0) at an integer code, so that neither dither nor the bang-bang moves the period.
+        vvp = controller.compile_controller(work / tag, code, ki=0)
+        with slots:
+            _, shunt = run_converging(work / tag, "aim", lambda shunt: deck(fit, vvp, ndiv31, 0.5e-9, None, AIM_STOP, shunt),
+                                      shunts, 30, LEVELS)
+        return settled_feedback(read_table(work / tag / "tencycle.txt"), vdd), shunt
+
+    # AIM: THE CODE AT WHICH THE WHOLE DECK RUNS AT N x FREF
+    start = round(fit.code0)
+    (first_a, period_a, reference_a), shunt = aim(start, "aim1")
+    guess = start + (ratio / PERIOD - ratio / period_a) / fit.kf
+    other = round(guess)
+    if abs(other - start) < AIM_SPREAD:
+        other = start + (AIM_SPREAD if guess >= start else -AIM_SPREAD)
+    (first_b, period_b, _), _ = aim(other, "aim2", (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt)))
+    code = aim_code((start, other), (period_a, period_b))
+    share = (code - start) / (other - start)
+    first = first_a + share * (first_b - first_a)
+    period = period_a + share * (period_b - period_a)
+    print(f"* ten-cycle aim N = {ratio}: fine {start} -> {period_a * 1e12:.2f} ps, {other} -> {period_b * 1e12:.2f} ps; "
+          f"preset {code:.4f} (tank fit {fit.code0:.4f})", flush=True)
+
+    # PLANTED ERROR AND RUN LENGTH
+    buffer_delay = reference_a - 0.55e-9
     # The reference edge at the detector lands planted ahead of the feedback edge.
     ref_delay = first - planted - buffer_delay - 0.05e-9
     while ref_delay > PERIOD:
         ref_delay -= PERIOD
     pp_on = first - planted - 2.6e-9
     stop = first + (cycles + 0.6) * period
-    # The closed run starts from the aim run's shunt, so that the divider powers up in the same state.
-    shunts = (shunt, *(other for other in (1e9, 3e9, 1e8) if other != shunt))
-    run_converging(work, "closed", lambda shunt: deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, shunt), shunts, 45, LEVELS)
-    table = read_table(work / "tencycle.txt")
-    reference = edges.crossings(table["time"], table["v(ref)"], vdd / 2)
-    feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
-    reference = reference[reference > first - PERIOD / 2][:cycles]
-    closed = edges.pair_errors(reference, feedback, PERIOD)
-    open_feedback = first + period * np.arange(len(reference))
-    open_errors = open_feedback - reference
-    tank = edges.crossings(table["time"], table["v(xtop.tankp)"] - table["v(xtop.tankn)"], 0.0)
+
+    # OPEN AND CLOSED RUNS, EQUAL BUT FOR THE PROPORTIONAL PATH'S ENABLE
+    vvp = controller.compile_controller(work, code)
+    # Both start from the aim run's shunt, so that the divider powers up in the same state.
+    shunts = (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt))
+
+    def run(tag, enable):
+        with slots:
+            run_converging(work / tag, "ten", lambda shunt: deck(fit, vvp, ndiv31, ref_delay, enable, stop, shunt), shunts, 45, LEVELS)
+        return read_table(work / tag / "tencycle.txt")
+
+    with ThreadPoolExecutor(2) as pool:
+        open_job, closed_job = pool.submit(run, "open", None), pool.submit(run, "closed", pp_on)
+        open_table, table = open_job.result(), closed_job.result()
+
+    # FIGURES
+    def errors(run_table):
+        reference = edges.crossings(run_table["time"], run_table["v(ref)"], vdd / 2)
+        feedback = edges.crossings(run_table["time"], run_table["v(fb)"], vdd / 2)
+        reference = reference[reference > first - PERIOD / 2][:cycles]
+        if len(reference) < cycles:
+            raise edges.MeasurementError(f"{len(reference)} reference edges in the judged window, {cycles} needed")
+        return edges.pair_errors(reference, feedback, PERIOD), feedback
+
+    closed, feedback = errors(table)
+    open_errors, _ = errors(open_table)
+    tank_edges = edges.crossings(table["time"], table["v(xtop.tankp)"] - table["v(xtop.tankn)"], 0.0)
     used = feedback[(feedback > first - PERIOD / 2) & (feedback < stop)]
     figures = {
-        "count_error": edges.count_error(tank, used, 31 if ndiv31 else 32),
+        "count_error": edges.count_error(tank_edges, used, ratio),
         "correction_sign": correction_sign(open_errors, closed, planted),
         "power_mw": power_mw(table["time"], table["i(vsup)"], vdd, first, used[-1]),
+        "open_drift_ps": drift(open_errors) * 1e12,
+        "preset_code": code,
         "initial_error_ps": closed[0] * 1e12,
         "final_error_ps": closed[-1] * 1e12,
+        "open_initial_error_ps": open_errors[0] * 1e12,
         "open_final_error_ps": open_errors[-1] * 1e12,
+        "tencycle_correction_ps": (open_errors[-1] - closed[-1]) * 1e12,
     }
     return figures, table, closed, open_errors
