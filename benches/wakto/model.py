@@ -310,14 +310,16 @@ def peaking(gains):
 
 
 def lol_raised(log, start=None):
-    """Loss-of-lock flags raised from cycle start on (each rise of STATUS.lol counts)."""
+    """Losses of lock from cycle start on: rises of STATUS.lol, or returns from TRACK to BAND_SEARCH where
+    there are more (the flag is sticky, so a second loss shows only as a return to the search)."""
     start = log.marks.get("ramp", log.marks.get("ramp_unlocked", 0)) if start is None else start
-    raised, previous = 0, 0
-    for cycle, _, _, lol, _ in log.status:
-        if lol and not previous and cycle >= start:
-            raised += 1
-        previous = lol
-    return raised
+    rises, returns, previous_lol, previous_state = 0, 0, 0, None
+    for cycle, state, _, lol, _ in log.status:
+        if cycle >= start:
+            rises += int(bool(lol) and not previous_lol)
+            returns += int(previous_state == TRACK and state == STATES.index("BAND_SEARCH"))
+        previous_lol, previous_state = lol, state
+    return max(rises, returns)
 
 
 def locked_at(log):

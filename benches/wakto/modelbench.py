@@ -1,0 +1,128 @@
+"""The model bench: block parameters at the corner, then the loop model's transfer, ramps and calibration failure."""
+
+import argparse
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import model
+from .edges import MeasurementError
+from .ngspice import SimulationError, corner, work_folder
+
+RATIOS = (32, 31)
+KI = 3
+FRACTION_LSB = 1 / 8192
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def loop_figures(params, ratio, temp, sigma, bandwidth_hz, ki=KI):
+    """k, hold pole, f_z over the closed-loop bandwidth at the measured rms error, and the slew margin.
+
+    f_z = KI*(Kf/8192)*Kbb*fref / (2 pi Kvp pp_step/(1 - pp_pole)) with Kbb = sqrt(2/pi)/sigma. The slew
+    margin is the integral path's slew at the smallest Kf over the range against the fastest drift of
+    the oscillator at fixed codes over the 2 ms ramp."""
+    fref = params["fref"]
+    target = ratio * fref
+    step = (model.at_temperature(params, "pp_step_pos", temp) + model.at_temperature(params, "pp_step_neg", temp)) / 2
+    pole = model.at_temperature(params, "pp_pole", temp)
+    kvp = model.at_temperature(params, "kvp", temp)
+    k = kvp * step / (fref ** 2 * ratio)
+    kbb = math.sqrt(2 / math.pi) / sigma
+    kf = model.fine_gain(params, temp, target)
+    fz = ki * kf * FRACTION_LSB * kbb * fref / (2 * math.pi * kvp * step / (1 - pole))
+    coarse, fine, frac = model.preset(params, temp, ratio)
+    temps = np.linspace(model.COLD, model.HOT, 166)
+    drift = np.gradient([model.oscillator_hz(params, t, coarse, fine + frac / 256) for t in temps], temps)
+    drift_rate = np.max(np.abs(drift)) * (model.HOT - model.COLD) / model.RAMP_SECONDS
+    slew = ki * min(model.fine_gain(params, t, target) for t in temps) * FRACTION_LSB * fref
+    return {"k": k, "k_memory": k / (1 - pole), "hold_pole": pole, "fz_over_fbw": fz / bandwidth_hz,
+            "slew_margin": slew / drift_rate}
+
+
+def bench(folder, params, temp, source):
+    started = time.time()
+    params_path = model.write_params(folder / "loop.params", params, comment=source)
+    image = model.compile_model(folder)
+    for ratio in RATIOS:
+        coarse, fine, frac = model.preset(params, temp, ratio)
+        print(f"* N = {ratio} at {temp:g} C: preset band {coarse}, fine {fine} + {frac}/256", flush=True)
+        sweeps = {}
+        for amplitude in model.AMPLITUDES:
+            points = model.transfer(folder, image, params_path, params, ratio, temp, amplitude, ki=KI)
+            print("* " + " ".join(f"{fm / 1e6:.3g}:{20 * math.log10(gain):+.2f}" for fm, gain, _ in points) + " (MHz:dB)")
+            bandwidth_hz, peaking_db, rms = model.transfer_figures(points)
+            sweeps[amplitude] = (bandwidth_hz, rms)
+            print(f"* transfer, N = {ratio}, modulation {amplitude * 1e12:g} ps")
+            say("bw_mhz", bandwidth_hz / 1e6)
+            say("peaking_db", peaking_db)
+            say("rms_error_ps", rms * 1e12)
+
+        def ramp(ends):
+            return model.ramp(folder, image, params_path, ratio, *ends, ki=KI)
+
+        def calfail(above):
+            return model.calibration_failure(folder, image, params_path, params, ratio, temp, above)
+
+        with ThreadPoolExecutor(model.JOBS) as pool:
+            ramps = [pool.submit(ramp, ends) for ends in ((model.COLD, model.HOT), (model.HOT, model.COLD))]
+            failures = [pool.submit(calfail, above) for above in (True, False)]
+            ramps = [job.result() for job in ramps]
+            failures = [job.result() for job in failures]
+        for (start, end), (log, raised, low, high) in zip(((model.COLD, model.HOT), (model.HOT, model.COLD)), ramps):
+            print(f"* ramp {start:g} -> {end:g} C, N = {ratio}: locked at cycle {model.locked_at(log)}, "
+                  f"ramp from cycle {log.marks.get('ramp', log.marks.get('ramp_unlocked'))}")
+            say("ramp_lol", raised)
+            say("ramp_fine_min_pct", low)
+            say("ramp_fine_max_pct", high)
+        for above, flag in zip((True, False), failures):
+            print(f"* reference {model.BEYOND_BANDS:.0%} {'above the top' if above else 'below the bottom'} band, N = {ratio}")
+            say("calfail_flag", flag)
+        bandwidth_hz, sigma = sweeps[min(model.AMPLITUDES)]
+        print(f"* loop figures at {temp:g} C, N = {ratio}, KI = {KI}, sigma_e {sigma * 1e12:.3f} ps from the "
+              f"{min(model.AMPLITUDES) * 1e12:g} ps sweep")
+        for name, value in loop_figures(params, ratio, temp, sigma, bandwidth_hz).items():
+            say(name, value)
+    print(f"* model runs took {time.time() - started:.0f} s")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m wakto.modelbench",
+                                     description="the loop model at the corner that signoff sets, or from a parameter file")
+    parser.add_argument("--params", help="take the parameters from this file instead of measuring the blocks")
+    parser.add_argument("--temp", type=float, help="die temperature of the transfer and calibration runs (C)")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.params:
+            if arguments.temp is None or not arguments.folder:
+                parser.error("--params needs --temp and --folder")
+            from pathlib import Path
+            folder = Path(arguments.folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            params, temp = model.read_params(arguments.params), arguments.temp
+            source = f"from {arguments.params}"
+        else:
+            from . import blocks
+            name, _, temp = corner()
+            folder = work_folder()
+            started = time.time()
+            params = blocks.measure(folder / "blocks", temp)
+            print(f"* block measurements at {name} took {time.time() - started:.0f} s")
+            for line in blocks.report(params):
+                print(line)
+            source = f"measured on the schematic leaf cells at corner {name} by wakto.blocks"
+        bench(folder, params, temp, source)
+    except (SimulationError, MeasurementError, model.ModelError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
