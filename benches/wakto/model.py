@@ -285,11 +285,12 @@ def transfer_point(plus, minus, modulation_hz):
 
 def bandwidth(frequencies, gains):
     """The -3 dB frequency of |H|: the first fall below -3 dB after the low end, interpolated in log f."""
-    frequencies, decibels = np.asarray(frequencies, float), 20 * np.log10(np.asarray(gains, float))
-    if frequencies.shape != decibels.shape or len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
+    frequencies, gains = np.asarray(frequencies, float), np.asarray(gains, float)
+    if frequencies.shape != gains.shape or len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
         raise ModelError("bandwidth needs two or more rising frequencies, one gain each")
-    if not np.all(np.isfinite(decibels)):
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
         raise ModelError("bandwidth: a gain is zero or not finite")
+    decibels = 20 * np.log10(gains)
     if decibels[0] < -3:
         raise ModelError(f"|H| is already {decibels[0]:.2f} dB at {frequencies[0]:g} Hz: the sweep starts too high")
     below = np.nonzero(decibels < -3)[0]
