@@ -243,3 +243,18 @@ def test_interpolation_passes_through_the_three_temperatures():
     params = dict(TYPICAL, kvp=[90e6, 100e6, 130e6])
     for temp, value in zip(params["temps"], params["kvp"]):
         assert model.at_temperature(params, "kvp", temp) == pytest.approx(value)
+
+
+# LOGIC BENCH OUTPUT
+
+def test_logic_bench_failures_are_counted_and_a_short_run_fails():
+    from wakto import logicbench
+    output = "case a: pass\ncase b: FAIL (no lock)\ncase c: pass\ncases = 3\nfailures = 1\n"
+    assert logicbench.count_failures(output) == 1
+    assert logicbench.count_failures(output.replace("FAIL (no lock)", "pass")) == 0
+    with pytest.raises(ModelError):
+        logicbench.count_failures("case a: pass\ncase b: pass\ncases = 3\n")
+    with pytest.raises(ModelError):
+        logicbench.count_failures("case a: pass\n")
+    with pytest.raises(ModelError):
+        logicbench.count_failures("FATAL: params: no kvp line\ncases = 0\n")

@@ -14,7 +14,7 @@ NAMES = ("temps", "fref", "vcm", "osc_a", "osc_b", "osc_c", "kvp", "kvp2", "pp_s
          "pp_offset", "pp_clip", "pp_pole", "bb_offset")
 SINGLE = ("fref", "bb_offset")
 MODEL_SOURCES = ("loop_parameters", "reference", "oscillator", "divider", "bang_bang", "phase_detector",
-                 "proportional_path", "loop_model", "model_bench")
+                 "proportional_path", "loop_model", "model_bench", "logic_bench")
 STATES = ("RESET", "BIAS_WAIT", "VCO_START", "BAND_SEARCH", "FINE_SEARCH", "TRACK", "FAIL")
 TRACK = 5
 FINE_SPAN = 255
@@ -160,7 +160,7 @@ def sources():
 
 def compile_model(folder, top="model_bench"):
     """Build the model around the controller into folder (once a run folder)."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-o", str(target), "-s", top, *map(str, sources())]
@@ -175,7 +175,7 @@ def compile_model(folder, top="model_bench"):
 
 def simulate(image, params_path, log_path, scenario, ratio, **settings):
     """One run of the scenario bench; returns the parsed log. A fatal, an exit code or a broken log raises."""
-    log_path = Path(log_path)
+    log_path, params_path = Path(log_path).resolve(), Path(params_path).resolve()
     log_path.unlink(missing_ok=True)
     arguments = [f"+params={params_path}", f"+scenario={scenario}", f"+log={log_path}", f"+ratio={ratio}"]
     arguments += [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}" for name, value in settings.items()]
