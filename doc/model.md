@@ -120,7 +120,8 @@ RTL, never committed, raised no flag and kept the fine code within 28..73 % at b
 both directions, so KI = 3 holds both the ramp and the 1 ps peaking with these parameters.
 
 Logic bench, `make -C model logic` on the same commit: 16 cases, failures = 0, 9 s. A copy of the
-model with the bang-bang sign inverted failed 14 of them.
+model with the bang-bang sign inverted failed 14 of them, and a copy of the RTL with the planted
+fault tests/faults/lol_cleared_by_read.patch failed lol_sticky alone (kept through reads 0).
 
 ## Not done
 
