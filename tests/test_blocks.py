@@ -1,0 +1,259 @@
+import math
+
+import numpy as np
+import pytest
+
+from wakto import blocks, edges
+from wakto.ngspice import SimulationError
+
+# A TANK OF KNOWN L AND C
+COIL = 2e-9
+FIXED = 0.90e-12
+COARSE_UNIT = 6e-15
+FINE_UNIT = 0.12e-15
+
+
+def law(coarse, fine):
+    """A higher code removes capacitance: 1/f^2 = 4 pi^2 L (C0 - coarse*Cc - fine*Cf)."""
+    return 1 / (2 * math.pi * math.sqrt(COIL * (FIXED - coarse * COARSE_UNIT - fine * FINE_UNIT)))
+
+
+def known_terms():
+    scale = 4 * math.pi ** 2 * COIL
+    return scale * FIXED, -scale * COARSE_UNIT, -scale * FINE_UNIT
+
+
+def test_fit_gives_back_a_known_lc_law():
+    frequencies = [law(*point) for point in blocks.OSC_POINTS]
+    a, b, c, worst = blocks.fit_oscillator(blocks.OSC_POINTS, frequencies)
+    for found, known in zip((a, b, c), known_terms()):
+        assert found == pytest.approx(known, rel=1e-9)
+    assert worst < 1.0
+
+
+def test_fit_reports_a_point_off_the_law():
+    frequencies = [law(*point) for point in blocks.OSC_POINTS]
+    frequencies[3] += 8e6
+    *_, worst = blocks.fit_oscillator(blocks.OSC_POINTS, frequencies)
+    assert 2e6 < worst < 8e6
+
+
+def test_a_fit_past_the_limit_stops_the_measurement():
+    frequencies = [law(*point) for point in blocks.OSC_POINTS]
+    assert blocks.oscillator_terms(frequencies, 27)[3] < 1.0
+    frequencies[1] += 3 * blocks.RESIDUAL_LIMIT
+    with pytest.raises(SimulationError, match="another form"):
+        blocks.oscillator_terms(frequencies, 27)
+    with pytest.raises(SimulationError):
+        blocks.oscillator_terms(frequencies[:3], 27)
+
+
+def test_fit_refuses_a_code_that_lowers_the_frequency():
+    frequencies = [law(31 - coarse, fine) for coarse, fine in blocks.OSC_POINTS]
+    with pytest.raises(ValueError, match="code sense"):
+        blocks.fit_oscillator(blocks.OSC_POINTS, frequencies)
+    frequencies = [law(coarse, 255 - fine) for coarse, fine in blocks.OSC_POINTS]
+    with pytest.raises(ValueError, match="code sense"):
+        blocks.fit_oscillator(blocks.OSC_POINTS, frequencies)
+
+
+def test_fit_refuses_garbled_input():
+    frequencies = [law(*point) for point in blocks.OSC_POINTS]
+    with pytest.raises(ValueError):
+        blocks.fit_oscillator(blocks.OSC_POINTS[:3], frequencies[:3])
+    with pytest.raises(ValueError):
+        blocks.fit_oscillator(blocks.OSC_POINTS, frequencies[:-1])
+    with pytest.raises(ValueError):
+        blocks.fit_oscillator(blocks.OSC_POINTS, frequencies[:-1] + [math.nan])
+    with pytest.raises(ValueError):
+        blocks.fit_oscillator(blocks.OSC_POINTS, frequencies[:-1] + [-4e9])
+    with pytest.raises(ValueError, match="span"):
+        blocks.fit_oscillator([(16, fine) for fine in (0, 64, 128, 255)], [law(16, fine) for fine in (0, 64, 128, 255)])
+
+
+def test_varactor_gains_from_three_points():
+    kvp, kvp2 = blocks.varactor_gains(4.0e9 - 10e6 + 0.2e6, 4.0e9, 4.0e9 + 10e6 + 0.2e6)
+    assert kvp == pytest.approx(100e6)
+    assert kvp2 == pytest.approx(0.4e6 / (2 * 0.01))
+    with pytest.raises(ValueError):
+        blocks.varactor_gains(4.01e9, 4.0e9, 3.99e9)
+
+
+# A PROPORTIONAL PATH OF KNOWN GAINS
+POLE, OFFSET, SLOPE_POS, SLOPE_NEG, CLIP_POS, CLIP_NEG = 0.45, 2e-3, 2.0e8, 1.6e8, 0.7e-9, 1.2e-9
+
+
+def path_levels(planted, pole=POLE):
+    level, levels = 0.0, []
+    for error in planted:
+        if error > 0:
+            step = SLOPE_POS * min(error, CLIP_POS)
+        else:
+            step = SLOPE_NEG * max(error, -CLIP_NEG)
+        level = pole * level + step + OFFSET
+        levels.append(level)
+    return np.array(levels)
+
+
+def planted_with_detector_skew(large=False):
+    # the zero-error pulses read -3 ps, as the kit inverters make them
+    if large:
+        return np.array(blocks.cycle_errors(blocks.LARGE_ERRORS, blocks.LARGE_FIRST, blocks.LARGE_FILL)) - 3e-12
+    return np.array(blocks.cycle_errors(blocks.SMALL_ERRORS, blocks.SMALL_FIRST, blocks.SMALL_FILL)) - 3e-12
+
+
+def test_propath_fit_gives_back_known_gains():
+    planted = planted_with_detector_skew()
+    pole, offset, slope_pos, slope_neg, residual = blocks.fit_propath(planted, path_levels(planted))
+    assert pole == pytest.approx(POLE, abs=1e-9)
+    assert slope_pos == pytest.approx(SLOPE_POS, rel=1e-6)
+    assert slope_neg == pytest.approx(SLOPE_NEG, rel=1e-6)
+    assert offset == pytest.approx(OFFSET, rel=1e-6)
+    assert residual < 1e-9
+    large = planted_with_detector_skew(large=True)
+    stepped_errors, stepped = blocks.steps(large, path_levels(large), pole)
+    clip_pos, clip_neg = blocks.clip(stepped_errors, stepped, offset, slope_pos, slope_neg)
+    assert clip_pos == pytest.approx(CLIP_POS, rel=1e-6)
+    assert clip_neg == pytest.approx(CLIP_NEG, rel=1e-6)
+    figures = blocks.propath_figures((planted, path_levels(planted)), (large, path_levels(large)))
+    assert figures["pp_clip"] == pytest.approx(CLIP_POS, rel=1e-6)
+    assert figures["pp_pole"] == pytest.approx(POLE, abs=1e-9)
+
+
+def test_propath_fit_tells_the_signs_apart():
+    planted = planted_with_detector_skew()
+    _, _, slope_pos, slope_neg, _ = blocks.fit_propath(planted, path_levels(planted))
+    assert slope_pos > slope_neg
+    global SLOPE_POS, SLOPE_NEG
+    SLOPE_POS, SLOPE_NEG = SLOPE_NEG, SLOPE_POS
+    try:
+        _, _, slope_pos, slope_neg, _ = blocks.fit_propath(planted, path_levels(planted))
+    finally:
+        SLOPE_POS, SLOPE_NEG = SLOPE_NEG, SLOPE_POS
+    assert slope_pos < slope_neg
+
+
+def test_propath_fit_refuses_a_wrong_sign_or_garbled_input():
+    planted = planted_with_detector_skew()
+    with pytest.raises(ValueError, match="against"):
+        blocks.fit_propath(-planted, path_levels(planted))
+    with pytest.raises(ValueError):
+        blocks.fit_propath(planted[:-1], path_levels(planted))
+    levels = path_levels(planted)
+    levels[5] = math.nan
+    with pytest.raises(ValueError):
+        blocks.fit_propath(planted, levels)
+    with pytest.raises(ValueError, match="unit circle"):
+        blocks.fit_propath(planted, path_levels(planted, pole=1.02))
+    with pytest.raises(ValueError, match="beyond"):
+        blocks.fit_propath(planted_with_detector_skew(large=True), path_levels(planted_with_detector_skew(large=True)))
+
+
+def test_cycle_readings_from_detector_shaped_pulses():
+    planted = blocks.cycle_errors((80e-12, -120e-12, 1e-9, -2e-9), 2, 1)
+    up_points, dn_points = blocks.pulse_lines(planted, "1.2")
+    time = np.arange(0, blocks.FIRST_EDGE + (len(planted) + 3) * blocks.PERIOD, 2e-12)
+
+    def wave(points):
+        pairs = np.array([float(word) for word in points.split()]).reshape(-1, 2)
+        return np.interp(time, pairs[:, 0], pairs[:, 1])
+
+    levels = np.arange(len(planted)) * 1e-3
+    ripple = 0.04 * np.sin(2 * np.pi * 8e9 * time)
+    table = {"time": time, "v(up)": wave(up_points), "v(dn)": wave(dn_points), "v(vcm)": 0.6 + 0.3 * ripple + time * 1e5}
+    # vh steps to its new level during phiT, 2 ns after each edge, and carries an 8 GHz ripple
+    changes = blocks.FIRST_EDGE + (np.arange(len(planted)) + 2) * blocks.PERIOD + 2e-9
+    table["v(vh)"] = table["v(vcm)"] + np.concatenate([[0.0], levels])[np.searchsorted(changes, time)] + ripple
+    errors, read, node = blocks.cycle_readings(table, len(planted), 1.2, 0.6)
+    assert errors == pytest.approx(planted, abs=1e-13)
+    reads = blocks.FIRST_EDGE + (np.arange(len(planted)) + 3) * blocks.PERIOD - blocks.READ_AT
+    assert node == pytest.approx(reads * 1e5, abs=1e-6)
+    assert read == pytest.approx(levels + reads * 1e5, abs=1e-6)
+    table["v(dn)"] = np.zeros_like(time)
+    with pytest.raises(edges.MeasurementError):
+        blocks.cycle_readings(table, len(planted), 1.2, 0.6)
+
+
+def test_pulses_end_together_after_the_lagging_edge():
+    for error in (0.3e-9, -0.3e-9):
+        up, dn = blocks.pulse_lines([error], "1")
+        up_times = [float(word) for word in up.split()[2::2]]
+        dn_times = [float(word) for word in dn.split()[2::2]]
+        reference = blocks.FIRST_EDGE + 2 * blocks.PERIOD
+        assert up_times[0] + blocks.EDGE / 2 == pytest.approx(reference)
+        assert dn_times[0] + blocks.EDGE / 2 == pytest.approx(reference + error)
+        assert up_times[-1] == pytest.approx(dn_times[-1])
+        assert up_times[-1] - blocks.EDGE / 2 == pytest.approx(max(reference, reference + error) + blocks.RESET_DELAY)
+
+
+# PARAMETERS AND DERIVED FIGURES
+def parameters(**change):
+    a, b, c = known_terms()
+    params = {
+        "temps": [-40.0, 27.0, 125.0], "fref": 125e6, "vcm": [0.6] * 3, "osc_a": [a] * 3, "osc_b": [b] * 3,
+        "osc_c": [c] * 3, "kvp": [105e6] * 3, "kvp2": [0.0] * 3, "pp_step_pos": [2.0e8] * 3,
+        "pp_step_neg": [2.0e8] * 3, "pp_offset": [0.0] * 3, "pp_clip": [0.5e-9] * 3, "pp_pole": [0.5] * 3,
+        "bb_offset": 0.0,
+    }
+    params.update(change)
+    return params
+
+
+def test_derived_gain_matches_the_plan_figure():
+    figures = blocks.derived(parameters())
+    # 105 MHz/V x 0.2 mV/ps x (8 ns)^2 / 32 = 0.042, and 0.084 with a pole of 0.5
+    assert figures["k"][1] == pytest.approx(0.042)
+    assert figures["k_memory"][1] == pytest.approx(0.084)
+    assert figures["crossover_hz"][1] == pytest.approx(0.084 * 125e6 / (2 * math.pi))
+    assert figures["hold_pole_hz"][1] == pytest.approx(math.log(2) * 125e6 / (2 * math.pi))
+    assert blocks.derived(parameters(), ratio=31)["k"][1] == pytest.approx(0.042 * 32 / 31)
+
+
+def test_derived_fine_gain_and_integral_zero():
+    figures = blocks.derived(parameters())
+    target = 4e9
+    kf = 4 * math.pi ** 2 * COIL * FINE_UNIT / 2 * target ** 3
+    assert figures["kf_hz"][0] == pytest.approx(kf)
+    assert figures["slew_hz_per_cycle"][0] == pytest.approx(3 * kf / 8192)
+    kbb = math.sqrt(2 / math.pi) / 0.47e-12
+    fz = 3 * kf / 8192 * kbb * 125e6 / (2 * math.pi * 105e6 * 2e8 / 0.5)
+    assert figures["fz_hz"][0] == pytest.approx(fz)
+    assert figures["fz_over_crossover"][0] == pytest.approx(fz / figures["crossover_hz"][0])
+
+
+def test_derived_takes_each_temperature_in_its_place():
+    figures = blocks.derived(parameters(kvp=[90e6, 105e6, 120e6]))
+    assert figures["k"][0] < figures["k"][1] < figures["k"][2]
+    figures = blocks.derived(parameters(kvp=[120e6, 105e6, 90e6]))
+    assert figures["k"][0] > figures["k"][1] > figures["k"][2]
+
+
+def test_parameters_with_a_missing_or_garbled_name_fail():
+    params = parameters()
+    del params["pp_pole"]
+    with pytest.raises(ValueError, match="missing"):
+        blocks.check(params)
+    with pytest.raises(ValueError, match="unknown"):
+        blocks.check(parameters(kf=[1e6] * 3))
+    with pytest.raises(ValueError):
+        blocks.check(parameters(kvp=[105e6, 105e6]))
+    with pytest.raises(ValueError):
+        blocks.check(parameters(temps=[27.0, -40.0, 125.0]))
+    with pytest.raises(ValueError):
+        blocks.check(parameters(bb_offset=math.nan))
+
+
+def test_temperatures():
+    assert blocks.temperatures(27) == (-40, 27, 125)
+    assert blocks.temperatures(85) == (-40, 85, 125)
+    assert blocks.temperatures(125) == (-40, 27, 125)
+    assert blocks.temperatures(-40) == (-40, 27, 125)
+    with pytest.raises(ValueError):
+        blocks.temperatures(150)
+    with pytest.raises(ValueError):
+        blocks.temperatures("hot")
+
+
+def test_temperature_follows_the_header():
+    body = blocks.at_temperature(-40, "vsup vdd 0 1.2\n")
+    assert body.startswith(".temp -40\n")
