@@ -119,14 +119,32 @@ Every loss of lock in the ramps is the controller's slip rule (one bang-bang sig
 RTL, never committed, raised no flag and kept the fine code within 28..73 % at both ratios and in
 both directions, so KI = 3 holds both the ramp and the 1 ps peaking with these parameters.
 
+A second hand run took its parameters from `wakto.blocks.measure` at tt (schematic leaf cells at
+-40, 27 and 125 C, run on 2026-12-22 at 04:12 from a working tree whose blocks.py was not yet
+committed), with `python3 -m wakto.modelbench --params FILE --temp 27` on commit 405d8a7, 83 s:
+
+| figure | N = 32 | N = 31 |
+|---|---|---|
+| bw_mhz at 1 / 3 / 10 ps | 1.88 / 1.78 / 1.72 | 1.95 / 1.84 / 1.79 |
+| peaking_db at 1 / 3 / 10 ps | 0.74 / 0.78 / 0.59 | 0.80 / 0.77 / 0.57 |
+| rms_error_ps at 1 / 3 / 10 ps | 0.80 / 1.78 / 5.62 | 0.76 / 1.76 / 5.60 |
+| ramp_lol, -40 -> 125 / 125 -> -40 C | 4 / 4 | 6 / 5 |
+| calfail_flag, above / below | 1 / 1 | 1 / 1 |
+| k, k with memory, hold_pole | 0.0376, 0.0751, 0.50 | 0.0388, 0.0776, 0.50 |
+| fz_over_fbw, slew_margin | 0.093, 1.33 | 0.086, 1.28 |
+
+Here too every loss of lock was the slip rule, and without it the ramps kept the fine code within
+34..65 % with no flag.
+
 Logic bench, `make -C model logic` on the same commit: 16 cases, failures = 0, 9 s. A copy of the
 model with the bang-bang sign inverted failed 14 of them, and a copy of the RTL with the planted
 fault tests/faults/lol_cleared_by_read.patch failed lol_sticky alone (kept through reads 0).
 
 ## Not done
 
-- The model bench has not been run with `wakto.blocks.measure` at any corner, so no row of the
-  specification is judged yet; the figures above are from typed typical parameters.
+- The model bench has not been run through signoff at any corner, so no row of the specification
+  is judged yet; the figures above are hand runs from typed typical parameters and from one tt
+  block measurement. The slow and fast corners have not been run.
 - The jitter estimate (model.jitter_ps) is not part of this bench.
 - The comparison with the settling run (loop.model_error_pct) is the loop bench's; `model.step`
   gives the model's side.
