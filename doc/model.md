@@ -134,7 +134,8 @@ committed), with `python3 -m wakto.modelbench --params FILE --temp 27` on commit
 | fz_over_fbw, slew_margin | 0.093, 1.33 | 0.086, 1.28 |
 
 Here too every loss of lock was the slip rule, and without it the ramps kept the fine code within
-34..65 % with no flag.
+34..65 % with no flag. With the RTL as built, KI = 6 (LOOP written by the bench) gave ramps with no
+flag but 1 ps peaking of 1.33 / 1.41 dB, and KI = 12 peaked at 2.5 / 2.8 dB (doc/notes/model-ramp-slip.md).
 
 Logic bench, `make -C model logic` on the same commit: 16 cases, failures = 0, 9 s. A copy of the
 model with the bang-bang sign inverted failed 14 of them, and a copy of the RTL with the planted

@@ -21,3 +21,11 @@ model keeps the ramp as it is, since the ramp rows judge the controller as built
 A second finding of the same kind: started 60 fine codes off the target in manual tracking, the
 loop slipped cycles for 3000 cycles while the lock detector set locked four times, since a beat
 puts both signs into every 32-cycle window. Loss of lock then followed from the count.
+
+A larger KI moves the accumulator's fraction fast enough that the sign no longer holds for two
+windows: at KI = 6 the ramps with the RTL as built raised no flag at both ratios and in both
+directions, with the typical parameters and with the tt block measurement, the fine code within
+28..73 %. The 1 ps transfer then peaks at 1.33 dB (N = 32) and 1.41 dB (N = 31) with the tt block
+measurement, against 0.74 and 0.80 dB at KI = 3, and at KI = 12 it peaks at 2.5 and 2.8 dB. So KI = 6
+meets both rows at tt with less than 0.2 dB to spare, and a mended slip rule at KI = 3 leaves the
+peaking its margin; the slow and fast corners have not been run.
