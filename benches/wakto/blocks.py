@@ -382,6 +382,14 @@ def propath(folder, temp, vdd, vcm, swing, processes=2):
     return propath_figures(small, large, temp)
 
 
+def propath_at(folder, temp, vdd):
+    """The proportional path's parameters at one temperature with the level and swing measured first."""
+    folder = folder_for(folder, temp)
+    vcm = vcm_level(folder, temp)
+    _, swing = oscillator_run(folder, temp, *CENTRE, vcm)
+    return propath(folder, temp, vdd, vcm, swing)
+
+
 # ONE CORNER
 
 def measure(folder, corner_temp, vdd=None, processes=PROCESSES):
