@@ -73,6 +73,7 @@ module controller #(
   logic        count_restart;
   logic        count_done;
   logic [11:0] count;
+  logic [11:0] edges;
   logic [4:0]  band_code;
   logic        band_measure;
   logic        band_done;
@@ -195,7 +196,8 @@ module controller #(
     .fb      (fb),
     .restart (count_restart),
     .done    (count_done),
-    .count   (count)
+    .count   (count),
+    .edges   (edges)
   );
 
   assign count_restart = band_measure || fine_measure || track_restart;
@@ -292,6 +294,7 @@ module controller #(
     .sign_early    (sign_early),
     .sign_valid    (sign_valid),
     .fine          (fine),
+    .edges         (edges),
     .count_done    (count_done),
     .count         (count),
     .count_restart (track_restart),

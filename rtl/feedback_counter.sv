@@ -9,7 +9,8 @@ module feedback_counter #(
   input  logic        fb,
   input  logic        restart,  // begin a new settle and window on the next edge
   output logic        done,     // one cycle, with count valid
-  output logic [11:0] count
+  output logic [11:0] count,
+  output logic [11:0] edges     // running feedback edge count in the clk domain
 );
 
   localparam int WINDOW = 1024;
@@ -38,7 +39,10 @@ module feedback_counter #(
     end
 
   // SYNCHRONISER
-  always_ff @(posedge clk or negedge rst_n)
+  // In lock the fb edges sit within a few ps of the rising clk edges, so the Gray word is sampled
+  // on the falling edge, half a period away from them, and every count in lock is exact. Out of
+  // lock a sample may go metastable; it has a full period to resolve before the second flop.
+  always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       gray_meta <= 12'd0;
       gray_sync <= 12'd0;
@@ -47,9 +51,15 @@ module feedback_counter #(
       gray_sync <= gray_meta;
     end
 
+  // DECODE
+  // The decode has half a period from the second flop to the rising edge.
   for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : gray_decode
     assign binary_sync[bit_index] = ^(gray_sync >> bit_index);
   end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) edges <= 12'd0;
+    else        edges <= binary_sync;
 
   // WINDOW
   // Both ends see the same synchroniser latency, so it cancels in the difference.
@@ -64,11 +74,11 @@ module feedback_counter #(
       if (restart) timer <= 11'd0;
       else if (timer == 11'(LAST)) begin
         timer <= 11'd0;
-        count <= binary_sync - base;
+        count <= edges - base;
         done  <= 1'b1;
       end else begin
         timer <= timer + 11'd1;
-        if (timer == 11'(SETTLE - 1)) base <= binary_sync;
+        if (timer == 11'(SETTLE - 1)) base <= edges;
       end
     end
 

@@ -95,6 +95,8 @@ module controller_tb;
   // FEEDBACK CLOCK
   // Fixed period, stopped, or an oscillator over the codes divided by 31 or 32:
   // f = 4 GHz (1 + 0.012 (coarse - 19.4) + 0.0004 (fine + dith - 128) + shift).
+  // A period can also leave out its rising edge or add a short pulse in its low half, and the
+  // rising edges can move by fb_shift plus fb_wobble for three edges and minus it for three.
   localparam int FIXED = 0;
   localparam int CODES = 1;
   localparam int DEAD  = 2;
@@ -102,6 +104,14 @@ module controller_tb;
   int  fb_mode = FIXED;
   real fb_period = PERIOD;
   real shift = 0.0;
+  int  skip_edges = 0;
+  int  extra_edges = 0;
+  real fb_shift = 0.0;
+  real fb_wobble = 0.0;
+  real half;
+  real offset_now = 0.0;
+  real offset_next;
+  int  wobble_index = 0;
 
   function automatic real oscillator_period();
     real frequency;
@@ -115,10 +125,27 @@ module controller_tb;
     forever begin
       if (fb_mode == DEAD) #(PERIOD);
       else begin
-        fb = 1'b1;
-        #((fb_mode == CODES ? oscillator_period() : fb_period) / 2);
-        fb = 1'b0;
-        #((fb_mode == CODES ? oscillator_period() : fb_period) / 2);
+        half = (fb_mode == CODES ? oscillator_period() : fb_period) / 2;
+        if (skip_edges > 0) begin
+          skip_edges--;
+          #(2 * half);
+        end else begin
+          fb = 1'b1;
+          #(half);
+          fb = 1'b0;
+          half = (fb_mode == CODES ? oscillator_period() : fb_period) / 2;
+          if (extra_edges > 0) begin
+            extra_edges--;
+            #(half / 4) fb = 1'b1;
+            #(half / 4) fb = 1'b0;
+            #(half / 2);
+          end else begin
+            offset_next  = fb_shift + (wobble_index < 3 ? fb_wobble : -fb_wobble);
+            wobble_index = (wobble_index + 1) % 6;
+            #(half + offset_next - offset_now);
+            offset_now = offset_next;
+          end
+        end
       end
     end
   end
@@ -137,18 +164,23 @@ module controller_tb;
   end
 
   // EARLY SIGN
-  // The sign changes 1.5 ns after a rising edge, like the flop's clock-to-q.
+  // The sign changes 1.5 ns after a rising edge, like the flop's clock-to-q. In PHASE it is the
+  // level of fb at the edge, as the bang-bang flop reads it.
   localparam int HOLD_LATE  = 0;
   localparam int HOLD_EARLY = 1;
   localparam int ALTERNATE  = 2;
+  localparam int PHASE      = 3;
 
-  int early_mode = HOLD_LATE;
+  int   early_mode = HOLD_LATE;
+  logic fb_at_edge;
 
   always @(posedge clk) begin
+    fb_at_edge = fb;
     #1.5;
     case (early_mode)
       HOLD_LATE:  early = 1'b0;
       HOLD_EARLY: early = 1'b1;
+      PHASE:      early = fb_at_edge;
       default:    early = ~early;
     endcase
   end
@@ -194,9 +226,13 @@ module controller_tb;
   endtask
 
   task automatic reset_all();
-    fb_mode    = FIXED;
-    fb_period  = PERIOD;
-    shift      = 0.0;
+    fb_mode     = FIXED;
+    fb_period   = PERIOD;
+    shift       = 0.0;
+    skip_edges  = 0;
+    extra_edges = 0;
+    fb_shift    = 0.0;
+    fb_wobble   = 0.0;
     early_mode = HOLD_LATE;
     we         = 1'b0;
     addr       = 3'd0;
@@ -206,14 +242,15 @@ module controller_tb;
     cycles(1);
   endtask
 
-  // Manual tracking from the register port: short acquisition, 4-cycle lock windows.
-  task automatic manual_track(input logic [7:0] fine_value, input logic [7:0] frac_value);
+  // Manual tracking from the register port: short acquisition, 4-cycle lock windows unless told.
+  task automatic manual_track(input logic [7:0] fine_value, input logic [7:0] frac_value,
+                              input logic [7:0] window = WIN4);
     int taken;
     write_reg(FINE_SET, fine_value);
     write_reg(FRAC_SET, frac_value);
     write_reg(COARSE_SET, 8'd9);
     write_reg(LOOP, 8'hc3);  // acq 3: 4 cycles, ki 3
-    write_reg(CTRL, ENABLE | MANUAL | WARM | WIN4);
+    write_reg(CTRL, ENABLE | MANUAL | WARM | window);
     wait_state(TRACK, 10, taken);
   endtask
 
@@ -224,6 +261,9 @@ module controller_tb;
   int         counts_seen;
   int         count_misses;
   real        expected;
+  int         locked_cycles;
+  int         windows_both;
+  int         windows_all;
   real        periods[4] = '{7.1, 8.014, 9.7, 6.3};
 
   initial begin
@@ -310,10 +350,12 @@ module controller_tb;
     read_reg(STATUS, value);
     check(value[0] && value[6:4] == TRACK, "STATUS shows lock");
     early_mode = HOLD_LATE;
-    cycles(6);
-    check(locked && !lol, "one held window is no slip");
-    cycles(10);
-    check(!locked && lol, "two held windows are a slip");
+    cycles(400);
+    check(locked && !lol, "a held sign with an exact count is no slip");
+    early_mode = ALTERNATE;
+    skip_edges = 1;
+    cycles(12);
+    check(!locked && lol, "a window with a missing feedback edge is a slip");
     check(state_now() == TRACK, "manual stays in TRACK after a loss of lock");
     addr = STATUS;
     cycles(2000);
@@ -325,6 +367,58 @@ module controller_tb;
     early_mode = ALTERNATE;
     cycles(40);
     check(locked, "lock again after the slip");
+    extra_edges = 1;
+    cycles(12);
+    check(!locked && lol, "a window with an extra feedback edge is a slip");
+    write_reg(STATUS, 8'h02);
+    cycles(40);
+    check(locked && !lol, "lock again after the extra edge");
+
+    // FEEDBACK EDGES ON THE REFERENCE EDGES
+    // As in lock, fb rises 2 ps after the rising clk edge three times and 2 ps before it three
+    // times; the falling-edge sample counts every window exactly.
+    reset_all();
+    early_mode = ALTERNATE;
+    manual_track(8'd128, 8'd0);
+    fb_shift  = 0.9;
+    fb_wobble = 0.002;
+    cycles(40);
+    check(locked && !lol, "lock with fb edges on the reference edges");
+    cycles(2200);
+    check(locked && !lol, "fb edges on the reference edges are no slip");
+
+    // A CYCLE SLIP IN LOCK
+    // fb 0.17 % slow: the edge crosses the falling-edge sample about 350 cycles in.
+    reset_all();
+    early_mode = ALTERNATE;
+    fb_period = 8.014;
+    manual_track(8'd128, 8'd0);
+    cycles(40);
+    check(locked && !lol, "lock with a slow drift");
+    cycles(700);
+    check(lol, "a cycle slip in lock is a loss of lock before any count");
+
+    // A BEAT SETS NO LOCK
+    // fb 2.5 % slow beats once in 41 cycles, so every 32-cycle window holds both signs and a slip
+    // in most windows.
+    reset_all();
+    early_mode = PHASE;
+    fb_period = 8.2;
+    manual_track(8'd128, 8'd0, 8'h00);
+    locked_cycles = 0;
+    windows_both = 0;
+    windows_all = 0;
+    repeat (3000) begin
+      @(posedge clk);
+      if (dut.u_lock_detector.run && dut.u_lock_detector.window_end) begin
+        windows_all++;
+        if (dut.u_lock_detector.any_early && dut.u_lock_detector.any_late) windows_both++;
+      end
+      #1;
+      if (locked) locked_cycles++;
+    end
+    check(windows_all >= 80 && windows_both >= windows_all - 2, "a beat gives both signs in every window");
+    check(locked_cycles == 0, "a beat sets no lock");
 
     // LOSS OF LOCK AT A RAIL
     reset_all();
@@ -336,15 +430,16 @@ module controller_tb;
     check(lol, "256 cycles at the top rail are a loss of lock");
 
     // LOSS OF LOCK BY COUNT
+    // Out of lock only the count judges the frequency; a held sign keeps lock from setting.
     reset_all();
-    early_mode = ALTERNATE;
+    early_mode = HOLD_LATE;
     fb_period = 8.014;  // 1022.2 edges a window, even ps for the half period
     manual_track(8'd128, 8'd0);
     cycles(2200);
-    check(!lol && locked, "a count two off holds lock");
+    check(!lol && !locked, "a count two off is no loss of lock");
     fb_period = 8.024;  // 1020.9
     cycles(2200);
-    check(lol, "a count three off is a loss of lock");
+    check(lol && !locked, "a count three off is a loss of lock");
 
     // AUTOMATIC SEARCH
     reset_all();
