@@ -10,9 +10,9 @@ rst_n; the feedback counter runs in the fb domain and crosses into the ref domai
 |---|---|---|
 | rtl/controller.sv | controller | sequencer, code multiplexing, instances |
 | rtl/controller_registers.sv | controller_registers | host registers, sticky loss-of-lock flag, read multiplexer |
-| rtl/feedback_counter.sv | feedback_counter | fb-domain counter, Gray crossing, 1024-cycle count window |
+| rtl/feedback_counter.sv | feedback_counter | fb-domain counter, Gray crossing on the falling clk edge, running edge count, 1024-cycle count window |
 | rtl/code_search.sv | code_search | binary search and neighbour comparison, one instance for coarse and one for fine |
-| rtl/lock_detector.sv | lock_detector | lock windows, slip, rail and count checks |
+| rtl/lock_detector.sv | lock_detector | lock windows of signs and feedback edges, slip, rail and count checks |
 | rtl/integral_path.sv | integral_path | accumulator and sigma-delta |
 
 ## Ports
@@ -118,12 +118,19 @@ sequencer, because the release of rst_n is asynchronous to clk.
 
 The feedback counter is a 12-bit binary counter on the rising edge of fb. Its next value is also
 registered in Gray code, and only that register leaves the fb domain, so each fb edge changes one
-bit and a reference edge that samples during a change reads either the old or the new count. Two
-ref flops synchronise the Gray word, and it is decoded to binary in the ref domain. A count is
-the difference of two decoded samples taken 1024 reference edges apart. Both samples see the
-same synchroniser latency, so it cancels, and the count is the true number of feedback edges in
-the window rounded up or down (+-1 count). The 12 bits wrap only above 4096 edges a window, four
-times the reference rate.
+bit and a sample taken during a change reads either the old or the new count. Two flops on the
+falling edge of clk synchronise the Gray word. In lock the fb rising edges sit within a few ps of
+the rising clk edges, so the falling edge samples half a reference period (4 ns) away from every
+change: it reads the exact count and no flop of the synchroniser sees its input move. Out of lock
+a sample can go metastable, and it has a full period to resolve before the second flop. The word
+is decoded to binary and registered on the next rising edge, half a period later, as the running
+edge count `edges` in the ref domain, 1.5 periods after its sample.
+
+A count is the difference of two values of `edges` taken 1024 reference edges apart. Both values
+see the same synchroniser latency, so it cancels, and the count is the number of feedback edges in
+1024 reference periods: exact in lock, and rounded up or down (+-1 count) when the fb edges fall
+near a falling clk edge. The 12 bits wrap only above 4096 edges a window, four times the
+reference rate.
 
 Each code change restarts the counter: the window starts 32 cycles (256 ns) after the new code
 reaches the outputs, so the oscillator, the divider and the synchroniser have settled before the
@@ -162,18 +169,34 @@ checks start when the acquisition phase ends and stop when TRACK is left.
 ## Lock and loss of lock
 
 Lock is decided from the tracking loop itself, so that it can set within about 100 cycles. The
-detector uses the retimed sign that the accumulator uses, in windows of 32 >> lock_win cycles
-that run back to back. A window is good when it holds both signs. After the acquisition phase,
-four good windows in a row set locked. A window with one sign clears the run of good windows but
+detector works in windows of 32 >> lock_win cycles that run back to back. In each window it
+collects the retimed signs that the accumulator uses, and it counts the feedback edges as the
+difference of `edges` at the window's two ends. A window is exact when it holds as many feedback
+edges as it ran cycles, and good when it is exact and holds both signs. After the acquisition
+phase, four good windows in a row set locked. Any other window clears the run of good windows but
 not locked.
+
+A window that is not exact is a slip: the feedback has gained or lost a whole cycle against the
+reference. A held sign alone is no slip. Near an integer fine code the sigma-delta pulses only
+every few tens of cycles and the proportional path brings the feedback edge back to the bang-bang
+threshold from one side over 40 to 70 cycles, so in lock one sign can hold for two or more 32-cycle
+windows with the phase error within 2 ps. A beat between feedback and reference puts both signs
+into every window but slips a cycle in most of them, so it sets no lock (doc/notes/rtl-slip-rule.md).
+
+The edge count lags the signs by 2.5 cycles (the synchroniser), so a slip in a window's last
+cycles shows in the next window; the windows of edges still follow one another without a gap.
+A window's length is the cycles it ran, so a write of lock_win within a window is no slip.
 
 Loss of lock is any of:
 
 | check | rule | armed |
 |---|---|---|
 | count | a feedback count differs from 1024 by more than 2 | from the end of acquisition; windows of 1024 cycles every 1058 |
-| slip | one bang-bang sign held for a whole window, the same sign in two windows in a row | while locked; a held sign is expected while the loop pulls in |
+| slip | a lock window whose feedback edges differ from its cycles | while locked; slips are expected while the loop pulls in |
 | rail | fine at 0 or at 255 for 256 cycles in a row | from the end of acquisition |
+
+In lock a slip shows within one or two lock windows, long before a count; the count check judges
+the frequency before lock has set.
 
 A loss of lock clears locked and restarts the lock windows and the rail count. It sets the
 loss-of-lock flag in STATUS, which is sticky: a write of 1 to its bit clears it, and reads leave
@@ -216,12 +239,18 @@ d_cosim instance, and dac bridges into one kit sg13g2_buf_1 on every output.
 
 ## Verification
 
-| command | what it checks | result (2026-12-22, commit 4a020f2) |
+| command | what it checks | result (2026-12-22, commit dfd2aa1) |
 |---|---|---|
-| `make -C rtl test` | rtl/tb/controller_tb.sv: reset values, register access, manual start through BIAS_WAIT and VCO_START and from reset values, pp_off, lock, slip, sticky lol with addr held at STATUS, rail and count losses, band and fine search on a behavioural oscillator, ratio changes, loss of lock in automatic mode, calfail too slow, too fast and with fb stopped, counts at four fb periods and one Gray bit per fb edge | 71 passed, 0 failed |
+| `make -C rtl test` | rtl/tb/controller_tb.sv: reset values, register access, manual start through BIAS_WAIT and VCO_START and from reset values, pp_off, lock; a held sign with exact counts is no slip, a window with a missing or an extra fb edge is; a cycle slip in lock before any count; fb edges 2 ps either side of the rising clk edge hold lock; a beat sets no lock; sticky lol with addr held at STATUS, rail and count losses, band and fine search on a behavioural oscillator, ratio changes, loss of lock in automatic mode, calfail too slow, too fast and with fb stopped, counts at four fb periods and one Gray bit per fb edge | 79 passed, 0 failed |
 | `make -C rtl reset` | rtl/tb/reset_tb.sv: every output bit of three controllers (product defaults, enabled from reset, manual warm start) in reset and at both clock edges of the first 400 cycles | reset_unknowns = 0 |
-| `make -C rtl synth` | yosys (read_slang, generic synth): no latch, design check clean | 1726 cells, 303 flops |
-| `pytest tests/test_cosim.py -k cosim_controller` | tests/cases/cosim_controller.sp, ngspice with d_cosim between kit cells (tt, 27 C, 150 cycles): manual codes, pp_en at the second edge, lock with 4-cycle windows, dither at FRAC_SET 128 | passed, 40 s |
+| `make -C rtl synth` | yosys (read_slang, generic synth): no latch, design check clean | 1827 cells, 325 flops |
+| `make -C model logic` | the controller closed around the loop model, 16 cases (doc/model.md) | failures = 0 |
+| `pytest tests/test_cosim.py -k cosim_controller` | tests/cases/cosim_controller.sp, ngspice with d_cosim between kit cells (tt, 27 C, 150 cycles): manual codes, pp_en at the second edge, lock with 4-cycle windows, dither at FRAC_SET 128 | passed, 40 s, on commit 4a020f2; not run since the slip rule changed |
+
+The new slip tests fail against the earlier rule (held sign for two windows): a held sign with
+exact counts, an extra edge, the slip in lock and the beat. The test of fb edges on the rising clk
+edge fails with the Gray word sampled on the rising edge: windows come out an edge short or long
+as the fb edge falls before or after the clk edge, and lock never sets.
 
 The testbench's fb is a behavioural clock: a fixed period, stopped, or an oscillator over the
 codes (4 GHz (1 + 0.012 (coarse - 19.4) + 0.0004 (fine + dith - 128)) divided by 31 or 32). The
