@@ -183,8 +183,9 @@ threshold from one side over 40 to 70 cycles, so in lock one sign can hold for t
 windows with the phase error within 2 ps. A beat between feedback and reference puts both signs
 into every window but slips a cycle in most of them, so it sets no lock (doc/notes/rtl-slip-rule.md).
 
-The edge count lags the signs by 2.5 cycles (the synchroniser), so a slip in a window's last
-cycles shows in the next window; the windows of edges still follow one another without a gap.
+The edge count reaches the detector 2.5 periods after its sample, and a sign 2 periods after its
+reference edge, so a slip in a window's last cycles shows in the next window; the windows of edges
+still follow one another without a gap.
 A window's length is the cycles it ran, so a write of lock_win within a window is no slip.
 
 Loss of lock is any of:

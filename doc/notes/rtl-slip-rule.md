@@ -31,9 +31,9 @@ clk edges. Sampled on the rising edge, the Gray word would read an edge early or
 edge falls on one side or the other, and the lock windows would come out an edge short or long.
 The synchroniser now samples on the falling edge of clk, 4 ns from every fb edge in lock, with two
 falling-edge flops (a full period to resolve a metastable sample out of lock) and the decoded count
-registered on the next rising edge. The latency (1.5 periods to `edges`) is the same at both ends
-of every window and cancels; it shifts the edge windows 2.5 cycles behind the sign windows, which
-only moves a slip near a window's end into the next window. The window length is the cycles the
+registered on the next rising edge. The latency (2.5 periods from the sample to the detector) is
+the same at both ends of every window and cancels; against the signs (2 periods from their reference
+edge) it only moves a slip near a window's end into the next window. The window length is the cycles the
 window ran, so a lock_win write within a window is no slip.
 
 ## Runs
@@ -59,11 +59,11 @@ The ramps came from `wakto.model.ramp` at both ratios and in both directions (fo
 (1 ps: 1.72 MHz and 0.89 dB at N = 32, 1.75 MHz and 0.89 dB at N = 31). The step runs used
 `wakto.model.simulate` with the step scenario at 27 C from the preset codes with fine moved by
 +-60, the before column from a scratch copy of the earlier RTL compiled outside the tree. In those
-runs the loop still slips for the whole 8000 cycles (the fine code walks about one code in 2700
+runs the loop still slips for the whole 8000 cycles (the fine code walks only two codes in 8000
 cycles at KI = 3 once the acquisition phase ends), and loss of lock is raised by the count at
-cycle 1327. Started 20 codes off, the proportional path holds the frequency with the phase error
-near 300 ps after 2800 cycles at N = 31 and the sign stays late, so lock does not set within
-8000 cycles with either rule.
+cycle 1327. Started 20 codes off, lock set in none of the four runs with either rule: three slip
+for the whole run, and in the fourth (N = 31, -20) the proportional path holds the frequency from
+cycle 2800 with the phase error near 300 ps and the sign late.
 
 The planted fault tests/faults/lol_cleared_by_read.patch still applies to the RTL, and a copy of
 the tree with it applied fails the logic bench in lol_sticky alone (failures = 1).
