@@ -81,34 +81,158 @@ def test_drift_needs_three_finite_errors():
         tencycle.drift(np.zeros((3, 3)))
 
 
-def test_aim_code_lands_on_the_reference_period():
-    # 1/period rises 0.2 % a code: 8 ns lies 0.3 codes above 125, in either order of the runs.
-    per_code = 0.002 / 8e-9
-    periods = {code: 1 / (1 / 8e-9 + (code - 125.3) * per_code) for code in (123, 125, 127, 130)}
-    assert tencycle.aim_code((125, 127), (periods[125], periods[127])) == pytest.approx(125.3)
-    assert tencycle.aim_code((127, 125), (periods[127], periods[125])) == pytest.approx(125.3)
-    assert tencycle.aim_code((123, 130), (periods[123], periods[130])) == pytest.approx(125.3)
-    assert tencycle.aim_code((127, 130), (periods[127], periods[130])) == pytest.approx(125.3)
-
-
-def test_aim_code_refuses_bad_runs():
-    with pytest.raises(edges.MeasurementError):
-        tencycle.aim_code((125, 125), (8.0e-9, 8.1e-9))
-    with pytest.raises(edges.MeasurementError, match="did not shorten"):
-        tencycle.aim_code((125, 127), (7.99e-9, 8.01e-9))
-    with pytest.raises(edges.MeasurementError):
-        tencycle.aim_code((125, 127), (np.nan, 8.0e-9))
-    with pytest.raises(edges.MeasurementError):
-        tencycle.aim_code((125, 127), (0.0, 8.0e-9))
-
-
 def test_settled_feedback_of_a_steady_square():
     from test_edges import square
     time, fb = square(8.004e-9, 1e-9, 36e-9, step=2e-12)
     _, ref = square(8e-9, 0.6e-9, 36e-9, step=2e-12)
     first, period, reference = tencycle.settled_feedback({"time": time, "v(fb)": fb, "v(ref)": ref}, 1.2)
     assert period == pytest.approx(8.004e-9, rel=1e-4)
-    assert first == pytest.approx(1e-9 + 2 * 8.004e-9 + 10e-12, abs=2e-12)
+    assert first == pytest.approx(1e-9 + 3 * 8.004e-9 + 10e-12, abs=2e-12)
     assert reference == pytest.approx(0.61e-9, abs=2e-12)
+    for end in (14e-9, 20e-9):
+        with pytest.raises(edges.MeasurementError):
+            tencycle.settled_feedback({"time": time[time < end], "v(fb)": fb[time < end], "v(ref)": ref[time < end]}, 1.2)
+
+
+def lock_table(locked_at, lol_at=None, stop=100e-9):
+    time = np.linspace(0, stop, 1001)
+    locked = np.where(time >= locked_at, 1.2, 0.0) if locked_at is not None else np.zeros_like(time)
+    lol = np.where(time >= lol_at, 1.2, 0.0) if lol_at is not None else np.zeros_like(time)
+    return {"time": time, "v(locked)": locked, "v(lol)": lol}
+
+
+def test_lock_flag_needs_locked_high_and_lol_low_at_the_end():
+    assert settle.lock_flag(lock_table(60e-9), 1.2) == 1
+    assert settle.lock_flag(lock_table(None), 1.2) == 0
+    assert settle.lock_flag(lock_table(60e-9, lol_at=80e-9), 1.2) == 0
+    assert settle.lock_flag(lock_table(60e-9, lol_at=99.95e-9), 1.2) == 0
+    late = lock_table(60e-9)
+    late["v(locked)"][-1] = 0.0
+    assert settle.lock_flag(late, 1.2) == 0
+
+
+def test_lock_flag_fails_without_its_outputs():
+    table = lock_table(60e-9)
+    del table["v(lol)"]
+    with pytest.raises(edges.MeasurementError, match="lol"):
+        settle.lock_flag(table, 1.2)
+    table = lock_table(60e-9)
+    table["v(locked)"] = table["v(locked)"][:-1]
     with pytest.raises(edges.MeasurementError):
-        tencycle.settled_feedback({"time": time[time < 14e-9], "v(fb)": fb[time < 14e-9], "v(ref)": ref[time < 14e-9]}, 1.2)
+        settle.lock_flag(table, 1.2)
+    table = lock_table(60e-9)
+    table["v(lol)"][-1] = np.nan
+    with pytest.raises(edges.MeasurementError):
+        settle.lock_flag(table, 1.2)
+
+
+def test_lock_cycle_counts_reference_edges_before_the_rise():
+    reference = 2e-9 + 8e-9 * np.arange(12)
+    assert settle.lock_cycle(reference, lock_table(61e-9), 1.2) == 8
+    assert settle.lock_cycle(reference, lock_table(45e-9), 1.2) == 6
+    assert settle.lock_cycle(reference, lock_table(None), 1.2) is None
+
+
+def test_controller_outputs_map_the_fine_bank_and_others():
+    outputs = settle.controller_outputs(settle.FINE_NETS, pp_en="pp_en")
+    assert outputs["fine0"] == "f0" and outputs["fine7"] == "f7" and outputs["dith"] == "dith"
+    assert outputs["pp_en"] == "pp_en"
+    with pytest.raises(SimulationError):
+        settle.controller_outputs(settle.FINE_NETS[:8])
+
+
+def test_registers_start_in_manual_tracking_and_keep_extra_bits():
+    from wakto import oscfit
+    fit = oscfit.Fit(31, 0.6, 15, 114.45, 3.875e9, 0.84e6, 1e8, 0)
+    values = settle.registers(fit, 114.45, controller.loop_word(3, 64), controller.PP_OFF)
+    assert values["ctrl"] == controller.ENABLE | controller.MANUAL | controller.WARM | controller.NDIV31 | controller.PP_OFF
+    assert values["write_ctrl"] == values["ctrl"] | controller.lock_window(settle.LOCK_WINDOW)
+    assert values["write_loop"] == 1 << 6 | 3 and values["coarse"] == 15 and values["code"] == 114.45
+    fit = oscfit.Fit(32, 0.6, 20, 122.5, 4e9, 0.9e6, 1e8, 0)
+    assert settle.registers(fit, 122.5, None)["ctrl"] & controller.NDIV31 == 0
+
+
+def test_stepped_edges_move_from_the_step_on():
+    rises = settle.stepped_edges(2e-9, 5, 0.2e-9, 2)
+    assert rises == pytest.approx([2e-9, 10e-9, 17.8e-9, 25.8e-9, 33.8e-9])
+    late = settle.stepped_edges(2e-9, 4, -0.1e-9, 1)
+    assert late == pytest.approx([2e-9, 10.1e-9, 18.1e-9, 26.1e-9])
+
+
+def test_reference_source_has_every_edge_before_the_stop():
+    text = settle.reference_source([2e-9, 10e-9, 17.8e-9], 15e-9)
+    assert text.startswith("pwl(0 0 ") and text.endswith(")")
+    words = text[4:-1].split()
+    times = [float(word) for word in words[::2]]
+    assert times == sorted(times)
+    assert len(times) == 1 + 2 * 4
+    assert times[1:5] == pytest.approx([2e-9, 2.1e-9, 6e-9, 6.1e-9])
+    for bad in ([], [0.0, 8e-9], [2e-9, 5e-9], np.zeros((2, 2))):
+        with pytest.raises(SimulationError):
+            settle.reference_source(bad, 20e-9)
+
+
+def test_inverse_square_form_holds_the_fit_near_its_preset():
+    from wakto import oscfit
+    fit = oscfit.Fit(32, 0.6, 20, 122.5, 4e9, 0.9e6, 110e6, -50e6)
+    osc_a, osc_b, osc_c = fit.inverse_square()
+    assert osc_b == 0 and osc_c < 0
+    for code in (122.5, 124.5, 120.5):
+        assert (osc_a + osc_c * code) ** -0.5 == pytest.approx(fit.frequency(code, 0.6), abs=2e3)
+    slower = oscfit.Fit(32, 0.6, 20, 122.5, 4e9, 0.45e6, 110e6, -50e6).inverse_square()
+    assert slower[2] == pytest.approx(osc_c / 2)
+    with pytest.raises(SimulationError):
+        oscfit.Fit(32, 0.6, 20, 122.5, 4e9, -0.9e6, 110e6, 0).inverse_square()
+
+
+def test_model_share_is_the_difference_over_the_transistor_figure():
+    assert tencycle.model_share_pct(40.0, 50.0) == pytest.approx(25.0)
+    assert tencycle.model_share_pct(50.0, 40.0) == pytest.approx(20.0)
+    assert tencycle.model_share_pct(-40.0, -50.0) == pytest.approx(25.0)
+    assert tencycle.model_share_pct(-40.0, 40.0) == pytest.approx(200.0)
+    for transistor, modelled in ((0.0, 1.0), (np.nan, 1.0), (1.0, np.inf)):
+        with pytest.raises(edges.MeasurementError):
+            tencycle.model_share_pct(transistor, modelled)
+
+
+def test_model_parameters_are_flat_at_the_corner():
+    from wakto import bench, model, oscfit
+    fit = oscfit.Fit(31, 0.6016, 15, 114.45, 3.875e9, 0.84e6, 103e6, -48e6)
+    propath = {"pp_step_pos": 0.2e9, "pp_step_neg": 0.19e9, "pp_offset": 2e-3, "pp_clip": 0.3e-9, "pp_pole": 0.4}
+    params = bench.model_parameters(fit, propath, 125.0)
+    model.check_params(params)
+    assert params["temps"] == [-40.0, 27.0, 125.0]
+    assert params["pp_step_neg"] == [0.19e9] * 3 and params["kvp"] == [103e6] * 3
+    fine, frac = controller.fine_registers(fit.code0)
+    assert model.oscillator_hz(params, 125.0, fit.coarse, fine + frac / 256) == pytest.approx(3.875e9, abs=5e3)
+    del propath["pp_pole"]
+    with pytest.raises(KeyError):
+        bench.model_parameters(fit, propath, 27.0)
+
+
+def varactor_table(rest, kick, decay, stop=14e-9):
+    time = np.linspace(0, stop, 1401)
+    gates = rest - kick * np.exp(-time / decay)
+    gates[0] = rest
+    return {"time": time, "v(xtop.xvco.varp)": gates, "v(xtop.xvco.varn)": gates}
+
+
+def test_varactor_start_undoes_the_kick():
+    assert tencycle.varactor_start(varactor_table(1.046, 0.062, 23e-9)) == pytest.approx(1.046 + 0.062, abs=1e-3)
+    assert tencycle.varactor_start(varactor_table(1.046, -0.030, 23e-9)) == pytest.approx(1.046 - 0.030, abs=1e-3)
+    assert tencycle.varactor_start(varactor_table(1.0, 0.040, 50e-9)) == pytest.approx(1.040, abs=1e-3)
+    # a kick too small to fit is taken as it stands
+    assert tencycle.varactor_start(varactor_table(1.0, 0.001, 23e-9)) == pytest.approx(1.0009, abs=2e-4)
+
+
+def test_varactor_start_needs_both_windows():
+    with pytest.raises(edges.MeasurementError):
+        tencycle.varactor_start(varactor_table(1.0, 0.05, 23e-9, stop=8e-9))
+    table = varactor_table(1.0, 0.05, 23e-9)
+    table["v(xtop.xvco.varn)"] = table["v(xtop.xvco.varn)"].copy()
+    table["v(xtop.xvco.varn)"][0] = np.nan
+    with pytest.raises(edges.MeasurementError):
+        tencycle.varactor_start(table)
+    del table["v(xtop.xvco.varp)"]
+    with pytest.raises(KeyError):
+        tencycle.varactor_start(table)

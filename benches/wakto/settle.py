@@ -5,25 +5,70 @@ import contextlib
 import numpy as np
 
 from . import controller, edges, tank
-from .ngspice import ROOT, read_table, run_converging
+from .ngspice import ROOT, SimulationError, read_table, run_converging
 
 PERIOD = 8e-9
 FINE_NETS = [f"f{bit}" for bit in range(8)] + ["dith"]
+# Written through the register port: x64 acquisition for 64 cycles, lock windows of 32 cycles.
+ACQUISITION = 64
+LOCK_WINDOW = 32
+KI = 3
+# The controller enters TRACK at the reference's second edge; the step comes at the third, the first
+# whose detector pulse the proportional path takes whole.
+STEP_EDGE = 2
 
 
-def deck(fit, vvp, theta, cycles, shunt=1e9):
-    """Deck body of the settling run. The reference's first rising edge comes at 2 ns."""
+def reference_source(rises, stop):
+    """PWL of the reference source: a 100 ps edge rising at each time in rises, high for 4 ns."""
+    rises = np.asarray(rises, float)
+    if rises.ndim != 1 or len(rises) == 0 or rises[0] <= 0 or np.any(np.diff(rises) < 4.2e-9):
+        raise SimulationError("the reference needs rising edges after zero and at least 4.2 ns apart")
+    points = ["0 0"]
+    for rise in rises[rises < stop]:
+        points += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {{vdd}}", f"{rise + 4e-9:.6e} {{vdd}}", f"{rise + 4.1e-9:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stepped_edges(first, count, step, at):
+    """count reference rises a period apart from first, those from index at moved step earlier."""
+    index = np.arange(count)
+    return first + index * PERIOD - np.where(index >= at, step, 0.0)
+
+
+def controller_outputs(fine_nets, **others):
+    """Controller outputs by name onto deck nets: fine bits 0..7 then dith, and the named others."""
+    if len(fine_nets) != 9:
+        raise SimulationError("the fine bank takes nine nets: f0..f7 and dith")
+    nets = {f"fine{bit}": net for bit, net in enumerate(fine_nets[:8])}
+    nets["dith"] = fine_nets[8]
+    return {**nets, **others}
+
+
+def registers(fit, code, loop_write, extra=0):
+    """Register values from reset (enable, manual, warm, the band and code) and the writes of a run.
+
+    extra holds further CTRL bits (pp_off), kept by the CTRL write."""
+    ctrl = controller.ENABLE | controller.MANUAL | controller.WARM | (controller.NDIV31 if fit.ratio == 31 else 0) | extra
+    return dict(ctrl=ctrl, coarse=fit.coarse, code=code, write_ctrl=ctrl | controller.lock_window(LOCK_WINDOW), write_loop=loop_write)
+
+
+def deck(fit, vvp, theta, cycles, start_error, shunt=1e9):
+    """Deck body of the settling run. The reference's first rising edge comes at 2 ns, and its edges
+    from STEP_EDGE on come start_error earlier: a phase step one cycle after TRACK begins."""
     stop = cycles * PERIOD + 2e-9
+    reference = reference_source(stepped_edges(2e-9, cycles, start_error, STEP_EDGE), stop)
+    outputs = controller_outputs(FINE_NETS, pp_en="pp_en", locked="locked", lol="lol")
     return f"""
 .include "{tank.stdcells()}"
 .include "{ROOT / 'benches' / 'phase_osc.spice'}"
 * SUPPLY AND REFERENCE
 vsup vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} 2n 100p 100p 3.9n 8n)
+vref refsrc 0 {reference}
 rref refsrc ref_in 50
 cref ref_in 0 5f
 xrefbuf ref_in ref vdd 0 refbuf
 cwref ref 0 20f
+* bias and oscillator warm: their enable is high before the run starts
 xen en vdd 0 sg13g2_tiehi
 {controller.reset_lines('vdd')}
 * BIAS, DETECTORS AND PROPORTIONAL PATH
@@ -33,7 +78,8 @@ xvcoload ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=0.26u as=1.36e-12 ad=1.36e-
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xbb fb ref early earlyb vdd 0 bbflop
 cbbq early 0 5f
-xprop up upb dn dnb ref en vcm vh ibias_cp vdd 0 propath
+xprop up upb dn dnb ref pp_en vcm vh ibias_cp vdd 0 propath
+cwpp pp_en 0 10f
 
 * VARACTOR ON THE HOLD NODE
 * Its gates sit at the vco level's coupling bias of 0.875 vdd; the tank swing on them is left out.
@@ -46,7 +92,7 @@ xosc vh {' '.join(FINE_NETS)} fb vdd 0 phase_osc fc={fit.fc:.9e} ratio={fit.rati
 + code0={fit.code0:.6f} kvp={fit.kvp:.6e} kvp2={fit.kvp2:.6e} vcm={fit.vcm:.5f} theta={theta:.6f} vlogic={{vdd}}
 cfb fb 0 10f
 
-{controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS)}
+{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs)}
 * A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
 .options rshunt={shunt:g}
 * The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.
@@ -58,7 +104,7 @@ cfb fb 0 10f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.txt v(ref) v(fb) v(vh) v(xosc.code) v(early)
+wrdata settle.txt v(ref) v(fb) v(vh) v(xosc.code) v(early) v(pp_en) v(locked) v(lol)
 .endc
 """
 
@@ -86,22 +132,43 @@ def balance(errors, last=100):
     return float(np.mean(errors[-last:]))
 
 
-def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, ki=3, acq_cycles=256, slots=None):
+def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None):
     """Run the settling run started start_error late; returns (table, reference edges, errors).
 
-    The controller starts as it enters tracking: KI times 64 for acq_cycles, then KI. Each ngspice run
-    holds slots, a context manager that bounds the runs at once across the bench."""
+    The controller is in TRACK from the second reference edge, with the acquisition and lock window
+    written at the first two. Each ngspice run holds slots, a context manager that bounds the runs at
+    once across the bench."""
     slots = slots or contextlib.nullcontext()
-    vvp = controller.compile_controller(folder / name, fit.code0, ki=ki, acq_cycles=acq_cycles)
-    theta = -125e6 * (2e-9 + start_error)
+    vvp = controller.compile_controller_cosim(folder / name, **registers(fit, fit.code0, controller.loop_word(KI, ACQUISITION)))
+    theta = -125e6 * 2e-9
     for _ in range(2):
-        # The refbuf and buffer delays move the first error: a short run measures it, and theta is corrected.
+        # The refbuf and buffer delays move the first error: a short run measures it, and theta is
+        # corrected until the feedback meets the reference before the step.
         with slots:
-            run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, shunt))
+            run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, start_error, shunt))
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
-        theta -= 125e6 * (start_error - errors[0])
+        theta += 125e6 * errors[0]
     with slots:
-        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, shunt), minutes=40)
+        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt), minutes=40)
     table = read_table(folder / name / "settle.txt")
     reference, errors = phase_errors(table, vdd)
     return table, reference, errors
+
+
+def lock_flag(table, vdd):
+    """1 when the controller's locked output is high and lol low at the end of the run."""
+    try:
+        locked, lol = np.asarray(table["v(locked)"], float), np.asarray(table["v(lol)"], float)
+    except KeyError as missing:
+        raise edges.MeasurementError(f"the run recorded no {missing}") from None
+    if len(locked) == 0 or locked.shape != lol.shape or not np.isfinite([locked[-1], lol[-1]]).all():
+        raise edges.MeasurementError("the lock outputs hold no final level")
+    return int(locked[-1] > vdd / 2 and lol[-1] < vdd / 2)
+
+
+def lock_cycle(reference, table, vdd):
+    """Index of the first reference edge after which locked is high; None if it never rises."""
+    rises = edges.crossings(table["time"], table["v(locked)"], vdd / 2)
+    if len(rises) == 0:
+        return None
+    return int(np.searchsorted(np.asarray(reference, float), rises[0]))

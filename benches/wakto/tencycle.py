@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import controller, edges, tank
+from . import controller, edges, settle, tank
 from .ngspice import read_table, run_converging
 from .settle import FINE_NETS, PERIOD
 
@@ -13,39 +13,53 @@ CORRECTION_SHARE = 0.2
 WRONG_WAY = 5e-12
 LEVELS = ("vco", "divider", "wakto")
 AIM_STOP = 36e-9
+START_STOP = 13e-9
 SETTLED = 12e-9
-AIM_SPREAD = 2
+# The judged window starts at the first feedback edge after 20 ns, so that the controller's reset can
+# rise two reference edges before it: TRACK, and with it pp_en, begins one cycle before the window.
+FIRST = 20e-9
+RESET_LEAD = 19e-9
+AIM_REFERENCE = "pulse(0 {vdd} 0.5n 100p 100p 3.9n 8n)"
 
 
-def deck(fit, vvp, ndiv31, ref_delay, pp_on, stop, shunt=1e9):
-    """Deck body: the whole IP with the controller; pp_on None holds the proportional path's enable low."""
+def deck(fit, vvp, reference, reset_at, stop, shunt=1e9, varactor=None):
+    """Deck body: the whole IP and the controller, whose reset rises at reset_at; reference is the source's waveform.
+
+    varactor, when given, is the level the varactor gates start from (V)."""
+    start = f"\n.ic v(xtop.xvco.varp)={varactor:.5f} v(xtop.xvco.varn)={varactor:.5f}" if varactor is not None else ""
+    outputs = settle.controller_outputs(FINE_NETS, pp_en="pp_en", locked="locked", lol="lol")
     coarse = [f"xtie_c{bit} c{bit} vdig 0 {'sg13g2_tiehi' if fit.coarse >> bit & 1 else 'sg13g2_tielo'}" for bit in range(5)]
-    # The open decks keep the enable's buffer, so that they differ from the closed deck in its source alone.
-    source = f"pwl(0 0 {pp_on:.4e} 0 {pp_on + 100e-12:.4e} {{vdd}})" if pp_on is not None else "0"
     return f"""
 .include "{tank.stdcells()}"
 * SUPPLIES: vsup feeds the analog blocks; vdig the controller's kit interface cells
 vsup vdd 0 {{vdd}}
 vdg vdig 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.5e} 100p 100p 3.9n 8n)
+vref refsrc 0 {reference}
 rref refsrc ref_in 50
 cref ref_in 0 5f
 
 * STATIC CONTROLS FROM KIT CELLS
+* The controller's outputs are low at the operating point, before d_cosim's first event: vco_en from
+* the controller would start the run with the bias off. In a manual warm run coarse, ndiv31 and
+* vco_en hold their register values, so tie cells give them from the operating point on.
 {chr(10).join(coarse)}
-xtie_n ndiv31 vdig 0 {'sg13g2_tiehi' if ndiv31 else 'sg13g2_tielo'}
+xtie_n ndiv31 vdig 0 {'sg13g2_tiehi' if fit.ratio == 31 else 'sg13g2_tielo'}
 xtie_en vco_en vdig 0 sg13g2_tiehi
-vpp ppsrc 0 {source}
-xppbuf pp_en ppsrc vdig 0 sg13g2_buf_1
 
 xtop ref_in ndiv31 pp_en vco_en c0 c1 c2 c3 c4 {' '.join(FINE_NETS)} ref early fb vh clk_out vdd 0 wakto
 cout clk_out 0 100f
 xoutload clk_load clk_out vdig 0 sg13g2_inv_1
 
-{controller.reset_lines('vdig')}
-{controller.lines(vvp, 'ref', 'early', 'rst_n', FINE_NETS).replace(' vdd 0 sg13g2_buf_1', ' vdig 0 sg13g2_buf_1')}
+* CONTROLLER RESET
+vrst rst_src 0 pwl(0 0 {reset_at:.4e} 0 {reset_at + 100e-12:.4e} {{vdd}})
+xrst_buf rst_n rst_src vdig 0 sg13g2_buf_1
+{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, supply='vdig')}
 * The coil is a DC short: a small imbalance starts the tank near its final amplitude.
 .ic v(xtop.tankp)=0.69 v(xtop.tankn)=0.61
+* vh and both plates of Cs start from vcm, as in lock.
+.ic v(vh)={fit.vcm:.5f} v(xtop.xprop.cst)={fit.vcm:.5f} v(xtop.xprop.csb)={fit.vcm:.5f}
+* The tank's start kicks the AC-coupled varactor gates, which recover through their bias resistors
+* over tens of ns; starting them above their rest by the kick puts them at rest once the tank runs.{start}
 * A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
 .options rshunt={shunt:g}
 * The bias block's vcm divider needs a hint, or the operating point can fail.
@@ -55,7 +69,7 @@ xoutload clk_load clk_out vdig 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata tencycle.txt v(ref) v(fb) v(xtop.tankp) v(xtop.tankn) v(vh) i(vsup)
+wrdata tencycle.txt v(ref) v(fb) v(xtop.tankp) v(xtop.tankn) v(vh) i(vsup) v(pp_en) v(xtop.xvco.varp) v(xtop.xvco.varn)
 .endc
 """
 
@@ -77,15 +91,11 @@ def drift(errors):
     return float(np.polyfit(np.arange(len(errors)), errors, 1)[0])
 
 
-def aim_code(codes, periods, period=PERIOD):
-    """The fine code, fraction included, at which the feedback period is the reference's, between two runs."""
-    (first, second), (slow, fast) = codes, periods
-    if first == second or not all(np.isfinite([slow, fast])) or min(slow, fast) <= 0:
-        raise edges.MeasurementError("the aim needs two runs at two codes with finite periods")
-    if (fast - slow) * (second - first) >= 0:
-        raise edges.MeasurementError(f"a higher fine code did not shorten the feedback period ({codes}: {periods} s)")
-    # Frequency is near linear in the code, so interpolate 1/period rather than the period.
-    return first + (1 / period - 1 / slow) * (second - first) / (1 / fast - 1 / slow)
+def model_share_pct(transistor, model):
+    """|model - transistor| as % of the transistor figure."""
+    if not np.isfinite([transistor, model]).all() or transistor == 0:
+        raise edges.MeasurementError(f"no share of a transistor figure of {transistor!r} against {model!r}")
+    return float(100 * abs(model - transistor) / abs(transistor))
 
 
 def power_mw(time, current, vdd, start, stop):
@@ -97,14 +107,37 @@ def power_mw(time, current, vdd, start, stop):
     return float(-np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * vdd * 1e3)
 
 
+def varactor_start(table, early=(2e-9, 4e-9), late=(10e-9, 12e-9)):
+    """The level the varactor gates should start from, so that the tank's start leaves them at rest.
+
+    Their rest is the operating point's level; the kick is their gap from it just after the tank starts,
+    carried back to zero time along the exponential recovery seen between the two windows."""
+    time = np.asarray(table["time"], float)
+    gates = (np.asarray(table["v(xtop.xvco.varp)"], float) + np.asarray(table["v(xtop.xvco.varn)"], float)) / 2
+    rest = gates[0]
+    gaps = []
+    for low, high in (early, late):
+        inside = (time >= low) & (time < high)
+        if inside.sum() < 2:
+            raise edges.MeasurementError(f"the run holds no varactor levels between {low * 1e9:g} and {high * 1e9:g} ns")
+        gaps.append(rest - float(gates[inside].mean()))
+    first, second = gaps
+    if not np.isfinite([rest, first, second]).all():
+        raise edges.MeasurementError("the varactor levels are not finite")
+    if abs(first) < 2e-3 or second / first <= 0 or abs(second) >= abs(first):
+        return float(rest + first)
+    decay = (late[0] - early[0]) / np.log(first / second)
+    return float(rest + first * np.exp((early[0] + early[1]) / 2 / decay))
+
+
 def settled_feedback(table, vdd):
     """Feedback edges after the tank has settled, their mean period and the first reference edge of an aim run."""
     feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
     reference = edges.crossings(table["time"], table["v(ref)"], vdd / 2)
     settled = feedback[feedback > SETTLED]
-    if len(settled) < 2 or len(reference) < 1:
-        raise edges.MeasurementError(f"the open-loop run gave {len(feedback)} feedback edges by {AIM_STOP * 1e9:.0f} ns")
-    return settled[0], float(np.mean(np.diff(settled))), reference[0]
+    if len(settled) < 2 or len(reference) < 1 or settled[-1] <= FIRST:
+        raise edges.MeasurementError(f"the open-loop run gave {len(feedback)} feedback edges by {table['time'][-1] * 1e9:.0f} ns")
+    return settled[settled > FIRST][0], float(np.mean(np.diff(settled))), reference[0]
 
 
 def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
@@ -115,50 +148,50 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
     work = folder / name
     ratio = 31 if ndiv31 else 32
 
-    def aim(code, tag, shunts=(1e9, 3e9, 1e8)):
+    def aim(code, tag, stop, varactor=None, shunts=(1e9, 3e9, 1e8)):
         # The integral path is held (KI = 0) at an integer code, so that neither dither nor the bang-bang moves the period.
-        vvp = controller.compile_controller(work / tag, code, ki=0)
+        vvp = controller.compile_controller_cosim(work / tag, **settle.registers(fit, code, controller.loop_word(0, 256), controller.PP_OFF))
         with slots:
-            _, shunt = run_converging(work / tag, "aim", lambda shunt: deck(fit, vvp, ndiv31, 0.5e-9, None, AIM_STOP, shunt),
+            _, shunt = run_converging(work / tag, "aim", lambda shunt: deck(fit, vvp, AIM_REFERENCE, 1e-9, stop, shunt, varactor),
                                       shunts, 30, LEVELS)
-        return settled_feedback(read_table(work / tag / "tencycle.txt"), vdd), shunt
+        return read_table(work / tag / "tencycle.txt"), shunt
 
     # AIM: THE CODE AT WHICH THE WHOLE DECK RUNS AT N x FREF
+    # A short run finds the varactor gates' kick, then the aim run starts past it and measures the period.
     start = round(fit.code0)
-    (first_a, period_a, reference_a), shunt = aim(start, "aim1")
-    guess = start + (ratio / PERIOD - ratio / period_a) / fit.kf
-    other = round(guess)
-    if abs(other - start) < AIM_SPREAD:
-        other = start + (AIM_SPREAD if guess >= start else -AIM_SPREAD)
-    (first_b, period_b, _), _ = aim(other, "aim2", (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt)))
-    code = aim_code((start, other), (period_a, period_b))
-    share = (code - start) / (other - start)
-    first = first_a + share * (first_b - first_a)
-    period = period_a + share * (period_b - period_a)
-    print(f"* ten-cycle aim N = {ratio}: fine {start} -> {period_a * 1e12:.2f} ps, {other} -> {period_b * 1e12:.2f} ps; "
-          f"preset {code:.4f} (tank fit {fit.code0:.4f})", flush=True)
+    kicked, shunt = aim(start, "start", START_STOP)
+    varactor = varactor_start(kicked)
+    table, _ = aim(start, "aim", AIM_STOP, varactor, (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt)))
+    first, period_aim, reference_a = settled_feedback(table, vdd)
+    code = start + (ratio / PERIOD - ratio / period_aim) / fit.kf
+    period = PERIOD
+    # At the preset the feedback edges come earlier by the share the period shrinks, counted from the start.
+    first *= PERIOD / period_aim
+    print(f"* ten-cycle aim N = {ratio}: varactor gates from {kicked['v(xtop.xvco.varp)'][0]:.4f} V started at {varactor:.4f} V; "
+          f"fine {start} -> {period_aim * 1e12:.2f} ps; preset {code:.4f} (tank fit {fit.code0:.4f})", flush=True)
 
     # PLANTED ERROR AND RUN LENGTH
-    buffer_delay = reference_a - 0.55e-9
-    # The reference edge at the detector lands planted ahead of the feedback edge.
-    ref_delay = first - planted - buffer_delay - 0.05e-9
-    while ref_delay > PERIOD:
-        ref_delay -= PERIOD
-    pp_on = first - planted - 2.6e-9
+    # The reference meets the feedback until the judged window, whose edges all come planted earlier:
+    # a phase step one cycle after TRACK begins.
+    aligned = first - (reference_a - 0.55e-9) - 0.05e-9
+    earlier = int((aligned - 0.3e-9) // PERIOD)
     stop = first + (cycles + 0.6) * period
+    reference = settle.reference_source(settle.stepped_edges(aligned - earlier * PERIOD, earlier + cycles + 2, planted, earlier), stop)
+    reset_at = first - planted - RESET_LEAD
 
-    # OPEN AND CLOSED RUNS, EQUAL BUT FOR THE PROPORTIONAL PATH'S ENABLE
-    vvp = controller.compile_controller(work, code)
+    # OPEN AND CLOSED RUNS, EQUAL BUT FOR CTRL.pp_off
     # Both start from the aim run's shunt, so that the divider powers up in the same state.
     shunts = (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt))
+    loop_write = controller.loop_word(settle.KI, settle.ACQUISITION)
 
-    def run(tag, enable):
+    def run(tag, extra):
+        vvp = controller.compile_controller_cosim(work / tag, **settle.registers(fit, code, loop_write, extra))
         with slots:
-            run_converging(work / tag, "ten", lambda shunt: deck(fit, vvp, ndiv31, ref_delay, enable, stop, shunt), shunts, 45, LEVELS)
+            run_converging(work / tag, "ten", lambda shunt: deck(fit, vvp, reference, reset_at, stop, shunt, varactor), shunts, 45, LEVELS)
         return read_table(work / tag / "tencycle.txt")
 
     with ThreadPoolExecutor(2) as pool:
-        open_job, closed_job = pool.submit(run, "open", None), pool.submit(run, "closed", pp_on)
+        open_job, closed_job = pool.submit(run, "open", controller.PP_OFF), pool.submit(run, "closed", 0)
         open_table, table = open_job.result(), closed_job.result()
 
     # FIGURES
