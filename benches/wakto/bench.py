@@ -1,18 +1,21 @@
-"""The spe and loop benches: block measurements at the corner, the settling run and the ten-cycle run."""
+"""The spe and loop benches: block measurements at the corner, the settling run, the ten-cycle run and the model beside them."""
 
 import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import edges, oscfit, plots, settle, tencycle
+from . import blocks, controller, edges, model, oscfit, plots, settle, tencycle
 from .ngspice import SimulationError, corner, work_folder
 
 PLANTED = {32: 100e-12, 31: -100e-12}
+STEP = 0.2e-9
 LAST_CYCLES = 100
-SETTLING_CYCLES = 150
+SETTLING_CYCLES = 250
+TEN_CYCLES = 10
 # ngspice runs at once, one thread each; 4 in CI, lowered while other benches share the machine.
 PROCESSES = 3
+PROPATH_NAMES = ("pp_step_pos", "pp_step_neg", "pp_offset", "pp_clip", "pp_pole")
 
 
 def say(name, value):
@@ -38,38 +41,105 @@ def spe(folder, vdd):
     say("phase_spread_ps", float(errors[-LAST_CYCLES:].std()) * 1e12)
 
 
-def loop(folder, vdd, name):
+# THE MODEL BESIDE THE TRANSISTORS
+
+def propath_parameters(folder, temp, vdd, fit, slots):
+    """The proportional path's model parameters at the corner's temperature, from the block decks."""
+    work = blocks.folder_for(folder / "model", temp)
+    with slots:
+        _, swing = blocks.oscillator_run(work, temp, fit.coarse, round(fit.code0), fit.vcm)
+
+    def part(large):
+        with slots:
+            return blocks.propath_run(work, temp, vdd, fit.vcm, swing, large)
+
+    with ThreadPoolExecutor(2) as pool:
+        small, large = pool.map(part, (False, True))
+    return blocks.propath_figures(small, large, temp)
+
+
+def model_parameters(fit, propath, temp):
+    """The model's parameters for one ratio: the settling run's oscillator fit and the proportional path,
+    both at the corner, held flat over the three temperatures."""
+    osc_a, osc_b, osc_c = fit.inverse_square()
+    flat = {"vcm": fit.vcm, "osc_a": osc_a, "osc_b": osc_b, "osc_c": osc_c, "kvp": fit.kvp, "kvp2": fit.kvp2,
+            **{name: propath[name] for name in PROPATH_NAMES}}
+    return {"temps": list(blocks.temperatures(temp)), "fref": oscfit.REFERENCE_HZ, "bb_offset": 0.0,
+            **{name: [value] * 3 for name, value in flat.items()}}
+
+
+def model_runs(folder, found, propath, temp, settling_cycles):
+    """Step responses of the model for each ratio: the settling run's step and the ten-cycle start."""
+    work = folder / "model"
+    image = model.compile_model(work)
+    acq = controller.ACQ_CYCLES[settle.ACQUISITION]
+    runs = {}
+    for ratio, fit in found.items():
+        params = model_parameters(fit, propath, temp)
+        path = model.write_params(work / f"loop{ratio}.params", params, f"loop bench, N = {ratio}, {temp:g} C")
+        codes = (fit.coarse, *controller.fine_registers(fit.code0))
+        step = model.step(work, image, path, params, ratio, temp, STEP, settling_cycles, codes, settle.KI, acq, f"step{ratio}")
+        ten = model.step(work, image, path, params, ratio, temp, PLANTED[ratio], TEN_CYCLES, codes, settle.KI, acq, f"ten{ratio}")
+        runs[ratio] = step, ten
+    return runs
+
+
+def loop(folder, vdd, name, temp):
     started = time.time()
     found = fits(folder, [32, 31], oscfit.vcm_level(folder))
     for fit in found.values():
         report_fit(fit)
-
     slots = threading.BoundedSemaphore(PROCESSES)
 
     def settling(ratio):
-        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, cycles=SETTLING_CYCLES, slots=slots)
+        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, slots)
 
     def ten(ratio):
-        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], slots=slots)
+        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], TEN_CYCLES, slots)
 
     # The ten-cycle chains are the longest and take their slots first.
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(5) as pool:
         ten_cycle = {ratio: pool.submit(ten, ratio) for ratio in (32, 31)}
         settling_run = {ratio: pool.submit(settling, ratio) for ratio in (32, 31)}
+        propath_job = pool.submit(propath_parameters, folder, temp, vdd, found[32], slots)
         settled = {ratio: job.result() for ratio, job in settling_run.items()}
         transistors = {ratio: job.result() for ratio, job in ten_cycle.items()}
+        propath = propath_job.result()
+
+    print(f"* settling run: the controller in TRACK from preset codes, written through its register port to a "
+          f"{settle.ACQUISITION}-cycle acquisition and {settle.LOCK_WINDOW}-cycle lock windows; "
+          f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}")
     for ratio in (32, 31):
         table, reference, errors = settled[ratio]
-        print(f"* settling run N = {ratio}: {len(errors)} cycles, first error {errors[0] * 1e12:.1f} ps")
+        rose = settle.lock_cycle(reference, table, vdd)
+        print(f"* settling run N = {ratio}: {len(errors)} cycles, error after the step {errors[settle.STEP_EDGE] * 1e12:.1f} ps, "
+              f"locked {'from reference edge ' + str(rose) if rose is not None else 'never'}")
         say("residual_ps", settle.residual(errors, LAST_CYCLES) * 1e12)
         say("balance_ps", settle.balance(errors, LAST_CYCLES) * 1e12)
+        say("lock_flag", settle.lock_flag(table, vdd))
     for ratio in (32, 31):
         figures = transistors[ratio][0]
         print(f"* ten-cycle run N = {ratio}, planted {PLANTED[ratio] * 1e12:+.0f} ps")
-        for key in ("count_error", "correction_sign", "power_mw", "open_drift_ps", "tencycle_correction_ps", "preset_code",
+        for key in ("count_error", "correction_sign", "power_mw", "open_drift_ps", "preset_code",
                     "initial_error_ps", "final_error_ps", "open_initial_error_ps", "open_final_error_ps"):
             say(key, figures[key])
-    plots.lock_transient(folder / "lock.png", name, settled, transistors)
+
+    print(f"* model: oscillator from each ratio's fit, proportional path at {temp:g} C from the block decks: "
+          + ", ".join(f"{key} {propath[key]:.4g}" for key in PROPATH_NAMES))
+    steps = {ratio: errors[settle.STEP_EDGE:] for ratio, (_, _, errors) in settled.items()}
+    modelled = model_runs(folder, found, propath, temp, min(len(step) for step in steps.values()))
+    for ratio in (32, 31):
+        model_step, model_ten = modelled[ratio]
+        transistor = transistors[ratio][0]["tencycle_correction_ps"]
+        # The model's open loop holds the planted error: its oscillator runs at N x fref from the preset.
+        modelled_correction = (PLANTED[ratio] - model_ten[-1]) * 1e12
+        print(f"* model N = {ratio}: step response against the settling run's, ten-cycle start against the transistor run")
+        say("model_error_pct", model.model_error_pct(steps[ratio], model_step, STEP))
+        say("tencycle_correction_ps", transistor)
+        say("model_tencycle_correction_ps", modelled_correction)
+        say("tencycle_model_pct", tencycle.model_share_pct(transistor, modelled_correction))
+    plots.lock_transient(folder / "lock.png", name, settled, transistors, {ratio: runs[0] for ratio, runs in modelled.items()},
+                         settle.STEP_EDGE)
     print(f"* loop bench took {time.time() - started:.0f} s")
 
 
@@ -78,10 +148,13 @@ def main(argv):
         print("usage: python3 -m wakto.bench spe|loop (run through signoff, which sets the corner)", file=sys.stderr)
         return 2
     try:
-        name, vdd, _ = corner()
+        name, vdd, temp = corner()
         folder = work_folder()
-        (spe if argv[0] == "spe" else lambda f, v: loop(f, v, name))(folder, vdd)
-    except (SimulationError, edges.MeasurementError) as error:
+        if argv[0] == "spe":
+            spe(folder, vdd)
+        else:
+            loop(folder, vdd, name, temp)
+    except (SimulationError, edges.MeasurementError, model.ModelError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

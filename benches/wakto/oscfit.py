@@ -27,6 +27,15 @@ class Fit:
         dv = vh - self.vcm
         return self.fc + self.kf * (code - self.code0) + self.kvp * dv + self.kvp2 * dv ** 2
 
+    def inverse_square(self):
+        """(osc_a, osc_b, osc_c) of 1/f0^2 = osc_a + osc_b*coarse + osc_c*fine, tangent at the preset code.
+
+        The band is fixed in the runs that use the fit, so osc_b is 0 and osc_a holds the band."""
+        if self.fc <= 0 or self.kf <= 0:
+            raise SimulationError(f"the fit needs a positive frequency and fine gain, not {self.fc:g} and {self.kf:g} Hz")
+        osc_c = -2 * self.kf / self.fc ** 3
+        return self.fc ** -2 - osc_c * self.code0, 0.0, osc_c
+
 
 def measure(folder, name, coarse, fine, vh):
     """Tank frequency from a 16-cycle run, as the tank bench takes it."""

@@ -6,10 +6,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def lock_transient(path, corner, settled, transistors):
+def lock_transient(path, corner, settled, transistors, models=None, step_edge=0):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=80)
     for ratio, (table, reference, errors) in settled.items():
         top.plot(range(len(errors)), errors * 1e12, label=f"settling run, N = {ratio}")
+    for ratio, errors in (models or {}).items():
+        top.plot(range(step_edge, step_edge + len(errors)), errors * 1e12, "--", label=f"model, N = {ratio}")
     for ratio, (_, _, closed, open_errors) in transistors.items():
         bottom.plot(closed * 1e12, "o-", label=f"transistors, N = {ratio}")
         bottom.plot(open_errors * 1e12, "x--", label=f"open loop, N = {ratio}")
