@@ -18,6 +18,39 @@ PROCESSES = 3
 PROPATH_NAMES = ("pp_step_pos", "pp_step_neg", "pp_offset", "pp_clip", "pp_pole")
 
 
+class Slots:
+    """At most count ngspice runs at once; a waiting run of lower rank goes first.
+
+    slots.ranked(rank) is a context manager that holds one slot."""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.lock = threading.Condition()
+        self.order = 0
+
+    def ranked(self, rank):
+        slots = self
+
+        class Hold:
+            def __enter__(self):
+                with slots.lock:
+                    slots.order += 1
+                    ticket = (rank, slots.order)
+                    slots.waiting.append(ticket)
+                    slots.lock.wait_for(lambda: slots.free > 0 and min(slots.waiting) == ticket)
+                    slots.waiting.remove(ticket)
+                    slots.free -= 1
+                    slots.lock.notify_all()
+
+            def __exit__(self, *exc):
+                with slots.lock:
+                    slots.free += 1
+                    slots.lock.notify_all()
+
+        return Hold()
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -89,19 +122,19 @@ def loop(folder, vdd, name, temp):
     found = fits(folder, [32, 31], oscfit.vcm_level(folder))
     for fit in found.values():
         report_fit(fit)
-    slots = threading.BoundedSemaphore(PROCESSES)
+    slots = Slots(PROCESSES)
 
     def settling(ratio):
-        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, slots)
+        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, slots.ranked(1))
 
     def ten(ratio):
-        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], TEN_CYCLES, slots)
+        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], TEN_CYCLES, slots.ranked(0))
 
-    # The ten-cycle chains are the longest and take their slots first.
+    # The ten-cycle chains are the longest: a free slot goes to them first.
     with ThreadPoolExecutor(5) as pool:
         ten_cycle = {ratio: pool.submit(ten, ratio) for ratio in (32, 31)}
         settling_run = {ratio: pool.submit(settling, ratio) for ratio in (32, 31)}
-        propath_job = pool.submit(propath_parameters, folder, temp, vdd, found[32], slots)
+        propath_job = pool.submit(propath_parameters, folder, temp, vdd, found[32], slots.ranked(2))
         settled = {ratio: job.result() for ratio, job in settling_run.items()}
         transistors = {ratio: job.result() for ratio, job in ten_cycle.items()}
         propath = propath_job.result()
