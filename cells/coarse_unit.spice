@@ -8,12 +8,13 @@ xmdp g b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 cg g vss 0.5f                                                     $ wire estimate
 
 * CAPACITORS
-xcp tankp ap cap_cmim w=4.0u l=4.0u                                $ 24 fF a side
-xcn tankn an cap_cmim w=4.0u l=4.0u
+xcp tankp ap cap_cmim w=2.83u l=2.83u                              $ 12 fF a side, band step ~11 MHz
+xcn tankn an cap_cmim w=2.83u l=2.83u
 
 * SWITCH
-* Ron about 90 ohm keeps the unit's Q near 40 at 4 GHz; wider adds off-state junction capacitance.
-xms ap g an vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+* Ron about 180 ohm with half the capacitance keeps the unit's Q near 40 at 4 GHz; wider adds
+* off-state junction capacitance.
+xms ap g an vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * PLATE BIAS
 * The plates are biased from b itself: 0 V when on (full gate drive), vdd when off (junctions

@@ -46,8 +46,9 @@ cportn tankn subn 30f
 rsubn subn vss 300
 
 * FIXED CAPACITANCE
-* Sets the band centres (fine code 128) near 3.62 and 4.32 GHz for the lowest and highest bands.
-xcfix tankp tankn cap_cmim w=6.2u l=6.2u
+* Holds band 16 at fine code 128 near 3.92 GHz at tt. The coarse bank spans only what the
+* corners need (3.66..4.22 GHz at tt), so that the divider need not count above 1.05 x fmax.
+xcfix tankp tankn cap_cmim w=10.2u l=10.2u                        $ about 155 fF
 
 * CORE
 xcore tankp tankn itail en vdd vss vco_core
