@@ -16,7 +16,8 @@ carried the same error.
 `blocks.cycle_readings` takes the mean of vh over two tank periods (0.5 ns, centred 0.5 ns before
 the edge), while the hold node is isolated. A sine riding on the reads averages to zero there (unit
 test). The 5 ps and 10 ps maximum steps gave the same slopes within 0.4 % and poles within 0.002
-(tt, 27 C), so the deck runs at 10 ps.
+(tt, 27 C, hand runs of the deck through a scratch signoff bench on 2026-12-22, schematic), so the
+deck runs at 10 ps.
 
 The ripple itself is real: the oscillator's varactor modulates vh at 2f in the loop as well. It
 does not reach the model, whose vh is the cycle's mean.

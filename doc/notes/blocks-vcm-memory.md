@@ -16,5 +16,7 @@ a slow mode besides the hold pole.
 The deck now runs 16 zero-error cycles before the first case, and vh is read from the bias block's
 level at rest (as the oscillator sees it), so the slow mode is folded into the fitted pole and step
 (pole 0.50, step 0.173/0.184 mV/ps at tt, 27 C, against 0.44 and 0.159/0.170 mV/ps read from the
-moving node). The node's range over the fitted cycles is printed (2.2 mV at tt). A stiffer vcm (a
+moving node). The node's range over the fitted cycles is printed (2.2 mV at tt). All figures are
+from `blocks.measure` and its proportional-path decks at tt, run by hand through a scratch signoff
+bench on 2026-12-22 (schematic). A stiffer vcm (a
 buffer, or more decap) would remove the slow mode from the loop; that is open.
