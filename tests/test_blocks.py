@@ -257,3 +257,48 @@ def test_temperatures():
 def test_temperature_follows_the_header():
     body = blocks.at_temperature(-40, "vsup vdd 0 1.2\n")
     assert body.startswith(".temp -40\n")
+
+
+# ONE CORNER FROM FAKE RUNS
+def fake_runs(monkeypatch, kvp=105e6, fail_at=None):
+    def vcm_level(folder, temp):
+        return 0.6
+
+    def oscillator_run(folder, temp, coarse, fine, vh, tag=""):
+        if (coarse, fine) == fail_at:
+            raise SimulationError("no oscillation")
+        return law(coarse, fine) * (1 + temp * 1e-5) + kvp * (vh - 0.6), 1.0
+
+    def propath_run(folder, temp, vdd, vcm, swing, large):
+        planted = planted_with_detector_skew(large)
+        return planted, path_levels(planted), np.zeros(len(planted))
+
+    monkeypatch.setattr(blocks, "vcm_level", vcm_level)
+    monkeypatch.setattr(blocks, "oscillator_run", oscillator_run)
+    monkeypatch.setattr(blocks, "propath_run", propath_run)
+
+
+def test_measure_puts_each_figure_in_its_place(monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+    params = blocks.measure(tmp_path, 125, vdd=1.2)
+    blocks.check(params)
+    assert params["temps"] == [-40, 27, 125]
+    assert params["kvp"] == pytest.approx([105e6] * 3)
+    assert params["pp_pole"] == pytest.approx([POLE] * 3)
+    assert params["pp_step_pos"] == pytest.approx([SLOPE_POS] * 3)
+    assert params["pp_step_neg"] == pytest.approx([SLOPE_NEG] * 3)
+    assert params["pp_clip"] == pytest.approx([CLIP_POS] * 3)
+    a, b, c = known_terms()
+    # a frequency 1e-5 a degree higher lowers 1/f^2 by 2e-5 a degree, the colder the higher
+    assert params["osc_c"][0] == pytest.approx(c / (1 - 40e-5) ** 2, rel=1e-6)
+    assert params["osc_c"][2] == pytest.approx(c / (1 + 125e-5) ** 2, rel=1e-6)
+    assert params.derived["k"][1] == pytest.approx(105e6 * (SLOPE_POS + SLOPE_NEG) / 2 / (125e6 ** 2 * 32))
+
+
+def test_measure_stops_on_a_failed_run(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, fail_at=(31, 255))
+    with pytest.raises(SimulationError, match="no oscillation"):
+        blocks.measure(tmp_path, 27, vdd=1.2)
+    fake_runs(monkeypatch, kvp=-105e6)
+    with pytest.raises(SimulationError, match="lowers the frequency"):
+        blocks.measure(tmp_path, 27, vdd=1.2)

@@ -392,6 +392,24 @@ def propath_at(folder, temp, vdd):
 
 # ONE CORNER
 
+def runs(pool, folders, temps, vdd):
+    """Every deck of one corner on the pool: (vcm, centre runs, proportional path, oscillator points, varactor runs)."""
+    vcm = dict(zip(temps, pool.map(lambda temp: vcm_level(folders[temp], temp), temps)))
+    centre = dict(zip(temps, pool.map(lambda temp: oscillator_run(folders[temp], temp, *CENTRE, vcm[temp]), temps)))
+    # The proportional-path decks are the longest: they go first.
+    paths = {(temp, large): pool.submit(propath_run, folders[temp], temp, vdd, vcm[temp], centre[temp][1], large)
+             for temp in temps for large in (False, True)}
+    points = {(temp, point): pool.submit(oscillator_run, folders[temp], temp, *point, vcm[temp])
+              for temp in temps for point in OSC_POINTS[1:]}
+    varactor = {(temp, sign): pool.submit(oscillator_run, folders[temp], temp, *CENTRE, vcm[temp] + sign * VH_STEP,
+                                          "_vhi" if sign > 0 else "_vlo")
+                for temp in temps for sign in (1, -1)}
+    paths = {temp: propath_figures(paths[temp, False].result(), paths[temp, True].result(), temp) for temp in temps}
+    points = {key: job.result()[0] for key, job in points.items()}
+    varactor = {key: job.result()[0] for key, job in varactor.items()}
+    return vcm, centre, paths, points, varactor
+
+
 def measure(folder, corner_temp, vdd=None, processes=PROCESSES):
     """The loop model's parameters at (-40, corner temp, 125), with .derived and .measured holding the
     figures for printing."""
@@ -403,19 +421,12 @@ def measure(folder, corner_temp, vdd=None, processes=PROCESSES):
     temps = temperatures(corner_temp)
     folders = {temp: folder_for(folder, temp) for temp in temps}
     with ThreadPoolExecutor(processes) as pool:
-        vcm = dict(zip(temps, pool.map(lambda temp: vcm_level(folders[temp], temp), temps)))
-        centre = dict(zip(temps, pool.map(lambda temp: oscillator_run(folders[temp], temp, *CENTRE, vcm[temp]), temps)))
-        # The proportional-path decks are the longest: they go first.
-        paths = {(temp, large): pool.submit(propath_run, folders[temp], temp, vdd, vcm[temp], centre[temp][1], large)
-                 for temp in temps for large in (False, True)}
-        points = {(temp, point): pool.submit(oscillator_run, folders[temp], temp, *point, vcm[temp])
-                  for temp in temps for point in OSC_POINTS[1:]}
-        varactor = {(temp, sign): pool.submit(oscillator_run, folders[temp], temp, *CENTRE, vcm[temp] + sign * VH_STEP,
-                                              "_vhi" if sign > 0 else "_vlo")
-                    for temp in temps for sign in (1, -1)}
-        paths = {temp: propath_figures(paths[temp, False].result(), paths[temp, True].result(), temp) for temp in temps}
-        points = {key: job.result()[0] for key, job in points.items()}
-        varactor = {key: job.result()[0] for key, job in varactor.items()}
+        try:
+            vcm, centre, paths, points, varactor = runs(pool, folders, temps, vdd)
+        except BaseException:
+            # A failed deck stops the measurement: the decks still queued are dropped.
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
 
     params = Parameters({"temps": list(temps), "fref": REFERENCE_HZ, "vcm": [vcm[temp] for temp in temps]})
     fits, gains = [], []
