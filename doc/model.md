@@ -51,6 +51,27 @@ The model bench takes them from `wakto.blocks.measure` at the corner (schematic 
 the corner's temperature and 125 C). `model/typical.params` holds typical values typed from the
 sign-off run of 2026-12-21 for the logic bench; its header names what was typed and what was taken flat.
 
+## Block parameters
+
+`wakto.blocks.measure(folder, corner_temp)` runs the schematic leaf cells through `$SIGNOFF_HEADER`
+and `$SIGNOFF_NETLIST` at the corner's process and supply, at -40 C, the corner's temperature and
+125 C. Where the corner sits at -40 or 125 C, the middle temperature is 27 C. A `.temp` line after
+the header sets each run's temperature (`.options temp` does not). vcm is the bias block's operating
+point with its two loads.
+
+The oscillator is the tank deck (16 cycles from a kick) at six codes spanning both banks, with
+vh = vcm. A least-squares fit of 1/f^2 = osc_a + osc_b*coarse + osc_c*fine, weighted so that the
+residuals are frequency errors, gives the three terms; a residual above 5 MHz stops the measurement.
+kvp and kvp2 come from vh = vcm +-0.1 V at band 16, fine 128.
+
+The proportional path runs with the reference buffer, the bias block, propath and the vco level's
+varactor network, driven by sine sources at the measured tank swing. Pulses shaped as the tri-state
+detector makes them come in every cycle. vh is read as its mean over two tank periods before each
+edge, from the bias level. A fit of vh[n] - vcm = pole*(vh[n-1] - vcm) + offset + slope*e over
++-50 and +-100 ps errors gives pp_pole, pp_offset, pp_step_pos and pp_step_neg. A second deck at
++-0.3, +-1, +-1.5 and +-2 ns gives each sign's clip (largest step over its slope), and pp_clip is
+the smaller of the two. bb_offset is 0: the spe bench judges the balance point.
+
 ## Scenarios and figures
 
 `benches/wakto/model.py` writes the parameter file, compiles the model and the RTL once into the run
