@@ -44,7 +44,7 @@ counted 32 from the second and from the first fb period.
 
 | cell | port | direction | function |
 |---|---|---|---|
-| tspc23 | clkp, clkn | in | tank nodes, 3.6..4.3 GHz, 0.25..0.6 V peak, common mode 0.45..0.75 V |
+| tspc23 | clkp, clkn | in | tank nodes, 3.61..4.27 GHz (the oscillator's range over the corners), 0.25..0.6 V peak, common mode 0.45..0.75 V |
 | tspc23 | mc | in | high: divide by 3 |
 | tspc23 | out | out | /Q1, one falling edge a prescaler cycle, to the counter |
 | counter | in | in | prescaler out |
@@ -83,18 +83,72 @@ Run commands, from the project root:
     signoff sim signoff/wakto.toml divider -j 1 --corner slow
     signoff sim signoff/wakto.toml divider -j 1 --corner fast
 
-The crossings were run once each: slow process at -40 C (`--corner slow --at temp=-40`) gives
-ratio_error 0 / 0, duty 50.03 / 48.42 % and an fb delay of 0.688 ns; fast process at 125 C and
-1.14 V (`--corner fast --at temp=125 --at vdd=1.14`) gives ratio_error 0 / 0, duty 50.01 /
-48.40 % and 0.482 ns. The slow-corner speed runs at 4.3 and 4.5 GHz are in
+The crossings were run once each at the first cut: slow process at -40 C (`--corner slow --at
+temp=-40`) gave ratio_error 0 / 0, duty 50.03 / 48.42 % and an fb delay of 0.688 ns; fast process
+at 125 C and 1.14 V (`--corner fast --at temp=125 --at vdd=1.14`) gave ratio_error 0 / 0, duty
+50.01 / 48.40 % and 0.482 ns. The slow-corner speed runs at 4.3 and 4.5 GHz are in
 notes/divider-speed.md: the count holds at 4.3 GHz from 0.25 V to 0.6 V of swing and fails at
 4.5 GHz for N = 31.
 
+The crossings were run again over the divider row's frequency list (schematic, 2026-12-22; the
+slow process there keeps the slow corner's resistors and capacitors):
+
+    signoff sim signoff/wakto.toml divider -j 2 --corner slow --at temp=-40 --at fin=4.0e9,4.5e9
+    signoff sim signoff/wakto.toml divider -j 1 --corner slow --at temp=-40 --at fin=3.6e9
+    signoff sim signoff/wakto.toml divider -j 1 --corner fast --at temp=125 --at vdd=1.14 --at fin=4.0e9
+    signoff sim signoff/wakto.toml divider -j 2 --corner fast --at temp=125 --at vdd=1.14 --at fin=3.6e9,4.5e9
+
+| crossing | fin (GHz) | ratio_error, N = 32 / N = 31 | fb_duty_pct (%) | fb delay (ns) | power (mW) |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.14 V | 3.6 | 0 / no fb | 50.04 (N = 32) | 0.702 | 1.31..1.32 |
+| ss, -40 C, 1.14 V | 4.0 | 0 / 0 | 48.42..50.03 | 0.688 | 1.41..1.42 |
+| ss, -40 C, 1.14 V | 4.5 | 0 / 0 | 48.41..50.02 | 0.676 | 1.47..1.48 |
+| ff, 125 C, 1.14 V | 3.6 | 0 / 0 | 48.40..50.01 | 0.484 | 1.57..1.58 |
+| ff, 125 C, 1.14 V | 4.0 | 0 / 0 | 48.40..50.01 | 0.482 | 1.72..1.74 |
+| ff, 125 C, 1.14 V | 4.5 | 0 / 0 | 48.40..50.01 | 0.477 | 1.89..1.92 |
+
+Cold, the slow process counts right at 4.5 GHz, so the top-end limit of the slow corner comes
+with heat; the bottom-end fault at 3.6 GHz appears cold as well, so it follows the slow process.
+
 ![divider at the slow corner, 4.3 GHz](plots/divider_slow_4g3.png)
+
+## Speed against the oscillator's range
+
+The controller can command any frequency from fmin to fmax of the oscillator: 3.661..4.215 GHz at
+tt, 3.685..4.271 GHz at slow and 3.611..4.137 GHz at fast (oscillator.md). The divider must count
+right up to 1.05 x the highest fmax, 4.485 GHz. The divider row's frequency list for that is
+fin = 3.6, 4.0, 4.3 and 4.5 GHz at every corner. One run of the list at the three corners
+(schematic, 2026-12-22, divider cells as in commit 93dc5e2):
+
+    signoff sim signoff/wakto.toml divider -j 3 --corner tt,slow,fast --at fin=3.6e9,4.0e9,4.3e9,4.5e9
+
+| fin (GHz) | tt | slow | fast |
+|---|---|---|---|
+| 3.6 | 0 / 0 | no fb / 2 | 0 / 0 |
+| 4.0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 4.3 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 4.5 | 0 / 0 | 0 / 1 | 0 / 0 |
+
+(ratio_error, N = 32 / N = 31.) Duty stays within 48.4..50.0 % wherever the count is right; one
+divider draws 1.58..1.95 mW at tt, 1.31..1.47 mW at slow and 1.87..2.31 mW at fast from 3.6 to
+4.5 GHz. The run took 7.6 minutes for the twelve decks on three threads.
+
+The divider counts right at tt and fast over the whole list, but not at slow at either end:
+
+- At the top it holds to 4.40 GHz and N = 31 counts 32 from 4.45 GHz (a hand-run copy of the bench,
+  40 ns long, at 4.40 and 4.45 GHz). The oscillator now stops at 4.271 GHz there, so the count is right to
+  1.03 x fmax but not to 1.05 x fmax (notes/divider-range.md).
+- At the bottom it miscounts below 4.0 GHz: ratio errors of 1 / 1 at 3.65 and 3.7 GHz, 1 / 2 at
+  3.8 GHz, and at 3.6 GHz 2 for N = 31 while the N = 32 divider stopped giving fb edges
+  (`signoff sim signoff/wakto.toml divider -j 3 --corner slow --at fin=3.65e9,3.7e9,3.8e9`).
+  A hand run at 3.6 GHz shows the prescaler itself giving cycles of 0.76, 1.02 and 1.12 input
+  periods around the swallow, so the fault is in the prescaler's modulus logic, not in the
+  counter. The oscillator reaches down to 3.685 GHz at slow, so this too lies inside the range.
+  It had not been run before (the 3.6 GHz bottom was listed as not run); its cause is open.
 
 ## Not run
 
-Mismatch, the 3.6 GHz bottom of the input range at the slow corner, and the divider's
+Mismatch and the divider's
 contribution to jitter (its noise is not estimated yet; the budget holds 0.2 ps for the divider
 and detectors together). No layout exists for these cells.
 

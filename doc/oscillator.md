@@ -16,7 +16,7 @@ wire loads) unless it is marked otherwise. Nothing here has been drawn or extrac
 |---|---|---|
 | vco | vh c0..c4 f0..f7 dith itail en tankp tankn vdd vss | coil, core, banks, varactor and its bias; defines the fine groups |
 | vco_core | tankp tankn itail en vdd vss | NMOS 2 x 64/0.26 um, PMOS 2 x 96/0.26 um, tail mirror 32:1 from the 100 uA diode on itail |
-| coarse_unit | tankp tankn b vdd vss | 2 x 24 fF cmim, 6/0.13 um NMOS switch driven by an inverter of b, plates biased from b through 100 kohm rhigh |
+| coarse_unit | tankp tankn b vdd vss | 2 x 12 fF cmim, 3/0.13 um NMOS switch driven by an inverter of b, plates biased from b through 100 kohm rhigh |
 | fine_unit | tankp tankn b vdd vss | 2 x NMOS 0.4/0.28 um, gates on the tank, source and drain on b |
 | pvar | vh tankp tankn vss | 2 x NMOS 13/0.5 um (rfmode=1), source and drain on vh |
 | outbuf | tankp tankn clk_out vdd vss | 96 fF coupling, first inverter 4/8 um with 20 kohm rppd feedback, then 8/16 and 16/32 um; replica first stage on tankn |
@@ -27,7 +27,7 @@ channel. Bit ci drives 2^i coarse units, and bit fi drives a group of 2^i fine u
 nested groups (fine_g1 .. fine_g128); no instance carries m=.
 
 The coil is a pi model: 2.0 nH with 5.0 ohm in series (Q = 10 at 4 GHz) and 30 fF to the
-substrate at each port through 300 ohm. A 57 fF cmim across the tank places the bands. The
+substrate at each port through 300 ohm. A 155 fF cmim across the tank places the bands. The
 varactor gates see the tank through 294 fF cmim and sit at 0.875 vdd, set by an rhigh divider,
 so that the swing crosses the varactor's C-V step near its middle at every corner.
 
@@ -40,46 +40,50 @@ without its hold capacitor, not part of the bench). This capacitance is part of 
 ## Figures
 
 Tank bench (`benches/tank.py`) at band 16 for the gains, the output buffer into 100 fF plus a
-kit inverter, two kit inverters and 5 fF a side standing for the prescaler input, in the runs that
-made the table below (`signoff sim signoff/wakto.toml tank --corner C`).
+kit inverter. The bench loads the tank with the prescaler cell itself, as the loop's whole deck
+does, so that the loop's oscillator fit sees the same tank.
 
-The bench now loads the tank with the prescaler cell itself, as the loop's whole deck does, so
-that the loop's oscillator fit sees the same tank. The sign-off run of 2026-12-21 (started on
-be0e735) gave, at tt / slow / fast: fmin 3.501 / 3.508 / 3.471 GHz, fmax 4.456 / 4.555 / 4.336 GHz,
-least overlap 0.900 / 0.879 / 0.924, duty 50.6 / 52.9 / 50.2 %, Kvp 105.5 / 112.9 / 101.6 MHz/V,
-Kf 0.85 / 0.81 / 0.94 MHz and least swing 0.94 / 0.72 / 1.06 V, so the load moved no figure by
-more than 1 %.
+The coarse bank was halved (12 fF units in place of 24 fF) and the fixed capacitor raised from
+57 to 155 fF, so that the range covers 3.86..4.04 GHz at every corner with about 100 MHz to spare
+at its tightest end, and no further: the divider must count right up to 1.05 x fmax
+(`notes/divider-range.md`). Band 16 at fine code 128 stays near 3.9 GHz, so the fine and
+varactor gains did not move. The table is from one run of the three corners side by side on
+2026-12-22 (`signoff sim signoff/wakto.toml tank -j 3 --corner tt,slow,fast`, the cells of commit
+e2a9cee); the range before the change was 3.501..4.456 GHz at tt, 3.508..4.555 GHz at slow and
+3.472..4.336 GHz at fast.
 
 | figure | tt | slow | fast | limit or target |
 |---|---|---|---|---|
-| fmin (GHz), band 0, fine 0 | 3.501 | 3.508 | 3.472 | at most 3.86 |
-| fmax (GHz), band 31, fine 255, dither on | 4.455 | 4.553 | 4.336 | at least 4.04 |
-| least band overlap (share of a band) | 0.900 | 0.878 | 0.923 | at least 0.3334 |
+| fmin (GHz), band 0, fine 0 | 3.661 | 3.685 | 3.611 | at most 3.86 |
+| fmax (GHz), band 31, fine 255, dither on | 4.215 | 4.271 | 4.137 | at least 4.04 |
+| least band overlap (share of a band) | 0.954 | 0.944 | 0.965 | at least 0.3334 |
 | code sense (1 = every band and fine bit goes up) | 1 | 1 | 1 | 1 |
-| mean coarse step (MHz) | 21.6 | 24.8 | 18.1 | about 22 |
-| Kf (MHz a fine unit) | 0.85 | 0.80 | 0.93 | 1.0 +-30 % |
-| dither unit (MHz), band 31 | 1.26 | 1.23 | 1.27 |  |
-| Kvp (MHz/V) at vh = 0.6 V | 104.6 | 111.5 | 101.1 | about 100 |
-| coarse step ratios b1..b4 | 2.01..2.13 | 2.02..2.14 | 2.02..2.11 | 2.0 +-10 % |
-| fine step ratios b1..b7 | 1.98..2.04 | 1.98..2.04 | 1.99..2.03 | 2.0 +-10 % |
-| clk_out duty (%) | 50.6 | 52.8 | 50.2 | 45..55 |
-| least differential swing over the band runs (V peak) | 0.95 | 0.73 | 1.07 | at least 0.8 |
+| mean coarse step (MHz) | 9.96 | 11.40 | 8.35 | about 10 |
+| Kf (MHz a fine unit) | 0.85 | 0.80 | 0.94 | 1.0 +-30 % |
+| dither unit (MHz), band 31 | 1.08 | 1.02 | 1.14 |  |
+| Kvp (MHz/V) at vh = 0.6 V | 104.5 | 110.2 | 101.5 | about 100 |
+| coarse step ratios b1..b4 | 2.01..2.06 | 2.01..2.07 | 2.00..2.05 | 2.0 +-10 % |
+| fine step ratios b1..b7 | 1.97..2.03 | 1.98..2.03 | 1.99..2.04 | 2.0 +-10 % |
+| clk_out duty (%) | 50.6 | 52.8 | 50.1 | 45..55 |
+| least differential swing over the band runs (V peak) | 0.99 | 0.80 | 1.10 | at least 0.8 |
 | core and bias leg (mW) | 2.7 | 2.1 | 3.4 | about 4 |
 | output buffer (mW) | 1.9 | 1.5 | 2.2 | about 4 |
 
 Run with `signoff sim signoff/wakto.toml tank --corner tt` (slow, fast), or `make tank
-CORNER=slow`. The bench runs 75 decks of about 11..13 s each, 14 to 16 minutes a corner on one
-thread (919 s at tt, 822 s at slow, 958 s at fast).
+CORNER=slow`. The bench runs 75 decks, 14 to 16 minutes a corner on one thread on a quiet machine
+(919 s at tt, 822 s at slow, 958 s at fast before the change); the run above, three corners side by
+side on a machine shared with other runs, took 1599 s at tt, 1750 s at slow and 1941 s at fast.
 
-The least swing at the slow corner, 0.73 V in band 0, is below the 0.8 V target; in band 16 it
-is 0.83 V. A tail mirror of 40:1 raises it only to 0.78 V (hand run), since the tail is already
-near triode, so the fix needs more headroom in the core and is open.
+The least swing at the slow corner is 0.796 V in band 0, just below the 0.8 V target (0.73 V
+before the coarse bank was halved). A tail mirror of 40:1 raised the
+old band-0 swing only to 0.78 V (hand run), since the tail is already near triode, so the fix
+needs more headroom in the core and is open.
 
-Each band's fine span (about 170 MHz in band 0 to 280 MHz in band 31 at tt) is far wider than
-the band step of about 22 MHz, so adjacent bands overlap by 0.90 of a band. The band search runs
-with the fine code at 128, where bands 0 and 31 sit about 85 and 140 MHz above fmin and
-below fmax. The binary step ratios of the coarse bank rise to 2.13 for bit 4 because the
-frequency is a convex function of the capacitance removed; each ratio stays within 10 % of 2.
+Each band's fine span (193 MHz in band 0 to 244 MHz in band 31 at tt) is far wider than the band
+step of about 10 MHz, so adjacent bands overlap by 0.95 of a band. The band search runs with the
+fine code at 128, where bands 0 and 31 sit about 95 and 120 MHz above fmin and below fmax. The
+binary step ratios of the coarse bank rise to 2.06 for bit 4 because the frequency is a convex
+function of the capacitance removed; each ratio stays within 10 % of 2.
 
 Power is 2.7 mW for the core and its bias leg and 1.9 mW for the output buffer at tt, below the
 4 mW budgets. The tank's loss (Q about 8 with the banks, an estimate) makes the swing voltage limited near
