@@ -141,10 +141,12 @@ The divider counts right at tt and fast over the whole list, but not at slow at 
 - At the bottom it miscounts below 4.0 GHz: ratio errors of 1 / 1 at 3.65 and 3.7 GHz, 1 / 2 at
   3.8 GHz, and at 3.6 GHz 2 for N = 31 while the N = 32 divider stopped giving fb edges
   (`signoff sim signoff/wakto.toml divider -j 3 --corner slow --at fin=3.65e9,3.7e9,3.8e9`).
-  A hand run at 3.6 GHz shows the prescaler itself giving cycles of 0.76, 1.02 and 1.12 input
-  periods around the swallow, so the fault is in the prescaler's modulus logic, not in the
-  counter. The oscillator reaches down to 3.685 GHz at slow, so this too lies inside the range.
-  It had not been run before (the 3.6 GHz bottom was listed as not run); its cause is open.
+  A hand run at 3.6 GHz shows mc reaching flop 1 on the edge that samples it, so that flop 1
+  half-switches and the prescaler gives cycles of 0.76, 1.02 and 1.12 input periods. It is the
+  race of the top end: at the slow corner the mc path is about two input periods long over the
+  whole range (notes/divider-range.md). The oscillator reaches down to 3.685 GHz at slow, so this
+  too lies inside the range. It had not been run before (the 3.6 GHz bottom was listed as not
+  run); it is open.
 
 ## Not run
 

@@ -31,6 +31,24 @@ below the slow corner's, and it keeps only 97 MHz above 4.04 GHz.
 The divider itself was not made faster: it holds its count to 4.40 GHz at the slow corner and
 fails at 4.45 GHz, about 2 % short of 4.485 GHz. This is open (divider.md).
 
+## The same race at the bottom of the range
+
+The runs of the new frequency list found the slow corner miscounting below 4.0 GHz as well
+(3.6 to 3.8 GHz, divider.md). A hand run at 3.6 GHz shows why: mc rose about 440 ps after the
+clock edge that raised Q1, and a1 was still rising through 0.67 V at the edge that samples it,
+two input cycles (556 ps) after that edge; flop 1 half-switched, o1 and o2 stopped at mid-rail
+and the prescaler gave cycles of 0.76, 1.02 and 1.12 input periods. At the slow corner the mc
+path is about two input periods long across the whole range, so it lands on the sampling edge
+somewhere. Where it lands after the edge for both of mc's edges (4.0 to 4.4 GHz) each swallow
+comes one prescaler cycle late and the count is still right, since the swallows stay inside
+fb's high time; where the rise of mc lands before the edge and its fall after it (4.45 GHz and
+up) the swallow lasts two cycles. A delay that keeps the path one cycle late at every corner
+cannot exist: it would have to exceed two periods at 3.6 GHz at the fast corner and stay under
+four at 4.5 GHz at the slow corner, where the same gates are about 1.8 times slower. The fix
+must make mc land in one known cycle at every corner: a path well under two periods, or mc
+registered at the prescaler by an edge-triggered flop, as tried above, once the counter clock
+can bear the tap.
+
 ## Tried and not used
 
 All at the slow corner, 4.5 GHz, hand-run decks as above:
