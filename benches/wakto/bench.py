@@ -11,7 +11,9 @@ from .ngspice import SimulationError, corner, work_folder
 PLANTED = {32: 100e-12, 31: -100e-12}
 STEP = 0.2e-9
 LAST_CYCLES = 100
+# The lock flag can set 4 x 32 cycles after the 64-cycle acquisition; one more window is spare.
 SETTLING_CYCLES = 250
+SPE_CYCLES = 150
 TEN_CYCLES = 10
 # ngspice runs at once, one thread each; 4 in CI, lowered while other benches share the machine.
 PROCESSES = 3
@@ -69,7 +71,7 @@ def report_fit(fit):
 def spe(folder, vdd):
     fit = oscfit.gains(folder, 32, oscfit.vcm_level(folder))
     report_fit(fit)
-    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, start_error=0.05e-9, cycles=SETTLING_CYCLES)
+    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, start_error=0.05e-9, cycles=SPE_CYCLES)
     say("phase_error_ps", settle.balance(errors, LAST_CYCLES) * 1e12)
     say("phase_spread_ps", float(errors[-LAST_CYCLES:].std()) * 1e12)
 

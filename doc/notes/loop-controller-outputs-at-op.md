@@ -12,4 +12,4 @@ and f0 at 0 V). vco_en low holds the bias block and the oscillator off, so the r
 Fix: in a manual warm run coarse, ndiv31 and vco_en hold their register values, so kit tie cells
 give them from the operating point on, as in the deck before the controller. The controller drives
 the fine bank, dith and pp_en, whose low level at the operating point is the reset state anyway.
-The next aim run at tt started with vh at vcm and ran within 0.8 ps of 8 ns a cycle.
+The next aim run at tt started with the bias on, and its feedback period stayed within 0.8 ps of 8 ns.
