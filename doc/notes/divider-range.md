@@ -69,4 +69,43 @@ All at the slow corner, 4.5 GHz, hand-run decks as above:
 The limit is o1, the third stage of flop 1, which carries the flop's own feedback (4 um of
 precharge gate) as well as every output. A duplicate third stage on b1 and ck that drives only
 the counter chain and an mc register would decouple them; a 4/5 prescaler would double the time
-for mc. Neither has been tried.
+for mc. The first was tried next (attempt 2); the second has not been tried.
+
+## Attempt 2: mc registered inside the prescaler
+
+Idea: register the counter's mc once more in tspc23, at a fixed phase of the prescaler cycle that
+mc always precedes, so that each swallow comes exactly one prescaler cycle late at every corner.
+The counter's mc arrives 0.9 input periods (fast, 3.6 GHz) to 2.4 periods (slow, 4.5 GHz) after
+the rise of Q1 that made it, so the register must clock later than 2.4 periods and still leave
+flop 1 settled two periods into the next prescaler cycle. Hand-run 24 ns copies of the divider
+bench at the slow corner (schematic, 2026-12-22), 4.5 GHz unless stated; counts are N = 31 / 32:
+
+| register clock and output | result | cause |
+|---|---|---|
+| duplicate third stage od (2 um / 1.5 um) on b1 and ck, driving the counter chain and, through an inverter, a register at the rise of Q1 | 3.6, 3.8 GHz right; 4.5 GHz no fb | b1's extra gate slowed flop 1: o1 cycles of 1.0 to 1.2 input periods |
+| od halved (1 um / 0.8 um) | no fb | od's slow rise: the counter clock dipped only to 0.42 V |
+| counter chain back on o1, od only for the register | no fb | b1's load still narrowed the counter clock's pulse: it clocked once in 8 input cycles |
+| copy of b1 and o1 taken from a1 (1 um gate) | 3.6, 3.8 GHz right; 4.5 GHz wrong | a1 rose later, o1's floating low rose to 0.4..0.55 V and flop 1 held Q1 for two cycles |
+| register clocked by the rise of o2 (the fall of Q2, two periods after Q1 rises) | 3.6, 4.0 GHz right; 4.5 GHz 34 / 36 | 3 um of clock gate on o2: flop 2 half-switched, o2 stuck at 0.64..0.71 V |
+| o2 through two small inverters to the register | 3.6, 4.4 GHz right; 4.5 GHz 33 / 33 | mc fell 530 ps (2.4 periods) after the edge, as o2 rose; the register missed it |
+| as above, the register's last stage as mcb, two more clock inverters | see below: 3.6 to 4.3 GHz right, 4.5 GHz 31 / 33 | mc's fall after a swallow cycle still missed by the register |
+| as above with a wider register | 4.5 GHz 31 / 33 | as above |
+| four more clock inverters | 4.5 GHz 32 / 32 | mcb, floating while the clock is low, was pulled down 0.5 V by flop 1 and rose in 300 ps |
+
+The best of these through the bench at the slow corner:
+
+    signoff sim signoff/wakto.toml divider -j 3 --corner slow --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+
+gave ratio_error 0 / 0 from 3.6 to 4.3 GHz (duty 48.4..50.0 %, 1.41..1.58 mW) and 1 at 4.5 GHz
+(N = 32 counts 33, 1.56..1.60 mW, about 0.1 mW above the cells in use). tt and fast were not run.
+
+Why it failed: at the slow corner near 4.5 GHz the loop from a rise of Q1 through the counter
+(its clock rises 184 ps after o1 falls in a divide-by-2 cycle, 286 ps after a divide-by-3 cycle),
+the counter's mc flop, the register and back to a1 takes more than the four input periods
+(892 ps) between that rise of Q1 and the edge that samples mc two prescaler cycles later. A
+register only moves the sampling point inside that budget; it fixed the bottom of the range,
+where the budget is 1.1 ns, but not the top. Any tap on o1, b1 or a1 costs the loop or the counter
+clock its margin at this corner, and the floating output of a dynamic register as mcb is
+disturbed by flop 1. What remains: an mc flop in the counter clocked ahead of the ring's 45 fF
+clock (the counter's mc path is 2.0 to 2.4 periods, most of the budget), or a 4/5 prescaler,
+which doubles the time for mc. The cells were left as they were.
