@@ -21,8 +21,8 @@ to 3 cycles, far above the bandwidth.
 
 A code exactly on the integer is a second case. The accumulator crosses the fine boundary, fine toggles
 126/127, and the loop hunts in a bang-bang limit cycle at fref/10 = 12.5 MHz, 1.4 ps in the error's
-spectrum. A modulation near it entrains it: at -39.5 C the sweep is smooth up to 7 MHz but reads +1.43
-dB at 8.71 MHz.
+spectrum. A modulation near it entrains it: at -39.5 C the sweep is smooth up to 4.41 MHz
+(-10.2 dB), then climbs through -8.9 and -7.0 dB to +1.43 dB at 8.71 MHz.
 
 ## Runs
 
