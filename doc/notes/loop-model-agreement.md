@@ -1,7 +1,7 @@
 # Loop bench: model and transistors disagree after the step
 
 The loop bench at tt (`signoff sim signoff/wakto.toml loop --corner tt`, schematic, 2026-12-22,
-commit f6af9d1 with the cells of the working tree) runs the model on the settling run's start and
+bench code of commit 09a8fcb, cells of the working tree) runs the model on the settling run's start and
 on the ten-cycle start. The model's response to the 0.2 ns step undershot to -48 ps about 50
 cycles after the step, where the settling run stayed within +-5 ps, so model_error_pct read 24.9 %
 (N = 32) and 25.2 % (N = 31) against the 20 % limit. Its ten-cycle correction read 72.7 ps and
