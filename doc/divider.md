@@ -149,21 +149,26 @@ The divider counts right at tt and fast over the whole list, but not at slow at 
   run); it is open.
 
 A second attempt registered mc once more inside the prescaler, clocked at a fixed phase of its
-cycle (notes/divider-range.md, attempt 2). Runs of the slow corner with trial cells (schematic,
-2026-12-22, not adopted; the cells above are unchanged):
+cycle (notes/divider-range.md, attempt 2). Runs with trial cells (schematic, 2026-12-22, not
+adopted; the cells above are unchanged), three decks at a time:
 
     signoff sim signoff/wakto.toml divider -j 3 --corner slow --at fin=3.6e9,4.5e9,3.8e9
     signoff sim signoff/wakto.toml divider -j 3 --corner slow --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+    signoff sim signoff/wakto.toml divider -j 3 --corner tt,fast --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
 
-| trial | 3.6 | 3.7 | 3.8 | 4.0 | 4.3 | 4.5 GHz | run time |
+| trial | corner | 3.6 | 3.7 | 3.8 | 4.0 | 4.3 | 4.5 GHz |
 |---|---|---|---|---|---|---|---|
-| duplicate third stage of flop 1 drives the counter and an mc register at the rise of Q1 | 0 / 0 | | 0 / 0 | | | no fb | 2.0 min |
-| mc register at the fall of Q2 through a clock delay | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 (N = 32) / 0 | 3.9 min |
+| duplicate third stage of flop 1 drives the counter and an mc register at the rise of Q1 | slow | 0 / 0 | | 0 / 0 | | | no fb |
+| mc register at the fall of Q2, two clock inverters more, equal-width first | slow | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 0 |
+| as above, first clock inverter with a high trip point | slow | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| as above | tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| as above | fast | no fb / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 
-(ratio_error, N = 32 / N = 31; three decks at a time.) The second trial fixes the bottom of the
-range at the slow corner, with duty 48.4..50.0 % and 1.41..1.60 mW (about 0.1 mW more), but N = 32
-counts 33 at 4.5 GHz; tt and fast were not run with it. Both divider faults at the slow corner
-stay open.
+(ratio_error, N = 32 / N = 31.) The last trial counts right everywhere but at the fast corner at
+3.6 GHz, where the N = 32 divider gave no fb edge in the bench (a 40 ns hand-run copy counted 32);
+duty 48.4..50.0 %, power 1.42..1.63 mW at slow, 1.68..2.07 at tt and 1.98..2.46 at fast, about
+0.1 mW above the cells in use. Both divider faults at the slow corner stay open until the fast
+corner's fault is explained.
 
 ## Not run
 

@@ -29,7 +29,7 @@ Kvp 104.5 MHz/V at tt). The range cannot shrink further: the fast corner's fmax 
 below the slow corner's, and it keeps only 97 MHz above 4.04 GHz.
 
 The divider itself was not made faster: it holds its count to 4.40 GHz at the slow corner and
-fails at 4.45 GHz, about 2 % short of 4.485 GHz. This is open (divider.md).
+fails at 4.45 GHz, about 2 % short of 4.485 GHz. This is open (divider.md; attempt 2 below).
 
 ## The same race at the bottom of the range
 
@@ -87,25 +87,33 @@ bench at the slow corner (schematic, 2026-12-22), 4.5 GHz unless stated; counts 
 | counter chain back on o1, od only for the register | no fb | b1's load still narrowed the counter clock's pulse: it clocked once in 8 input cycles |
 | copy of b1 and o1 taken from a1 (1 um gate) | 3.6, 3.8 GHz right; 4.5 GHz wrong | a1 rose later, o1's floating low rose to 0.4..0.55 V and flop 1 held Q1 for two cycles |
 | register clocked by the rise of o2 (the fall of Q2, two periods after Q1 rises) | 3.6, 4.0 GHz right; 4.5 GHz 34 / 36 | 3 um of clock gate on o2: flop 2 half-switched, o2 stuck at 0.64..0.71 V |
-| o2 through two small inverters to the register | 3.6, 4.4 GHz right; 4.5 GHz 33 / 33 | mc fell 530 ps (2.4 periods) after the edge, as o2 rose; the register missed it |
-| as above, the register's last stage as mcb, two more clock inverters | see below: 3.6 to 4.3 GHz right, 4.5 GHz 31 / 33 | mc's fall after a swallow cycle still missed by the register |
+| o2 through two small inverters to the register, the first of equal widths | 3.6, 4.4 GHz right; 4.5 GHz 33 / 33 | mc fell 530 ps (2.4 periods) after the edge, as o2 rose; the register missed it |
+| as above, the register's last stage as mcb, two more clock inverters | 3.6 to 4.3 GHz right, 4.5 GHz 31 / 33 | o2 fell only to 0.35..0.5 V after a divide-by-3 cycle, under the equal-width inverter's trip point, so the register missed that clock |
 | as above with a wider register | 4.5 GHz 31 / 33 | as above |
 | four more clock inverters | 4.5 GHz 32 / 32 | mcb, floating while the clock is low, was pulled down 0.5 V by flop 1 and rose in 300 ps |
+| two more clock inverters, the first with a high trip point (0.5 um / 1.5 um) | 4.5 GHz 31 / 32 | see below |
 
-The best of these through the bench at the slow corner:
+## Last candidate, not adopted
+
+tspc23 registered mc at the fall of Q2: o2 drove one small high-trip inverter and three more
+(about 120 ps at the slow corner), which clocked a TSPC register whose inverting last stage was
+mcb itself (the static mc inverter removed); 15 MOS devices more, counter and input stage
+unchanged, so the tank's load was the same. The clock tapped o2 with 2 um of gate, not o1, b1
+or a1, whose every tap failed above. Runs (schematic, 2026-12-22, three decks at a time):
 
     signoff sim signoff/wakto.toml divider -j 3 --corner slow --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+    signoff sim signoff/wakto.toml divider -j 3 --corner tt,fast --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
 
-gave ratio_error 0 / 0 from 3.6 to 4.3 GHz (duty 48.4..50.0 %, 1.41..1.58 mW) and 1 at 4.5 GHz
-(N = 32 counts 33, 1.56..1.60 mW, about 0.1 mW above the cells in use). tt and fast were not run.
+| corner | 3.6 | 3.7 | 3.8 | 4.0 | 4.3 | 4.5 GHz | duty (%) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| slow | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.38..50.03 | 1.42..1.63 |
+| tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.42..50.03 | 1.68..2.07 |
+| fast | no fb / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.41..50.02 | 1.98..2.46 |
 
-Why it failed: at the slow corner near 4.5 GHz the loop from a rise of Q1 through the counter
-(its clock rises 184 ps after o1 falls in a divide-by-2 cycle, 286 ps after a divide-by-3 cycle),
-the counter's mc flop, the register and back to a1 takes more than the four input periods
-(892 ps) between that rise of Q1 and the edge that samples mc two prescaler cycles later. A
-register only moves the sampling point inside that budget; it fixed the bottom of the range,
-where the budget is 1.1 ns, but not the top. Any tap on o1, b1 or a1 costs the loop or the counter
-clock its margin at this corner, and the floating output of a dynamic register as mcb is
-disturbed by flop 1. What remains: an mc flop in the counter clocked ahead of the ring's 45 fF
-clock (the counter's mc path is 2.0 to 2.4 periods, most of the budget), or a 4/5 prescaler,
-which doubles the time for mc. The cells were left as they were.
+(ratio_error, N = 32 / N = 31; 3.9 and 8.2 minutes.) The slow corner's faults at both ends
+were gone, but at the fast corner and 3.6 GHz the N = 32 divider gave no fb edge in the bench's
+56 ns. A 40 ns hand-run copy of that deck counted 32 from the second fb period, so the fault
+depends on the start-up or the time step and its cause was not found. Power rose about 0.1 mW at
+slow and tt (1.31..1.47 mW at slow before). The cells were left as they were; the candidate
+needs the fast corner's start-up at 3.6 GHz explained (the register has no reset and its mcb
+floats while its clock is low) before it can be adopted.
