@@ -13,7 +13,9 @@ block's shortest bench was run once at four more corners, outside CI, with
 | ff_passive_wcs | ff | 1.26 V | -40 C | wcs |
 
 Every figure here is schematic. The bias, phases, transfer, bbflop and pfd runs were made on
-commit e7d322b on 2026-12-22 (one ngspice at a time).
+commit e7d322b on 2026-12-22 (one ngspice at a time). The divider ran at slow_cold and
+fast_hot_low with the oscillator's earlier range (doc/divider.md) and at the two passive crossings
+on commit ddfacf5 (`--at fin=3.6e9,4.0e9,4.5e9`, the narrowed range).
 
 ## Results
 
@@ -31,6 +33,9 @@ commit e7d322b on 2026-12-22 (one ngspice at a time).
 | bbflop | threshold_ps | 0.16 | 0.02 | 0.04 | 0.04 | |
 | pfd | reset_ps | 362 | 243 | 373 | 192 | |
 | pfd | updn_skew_ps | 0.00 | 0.00 | 0.00 | 0.00 | |
+| divider | ratio_error at 3.6 GHz, N = 32 / 31 | 0 / **no fb** | 0 / 0 | **no fb / 2** | 0 / 0 | divider_range |
+| divider | ratio_error at 4.0 GHz | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | divider_ratio |
+| divider | ratio_error at 4.5 GHz | 0 / 0 | 0 / 0 | **0 / 1** | 0 / 0 | divider_range |
 
 ## Findings
 
@@ -45,4 +50,8 @@ commit e7d322b on 2026-12-22 (one ngspice at a time).
 - At slow_cold the proportional path's mid-rail switches are weak (R9), and the hold pole reaches
   0.89 to 0.97: the proportional path nearly integrates. The redrawn block mends it with the
   layout; the case stands in `signoff/pending` as crossing_propath_cold.
+- The divider fails where its transistors are slow: at 3.6 GHz with slow transistors (both
+  slow crossings) and at 4.5 GHz with slow transistors and fast passives, the same race of the mc
+  path with the prescaler that the slow corner shows (doc/notes/divider-range.md). It stands in
+  `signoff/pending` under the row divider_range.
 - The phases, the bang-bang flop and the detector hold their rows at every crossing.
