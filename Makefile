@@ -22,8 +22,10 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl test
 
+# Twelve runs at once on eight cores: the loop bench comes late in the row order and is the
+# longest, so it must start beside the others rather than after them.
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 12 $(CONFIG)
 
 # ONE BENCH AT ONE CORNER: make bench B=divider CORNER=slow
 bench:

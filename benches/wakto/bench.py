@@ -13,10 +13,12 @@ STEP = 0.2e-9
 LAST_CYCLES = 100
 # The lock flag can set 4 x 32 cycles after the 64-cycle acquisition; one more window is spare.
 SETTLING_CYCLES = 250
-SPE_CYCLES = 150
+# The balance is read after the acquisition phase: the last 40 of 110 cycles (acquisition ends at 64).
+SPE_CYCLES = 110
+SPE_LAST = 40
 TEN_CYCLES = 10
-# ngspice runs at once, one thread each; 4 in CI, lowered while other benches share the machine.
-PROCESSES = 3
+# ngspice runs at once, one thread each.
+PROCESSES = 4
 PROPATH_NAMES = ("pp_step_pos", "pp_step_neg", "pp_offset", "pp_clip", "pp_pole")
 
 
@@ -72,8 +74,8 @@ def spe(folder, vdd):
     fit = oscfit.gains(folder, 32, oscfit.vcm_level(folder))
     report_fit(fit)
     _, _, errors = settle.simulate(folder, "spe32", fit, vdd, start_error=0.05e-9, cycles=SPE_CYCLES)
-    say("phase_error_ps", settle.balance(errors, LAST_CYCLES) * 1e12)
-    say("phase_spread_ps", float(errors[-LAST_CYCLES:].std()) * 1e12)
+    say("phase_error_ps", settle.balance(errors, SPE_LAST) * 1e12)
+    say("phase_spread_ps", float(errors[-SPE_LAST:].std()) * 1e12)
 
 
 # THE MODEL BESIDE THE TRANSISTORS

@@ -120,53 +120,47 @@ case and `failures = N`. A run that stops before its last case is an error.
 
 ## Results
 
-Model, parameters from `model/typical.params` (typed schematic figures, not a block measurement),
-27 C, KI = 3, `make -C model bench` on commit d06452e, 2026-12-22, 122 s:
+Model, block parameters measured at each corner (schematic leaf cells), KI = 3, from the sign-off
+run of `.ci/run` on a fresh clone of ddfacf5 (2026-12-22). The transfer and the loop figures are at
+the corner's own temperature; the ramps cross -40..125 C.
 
-| figure | N = 32 | N = 31 |
-|---|---|---|
-| bw_mhz at 1 / 3 / 10 ps | 1.72 / 1.63 / 1.57 | 1.75 / 1.68 / 1.62 |
-| peaking_db at 1 / 3 / 10 ps | 0.89 / 0.90 / 0.64 | 0.89 / 0.86 / 0.61 |
-| rms_error_ps at 1 / 3 / 10 ps | 0.79 / 1.77 / 5.59 | 0.76 / 1.75 / 5.56 |
-| ramp_lol, -40 -> 125 / 125 -> -40 C | 9 / 7 | 9 / 8 |
-| ramp fine extremes (%) | 25.1..75.3 (band-search codes after each loss) | 25.1..75.3 |
-| calfail_flag, above / below | 1 / 1 | 1 / 1 |
-| k, k with memory, hold_pole | 0.0416, 0.0694, 0.40 | 0.0430, 0.0716, 0.40 |
-| fz_over_fbw, slew_margin | 0.113, 1.79 | 0.105, 1.79 |
+| figure | tt, N = 32 / 31 | slow, N = 32 / 31 | fast, N = 32 / 31 |
+|---|---|---|---|
+| bw_mhz at 1 ps | 1.88 / 1.93 | 2.09 / 2.13 | 1.57 / 1.97 |
+| bw_mhz at 3 ps | 1.77 / 1.83 | 1.97 / 2.03 | 1.70 / 1.86 |
+| bw_mhz at 10 ps | 1.70 / 1.77 | 1.92 / 1.98 | 1.74 / 1.80 |
+| peaking_db at 1 / 3 / 10 ps, N = 32 | 0.88 / 0.86 / 0.61 | 0.81 / 0.74 / 0.55 | 0.83 / 0.90 / 0.57 |
+| peaking_db at 1 / 3 / 10 ps, N = 31 | 0.79 / 0.79 / 0.57 | 0.66 / 0.68 / 0.51 | 0.85 / 0.79 / 0.59 |
+| rms_error_ps at 1 / 3 / 10 ps, N = 32 | 0.78 / 1.78 / 5.63 | 0.75 / 1.76 / 5.62 | 0.88 / 1.80 / 5.61 |
+| ramp_lol, up / down | 0 / 0, 0 / 0 | 0 / 0, 0 / 0 | 0 / 0, 0 / 0 |
+| fine code during the ramps (%) | 34.9..62.4 | 29.4..67.5 | 42.0..55.3 |
+| calfail_flag, above / below | 1 / 1 | 1 / 1 | 1 / 1 |
+| k, with memory | 0.037 / 0.038, 0.074 / 0.077 | 0.036 / 0.037, 0.081 / 0.083 | 0.039 / 0.041, 0.075 / 0.078 |
+| hold_pole | 0.50 | 0.55 | 0.48 |
+| fz_over_fbw | 0.096 / 0.088 | 0.076 / 0.069 | 0.117 / 0.092 |
+| slew_margin | 1.32 | 0.86 / 0.83 | 2.48 / 2.46 |
 
-Every loss of lock in the ramps is the controller's slip rule (one bang-bang sign held for two
-32-cycle windows) firing in lock, with the error within 2 ps and the count exact
-(doc/notes/model-ramp-slip.md). The same ramps with that rule removed from a scratch copy of the
-RTL, never committed, raised no flag and kept the fine code within 28..73 % at both ratios and in
-both directions, so KI = 3 holds both the ramp and the 1 ps peaking with these parameters.
+At slow the integral path's slew is below the oscillator's fastest drift over the ramp (margin
+0.83 to 0.86), yet both ramps hold lock with the fine code within 29..68 %: the proportional path
+carries the rest while the drift is fastest. The ramps at -40 C cross the slow corner's weak
+mid-rail switches (hold pole 0.85 there, R9).
 
-A second hand run took its parameters from `wakto.blocks.measure` at tt (schematic leaf cells at
--40, 27 and 125 C, run on 2026-12-22 at 04:12 from a working tree whose blocks.py was not yet
-committed), with `python3 -m wakto.modelbench --params FILE --temp 27` on commit 405d8a7, 83 s:
+The 1 ps transfer depends on where the fine code settles. With the first-order modulator a
+settled code within about 0.04 of an integer gives a dither pulse only every 25 to 60 cycles, an
+idle tone at 2 to 5 MHz inside the loop's band. An earlier block measurement at fast put N = 32 there
+(127.02) and read 3.18 MHz and 1.36 dB at 1 ps (doc/notes/model-transfer-fast.md); the sign-off
+run's measurement settles at another code and reads 1.57 MHz. The loop keeps that weakness until
+the modulator changes (second order or shaped dither).
 
-| figure | N = 32 | N = 31 |
-|---|---|---|
-| bw_mhz at 1 / 3 / 10 ps | 1.88 / 1.78 / 1.72 | 1.95 / 1.84 / 1.79 |
-| peaking_db at 1 / 3 / 10 ps | 0.74 / 0.78 / 0.59 | 0.80 / 0.77 / 0.57 |
-| rms_error_ps at 1 / 3 / 10 ps | 0.80 / 1.78 / 5.62 | 0.76 / 1.76 / 5.60 |
-| ramp_lol, -40 -> 125 / 125 -> -40 C | 4 / 4 | 6 / 5 |
-| calfail_flag, above / below | 1 / 1 | 1 / 1 |
-| k, k with memory, hold_pole | 0.0376, 0.0751, 0.50 | 0.0388, 0.0776, 0.50 |
-| fz_over_fbw, slew_margin | 0.093, 1.33 | 0.086, 1.28 |
+Logic bench, in the same run: 16 cases, failures = 0; reset test reset_unknowns = 0. The planted
+fault tests/faults/lol_cleared_by_read.patch fails lol_sticky (hand run, doc/notes/rtl-slip-rule.md).
 
-Here too every loss of lock was the slip rule, and without it the ramps kept the fine code within
-34..65 % with no flag. With the RTL as built, KI = 6 (LOOP written by the bench) gave ramps with no
-flag but 1 ps peaking of 1.33 / 1.41 dB, and KI = 12 peaked at 2.5 / 2.8 dB (doc/notes/model-ramp-slip.md).
-
-Logic bench, `make -C model logic` on the same commit: 16 cases, failures = 0, 9 s. A copy of the
-model with the bang-bang sign inverted failed 14 of them, and a copy of the RTL with the planted
-fault tests/faults/lol_cleared_by_read.patch failed lol_sticky alone (kept through reads 0).
+Before the slip rule was mended, every ramp raised loss of lock 4 to 9 times from the held-sign
+rule (doc/notes/model-ramp-slip.md, doc/notes/rtl-slip-rule.md).
 
 ## Not done
 
-- The model bench has not been run through signoff at any corner, so no row of the specification
-  is judged yet; the figures above are hand runs from typed typical parameters and from one tt
-  block measurement. The slow and fast corners have not been run.
 - The jitter estimate (model.jitter_ps) is not part of this bench.
-- The comparison with the settling run (loop.model_error_pct) is the loop bench's; `model.step`
-  gives the model's side.
+- The proportional path's zero-error step comes from a stand-in detector in the block deck
+  (doc/notes/blocks-offset.md), which is why the loop bench's comparison with the settling run
+  misses; the deck is to drive the pump from the real pfd.

@@ -29,3 +29,9 @@ directions, with the typical parameters and with the tt block measurement, the f
 measurement, against 0.74 and 0.80 dB at KI = 3, and at KI = 12 it peaks at 2.5 and 2.8 dB. So KI = 6
 meets both rows at tt with less than 0.2 dB to spare, and a mended slip rule at KI = 3 leaves the
 peaking its margin; the slow and fast corners have not been run.
+
+Mended in the controller (doc/notes/rtl-slip-rule.md): a slip is now a lock window whose feedback
+edges differ from its cycles, counted from a Gray word sampled on the falling reference edge, and
+lock needs exact counts as well as both signs. The ramps then raised no flag at either ratio or in
+either direction, with typical parameters and with the block measurements of the sign-off run
+(doc/model.md).
