@@ -7,88 +7,100 @@ It is a hybrid loop. A sampled analog proportional path sets the bandwidth: a so
 charge pump dumps the detector's pulse onto a sampling capacitor, and a non-overlapping two-phase
 clock moves that charge by bottom-plate sampling onto the hold node of the proportional varactor,
 then resets the sampling capacitor. A digital integral path accumulates the bang-bang sign and
-drives a fine capacitor bank through a first-order sigma-delta modulator.
+drives a fine capacitor bank through a first-order sigma-delta modulator. A controller on the
+reference clock starts the loop, finds the coarse band and fine code by frequency counts, tracks,
+reports lock, loss of lock and calibration failure, and holds a small register block
+(doc/controller.md).
 
 ```
  ref_in 125M ->[refbuf]--ref--+-----------------------------+---------------+
                               |                             |               |
                             [pfd]--up/dn-->[propath: pump -> Cs ==phiT==> Ch]--vh-->(pvar)
-                              ^        phiP/phiT/phiR from ref (RC + Schmitt)           |
-                              |                                                         v
+                              ^        phiP/phiT/phiR from ref (RC + Schmitt)    ^      |
+                              |                                          pp_en  |      v
    fb <--[counter]<--[tspc23]<---------- [vco: coil + core + coarse 5b + fine 255+1 + pvar] --> [outbuf] -> clk_out
-      \-->[bbflop: D=fb, CK=ref]--early--> integral path (SystemVerilog): acc, sigma-delta --> fine[7:0], dith
+    |  \-->[bbflop: D=fb, CK=ref]--early--+                  ^ coarse[4:0], fine[7:0], dith
+    |                                     v                  |
+    +--------------------------------> [controller (SystemVerilog, ref clock): sequencer, band and
+                                        fine search, integral path + sigma-delta, lock detector,
+                                        registers addr/wdata/we/rdata] --> ndiv31, pp_en, vco_en
  [bias: constant-gm on rppd] -> pump reference, oscillator tail, vcm (0.6 V)
 ```
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire
-loads); nothing is drawn or extracted yet. Sign-off runs each bench at three corners (tt: 1.2 V,
-27 C; slow: ss, 1.14 V, 125 C, res and cap wcs; fast: ff, 1.26 V, -40 C, res and cap bcs). The loop rows come
-from the loop bench: the settling run (phase-domain oscillator and divider fitted at the corner,
-transistor detectors, pump and sampling network, integral path in d_cosim) and the ten-cycle run
-(every analog block as transistors, started in lock).
-
-The figures are from one `signoff run signoff/wakto.toml`, started on commit be0e735 at 23:01 on
-2026-12-21 (one thread a simulation); the loop bench's simulations that began after 23:20 read the
-feedback driver of commit 1737028, so the loop figures sit between the two. Two later commits changed the settling run used by the spe and loop benches:
-the behavioural feedback edge now has the counter's own edge rate and the hold node starts from
-vcm. A 100-cycle settling run at tt with the spe bench's gains, run outside sign-off after the
-first of these, stayed within -1.7 to +4.4 ps over its last 50 cycles (schematic). At the fast
-corner the ten-cycle run at N = 31 stopped at its operating point in this run; commit aa5a066
-mends that (doc/notes/loop-operating-point.md), and `.ci/run` prints the current figures.
-Figures in brackets are from the later `.ci/run` of a fresh clone of aa5a066, whose settling run
-has the counter's edge rate and the vcm start: there five mismatch samples of the spe bench
-stopped at their operating points, and the 1 Gohm node shunt of 32c5307 mended them
-(samples 1 and 10 rerun with that commit's bench: +1.8 and +3.2 ps; samples 2 and 3 of that run:
-+2.6 and +2.0 ps). The loop in that run: residual 4.7 / 5.6 ps at tt (read from its settling
-tables; its ten-cycle run at N = 31 stopped at the operating point, which 2a111b8 retries with
-another node shunt), 14.7 / 14.9 ps at slow and 7.7 / 7.0 ps at fast, count 0 and correction 1 at
-both N at slow and fast, power 5.6 mW at slow and 8.2 mW at fast.
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit ddfacf5, started
+2026-12-22 at 05:49 (one thread a simulation, `signoff run signoff/wakto.toml`). Transistor rows
+are schematic (kit devices with junction areas and estimated wire loads; nothing is drawn or
+extracted yet); model rows are the real-number loop model with parameters measured from the
+schematic blocks at each corner. Corners: tt (1.2 V, 27 C); slow (ss, 1.14 V, 125 C, passives
+wcs); fast (ff, 1.26 V, -40 C, passives bcs). Where a row prints one value for each divide ratio,
+the table gives N = 32 / 31.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
-| tuning_low | tank.fmin_ghz | <= 3.86 GHz | 3.501 | 3.508 | 3.471 | met |
-| tuning_high | tank.fmax_ghz | >= 4.04 GHz | 4.456 | 4.555 | 4.336 | met |
-| band_overlap | tank.overlap_frac | >= 0.3334 | 0.900 | 0.879 | 0.924 | met |
-| static_phase_error | spe.phase_error_ps | within 20 ps | -14.4 (+1.7) | -18.4 (+4.6) | -10.4 (+1.0) | met |
-| static_phase_error_mismatch | spe.phase_error_ps, 10 samples at tt | within 20 ps | -13.1 to -17.0 (8 samples); +1.8 to +3.2 (4 samples) | | | operating points of some samples failed; mended in 32c5307 |
-| power | loop.power_mw (ten-cycle run, analog blocks) | <= 30 mW | 6.96 / 6.92 (N = 32 / 31) | | | met |
-| lock_typical, lock | loop.residual_ps (settling run, last 100 of 150 cycles, N = 32 / 31) | <= 20 ps | 6.2 / 6.5 | 8.7 / 9.1 | 13.0 / 12.8 (from its log) | met at tt and slow |
-| count_typical, count | loop.count_error (ten-cycle run, N = 32 / 31) | 0 | 0 / 0 | 0 / 0 | 0 / no run | met at tt and slow |
-| correction_typical, correction | loop.correction_sign (ten-cycle run, +100 ps at N = 32, -100 ps at N = 31) | 1 | 1 / 1 | 1 / 1 | no figure | met at tt and slow |
-| lock_flag, model_agreement | loop | | | | | not built: controller, model |
-| bandwidth, peaking, ramps, calibration_failure, jitter | model | | | | | not built: model |
-| ref_spur | spur | | | | | not built: spur bench |
-| logic and flow rows | logic, flow | | | | | not built: controller |
+| tuning_low | tank.fmin_ghz (schematic) | <= 3.86 GHz | 3.661 | 3.685 | 3.611 | met |
+| tuning_high | tank.fmax_ghz (schematic) | >= 4.04 GHz | 4.215 | 4.271 | 4.137 | met |
+| band_overlap | tank.overlap_frac (schematic) | >= 0.3334 | 0.954 | 0.944 | 0.965 | met |
+| static_phase_error | spe.phase_error_ps (schematic) | within 20 ps | +1.1 | +9.7 | +3.4 | met |
+| static_phase_error_mismatch | spe.phase_error_ps, 10 samples at tt (schematic) | within 20 ps | -1.5 to +4.0 | | | met |
+| bandwidth | model.bw_mhz at 1 / 3 / 10 ps (model) | 1.4..2.8 MHz | 1.70..1.93 | 1.92..2.13 | 1.57..1.97 | met |
+| peaking | model.peaking_db (model) | <= 1.5 dB | 0.88 | 0.81 | 0.90 | met |
+| ramp_lock | model.ramp_lol, both ends, both N (model) | 0 | 0 | 0 | 0 | met |
+| ramp_fine_low, ramp_fine_high | model fine code during the ramps (model) | 5..95 % | 34.9..62.4 | 29.4..67.5 | 42.0..55.3 | met |
+| calibration_failure | model.calfail_flag (model) | 1 | 1 | 1 | 1 | met |
+| power | loop.power_mw, ten-cycle run (schematic) | <= 30 mW | 6.94 / 6.90 (a) | | | met (a) |
+| lock_typical, lock | loop.residual_ps, last 100 of 250 settling cycles (schematic) | <= 20 ps | 3.10 / 2.55 (a) | (b) | (b) | met at tt (a) |
+| count_typical, count | loop.count_error, ten-cycle run (schematic) | 0 | 0 / 0 (a) | (b) | (b) | met at tt (a) |
+| correction_typical, correction | loop.correction_sign, ten-cycle run (schematic) | 1 | 1 / 1 (a) | (b) | (b) | met at tt (a) |
+| lock_flag | loop.lock_flag, settling run (schematic, controller in d_cosim) | 1 | 1 / 1 (a) | (b) | (b) | met at tt (a) |
+| model_agreement | loop.model_error_pct (model against schematic) | <= 20 % | 24.9 / 25.2 (a) | (b) | (b) | missed, open |
+| logic_bench, logic_reset | logic.failures, logic.reset_unknowns (RTL around the model) | 0 | 0, 0 | | | met |
+| jitter | model.jitter_ps | <= 1.5 ps | | | | not built |
+| ref_spur | spur.ref_spur_dbc | <= -40 dBc | | | | not built |
+| flow rows | flow | | | | | not built |
 
-Project rows for the plan's block budgets, same run:
+Project rows for the plan's block budgets, same run (schematic):
 
-| row | figure | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| divider_ratio | divider.ratio_error, N = 32 and 31, 4.0 and 4.3 GHz | 0 | 0 | 0 | 0 |
-| feedback_duty | divider.fb_duty_pct | 40..60 % | 48.4..50.0 | 48.4..50.0 | 48.4..50.0 |
-| transfer_width | phases.phit_ns | >= 1.2 ns | 2.13 | 1.49 | 2.61 |
-| phase_gaps | phases.gap_ns (least) | >= 0.25 ns | 0.47 | 0.64 | 0.34 |
-| bbflop_resolution | bbflop.resolved at +-1 ps | 1 | 1 | 1 | 1 |
-| bbflop_clock_to_q | bbflop.clkq_ns (worst) | <= 3.5 ns | 0.50 | 0.72 | 0.35 |
-| pump_reference | bias.iref_ua | 18..22 uA | 19.76 | 18.66 | 20.71 |
-| clock_duty | tank.clk_duty_pct | 45..55 % | 50.6 | 52.9 | 50.2 |
+| row | figure | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|---|
+| divider_ratio | divider.ratio_error, N = 32 and 31, 4.0 and 4.3 GHz | 0 | 0 | 0 | 0 | met |
+| divider_range | divider.ratio_error at 3.6 and 4.5 GHz | 0 | 0 | no fb at 3.6 GHz (N = 32), 2 (N = 31); 1 at 4.5 GHz (N = 31) | 0 | missed at slow, open |
+| feedback_duty | divider.fb_duty_pct at 4 GHz | 40..60 % | 48.4..50.0 | 48.4..50.0 | 48.4..50.0 | met |
+| transfer_width | phases.phit_ns | >= 1.2 ns | 2.13 | 1.49 | 2.61 | met |
+| phase_gaps | phases.gap_ns (least) | >= 0.25 ns | 0.47 | 0.64 | 0.34 | met |
+| bbflop_resolution | bbflop.resolved at +-1 ps | 1 | 1 | 1 | 1 | met |
+| bbflop_clock_to_q | bbflop.clkq_ns (worst) | <= 3.5 ns | 0.50 | 0.72 | 0.35 | met |
+| pump_reference | bias.iref_ua | 18..22 uA | 19.76 | 18.66 | 20.71 | met |
+| clock_duty | tank.clk_duty_pct | 45..55 % | 50.6 | 52.8 | 50.1 | met |
+| open_loop_drift | loop.open_drift_ps, ten-cycle open run | within 1 ps | -0.15 / +0.19 (a) | (b) | (b) | met at tt (a) |
+| tencycle_model | loop.tencycle_model_pct | <= 30 % | 57.1 / 58.3 (a) | (b) | (b) | missed, open |
 
-Other measured figures (tank bench, same run): Kvp 105.5 / 112.9 / 101.6 MHz/V and Kf 0.85 /
-0.81 / 0.94 MHz at tt / slow / fast, code sense 1 at every corner. The loop bench took 1723 s at
-tt on this run (two simulations side by side while the rest of sign-off ran; it now runs four).
+(a) The loop bench gave no figure in that run: at each corner it passed its 90-minute time-out
+while the rest of sign-off shared the machine. The tt figures are from `signoff sim
+signoff/wakto.toml loop --corner tt` on 2026-12-22, 04:39 to 05:38, with the bench code of commit
+09a8fcb and the narrowed oscillator cells of e2a9cee (schematic). (b) The loop bench has not yet
+given a figure at slow or fast with the whole controller in its decks; the earlier loop (integral
+path alone) held lock, count and correction at both corners (doc/notes/loop-*.md).
 
-Plots (schematic): `doc/plots/tuning_tt.png` (every band with the fine bank at both ends, tank
-bench of the same sign-off run), `doc/plots/lock_tt.png` (settling runs above, ten-cycle
-transistor runs against the open loop below, loop bench of the same run; its settling runs still
-show the start from the operating point's vh that 76f038b mends), and the block plots in
-`doc/plots/` named in each block's datasheet.
+Other figures of the same run: Kvp 104.5 / 110.2 / 101.5 MHz/V and Kf 0.85 / 0.80 / 0.94 MHz
+(tank, tt / slow / fast); least tank swing 0.99 / 0.80 / 1.10 V; loop gain k 0.037..0.041 a cycle,
+0.074..0.083 with the hold node's memory, hold pole 0.48..0.55 (model bench). Three planted faults
+(tests/faults/) were run against the rows they aim at: the gap fault fails phase_gaps at tt (0.24 ns) and fast (0.17 ns), the loss-of-lock fault fails the logic bench's lol_sticky case, and the halved pump mirror takes the model's bandwidth to 1.22 MHz at tt (hand runs of 2026-12-22; sign-off's fault check did not run in that run).
 
-Not built yet, and listed in `signoff/pending`: the controller's states, band search and lock
-detector, the loop model (bandwidth, peaking, temperature ramps, calibration failure, agreement
-with the settling run), the jitter estimate, the reference-spur bench, the drawn proportional
-path, the controller's flow, and the four planted faults.
+After that run, commit 09cc22c shortened the spe bench to a balance over the last 40 of 110
+cycles and let sign-off start twelve runs at once, to bring CI's time down (that run took TOOKMIN minutes of sign-off);
+the figures above are from ddfacf5 and the spe figures have not been rerun since.
+
+Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
+with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (an earlier loop, integral path alone) and the block plots in `doc/plots/` named
+in each block's datasheet.
+
+Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, two
+attempts), the model's agreement with the settling and ten-cycle runs (the block deck's stand-in
+detector, doc/notes/blocks-offset.md), the jitter estimate, the reference-spur bench, the drawn
+proportional path and its fault (R9), the controller's flow, the IP datasheet, and the crossings
+that the pump reference and the proportional path miss (doc/crossings.md).
 
 ## Set-up
 
@@ -98,21 +110,23 @@ figure against the specification's limits. Only a run whose last line reads SIGN
 signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
-make lock     # the loop bench at the typical corner (settling run and ten-cycle run)
-make test     # unit tests, the RTL testbench, then signoff run signoff/wakto.toml (what .ci/run calls)
+make lock     # the loop bench at the typical corner (settling run, ten-cycle run, model beside them)
+make test     # unit tests, the RTL testbenches, then signoff run signoff/wakto.toml (what .ci/run calls)
 ```
 
-One bench at one corner: `make bench B=divider CORNER=slow` (benches: tank, divider, phases,
-bbflop, bias, spe, loop). Both make targets install the Python packages of `requirements.txt` first.
+Both targets install the Python packages of `requirements.txt` first. One bench at one corner:
+`make bench B=divider CORNER=slow` (benches: tank, divider, phases, bbflop, bias, spe, model,
+logic, loop, and the unjudged transfer, pfd and bbflop_acq). The crossings of the corners run by
+hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (doc/crossings.md).
 
 ## Layout of the repository
 
 | folder | what it holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `vco`, `divider` and `wakto` are the levels above the leaves |
-| rtl/ | the integral path and sigma-delta modulator, with their testbench |
-| benches/ | ngspice decks, the tank bench script, and `wakto/`: the Python that runs ngspice for the spe, loop and model benches, with its measurements |
-| model/ | the real-number loop model in SystemVerilog |
+| rtl/ | the controller in SystemVerilog (sequencer, searches, feedback counter, lock detector, registers, integral path), its d_cosim wrapper and testbenches |
+| model/ | the real-number loop model in SystemVerilog around the controller's RTL, the logic bench and the typical parameters |
+| benches/ | ngspice decks, the tank bench script, the crossing corners, and `wakto/`: the Python that runs ngspice and the model for the spe, loop, model and logic benches, with its measurements |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review of the plan, the review table, block datasheets, design notes, plots |
-| tests/ | unit tests of the project's own measurement code; cases in tests/cases |
+| doc/ | the design reviews and the review table, block datasheets, the model, the crossings, design notes, plots |
+| tests/ | unit tests of the project's own measurement code; cases in tests/cases, planted faults in tests/faults |
