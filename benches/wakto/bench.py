@@ -17,8 +17,9 @@ SETTLING_CYCLES = 250
 SPE_CYCLES = 110
 SPE_LAST = 40
 TEN_CYCLES = 10
-# ngspice runs at once, one thread each.
-PROCESSES = 4
+# ngspice runs at once, one thread each: both ten-cycle chains (closed and open runs side by side)
+# and both settling runs.
+PROCESSES = 6
 PROPATH_NAMES = ("pp_step_pos", "pp_step_neg", "pp_offset", "pp_clip", "pp_pole")
 
 
