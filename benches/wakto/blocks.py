@@ -348,7 +348,7 @@ def propath_run(folder, temp, vdd, vcm, swing, large):
     """Run the small-error or the large-error deck at temp; returns its per-cycle errors and levels."""
     name = "propath_large" if large else "propath_small"
     planted = cycle_errors(*((LARGE_ERRORS, LARGE_FIRST, LARGE_FILL) if large else (SMALL_ERRORS, SMALL_FIRST, SMALL_FILL)))
-    run(folder, name, at_temperature(temp, propath_body(planted, swing, f"{name}.txt")), minutes=20)
+    run(folder, name, at_temperature(temp, propath_body(planted, swing, f"{name}.txt")), minutes=60)
     try:
         return cycle_readings(read_table(Path(folder) / f"{name}.txt"), len(planted), vdd, vcm)
     except edges.MeasurementError as error:

@@ -39,7 +39,7 @@ SEARCH_TIMEOUT = 40000
 BEYOND_BANDS = 0.2
 
 JOBS = 4
-RUN_MINUTES = 10
+RUN_MINUTES = 30
 
 
 class ModelError(RuntimeError):

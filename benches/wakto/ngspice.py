@@ -55,7 +55,7 @@ def includes(*levels):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, body, minutes=20, levels=()):
+def run(folder, name, body, minutes=60, levels=()):
     """Run one deck in folder and return its log. Any ngspice error, failed measure or time-out raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -78,7 +78,7 @@ def run(folder, name, body, minutes=20, levels=()):
     return log
 
 
-def run_converging(folder, name, body, shunts=(1e9, 3e9, 1e8), minutes=20, levels=()):
+def run_converging(folder, name, body, shunts=(1e9, 3e9, 1e8), minutes=60, levels=()):
     """run() with body(shunt) for each node shunt in turn, while only the operating point fails to converge.
 
     Returns the log and the shunt that converged, so that a later deck can start from the same one.

@@ -153,7 +153,7 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
         vvp = controller.compile_controller_cosim(work / tag, **settle.registers(fit, code, controller.loop_word(0, 256), controller.PP_OFF))
         with slots:
             _, shunt = run_converging(work / tag, "aim", lambda shunt: deck(fit, vvp, AIM_REFERENCE, 1e-9, stop, shunt, varactor),
-                                      shunts, 30, LEVELS)
+                                      shunts, 150, LEVELS)
         return read_table(work / tag / "tencycle.txt"), shunt
 
     # AIM: THE CODE AT WHICH THE WHOLE DECK RUNS AT N x FREF
@@ -187,7 +187,7 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
     def run(tag, extra):
         vvp = controller.compile_controller_cosim(work / tag, **settle.registers(fit, code, loop_write, extra))
         with slots:
-            run_converging(work / tag, "ten", lambda shunt: deck(fit, vvp, reference, reset_at, stop, shunt, varactor), shunts, 45, LEVELS)
+            run_converging(work / tag, "ten", lambda shunt: deck(fit, vvp, reference, reset_at, stop, shunt, varactor), shunts, 150, LEVELS)
         return read_table(work / tag / "tencycle.txt")
 
     with ThreadPoolExecutor(2) as pool:

@@ -88,8 +88,10 @@ Other figures of the same run: Kvp 104.5 / 110.2 / 101.5 MHz/V and Kf 0.85 / 0.8
 0.074..0.083 with the hold node's memory, hold pole 0.48..0.55 (model bench). Three planted faults
 (tests/faults/) were run against the rows they aim at: the gap fault fails phase_gaps at tt (0.24 ns) and fast (0.17 ns), the loss-of-lock fault fails the logic bench's lol_sticky case, and the halved pump mirror takes the model's bandwidth to 1.22 MHz at tt (hand runs of 2026-12-22). The first two are [[fault]] entries of sign-off; the pump-mirror fault reruns the model bench at every corner and is kept out of CI's time for now (signoff/pending).
 
-After that run, commit 09cc22c shortened the spe bench to a balance over the last 40 of 110
-cycles let sign-off start twelve runs at once and the loop bench six simulations, and took the pump-mirror fault out of sign-off, to bring CI's time down (that run took TOOKMIN minutes of sign-off);
+After that run, later commits (09cc22c to 6085186) shortened the spe bench to a balance over
+the last 40 of 110 cycles, let sign-off start twelve runs at once and the loop bench six
+simulations, raised the benches' time-outs and took the pump-mirror fault out of sign-off, to
+bring CI's time down (that run took TOOKMIN minutes of sign-off, over the 80-minute aim);
 the figures above are from ddfacf5 and the spe figures have not been rerun since.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
