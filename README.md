@@ -76,8 +76,9 @@ Project rows for the plan's block budgets, same run (schematic):
 | open_loop_drift | loop.open_drift_ps, ten-cycle open run | within 1 ps | -0.15 / +0.19 (a) | (b) | (b) | met at tt (a) |
 | tencycle_model | loop.tencycle_model_pct | <= 30 % | 57.1 / 58.3 (a) | (b) | (b) | missed, open |
 
-(a) The loop bench gave no figure in that run: at each corner it passed its 90-minute time-out
-while the rest of sign-off shared the machine. The tt figures are from `signoff sim
+(a) The loop bench gave no figure in that run: at tt and slow its settling run passed its own
+40-minute time-out while the rest of sign-off shared the machine, and at fast it ran into
+sign-off's 90-minute time-out (doc/notes/ci-time.md). The tt figures are from `signoff sim
 signoff/wakto.toml loop --corner tt` on 2026-12-22, 04:39 to 05:38, with the bench code of commit
 09a8fcb and the narrowed oscillator cells of e2a9cee (schematic). (b) The loop bench has not yet
 given a figure at slow or fast with the whole controller in its decks; the earlier loop (integral
@@ -91,7 +92,7 @@ Other figures of the same run: Kvp 104.5 / 110.2 / 101.5 MHz/V and Kf 0.85 / 0.8
 After that run, later commits (09cc22c to 6085186) shortened the spe bench to a balance over
 the last 40 of 110 cycles, let sign-off start twelve runs at once and the loop bench six
 simulations, raised the benches' time-outs and took the pump-mirror fault out of sign-off, to
-bring CI's time down (that run took TOOKMIN minutes of sign-off, over the 80-minute aim);
+bring CI's time down (in that run sign-off was still running after 120 minutes, far over the 80-minute aim, and its loop benches stopped on their time-outs: doc/notes/ci-time.md);
 the figures above are from ddfacf5 and the spe figures have not been rerun since.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
