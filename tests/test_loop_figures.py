@@ -81,6 +81,39 @@ def test_drift_needs_three_finite_errors():
         tencycle.drift(np.zeros((3, 3)))
 
 
+def aimed_period(code, ratio=32, centre=4.0e9, gain=0.8e6, at=120.0):
+    """Feedback period of a deck whose frequency rises gain a code from centre at code at."""
+    return ratio / (centre + gain * (code - at))
+
+
+def test_preset_from_one_aim_run_takes_the_fit_gain():
+    # 4 MHz short at code 120 with 0.8 MHz a code: the preset is 5 codes up.
+    assert tencycle.preset(32, [(120, aimed_period(120, centre=3.996e9))], 0.8e6) == pytest.approx(125.0)
+    # A fit gain twice the deck's lands 2.5 codes short.
+    assert tencycle.preset(32, [(120, aimed_period(120, centre=3.996e9))], 1.6e6) == pytest.approx(122.5)
+    # N = 31 at 3.875 GHz, 4 MHz too fast: the preset goes down.
+    assert tencycle.preset(31, [(120, aimed_period(120, ratio=31, centre=3.879e9))], 0.8e6) == pytest.approx(115.0)
+
+
+def test_preset_from_two_aim_runs_takes_the_deck_gain_in_either_order():
+    points = [(120, aimed_period(120, centre=3.991e9, gain=0.7e6)), (133, aimed_period(133, centre=3.991e9, gain=0.7e6))]
+    # 9 MHz short at 120 and 0.7 MHz a code: 12.857 codes up, whatever the fit's gain says.
+    assert tencycle.preset(32, points, 0.8e6) == pytest.approx(120 + 9 / 0.7, abs=1e-6)
+    assert tencycle.preset(32, points[::-1], 1.6e6) == pytest.approx(120 + 9 / 0.7, abs=1e-6)
+
+
+def test_preset_refuses_garbled_aim_runs():
+    good = (120, aimed_period(120))
+    for points in ([], [good, good, good], [good, (121, np.nan)], [good, (121, 16.5e-9)], [good, (120, aimed_period(121))]):
+        with pytest.raises(edges.MeasurementError):
+            tencycle.preset(32, points, 0.8e6)
+    # A deck whose frequency falls as the code rises.
+    with pytest.raises(edges.MeasurementError):
+        tencycle.preset(32, [good, (121, aimed_period(119))], 0.8e6)
+    with pytest.raises(edges.MeasurementError):
+        tencycle.preset(32, [good], -0.8e6)
+
+
 def test_settled_feedback_of_a_steady_square():
     from test_edges import square
     time, fb = square(8.004e-9, 1e-9, 36e-9, step=2e-12)

@@ -11,9 +11,12 @@ from .ngspice import SimulationError, corner, work_folder
 PLANTED = {32: 100e-12, 31: -100e-12}
 STEP = 0.2e-9
 LAST_CYCLES = 100
-# The lock flag can set 4 x 32 cycles after the 64-cycle acquisition; one more window is spare.
-SETTLING_CYCLES = 250
-# The balance is read after the acquisition phase: the last 40 of 110 cycles (acquisition ends at 64).
+# The lock flag can set 4 x 16 cycles after the 256-cycle acquisition, which ends at edge 258; one more
+# window is spare.
+SETTLING_CYCLES = 340
+# The spe bench writes a 64-cycle acquisition and reads the balance of the detector and pump after it,
+# over the last 40 of 110 cycles, before the integral path has taken up the pump's zero-error step.
+SPE_ACQUISITION = 64
 SPE_CYCLES = 110
 SPE_LAST = 40
 TEN_CYCLES = 10
@@ -74,7 +77,7 @@ def report_fit(fit):
 def spe(folder, vdd):
     fit = oscfit.gains(folder, 32, oscfit.vcm_level(folder))
     report_fit(fit)
-    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, start_error=0.05e-9, cycles=SPE_CYCLES)
+    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, start_error=0.05e-9, cycles=SPE_CYCLES, acquisition=SPE_ACQUISITION)
     say("phase_error_ps", settle.balance(errors, SPE_LAST) * 1e12)
     say("phase_spread_ps", float(errors[-SPE_LAST:].std()) * 1e12)
 
@@ -144,8 +147,8 @@ def loop(folder, vdd, name, temp):
         transistors = {ratio: job.result() for ratio, job in ten_cycle.items()}
         propath = propath_job.result()
 
-    print(f"* settling run: the controller in TRACK from preset codes, written through its register port to a "
-          f"{settle.ACQUISITION}-cycle acquisition and {settle.LOCK_WINDOW}-cycle lock windows; "
+    print(f"* settling run: the controller in TRACK from preset codes, with a {settle.ACQUISITION}-cycle acquisition "
+          f"and {settle.LOCK_WINDOW}-cycle lock windows written through its register port; "
           f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}")
     for ratio in (32, 31):
         table, reference, errors = settled[ratio]

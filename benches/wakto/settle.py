@@ -9,9 +9,12 @@ from .ngspice import ROOT, SimulationError, read_table, run_converging
 
 PERIOD = 8e-9
 FINE_NETS = [f"f{bit}" for bit in range(8)] + ["dith"]
-# Written through the register port: x64 acquisition for 64 cycles, lock windows of 32 cycles.
-ACQUISITION = 64
-LOCK_WINDOW = 32
+# The acquisition phase keeps the product's 256 cycles: at slow the pump's zero-error step leaves the
+# integral path about 1.8 codes to move, more than 64 cycles of x64 steps can (doc/notes/loop-lock-slow.md).
+# The lock windows are written through the register port to 16 cycles, so that lock can set 64 cycles
+# after the acquisition phase.
+ACQUISITION = 256
+LOCK_WINDOW = 16
 KI = 3
 # The controller enters TRACK at the reference's second edge; the step comes at the third, the first
 # whose detector pulse the proportional path takes whole.
@@ -44,12 +47,12 @@ def controller_outputs(fine_nets, **others):
     return {**nets, **others}
 
 
-def registers(fit, code, loop_write, extra=0):
+def registers(fit, code, loop_write, extra=0, lock_window=LOCK_WINDOW):
     """Register values from reset (enable, manual, warm, the band and code) and the writes of a run.
 
     extra holds further CTRL bits (pp_off), kept by the CTRL write."""
     ctrl = controller.ENABLE | controller.MANUAL | controller.WARM | (controller.NDIV31 if fit.ratio == 31 else 0) | extra
-    return dict(ctrl=ctrl, coarse=fit.coarse, code=code, write_ctrl=ctrl | controller.lock_window(LOCK_WINDOW), write_loop=loop_write)
+    return dict(ctrl=ctrl, coarse=fit.coarse, code=code, write_ctrl=ctrl | controller.lock_window(lock_window), write_loop=loop_write)
 
 
 def deck(fit, vvp, theta, cycles, start_error, shunt=1e9):
@@ -132,14 +135,14 @@ def balance(errors, last=100):
     return float(np.mean(errors[-last:]))
 
 
-def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None):
+def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None, acquisition=ACQUISITION):
     """Run the settling run started start_error late; returns (table, reference edges, errors).
 
-    The controller is in TRACK from the second reference edge, with the acquisition and lock window
-    written at the first two. Each ngspice run holds slots, a context manager that bounds the runs at
-    once across the bench."""
+    The controller is in TRACK from the second reference edge, with the acquisition phase's length
+    and the lock window written at the first two. Each ngspice run holds slots, a context manager
+    that bounds the runs at once across the bench."""
     slots = slots or contextlib.nullcontext()
-    vvp = controller.compile_controller_cosim(folder / name, **registers(fit, fit.code0, controller.loop_word(KI, ACQUISITION)))
+    vvp = controller.compile_controller_cosim(folder / name, **registers(fit, fit.code0, controller.loop_word(KI, acquisition)))
     theta = -125e6 * 2e-9
     for _ in range(2):
         # The refbuf and buffer delays move the first error: a short run measures it, and theta is

@@ -130,6 +130,29 @@ def varactor_start(table, early=(2e-9, 4e-9), late=(10e-9, 12e-9)):
     return float(rest + first * np.exp((early[0] + early[1]) / 2 / decay))
 
 
+def preset(ratio, points, kf):
+    """The fine code, fraction included, at which the feedback period is the reference's.
+
+    points holds (integer code, measured feedback period) of one or two aim runs. With two codes the
+    gain is their secant, read on the whole deck; with one, kf (Hz a code) from the tank fit."""
+    if not 1 <= len(points) <= 2:
+        raise edges.MeasurementError(f"the preset takes one or two aim runs, not {len(points)}")
+    codes = [float(code) for code, _ in points]
+    frequencies = []
+    for code, period in points:
+        if not np.isfinite(period) or not 0.5 * PERIOD < period < 2 * PERIOD:
+            raise edges.MeasurementError(f"an aim run at code {code} gave a feedback period of {period!r} s")
+        frequencies.append(ratio / period)
+    gain = kf
+    if len(points) == 2:
+        if codes[1] == codes[0]:
+            raise edges.MeasurementError("two aim runs at one code give no gain")
+        gain = (frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
+    if not np.isfinite(gain) or gain <= 0:
+        raise edges.MeasurementError(f"the fine gain of {gain!r} Hz a code does not raise the frequency")
+    return codes[-1] + (ratio / PERIOD - frequencies[-1]) / gain
+
+
 def settled_feedback(table, vdd):
     """Feedback edges after the tank has settled, their mean period and the first reference edge of an aim run."""
     feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
@@ -163,12 +186,22 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
     varactor = varactor_start(kicked)
     table, _ = aim(start, "aim", AIM_STOP, varactor, (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt)))
     first, period_aim, reference_a = settled_feedback(table, vdd)
-    code = start + (ratio / PERIOD - ratio / period_aim) / fit.kf
+    points = [(start, period_aim)]
+    code = preset(ratio, points, fit.kf)
+    # The whole deck runs several MHz from the tank fit at slow and fast, and its fine gain differs from
+    # the fit's by about a tenth: a second aim run at the nearest integer code takes the gain on the
+    # deck itself, so that the preset is read within a fraction of a code.
+    if round(code) != start:
+        table, _ = aim(round(code), "aim2", AIM_STOP, varactor, (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt)))
+        first, period_aim, reference_a = settled_feedback(table, vdd)
+        points.append((round(code), period_aim))
+        code = preset(ratio, points, fit.kf)
     period = PERIOD
     # At the preset the feedback edges come earlier by the share the period shrinks, counted from the start.
     first *= PERIOD / period_aim
     print(f"* ten-cycle aim N = {ratio}: varactor gates from {kicked['v(xtop.xvco.varp)'][0]:.4f} V started at {varactor:.4f} V; "
-          f"fine {start} -> {period_aim * 1e12:.2f} ps; preset {code:.4f} (tank fit {fit.code0:.4f})", flush=True)
+          + "; ".join(f"fine {aimed} -> {measured * 1e12:.2f} ps" for aimed, measured in points)
+          + f"; preset {code:.4f} (tank fit {fit.code0:.4f})", flush=True)
 
     # PLANTED ERROR AND RUN LENGTH
     # The reference meets the feedback until the judged window, whose edges all come planted earlier:
