@@ -149,41 +149,97 @@ def test_propath_fit_refuses_a_wrong_sign_or_garbled_input():
         blocks.fit_propath(planted_with_detector_skew(large=True), path_levels(planted_with_detector_skew(large=True)))
 
 
-def test_cycle_readings_from_detector_shaped_pulses():
-    planted = blocks.cycle_errors((80e-12, -120e-12, 1e-9, -2e-9), 2, 1)
-    up_points, dn_points = blocks.pulse_lines(planted, "1.2")
+def pwl_wave(time, points):
+    pairs = np.array([float(word) for word in points.split()]).reshape(-1, 2)
+    return np.interp(time, pairs[:, 0], pairs[:, 1])
+
+
+def detector_table(planted, skew=0.0, reset=0.25e-9, delay=0.4e-9):
+    """ref from the reference source, fb from feedback_lines, each 30 ps late through its buffer, and
+    up and dn as a tri-state detector makes them: each rises delay after its own input (dn skew later),
+    both fall a reset after the later one. vh steps during phiT and carries an 8 GHz ripple."""
     time = np.arange(0, blocks.FIRST_EDGE + (len(planted) + 3) * blocks.PERIOD, 2e-12)
-
-    def wave(points):
-        pairs = np.array([float(word) for word in points.split()]).reshape(-1, 2)
-        return np.interp(time, pairs[:, 0], pairs[:, 1])
-
+    sources = blocks.FIRST_EDGE + np.arange(len(planted) + 2) * blocks.PERIOD
+    reference = " ".join(f"{start:.5e} 0 {start + 1e-10:.5e} 1.2 {start + 4e-9:.5e} 1.2 {start + 4.1e-9:.5e} 0"
+                         for start in sources)
+    table = {"time": time, "v(ref)": pwl_wave(time - 30e-12, "0 0 " + reference),
+             "v(fb)": pwl_wave(time - 30e-12, blocks.feedback_lines(planted, "1.2"))}
+    up, dn = ["0 0"], ["0 0"]
+    for source, error in zip(sources, [0.0, 0.0] + list(planted)):
+        end = source + max(error, 0.0) + delay + reset
+        for points, start in ((up, source + delay), (dn, source + error + delay + skew)):
+            points.append(f"{start:.5e} 0 {start + 2e-11:.5e} 1.2 {end:.5e} 1.2 {end + 2e-11:.5e} 0")
+    table["v(up)"], table["v(dn)"] = pwl_wave(time, " ".join(up)), pwl_wave(time, " ".join(dn))
     levels = np.arange(len(planted)) * 1e-3
     ripple = 0.04 * np.sin(2 * np.pi * 8e9 * time)
-    table = {"time": time, "v(up)": wave(up_points), "v(dn)": wave(dn_points), "v(vcm)": 0.6 + 0.3 * ripple + time * 1e5}
-    # vh steps to its new level during phiT, 2 ns after each edge, and carries an 8 GHz ripple
+    table["v(vcm)"] = 0.6 + 0.3 * ripple + time * 1e5
     changes = blocks.FIRST_EDGE + (np.arange(len(planted)) + 2) * blocks.PERIOD + 2e-9
     table["v(vh)"] = table["v(vcm)"] + np.concatenate([[0.0], levels])[np.searchsorted(changes, time)] + ripple
+    return time, table, levels
+
+
+def test_cycle_readings_take_the_error_at_the_detector_inputs():
+    planted = blocks.cycle_errors((80e-12, -120e-12, 1e-9, -2e-9), 2, 1)
+    time, table, levels = detector_table(planted)
     errors, read, node = blocks.cycle_readings(table, len(planted), 1.2, 0.6)
+    # fb - ref at vdd/2: positive when the feedback comes late
     assert errors == pytest.approx(planted, abs=1e-13)
+    assert errors[2] > 0 and errors[4] < 0
     reads = blocks.FIRST_EDGE + (np.arange(len(planted)) + 3) * blocks.PERIOD - blocks.READ_AT
     assert node == pytest.approx(reads * 1e5, abs=1e-6)
     assert read == pytest.approx(levels + reads * 1e5, abs=1e-6)
-    table["v(dn)"] = np.zeros_like(time)
-    with pytest.raises(edges.MeasurementError):
-        blocks.cycle_readings(table, len(planted), 1.2, 0.6)
 
 
-def test_pulses_end_together_after_the_lagging_edge():
-    for error in (0.3e-9, -0.3e-9):
-        up, dn = blocks.pulse_lines([error], "1")
-        up_times = [float(word) for word in up.split()[2::2]]
-        dn_times = [float(word) for word in dn.split()[2::2]]
-        reference = blocks.FIRST_EDGE + 2 * blocks.PERIOD
-        assert up_times[0] + blocks.EDGE / 2 == pytest.approx(reference)
-        assert dn_times[0] + blocks.EDGE / 2 == pytest.approx(reference + error)
-        assert up_times[-1] == pytest.approx(dn_times[-1])
-        assert up_times[-1] - blocks.EDGE / 2 == pytest.approx(max(reference, reference + error) + blocks.RESET_DELAY)
+def test_cycle_readings_leave_the_detector_skew_out_of_the_error():
+    # dn 20 ps behind up at every cycle: the pulse widths would read +20 ps, the inputs read the plant
+    planted = blocks.cycle_errors((50e-12, -50e-12), 2, 1)
+    _, table, _ = detector_table(planted, skew=20e-12)
+    errors, _, _ = blocks.cycle_readings(table, len(planted), 1.2, 0.6)
+    assert errors == pytest.approx(planted, abs=1e-13)
+
+
+def test_cycle_readings_refuse_missing_or_garbled_waveforms():
+    planted = blocks.cycle_errors((80e-12, -2e-9), 2, 1)
+    time, table, _ = detector_table(planted)
+    for name in ("v(dn)", "v(fb)"):
+        garbled = dict(table)
+        garbled[name] = np.zeros_like(time)
+        with pytest.raises(edges.MeasurementError):
+            blocks.cycle_readings(garbled, len(planted), 1.2, 0.6)
+    garbled = dict(table)
+    del garbled["v(ref)"]
+    with pytest.raises(KeyError):
+        blocks.cycle_readings(garbled, len(planted), 1.2, 0.6)
+    # a second up pulse in one cycle, as a detector that double-fires would give
+    garbled = dict(table)
+    cycle = blocks.FIRST_EDGE + 3 * blocks.PERIOD
+    garbled["v(up)"] = table["v(up)"] + 1.2 * ((time > cycle + 2e-9) & (time < cycle + 2.3e-9))
+    with pytest.raises(edges.MeasurementError, match="single pulse"):
+        blocks.cycle_readings(garbled, len(planted), 1.2, 0.6)
+    # a run that ends before the last read
+    last_read = blocks.FIRST_EDGE + (len(planted) + 2) * blocks.PERIOD - blocks.READ_AT
+    short = {name: values[time < last_read] for name, values in table.items()}
+    with pytest.raises(edges.MeasurementError, match="ends before"):
+        blocks.cycle_readings(short, len(planted), 1.2, 0.6)
+
+
+def test_feedback_edges_carry_the_planted_error():
+    for error in (0.3e-9, -2e-9):
+        words = [float(word) for word in blocks.feedback_lines([error, 0.0], "1").split()]
+        times, volts = words[0::2], words[1::2]
+        rising = [time for time, low, high in zip(times[1:], volts[1:], volts[2:]) if low == 0 and high == 1]
+        assert len(rising) == 4
+        nominal = blocks.FIRST_EDGE + np.arange(4) * blocks.PERIOD
+        assert rising == pytest.approx(nominal + np.array([0.0, 0.0, error, 0.0]), abs=1e-15)
+        assert all(np.diff(times) >= 0)
+
+
+def test_the_deck_refuses_an_error_past_one_pulse_a_cycle():
+    assert "xpfd ref fb up upb dn dnb vdd 0 pfd" in blocks.propath_body([2e-9, -2e-9], 1.0, "x.txt")
+    with pytest.raises(ValueError, match="one detector pulse"):
+        blocks.propath_body([2.5e-9], 1.0, "x.txt")
+    with pytest.raises(ValueError):
+        blocks.propath_body([0.0], 0.0, "x.txt")
 
 
 # PARAMETERS AND DERIVED FIGURES

@@ -37,8 +37,13 @@ SMALL_FIRST, SMALL_FILL = 16, 2
 LARGE_FIRST, LARGE_FILL = 2, 1
 SMALL_LIMIT = 0.15e-9
 FIRST_EDGE = 0.95e-9
-RESET_DELAY = 0.2e-9
-EDGE = 30e-12
+# The reference source's edges and high time; the feedback source copies them.
+SOURCE_EDGE = 100e-12
+SOURCE_HIGH = 3.9e-9
+# A tri-state detector gives one up and one dn pulse a cycle while |error| stays well inside the
+# period less its reset; 2 ns, a quarter period, keeps each cycle's pulses between its own
+# reading windows (one rise and one fall of each output within half a period of its reference edge).
+MAX_ERROR = 2e-9
 ENABLE_AT = 12e-9
 MAX_STEP = 10e-12
 # vh carries the varactor's ripple at twice the tank frequency: it is read as its mean over two
@@ -180,25 +185,26 @@ def cycle_errors(errors, first, fill):
     return planted + [0.0]
 
 
-def pulse_lines(planted, vdd_name="{vdd}"):
-    """PWL points of up and dn for a tri-state detector: each pulse starts at its own input's edge,
-    and both end together a reset delay after the lagging edge."""
-    up, dn = ["0 0"], ["0 0"]
-    for index, error in enumerate(planted):
-        reference = FIRST_EDGE + (index + 2) * PERIOD
-        feedback = reference + error
-        end = max(reference, feedback) + RESET_DELAY
-        for points, start in ((up, reference), (dn, feedback)):
-            points += [f"{start - EDGE / 2:.5e} 0", f"{start + EDGE / 2:.5e} {vdd_name}",
-                       f"{end - EDGE / 2:.5e} {vdd_name}", f"{end + EDGE / 2:.5e} 0"]
-    return " ".join(up), " ".join(dn)
+def feedback_lines(planted, vdd_name="{vdd}"):
+    """PWL points of the feedback source: the reference source's pulses, each rising edge moved by its
+    cycle's planted error (later = positive, as the loop counts fb - ref). The first two cycles, before
+    the path is enabled, and the last carry no error."""
+    points = ["0 0"]
+    for index, error in enumerate([0.0, 0.0] + list(planted)):
+        start = FIRST_EDGE + index * PERIOD + error
+        fall = start + SOURCE_EDGE + SOURCE_HIGH
+        points += [f"{start:.5e} 0", f"{start + SOURCE_EDGE:.5e} {vdd_name}", f"{fall:.5e} {vdd_name}",
+                   f"{fall + SOURCE_EDGE:.5e} 0"]
+    return " ".join(points)
 
 
 def propath_body(planted, swing, data):
-    """Deck body: reference buffer, bias, detector-shaped pump pulses, propath and the varactor on vh."""
+    """Deck body: reference and feedback buffers, bias, the detector, propath and the varactor on vh."""
     if not 0.1 < swing < 2.0:
         raise ValueError(f"a differential tank swing of {swing} V is not an oscillating tank")
-    up, dn = pulse_lines(planted)
+    if any(abs(error) > MAX_ERROR for error in planted):
+        raise ValueError(f"a planted error beyond {MAX_ERROR * 1e9:g} ns does not give one detector pulse a cycle")
+    fb = feedback_lines(planted)
     stop = FIRST_EDGE + (len(planted) + 2) * PERIOD
     tank_hz = 32 * REFERENCE_HZ
     return f"""
@@ -231,15 +237,22 @@ xl3 rl3 ref vdd 0 sg13g2_inv_2
 xl4 rl4 ref vdd 0 sg13g2_inv_2
 cwref ref 0 30f  $ wire estimate
 
-* DETECTOR OUTPUTS THROUGH KIT CELLS
-vup upsrc 0 pwl({up})
-rup upsrc upin 50
-xup1 upb upin vdd 0 sg13g2_inv_2
-xup2 up upb vdd 0 sg13g2_inv_2
-vdn dnsrc 0 pwl({dn})
-rdn dnsrc dnin 50
-xdn1 dnb dnin vdd 0 sg13g2_inv_2
-xdn2 dn dnb vdd 0 sg13g2_inv_2
+* FEEDBACK: the reference's pulses with each cycle's planted error, through a buffer of its own
+* loaded as ref is; it misses only propath's ref input, so it reaches the detector a little early,
+* which the reading at the detector's inputs takes in.
+vfb fbsrc 0 pwl({fb})
+rfb fbsrc fb_in 50
+cfbpad fb_in 0 5f
+xfbbuf fb_in fb vdd 0 refbuf
+xf1 fl1 fb vdd 0 sg13g2_inv_2
+xf2 fl2 fb vdd 0 sg13g2_inv_2
+xf3 fl3 fb vdd 0 sg13g2_inv_2
+xf4 fl4 fb vdd 0 sg13g2_inv_2
+cwfb fb 0 30f  $ wire estimate
+
+* DETECTOR
+* The pump sees the detector's own pulses: its up-dn skew at zero input error lands in the offset.
+xpfd ref fb up upb dn dnb vdd 0 pfd
 
 * PROPORTIONAL PATH
 xprop up upb dn dnb ref enp vcm vh ibcp vdd 0 propath
@@ -261,37 +274,46 @@ vtankp tankp 0 sin({TANK_CM} {swing / 2:.4f} {tank_hz:.4g})
 vtankn tankn 0 sin({TANK_CM} {-swing / 2:.4f} {tank_hz:.4g})
 
 .tran 5p {stop:.5e} 0 {MAX_STEP:.3g}
-.save v(vh) v(vcm) v(up) v(dn)
+.save v(vh) v(vcm) v(ref) v(fb) v(up) v(dn)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(vh) v(vcm) v(up) v(dn)
+wrdata {data} v(vh) v(vcm) v(ref) v(fb) v(up) v(dn)
 .endc
 """
 
 
 def cycle_readings(table, count, vdd, vcm):
-    """For each pulsed cycle: error from the pulse widths, and the means of vh - vcm and of the vcm
-    node - vcm before the next reference edge, vcm being the bias block's level at rest.
+    """For each pulsed cycle: the error fb - ref at the detector's inputs (rising crossings of vdd/2),
+    and the means of vh - vcm and of the vcm node - vcm before the next reference edge, vcm being the
+    bias block's level at rest. Each cycle must give one up and one dn pulse.
 
-    vh is read from that fixed level, as the oscillator sees it: the vcm node takes part of each
-    reset's charge and returns it over several cycles, which adds to the hold node's memory."""
+    The error is read at the detector's inputs, as the loop counts it, so that the detector's own up-dn
+    skew lands in the zero-error step. vh is read from the fixed level, as the oscillator sees it: the
+    vcm node takes part of each reset's charge and returns it over several cycles, which adds to the
+    hold node's memory."""
     time = table["time"]
+    reference_edges = edges.crossings(time, table["v(ref)"], vdd / 2)
+    feedback_edges = edges.crossings(time, table["v(fb)"], vdd / 2)
     pulses = {name: (edges.crossings(time, table[name], vdd / 2), edges.crossings(time, table[name], vdd / 2, rising=False))
               for name in ("v(up)", "v(dn)")}
     errors, levels, nodes = [], [], []
     for index in range(count):
-        reference = FIRST_EDGE + (index + 2) * PERIOD
-        widths = []
+        source = FIRST_EDGE + (index + 2) * PERIOD
+        low, high = source - PERIOD / 2, source + PERIOD / 2
+        reference = reference_edges[(reference_edges > low) & (reference_edges < high)]
+        feedback = feedback_edges[(feedback_edges > low) & (feedback_edges < high)]
+        if len(reference) != 1 or len(feedback) != 1:
+            raise edges.MeasurementError(f"ref and fb have {len(reference)} and {len(feedback)} rising edges in the cycle "
+                                         f"of the edge at {source * 1e9:.2f} ns, not one each")
         for name, (rising, falling) in pulses.items():
-            rise = rising[(rising > reference - 3e-9) & (rising < reference + 3e-9)]
-            fall = falling[(falling > reference - 3e-9) & (falling < reference + 3.5e-9)]
+            rise = rising[(rising > low) & (rising < high)]
+            fall = falling[(falling > low) & (falling < high)]
             if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
-                raise edges.MeasurementError(f"{name} has no single pulse in the cycle of the edge at {reference * 1e9:.2f} ns")
-            widths.append(fall[0] - rise[0])
-        errors.append(widths[0] - widths[1])
-        read = reference + PERIOD - READ_AT
+                raise edges.MeasurementError(f"{name} has no single pulse in the cycle of the edge at {source * 1e9:.2f} ns")
+        errors.append(feedback[0] - reference[0])
+        read = source + PERIOD - READ_AT
         window = np.linspace(read - READ_WINDOW / 2, read + READ_WINDOW / 2, 200, endpoint=False)
         if window[-1] > time[-1]:
             raise edges.MeasurementError(f"the run ends before the read at {read * 1e9:.2f} ns")
