@@ -64,10 +64,12 @@ vh = vcm. A least-squares fit of 1/f^2 = osc_a + osc_b*coarse + osc_c*fine, weig
 residuals are frequency errors, gives the three terms; a residual above 5 MHz stops the measurement.
 kvp and kvp2 come from vh = vcm +-0.1 V at band 16, fine 128.
 
-The proportional path runs with the reference buffer, the bias block, propath and the vco level's
-varactor network, driven by sine sources at the measured tank swing. Pulses shaped as the tri-state
-detector makes them come in every cycle. vh is read as its mean over two tank periods before each
-edge, from the bias level. A fit of vh[n] - vcm = pole*(vh[n-1] - vcm) + offset + slope*e over
+The proportional path runs with the reference buffer, a second buffer for the feedback loaded as ref
+is, the detector (pfd) between them, the bias block, propath and the vco level's varactor network,
+driven by sine sources at the measured tank swing. The detector pulses in every cycle; each planted
+error sits on the feedback's edges and is read as fb - ref at the detector's inputs, so the
+detector's own up-dn skew lands in pp_offset. vh is read as its mean over two tank periods before
+each edge, from the bias level. A fit of vh[n] - vcm = pole*(vh[n-1] - vcm) + offset + slope*e over
 +-50 and +-100 ps errors gives pp_pole, pp_offset, pp_step_pos and pp_step_neg. A second deck at
 +-0.3, +-1, +-1.5 and +-2 ns gives each sign's clip (largest step over its slope), and pp_clip is
 the smaller of the two. bb_offset is 0: the spe bench judges the balance point.
@@ -161,6 +163,8 @@ rule (doc/notes/model-ramp-slip.md, doc/notes/rtl-slip-rule.md).
 ## Not done
 
 - The jitter estimate (model.jitter_ps) is not part of this bench.
-- The proportional path's zero-error step comes from a stand-in detector in the block deck
-  (doc/notes/blocks-offset.md), which is why the loop bench's comparison with the settling run
-  misses; the deck is to drive the pump from the real pfd.
+- The results above come from block decks that drove the pump through a stand-in detector
+  (pp_offset +8.9 mV at tt, 27 C). The deck now drives it from the pfd (-1.16 mV; model runs of
+  b2aaa1c at tt, slow and fast in doc/notes/blocks-offset.md, every row met, peaking at fast,
+  N = 32, 1 ps up to 1.33 dB); the loop bench's comparison with the settling run is still to be run
+  on it.
