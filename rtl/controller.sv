@@ -69,6 +69,7 @@ module controller #(
   logic        calfail_found;
   logic [8:0]  acq_cycles;
   logic        acq;
+  logic        acq_end;
 
   logic        count_restart;
   logic        count_done;
@@ -251,7 +252,9 @@ module controller #(
   // FINE_SET or FRAC_SET in manual tracking reloads it.
   assign manual_word = {fine_set, frac_set, 5'd0};
   assign acq_cycles  = 9'd256 >> {acq_select, 1'b0};
-  assign acq         = (state == TRACK) && (state_cycles < acq_cycles);
+  // x64 for the first three quarters of the acquisition phase, x8 for its last quarter.
+  assign acq         = (state == TRACK) && (state_cycles < (acq_cycles - (acq_cycles >> 2)));
+  assign acq_end     = (state == TRACK) && !acq && (state_cycles < acq_cycles);
   assign integrate   = (state == TRACK);
 
   always_comb begin
@@ -273,6 +276,7 @@ module controller #(
     .early      (early),
     .run        (integrate),
     .acq        (acq),
+    .acq_end    (acq_end),
     .ki         (ki),
     .load       (load),
     .preset     (preset),
@@ -289,7 +293,7 @@ module controller #(
   ) u_lock_detector (
     .clk           (clk),
     .rst_n         (rst_n),
-    .run           ((state == TRACK) && !acq),
+    .run           ((state == TRACK) && !acq && !acq_end),
     .lock_win      (lock_win),
     .sign_early    (sign_early),
     .sign_valid    (sign_valid),

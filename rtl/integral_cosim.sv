@@ -14,6 +14,7 @@ module integral_cosim #(
   logic        rst_n;
   logic        early;
   logic        acq;
+  logic        acq_end;
   logic [15:0] cycles;
   logic [7:0]  fine_int;
   logic        dith;
@@ -26,7 +27,8 @@ module integral_cosim #(
     if (!rst_n)                  cycles <= 16'd0;
     else if (cycles != 16'hffff) cycles <= cycles + 16'd1;
 
-  assign acq = (cycles < ACQ_CYCLES);
+  assign acq     = (cycles < ACQ_CYCLES - ACQ_CYCLES / 4);
+  assign acq_end = !acq && (cycles < ACQ_CYCLES);
 
   integral_path #(
     .RESET_ACC (PRESET)
@@ -36,6 +38,7 @@ module integral_cosim #(
     .early    (early),
     .run      (1'b1),
     .acq      (acq),
+    .acq_end  (acq_end),
     .ki       (KI[5:0]),
     .load     (1'b0),
     .preset   (PRESET),

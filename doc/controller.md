@@ -68,7 +68,7 @@ bit, and writes to COARSE and FINE, are ignored. CTRL bit 7 and STATUS bits 3 an
 | | | 4 warm | rw | skip BIAS_WAIT and VCO_START (bias and oscillator already settled) | 0 |
 | | | 6:5 lock_win | rw | lock-detector window: 32 >> lock_win cycles | 0 (32 cycles) |
 | 1 | LOOP | 5:0 ki | rw | integral gain in accumulator LSB a cycle | 3 |
-| | | 7:6 acq | rw | length of the x64 acquisition phase: 256 >> (2 acq) cycles (256, 64, 16, 4) | 0 (256 cycles) |
+| | | 7:6 acq | rw | length of the acquisition phase (x64, then x8 for its last quarter): 256 >> (2 acq) cycles (256, 64, 16, 4) | 0 (256 cycles) |
 | 2 | COARSE_SET | 4:0 | rw | coarse band in manual mode | 16 |
 | 3 | FINE_SET | 7:0 | rw | fine code in manual mode | 128 |
 | 4 | STATUS | 0 locked | r | lock detector set | |
@@ -104,7 +104,8 @@ sequencer, because the release of rst_n is asynchronous to clk.
 - Calibration fails when the target lies above the highest band with fine at 255 or below the
   lowest band with fine at 0. STATUS.calfail is set and the controller waits in FAIL until
   enable is cleared.
-- TRACK raises pp_en, runs the integral path with KI x64 for the acquisition phase and KI after.
+- TRACK raises pp_en, runs the integral path with KI x64 for the first three quarters of the
+  acquisition phase, KI x8 for its last quarter and KI after.
 - A change of ndiv31 in CTRL returns the controller to BAND_SEARCH, in either direction. The
   two targets are 125 MHz apart, far beyond the proportional path's reach of about 30 MHz, and
   the bang-bang samples carry no frequency information once the phase slips.
@@ -163,7 +164,11 @@ BAND_SEARCH. Setting manual in either search goes to TRACK with the manual codes
 ## Tracking
 
 The acquisition phase runs for 256 >> (2 acq) rising edges from the edge that enters TRACK, with
-the accumulator step at 64 KI, and the step is KI after it. The lock detector and the loss-of-lock
+the accumulator step at 64 KI for its first three quarters and 8 KI for its last quarter, and the
+step is KI after it. The x8 quarter shrinks the x64 limit cycle (about 0.1 code) before the x1
+step takes over: in the loop bench's settling run at slow the x1 step alone needed about 270
+cycles of one bang-bang sign to work it off, and no lock window held both signs
+(doc/notes/loop-lock-slow.md). The lock detector and the loss-of-lock
 checks start when the acquisition phase ends and stop when TRACK is left.
 
 ## Lock and loss of lock

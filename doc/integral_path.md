@@ -16,6 +16,7 @@ clock.
 | early | in | 1 | bang-bang flop output, 1 = feedback leads (oscillator fast) |
 | run | in | 1 | 1 = integrate, 0 = hold |
 | acq | in | 1 | 1 = acquisition gain, KI x64 |
+| acq_end | in | 1 | 1 = the acquisition's last quarter, KI x8 (acq rules over it) |
 | ki | in | 6 | KI in accumulator LSB, 1..63 |
 | load | in | 1 | 1 = load `preset` on the next rising edge (over `run`) |
 | preset | in | 21 | load value |
@@ -66,7 +67,7 @@ parameters set the rest:
 | parameter | default | function |
 |---|---|---|
 | KI | 1 | KI in LSB |
-| ACQ_CYCLES | 256 | rising edges after reset with the x64 gain, the held ones included |
+| ACQ_CYCLES | 256 | rising edges after reset with the acquisition gain, the held ones included: x64 for three quarters, x8 for the last |
 | PRESET | 21'h100000 | accumulator after reset (fine code 128) |
 
 `run` is tied high and `load` low; the accumulator starts at `PRESET` through `RESET_ACC`, so the
@@ -77,7 +78,7 @@ fine code never passes through 0 after reset. The ngspice side is described in
 
 `make -C rtl test` runs `rtl/tb/integral_path_tb.sv` in Icarus (iverilog -g2012). It checks reset
 values and unknowns, the hold until the first captured sign, load, the sign in both directions,
-the x1 and x64 steps (exactly 64 times apart), saturation and hold at both ends, `run = 0`, the
+the x1, x8 and x64 steps (exactly 8 and 64 times apart, x64 over x8), saturation and hold at both ends, `run = 0`, the
 dither count over 8192 cycles for the fractions 1234 and 6977, and the capture edge. Its last
 line reads `N passed, M failed`, and it exits non-zero on a failure. `make -C rtl cosim` runs
 `tests/test_cosim.py`, which compiles the wrapper and runs the d_cosim deck between kit cells.

@@ -28,3 +28,18 @@ pump's balance before the integral path has taken up the step.
 
 The zero-error step itself is the pump's, and stays: it is within the static-phase-error row
 (spe +9.7 ps at slow in the CI run of ddfacf5) and the integral path takes it up.
+
+## Second run: the x64 limit cycle
+The loop bench at slow with the 256-cycle acquisition and 16-cycle windows (`signoff sim
+signoff/wakto.toml loop --corner slow`, schematic, 2026-12-22 13:33 to 14:06, commit a188c3b) still
+printed "locked never" at both ratios, with residual 4.8 / 3.4 ps and balance +3.2 / +1.3 ps
+(N = 32 / 31). The error now crossed zero during acquisition, and the sign toggled in runs of 5 to 20
+cycles; after the acquisition phase the sign stayed one way for 30 to 60 cycles (at N = 31 all of
+cycles 256 to 288 late, error +1.7 to +4.8 ps). The x64 step (0.023 codes) leaves the code up to about
+0.1 code from its rest when the gain drops, a static error of 2 to 4 ps behind the proportional
+path, and the x1 step (0.00037 codes) needs some 270 cycles to take it up. In a noise-free run no
+16-cycle window holds both signs until then.
+
+Fix: a gear shift in the controller. The acquisition phase runs x64 for its first three quarters
+and x8 for its last quarter (rtl/controller.sv, rtl/integral_path.sv): the x8 limit cycle is about
+0.01 code, which the x1 step takes up in about 30 cycles.
