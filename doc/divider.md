@@ -108,7 +108,11 @@ slow process there keeps the slow corner's resistors and capacitors):
 | ff, 125 C, 1.14 V | 4.5 | 0 / 0 | 48.40..50.01 | 0.477 | 1.89..1.92 |
 
 Cold, the slow process counts right at 4.5 GHz, so the top-end limit of the slow corner comes
-with heat; the bottom-end fault at 3.6 GHz appears cold as well, so it follows the slow process.
+with heat. The "no fb" of N = 31 at 3.6 GHz cold is not a miscount but the bench's 56 ns window: a
+copy of that deck (schematic, 2026-12-22) counted 31 input cycles in every fb period, but its
+first fb edge after 14 ns came at 22.37 ns, too late for five rising edges before 56 ns
+(notes/divider-range.md, attempt 3). Cold, the slow process therefore counts right at 3.6 GHz as
+well, and both faults of the slow corner come with heat.
 
 ![divider at the slow corner, 4.3 GHz](plots/divider_slow_4g3.png)
 
@@ -167,8 +171,18 @@ adopted; the cells above are unchanged), three decks at a time:
 (ratio_error, N = 32 / N = 31.) The last trial counts right everywhere but at the fast corner at
 3.6 GHz, where the N = 32 divider gave no fb edge in the bench (a 40 ns hand-run copy counted 32);
 duty 48.4..50.0 %, power 1.42..1.63 mW at slow, 1.68..2.07 at tt and 1.98..2.46 at fast, about
-0.1 mW above the cells in use. Both divider faults at the slow corner stay open until the fast
-corner's fault is explained.
+0.1 mW above the cells in use.
+
+A third attempt rebuilt that trial (schematic, 2026-12-22, commit b749983, not adopted; the
+cells above are unchanged) and ran the list again with `-j 2` at each corner: the same results,
+ratio_error 0 / 0 everywhere but "no fb" for N = 32 at fast, 3.6 GHz. That fault is the bench's
+window, not a miscount: the bench needs five rising fb edges between 14 ns and its stop at
+56 ns, which holds for every power-up phase only where the fb period is 8.4 ns or less (N = 32
+from 3.81 GHz, N = 31 from 3.69 GHz). A copy of the deck counted 32 in every period, with its
+first edge after 14 ns at 21.78 ns against a bound of 20.44 ns, and run to 60 ns it gave 0 / 0.
+The cells in use pass there by their power-up phase alone (first edge at 16.51 ns). The trial
+waits for a bench stop of at least 58.4 ns; both divider faults at the slow corner stay open
+until then (notes/divider-range.md, attempt 3).
 
 ## Not run
 

@@ -117,3 +117,76 @@ depends on the start-up or the time step and its cause was not found. Power rose
 slow and tt (1.31..1.47 mW at slow before). The cells were left as they were; the candidate
 needs the fast corner's start-up at 3.6 GHz explained (the register has no reset and its mcb
 floats while its clock is low) before it can be adopted.
+
+## Attempt 3: the same candidate, and why the fast corner gave no fb
+
+The candidate above was rebuilt as commit b749983 (tspc23 only, 15 MOS devices more; the sizes
+after the first clock inverter were not recorded before and were chosen anew): o2 drives
+a 0.5 um / 1.5 um inverter (high trip point), then 0.5 / 1, 0.5 / 1 and 1 / 2 um inverters to
+the register clock rck; a TSPC register (stage 1: 1 um p, 1 um p, 0.6 um n; stage 2: 0.8 um p,
+1.2 um n stack; stage 3: 1.5 um p, 1.2 um n stack) samples mc at the rise of rck and its third
+stage is mcb, which drives the 2 um p and 1.5 um n of flop 1's mc branch. Input stage, counter
+and counter clock chain unchanged. Runs (schematic, 2026-12-22, cells as b749983, two decks at
+a time; 3.9, 4.1 and 4.4 minutes):
+
+    signoff sim signoff/wakto.toml divider -j 2 --corner slow --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+    signoff sim signoff/wakto.toml divider -j 2 --corner tt --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+    signoff sim signoff/wakto.toml divider -j 2 --corner fast --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+
+| corner | 3.6 | 3.7 | 3.8 | 4.0 | 4.3 | 4.5 GHz | duty (%) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| slow | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.39..50.03 | 1.43..1.65 |
+| tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.42..50.03 | 1.69..2.09 |
+| fast | no fb / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.41..50.02 | 1.99..2.47 |
+
+(ratio_error, N = 32 / N = 31; duty is 50.0 % for N = 32 and 48.4 % for N = 31 wherever fb
+was found; power of one divider over the list; the cells in use draw 0.1 to 0.15 mW less.)
+These agree with the earlier runs of the candidate within 0.02 mW, fault included.
+
+### Cause of the "no fb" at the fast corner: the bench's window, not the divider
+
+A copy of the bench's fast 3.6 GHz deck that writes the waveforms (schematic, 2026-12-22, ff,
+1.26 V, -40 C, 56 ns) counts right from the first whole fb period for both dividers: rising fb edges
+of N = 32 at 4.01, 12.89, 21.78, 30.67, 39.56 and 48.45 ns, 32.00 input cycles apart each, and
+N = 31 31.00 cycles apart. The bench measures four periods from the first five rising edges
+after 14 ns, all before its stop at 56 ns, so it finds them only where the first edge after
+14 ns falls before 56 ns - 4 Tfb. Here that edge came at 21.78 ns against a bound of 20.44 ns;
+the fifth edge fell at 57.34 ns. The same deck run to 60 ns gives ratio_error 0 / 0, duty
+50.02 / 48.41 % and 1.99 / 2.02 mW. The mc register was not in an undefined state: mcb stood
+at 1.23 V or more when high and at -0.09 V or less when low before every edge of flop 1 that
+reads it.
+
+The phase of fb against the supply ramp comes from the power-up state of the unreset flops, so
+any divider lands at some point of its period. The window holds every phase only where
+14 ns + 5 Tfb <= 56 ns, that is Tfb <= 8.4 ns: N = 32 from 3.81 GHz and N = 31 from 3.69 GHz.
+At 3.6 GHz (both settings), at 3.7 GHz for N = 32 and barely at 3.8 GHz for N = 32, a right
+count can read as "no fb". Two more copies of the deck (schematic, 2026-12-22) with the cells
+in use show the same:
+
+- fast, 3.6 GHz: the cells in use came up with their first edge after 14 ns at 16.51 ns, so the
+  bench found five edges; the candidate merely came up 5.3 ns later in its period.
+- ss, 1.14 V, -40 C, 3.6 GHz (the "no fb" of N = 31 among the crossings in divider.md): N = 31
+  counted 31.00 input cycles in every period from 5.15 ns; its first edge after 14 ns came at
+  22.37 ns against a bound of 21.56 ns. That entry is this window, not a miscount.
+
+The bench needs a stop of at least 14 ns + 5 x 8.89 ns = 58.4 ns (60 ns leaves margin) before
+the candidate can be judged at 3.6 GHz. The bench is not the divider's cell, so the candidate
+was not adopted and the cells are back as they were (commit a86d41a).
+
+### Margins of the candidate at the slow corner, 4.5 GHz
+
+A copy of the bench's slow 4.5 GHz deck with the waveforms (schematic, 2026-12-22): o2's rise
+reaches rck 189 ps later (97 ps at fast, 3.6 GHz), nearly an input period (222 ps), so rck
+rises just after o2 falls again and mcb changes while Q2 is high, 58 ps (falling) to 112 ps
+(rising) after rck. Each edge of the counter's mc comes at least 177 ps before the next rck
+rise, and mcb's last edge comes at least 86 ps before the edge of flop 1 that uses it. The weak
+point is the register's own clock-edge glitch: with mc low, stage 3 conducts through its
+clocked n stack until br falls, and mcb (held at 1.14 V) dips to 0.67..0.69 V at every rck
+rise, inside the Q2-high window where flop 1 reads it; the count held. A second hand run
+with stage 2's n stack at 2 um and stage 3's at 0.8 um held the dip at 0.91 V but moved mcb's
+last edge to 64 ps before flop 1's edge; it counted 32 / 31 at slow 4.5 GHz and fast 3.6 GHz
+(60 ns), and was not run through signoff. At fast, 3.6 GHz, the glitch (to 0.75 V of 1.26 V)
+falls while Q2 is low, where flop 1 does not read mcb.
+
+Open: the bench's stop time; then the candidate (b749983, or with the sizes of the second hand
+run) through the same three commands.
