@@ -111,8 +111,8 @@ Cold, the slow process counts right at 4.5 GHz, so the top-end limit of the slow
 with heat. The "no fb" of N = 31 at 3.6 GHz cold is not a miscount but the bench's 56 ns window: a
 copy of that deck (schematic, 2026-12-22) counted 31 input cycles in every fb period, but its
 first fb edge after 14 ns came at 22.37 ns, too late for five rising edges before 56 ns
-(notes/divider-range.md, attempt 3). Cold, the slow process therefore counts right at 3.6 GHz as
-well, and both faults of the slow corner come with heat.
+(notes/divider-range.md, attempt 3). In these runs the cold slow process counts right at 3.6 GHz
+as well, so both faults of the slow corner come with heat.
 
 ![divider at the slow corner, 4.3 GHz](plots/divider_slow_4g3.png)
 
@@ -180,7 +180,8 @@ window, not a miscount: the bench needs five rising fb edges between 14 ns and i
 56 ns, which holds for every power-up phase only where the fb period is 8.4 ns or less (N = 32
 from 3.81 GHz, N = 31 from 3.69 GHz). A copy of the deck counted 32 in every period, with its
 first edge after 14 ns at 21.78 ns against a bound of 20.44 ns, and run to 60 ns it gave 0 / 0.
-The cells in use pass there by their power-up phase alone (first edge at 16.51 ns). The trial
+The cells in use count right there too and fit the window by their power-up phase (first
+edge at 16.51 ns). The trial
 waits for a bench stop of at least 58.4 ns; both divider faults at the slow corner stay open
 until then (notes/divider-range.md, attempt 3).
 

@@ -182,11 +182,24 @@ rises just after o2 falls again and mcb changes while Q2 is high, 58 ps (falling
 rise, and mcb's last edge comes at least 86 ps before the edge of flop 1 that uses it. The weak
 point is the register's own clock-edge glitch: with mc low, stage 3 conducts through its
 clocked n stack until br falls, and mcb (held at 1.14 V) dips to 0.67..0.69 V at every rck
-rise, inside the Q2-high window where flop 1 reads it; the count held. A second hand run
-with stage 2's n stack at 2 um and stage 3's at 0.8 um held the dip at 0.91 V but moved mcb's
-last edge to 64 ps before flop 1's edge; it counted 32 / 31 at slow 4.5 GHz and fast 3.6 GHz
-(60 ns), and was not run through signoff. At fast, 3.6 GHz, the glitch (to 0.75 V of 1.26 V)
-falls while Q2 is low, where flop 1 does not read mcb.
+rise, inside the Q2-high window where flop 1 reads it; the count held. At fast, 3.6 GHz, the glitch (to 0.75 V of
+1.26 V) falls while Q2 is low, where flop 1 does not read mcb. A second hand run
+with stage 2's n stack at 2 um and stage 3's at 0.8 um ("b falls before mcb dips far", as in
+the counter's flops) held the dip at 0.91 V but moved mcb's last edge to 64 ps before flop 1's
+edge, and shortened fb's high time by 7 ps at every period; it counted 32 / 31 at slow 4.5 GHz
+and at fast 3.6 GHz (60 ns). The same three signoff commands with these sizes (schematic,
+2026-12-22, the b749983 cells with the four widths changed, not committed; 3.9, 4.1 and
+4.4 minutes):
 
-Open: the bench's stop time; then the candidate (b749983, or with the sizes of the second hand
-run) through the same three commands.
+| corner | 3.6 | 3.7 | 3.8 | 4.0 | 4.3 | 4.5 GHz | duty (%) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| slow | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.29..50.03 | 1.43..1.62 |
+| tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.42..50.03 | 1.69..2.09 |
+| fast | no fb / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.41..50.02 | 1.99..2.47 |
+
+The fast 3.6 GHz deck came up in the same phase as with the first sizes (first fb edge after
+14 ns at 21.78 ns), so the window gives "no fb" again.
+
+Open: the bench's stop time; then the candidate (b749983, or with the sizes of the second run)
+through the same three commands. Of the two, the second keeps mcb further from flop 1's trip
+points while flop 1 reads it, at 22 ps less lead of mcb's edge at the slow corner's top.
