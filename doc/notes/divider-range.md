@@ -182,9 +182,9 @@ rises just after o2 falls again and mcb changes while Q2 is high, 58 ps (falling
 rise, and mcb's last edge comes at least 86 ps before the edge of flop 1 that uses it. The weak
 point is the register's own clock-edge glitch: with mc low, stage 3 conducts through its
 clocked n stack until br falls, and mcb (held at 1.14 V) dips to 0.67..0.69 V at every rck
-rise, inside the Q2-high window where flop 1 reads it; the count held. At fast, 3.6 GHz, the glitch (to 0.75 V of
-1.26 V) falls while Q2 is low, where flop 1 does not read mcb. A second hand run
-with stage 2's n stack at 2 um and stage 3's at 0.8 um ("b falls before mcb dips far", as in
+rise, inside the Q2-high window where flop 1 reads it; the count held. At fast, 3.6 GHz, the
+glitch (to 0.75 V of 1.26 V) falls while Q2 is low, where flop 1 does not read mcb. A second
+hand run with stage 2's n stack at 2 um and stage 3's at 0.8 um ("b falls before mcb dips far", as in
 the counter's flops) held the dip at 0.91 V but moved mcb's last edge to 64 ps before flop 1's
 edge, and shortened fb's high time by 7 ps at every period; it counted 32 / 31 at slow 4.5 GHz
 and at fast 3.6 GHz (60 ns). The same three signoff commands with these sizes (schematic,
