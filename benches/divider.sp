@@ -42,12 +42,16 @@ XL31A pd31 fb31 vddt 0 sg13g2_inv_2
 XL31B bb31 fb31 vddt 0 sg13g2_inv_2
 CL31 fb31 0 10f
 
-.tran 4p 56n
+.tran 4p 60n
+* fb's phase at power-up is arbitrary (unreset flops), so the first fb rise after 14 ns can come
+* up to one fb period late: five rising edges after 14 ns need 14 + 5 x 8.9 ns = 58.4 ns at
+* N = 32, 3.6 GHz. The supply current is still read from 14 ns to 56 ns.
 
 * MEASUREMENTS
 * Edges are found by vector arithmetic on the waveforms, not by .meas: a divider that stops
 * toggling gives edge times of 1 s or 0 s, which fail the rows, and no measure can fail.
-* Start-up (bias of the input stage, counter ring) is over by 14 ns; four fb periods follow.
+* Start-up (bias of the input stage, counter ring) is over by 14 ns; four fb periods follow,
+* from the first fb rise after 14 ns.
 * The fb edge delay is traced back stage by stage (counter clock, prescaler output, prescaler
 * clock, the three differential input stages) to the tank zero crossing that started it. Each
 * window is longer than its stage's delay and shorter than the period of that node.
