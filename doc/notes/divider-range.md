@@ -200,6 +200,38 @@ and at fast 3.6 GHz (60 ns). The same three signoff commands with these sizes (s
 The fast 3.6 GHz deck came up in the same phase as with the first sizes (first fb edge after
 14 ns at 21.78 ns), so the window gives "no fb" again.
 
-Open: the bench's stop time; then the candidate (b749983, or with the sizes of the second run)
-through the same three commands. Of the two, the second keeps mcb further from flop 1's trip
-points while flop 1 reads it, at 22 ps less lead of mcb's edge at the slow corner's top.
+Of the two, the second keeps mcb further from flop 1's trip points while flop 1 reads it, at
+22 ps less lead of mcb's edge at the slow corner's top.
+
+### Outcome: the bench runs to 60 ns, the candidate with the second sizes is adopted
+
+Fix of the bench (commit 115e45e): benches/divider.sp stops at 60 ns, 1.6 ns above the 58.4 ns
+that five fb rises after 14 ns need at N = 32 and 3.6 GHz for any power-up phase. The
+measurement is unchanged (four periods from the first five rises after 14 ns, supply current from
+14 ns to 56 ns), and so are the figures it prints and their names.
+
+Fix of the cells (commit 8d93cee): tspc23 as in b749983, with stage 2's n stack at 2 um and
+stage 3's at 0.8 um, the second sizes above, which hold mcb's clock-edge dip at 0.91 V of 1.14 V
+at the slow corner against 0.67 V; 61 MOS devices, input stage, counter and counter clock chain
+unchanged. Runs (schematic, 2026-12-22, commit 8d93cee, two decks at a time; 4.2, 4.5 and
+4.9 minutes):
+
+    signoff sim signoff/wakto.toml divider -j 2 --corner slow --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+    signoff sim signoff/wakto.toml divider -j 2 --corner tt --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+    signoff sim signoff/wakto.toml divider -j 2 --corner fast --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
+
+| corner | 3.6 | 3.7 | 3.8 | 4.0 | 4.3 | 4.5 GHz | duty (%) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| slow | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.29..50.03 | 1.43..1.62 |
+| tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.42..50.03 | 1.69..2.09 |
+| fast | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.41..50.02 | 1.99..2.47 |
+
+(ratio_error, N = 32 / N = 31; duty over both dividers and the list, power of one divider over
+the list.) Rows divider_ratio, divider_range and feedback_duty are met at all three corners; the
+largest power of one divider, 2.47 mW at fast and 4.5 GHz, is within the plan's 2 mW for the
+prescaler and 1 mW for the counter taken together (the split between the two cells was not
+measured in these runs). At fast and 3.6 GHz, the former "no fb", the dividers give 0 / 0, duty 50.02 / 48.41 %
+and 1.99 / 2.02 mW, as the 60 ns hand run did. The mc register costs 0.1 to 0.15 mW a divider.
+
+Not run with these cells: the crossings (ss at -40 C, ff at 125 C and 1.14 V), the tank bench
+(the input stage, the tank's load, is unchanged) and the loop benches.
