@@ -100,9 +100,13 @@ Run commands, from the project root:
 | tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | fast | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 
-(ratio_error, N = 32 / N = 31.) The crossings below and the tables of the next section were run
-with the cells before the mc register (or with trial cells, where marked) and with the bench's
-earlier 56 ns stop; they have not been run again with these cells.
+(ratio_error, N = 32 / N = 31.) The crossings at 3.6 and 4.5 GHz with these cells (schematic,
+2026-12-22, commit 8d93cee), `signoff sim signoff/wakto.toml divider -j 2 --corner slow --at
+temp=-40 --at fin=3.6e9,4.5e9` and `... --corner fast --at temp=125 --at vdd=1.14 --at
+fin=3.6e9,4.5e9`, gave 0 / 0 at both frequencies, duty 48.40..50.04 % and 1.41..1.62 mW (ss,
+-40 C) and 1.67..2.04 mW (ff, 125 C, 1.14 V). The other crossings below and the tables of the
+next section were run with the cells before the mc register (or with trial cells, where marked)
+and with the bench's earlier 56 ns stop; they have not been run again with these cells.
 
 The crossings were run once each at the first cut: slow process at -40 C (`--corner slow --at
 temp=-40`) gave ratio_error 0 / 0, duty 50.03 / 48.42 % and an fb delay of 0.688 ns; fast process

@@ -233,5 +233,16 @@ prescaler and 1 mW for the counter taken together (the split between the two cel
 measured in these runs). At fast and 3.6 GHz, the former "no fb", the dividers give 0 / 0, duty 50.02 / 48.41 %
 and 1.99 / 2.02 mW, as the 60 ns hand run did. The mc register costs 0.1 to 0.15 mW a divider.
 
-Not run with these cells: the crossings (ss at -40 C, ff at 125 C and 1.14 V), the tank bench
-(the input stage, the tank's load, is unchanged) and the loop benches.
+The crossings at both ends of the list (schematic, 2026-12-22, commit 8d93cee; 1.5 minutes each):
+
+    signoff sim signoff/wakto.toml divider -j 2 --corner slow --at temp=-40 --at fin=3.6e9,4.5e9
+    signoff sim signoff/wakto.toml divider -j 2 --corner fast --at temp=125 --at vdd=1.14 --at fin=3.6e9,4.5e9
+
+| crossing | 3.6 GHz | 4.5 GHz | duty (%) | power (mW) |
+|---|---|---|---|---|
+| ss, -40 C, 1.14 V | 0 / 0 | 0 / 0 | 48.43..50.04 | 1.41..1.62 |
+| ff, 125 C, 1.14 V | 0 / 0 | 0 / 0 | 48.40..50.01 | 1.67..2.04 |
+
+The cold "no fb" of N = 31 at 3.6 GHz is gone with the 60 ns stop. Not run with these cells: the
+crossings at 3.7 to 4.3 GHz, the tank bench (the input stage, the tank's load, is unchanged)
+and the loop benches.
