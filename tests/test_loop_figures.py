@@ -269,3 +269,19 @@ def test_varactor_start_needs_both_windows():
     del table["v(xtop.xvco.varp)"]
     with pytest.raises(KeyError):
         tencycle.varactor_start(table)
+
+
+def test_rest_code_makes_up_the_hold_node_rest():
+    # -4.5 mV a cycle with a pole of 0.55 rests vh 10 mV low: 1.2 MHz at 120 MHz/V, 1.5 codes at 0.8 MHz.
+    assert settle.rest_code(127.0, 0.8e6, 120e6, -4.5e-3, 0.55) == pytest.approx(128.5)
+    # The opposite step, and twice the gain, each move the code the other way or twice as far.
+    assert settle.rest_code(127.0, 0.8e6, 120e6, 4.5e-3, 0.55) == pytest.approx(125.5)
+    assert settle.rest_code(127.0, 0.4e6, 120e6, -4.5e-3, 0.55) == pytest.approx(130.0)
+    assert settle.rest_code(127.0, 0.8e6, 120e6, 0.0, 0.55) == pytest.approx(127.0)
+
+
+def test_rest_code_refuses_garbled_figures():
+    for args in ((127.0, 0.0, 120e6, 1e-3, 0.5), (127.0, 0.8e6, -1.0, 1e-3, 0.5), (127.0, 0.8e6, 120e6, 1e-3, 1.0),
+                 (np.nan, 0.8e6, 120e6, 1e-3, 0.5), (127.0, 0.8e6, 120e6, None, 0.5)):
+        with pytest.raises((edges.MeasurementError, TypeError)):
+            settle.rest_code(*args)

@@ -11,9 +11,9 @@ from .ngspice import SimulationError, corner, work_folder
 PLANTED = {32: 100e-12, 31: -100e-12}
 STEP = 0.2e-9
 LAST_CYCLES = 100
-# The lock flag can set 4 x 16 cycles after the 256-cycle acquisition, which ends at edge 258; one more
-# window is spare.
-SETTLING_CYCLES = 340
+# The lock flag can set 4 x 16 cycles after the 64-cycle acquisition, which ends at edge 66; two more
+# windows are spare.
+SETTLING_CYCLES = 162
 # The spe bench writes a 64-cycle acquisition and reads the balance of the detector and pump after it,
 # over the last 40 of 110 cycles, before the integral path has taken up the pump's zero-error step.
 SPE_ACQUISITION = 64
@@ -109,7 +109,7 @@ def model_parameters(fit, propath, temp):
             **{name: [value] * 3 for name, value in flat.items()}}
 
 
-def model_runs(folder, found, propath, temp, settling_cycles):
+def model_runs(folder, found, propath, temp, settling_cycles, rest):
     """Step responses of the model for each ratio: the settling run's step and the ten-cycle start."""
     work = folder / "model"
     image = model.compile_model(work)
@@ -118,7 +118,7 @@ def model_runs(folder, found, propath, temp, settling_cycles):
     for ratio, fit in found.items():
         params = model_parameters(fit, propath, temp)
         path = model.write_params(work / f"loop{ratio}.params", params, f"loop bench, N = {ratio}, {temp:g} C")
-        codes = (fit.coarse, *controller.fine_registers(fit.code0))
+        codes = (fit.coarse, *controller.fine_registers(rest[ratio]))
         step = model.step(work, image, path, params, ratio, temp, STEP, settling_cycles, codes, settle.KI, acq, f"step{ratio}")
         ten = model.step(work, image, path, params, ratio, temp, PLANTED[ratio], TEN_CYCLES, codes, settle.KI, acq, f"ten{ratio}")
         runs[ratio] = step, ten
@@ -132,8 +132,14 @@ def loop(folder, vdd, name, temp):
         report_fit(fit)
     slots = Slots(PROCESSES)
 
-    def settling(ratio):
-        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, slots.ranked(1))
+    def rest(ratio, propath):
+        fit = found[ratio]
+        return settle.rest_code(fit.code0, fit.kf, fit.kvp, propath["pp_offset"], propath["pp_pole"])
+
+    def settling(ratio, propath_job):
+        # The settling run starts where the loop rests, which the proportional path's block decks give.
+        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, slots.ranked(1),
+                               code=rest(ratio, propath_job.result()))
 
     def ten(ratio):
         return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], TEN_CYCLES, slots.ranked(0))
@@ -141,13 +147,16 @@ def loop(folder, vdd, name, temp):
     # The ten-cycle chains are the longest: a free slot goes to them first.
     with ThreadPoolExecutor(5) as pool:
         ten_cycle = {ratio: pool.submit(ten, ratio) for ratio in (32, 31)}
-        settling_run = {ratio: pool.submit(settling, ratio) for ratio in (32, 31)}
-        propath_job = pool.submit(propath_parameters, folder, temp, vdd, found[32], slots.ranked(2))
+        propath_job = pool.submit(propath_parameters, folder, temp, vdd, found[32], slots.ranked(0))
+        settling_run = {ratio: pool.submit(settling, ratio, propath_job) for ratio in (32, 31)}
         settled = {ratio: job.result() for ratio, job in settling_run.items()}
         transistors = {ratio: job.result() for ratio, job in ten_cycle.items()}
         propath = propath_job.result()
 
-    print(f"* settling run: the controller in TRACK from preset codes, with a {settle.ACQUISITION}-cycle acquisition "
+    rests = {ratio: rest(ratio, propath) for ratio in (32, 31)}
+    print(f"* settling run: the controller in TRACK from the rest code (fit code0 less Kvp x pp_offset / (1 - pp_pole) / Kf: "
+          + ", ".join(f"N = {ratio} {found[ratio].code0:.3f} -> {rests[ratio]:.3f}" for ratio in (32, 31))
+          + f"), with a {settle.ACQUISITION}-cycle acquisition "
           f"and {settle.LOCK_WINDOW}-cycle lock windows written through its register port; "
           f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}")
     for ratio in (32, 31):
@@ -168,7 +177,7 @@ def loop(folder, vdd, name, temp):
     print(f"* model: oscillator from each ratio's fit, proportional path at {temp:g} C from the block decks: "
           + ", ".join(f"{key} {propath[key]:.4g}" for key in PROPATH_NAMES))
     steps = {ratio: errors[settle.STEP_EDGE:] for ratio, (_, _, errors) in settled.items()}
-    modelled = model_runs(folder, found, propath, temp, min(len(step) for step in steps.values()))
+    modelled = model_runs(folder, found, propath, temp, min(len(step) for step in steps.values()), rests)
     for ratio in (32, 31):
         model_step, model_ten = modelled[ratio]
         transistor = transistors[ratio][0]["tencycle_correction_ps"]

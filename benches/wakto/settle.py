@@ -9,11 +9,11 @@ from .ngspice import ROOT, SimulationError, read_table, run_converging
 
 PERIOD = 8e-9
 FINE_NETS = [f"f{bit}" for bit in range(8)] + ["dith"]
-# The acquisition phase keeps the product's 256 cycles: at slow the pump's zero-error step leaves the
-# integral path about 1.8 codes to move, more than 64 cycles of x64 steps can (doc/notes/loop-lock-slow.md).
-# The lock windows are written through the register port to 16 cycles, so that lock can set 64 cycles
-# after the acquisition phase.
-ACQUISITION = 256
+# Written through the register port: a 64-cycle acquisition phase and 16-cycle lock windows, so that
+# lock can set 64 cycles after the acquisition phase. The run starts at the code where the loop rests
+# (rest_code), so that the short acquisition need not take up the pump's zero-error step
+# (doc/notes/loop-lock-slow.md).
+ACQUISITION = 64
 LOCK_WINDOW = 16
 KI = 3
 # The controller enters TRACK at the reference's second edge; the step comes at the third, the first
@@ -135,14 +135,26 @@ def balance(errors, last=100):
     return float(np.mean(errors[-last:]))
 
 
-def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None, acquisition=ACQUISITION):
+def rest_code(code0, kf, kvp, offset, pole):
+    """The fine code at which the loop rests: vh sits at the proportional path's zero-error rest,
+    offset / (1 - pole) from vcm, and the code makes up the frequency that vh's rest gives.
+
+    code0 is the code on frequency with vh at vcm, kf in Hz a code, kvp in Hz/V, offset in V a cycle."""
+    values = np.array([code0, kf, kvp, offset, pole], float)
+    if not np.all(np.isfinite(values)) or kf <= 0 or kvp <= 0 or not 0 <= pole < 1:
+        raise edges.MeasurementError(f"no rest code from code0 {code0!r}, kf {kf!r}, kvp {kvp!r}, offset {offset!r}, pole {pole!r}")
+    return float(code0 - kvp * offset / (1 - pole) / kf)
+
+
+def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None, acquisition=ACQUISITION, code=None):
     """Run the settling run started start_error late; returns (table, reference edges, errors).
 
-    The controller is in TRACK from the second reference edge, with the acquisition phase's length
-    and the lock window written at the first two. Each ngspice run holds slots, a context manager
-    that bounds the runs at once across the bench."""
+    The controller is in TRACK from the second reference edge at code (the fit's code0 if None),
+    with the acquisition phase's length and the lock window written at the first two. Each ngspice
+    run holds slots, a context manager that bounds the runs at once across the bench."""
     slots = slots or contextlib.nullcontext()
-    vvp = controller.compile_controller_cosim(folder / name, **registers(fit, fit.code0, controller.loop_word(KI, acquisition)))
+    code = fit.code0 if code is None else code
+    vvp = controller.compile_controller_cosim(folder / name, **registers(fit, code, controller.loop_word(KI, acquisition)))
     theta = -125e6 * 2e-9
     for _ in range(2):
         # The refbuf and buffer delays move the first error: a short run measures it, and theta is
