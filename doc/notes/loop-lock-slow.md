@@ -20,9 +20,9 @@ bang-bang flop sees both signs. The settling run had written a 64-cycle acquisit
 simulation time; 64 cycles of x64 steps (0.023 codes a cycle) move 1.5 codes at most. At tt the
 step is near -1.6 mV (0.5 codes) and the flag set.
 
-## Fix
-The settling run keeps the product's 256-cycle acquisition phase (up to 6 codes) and writes 16-cycle
-lock windows, so that lock can set 64 cycles after the acquisition phase ends; the run is 340
+## First fix (superseded below)
+The settling run kept the product's 256-cycle acquisition phase (up to 6 codes) and wrote 16-cycle
+lock windows, so that lock could set 64 cycles after the acquisition phase ended; the run was 340
 cycles long (250 before). The spe bench keeps its 64-cycle acquisition: it reads the detector's and
 pump's balance before the integral path has taken up the step.
 
@@ -43,3 +43,13 @@ path, and the x1 step (0.00037 codes) needs some 270 cycles to take it up. In a 
 Fix: a gear shift in the controller. The acquisition phase runs x64 for its first three quarters
 and x8 for its last quarter (rtl/controller.sv, rtl/integral_path.sv): the x8 limit cycle is about
 0.01 code, which the x1 step takes up in about 30 cycles.
+
+## Fix kept: the run starts where the loop rests
+A 340-cycle settling run at each ratio and corner costs more of CI's time than it can hold. The
+settling run now starts at the code where the loop rests, the fit's code0 less Kvp x pp_offset /
+(1 - pp_pole) / Kf, with pp_offset and pp_pole from the proportional path's block decks at the
+corner's temperature (`settle.rest_code`; the block decks run first), so that the acquisition phase
+need not take up the pump's zero-error step. It writes a 64-cycle acquisition (48 cycles x64, 16
+x8) and 16-cycle lock windows and runs 162 cycles. The model's step run starts at the same code.
+The product's own start, from the fine search's code with the 256-cycle acquisition, is what the
+model bench and the logic bench run.
