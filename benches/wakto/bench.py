@@ -118,8 +118,11 @@ def model_runs(folder, found, propath, temp, settling_cycles, rest):
     for ratio, fit in found.items():
         params = model_parameters(fit, propath, temp)
         path = model.write_params(work / f"loop{ratio}.params", params, f"loop bench, N = {ratio}, {temp:g} C")
+        # The settling run starts at the rest code; the ten-cycle run at the code on frequency with vh at
+        # vcm, as the transistor run's aim puts it (its aim runs hold vh at vcm).
         codes = (fit.coarse, *controller.fine_registers(rest[ratio]))
         step = model.step(work, image, path, params, ratio, temp, STEP, settling_cycles, codes, settle.KI, acq, f"step{ratio}")
+        codes = (fit.coarse, *controller.fine_registers(fit.code0))
         ten = model.step(work, image, path, params, ratio, temp, PLANTED[ratio], TEN_CYCLES, codes, settle.KI, acq, f"ten{ratio}")
         runs[ratio] = step, ten
     return runs
