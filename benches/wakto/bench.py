@@ -11,9 +11,9 @@ from .ngspice import SimulationError, corner, work_folder
 PLANTED = {32: 100e-12, 31: -100e-12}
 STEP = 0.2e-9
 LAST_CYCLES = 100
-# The lock flag can set 4 x 16 cycles after the 64-cycle acquisition, which ends at edge 66; two more
-# windows are spare.
-SETTLING_CYCLES = 162
+# The lock flag can set 4 x 16 cycles after the 256-cycle acquisition, which ends at edge 258: at
+# edge 322; one more window is spare.
+SETTLING_CYCLES = 340
 # The spe bench writes a 64-cycle acquisition and reads the balance of the detector and pump after it,
 # over the last 40 of 110 cycles, before the integral path has taken up the pump's zero-error step.
 SPE_ACQUISITION = 64
@@ -159,7 +159,7 @@ def loop(folder, vdd, name, temp):
     rests = {ratio: rest(ratio, propath) for ratio in (32, 31)}
     print(f"* settling run: the controller in TRACK from the rest code (fit code0 less Kvp x pp_offset / (1 - pp_pole) / Kf: "
           + ", ".join(f"N = {ratio} {found[ratio].code0:.3f} -> {rests[ratio]:.3f}" for ratio in (32, 31))
-          + f"), with a {settle.ACQUISITION}-cycle acquisition "
+          + f"), with the product's {settle.ACQUISITION}-cycle acquisition "
           f"and {settle.LOCK_WINDOW}-cycle lock windows written through its register port; "
           f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}")
     for ratio in (32, 31):

@@ -9,11 +9,11 @@ from .ngspice import ROOT, SimulationError, read_table, run_converging
 
 PERIOD = 8e-9
 FINE_NETS = [f"f{bit}" for bit in range(8)] + ["dith"]
-# Written through the register port: a 64-cycle acquisition phase and 16-cycle lock windows, so that
-# lock can set 64 cycles after the acquisition phase. The run starts at the code where the loop rests
-# (rest_code), so that the short acquisition need not take up the pump's zero-error step
-# (doc/notes/loop-lock-slow.md).
-ACQUISITION = 64
+# The product's 256-cycle acquisition phase (x64, then x8 for its last quarter), and 16-cycle lock
+# windows written through the register port, so that lock can set 64 cycles after the acquisition
+# phase. The run starts at the code where the loop rests (rest_code), so that the acquisition phase
+# takes up the phase step rather than the pump's zero-error step (doc/notes/loop-lock-slow.md).
+ACQUISITION = 256
 LOCK_WINDOW = 16
 KI = 3
 # The controller enters TRACK at the reference's second edge; the step comes at the third, the first

@@ -44,12 +44,23 @@ Fix: a gear shift in the controller. The acquisition phase runs x64 for its firs
 and x8 for its last quarter (rtl/controller.sv, rtl/integral_path.sv): the x8 limit cycle is about
 0.01 code, which the x1 step takes up in about 30 cycles.
 
-## Fix kept: the run starts where the loop rests
-A 340-cycle settling run at each ratio and corner costs more of CI's time than it can hold. The
-settling run now starts at the code where the loop rests, the fit's code0 less Kvp x pp_offset /
-(1 - pp_pole) / Kf, with pp_offset and pp_pole from the proportional path's block decks at the
-corner's temperature (`settle.rest_code`; the block decks run first), so that the acquisition phase
-need not take up the pump's zero-error step. It writes a 64-cycle acquisition (48 cycles x64, 16
-x8) and 16-cycle lock windows and runs 162 cycles. The model's step run starts at the same code.
-The product's own start, from the fine search's code with the 256-cycle acquisition, is what the
-model bench and the logic bench run.
+## Third run: from the rest code with a 64-cycle acquisition
+To save CI's time the settling run was tried from the code where the loop rests, the fit's code0
+less Kvp x pp_offset / (1 - pp_pole) / Kf with pp_offset and pp_pole from the proportional path's
+block decks at the corner's temperature (`settle.rest_code`), with a 64-cycle acquisition (48 x64,
+16 x8), 16-cycle lock windows and 162 cycles. The loop bench at slow (`signoff sim
+signoff/wakto.toml loop --corner slow`, schematic, 2026-12-22 14:51 to 15:17, commit 5722ff7) gave
+"locked never" again, residual 6.8 / 5.6 ps, balance +5.0 / +4.4 ps (N = 32 / 31): the 200 ps step at
+the start of the acquisition phase winds the x64 integral up (about 27 cycles of one sign, 0.6
+codes), and the 64-cycle phase ended with the error at +3.5 ps, which the x1 step holds for hundreds
+of cycles. The rest code itself was 0.25 codes low (128.42 against about 128.85 where the earlier
+runs settled). The same run gave model_error_pct 7.9 / 8.4 % and open drift +0.32 / +0.70 ps a cycle.
+
+## Fix kept
+The product's 256-cycle acquisition phase with the x8 quarter, from the rest code, with 16-cycle
+lock windows, 340 cycles. A hand run of the two settling runs alone at slow (`settle.simulate` with
+acquisition 256 on the header and cells of the run above, schematic, 2026-12-22 15:17 to 15:41, the
+rest codes 128.59 and 123.0) set the lock flag at reference edge 322 at both ratios, the first edge
+at which four 16-cycle windows after the acquisition phase can end; residual 3.67 / 3.50 ps,
+balance +1.98 / +2.02 ps (N = 32 / 31). The model's step run starts at the same code. The product's
+own start, from the fine search's code, is what the model bench and the logic bench run.
