@@ -48,7 +48,8 @@ def reference():
         # first two edges after reset hold, since no falling edge precedes the first.
         if edge >= 2:
             is_early = early_level(FIRST_EDGE + PERIOD * (edge - 2) + PERIOD / 2)
-            step = KI * 64 if edge < ACQ_CYCLES else KI
+            # x64 for three quarters of the acquisition phase, x8 for its last quarter, then x1.
+            step = KI * 64 if edge < ACQ_CYCLES - ACQ_CYCLES // 4 else KI * 8 if edge < ACQ_CYCLES else KI
             acc = max(acc - step, 0) if is_early else min(acc + step, ACC_MAX)
         after.append((acc >> 13, dith))
     return after
