@@ -24,12 +24,6 @@ low the pair toggles (divide by 2); with mc high the state 01 is followed by 00 
 mc branch of flop 1 has no clock device, which keeps every stack two high; see
 notes/divider-prescaler-loop.md. out is /Q1 through two inverters.
 
-The counter's mc is registered once more inside tspc23, at the fall of Q2: o2 drives a small
-inverter with a high trip point and three more, which clock a TSPC register whose inverting last
-stage is mcb, read by flop 1's mc branch. The counter's own mc path, 0.9 to 2.4 input cycles over
-the corners, then lands in one known prescaler cycle, and the divider counts right from 3.6 to
-4.5 GHz at every corner (notes/divider-range.md, attempt 3).
-
 ## Counter
 
 The program counter is a mod-15 Johnson ring of eight TSPC flops (j1 <= NOR(j7, j8)); each of its
@@ -65,24 +59,19 @@ counted 32 from the second and from the first fb period.
 Schematic simulations with junction areas and estimated wire loads (benches/divider.sp). Two
 dividers, ndiv31 tied by kit tie cells, share a differential 4.0 GHz source of 0.35 V peak on
 0.6 V behind 100 ohm and 3 fF; each fb drives two kit sg13g2_inv_2 inputs and 10 fF. The supplies
-ramp up from zero, and four fb periods from the first fb rise after 14 ns are measured; the run
-stops at 60 ns, so that they fit for any power-up phase down to 3.6 GHz. Values at 4.0 GHz from
-the runs of the divider row's list (schematic, 2026-12-22, commit 8d93cee; commands below).
+ramp up from zero, and four fb periods after 14 ns are measured.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | ratio_error, N = 32 / N = 31 | 0 / 0 | 0 / 0 | 0 / 0 |
-| fb_duty_pct, N = 32 / N = 31 (%) | 50.03 / 48.42 | 50.03 / 48.42 | 50.02 / 48.41 |
+| fb_duty_pct, N = 32 / N = 31 (%) | 50.03 / 48.42 | 50.03 / 48.41 | 50.02 / 48.41 |
 | fb_period_ns, N = 32 / N = 31 | 8.000 / 7.750 | 8.000 / 7.750 | 8.000 / 7.750 |
-| fb rising edge after the tank's zero crossing (ns) | 0.523 | 0.691 | 0.390 |
-| power of one divider, N = 32 / N = 31 (mW) | 1.86 / 1.88 | 1.53 / 1.55 | 2.19 / 2.22 |
-| run of the six-frequency list, two threads (min) | 4.5 | 4.2 | 4.9 |
+| fb rising edge after the tank's zero crossing (ns) | 0.523 | 0.689 | 0.390 |
+| power of one divider, N = 32 / N = 31 (mW) | 1.74 / 1.76 | 1.43 / 1.45 | 2.06 / 2.08 |
+| bench run time, one thread (s) | 78 | 74 | 97 |
 
-Over the list (3.6 to 4.5 GHz) one divider draws 1.69..2.09 mW at tt, 1.43..1.62 mW at slow and
-1.99..2.47 mW at fast; duty stays within 48.29..50.03 %. With the cells before the mc register
-(tt, N = 32, 4.0 GHz, 1.74 mW) the supply split as 1.32 mW in tspc23 (most of it the crowbar
-current of the self-biased input stages) and 0.42 mW in the counter, against the plan's 2 mW and
-1 mW; the register adds 0.1 to 0.15 mW to tspc23. The split was not measured again.
+At tt with N = 32 the supply splits as 1.32 mW in tspc23 (most of it the crowbar current of the
+self-biased input stages) and 0.42 mW in the counter, against the plan's 2 mW and 1 mW.
 
 The fb delay is traced through every stage to the differential zero crossing of the tank that
 started the edge; the same edge delay holds for N = 31 and N = 32 within 0.1 ps. The loop sees it
@@ -90,23 +79,9 @@ as a fixed offset of the feedback phase.
 
 Run commands, from the project root:
 
-    signoff sim signoff/wakto.toml divider -j 2 --corner slow --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
-    signoff sim signoff/wakto.toml divider -j 2 --corner tt --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
-    signoff sim signoff/wakto.toml divider -j 2 --corner fast --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9
-
-| corner | 3.6 | 3.7 | 3.8 | 4.0 | 4.3 | 4.5 GHz |
-|---|---|---|---|---|---|---|
-| slow | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| fast | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-
-(ratio_error, N = 32 / N = 31.) The crossings at 3.6 and 4.5 GHz with these cells (schematic,
-2026-12-22, commit 8d93cee), `signoff sim signoff/wakto.toml divider -j 2 --corner slow --at
-temp=-40 --at fin=3.6e9,4.5e9` and `... --corner fast --at temp=125 --at vdd=1.14 --at
-fin=3.6e9,4.5e9`, gave 0 / 0 at both frequencies, duty 48.40..50.04 % and 1.41..1.62 mW (ss,
--40 C) and 1.67..2.04 mW (ff, 125 C, 1.14 V). The other crossings below and the tables of the
-next section were run with the cells before the mc register (or with trial cells, where marked)
-and with the bench's earlier 56 ns stop; they have not been run again with these cells.
+    signoff sim signoff/wakto.toml divider -j 1 --corner tt
+    signoff sim signoff/wakto.toml divider -j 1 --corner slow
+    signoff sim signoff/wakto.toml divider -j 1 --corner fast
 
 The crossings were run once each at the first cut: slow process at -40 C (`--corner slow --at
 temp=-40`) gave ratio_error 0 / 0, duty 50.03 / 48.42 % and an fb delay of 0.688 ns; fast process
@@ -133,11 +108,7 @@ slow process there keeps the slow corner's resistors and capacitors):
 | ff, 125 C, 1.14 V | 4.5 | 0 / 0 | 48.40..50.01 | 0.477 | 1.89..1.92 |
 
 Cold, the slow process counts right at 4.5 GHz, so the top-end limit of the slow corner comes
-with heat. The "no fb" of N = 31 at 3.6 GHz cold is not a miscount but the bench's 56 ns window: a
-copy of that deck (schematic, 2026-12-22) counted 31 input cycles in every fb period, but its
-first fb edge after 14 ns came at 22.37 ns, too late for five rising edges before 56 ns
-(notes/divider-range.md, attempt 3). In these runs the cold slow process counts right at 3.6 GHz
-as well, so both faults of the slow corner come with heat.
+with heat; the bottom-end fault at 3.6 GHz appears cold as well, so it follows the slow process.
 
 ![divider at the slow corner, 4.3 GHz](plots/divider_slow_4g3.png)
 
@@ -196,20 +167,8 @@ adopted; the cells above are unchanged), three decks at a time:
 (ratio_error, N = 32 / N = 31.) The last trial counts right everywhere but at the fast corner at
 3.6 GHz, where the N = 32 divider gave no fb edge in the bench (a 40 ns hand-run copy counted 32);
 duty 48.4..50.0 %, power 1.42..1.63 mW at slow, 1.68..2.07 at tt and 1.98..2.46 at fast, about
-0.1 mW above the cells in use.
-
-A third attempt rebuilt that trial (schematic, 2026-12-22, commit b749983, not adopted; the
-cells above are unchanged) and ran the list again with `-j 2` at each corner: the same results,
-ratio_error 0 / 0 everywhere but "no fb" for N = 32 at fast, 3.6 GHz. That fault is the bench's
-window, not a miscount: the bench needs five rising fb edges between 14 ns and its stop at
-56 ns, which holds for every power-up phase only where the fb period is 8.4 ns or less (N = 32
-from 3.81 GHz, N = 31 from 3.69 GHz). A copy of the deck counted 32 in every period, with its
-first edge after 14 ns at 21.78 ns against a bound of 20.44 ns, and run to 60 ns it gave 0 / 0.
-The earlier cells count right there too and fit the window by their power-up phase (first
-edge at 16.51 ns). With the bench stopped at 60 ns, the trial with a stronger register (stage 2's
-n stack 2 um, stage 3's 0.8 um, which keeps mcb's clock-edge dip small while flop 1 reads it)
-counts right at every corner and frequency of the list, and it is the tspc23 in use (commit
-8d93cee; figures above).
+0.1 mW above the cells in use. Both divider faults at the slow corner stay open until the fast
+corner's fault is explained.
 
 ## Not run
 
@@ -221,5 +180,15 @@ and detectors together). No layout exists for these cells.
 
 | cell | MOS devices | other |
 |---|---|---|
-| tspc23 | 61 | 2 cap_cmim (60 fF), 2 rppd (12 kohm) |
+| tspc23 | 46 | 2 cap_cmim (60 fF), 2 rppd (12 kohm) |
 | counter | 146 | |
+
+## The divider's range (R10)
+
+The cells above miscount at the slow corner at 3.6 and 4.5 GHz (divider_range, listed in
+signoff/pending). Attempt 3 (doc/notes/divider-range.md) registered mc inside tspc23 at the fall of
+Q2 and counted right from 3.6 to 4.5 GHz at every corner in the divider bench, but with it the
+tank-level decks, which load the tank with tspc23, failed their operating point at tt, so it is not
+in the cells. The divider bench now runs to 60 ns, so that four fb periods after 14 ns fit for any
+power-up phase down to 3.6 GHz; the figures above were taken with its earlier 56 ns stop.
+

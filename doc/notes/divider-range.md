@@ -246,3 +246,15 @@ The crossings at both ends of the list (schematic, 2026-12-22, commit 8d93cee; 1
 The cold "no fb" of N = 31 at 3.6 GHz is gone with the 60 ns stop. Not run with these cells: the
 crossings at 3.7 to 4.3 GHz, the tank bench (the input stage, the tank's load, is unchanged)
 and the loop benches.
+
+## Attempt 3: not kept
+
+The sign-off run of a085826 (`.ci/run` on a fresh clone, 2026-12-22, started 15:50), the first
+whole run with the registered-mc tspc23, stopped at tt in the operating point of every tank-level
+deck that loads the tank with tspc23: the tank bench at c8_f0 ("trouble with node vh"), the model
+bench's oscillator deck at -40 C and the loop bench's first fit deck ("trouble with node itail").
+The same decks converged with the cells before attempt 3 in every earlier run. The cause was not
+found in the time left (the register's dynamic nodes have no DC path at the operating point, like
+the prescaler's own, and the tank decks carry no node shunt); tspc23 went back to the cells before
+attempt 3, and divider_range stays listed with its three attempts.
+
