@@ -20,3 +20,23 @@ balance over the last 40 of 110 cycles instead of 100 of 150, and the pump-mirro
 reruns the model bench at every corner, is run by hand. The whole CI still needs about 12 CPU-hours,
 so it stays over the 80-minute aim until the loop bench is cheaper (a shorter open run or a
 settling run that ends once the lock flag is set).
+
+## The run of a085826 (2026-12-22, started 15:50)
+
+`.ci/run` on a fresh clone of a085826: unit tests took about 3 minutes, and sign-off started at
+15:55 with twelve runs at once. Sign-off starts runs in the order of the rows: the tank bench at its
+three corners and the spe bench at its three corners and ten mismatch samples filled the twelve
+places first, and the model and loop benches started only at 16:07 and 16:08, twelve minutes in,
+when spe runs ended. The loop bench is the longest chain (fits, then the ten-cycle chain of start,
+two aim runs and the closed and open runs, about 25 minutes alone), so starting it last puts its
+chain at the end of the run. That run stopped at tt on the operating point of the tank-level decks
+(doc/notes/divider-range.md, attempt 3), so it gives no whole time.
+
+What the loop bench costs since this stop: two 340-cycle settling runs (about 15 minutes each
+alone), and for each ratio a start run (13 ns), two aim runs (36 ns each) and the closed and open
+runs (about 105 ns each) of the whole deck, about 90 CPU-minutes a corner. With the tank, spe,
+model, divider and bbflop benches the sign-off run needs about 8 to 9 CPU-hours, more than 60
+minutes of this machine's eight cores before any loss to the order of the runs, so the 80-minute
+aim is not met with margin. Not tried yet: starting every run at once (a higher -j) so that the
+loop bench's chain starts first; a settling run that stops once the lock flag is set; one shared
+start run for both ratios.
