@@ -89,21 +89,53 @@ Other figures of the same run: Kvp 104.5 / 110.2 / 101.5 MHz/V and Kf 0.85 / 0.8
 0.074..0.083 with the hold node's memory, hold pole 0.48..0.55 (model bench). Three planted faults
 (tests/faults/) were run against the rows they aim at: the gap fault fails phase_gaps at tt (0.24 ns) and fast (0.17 ns), the loss-of-lock fault fails the logic bench's lol_sticky case, and the halved pump mirror takes the model's bandwidth to 1.22 MHz at tt (hand runs of 2026-12-22). The first two are [[fault]] entries of sign-off; the pump-mirror fault reruns the model bench at every corner and is kept out of CI's time for now (signoff/pending).
 
-After that run, later commits (09cc22c to 6085186) shortened the spe bench to a balance over
-the last 40 of 110 cycles, let sign-off start twelve runs at once and the loop bench six
-simulations, raised the benches' time-outs and took the pump-mirror fault out of sign-off, to
-bring CI's time down (in that run sign-off was still running after 120 minutes, far over the 80-minute aim, and its loop benches stopped on their time-outs: doc/notes/ci-time.md);
-the figures above are from ddfacf5 and the spe figures have not been rerun since.
+After that run, later commits shortened the spe bench to a balance over the last 40 of 110
+cycles, let sign-off start twelve runs at once and the loop bench six simulations, and raised the
+benches' time-outs (doc/notes/ci-time.md). The sign-off run of 399b46c (CI, 2026-12-22, 90
+minutes) then met every loop row at tt and fast but lock_flag at slow (0 / 0), and open_loop_drift
+missed at fast (-1.27 ps a cycle, N = 31). Since then (commits a188c3b to the present):
+
+- the controller's acquisition phase runs x64 for three quarters and x8 for its last quarter
+  (doc/controller.md), and the settling run starts at the loop's rest code with the product's
+  256-cycle acquisition and 16-cycle lock windows, 340 cycles (doc/notes/loop-lock-slow.md): at slow
+  its two settling runs alone set the lock flag at reference edge 322 at both ratios (hand run,
+  2026-12-22, schematic);
+- the ten-cycle run's preset comes from a second aim run at the nearest integer code, so the fine
+  gain is read on the whole deck: open drift +0.32 / +0.70 ps a cycle at slow (loop bench by hand,
+  commit 5722ff7, schematic);
+- the model's block decks drive the pump from the real detector: pp_offset -1.16 mV at tt, 27 C
+  in place of +8.9 mV, and the model bench meets bandwidth (1.75..2.26 MHz), peaking (at most
+  1.33 dB), ramps and calibration failure at tt, slow and fast (model bench by hand, commit b2aaa1c,
+  model); model_error_pct 7.9 / 8.4 % at slow (loop bench by hand, 5722ff7), and the ten-cycle
+  correction against the model's started on the same code 9.6 / 5.1 % at slow (model rerun on that
+  run's parameters);
+- the spe bench, with the controller's new acquisition, reads +3.83 / +14.11 / -1.26 ps at tt /
+  slow / fast and -1.37 to +8.40 ps over its ten mismatch samples (CI run of a085826, 2026-12-22,
+  schematic);
+- the divider's third attempt (mc registered inside tspc23) counted right from 3.6 to 4.5 GHz at
+  every corner in its bench but stopped the operating point of the tank-level decks at tt in the
+  CI run of a085826, so it is not in the cells (doc/notes/divider-range.md).
+
+The CI run of a085826 (fresh clone, started 15:50) therefore gave no tank, model or tt loop
+figures. Its slow loop bench (cells of a085826, whose ten-cycle decks carried the attempt-3 tspc23)
+met every loop row: residual 3.96 / 2.68 ps, lock_flag 1 / 1 (set at edge 322), count 0, correction
+1, power 5.72 / 5.70 mW, open drift +0.32 / +0.70 ps a cycle, model_error_pct 7.7 / 8.4 %,
+tencycle_model_pct 9.6 / 5.1 % (N = 32 / 31, schematic). Its fast settling runs set the lock flag at
+edge 322 (residual 3.40 / 2.58 ps). The tt loop bench by hand on the cells in use (`signoff sim
+signoff/wakto.toml loop --corner tt`, commit aca9034, 2026-12-22 16:17 to 17:25, schematic) met every
+row: residual 3.15 / 2.79 ps, lock_flag 1 / 1, count 0, correction 1, power 6.94 / 6.90 mW, open
+drift -0.14 / +0.27 ps a cycle, model_error_pct 6.9 / 6.8 %, tencycle_model_pct 5.8 / 7.2 %. No
+whole sign-off run has been made on the present commit.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (an earlier loop, integral path alone) and the block plots in `doc/plots/` named
 in each block's datasheet.
 
-Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, two
-attempts), the model's agreement with the settling and ten-cycle runs (the block deck's stand-in
-detector, doc/notes/blocks-offset.md), the jitter estimate, the reference-spur bench, the drawn
-proportional path and its fault (R9), the controller's flow, the IP datasheet, and the crossings
-that the pump reference and the proportional path miss (doc/crossings.md).
+Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
+attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault
+(R9), the pump-mirror fault as a sign-off entry (CI time), the controller's flow, the IP datasheet,
+and the crossings that the pump reference, the proportional path and the tank bench at slow_cold
+miss (doc/crossings.md). CI's time is over the 80-minute aim (doc/notes/ci-time.md).
 
 ## Set-up
 
