@@ -120,8 +120,9 @@ The CI run of a085826 (fresh clone, started 15:50) therefore gave no tank, model
 figures. Its slow loop bench (cells of a085826, whose ten-cycle decks carried the attempt-3 tspc23)
 met every loop row: residual 3.96 / 2.68 ps, lock_flag 1 / 1 (set at edge 322), count 0, correction
 1, power 5.72 / 5.70 mW, open drift +0.32 / +0.70 ps a cycle, model_error_pct 7.7 / 8.4 %,
-tencycle_model_pct 9.6 / 5.1 % (N = 32 / 31, schematic). Its fast settling runs set the lock flag at
-edge 322 (residual 3.40 / 2.58 ps). The tt loop bench by hand on the cells in use (`signoff sim
+tencycle_model_pct 9.6 / 5.1 % (N = 32 / 31, schematic). Its fast loop bench met every row too: residual
+3.40 / 2.58 ps, lock_flag 1 / 1 (edge 322), count 0, correction 1, power 8.30 / 8.24 mW, open drift
++0.39 / +0.57 ps a cycle, model_error_pct 17.5 / 18.3 %, tencycle_model_pct 24.5 / 14.2 %. The tt loop bench by hand on the cells in use (`signoff sim
 signoff/wakto.toml loop --corner tt`, commit aca9034, 2026-12-22 16:17 to 17:25, schematic) met every
 row: residual 3.15 / 2.79 ps, lock_flag 1 / 1, count 0, correction 1, power 6.94 / 6.90 mW, open
 drift -0.14 / +0.27 ps a cycle, model_error_pct 6.9 / 6.8 %, tencycle_model_pct 5.8 / 7.2 %. No

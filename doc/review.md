@@ -17,7 +17,7 @@ tabulates; later runs are named where they are used.
 | R8 | loop bench run time | the sign-off run of 399b46c (CI, 2026-12-22) finished every loop bench inside its time-outs, 90 minutes in all; the bench now runs 340-cycle settling runs and two aim runs a ratio, about 90 CPU-minutes a corner, and sign-off starts it twelve minutes in, behind the tank and spe runs (doc/notes/ci-time.md); open with R12 |
 | R9 | transfer and phases benches at -40 C and 125 C at every corner; model ramps | open, comes with the drawn proportional path: the hold pole reaches 0.85 at slow and -40 C (blocks, hand run) and 0.89 to 0.97 at ss, 1.14 V, -40 C (doc/crossings.md); the model ramps that cross -40 C at slow hold lock (sign-off run) |
 | R10 | divider rows `divider_ratio` (4.0, 4.3 GHz) and `divider_range` (3.6, 4.5 GHz); logic bench case top_band_start | tuning range narrowed to 3.61..4.27 GHz over the corners (tank, sign-off run); the divider miscounts at slow at 3.6 GHz and 4.5 GHz (sign-off run); attempt 3 (mc registered inside tspc23) counted right at every corner from 3.6 to 4.5 GHz in the divider bench (hand runs of 8d93cee) but stopped the operating point of the tank-level decks at tt in the CI run of a085826, and is not in the cells; three attempts recorded in doc/notes/divider-range.md, listed in signoff/pending. The divider bench runs to 60 ns, so its window holds four fb periods for every power-up phase. Logic bench top_band_start passes (model divider) |
-| R11 | aim runs for the preset code with fraction (the second at the nearest integer code, on the whole deck's gain); `loop.open_drift_ps` held within +-1 ps by the row open_loop_drift; `loop.tencycle_model_pct` held within 30 % by the row tencycle_model | open drift +0.32 / +0.70 ps a cycle at slow (loop bench by hand, 5722ff7; -1.27 ps at fast, N = 31, in the CI run of 399b46c with one aim run); model_error_pct 7.9 / 8.4 % at slow with the block decks driven by the real detector (same hand run); ten-cycle correction 36.0 / -71.0 ps on transistors against the model's 39.4 / -67.3 ps started on the same code (9.6 / 5.1 %, the model rerun on that run's parameters); in the CI run of a085826 at slow 9.6 / 5.1 % and open drift +0.32 / +0.70 ps, and by hand at tt (aca9034) 5.8 / 7.2 % and -0.14 / +0.27 ps, model_error_pct 6.9 / 6.8 %; fast not yet read with two aim runs |
+| R11 | aim runs for the preset code with fraction (the second at the nearest integer code, on the whole deck's gain); `loop.open_drift_ps` held within +-1 ps by the row open_loop_drift; `loop.tencycle_model_pct` held within 30 % by the row tencycle_model | open drift +0.32 / +0.70 ps a cycle at slow (loop bench by hand, 5722ff7; -1.27 ps at fast, N = 31, in the CI run of 399b46c with one aim run); model_error_pct 7.9 / 8.4 % at slow with the block decks driven by the real detector (same hand run); ten-cycle correction 36.0 / -71.0 ps on transistors against the model's 39.4 / -67.3 ps started on the same code (9.6 / 5.1 %, the model rerun on that run's parameters); in the CI run of a085826 at slow 9.6 / 5.1 % and open drift +0.32 / +0.70 ps, and by hand at tt (aca9034) 5.8 / 7.2 % and -0.14 / +0.27 ps, model_error_pct 6.9 / 6.8 %; at fast (same CI run) 24.5 / 14.2 %, open drift +0.39 / +0.57 ps, model_error_pct 17.5 / 18.3 % |
 | R12 | the tree and CI time | one doc/ folder; README results from one run; benches only through `signoff sim`; the bench harness in benches/wakto, the loop model in model/; `make lock` and `make test` install the Python packages; CI of 399b46c took 90 minutes (sign-off 86), over the 80-minute aim; open (doc/notes/ci-time.md) |
 | S1 | logic bench, a ratio change each way | ratio_32_to_31 and ratio_31_to_32 pass: TRACK left for BAND_SEARCH within 4 cycles and relocked at the new ratio (model, sign-off run) |
 | S2 | divider bench (`fb_duty_pct`); logic bench with TRACK entered from eight phases across the cycle | fb high 48.4 to 50.0 % of its period at both N, every corner (sign-off run); track_phase_0..7 pass (model, sign-off run) |
