@@ -38,7 +38,7 @@ module integral_cosim #(
     .early    (early),
     .run      (1'b1),
     .acq      (acq),
-    .acq_end  (acq_end),
+    .ki_x8    (acq_end),
     .ki       (KI[5:0]),
     .load     (1'b0),
     .preset   (PRESET),

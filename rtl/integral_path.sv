@@ -9,7 +9,7 @@ module integral_path #(
   input  logic        early,      // 1 = feedback leads, oscillator fast
   input  logic        run,
   input  logic        acq,        // KI x64
-  input  logic        acq_end,    // KI x8: the last quarter of acquisition
+  input  logic        ki_x8,      // KI x8: the acquisition's last quarter, or a long run of one sign
   input  logic [5:0]  ki,
   input  logic        load,
   input  logic [20:0] preset,
@@ -56,7 +56,7 @@ module integral_path #(
   // ACCUMULATOR
   // x64 pulls in the frequency; x8 for the acquisition's last quarter shrinks the x64 limit cycle
   // (about 0.1 code) that the x1 step would take some 270 cycles of one sign to work off.
-  assign step     = acq ? {ki, 6'd0} : (acq_end ? {3'd0, ki, 3'd0} : {6'd0, ki});
+  assign step     = acq ? {ki, 6'd0} : (ki_x8 ? {3'd0, ki, 3'd0} : {6'd0, ki});
   assign acc_up   = {1'b0, acc_q} + {10'd0, step};
   assign acc_down = {1'b0, acc_q} - {10'd0, step};
 

@@ -258,6 +258,7 @@ module controller_tb;
   logic [7:0] expected_count;
   int         taken;
   int         before_cycles;
+  logic [20:0] acc_before;
   int         counts_seen;
   int         count_misses;
   real        expected;
@@ -373,6 +374,29 @@ module controller_tb;
     write_reg(STATUS, 8'h02);
     cycles(40);
     check(locked && !lol, "lock again after the extra edge");
+
+    // A LONG RUN OF ONE SIGN IN TRACKING
+    // ki 3: x1 is 3 LSB a cycle; from the 32nd equal sign on, x8 is 24 LSB a cycle until a reversal.
+    reset_all();
+    early_mode = HOLD_EARLY;
+    manual_track(8'd128, 8'd0);
+    cycles(10);
+    acc_before = dut.u_integral_path.acc_q;
+    cycles(16);
+    check(acc_before - dut.u_integral_path.acc_q == 21'd48, $sformatf("x1 early in a short run (%0d)", acc_before - dut.u_integral_path.acc_q));
+    cycles(24);
+    acc_before = dut.u_integral_path.acc_q;
+    cycles(16);
+    check(acc_before - dut.u_integral_path.acc_q == 21'd384, $sformatf("x8 early in a long run (%0d)", acc_before - dut.u_integral_path.acc_q));
+    early_mode = HOLD_LATE;
+    cycles(4);
+    acc_before = dut.u_integral_path.acc_q;
+    cycles(16);
+    check(dut.u_integral_path.acc_q - acc_before == 21'd48, $sformatf("x1 late after the reversal (%0d)", dut.u_integral_path.acc_q - acc_before));
+    cycles(24);
+    acc_before = dut.u_integral_path.acc_q;
+    cycles(16);
+    check(dut.u_integral_path.acc_q - acc_before == 21'd384, $sformatf("x8 late in a long run (%0d)", dut.u_integral_path.acc_q - acc_before));
 
     // FEEDBACK EDGES ON THE REFERENCE EDGES
     // As in lock, fb rises 2 ps after the rising clk edge three times and 2 ps before it three
