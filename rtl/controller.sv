@@ -71,8 +71,8 @@ module controller #(
   logic        acq;
   logic        acq_end;
   logic        sign_last;
-  logic [4:0]  same_sign;     // cycles since the used sign last changed, held at 31
-  logic        long_run;      // tracking with 32 or more equal signs in a row: KI x8
+  logic [8:0]  same_sign;     // cycles since the used sign last changed, held at 511
+  logic        long_run;      // tracking with 512 or more equal signs in a row: KI x8
 
   logic        count_restart;
   logic        count_done;
@@ -258,22 +258,24 @@ module controller #(
   // x64 for the first three quarters of the acquisition phase, x8 for its last quarter.
   assign acq         = (state == TRACK) && (state_cycles < (acq_cycles - (acq_cycles >> 2)));
   assign acq_end     = (state == TRACK) && !acq && (state_cycles < acq_cycles);
-  // After acquisition, a run of 32 equal signs means a frequency offset that the proportional path
-  // holds as a static phase error (a start phase near half a cycle leaves up to 4 codes): x1 would
-  // take thousands of cycles of one sign to walk it off, so the step is x8 until the sign reverses.
-  // In lock the lock windows need both signs every 16 or 32 cycles, so this never acts there.
-  assign long_run    = (state == TRACK) && !acq && !acq_end && (same_sign == 5'h1f);
+  // After acquisition, a run of 512 equal signs means a frequency offset that the proportional path
+  // holds as a static phase error (a start phase near half a cycle off leaves up to 4 codes): x1
+  // would take thousands of cycles of one sign to walk it off, so the step is x8 until the sign
+  // reverses. In lock the lock windows need both signs every 16 or 32 cycles; a 10 ps phase
+  // modulation down to 0.2 MHz gives runs well short of 512 (a 128-cycle threshold raised its
+  // peaking from 0.65 to 1.9 dB in the model), so the transfer stays that of the x1 loop.
+  assign long_run    = (state == TRACK) && !acq && !acq_end && (same_sign == 9'h1ff);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sign_last <= 1'b0;
-      same_sign <= 5'd0;
+      same_sign <= 9'd0;
     end else if (state != TRACK) begin
-      same_sign <= 5'd0;
+      same_sign <= 9'd0;
     end else if (sign_valid) begin
       sign_last <= sign_early;
-      if (sign_early != sign_last) same_sign <= 5'd0;
-      else if (same_sign != 5'h1f) same_sign <= same_sign + 5'd1;
+      if (sign_early != sign_last)  same_sign <= 9'd0;
+      else if (same_sign != 9'h1ff) same_sign <= same_sign + 9'd1;
     end
   assign integrate   = (state == TRACK);
 

@@ -376,7 +376,7 @@ module controller_tb;
     check(locked && !lol, "lock again after the extra edge");
 
     // A LONG RUN OF ONE SIGN IN TRACKING
-    // ki 3: x1 is 3 LSB a cycle; from the 32nd equal sign on, x8 is 24 LSB a cycle until a reversal.
+    // ki 3: x1 is 3 LSB a cycle; from the 512th equal sign on, x8 is 24 LSB a cycle until a reversal.
     reset_all();
     early_mode = HOLD_EARLY;
     manual_track(8'd128, 8'd0);
@@ -384,7 +384,7 @@ module controller_tb;
     acc_before = dut.u_integral_path.acc_q;
     cycles(16);
     check(acc_before - dut.u_integral_path.acc_q == 21'd48, $sformatf("x1 early in a short run (%0d)", acc_before - dut.u_integral_path.acc_q));
-    cycles(24);
+    cycles(504);
     acc_before = dut.u_integral_path.acc_q;
     cycles(16);
     check(acc_before - dut.u_integral_path.acc_q == 21'd384, $sformatf("x8 early in a long run (%0d)", acc_before - dut.u_integral_path.acc_q));
@@ -393,7 +393,7 @@ module controller_tb;
     acc_before = dut.u_integral_path.acc_q;
     cycles(16);
     check(dut.u_integral_path.acc_q - acc_before == 21'd48, $sformatf("x1 late after the reversal (%0d)", dut.u_integral_path.acc_q - acc_before));
-    cycles(24);
+    cycles(504);
     acc_before = dut.u_integral_path.acc_q;
     cycles(16);
     check(dut.u_integral_path.acc_q - acc_before == 21'd384, $sformatf("x8 late in a long run (%0d)", dut.u_integral_path.acc_q - acc_before));
