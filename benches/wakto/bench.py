@@ -64,9 +64,11 @@ def say(name, value):
 
 
 def fits(folder, ratios, vcm):
-    """The oscillator fitted for each ratio, side by side (one ngspice thread each)."""
+    """The oscillator fitted for each ratio, side by side (one ngspice thread each), from end bands
+    measured once for all ratios."""
+    end_bands = oscfit.ends(folder, vcm, "fit")
     with ThreadPoolExecutor(len(ratios)) as pool:
-        return dict(zip(ratios, pool.map(lambda ratio: oscfit.fit(folder, ratio, vcm), ratios)))
+        return dict(zip(ratios, pool.map(lambda ratio: oscfit.fit(folder, ratio, vcm, end_bands=end_bands), ratios)))
 
 
 def report_fit(fit):

@@ -1,6 +1,7 @@
 """The oscillator's gains at the corner, from transistor tank runs, for the phase-domain oscillator."""
 
 import dataclasses
+from concurrent.futures import ThreadPoolExecutor
 
 from . import tank
 from .ngspice import SimulationError, run, values
@@ -65,24 +66,47 @@ print vcm_level
     return level
 
 
-def band(folder, target, vcm, tag):
-    """The coarse band whose fine-bank middle lies nearest the target: a binary search, then its neighbours."""
-    measured = {}
+def band(folder, target, vcm, tag, ends=None):
+    """The coarse band whose fine-bank middle lies nearest the target, with every frequency measured.
 
-    def at(coarse):
-        if coarse not in measured:
-            measured[coarse] = measure(folder, f"{tag}_c{coarse}", coarse, FINE_MID, vcm)
-        return measured[coarse]
+    The tank's 1/f^2 grows nearly linearly with the band (the coarse units add equal capacitance), so
+    the two end bands (given as ends, or measured side by side) place the target; that band and its
+    neighbours run side by side, and the search walks on while the target lies beyond the measured
+    bands. The frequency rises with the band, so the nearest of the measured bands is the nearest of
+    all, as a binary search would find it, in two or three rounds instead of six."""
+    measured = dict(ends or {})
 
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high) // 2
-        if at(middle) < target:
-            low = middle + 1
+    def run_all(bands):
+        bands = [coarse for coarse in dict.fromkeys(bands) if 0 <= coarse <= 31 and coarse not in measured]
+        with ThreadPoolExecutor(max(1, len(bands))) as pool:
+            for coarse, frequency in zip(bands, pool.map(lambda coarse: measure(folder, f"{tag}_c{coarse}", coarse, FINE_MID, vcm), bands)):
+                measured[coarse] = frequency
+
+    run_all([0, 31])
+    low, high = measured[0] ** -2, measured[31] ** -2
+    if not low > high > 0:
+        raise SimulationError(f"band 31 ({measured[31]:.6g} Hz) does not run above band 0 ({measured[0]:.6g} Hz)")
+    guess = min(31, max(0, round(31 * (low - target ** -2) / (low - high))))
+    first, last = max(0, guess - 1), min(31, guess + 1)
+    run_all(range(first, last + 1))
+    while True:
+        if measured[last] < target and last < 31:
+            last += 1
+            run_all([last])
+        elif measured[first] > target and first > 0:
+            first -= 1
+            run_all([first])
         else:
-            high = middle
-    near = [coarse for coarse in (low - 1, low, low + 1) if 0 <= coarse <= 31]
-    return min(near, key=lambda coarse: abs(at(coarse) - target)), measured
+            break
+    # The bands first..last bracket the target (or reach an end), and the frequency rises with the
+    # band, so the nearest of them is the nearest of all.
+    return min(range(first, last + 1), key=lambda coarse: abs(measured[coarse] - target)), measured
+
+
+def ends(folder, vcm, tag):
+    """Bands 0 and 31 side by side, for band() of several ratios."""
+    with ThreadPoolExecutor(2) as pool:
+        return dict(zip((0, 31), pool.map(lambda coarse: measure(folder, f"{tag}_c{coarse}", coarse, FINE_MID, vcm), (0, 31))))
 
 
 def gains(folder, ratio, vcm, coarse=16, tag=None):
@@ -98,11 +122,13 @@ def gains(folder, ratio, vcm, coarse=16, tag=None):
     return Fit(ratio, vcm, coarse, FINE_MID, ratio * REFERENCE_HZ, kf, (high - low) / 0.2, (high + low - 2 * middle) / (2 * 0.1 ** 2))
 
 
-def fit(folder, ratio, vcm, tag=None):
-    """Band, fine gain and varactor gain at the preset code that puts the oscillator on ratio*fref."""
+def fit(folder, ratio, vcm, tag=None, end_bands=None):
+    """Band, fine gain and varactor gain at the preset code that puts the oscillator on ratio*fref.
+
+    end_bands, when given, holds the frequencies of bands 0 and 31 from ends()."""
     tag = tag or f"fit{ratio}"
     target = ratio * REFERENCE_HZ
-    coarse, measured = band(folder, target, vcm, tag)
+    coarse, measured = band(folder, target, vcm, tag, end_bands)
     middle = measured[coarse]
     up = measure(folder, f"{tag}_fup", coarse, FINE_MID + 32, vcm)
     kf = (up - middle) / 32
@@ -112,9 +138,9 @@ def fit(folder, ratio, vcm, tag=None):
     if not 8 <= code <= 247:
         raise SimulationError(f"band {coarse} needs fine code {code:.1f} for {target / 1e9:.4f} GHz, outside its span")
     near = round(code)
-    fc = measure(folder, f"{tag}_fc", coarse, near, vcm)
-    high = measure(folder, f"{tag}_vhi", coarse, near, vcm + 0.1)
-    low = measure(folder, f"{tag}_vlo", coarse, near, vcm - 0.1)
+    with ThreadPoolExecutor(3) as pool:
+        fc, high, low = pool.map(lambda job: measure(folder, f"{tag}_{job[0]}", coarse, near, vcm + job[1]),
+                                 (("fc", 0.0), ("vhi", 0.1), ("vlo", -0.1)))
     kvp = (high - low) / 0.2
     kvp2 = (high + low - 2 * fc) / (2 * 0.1 ** 2)
     code0 = near + (target - fc) / kf
