@@ -22,10 +22,11 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl test
 
-# Twelve runs at once on eight cores: the loop bench comes late in the row order and is the
-# longest, so it must start beside the others rather than after them.
+# Sign-off starts runs in the order of the rows: tank (3 corners), spe (3 corners and 10 mismatch
+# samples), model (3) and loop (3) come first. Twenty-two at once start the loop bench, the longest
+# chain, at once beside them; the short deck benches take the places the spe runs leave.
 signoff:
-	$(SIGNOFF) run -j 12 $(CONFIG)
+	$(SIGNOFF) run -j 22 $(CONFIG)
 
 # ONE BENCH AT ONE CORNER: make bench B=divider CORNER=slow
 bench:

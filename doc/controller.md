@@ -105,7 +105,8 @@ sequencer, because the release of rst_n is asynchronous to clk.
   lowest band with fine at 0. STATUS.calfail is set and the controller waits in FAIL until
   enable is cleared.
 - TRACK raises pp_en, runs the integral path with KI x64 for the first three quarters of the
-  acquisition phase, KI x8 for its last quarter and KI after.
+  acquisition phase, KI x8 for its last quarter and KI after, and KI x8 again while 512 or more
+  bang-bang signs in a row are equal.
 - A change of ndiv31 in CTRL returns the controller to BAND_SEARCH, in either direction. The
   two targets are 125 MHz apart, far beyond the proportional path's reach of about 30 MHz, and
   the bang-bang samples carry no frequency information once the phase slips.
@@ -170,6 +171,14 @@ step takes over: in the loop bench's settling run at slow the x1 step alone need
 cycles of one bang-bang sign to work it off, and no lock window held both signs
 (doc/notes/loop-lock-slow.md). The lock detector and the loss-of-lock
 checks start when the acquisition phase ends and stop when TRACK is left.
+
+After the acquisition phase the step is 8 KI from the 512th equal sign in a row until the sign
+reverses. A start phase near half a cycle off is pulled in by x64 late in the acquisition phase
+and leaves a frequency offset of up to 4 codes, which the proportional path holds as a static
+error of about 80 ps with one sign; the x1 step would need some 7000 cycles to walk it off
+(doc/notes/logic-track-phase.md). In lock the lock windows hold both signs every 16 or 32
+cycles, and under a 10 ps phase modulation down to 0.2 MHz the runs stay well short of 512, so
+the transfer is that of the x1 loop. The count `same_sign` restarts when TRACK is entered.
 
 ## Lock and loss of lock
 

@@ -16,7 +16,7 @@ clock.
 | early | in | 1 | bang-bang flop output, 1 = feedback leads (oscillator fast) |
 | run | in | 1 | 1 = integrate, 0 = hold |
 | acq | in | 1 | 1 = acquisition gain, KI x64 |
-| acq_end | in | 1 | 1 = the acquisition's last quarter, KI x8 (acq rules over it) |
+| ki_x8 | in | 1 | 1 = KI x8: the acquisition's last quarter, or a run of 512 equal signs in tracking (acq rules over it) |
 | ki | in | 6 | KI in accumulator LSB, 1..63 |
 | load | in | 1 | 1 = load `preset` on the next rising edge (over `run`) |
 | preset | in | 21 | load value |
@@ -48,7 +48,7 @@ the reset values of the capture registers never reach the sum.
 
 ## Accumulator
 
-- `acc += step` when late, `acc -= step` when early, with `step = ki` or `64*ki` (acq).
+- `acc += step` when late, `acc -= step` when early, with `step = ki`, `8*ki` (ki_x8) or `64*ki` (acq).
 - The sum saturates at 0 and 2^21 - 1; it never wraps.
 - `run = 0` holds the accumulator while the capture registers and the modulator keep running.
 
