@@ -22,11 +22,11 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl test
 
-# Sign-off starts runs in the order of the rows: tank (3 corners), spe (3 corners and 10 mismatch
-# samples), model (3) and loop (3) come first. Twenty-two at once start the loop bench, the longest
-# chain, at once beside them; the short deck benches take the places the spe runs leave.
+# Twelve runs at once on eight cores. Sign-off starts runs in the order of the rows (tank, spe,
+# model, loop, then the deck benches); 22 at once, which starts the loop bench at once, loaded the
+# machine with some 37 simulations and made the whole run longer (doc/notes/ci-time.md).
 signoff:
-	$(SIGNOFF) run -j 22 $(CONFIG)
+	$(SIGNOFF) run -j 12 $(CONFIG)
 
 # ONE BENCH AT ONE CORNER: make bench B=divider CORNER=slow
 bench:

@@ -40,3 +40,24 @@ minutes of this machine's eight cores before any loss to the order of the runs, 
 aim is not met with margin. Not tried yet: starting every run at once (a higher -j) so that the
 loop bench's chain starts first; a settling run that stops once the lock flag is set; one shared
 start run for both ratios.
+
+## The bench costs alone, and the changes of this stop (2026-12-22, evening)
+
+Measured alone on this machine (`time signoff sim signoff/wakto.toml BENCH --corner C`, schematic):
+the loop bench at slow took 27 minutes and 124 CPU-minutes (2026-12-22 20:57 to 21:25, commit
+6413009); the model bench took 9 to 9.5 minutes and 23 to 26 CPU-minutes at tt, slow and fast
+(20:48 to 20:59), and the same on the copy with the halved pump mirror (21:01 to 21:10). With the
+spe bench's thirteen runs, the tank bench and the short decks, the whole sign-off needs about 12
+CPU-hours, and the pump-mirror fault, a [[fault]] again, adds the model bench at every corner (about
+75 CPU-minutes) after the spec check. Eight cores need about 90 minutes for that, so the 80-minute
+aim cannot be met by the order of the runs alone: it needs a cheaper loop bench (its ten-cycle
+runs on the whole transistor deck are about 60 % of it).
+
+Changes of this stop, none of which moves a figure:
+- The oscillator fit's band search measures bands 0 and 31 once for both ratios, guesses the band
+  from their square law and runs it with its neighbours side by side, and runs fc and the two
+  varactor levels side by side: the fits at slow took 72 s in place of about 9 minutes, with the
+  same bands and codes as the binary search (20 and 10, 126.929 and 121.279; the binary search of
+  a085826 gave 126.927 with that commit's tspc23 in the tank deck).
+- Sign-off starts 22 runs at once (Makefile), so the three loop benches start at once beside the
+  tank, spe and model runs.
