@@ -29,32 +29,34 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit ddfacf5, started
-2026-12-22 at 05:49 (one thread a simulation, `signoff run signoff/wakto.toml`). Transistor rows
-are schematic (kit devices with junction areas and estimated wire loads; nothing is drawn or
-extracted yet); model rows are the real-number loop model with parameters measured from the
-schematic blocks at each corner. Corners: tt (1.2 V, 27 C); slow (ss, 1.14 V, 125 C, passives
-wcs); fast (ff, 1.26 V, -40 C, passives bcs). Where a row prints one value for each divide ratio,
-the table gives N = 32 / 31.
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 5955ce8, started
+2026-12-22 at 21:27 (empty HOME, `signoff run -j 22 signoff/wakto.toml`, one thread a
+simulation). Main has since changed only in scheduling (twelve runs at once) and in moving the
+pump-mirror fault back to signoff/pending; no circuit, bench or logic differs. Transistor rows are
+schematic (kit devices with junction areas and estimated wire loads; nothing is drawn or extracted
+yet); model rows are the real-number loop model with parameters measured from the schematic blocks
+at each corner. Corners: tt (1.2 V, 27 C); slow (ss, 1.14 V, 125 C, passives wcs); fast (ff,
+1.26 V, -40 C, passives bcs). Where a row prints a value for each divide ratio, the table gives
+N = 32 / 31. The spec check ended OPEN: every row was met but those listed in signoff/pending.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
 | tuning_low | tank.fmin_ghz (schematic) | <= 3.86 GHz | 3.661 | 3.685 | 3.611 | met |
 | tuning_high | tank.fmax_ghz (schematic) | >= 4.04 GHz | 4.215 | 4.271 | 4.137 | met |
 | band_overlap | tank.overlap_frac (schematic) | >= 0.3334 | 0.954 | 0.944 | 0.965 | met |
-| static_phase_error | spe.phase_error_ps (schematic) | within 20 ps | +1.1 | +9.7 | +3.4 | met |
-| static_phase_error_mismatch | spe.phase_error_ps, 10 samples at tt (schematic) | within 20 ps | -1.5 to +4.0 | | | met |
-| bandwidth | model.bw_mhz at 1 / 3 / 10 ps (model) | 1.4..2.8 MHz | 1.70..1.93 | 1.92..2.13 | 1.57..1.97 | met |
-| peaking | model.peaking_db (model) | <= 1.5 dB | 0.88 | 0.81 | 0.90 | met |
+| static_phase_error | spe.phase_error_ps (schematic) | within 20 ps | +2.77 | +14.18 | -1.18 | met |
+| static_phase_error_mismatch | spe.phase_error_ps, 10 samples at tt (schematic) | within 20 ps | -1.49 to +8.47 | | | met |
+| bandwidth | model.bw_mhz at 1 / 3 / 10 ps, both N (model) | 1.4..2.8 MHz | 1.90..2.09 | 2.04..2.26 | 1.75..2.08 | met |
+| peaking | model.peaking_db (model) | <= 1.5 dB | 0.79 | 0.75 | 1.29 | met |
 | ramp_lock | model.ramp_lol, both ends, both N (model) | 0 | 0 | 0 | 0 | met |
-| ramp_fine_low, ramp_fine_high | model fine code during the ramps (model) | 5..95 % | 34.9..62.4 | 29.4..67.5 | 42.0..55.3 | met |
+| ramp_fine_low, ramp_fine_high | model fine code during the ramps (model) | 5..95 % | 35.7..63.1 | 31.0..68.6 | 42.4..55.7 | met |
 | calibration_failure | model.calfail_flag (model) | 1 | 1 | 1 | 1 | met |
-| power | loop.power_mw, ten-cycle run (schematic) | <= 30 mW | 6.94 / 6.90 (a) | | | met (a) |
-| lock_typical, lock | loop.residual_ps, last 100 of 250 settling cycles (schematic) | <= 20 ps | 3.10 / 2.55 (a) | (b) | (b) | met at tt (a) |
-| count_typical, count | loop.count_error, ten-cycle run (schematic) | 0 | 0 / 0 (a) | (b) | (b) | met at tt (a) |
-| correction_typical, correction | loop.correction_sign, ten-cycle run (schematic) | 1 | 1 / 1 (a) | (b) | (b) | met at tt (a) |
-| lock_flag | loop.lock_flag, settling run (schematic, controller in d_cosim) | 1 | 1 / 1 (a) | (b) | (b) | met at tt (a) |
-| model_agreement | loop.model_error_pct (model against schematic) | <= 20 % | 24.9 / 25.2 (a) | (b) | (b) | missed, open |
+| power | loop.power_mw, ten-cycle run (schematic) | <= 30 mW | 6.94 / 6.90 | 5.62 / 5.59 | 8.17 / 8.10 | met (judged at tt) |
+| lock_typical, lock | loop.residual_ps, last 100 of 340 settling cycles (schematic) | <= 20 ps | 3.15 / 2.79 | 3.58 / 3.34 | 2.46 / 2.48 | met |
+| count_typical, count | loop.count_error, ten-cycle run (schematic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| correction_typical, correction | loop.correction_sign, ten-cycle run (schematic) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| lock_flag | loop.lock_flag, settling run (schematic, controller in d_cosim) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| model_agreement | loop.model_error_pct (model against schematic) | <= 20 % | 6.9 / 6.8 | 7.2 / 7.1 | 17.5 / 17.6 | met |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns (RTL around the model) | 0 | 0, 0 | | | met |
 | jitter | model.jitter_ps | <= 1.5 ps | | | | not built |
 | ref_spur | spur.ref_spur_dbc | <= -40 dBc | | | | not built |
@@ -65,7 +67,7 @@ Project rows for the plan's block budgets, same run (schematic):
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
 | divider_ratio | divider.ratio_error, N = 32 and 31, 4.0 and 4.3 GHz | 0 | 0 | 0 | 0 | met |
-| divider_range | divider.ratio_error at 3.6 and 4.5 GHz | 0 | 0 | no fb at 3.6 GHz (N = 32), 2 (N = 31); 1 at 4.5 GHz (N = 31) | 0 | missed at slow, open |
+| divider_range | divider.ratio_error at 3.6 and 4.5 GHz, N = 32 / 31 | 0 | 0 | 2 / 2 at 3.6 GHz, 0 / 1 at 4.5 GHz | 0 | missed at slow, three attempts, open |
 | feedback_duty | divider.fb_duty_pct at 4 GHz | 40..60 % | 48.4..50.0 | 48.4..50.0 | 48.4..50.0 | met |
 | transfer_width | phases.phit_ns | >= 1.2 ns | 2.13 | 1.49 | 2.61 | met |
 | phase_gaps | phases.gap_ns (least) | >= 0.25 ns | 0.47 | 0.64 | 0.34 | met |
@@ -73,63 +75,29 @@ Project rows for the plan's block budgets, same run (schematic):
 | bbflop_clock_to_q | bbflop.clkq_ns (worst) | <= 3.5 ns | 0.50 | 0.72 | 0.35 | met |
 | pump_reference | bias.iref_ua | 18..22 uA | 19.76 | 18.66 | 20.71 | met |
 | clock_duty | tank.clk_duty_pct | 45..55 % | 50.6 | 52.8 | 50.1 | met |
-| open_loop_drift | loop.open_drift_ps, ten-cycle open run | within 1 ps | -0.15 / +0.19 (a) | (b) | (b) | met at tt (a) |
-| tencycle_model | loop.tencycle_model_pct | <= 30 % | 57.1 / 58.3 (a) | (b) | (b) | missed, open |
-
-(a) The loop bench gave no figure in that run: at tt and slow its settling run passed its own
-40-minute time-out while the rest of sign-off shared the machine, and at fast it ran into
-sign-off's 90-minute time-out (doc/notes/ci-time.md). The tt figures are from `signoff sim
-signoff/wakto.toml loop --corner tt` on 2026-12-22, 04:39 to 05:38, with the bench code of commit
-09a8fcb and the narrowed oscillator cells of e2a9cee (schematic). (b) The loop bench has not yet
-given a figure at slow or fast with the whole controller in its decks; the earlier loop (integral
-path alone) held lock, count and correction at both corners (doc/notes/loop-*.md).
+| open_loop_drift | loop.open_drift_ps, ten-cycle open run | within 1 ps | -0.14 / +0.27 | +0.31 / +0.65 | +0.32 / +0.58 | met |
+| tencycle_model | loop.tencycle_model_pct | <= 30 % | 5.8 / 7.2 | 7.8 / 5.2 | 24.8 / 14.6 | met |
 
 Other figures of the same run: Kvp 104.5 / 110.2 / 101.5 MHz/V and Kf 0.85 / 0.80 / 0.94 MHz
-(tank, tt / slow / fast); least tank swing 0.99 / 0.80 / 1.10 V; loop gain k 0.037..0.041 a cycle,
-0.074..0.083 with the hold node's memory, hold pole 0.48..0.55 (model bench). Three planted faults
-(tests/faults/) were run against the rows they aim at: the gap fault fails phase_gaps at tt (0.24 ns) and fast (0.17 ns), the loss-of-lock fault fails the logic bench's lol_sticky case, and the halved pump mirror takes the model's bandwidth to 1.22 MHz at tt (hand runs of 2026-12-22). The first two are [[fault]] entries of sign-off; the pump-mirror fault reruns the model bench at every corner and is kept out of CI's time for now (signoff/pending).
+(tank, tt / slow / fast); loop gain k 0.037..0.043 a cycle and hold pole 0.47..0.56 (model bench);
+rms phase error 0.73..0.93 / 1.74..1.79 / 5.52..5.59 ps at 1 / 3 / 10 ps modulation; the settling
+runs set the lock flag at reference edge 322 (tt N = 31: 338); ten-cycle correction on transistors
+46.3 / -58.5, 36.4 / -71.1 and 64.5 / -51.7 ps against the model's 48.9 / -54.2, 39.2 / -67.3 and
+48.5 / -59.3 ps (tt / slow / fast). The settling run writes 16-cycle lock windows through the
+register port; its acquisition phase is the product's 256 cycles. The whole table of sign-off's
+readings, faults included, is printed from a run's report by `python3 scripts/results_table.py`.
+All three planted faults of that run were caught (tests/faults/): the loss-of-lock flag cleared by
+a read fails logic_bench (1 case), the shorted non-overlap gap fails phase_gaps (0.17 ns at fast),
+and the halved pump mirror fails bandwidth at every corner (1.01 to 1.35 MHz, model bench on the
+patched copy); the last has since gone back to signoff/pending for CI's time.
 
-After that run, later commits shortened the spe bench to a balance over the last 40 of 110
-cycles, let sign-off start twelve runs at once and the loop bench six simulations, and raised the
-benches' time-outs (doc/notes/ci-time.md). The sign-off run of 399b46c (CI, 2026-12-22, 90
-minutes) then met every loop row at tt and fast but lock_flag at slow (0 / 0), and open_loop_drift
-missed at fast (-1.27 ps a cycle, N = 31). Since then (commits a188c3b to the present):
-
-- the controller's acquisition phase runs x64 for three quarters and x8 for its last quarter
-  (doc/controller.md), and the settling run starts at the loop's rest code with the product's
-  256-cycle acquisition and 16-cycle lock windows, 340 cycles (doc/notes/loop-lock-slow.md): at slow
-  its two settling runs alone set the lock flag at reference edge 322 at both ratios (hand run,
-  2026-12-22, schematic);
-- the ten-cycle run's preset comes from a second aim run at the nearest integer code, so the fine
-  gain is read on the whole deck: open drift +0.32 / +0.70 ps a cycle at slow (loop bench by hand,
-  commit 5722ff7, schematic);
-- the model's block decks drive the pump from the real detector: pp_offset -1.16 mV at tt, 27 C
-  in place of +8.9 mV, and the model bench meets bandwidth (1.75..2.26 MHz), peaking (at most
-  1.33 dB), ramps and calibration failure at tt, slow and fast (model bench by hand, commit b2aaa1c,
-  model); model_error_pct 7.9 / 8.4 % at slow (loop bench by hand, 5722ff7), and the ten-cycle
-  correction against the model's started on the same code 9.6 / 5.1 % at slow (model rerun on that
-  run's parameters);
-- the spe bench, with the controller's new acquisition, reads +3.83 / +14.11 / -1.26 ps at tt /
-  slow / fast and -1.37 to +8.40 ps over its ten mismatch samples (CI run of a085826, 2026-12-22,
-  schematic);
-- the divider's third attempt (mc registered inside tspc23) counted right from 3.6 to 4.5 GHz at
-  every corner in its bench but stopped the operating point of the tank-level decks at tt in the
-  CI run of a085826, so it is not in the cells (doc/notes/divider-range.md).
-
-The CI run of a085826 (fresh clone, started 15:50) therefore gave no tank, model or tt loop
-figures. Its slow loop bench (cells of a085826, whose ten-cycle decks carried the attempt-3 tspc23)
-met every loop row: residual 3.96 / 2.68 ps, lock_flag 1 / 1 (set at edge 322), count 0, correction
-1, power 5.72 / 5.70 mW, open drift +0.32 / +0.70 ps a cycle, model_error_pct 7.7 / 8.4 %,
-tencycle_model_pct 9.6 / 5.1 % (N = 32 / 31, schematic). Its fast loop bench met every row too: residual
-3.40 / 2.58 ps, lock_flag 1 / 1 (edge 322), count 0, correction 1, power 8.30 / 8.24 mW, open drift
-+0.39 / +0.57 ps a cycle, model_error_pct 17.5 / 18.3 %, tencycle_model_pct 24.5 / 14.2 %. The tt loop bench by hand on the cells in use (`signoff sim
-signoff/wakto.toml loop --corner tt`, commit aca9034, 2026-12-22 16:17 to 17:25, schematic) met every
-row: residual 3.15 / 2.79 ps, lock_flag 1 / 1, count 0, correction 1, power 6.94 / 6.90 mW, open
-drift -0.14 / +0.27 ps a cycle, model_error_pct 6.9 / 6.8 %, tencycle_model_pct 5.8 / 7.2 %. No
-whole sign-off run has been made on the present commit.
+CI's time: that run took 125 minutes (7488 s: unit tests and RTL testbenches about 5, the spec check 112, the faults 10), over the 80-minute aim and past CI's 120 minutes, because 22
+runs at once loaded the machine with about 37 simulations and the pump-mirror fault reran the
+model bench at every corner after them (doc/notes/ci-time.md); main went back to twelve runs at
+once and the fault to signoff/pending. The run of f09d397 with twelve at once took 98 minutes.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
-with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (an earlier loop, integral path alone) and the block plots in `doc/plots/` named
+with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the run above, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
 in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three

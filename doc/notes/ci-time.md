@@ -59,5 +59,11 @@ Changes of this stop, none of which moves a figure:
   varactor levels side by side: the fits at slow took 72 s in place of about 9 minutes, with the
   same bands and codes as the binary search (20 and 10, 126.929 and 121.279; the binary search of
   a085826 gave 126.927 with that commit's tspc23 in the tank deck).
-- Sign-off starts 22 runs at once (Makefile), so the three loop benches start at once beside the
-  tank, spe and model runs.
+- Tried and not kept: sign-off starting 22 runs at once, so that the three loop benches start at
+  once beside the tank, spe and model runs. `.ci/run` on a fresh clone of 5955ce8 (22 at once, the
+  pump-mirror fault as a [[fault]], empty HOME, started 21:27) passed, SIGNOFF OPEN with all three
+  faults caught, but took 7488 s (125 minutes): the spec check 6699 s, the faults 581 s. With about
+  37 simulations on eight cores every run stretched: the settling runs took about 70 minutes each
+  (15 alone), the loop benches 6337 / 5901 / 6697 s at tt / slow / fast, and the tank bench was
+  still running 70 minutes in. Main went back to twelve at once (the run of f09d397: 98 minutes in
+  all) and the pump-mirror fault back to signoff/pending.
