@@ -77,10 +77,7 @@ def band(folder, target, vcm, tag, ends=None):
     measured = dict(ends or {})
 
     def run_all(bands):
-        bands = [coarse for coarse in dict.fromkeys(bands) if 0 <= coarse <= 31 and coarse not in measured]
-        with ThreadPoolExecutor(max(1, len(bands))) as pool:
-            for coarse, frequency in zip(bands, pool.map(lambda coarse: measure(folder, f"{tag}_c{coarse}", coarse, FINE_MID, vcm), bands)):
-                measured[coarse] = frequency
+        measured.update(middles(folder, [coarse for coarse in bands if 0 <= coarse <= 31 and coarse not in measured], vcm, tag))
 
     run_all([0, 31])
     low, high = measured[0] ** -2, measured[31] ** -2
@@ -103,10 +100,16 @@ def band(folder, target, vcm, tag, ends=None):
     return min(range(first, last + 1), key=lambda coarse: abs(measured[coarse] - target)), measured
 
 
+def middles(folder, bands, vcm, tag):
+    """{band: frequency with the fine bank at its middle}, the bands run side by side."""
+    bands = list(dict.fromkeys(bands))
+    with ThreadPoolExecutor(max(1, len(bands))) as pool:
+        return dict(zip(bands, pool.map(lambda coarse: measure(folder, f"{tag}_c{coarse}", coarse, FINE_MID, vcm), bands)))
+
+
 def ends(folder, vcm, tag):
     """Bands 0 and 31 side by side, for band() of several ratios."""
-    with ThreadPoolExecutor(2) as pool:
-        return dict(zip((0, 31), pool.map(lambda coarse: measure(folder, f"{tag}_c{coarse}", coarse, FINE_MID, vcm), (0, 31))))
+    return middles(folder, (0, 31), vcm, tag)
 
 
 def gains(folder, ratio, vcm, coarse=16, tag=None):
