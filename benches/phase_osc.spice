@@ -5,7 +5,7 @@
 .subckt phase_osc vh f0 f1 f2 f3 f4 f5 f6 f7 dith fb vdd vss
 + fc=4e9 ratio=32 fref=125e6 kf=1e6 code0=128 kvp=100e6 kvp2=0 vcm=0.6 theta=0 vlogic=1.2
 
-* CODE FROM THE BUFFERED CONTROLLER OUTPUTS
+* CODE FROM THE CONTROLLER OUTPUTS
 bcode code vss v = {(v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4) + 32*v(f5) + 64*v(f6) + 128*v(f7) + v(dith)) / vlogic}
 
 * FREQUENCY OFFSET FROM THE RATIO TIMES THE REFERENCE, INTEGRATED INTO PHASE

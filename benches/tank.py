@@ -2,6 +2,7 @@
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,6 +15,8 @@ from wakto.ngspice import SimulationError, corner, work_folder
 CYCLES = 16
 MIDDLE = 16
 FINE_TOP = 255
+# ngspice runs at once, one thread each
+PROCESSES = 4
 
 
 def plot(path, low, high, fine_codes, fine_freqs, name):
@@ -38,37 +41,33 @@ def main():
     folder = work_folder()
     name, vdd, _ = corner()
     started = time.time()
-    runs = 0
 
-    def run(label, coarse, fine, dith=0, vh=tank.VCM):
-        nonlocal runs
-        runs += 1
+    def run(job):
+        label, coarse, fine, dith, vh = job
         table = tank.simulate(folder, label, coarse, fine, dith, vh, CYCLES)
         return tank.oscillation(table), table
 
-    # BANDS AT BOTH FINE ENDS
-    low, high, swings = [], [], []
-    for band in range(32):
-        frequency, table = run(f"c{band}_f0", band, 0)
-        low.append(frequency)
-        swings.append(tank.swing(table))
-        frequency, table = run(f"c{band}_f{FINE_TOP}", band, FINE_TOP)
-        high.append(frequency)
-        swings.append(tank.swing(table))
-    low, high = np.array(low), np.array(high)
-
-    # FINE BITS IN THE MIDDLE BAND
+    # EVERY DECK: BANDS AT BOTH FINE ENDS, FINE BITS IN THE MIDDLE BAND, VARACTOR AND DITHER
     fine_codes = [0] + [1 << bit for bit in range(8)]
-    fine_freqs = [low[MIDDLE]]
-    for code in fine_codes[1:]:
-        frequency, table = run(f"c{MIDDLE}_f{code}", MIDDLE, code)
-        fine_freqs.append(frequency)
-    centre_table = table
+    jobs = [(f"c{band}_f{fine}", band, fine, 0, tank.VCM) for band in range(32) for fine in (0, FINE_TOP)]
+    jobs += [(f"c{MIDDLE}_f{code}", MIDDLE, code, 0, tank.VCM) for code in fine_codes[1:]]
+    jobs += [(f"c{MIDDLE}_f128_vl", MIDDLE, 128, 0, tank.VCM - 0.1), (f"c{MIDDLE}_f128_vh", MIDDLE, 128, 0, tank.VCM + 0.1),
+             (f"c31_f{FINE_TOP}_d1", 31, FINE_TOP, 1, tank.VCM)]
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        try:
+            results = list(pool.map(run, jobs))
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    runs = len(results)
 
-    # VARACTOR AND DITHER
-    below, _ = run(f"c{MIDDLE}_f128_vl", MIDDLE, 128, vh=tank.VCM - 0.1)
-    above, _ = run(f"c{MIDDLE}_f128_vh", MIDDLE, 128, vh=tank.VCM + 0.1)
-    top, _ = run(f"c31_f{FINE_TOP}_d1", 31, FINE_TOP, dith=1)
+    bands = results[:64]
+    low = np.array([frequency for frequency, _ in bands[0::2]])
+    high = np.array([frequency for frequency, _ in bands[1::2]])
+    swings = [tank.swing(table) for _, table in bands]
+    fine_freqs = [low[MIDDLE]] + [frequency for frequency, _ in results[64:72]]
+    centre_table = results[71][1]
+    (below, _), (above, _), (top, _) = results[72:75]
 
     # FIGURES
     figures = tank.tuning_figures(low, high, fine_freqs, below, above, top, MIDDLE, FINE_TOP)

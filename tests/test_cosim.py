@@ -198,6 +198,16 @@ def test_controller_lines():
     assert len(buffers) == 20 and all(" vdig 0 " in line for line in buffers)
     assert "xctl_fine0 f0 ctl_a_fine0 vdig 0 sg13g2_buf_1" in buffers
     assert "xctl_pp_en pp ctl_a_pp_en vdig 0 sg13g2_buf_1" in buffers
+    # Unbuffered outputs are the dac bridge's own nets.
+    lines = controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"fine0": "f0", "pp_en": "pp"},
+                                        buffered=("pp_en",))
+    bridge = next(line for line in lines.splitlines() if line.startswith("actl_out "))
+    analog = re.findall(r"\[([^]]*)\]", bridge)[1].split()
+    assert len(analog) == 20 and analog[-1] == "f0" and "ctl_a_pp_en" in analog and "ctl_calfail" in analog
+    buffers = [line for line in lines.splitlines() if line.endswith("sg13g2_buf_1")]
+    assert buffers == ["xctl_pp_en pp ctl_a_pp_en vdd 0 sg13g2_buf_1"]
+    with pytest.raises(SimulationError):
+        controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {}, buffered=("fine9",))
     with pytest.raises(SimulationError):
         controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"fine8": "f8"})
     with pytest.raises(SimulationError):

@@ -114,17 +114,42 @@ def test_preset_refuses_garbled_aim_runs():
         tencycle.preset(32, [good], -0.8e6)
 
 
-def test_settled_feedback_of_a_steady_square():
+def aim_table(fb_period, ratio, stop=24e-9, tank_period=None):
     from test_edges import square
-    time, fb = square(8.004e-9, 1e-9, 36e-9, step=2e-12)
-    _, ref = square(8e-9, 0.6e-9, 36e-9, step=2e-12)
-    first, period, reference = tencycle.settled_feedback({"time": time, "v(fb)": fb, "v(ref)": ref}, 1.2)
-    assert period == pytest.approx(8.004e-9, rel=1e-4)
-    assert first == pytest.approx(1e-9 + 3 * 8.004e-9 + 10e-12, abs=2e-12)
-    assert reference == pytest.approx(0.61e-9, abs=2e-12)
-    for end in (14e-9, 20e-9):
+    time, fb = square(fb_period, 1e-9, stop, step=2e-12)
+    _, ref = square(8e-9, 0.6e-9, stop, step=2e-12)
+    tank = 0.3 * np.sin(2 * np.pi * time / (tank_period or fb_period / ratio))
+    return {"time": time, "v(fb)": fb, "v(ref)": ref, "v(xtop.tankp)": 0.65 + tank / 2, "v(xtop.tankn)": 0.65 - tank / 2}
+
+
+def test_settled_feedback_of_a_steady_square():
+    for ratio in (32, 31):
+        first, period, reference = tencycle.settled_feedback(aim_table(8.004e-9, ratio), 1.2, ratio)
+        assert period == pytest.approx(8.004e-9, rel=1e-5)
+        # The first settled edge (17.0 ns) moved on by one period, past 20 ns.
+        assert first == pytest.approx(1e-9 + 3 * 8.004e-9 + 10e-12, abs=3e-12)
+        assert reference == pytest.approx(0.61e-9, abs=2e-12)
+    # The period is the ratio times the tank's: a tank run at 32 read as 31 is a cycle short.
+    _, period, _ = tencycle.settled_feedback(aim_table(8.004e-9, 32), 1.2, 31)
+    assert period == pytest.approx(8.004e-9 * 31 / 32, rel=1e-5)
+    # A tank 0.1 % fast gives a feedback period 0.1 % short, whatever the feedback edges say.
+    _, period, _ = tencycle.settled_feedback(aim_table(8.004e-9, 32, tank_period=8.004e-9 / 32 / 1.001), 1.2, 32)
+    assert period == pytest.approx(8.004e-9 / 1.001, rel=1e-5)
+
+
+def test_settled_feedback_refuses_short_and_garbled_runs():
+    table = aim_table(8.004e-9, 32)
+    for end in (11e-9, 14e-9):
+        short = {name: values[table["time"] < end] for name, values in table.items()}
         with pytest.raises(edges.MeasurementError):
-            tencycle.settled_feedback({"time": time[time < end], "v(fb)": fb[time < end], "v(ref)": ref[time < end]}, 1.2)
+            tencycle.settled_feedback(short, 1.2, 32)
+    flat = {**table, "v(xtop.tankp)": np.full_like(table["time"], 0.65), "v(xtop.tankn)": np.full_like(table["time"], 0.65)}
+    with pytest.raises(edges.MeasurementError):
+        tencycle.settled_feedback(flat, 1.2, 32)
+    with pytest.raises(edges.MeasurementError):
+        tencycle.settled_feedback(table, 1.2, 33)
+    with pytest.raises(KeyError):
+        tencycle.settled_feedback({name: values for name, values in table.items() if name != "v(fb)"}, 1.2, 32)
 
 
 def lock_table(locked_at, lol_at=None, stop=100e-9):

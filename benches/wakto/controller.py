@@ -139,23 +139,28 @@ def compile_controller_cosim(folder, *, ctrl=ENABLE | MANUAL | WARM, loop=0x03, 
     return target
 
 
-def controller_lines(vvp, clock, early, fb, reset, outputs, supply="vdd"):
+def controller_lines(vvp, clock, early, fb, reset, outputs, supply="vdd", buffered=None):
     """Deck lines: adc bridges on fb, early, reset and clock, controller_cosim, dac bridges into kit buffers.
 
     outputs maps output names (OUTPUTS: calfail, lol, locked, vco_en, pp_en, ndiv31, coarse4..0,
-    dith, fine7..0) to the deck's nets. Every output drives a kit sg13g2_buf_1; those not named
-    drive a net ctl_<name>."""
+    dith, fine7..0) to the deck's nets; those not named drive a net ctl_<name>. The outputs in
+    buffered (all if None) drive their nets through a kit sg13g2_buf_1, as the controller's cells
+    drive a block; the others are the dac bridges' own nets, for a deck that only records them or
+    feeds them to a behavioural model."""
     for role, net in (("clock", clock), ("early", early), ("fb", fb), ("reset", reset), ("supply", supply)):
         if not isinstance(net, str) or not net.strip():
             raise SimulationError(f"the controller's {role} net is missing")
     unknown = sorted(set(outputs) - set(OUTPUTS))
     if unknown:
         raise SimulationError(f"controller_cosim has no output {', '.join(unknown)}")
+    buffered = set(OUTPUTS if buffered is None else buffered)
+    if unknown := sorted(buffered - set(OUTPUTS)):
+        raise SimulationError(f"controller_cosim has no output {', '.join(unknown)} to buffer")
     nets = {name: outputs.get(name, f"ctl_{name}") for name in OUTPUTS}
     if len(set(nets.values())) != len(nets):
         raise SimulationError("two controller outputs share a net")
     digital = " ".join(f"ctl_d_{name}" for name in OUTPUTS)
-    analog = " ".join(f"ctl_a_{name}" for name in OUTPUTS)
+    analog = " ".join(f"ctl_a_{name}" if name in buffered else nets[name] for name in OUTPUTS)
     # d_cosim takes each vector most significant bit first: in[3:0] = {fb, early, rst_n, clk}.
     text = [
         "* CONTROLLER",
@@ -166,5 +171,5 @@ def controller_lines(vvp, clock, early, fb, reset, outputs, supply="vdd"):
         f"actl_out [{digital}] [{analog}] controller_dac",
         ".model controller_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
     ]
-    text += [f"xctl_{name} {nets[name]} ctl_a_{name} {supply} 0 sg13g2_buf_1" for name in OUTPUTS]
+    text += [f"xctl_{name} {nets[name]} ctl_a_{name} {supply} 0 sg13g2_buf_1" for name in OUTPUTS if name in buffered]
     return "\n".join(text) + "\n"

@@ -95,7 +95,9 @@ xosc vh {' '.join(FINE_NETS)} fb vdd 0 phase_osc fc={fit.fc:.9e} ratio={fit.rati
 + code0={fit.code0:.6f} kvp={fit.kvp:.6e} kvp2={fit.kvp2:.6e} vcm={fit.vcm:.5f} theta={theta:.6f} vlogic={{vdd}}
 cfb fb 0 10f
 
-{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs)}
+* Only pp_en drives a block through a kit buffer: the code bits feed the phase-domain oscillator's
+* sum and locked and lol are only recorded, and twenty buffers were a fifth of the run's time.
+{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, buffered=('pp_en',))}
 * A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
 .options rshunt={shunt:g}
 * The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.

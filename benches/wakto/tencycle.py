@@ -12,14 +12,23 @@ from .settle import FINE_NETS, PERIOD
 CORRECTION_SHARE = 0.2
 WRONG_WAY = 5e-12
 LEVELS = ("vco", "divider", "wakto")
-AIM_STOP = 36e-9
+# The aim run reads the tank's period from its settled cycles, 12 to 24 ns, and places the first
+# judged feedback edge by whole feedback periods from a settled one.
+AIM_STOP = 24e-9
 START_STOP = 13e-9
 SETTLED = 12e-9
+# A second aim run takes the fine gain on the whole deck only when the first preset lies this many
+# codes or more from the aimed code: the tank fit's gain, about a tenth off, then errs by 0.15 code
+# or less, 0.3 ps a cycle.
+SECOND_AIM = 1.5
+# The run ends this long after the eleventh feedback edge is due, which closes the tenth counted cycle.
+TAIL = 1e-9
 # The judged window starts at the first feedback edge after 20 ns, so that the controller's reset can
 # rise two reference edges before it: TRACK, and with it pp_en, begins one cycle before the window.
 FIRST = 20e-9
 RESET_LEAD = 19e-9
 AIM_REFERENCE = "pulse(0 {vdd} 0.5n 100p 100p 3.9n 8n)"
+DRIVING = ("pp_en", "dith", *(f"fine{bit}" for bit in range(8)))
 
 
 def deck(fit, vvp, reference, reset_at, stop, shunt=1e9, varactor=None):
@@ -53,7 +62,9 @@ xoutload clk_load clk_out vdig 0 sg13g2_inv_1
 * CONTROLLER RESET
 vrst rst_src 0 pwl(0 0 {reset_at:.4e} 0 {reset_at + 100e-12:.4e} {{vdd}})
 xrst_buf rst_n rst_src vdig 0 sg13g2_buf_1
-{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, supply='vdig')}
+* The code bits and pp_en drive the fine bank and the proportional path through kit buffers; the
+* outputs that tie cells replace, and locked and lol, are the bridges' own nets.
+{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, supply='vdig', buffered=DRIVING)}
 * The coil is a DC short: a small imbalance starts the tank near its final amplitude.
 .ic v(xtop.tankp)=0.69 v(xtop.tankn)=0.61
 * vh and both plates of Cs start from vcm, as in lock.
@@ -153,14 +164,25 @@ def preset(ratio, points, kf):
     return codes[-1] + (ratio / PERIOD - frequencies[-1]) / gain
 
 
-def settled_feedback(table, vdd):
-    """Feedback edges after the tank has settled, their mean period and the first reference edge of an aim run."""
+def settled_feedback(table, vdd, ratio):
+    """The first feedback edge after FIRST, the feedback period and the first reference edge of an aim run.
+
+    The period is ratio times the tank's mean period over its settled cycles; the first edge is the
+    first settled feedback edge moved on by whole periods."""
+    if ratio not in (31, 32):
+        raise edges.MeasurementError(f"the divider has ratios 31 and 32, not {ratio!r}")
     feedback = edges.crossings(table["time"], table["v(fb)"], vdd / 2)
     reference = edges.crossings(table["time"], table["v(ref)"], vdd / 2)
-    settled = feedback[feedback > SETTLED]
-    if len(settled) < 2 or len(reference) < 1 or settled[-1] <= FIRST:
-        raise edges.MeasurementError(f"the open-loop run gave {len(feedback)} feedback edges by {table['time'][-1] * 1e9:.0f} ns")
-    return settled[settled > FIRST][0], float(np.mean(np.diff(settled))), reference[0]
+    tank = edges.crossings(table["time"], table["v(xtop.tankp)"] - table["v(xtop.tankn)"], 0.0)
+    settled, cycles = feedback[feedback > SETTLED], tank[tank > SETTLED]
+    if len(settled) < 1 or len(reference) < 1 or len(cycles) < 20:
+        raise edges.MeasurementError(f"the aim run gave {len(settled)} settled feedback edges and {len(cycles)} tank "
+                                     f"cycles by {table['time'][-1] * 1e9:.0f} ns")
+    period = ratio * float(np.mean(np.diff(cycles)))
+    if not 0.5 * PERIOD < period < 2 * PERIOD:
+        raise edges.MeasurementError(f"the aim run's tank gives a feedback period of {period * 1e12:.1f} ps")
+    first = settled[0] + max(0, int(np.floor((FIRST - settled[0]) / period)) + 1) * period
+    return float(first), period, reference[0]
 
 
 def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
@@ -185,15 +207,15 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
     kicked, shunt = aim(start, "start", START_STOP)
     varactor = varactor_start(kicked)
     table, _ = aim(start, "aim", AIM_STOP, varactor, (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt)))
-    first, period_aim, reference_a = settled_feedback(table, vdd)
+    first, period_aim, reference_a = settled_feedback(table, vdd, ratio)
     points = [(start, period_aim)]
     code = preset(ratio, points, fit.kf)
     # The whole deck runs several MHz from the tank fit at slow and fast, and its fine gain differs from
     # the fit's by about a tenth: a second aim run at the nearest integer code takes the gain on the
     # deck itself, so that the preset is read within a fraction of a code.
-    if round(code) != start:
+    if abs(code - start) >= SECOND_AIM:
         table, _ = aim(round(code), "aim2", AIM_STOP, varactor, (shunt, *(value for value in (1e9, 3e9, 1e8) if value != shunt)))
-        first, period_aim, reference_a = settled_feedback(table, vdd)
+        first, period_aim, reference_a = settled_feedback(table, vdd, ratio)
         points.append((round(code), period_aim))
         code = preset(ratio, points, fit.kf)
     period = PERIOD
@@ -208,7 +230,7 @@ def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
     # a phase step one cycle after TRACK begins.
     aligned = first - (reference_a - 0.55e-9) - 0.05e-9
     earlier = int((aligned - 0.3e-9) // PERIOD)
-    stop = first + (cycles + 0.6) * period
+    stop = first + cycles * period + TAIL
     reference = settle.reference_source(settle.stepped_edges(aligned - earlier * PERIOD, earlier + cycles + 2, planted, earlier), stop)
     reset_at = first - planted - RESET_LEAD
 
