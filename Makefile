@@ -9,8 +9,11 @@ PYTHON  ?= python3
 lock: packages
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-# TESTS: UNIT TESTS, THE RTL TESTBENCH, THEN SIGN-OFF WHOLE
-test: packages unit rtl-test signoff
+# TESTS: UNIT TESTS AND THE RTL TESTBENCH BESIDE SIGN-OFF WHOLE
+# The unit tests hold one core for about three minutes of sign-off's run; make fails at the end if
+# any of the three fails.
+test: packages
+	$(MAKE) -j3 unit rtl-test signoff
 
 # The benches import numpy and matplotlib, and the unit tests need pytest.
 packages:
@@ -22,11 +25,12 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl test
 
-# Twelve runs at once on eight cores. Sign-off starts runs in the order of the rows (tank, spe,
-# model, loop, then the deck benches); 22 at once, which starts the loop bench at once, loaded the
-# machine with some 37 simulations and made the whole run longer (doc/notes/ci-time.md).
+# Every bench starts at once. Sign-off starts runs in the order of the rows (tank, spe, model, loop,
+# then the deck benches), and the loop benches hold the longest chains, so the tank, spe and model
+# benches run at nice 10 (signoff/wakto.toml) and take the cores the loop benches leave
+# (doc/notes/ci-time.md).
 signoff:
-	$(SIGNOFF) run -j 12 $(CONFIG)
+	$(SIGNOFF) run -j 22 $(CONFIG)
 
 # ONE BENCH AT ONE CORNER: make bench B=divider CORNER=slow
 bench:

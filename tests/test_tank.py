@@ -54,6 +54,12 @@ def test_codes_reach_the_right_drivers():
         tank.deck(coarse=0, fine=256, dith=0, vh=0.6)
 
 
+def test_node_shunt_only_when_asked():
+    assert "rshunt" not in tank.deck(coarse=4, fine=255, dith=0, vh=0.6)
+    assert ".options method=trap rshunt=1e+09\n" in tank.deck(coarse=4, fine=255, dith=0, vh=0.6, shunt=1e9)
+    assert tank.SHUNTS[0] is None
+
+
 def ideal_bank(coarse_step=22e6, unit=1e6, start=3.5e9):
     low = start + coarse_step * np.arange(32)
     high = low + 255 * unit

@@ -6,12 +6,14 @@ from pathlib import Path
 import numpy as np
 
 from . import edges
-from .ngspice import SimulationError, read_table, run
+from .ngspice import SimulationError, read_table, run, run_converging
 
 VCM = 0.6
 TANK_CM = 0.65
 KICK = 0.04
 STEP = 5e-12
+# Node shunts tried in turn while the operating point fails: none first, as every sign-off corner runs.
+SHUNTS = (None, 1e9, 3e9, 1e8)
 PERIOD_GUESS = 0.27e-9
 
 
@@ -29,15 +31,17 @@ def bits(value, width, name):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def deck(coarse, fine, dith, vh, cycles=30, data="tank.txt"):
-    """Deck body: the vco level with its loads, started from a tank imbalance, run for about cycles periods."""
+def deck(coarse, fine, dith, vh, cycles=30, data="tank.txt", shunt=None):
+    """Deck body: the vco level with its loads, started from a tank imbalance, run for about cycles periods.
+
+    shunt, when given, is a resistance (ohm) from every node to ground for the operating point."""
     levels = bits(coarse, 5, "coarse") + bits(fine, 8, "fine") + bits(dith, 1, "dither")
     names = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(8)] + ["dith"]
     drivers = "\n".join(f"xd{name} {name} {'vdd' if level else '0'} vdd 0 sg13g2_buf_1" for name, level in zip(names, levels))
     stop = cycles * PERIOD_GUESS
     return f"""\
 .include "{stdcells()}"
-.options method=trap
+.options method=trap{f" rshunt={shunt:g}" if shunt else ""}
 
 * SUPPLIES
 * The core, the output buffer and the rest have their own sources so that each power is read alone.
@@ -91,7 +95,12 @@ def simulate(folder, name, coarse, fine, dith, vh, cycles=30):
     """Run one deck and return its waveform table."""
     folder = Path(folder)
     data = f"{name}.txt"
-    run(folder, name, deck(coarse, fine, dith, vh, cycles, data), levels=("vco",))
+    # At ss, 1.14 V and -40 C some decks find no operating point from the tank's start levels; a
+    # node shunt then lets Newton's method converge.
+    _, shunt = run_converging(folder, name, lambda shunt: deck(coarse, fine, dith, vh, cycles, data, shunt),
+                              SHUNTS, levels=("vco",))
+    if shunt is not None:
+        print(f"* {name}: operating point with a {shunt:g} ohm node shunt", flush=True)
     return read_table(folder / data)
 
 
