@@ -89,12 +89,15 @@ readings, faults included, is printed from a run's report by `python3 scripts/re
 All three planted faults of that run were caught (tests/faults/): the loss-of-lock flag cleared by
 a read fails logic_bench (1 case), the shorted non-overlap gap fails phase_gaps (0.17 ns at fast),
 and the halved pump mirror fails bandwidth at every corner (1.01 to 1.35 MHz, model bench on the
-patched copy); the last has since gone back to signoff/pending for CI's time.
+patched copy), and it is a sign-off fault again.
 
-CI's time: that run took 125 minutes (7488 s: unit tests and RTL testbenches about 5, the spec check 112, the faults 10), over the 80-minute aim and past CI's 120 minutes, because 22
-runs at once loaded the machine with about 37 simulations and the pump-mirror fault reran the
-model bench at every corner after them (doc/notes/ci-time.md); main went back to twelve runs at
-once and the fault to signoff/pending. The run of f09d397 with twelve at once took 98 minutes.
+CI's time: that run took 125 minutes (7488 s: unit tests and RTL testbenches about 5, the spec
+check 112, the faults 10), and the CI run of e369312 (twelve at once, without the pump-mirror
+fault) 115 minutes, over the 80-minute aim. Since then the decks drive only the controller outputs
+that reach a block through kit buffers, the ten-cycle aim runs are shorter, the tank bench runs
+four decks at once, and the loop benches take the cores first: the loop bench alone now costs
+about 90 to 107 CPU-minutes a corner in place of 124 to 141 (hand runs at tt and slow, with the
+figures in doc/notes/ci-time.md).
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the run above, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
@@ -102,9 +105,9 @@ in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
 attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault
-(R9), the pump-mirror fault as a sign-off entry (CI time), the controller's flow, the IP datasheet,
-and the crossings that the pump reference, the proportional path and the tank bench at slow_cold
-miss (doc/crossings.md). CI's time is over the 80-minute aim (doc/notes/ci-time.md).
+(R9), the controller's flow, the IP datasheet, the crossings that the pump reference and the
+proportional path miss, and the loop bench at the crossings (doc/crossings.md). CI's time is near
+the 80-minute aim and not yet shown under it (doc/notes/ci-time.md).
 
 ## Set-up
 

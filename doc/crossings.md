@@ -19,7 +19,10 @@ on commit ddfacf5 (`--at fin=3.6e9,4.0e9,4.5e9`, the narrowed range).
 The oscillator's tuning bench (tank) ran on commit 08de764 on 2026-12-22 with
 `signoff sim benches/crossings.toml tank --corner NAME -j 1`, one corner a command, two at a
 time (75 decks of 16 cycles; 1084 s at fast_hot_low, 1103 s at ss_passive_bcs, 1212 s at
-ff_passive_wcs). At slow_cold it stopped on its tenth deck and gave no figures (Findings).
+ff_passive_wcs). At slow_cold it stopped on its tenth deck and gave no figures; with the node-shunt
+retry of the operating point it ran on commit f59928c on 2026-12-23
+(`signoff sim benches/crossings.toml tank --corner slow_cold`, four decks at once, at nice 10 beside
+two loop benches), and only the deck of band 4 at fine code 255 took the 1 Gohm shunt (Findings).
 
 ## Results
 
@@ -40,32 +43,32 @@ ff_passive_wcs). At slow_cold it stopped on its tenth deck and gave no figures (
 | divider | ratio_error at 3.6 GHz, N = 32 / 31 | 0 / **no fb** | 0 / 0 | **no fb / 2** | 0 / 0 | divider_range |
 | divider | ratio_error at 4.0 GHz | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | divider_ratio |
 | divider | ratio_error at 4.5 GHz | 0 / 0 | 0 / 0 | **0 / 1** | 0 / 0 | divider_range |
-| tank | fmin_ghz (<= 3.86) | **not measured** | 3.636 | 3.828 | 3.488 | tuning_low |
-| tank | fmax_ghz (>= 4.04) | **not measured** | 4.182 | 4.384 | 4.0403 | tuning_high |
-| tank | overlap_frac (>= 0.3334) | **not measured** | 0.966 | 0.956 | 0.955 | band_overlap |
-| tank | clk_duty_pct (45..55) | **not measured** | 51.30 | 51.30 | 50.06 | clock_duty |
-| tank | swing_min_v (target >= 0.8) | | 0.876 | 0.834 | 1.072 | |
-| tank | vco_mw (core and bias leg) | | 2.551 | 2.062 | 3.455 | |
-| tank | outbuf_mw | | 1.798 | 1.520 | 2.084 | |
-| tank | code_sense | | 1 | 1 | 1 | |
-| tank | kvp_mhz_per_v | | 112.64 | 115.30 | 96.63 | |
-| tank | kf_mhz | | 0.993 | 0.876 | 0.866 | |
-| tank | dither_mhz | | 1.212 | 1.079 | 1.054 | |
-| tank | coarse_step_mhz | | 8.52 | 9.84 | 9.77 | |
-| tank | coarse_ratio b1..b4 | | 2.008..2.053 | 2.007..2.057 | 2.009..2.062 | |
-| tank | fine_ratio b1..b7 | | 1.988..2.045 | 1.973..2.034 | 1.985..2.032 | |
+| tank | fmin_ghz (<= 3.86) | 3.728 | 3.636 | 3.828 | 3.488 | tuning_low |
+| tank | fmax_ghz (>= 4.04) | 4.294 | 4.182 | 4.384 | 4.0403 | tuning_high |
+| tank | overlap_frac (>= 0.3334) | 0.933 | 0.966 | 0.956 | 0.955 | band_overlap |
+| tank | clk_duty_pct (45..55) | 51.83 | 51.30 | 51.30 | 50.06 | clock_duty |
+| tank | swing_min_v (target >= 0.8) | 0.940 | 0.876 | 0.834 | 1.072 | |
+| tank | vco_mw (core and bias leg) | 2.212 | 2.551 | 2.062 | 3.455 | |
+| tank | outbuf_mw | 1.517 | 1.798 | 1.520 | 2.084 | |
+| tank | code_sense | 1 | 1 | 1 | 1 | |
+| tank | kvp_mhz_per_v | 94.19 | 112.64 | 115.30 | 96.63 | |
+| tank | kf_mhz | 0.690 | 0.993 | 0.876 | 0.866 | |
+| tank | dither_mhz | 0.885 | 1.212 | 1.079 | 1.054 | |
+| tank | coarse_step_mhz | 11.70 | 8.52 | 9.84 | 9.77 | |
+| tank | coarse_ratio b1..b4 | 2.008..2.069 | 2.008..2.053 | 2.007..2.057 | 2.009..2.062 | |
+| tank | fine_ratio b1..b7 | 1.964..2.029 | 1.988..2.045 | 1.973..2.034 | 1.985..2.032 | |
 
-The tank bench printed, at the three crossings where it finished:
+The tank bench printed, at every crossing:
 
 ```
+tank slow_cold: fmin_ghz=3.7277, fmax_ghz=4.2936, overlap_frac=0.9331, code_sense=1, kvp_mhz_per_v=94.193, kf_mhz=0.6904, coarse_ratio_b1=2.0081, coarse_ratio_b2=2.0177, coarse_ratio_b3=2.0333, coarse_ratio_b4=2.0689, fine_ratio_b1=1.9883, fine_ratio_b2=1.9639, fine_ratio_b3=1.9683, fine_ratio_b4=1.9734, fine_ratio_b5=1.9919, fine_ratio_b6=2.011, fine_ratio_b7=2.0294, dither_mhz=0.8851, coarse_step_mhz=11.698, clk_duty_pct=51.834, swing_min_v=0.94, vco_mw=2.212, outbuf_mw=1.517
 tank fast_hot_low: fmin_ghz=3.6356, fmax_ghz=4.182, overlap_frac=0.9662, code_sense=1, kvp_mhz_per_v=112.64, kf_mhz=0.9931, coarse_ratio_b1=2.0077, coarse_ratio_b2=2.0119, coarse_ratio_b3=2.0268, coarse_ratio_b4=2.0527, fine_ratio_b1=1.9939, fine_ratio_b2=1.9877, fine_ratio_b3=2.003, fine_ratio_b4=1.9945, fine_ratio_b5=2.0061, fine_ratio_b6=2.0157, fine_ratio_b7=2.0451, dither_mhz=1.2119, coarse_step_mhz=8.5192, clk_duty_pct=51.296, swing_min_v=0.876, vco_mw=2.551, outbuf_mw=1.798
 tank ss_passive_bcs: fmin_ghz=3.8279, fmax_ghz=4.3835, overlap_frac=0.9557, code_sense=1, kvp_mhz_per_v=115.3, kf_mhz=0.8755, coarse_ratio_b1=2.007, coarse_ratio_b2=2.0144, coarse_ratio_b3=2.0275, coarse_ratio_b4=2.057, fine_ratio_b1=2.0096, fine_ratio_b2=1.9861, fine_ratio_b3=1.9728, fine_ratio_b4=1.9923, fine_ratio_b5=2.0029, fine_ratio_b6=2.0149, fine_ratio_b7=2.0344, dither_mhz=1.0793, coarse_step_mhz=9.8434, clk_duty_pct=51.295, swing_min_v=0.834, vco_mw=2.062, outbuf_mw=1.52
 tank ff_passive_wcs: fmin_ghz=3.4877, fmax_ghz=4.0403, overlap_frac=0.9552, code_sense=1, kvp_mhz_per_v=96.625, kf_mhz=0.8656, coarse_ratio_b1=2.0091, coarse_ratio_b2=2.013, coarse_ratio_b3=2.0298, coarse_ratio_b4=2.0621, fine_ratio_b1=2.0225, fine_ratio_b2=1.999, fine_ratio_b3=2.0079, fine_ratio_b4=1.9849, fine_ratio_b5=1.9942, fine_ratio_b6=2.0092, fine_ratio_b7=2.0322, dither_mhz=1.0537, coarse_step_mhz=9.7653, clk_duty_pct=50.063, swing_min_v=1.072, vco_mw=3.455, outbuf_mw=2.084
 ```
 
 Each of the rows tuning_low, tuning_high, band_overlap and clock_duty was reported met on the
-schematic at fast_hot_low, ss_passive_bcs and ff_passive_wcs. At slow_cold all four were reported
-not measured. No tank row misses at the three crossings that ran.
+schematic at every crossing (slow_cold in the run of 2026-12-23). No tank row misses at a crossing.
 
 ## Findings
 
@@ -85,16 +88,13 @@ not measured. No tank row misses at the three crossings that ran.
   path with the prescaler that the slow corner shows (doc/notes/divider-range.md). It stands in
   `signoff/pending` under the row divider_range.
 - The phases, the bang-bang flop and the detector hold their rows at every crossing.
-- The tank bench gives no figures at slow_cold: its tenth deck (band 4, fine code 255) stops in
-  the transient's operating point ("Transient op failed, timestep too small ... trouble with node
-  vh"), after gmin and source stepping fail, and the bench stops on the first failed deck. A second
-  run of the same command stopped at the same deck. The same deck run alone stops the same way,
-  and also with gmin raised to 1e-10; without its `.ic` start its operating point converges, but
-  then the tank does not start within the 16 cycles. The nine decks before it did run: band 0 at
-  fine code 0 reads 3.728 GHz (the quantity of fmin_ghz, within its 3.86 GHz limit), bands 0 to 3
-  at fine code 255 reach 3.881 to 3.916 GHz, and the nine swings are 0.94 to 0.97 V. These are read
-  from the stopped run's deck outputs with the bench's own functions, not printed by signoff.
-  fmax, the band overlap and the duty at slow_cold are unknown.
+- At slow_cold the tank deck of band 4 at fine code 255 finds no operating point from its start
+  levels ("Transient op failed, timestep too small ... trouble with node vh", after gmin and source
+  stepping fail), and the bench used to stop there. The tank decks now retry a failed operating
+  point with a node shunt of 1, 3 and then 0.1 Gohm (none at first, so the sign-off corners run
+  as before); with 1 Gohm that deck converged, and the bench finished: 3.728 to 4.294 GHz, overlap
+  0.933, duty 51.8 %, least swing 0.94 V, every tank row met. The fine gain is lowest here
+  (0.69 MHz a code against 0.87 to 0.99 MHz at the other crossings).
 - At ff_passive_wcs (ff transistors with wcs passives) the range meets tuning_high by 0.3 MHz
   (4.0403 GHz against 4.04), and the whole range sits lowest: band 31 runs from 3.790 GHz at fine
   code 0 to 4.039 GHz at 255 (deck outputs of the same run), so the loop's 4.0 GHz target (N = 32)

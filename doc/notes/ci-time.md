@@ -67,3 +67,47 @@ Changes of this stop, none of which moves a figure:
   (15 alone), the loop benches 6337 / 5901 / 6697 s at tt / slow / fast, and the tank bench was
   still running 70 minutes in. Main went back to twelve at once (the run of f09d397: 98 minutes in
   all) and the pump-mirror fault back to signoff/pending.
+
+## Cheaper decks and the order of the runs (2026-12-23)
+
+The run of e369312 (twelve at once, the pump-mirror fault in pending) passed CI in 6911 s, 115
+minutes. A profile of a settling deck (`perf` on 20 cycles) puts about three quarters of the time
+in the PSP model's evaluation, so the run time follows the number of transistors and time points;
+neither a longer maximum step (200 ps in place of 50 ps: 10 % fewer points, the same time) nor
+`.save` of the written vectors moved it. Measured alone on this machine with the tree of e369312
+(schematic): the model bench at tt took 8 minutes and 23 CPU-minutes, the spe bench at tt with its
+ten samples 25 minutes and 96 CPU-minutes, and the loop bench at tt 39 minutes and 141 CPU-minutes
+(beside those two); in the loop bench a whole-deck nanosecond costs about 9.5 CPU-seconds
+(operating point about 20 s), and the ten-cycle chain (start, two aims, open and closed runs,
+295 ns a ratio) about 90 CPU-minutes a corner.
+
+Changes, with what they move:
+- The settling deck (loop and spe benches) drove every controller output through a kit buffer,
+  twenty sg13g2_buf_1, though only pp_en drives a block there; the code bits feed the
+  phase-domain oscillator's sum. The buffers now stand only where an output drives a block (pp_en
+  in the settling deck; pp_en, the code bits and the dither in the whole deck). A 20-cycle
+  settling deck took 57 s in place of 72 s; its errors moved by 0.4 to 1.9 ps at the start, where
+  the unbuffered bits sit at half the supply before the controller's first event, which the
+  settling run's own aim of theta takes up.
+- The ten-cycle aim runs read the tank's mean period over 12 to 24 ns (times N) in place of the
+  feedback period over 12 to 36 ns, and place the first judged feedback edge by whole periods
+  from a settled one; the second aim runs only when the first preset lies 1.5 codes or more from
+  the aimed code; the open and closed runs end 1 ns after the eleventh feedback edge is due.
+- The tank bench runs four decks at once; the tank, spe and model benches run at nice 10, and
+  sign-off starts every bench at once (-j 22), so that the loop benches, which hold the longest
+  chains, take the cores first; the unit tests and RTL testbench run beside sign-off.
+- The pump-mirror fault is a [[fault]] again.
+
+The loop bench on this tree (ea87f3d, schematic, 2026-12-23 02:42 to 03:13, tt and slow side by
+side with the tank bench at slow_cold beside them): tt 1831 s and 107 CPU-minutes, slow 1509 s and
+90 CPU-minutes, against 141 and 124 before. Figures at tt / slow, N = 32 / 31: residual 4.30 / 3.90
+and 3.98 / 3.45 ps, lock_flag 1 everywhere, count 0 and correction 1 everywhere, power 6.94 / 6.90
+and 5.62 / 5.59 mW, open drift -0.12 / +0.28 and +0.26 / +0.80 ps a cycle, model_error_pct
+6.9 / 7.5 and 7.1 / 7.2 %, tencycle_model_pct 7.6 / 6.0 and 6.5 / 4.3 %. At tt N = 31 the first
+preset lay 1.36 codes from the aimed code, so its second aim run was left out; at slow both
+ratios needed it (11 and 12 codes). The open drift at slow, N = 31, rose from +0.65 to +0.80 ps a
+cycle: in the open run the integral path still pulls at x64 on the planted error, which the
+period in 4 ns windows shows rising from 8000.0 ps to about 8001.9 ps and back.
+
+The whole CI on this tree is timed by the fresh-clone run recorded in the closing note of this
+stop; the sum of the measured costs still puts it near the 80-minute aim, not clearly under it.
