@@ -31,8 +31,10 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 Every figure below comes from one run: `.ci/run` on a fresh clone of commit 5955ce8, started
 2026-12-22 at 21:27 (empty HOME, `signoff run -j 22 signoff/wakto.toml`, one thread a
-simulation). Main has since changed only in scheduling (twelve runs at once) and in moving the
-pump-mirror fault back to signoff/pending; no circuit, bench or logic differs. Transistor rows are
+simulation). No circuit or logic differs in main since; the benches have changed in their run
+time (kit buffers only on controller outputs that drive a block, shorter ten-cycle aim runs, the
+tank decks' operating-point retry), and the loop bench's figures on main at tt and slow are in
+doc/notes/ci-time.md (hand runs of ea87f3d). Transistor rows are
 schematic (kit devices with junction areas and estimated wire loads; nothing is drawn or extracted
 yet); model rows are the real-number loop model with parameters measured from the schematic blocks
 at each corner. Corners: tt (1.2 V, 27 C); slow (ss, 1.14 V, 125 C, passives wcs); fast (ff,
