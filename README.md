@@ -95,11 +95,12 @@ patched copy), and it is a sign-off fault again.
 
 CI's time: that run took 125 minutes (7488 s: unit tests and RTL testbenches about 5, the spec
 check 112, the faults 10), and the CI run of e369312 (twelve at once, without the pump-mirror
-fault) 115 minutes, over the 80-minute aim. Since then the decks drive only the controller outputs
-that reach a block through kit buffers, the ten-cycle aim runs are shorter, the tank bench runs
-four decks at once, and the loop benches take the cores first: the loop bench alone now costs
-about 90 to 107 CPU-minutes a corner in place of 124 to 141 (hand runs at tt and slow, with the
-figures in doc/notes/ci-time.md).
+fault) 115 minutes. Since then the decks drive only the controller outputs that reach a block
+through kit buffers, the ten-cycle aim runs are shorter, the tank bench runs four decks at once,
+and the loop benches take the cores first: the loop bench alone costs about 90 to 107 CPU-minutes
+a corner in place of 124 to 141 (hand runs at tt and slow), and `.ci/run` on a fresh clone of
+ab88c7b took 93 minutes with all three faults (SIGNOFF OPEN, every row met but those pending,
+each bench's time in doc/notes/ci-time.md). That is still over the 80-minute aim.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the run above, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
@@ -108,8 +109,8 @@ in each block's datasheet.
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
 attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault
 (R9), the controller's flow, the IP datasheet, the crossings that the pump reference and the
-proportional path miss, and the loop bench at the crossings (doc/crossings.md). CI's time is near
-the 80-minute aim and not yet shown under it (doc/notes/ci-time.md).
+proportional path miss, and the loop bench at the crossings (doc/crossings.md). CI's time, 93
+minutes, is over the 80-minute aim (doc/notes/ci-time.md).
 
 ## Set-up
 

@@ -109,5 +109,42 @@ ratios needed it (11 and 12 codes). The open drift at slow, N = 31, rose from +0
 cycle: in the open run the integral path still pulls at x64 on the planted error, which the
 period in 4 ns windows shows rising from 8000.0 ps to about 8001.9 ps and back.
 
-The whole CI on this tree is timed by the fresh-clone run recorded in the closing note of this
-stop; the sum of the measured costs still puts it near the 80-minute aim, not clearly under it.
+## The CI run of ab88c7b (2026-12-23, started 03:15)
+
+`.ci/run` on a fresh clone of ab88c7b (empty HOME, CI=true, no stdin, nothing else running): rc 0,
+SIGNOFF OPEN, every row met but those in signoff/pending, all three faults caught (the halved pump
+mirror fails bandwidth at every corner, 1.01 to 1.35 MHz), 5581 s (93 minutes) after the installs:
+the unit tests (145 passed, 317 s beside sign-off), the spec check 5054 s, the faults 525 s. The
+loop figures are those of the hand runs above at tt and slow; at fast, N = 32 / 31: residual
+2.39 / 2.58 ps, lock_flag 1, count 0, correction 1, power 8.17 / 8.10 mW, open drift +0.32 / +0.58
+ps a cycle, model_error_pct 17.4 / 18.4 %, tencycle_model_pct 24.8 / 14.0 %.
+
+Bench wall times in that run, every bench started at once on eight cores (tt / slow / fast):
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| loop (nice 0) | 3539 s | 2934 s | 3864 s |
+| tank (nice 10) | 4502 s | 4686 s | 4842 s |
+| spe (nice 10; ten samples at tt 4953 to 4986 s) | 4954 s | 4878 s | 5032 s |
+| model (nice 10) | 5032 s | 5047 s | 5054 s |
+| divider (four frequencies each) | 111 s | 103 s | 120 s |
+| bbflop | 144 s | 141 s | 135 s |
+| phases | 46 s | 54 s | 51 s |
+| bias | 1 s | 1 s | 1 s |
+| logic (no corner) | 21 s | | |
+
+The niced benches start with the loop benches and finish at the end of the spec check, as they
+take only the cores that the loop benches leave. CI went from 115 minutes (e369312, without the
+pump-mirror fault) to 93 (with it), still over the 80-minute aim: the spec check holds about ten
+CPU-hours of simulation (an estimate from the benches' costs measured alone), so eight cores need
+some 75 minutes for it before the faults' 9 minutes.
+
+Three attempts at the aim are recorded above: 22 runs at once (125 minutes), twelve at once with
+the loop benches' ten-cycle chain shortened (98 and 115 minutes), and this stop's cheaper decks
+with the loop benches first (93 minutes). What is left is the work itself. Every deck spends about
+three quarters of its time in the PSP model, so the time follows transistors times time points;
+the whole deck's fine bank alone is 510 of its roughly 900 transistors, and the specification's
+unit-cell bank and 50 steps a cycle fix both. Not tried yet: 8-cycle lock windows in the settling
+run (about 40 of its 340 cycles), a shorter lead into the propath block decks of the model bench
+(16 zero-error cycles, of which the vcm node needs about 5), and a start run of the ten-cycle chain
+on the vco level alone (13 ns of the whole deck a ratio).
