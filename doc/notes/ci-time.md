@@ -115,7 +115,10 @@ period in 4 ns windows shows rising from 8000.0 ps to about 8001.9 ps and back.
 SIGNOFF OPEN, every row met but those in signoff/pending, all three faults caught (the halved pump
 mirror fails bandwidth at every corner, 1.01 to 1.35 MHz), 5581 s (93 minutes) after the installs:
 the unit tests (145 passed, 317 s beside sign-off), the spec check 5054 s, the faults 525 s. The
-loop figures are those of the hand runs above at tt and slow; at fast, N = 32 / 31: residual
+loop figures are those of the hand runs above at tt and slow. Against the run of 5955ce8 the
+settling runs' residual rose at tt from 3.15 / 2.79 to 4.30 / 3.90 ps and at slow from 3.58 / 3.34
+to 3.98 / 3.45 ps, with the unbuffered code bits the only change to that deck; why the largest
+error of the last 100 cycles moved was not examined. At fast, N = 32 / 31: residual
 2.39 / 2.58 ps, lock_flag 1, count 0, correction 1, power 8.17 / 8.10 mW, open drift +0.32 / +0.58
 ps a cycle, model_error_pct 17.4 / 18.4 %, tencycle_model_pct 24.8 / 14.0 %.
 
