@@ -109,7 +109,8 @@ in each block's datasheet.
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
 attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault
 (R9), the controller's flow, the IP datasheet, the crossings that the pump reference and the
-proportional path miss, and the loop bench at the crossings (doc/crossings.md). CI's time, 93
+proportional path miss (the model bench there puts the bandwidth at 3.6 to 3.8 MHz and 1.2 to
+1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 93
 minutes, is over the 80-minute aim (doc/notes/ci-time.md).
 
 ## Set-up

@@ -105,3 +105,58 @@ schematic at every crossing (slow_cold in the run of 2026-12-23). No tank row mi
 - The least swing over the band runs stays above 0.8 V at the three crossings that ran (0.834 V
   at ss_passive_bcs the lowest), and the core and buffer powers stay under their 4 mW budgets
   (3.455 mW and 2.084 mW at ff_passive_wcs the highest).
+
+## The loop bench at the crossings
+
+The loop bench ran once at each crossing on commit ab88c7b (schematic, 2026-12-23 04:50 to about
+06:02, `signoff sim benches/crossings.toml loop --corner NAME`, the four corners side by side with
+the model bench at the two passive crossings). Figures for N = 32 / 31:
+
+| figure (limit) | slow_cold | fast_hot_low | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|
+| residual_ps (<= 20) | 3.97 / 3.14 | 3.75 / 3.86 | 3.43 / 3.00 | 2.52 / 2.37 |
+| lock_flag (1), lock from reference edge | 1 / 1, 322 / 322 | 1 / 1, 322 / 322 | 1 / 1, 322 / 322 | 1 / 1, 322 / 322 |
+| count_error (0) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| correction_sign (1) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| power_mw | 5.22 / 5.16 | 6.97 / 6.94 | 5.78 / 5.76 | 7.58 / 7.48 |
+| model_error_pct (<= 20) | 8.3 / 9.2 | 6.1 / 7.5 | 5.1 / 5.5 | **22.7 / 22.8** |
+| open_drift_ps a cycle (within 1) | **-6.10 / -5.66** | -0.08 / +0.26 | +0.19 / +0.22 | -0.46 / -0.36 |
+| tencycle_model_pct (<= 30) | **47.7** / 22.7 | 16.8 / 21.1 | 1.8 / 1.5 | 29.6 / 3.5 |
+| whole deck against the tank fit, codes (N = 32 / 31) | -37 / -40 | +11 / +12 | +18 / +17 | -44 / -38 |
+
+- The loop locks at every crossing. The settling runs set the lock flag at reference edge 322, the
+  first edge the 16-cycle windows allow, and the ten-cycle runs count right and correct the
+  planted error.
+- At slow_cold the whole deck runs about 30 MHz faster than the tank fit (about 40 codes). The
+  second aim run then reads the deck's gain as a secant over 39 codes, and the preset misses by
+  about 4 codes (open drift -6 ps a cycle). With the open run drifting, the ten-cycle correction
+  against it (33.1 ps at N = 32) and the model's from the same start (48.9 ps) differ by 48 %. A
+  third aim run near the preset would mend the bench. The loop is not at fault. The case stands
+  in signoff/pending under crossings_loop.
+- At ff_passive_wcs the model's step response differs from the settling run's by 22.7 / 22.8 %
+  (row model_agreement, at most 20), and the ten-cycle correction by 29.6 % at N = 32 (row
+  tencycle_model, at most 30). The loop gain is lowest there (below).
+
+## The model bench at the passive crossings
+
+The model bench ran at the two crossings where the pump reference leaves its window, on commit
+ab88c7b beside the loop benches above (model rows, parameters from the schematic blocks):
+
+| figure (limit) | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|
+| bw_mhz (1.4..2.8), six sweeps | **3.57..3.80** | **1.23**..1.49, four below 1.4 |
+| peaking_db (<= 1.5) | 0.28..0.56 | 0.81..1.30 |
+| ramp_lol (0) | 0 | 0 |
+| ramp_fine_min_pct (>= 5) | **2.7**..54.5 | 44.3..83.1 |
+| ramp_fine_max_pct (<= 95) | 26.7..70.2 | 50.6..86.7 |
+| calfail_flag (1) | 1 | 1 |
+| k a cycle | 0.050..0.051 | 0.029..0.030 |
+| hold pole | 0.61 | 0.46 |
+| slew margin | 0.74 | 2.41 |
+
+- The bandwidth leaves 1.4..2.8 MHz at both passive crossings: k rises to about 0.05 with fast
+  passives on slow transistors (24.6 uA and less Cs) and falls to 0.03 the other way (16.1 uA).
+  This is the loop-gain spread that the pump reference's crossing finding foresaw; the mend is the
+  loop-gain calibration, which is not built (signoff/pending, crossing_pump_reference).
+- At ss_passive_bcs the integral path's slew is under the oscillator's drift over the ramp
+  (margin 0.74), and the fine code reaches 2.7 % of its span in one ramp, under the 5 % row.
