@@ -11,7 +11,7 @@ There the whole deck runs about 0.7 % faster than the tank fit: the first aim ru
 code read 7945.6 ps for 8000 ps, about 40 codes off. The second aim at the code that the fit's
 gain predicts read 8002.9 ps, and the preset came from the secant of the two runs, 39 codes wide;
 the fine bank's gain is not constant over that span, and the preset missed by about 4 codes. At
-the sign-off corners the first preset lies 1.4 to 12 codes off and the secant holds (open drift
+the sign-off corners the first preset lies 1.36 to 12 codes off and the secant holds (open drift
 within 0.8 ps a cycle in the CI run of ab88c7b).
 
 ## Fix
