@@ -151,3 +151,21 @@ def test_slots_bound_the_runs_and_serve_the_lower_rank_first():
         thread.join()
     assert order == ["holder", "ten", "settle", "late"]
     assert peak[0] == 1
+
+
+def test_cpu_limit_stops_a_busy_run_but_not_a_waiting_one():
+    from wakto import cpu
+    with pytest.raises(cpu.OverLimit, match="CPU-minutes"):
+        cpu.run([sys.executable, "-c", "while True: pass"], 1 / 60)
+    # Three seconds of wall time hold almost no CPU time: a limit of one CPU-second lets it end.
+    done = cpu.run([sys.executable, "-c", "import time; time.sleep(3); print('done')"], 1 / 60)
+    assert done.returncode == 0 and done.stdout.strip() == "done"
+
+
+def test_cpu_limit_passes_output_and_exit_code_and_refuses_no_limit():
+    from wakto import cpu
+    done = cpu.run([sys.executable, "-c", "import sys; print('out'); print('err', file=sys.stderr); sys.exit(3)"], 1)
+    assert (done.returncode, done.stdout, done.stderr) == (3, "out\n", "err\n")
+    for limit in (0, -1, "ten", None):
+        with pytest.raises(cpu.OverLimit, match="positive"):
+            cpu.run([sys.executable, "-c", "pass"], limit)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import edges, tank
-from .ngspice import SimulationError, read_table, run
+from .ngspice import SimulationError, read_table, run, run_converging
 
 REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
@@ -118,7 +118,10 @@ def oscillator_run(folder, temp, coarse, fine, vh, tag=""):
     """(frequency, differential swing) of the tank deck at one code and vh, 16 cycles from a kick."""
     name = f"osc_c{coarse}_f{fine}{tag}"
     data = f"{name}.txt"
-    run(folder, name, at_temperature(temp, tank.deck(coarse, fine, 0, vh, OSC_CYCLES, data)), levels=("vco",))
+    # As in the tank bench, a deck whose operating point fails from the tank's start levels is run
+    # again with a node shunt (tank.SHUNTS, none first).
+    run_converging(folder, name, lambda shunt: at_temperature(temp, tank.deck(coarse, fine, 0, vh, OSC_CYCLES, data, shunt)),
+                   tank.SHUNTS, levels=("vco",))
     table = read_table(Path(folder) / data)
     try:
         return tank.oscillation(table), tank.swing(table)
@@ -370,7 +373,7 @@ def propath_run(folder, temp, vdd, vcm, swing, large):
     """Run the small-error or the large-error deck at temp; returns its per-cycle errors and levels."""
     name = "propath_large" if large else "propath_small"
     planted = cycle_errors(*((LARGE_ERRORS, LARGE_FIRST, LARGE_FILL) if large else (SMALL_ERRORS, SMALL_FIRST, SMALL_FILL)))
-    run(folder, name, at_temperature(temp, propath_body(planted, swing, f"{name}.txt")), minutes=60)
+    run(folder, name, at_temperature(temp, propath_body(planted, swing, f"{name}.txt")), cpu_minutes=60)
     try:
         return cycle_readings(read_table(Path(folder) / f"{name}.txt"), len(planted), vdd, vcm)
     except edges.MeasurementError as error:

@@ -1,12 +1,13 @@
 """The integral path in the decks: Icarus through d_cosim, its outputs buffered by kit cells."""
 
-import subprocess
 from pathlib import Path
 
+from . import cpu
 from .ngspice import ROOT, SimulationError
 
 SOURCES = ["rtl/integral_path.sv", "rtl/integral_cosim.sv"]
 FRACTION_BITS = 13
+COMPILE_CPU_MINUTES = 5
 
 
 def preset_word(code):
@@ -26,9 +27,11 @@ def compile_controller(folder, code, ki=3, acq_cycles=0):
                f"-Pintegral_cosim.PRESET={preset_word(code)}", f"-Pintegral_cosim.KI={ki}",
                f"-Pintegral_cosim.ACQ_CYCLES={acq_cycles}", *[str(ROOT / source) for source in SOURCES]]
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        done = cpu.run(command, COMPILE_CPU_MINUTES)
     except FileNotFoundError:
         raise SimulationError("iverilog is not on PATH") from None
+    except cpu.OverLimit as error:
+        raise SimulationError(f"iverilog: {error}") from None
     if done.returncode != 0:
         raise SimulationError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
     return target
@@ -131,9 +134,11 @@ def compile_controller_cosim(folder, *, ctrl=ENABLE | MANUAL | WARM, loop=0x03, 
                *[f"-Pcontroller_cosim.{key}={value}" for key, value in parameters.items()],
                *[str(ROOT / source) for source in CONTROLLER_SOURCES]]
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        done = cpu.run(command, COMPILE_CPU_MINUTES)
     except FileNotFoundError:
         raise SimulationError("iverilog is not on PATH") from None
+    except cpu.OverLimit as error:
+        raise SimulationError(f"iverilog: {error}") from None
     if done.returncode != 0:
         raise SimulationError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
     return target

@@ -3,11 +3,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import model
+from . import cpu, model
 from .ngspice import ROOT
 
 PARAMS = ROOT / "model" / "typical.params"
@@ -35,8 +34,7 @@ def main(argv):
         folder = Path(folder)
         model.read_params(PARAMS)
         image = model.compile_model(folder, top="logic_bench")
-        done = subprocess.run(["vvp", "-n", str(image), f"+params={PARAMS}"], capture_output=True, text=True,
-                              timeout=model.RUN_MINUTES * 60, cwd=folder)
+        done = cpu.run(["vvp", "-n", str(image), f"+params={PARAMS}"], model.RUN_CPU_MINUTES, cwd=folder)
         output = done.stdout + done.stderr
         (folder / "logic_bench.log").write_text(output)
         print("\n".join(line for line in output.splitlines() if line.startswith("case ")))
@@ -44,7 +42,7 @@ def main(argv):
         if done.returncode != 0:
             raise model.ModelError(f"vvp exited with {done.returncode}")
         print(f"failures = {failures}")
-    except (model.ModelError, subprocess.TimeoutExpired, FileNotFoundError) as error:
+    except (model.ModelError, cpu.OverLimit, FileNotFoundError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

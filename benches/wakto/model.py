@@ -1,13 +1,13 @@
 """The loop model in Icarus: its parameter file, runs of its scenarios, and the figures read from their logs."""
 
 import math
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from . import cpu
 from .ngspice import ROOT
 
 NAMES = ("temps", "fref", "vcm", "osc_a", "osc_b", "osc_c", "kvp", "kvp2", "pp_step_pos", "pp_step_neg",
@@ -39,7 +39,9 @@ SEARCH_TIMEOUT = 40000
 BEYOND_BANDS = 0.2
 
 JOBS = 4
-RUN_MINUTES = 30
+# CPU-time limits of one model run and of one compile (benches/wakto/cpu.py)
+RUN_CPU_MINUTES = 30
+COMPILE_CPU_MINUTES = 5
 
 
 class ModelError(RuntimeError):
@@ -165,9 +167,11 @@ def compile_model(folder, top="model_bench"):
     target = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-o", str(target), "-s", top, *map(str, sources())]
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=300)
+        done = cpu.run(command, COMPILE_CPU_MINUTES)
     except FileNotFoundError:
         raise ModelError("iverilog is not on PATH") from None
+    except cpu.OverLimit as error:
+        raise ModelError(f"iverilog: {error}") from None
     if done.returncode != 0 or not target.is_file():
         raise ModelError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:500]}")
     return target
@@ -180,12 +184,11 @@ def simulate(image, params_path, log_path, scenario, ratio, **settings):
     arguments = [f"+params={params_path}", f"+scenario={scenario}", f"+log={log_path}", f"+ratio={ratio}"]
     arguments += [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}" for name, value in settings.items()]
     try:
-        done = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True,
-                              timeout=RUN_MINUTES * 60, cwd=log_path.parent)
+        done = cpu.run(["vvp", "-n", str(image), *arguments], RUN_CPU_MINUTES, cwd=log_path.parent)
     except FileNotFoundError:
         raise ModelError("vvp is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{scenario} run {log_path.name} ran past {RUN_MINUTES} minutes") from None
+    except cpu.OverLimit as error:
+        raise ModelError(f"{scenario} run {log_path.name}: {error}") from None
     output = done.stdout + done.stderr
     log_path.with_suffix(".out").write_text(output)
     if done.returncode != 0 or "FATAL" in output or "ERROR" in output:

@@ -2,10 +2,11 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from . import cpu
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|could not find a valid modelname|Too (few|many) parameters|"
@@ -55,19 +56,18 @@ def includes(*levels):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, body, minutes=60, levels=()):
-    """Run one deck in folder and return its log. Any ngspice error, failed measure or time-out raises."""
+def run(folder, name, body, cpu_minutes=60, levels=()):
+    """Run one deck in folder and return its log. Any ngspice error, failed measure or CPU limit raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{includes(*levels)}{body}\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        done = cpu.run(["ngspice", "-b", deck.name], cpu_minutes, cwd=folder)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran past {minutes} minutes") from None
+    except cpu.OverLimit as error:
+        raise SimulationError(f"{deck}: {error}") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):
@@ -78,7 +78,7 @@ def run(folder, name, body, minutes=60, levels=()):
     return log
 
 
-def run_converging(folder, name, body, shunts=(1e9, 3e9, 1e8), minutes=60, levels=()):
+def run_converging(folder, name, body, shunts=(1e9, 3e9, 1e8), cpu_minutes=60, levels=()):
     """run() with body(shunt) for each node shunt in turn, while only the operating point fails to converge.
 
     Returns the log and the shunt that converged, so that a later deck can start from the same one.
@@ -87,7 +87,7 @@ def run_converging(folder, name, body, shunts=(1e9, 3e9, 1e8), minutes=60, level
     Newton's method find the operating point is a matter of chance, not of the circuit."""
     for shunt in shunts:
         try:
-            return run(folder, name, body(shunt), minutes, levels), shunt
+            return run(folder, name, body(shunt), cpu_minutes, levels), shunt
         except SimulationError as error:
             log = Path(folder) / f"{name}.log"
             if not log.is_file() or "operating point could not be simulated" not in log.read_text():

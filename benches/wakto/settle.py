@@ -166,7 +166,7 @@ def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None,
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
         theta += 125e6 * errors[0]
     with slots:
-        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt), minutes=150)
+        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt), cpu_minutes=150)
     table = read_table(folder / name / "settle.txt")
     reference, errors = phase_errors(table, vdd)
     return table, reference, errors

@@ -73,6 +73,10 @@ xrst_buf rst_n rst_src vdig 0 sg13g2_buf_1
 * over tens of ns; starting them above their rest by the kick puts them at rest once the tank runs.{start}
 * A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
 .options rshunt={shunt:g}
+* ngspice tightens the truncation tolerance TRTOL from 7 to its xtrtol (1) once a deck holds an
+* event-driven instance (the controller's bridges), which doubled the time points; the analog part
+* keeps TRTOL 7 as in the decks without the controller (doc/notes/xspice-trtol.md).
+.options xtrtol=7
 * The bias block's vcm divider needs a hint, or the operating point can fail.
 .nodeset v(xtop.vcm)={{0.5*vdd}}
 .tran 2p {stop:.4e} 0 5p

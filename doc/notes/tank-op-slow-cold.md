@@ -16,5 +16,5 @@ operating point from those levels. The same deck with a node shunt of 1, 3 or 0.
 `tank.simulate` retries a deck whose operating point fails with a node shunt of 1, 3 and then
 0.1 Gohm, none first, so the sign-off corners run as before (f59928c). The bench at slow_cold then
 finished with only that deck on 1 Gohm and every tank row met (doc/crossings.md). The model
-bench's oscillator decks (`blocks.oscillator_run`) still call the plain run without the retry;
-they have not been run at that crossing.
+bench's oscillator decks (`blocks.oscillator_run`) now have the same retry; they have not
+been run at that crossing with it.
