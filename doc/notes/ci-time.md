@@ -151,3 +151,25 @@ unit-cell bank and 50 steps a cycle fix both. Not tried yet: 8-cycle lock window
 run (about 40 of its 340 cycles), a shorter lead into the propath block decks of the model bench
 (16 zero-error cycles, of which the vcm node needs about 5), and a start run of the ten-cycle chain
 on the vco level alone (13 ns of the whole deck a ratio).
+
+## The CI run of fdcd3d2 (2026-12-23, started 09:32)
+
+Changes since ab88c7b: child runs limited by their own CPU time (benches/wakto/cpu.py) in place of
+wall-clock time-outs, after a model-bench deck at nice 10 passed its 60-minute wall limit in the
+CI of 11d4bc9 (it takes about 2.3 CPU-minutes); the whole transistor deck at ngspice's analog
+truncation tolerance (doc/notes/xspice-trtol.md; the settling deck keeps the tighter one); the
+tank, spe and model benches' sign-off limits at 120 minutes. `.ci/run` on a fresh clone (empty
+HOME, CI=true, nothing else running): rc 0, SIGNOFF OPEN, three faults caught, 4769 s after the
+installs (79.5 minutes in all with them): spec check 4276 s, faults 491 s, unit tests 147 passed
+in 340 s beside sign-off. Settling figures equal those of ab88c7b; ten-cycle figures those of
+the hand runs in doc/notes/xspice-trtol.md.
+
+Bench wall times, every bench started at once (tt / slow / fast): loop 2787 / 2689 / 2915 s;
+tank 3710 / 3913 / 4076 s; spe 4198 / 4129 / 4262 s (ten samples at tt 4180 to 4225 s); model
+4259 / 4271 / 4276 s; divider 85 to 96 s a frequency; bbflop 127 / 129 / 122 s; phases
+39 / 40 / 38 s; bias 1 s; logic 8 s. Alone: model bench at tt 20 CPU-minutes, 409 s; loop bench
+at tt with both decks at xtrtol 7, 67 CPU-minutes.
+
+The aim is met with no margin (the CI machine ran the previous tree about 3 % slower), so
+ci_time stays listed. Not tried yet: a shorter zero-error lead in the propath block decks, the
+ten-cycle start run on the vco level, a settling deck with a smaller maximum step at xtrtol 7.
