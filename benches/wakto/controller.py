@@ -7,7 +7,6 @@ from .ngspice import ROOT, SimulationError
 
 SOURCES = ["rtl/integral_path.sv", "rtl/integral_cosim.sv"]
 FRACTION_BITS = 13
-COMPILE_CPU_MINUTES = 5
 
 
 def preset_word(code):
@@ -27,7 +26,7 @@ def compile_controller(folder, code, ki=3, acq_cycles=0):
                f"-Pintegral_cosim.PRESET={preset_word(code)}", f"-Pintegral_cosim.KI={ki}",
                f"-Pintegral_cosim.ACQ_CYCLES={acq_cycles}", *[str(ROOT / source) for source in SOURCES]]
     try:
-        done = cpu.run(command, COMPILE_CPU_MINUTES)
+        done = cpu.run(command, cpu.COMPILE_CPU_MINUTES)
     except FileNotFoundError:
         raise SimulationError("iverilog is not on PATH") from None
     except cpu.OverLimit as error:
@@ -134,7 +133,7 @@ def compile_controller_cosim(folder, *, ctrl=ENABLE | MANUAL | WARM, loop=0x03, 
                *[f"-Pcontroller_cosim.{key}={value}" for key, value in parameters.items()],
                *[str(ROOT / source) for source in CONTROLLER_SOURCES]]
     try:
-        done = cpu.run(command, COMPILE_CPU_MINUTES)
+        done = cpu.run(command, cpu.COMPILE_CPU_MINUTES)
     except FileNotFoundError:
         raise SimulationError("iverilog is not on PATH") from None
     except cpu.OverLimit as error:

@@ -1,7 +1,8 @@
 """Child runs limited by the CPU time they use, not by the wall clock.
 
 Sign-off starts every bench at once, so a run's wall time depends on what else the machine holds:
-a deck that takes 6 minutes alone took 59 minutes at nice 10 beside the loop benches. The limit is
+a propath deck of the model bench, about 2.3 CPU-minutes alone, took 59 minutes at nice 10 beside
+the loop benches. The limit is
 therefore the CPU time that the run itself uses, which the load does not change. The limit is set
 on the child once it has started (prlimit), so that it holds in the benches' worker threads too.
 """
@@ -12,6 +13,8 @@ import subprocess
 
 # Seconds between the soft limit (SIGXCPU, which ends the run) and the hard limit (SIGKILL).
 GRACE = 30
+# The limit of one iverilog compile, for every bench that compiles.
+COMPILE_CPU_MINUTES = 5
 
 
 class OverLimit(RuntimeError):
@@ -27,7 +30,7 @@ def run(command, cpu_minutes, cwd=None):
         try:
             resource.prlimit(process.pid, resource.RLIMIT_CPU, (seconds, seconds + GRACE))
         except ProcessLookupError:
-            pass  # the child has already ended and used no more than it used
+            pass  # the child has already ended
         stdout, stderr = process.communicate()
     if process.returncode == -signal.SIGXCPU:
         raise OverLimit(f"{command[0]} used more than its {cpu_minutes:g} CPU-minutes and was stopped")

@@ -39,9 +39,8 @@ SEARCH_TIMEOUT = 40000
 BEYOND_BANDS = 0.2
 
 JOBS = 4
-# CPU-time limits of one model run and of one compile (benches/wakto/cpu.py)
+# CPU-time limit of one model run (benches/wakto/cpu.py)
 RUN_CPU_MINUTES = 30
-COMPILE_CPU_MINUTES = 5
 
 
 class ModelError(RuntimeError):
@@ -167,7 +166,7 @@ def compile_model(folder, top="model_bench"):
     target = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-o", str(target), "-s", top, *map(str, sources())]
     try:
-        done = cpu.run(command, COMPILE_CPU_MINUTES)
+        done = cpu.run(command, cpu.COMPILE_CPU_MINUTES)
     except FileNotFoundError:
         raise ModelError("iverilog is not on PATH") from None
     except cpu.OverLimit as error:
