@@ -160,3 +160,17 @@ ab88c7b beside the loop benches above (model rows, parameters from the schematic
   loop-gain calibration, which is not built (signoff/pending, crossing_pump_reference).
 - At ss_passive_bcs the integral path's slew is under the oscillator's drift over the ramp
   (margin 0.74), and the fine code reaches 2.7 % of its span in one ramp, under the 5 % row.
+
+## The spe bench's mismatch samples at slow
+
+The specification judges the static phase error with mismatch at tt. A try of a cheaper spe run
+(doc/notes/ci-time.md, attempt 5, commit f8a99c6 with the settling deck at xtrtol 7, not kept)
+ran the bench's ten mismatch samples at slow as well (`signoff sim signoff/wakto.toml spe
+--corner slow,fast`, 2026-12-23 16:18, schematic): +0.83, +7.36, +8.58, +12.54, +15.06, +16.30,
++18.85, +28.46, +33.58 and +34.75 ps, five of ten beyond 20 ps; the run at fast was stopped after
+two samples (-1.16 and -8.96 ps). The nominal slow figure of that run was +14.94 ps (+14.18 at
+xtrtol 1 in the CI run of fdcd3d2). These samples were not rerun at xtrtol 1, so their figures
+carry that deck's per-cycle error of up to about 5 ps. They show a product fact at the edge of
+the specification: at slow, with mismatch, the balance point before trim can pass 20 ps, which
+the integral path then takes up in lock; a user reading the static phase error before trim at
+the slow corner would see it.

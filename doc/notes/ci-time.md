@@ -173,3 +173,59 @@ at tt with both decks at xtrtol 7, 67 CPU-minutes.
 The aim is met with no margin (the CI machine ran the previous tree about 3 % slower), so
 ci_time stays listed. Not tried yet: a shorter zero-error lead in the propath block decks, the
 ten-cycle start run on the vco level, a settling deck with a smaller maximum step at xtrtol 7.
+
+## The landing of f8a99c6, and where the CPU time goes (2026-12-23, afternoon)
+
+The CI run of the landing of f8a99c6 (the tree of fdcd3d2 with documentation changes) passed in
+4574 s (76 minutes), as the project's issue tracker reports; its log is not kept here.
+
+CPU time of each heavy bench at tt on f8a99c6, `/usr/bin/time signoff sim signoff/wakto.toml
+BENCH --corner tt`, the four benches side by side on eight cores (15:09 to 15:45, schematic; the
+tank bench ran all 75 decks and then stopped at its plot, as matplotlib was not yet installed on
+this machine):
+
+| bench at tt | wall | CPU |
+|---|---|---|
+| loop | 1266 s | 5719 s (95 minutes) |
+| spe, with its ten samples | 1592 s | 5015 s (84 minutes) |
+| model | 416 s | 1207 s (20 minutes) |
+| tank | 250 s | 975 s (16 minutes) |
+
+Single decks of those runs, rerun alone with `ngspice -b` (15:51, one thread each): the spe
+settling deck (110 cycles, 36335 time points) 368 CPU-s; the loop bench's settling deck cut to
+110 cycles 369 s, so a 340-cycle settling run costs about 19 CPU-minutes; the closed ten-cycle
+deck at N = 32 (101.65 ns, 20531 time points, every step at the 5 ps maximum) 658 s; one tank
+gain deck 14 s. The loop bench's ten-cycle chain (start 13 ns, aim 24 ns, second aim 24 ns, open
+and closed runs 101.65 ns each, at tt both ratios took the second aim) is thus about 28
+CPU-minutes a ratio, and with the two settling runs (38) about 95 % of the loop bench. Over
+the three corners: loop about 285, spe about 100, model 60 (and 60 again under the pump-mirror
+fault), tank about 50 CPU-minutes, some 570 CPU-minutes in all, or 71 minutes of eight cores,
+which the wall times of the CI runs match.
+
+Attempt 5, not kept: the spe bench's settling deck at xtrtol 7 (the loop bench's at 1). `signoff
+sim signoff/wakto.toml spe --corner tt` (16:18 to 16:32, schematic, beside a run at slow and fast)
+took 2716 CPU-s (45 minutes) in place of 84, but its figures moved by more than the tolerance
+argument allows: nominal 2.27 ps (2.87 at xtrtol 1), the ten samples -5.99 to +8.40 ps (-1.38 to
++8.52), their largest spread over the read window 3.44 ps (1.05). The single spe deck at tt, rerun
+with one change each (16:00, `ngspice -b`), gave these per-cycle differences from xtrtol 1 over its
+first 30 cycles and these 40-cycle balances (2.87 ps at xtrtol 1):
+
+| deck | largest per-cycle difference | balance | CPU |
+|---|---|---|---|
+| xtrtol 1, reltol 3e-4 | 1.1 ps | 3.61 ps | 502 s |
+| xtrtol 3 | 3.7 ps | 4.14 ps | 234 s |
+| xtrtol 7 | 5.2 ps | 2.92 ps | 181 s |
+| xtrtol 1 (as run) | | 2.87 ps | 368 s |
+
+So xtrtol 1 lies within about 1 ps a cycle of a run at a third of the relative tolerance, and 7
+does not; the balance of one run is itself a trajectory of a bang-bang loop, and moves by about
+1 ps between tolerances that are close. The settling deck stays at xtrtol 1 in both benches.
+The same try ran the spe bench's ten mismatch samples at slow as well (outside the specification's
+mismatch row, which is judged at tt), at xtrtol 7: +0.83 to +34.75 ps, five of ten beyond 20 ps;
+not rerun at xtrtol 1. It is recorded in doc/crossings.md.
+
+CI stays under 80 minutes (76 and 79.5 in the last two whole runs), short of the specification's
+30-minute aim, with five attempts recorded here; ci_time stays listed. What is left is the work
+of the decks themselves (transistors times time points): the whole deck's maximum step is the
+50 steps a cycle that the tool notes give for frequency, and the settling deck's step is set by
+its tolerance, as above.
