@@ -14,7 +14,7 @@ tabulates; earlier runs are named where they are used.
 | R5 | block decks of the model (step against error up to +-2 ns, clip); settling run started 0.2 ns off | clip at 0.8 to 1.3 ns of error over the corners (blocks, hand runs of 2026-12-22); the settling run's step settles within the residual row (sign-off run) |
 | R6 | bbflop bench (`resolved`, `clkq_ns` at 1 ps); RTL testbench (falling-edge capture, 1.5-cycle latency) | resolved at +-1 ps, clock-to-q 0.50 / 0.72 / 0.35 ns at tt / slow / fast (sign-off run); RTL testbenches 24 and 79 passed, 0 failed |
 | R7 | spe bench (balance without mismatch at every corner, ten mismatch samples at tt) | balance +1.1 / +9.7 / +3.4 ps at tt / slow / fast, samples -1.5 to +4.0 ps (sign-off run); with the x8 quarter of the acquisition phase +3.83 / +14.11 / -1.26 ps and samples -1.37 to +8.40 ps (CI run of a085826, 2026-12-22, schematic) |
-| R8 | loop bench run time | every loop bench finished inside its time-outs in the sign-off run (tt 6337 s, slow 5901 s, fast 6697 s with 22 runs at once on eight cores) and in the CI run of ab88c7b (3539 / 2934 / 3864 s, every bench at once, the loop benches at nice 0 and the rest at nice 10); the bench costs 107 / 90 CPU-minutes at tt / slow (hand runs of ea87f3d, 141 / 124 before); open with R12 (doc/notes/ci-time.md) |
+| R8 | loop bench run time | every loop bench finished inside its time-outs in the sign-off run (tt 6337 s, slow 5901 s, fast 6697 s with 22 runs at once on eight cores) and in the CI run of ab88c7b (3539 / 2934 / 3864 s, every bench at once, the loop benches at nice 0 and the rest at nice 10); the bench costs 107 / 90 CPU-minutes at tt / slow (hand runs of ea87f3d, 141 / 124 before); in the CI run of fdcd3d2 2787 / 2689 / 2915 s; at tt on f8a99c6 95 CPU-minutes, of which the two settling runs about 38 and the ten-cycle chain about 57 (hand run, 2026-12-23 15:19); open with R12 (doc/notes/ci-time.md) |
 | R9 | transfer and phases benches at -40 C and 125 C at every corner; model ramps | open, comes with the drawn proportional path: the hold pole reaches 0.85 at slow and -40 C (blocks, hand run) and 0.89 to 0.97 at ss, 1.14 V, -40 C (doc/crossings.md); the model ramps that cross -40 C at slow hold lock (sign-off run) |
 | R10 | divider rows `divider_ratio` (4.0, 4.3 GHz) and `divider_range` (3.6, 4.5 GHz); logic bench case top_band_start | tuning range narrowed to 3.61..4.27 GHz over the corners (tank, sign-off run); the divider miscounts at slow at 3.6 GHz and 4.5 GHz (sign-off run); attempt 3 (mc registered inside tspc23) counted right at every corner from 3.6 to 4.5 GHz in the divider bench (hand runs of 8d93cee) but stopped the operating point of the tank-level decks at tt in the CI run of a085826, and is not in the cells; three attempts recorded in doc/notes/divider-range.md, listed in signoff/pending. The divider bench runs to 60 ns, so its window holds four fb periods for every power-up phase. Logic bench top_band_start passes (model divider) |
 | R11 | aim runs for the preset code with fraction (the second at the nearest integer code, on the whole deck's gain); `loop.open_drift_ps` held within +-1 ps by the row open_loop_drift; `loop.tencycle_model_pct` held within 30 % by the row tencycle_model | open drift -0.14 / +0.27, +0.31 / +0.65 and +0.32 / +0.58 ps a cycle at tt / slow / fast; ten-cycle correction on transistors 46.3 / -58.5, 36.4 / -71.1 and 64.5 / -51.7 ps against the model started on the same code, 5.8 / 7.2, 7.8 / 5.2 and 24.8 / 14.6 % (sign-off run) |

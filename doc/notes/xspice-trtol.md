@@ -63,3 +63,10 @@ correction met. At the same code the whole deck runs about 1.3 fine codes slower
 (tt), a numerical shift of the tank's period that the aim runs take up; the ten-cycle correction
 moved by 2 ps of 45 at tt, N = 32. Whether 7 or 1 is nearer the converged answer was not run (a
 deck at a smaller maximum step would tell).
+
+## The spe bench at 7 (not kept)
+
+A later try put only the spe bench's settling deck at 7 (doc/notes/ci-time.md, attempt 5): half
+the CPU time, but against a run at a third of the relative tolerance, xtrtol 1 stays within about
+1 ps a cycle and 7 errs by up to 5 ps, and a mismatch sample's spread tripled. Both settling
+decks stay at 1.
