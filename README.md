@@ -95,9 +95,11 @@ faults 491 s, the unit tests beside sign-off), against 93 minutes for ab88c7b. C
 limited by their own CPU time, not by the wall clock, and the whole transistor deck runs with
 ngspice's analog truncation tolerance, which ngspice tightens sevenfold once a deck holds the
 controller's bridges (doc/notes/xspice-trtol.md); each bench's time is in doc/notes/ci-time.md.
-The landing of f8a99c6 (the same tree with documentation changes) passed CI in 76 minutes. Both
-are under the 80-minute ceiling with little margin and far from the specification's 30-minute
-aim, so ci_time stays listed; the benches' CPU costs (about 570 CPU-minutes a run) are in that note.
+The landing of f8a99c6 (the same product files) passed CI in 76 minutes, and a fresh clone of
+8eaa7aa (the same again) took 102.5 minutes on a day when the machine ran the same decks 35 to
+57 % slower: the 80-minute ceiling holds only on a fast day, and the specification's 30-minute
+aim is far off, so ci_time stays listed; the benches' CPU costs (about 570 CPU-minutes a run) are
+in that note.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on 2026-12-22, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
@@ -107,8 +109,8 @@ Open items, all listed in `signoff/pending`: the divider's range at the slow cor
 attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault
 (R9), the controller's flow, the IP datasheet, the crossings that the pump reference and the
 proportional path miss (the model bench there puts the bandwidth at 3.6 to 3.8 MHz and 1.2 to
-1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 76 to 79.5
-minutes, is under the 80-minute ceiling with little margin (doc/notes/ci-time.md).
+1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 76 to 102.5
+minutes for the same product files, misses the 80-minute ceiling on a slow day (doc/notes/ci-time.md).
 
 ## Set-up
 

@@ -18,7 +18,7 @@ tabulates; earlier runs are named where they are used.
 | R9 | transfer and phases benches at -40 C and 125 C at every corner; model ramps | open, comes with the drawn proportional path: the hold pole reaches 0.85 at slow and -40 C (blocks, hand run) and 0.89 to 0.97 at ss, 1.14 V, -40 C (doc/crossings.md); the model ramps that cross -40 C at slow hold lock (sign-off run) |
 | R10 | divider rows `divider_ratio` (4.0, 4.3 GHz) and `divider_range` (3.6, 4.5 GHz); logic bench case top_band_start | tuning range narrowed to 3.61..4.27 GHz over the corners (tank, sign-off run); the divider miscounts at slow at 3.6 GHz and 4.5 GHz (sign-off run); attempt 3 (mc registered inside tspc23) counted right at every corner from 3.6 to 4.5 GHz in the divider bench (hand runs of 8d93cee) but stopped the operating point of the tank-level decks at tt in the CI run of a085826, and is not in the cells; three attempts recorded in doc/notes/divider-range.md, listed in signoff/pending. The divider bench runs to 60 ns, so its window holds four fb periods for every power-up phase. Logic bench top_band_start passes (model divider) |
 | R11 | aim runs for the preset code with fraction (the second at the nearest integer code, on the whole deck's gain); `loop.open_drift_ps` held within +-1 ps by the row open_loop_drift; `loop.tencycle_model_pct` held within 30 % by the row tencycle_model | open drift -0.14 / +0.27, +0.31 / +0.65 and +0.32 / +0.58 ps a cycle at tt / slow / fast; ten-cycle correction on transistors 46.3 / -58.5, 36.4 / -71.1 and 64.5 / -51.7 ps against the model started on the same code, 5.8 / 7.2, 7.8 / 5.2 and 24.8 / 14.6 % (sign-off run) |
-| R12 | the tree and CI time | one doc/ folder; README results from one run (the sign-off run), with `scripts/results_table.py` printing sign-off's readings from a report; benches only through `signoff sim`; the bench harness in benches/wakto, the loop model in model/; `make lock` and `make test` install the Python packages. CI time: the sign-off run took 125 minutes (7488 s: unit tests and RTL testbenches about 5, the spec check 112, the faults 10) with 22 runs at once and the pump-mirror fault; the CI run of e369312 (twelve at once, no pump-mirror fault) 115 minutes; since then kit buffers only on controller outputs that drive a block, shorter aim runs, the tank bench four decks at once, loop benches first, the pump-mirror fault back: loop bench 107 / 90 CPU-minutes at tt / slow against 141 / 124 (hand runs of ea87f3d); the CI run of ab88c7b took 93 minutes with the three faults (spec check 5054 s, faults 525 s), over the 80-minute aim; the CI run of fdcd3d2 (CPU-time limits, the whole deck at xtrtol 7) took 79.5 minutes (spec check 4276 s, faults 491 s, three faults caught), under the aim with no margin, listed (doc/notes/ci-time.md, doc/notes/xspice-trtol.md) |
+| R12 | the tree and CI time | one doc/ folder; README results from one run (the sign-off run), with `scripts/results_table.py` printing sign-off's readings from a report; benches only through `signoff sim`; the bench harness in benches/wakto, the loop model in model/; `make lock` and `make test` install the Python packages. CI time: the sign-off run took 125 minutes (7488 s: unit tests and RTL testbenches about 5, the spec check 112, the faults 10) with 22 runs at once and the pump-mirror fault; the CI run of e369312 (twelve at once, no pump-mirror fault) 115 minutes; since then kit buffers only on controller outputs that drive a block, shorter aim runs, the tank bench four decks at once, loop benches first, the pump-mirror fault back: loop bench 107 / 90 CPU-minutes at tt / slow against 141 / 124 (hand runs of ea87f3d); the CI run of ab88c7b took 93 minutes with the three faults (spec check 5054 s, faults 525 s), over the 80-minute aim; the CI run of fdcd3d2 (CPU-time limits, the whole deck at xtrtol 7) took 79.5 minutes (spec check 4276 s, faults 491 s, three faults caught), under the aim with no margin; the landing of f8a99c6 76 minutes; a fresh clone of 8eaa7aa (same product files) 102.5 minutes with the machine 35 to 57 % slower on the same decks; listed (doc/notes/ci-time.md, doc/notes/xspice-trtol.md) |
 | S1 | logic bench, a ratio change each way | ratio_32_to_31 and ratio_31_to_32 pass: TRACK left for BAND_SEARCH within 4 cycles and relocked at the new ratio (model, sign-off run) |
 | S2 | divider bench (`fb_duty_pct`); logic bench with TRACK entered from eight phases across the cycle | fb high 48.4 to 50.0 % of its period at both N, every corner; track_phase_0..7 pass (model, sign-off run). They failed at 3.5 ns off in the CI run of f09d397 after the x8 quarter of the acquisition phase, and pass since the x8 step on a run of 512 equal signs (doc/notes/logic-track-phase.md) |
 | S3 | logic bench, addr held at STATUS while lock is lost; planted fault tests/faults/lol_cleared_by_read.patch | lol_sticky passes; the planted fault fails logic_bench (1 case) in the sign-off run's fault check |

@@ -229,3 +229,21 @@ CI stays under 80 minutes (76 and 79.5 in the last two whole runs), short of the
 of the decks themselves (transistors times time points): the whole deck's maximum step is the
 50 steps a cycle that the tool notes give for frequency, and the settling deck's step is set by
 its tolerance, as above.
+
+## The CI run of 8eaa7aa (2026-12-23, started 16:43)
+
+`.ci/run` on a fresh clone of 8eaa7aa, whose product files equal those of fdcd3d2 and f8a99c6
+(empty HOME, CI=true, no stdin, nothing else running): rc 0, SIGNOFF OPEN, every row met but
+those in signoff/pending, three faults caught, but 6150 s after the installs (102.5 minutes in
+all): spec check 5300 s (4276 s in the run of fdcd3d2), faults 849 s (491 s), unit tests 147
+passed in 363 s beside sign-off. Bench end times from the start of the spec check (tt / slow /
+fast): loop 3186 / 3081 / 3312 s (2787 / 2689 / 2915 s in the run of fdcd3d2), tank
+4434 / 4726 / 4977 s, spe 5189 / 5035 / 5300 s, model about 5272 to 5300 s.
+
+The same decks run alone with `ngspice -b` after that run (18:27, three side by side, as at
+15:51): one tank gain deck 22.5 CPU-s (14.4 at 15:51), the spe settling deck 498 CPU-s (368).
+The machine ran the same binary on the same deck 35 to 57 % slower than three hours before, and
+the whole run by about a quarter. A CI time measured on this machine therefore varies by a
+quarter or more from run to run with no change to the project, and 76 to 79.5 minutes on the
+faster days is no margin: the 80-minute ceiling is missed on a slow day. ci_time stays listed
+as unmet with this run's figure.
