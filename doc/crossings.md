@@ -172,5 +172,5 @@ two samples (-1.16 and -8.96 ps). The nominal slow figure of that run was +14.94
 xtrtol 1 in the CI run of fdcd3d2). These samples were not rerun at xtrtol 1, so their figures
 carry that deck's per-cycle error of up to about 5 ps. They show a product fact at the edge of
 the specification: at slow, with mismatch, the balance point before trim can pass 20 ps, which
-the integral path is built to take up in lock (no settling run was made on these samples); a user reading the static phase error before trim at
-the slow corner would see it.
+the integral path is built to take up in lock (no settling run was made on these samples);
+a user reading the static phase error before trim at the slow corner would see it.

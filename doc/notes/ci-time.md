@@ -177,7 +177,7 @@ ten-cycle start run on the vco level, a settling deck with a smaller maximum ste
 ## The landing of f8a99c6, and where the CPU time goes (2026-12-23, afternoon)
 
 The CI run of the landing of f8a99c6 (the tree of fdcd3d2 with documentation changes) passed in
-4574 s (76 minutes), as the project's issue tracker reports; its log is not kept here.
+4574 s (76 minutes), by the report of that landing's CI; its log is not kept here.
 
 CPU time of each heavy bench at tt on f8a99c6, `/usr/bin/time signoff sim signoff/wakto.toml
 BENCH --corner tt`, the four benches side by side on eight cores (15:09 to 15:45, schematic; the
@@ -224,8 +224,9 @@ The same try ran the spe bench's ten mismatch samples at slow as well (outside t
 mismatch row, which is judged at tt), at xtrtol 7: +0.83 to +34.75 ps, five of ten beyond 20 ps;
 not rerun at xtrtol 1. It is recorded in doc/crossings.md.
 
-CI stays under 80 minutes (76 and 79.5 in the last two whole runs), short of the specification's
-30-minute aim, with five attempts recorded here; ci_time stays listed. What is left is the work
+CI took 76 and 79.5 minutes in the two whole runs before this try, and more on a slower day
+(below), far from the specification's 30-minute aim, with five attempts recorded here; ci_time
+stays listed. What is left is the work
 of the decks themselves (transistors times time points): the whole deck's maximum step is the
 50 steps a cycle that the tool notes give for frequency, and the settling deck's step is set by
 its tolerance, as above.
@@ -240,9 +241,10 @@ passed in 363 s beside sign-off. Bench end times from the start of the spec chec
 fast): loop 3186 / 3081 / 3312 s (2787 / 2689 / 2915 s in the run of fdcd3d2), tank
 4434 / 4726 / 4977 s, spe 5189 / 5035 / 5300 s, model about 5272 to 5300 s.
 
-The same decks run alone with `ngspice -b` after that run (18:27, three side by side, as at
-15:51): one tank gain deck 22.5 CPU-s (14.4 at 15:51), the spe settling deck 498 CPU-s (368).
-The machine ran the same binary on the same deck 35 to 57 % slower than three hours before, and
+The same decks run alone with `ngspice -b` after that run (18:27, three side by side; four at
+15:51): one tank gain deck 22.5 CPU-s (14.4 at 15:51), the spe settling deck 498 CPU-s (368),
+the loop settling deck cut to 110 cycles 519 CPU-s (369).
+The machine ran the same binary on the same deck 35 to 57 % slower than about three hours before, and
 the whole run by about a quarter. A CI time measured on this machine therefore varies by a
 quarter or more from run to run with no change to the project, and 76 to 79.5 minutes on the
 faster days is no margin: the 80-minute ceiling is missed on a slow day. ci_time stays listed
