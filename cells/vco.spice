@@ -1,39 +1,25 @@
 * OSCILLATOR: COIL, CORE, COARSE BANK, FINE BANK, PROPORTIONAL VARACTOR
 .subckt vco vh c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 dith itail en tankp tankn vdd vss
 
-* FINE GROUPS
-* Each group holds two of the previous one, so bit i is 2^i unit cells with no m= anywhere.
-.subckt fine_g1 tankp tankn b vdd vss
-xu tankp tankn b vdd vss fine_unit
-.ends fine_g1
-.subckt fine_g2 tankp tankn b vdd vss
-xa tankp tankn b vdd vss fine_g1
-xb tankp tankn b vdd vss fine_g1
-.ends fine_g2
-.subckt fine_g4 tankp tankn b vdd vss
-xa tankp tankn b vdd vss fine_g2
-xb tankp tankn b vdd vss fine_g2
-.ends fine_g4
-.subckt fine_g8 tankp tankn b vdd vss
-xa tankp tankn b vdd vss fine_g4
-xb tankp tankn b vdd vss fine_g4
-.ends fine_g8
-.subckt fine_g16 tankp tankn b vdd vss
-xa tankp tankn b vdd vss fine_g8
-xb tankp tankn b vdd vss fine_g8
-.ends fine_g16
-.subckt fine_g32 tankp tankn b vdd vss
-xa tankp tankn b vdd vss fine_g16
-xb tankp tankn b vdd vss fine_g16
-.ends fine_g32
-.subckt fine_g64 tankp tankn b vdd vss
-xa tankp tankn b vdd vss fine_g32
-xb tankp tankn b vdd vss fine_g32
-.ends fine_g64
-.subckt fine_g128 tankp tankn b vdd vss
-xa tankp tankn b vdd vss fine_g64
-xb tankp tankn b vdd vss fine_g64
-.ends fine_g128
+* COARSE CAPACITOR GROUPS
+* Each group holds two of the previous one, so bit k keeps its 2^k cmim pairs as their own
+* instances; the switches of bit k are one coarse_switch of 2^k units.
+.subckt coarse_caps2 tankp tankn ap an
+xa tankp tankn ap an coarse_caps
+xb tankp tankn ap an coarse_caps
+.ends coarse_caps2
+.subckt coarse_caps4 tankp tankn ap an
+xa tankp tankn ap an coarse_caps2
+xb tankp tankn ap an coarse_caps2
+.ends coarse_caps4
+.subckt coarse_caps8 tankp tankn ap an
+xa tankp tankn ap an coarse_caps4
+xb tankp tankn ap an coarse_caps4
+.ends coarse_caps8
+.subckt coarse_caps16 tankp tankn ap an
+xa tankp tankn ap an coarse_caps8
+xb tankp tankn ap an coarse_caps8
+.ends coarse_caps16
 
 * COIL
 * Pi model of a 2.0 nH differential coil, Q = 10 at 4 GHz from its series resistance, with
@@ -69,48 +55,27 @@ cvp varp vss 2f                                                   $ wire estimat
 cvn varn vss 2f                                                   $ wire estimate
 
 * COARSE BANK
-xc0_0 tankp tankn c0 vdd vss coarse_unit
-xc1_0 tankp tankn c1 vdd vss coarse_unit
-xc1_1 tankp tankn c1 vdd vss coarse_unit
-xc2_0 tankp tankn c2 vdd vss coarse_unit
-xc2_1 tankp tankn c2 vdd vss coarse_unit
-xc2_2 tankp tankn c2 vdd vss coarse_unit
-xc2_3 tankp tankn c2 vdd vss coarse_unit
-xc3_0 tankp tankn c3 vdd vss coarse_unit
-xc3_1 tankp tankn c3 vdd vss coarse_unit
-xc3_2 tankp tankn c3 vdd vss coarse_unit
-xc3_3 tankp tankn c3 vdd vss coarse_unit
-xc3_4 tankp tankn c3 vdd vss coarse_unit
-xc3_5 tankp tankn c3 vdd vss coarse_unit
-xc3_6 tankp tankn c3 vdd vss coarse_unit
-xc3_7 tankp tankn c3 vdd vss coarse_unit
-xc4_0 tankp tankn c4 vdd vss coarse_unit
-xc4_1 tankp tankn c4 vdd vss coarse_unit
-xc4_2 tankp tankn c4 vdd vss coarse_unit
-xc4_3 tankp tankn c4 vdd vss coarse_unit
-xc4_4 tankp tankn c4 vdd vss coarse_unit
-xc4_5 tankp tankn c4 vdd vss coarse_unit
-xc4_6 tankp tankn c4 vdd vss coarse_unit
-xc4_7 tankp tankn c4 vdd vss coarse_unit
-xc4_8 tankp tankn c4 vdd vss coarse_unit
-xc4_9 tankp tankn c4 vdd vss coarse_unit
-xc4_10 tankp tankn c4 vdd vss coarse_unit
-xc4_11 tankp tankn c4 vdd vss coarse_unit
-xc4_12 tankp tankn c4 vdd vss coarse_unit
-xc4_13 tankp tankn c4 vdd vss coarse_unit
-xc4_14 tankp tankn c4 vdd vss coarse_unit
-xc4_15 tankp tankn c4 vdd vss coarse_unit
+xc0 tankp tankn c0 vdd vss coarse_unit
+xc1s ap1 an1 c1 vdd vss coarse_switch units=2
+xc1c tankp tankn ap1 an1 coarse_caps2
+xc2s ap2 an2 c2 vdd vss coarse_switch units=4
+xc2c tankp tankn ap2 an2 coarse_caps4
+xc3s ap3 an3 c3 vdd vss coarse_switch units=8
+xc3c tankp tankn ap3 an3 coarse_caps8
+xc4s ap4 an4 c4 vdd vss coarse_switch units=16
+xc4c tankp tankn ap4 an4 coarse_caps16
 
 * FINE BANK AND DITHER UNIT
-xf0 tankp tankn f0 vdd vss fine_g1
-xf1 tankp tankn f1 vdd vss fine_g2
-xf2 tankp tankn f2 vdd vss fine_g4
-xf3 tankp tankn f3 vdd vss fine_g8
-xf4 tankp tankn f4 vdd vss fine_g16
-xf5 tankp tankn f5 vdd vss fine_g32
-xf6 tankp tankn f6 vdd vss fine_g64
-xf7 tankp tankn f7 vdd vss fine_g128
-xdith tankp tankn dith vdd vss fine_unit
+* Bit k is 2^k unit cells, the unit's own kit devices at m = 2^k.
+xf0 tankp tankn f0 vdd vss fine_unit units=1
+xf1 tankp tankn f1 vdd vss fine_unit units=2
+xf2 tankp tankn f2 vdd vss fine_unit units=4
+xf3 tankp tankn f3 vdd vss fine_unit units=8
+xf4 tankp tankn f4 vdd vss fine_unit units=16
+xf5 tankp tankn f5 vdd vss fine_unit units=32
+xf6 tankp tankn f6 vdd vss fine_unit units=64
+xf7 tankp tankn f7 vdd vss fine_unit units=128
+xdith tankp tankn dith vdd vss fine_unit units=1
 
 * WIRE ESTIMATES
 cwp tankp vss 20f                                                 $ wire estimate
