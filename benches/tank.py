@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from wakto import edges, tank
+from wakto import cpu, edges, tank
 from wakto.ngspice import SimulationError, corner, work_folder
 
 # 16 cycles, the last 10 measured: the tank starts near its final swing, and a 30-cycle run moves
@@ -80,6 +80,7 @@ def main():
 
     plot(folder / "tuning.png", low, high, fine_codes, fine_freqs, name)
     print(f"tank: {runs} decks of {CYCLES} cycles in {time.time() - started:.0f} s", file=sys.stderr)
+    cpu.report("tank")
 
 
 if __name__ == "__main__":

@@ -8,12 +8,16 @@ SOURCES    = integral_path.sv
 CONTROLLER = controller.sv controller_registers.sv feedback_counter.sv code_search.sv lock_detector.sv \
              $(SOURCES)
 COSIM      = integral_cosim.sv controller_cosim.sv $(CONTROLLER)
+MONITOR    = balance_monitor.sv
 
 .PHONY: test reset synth cosim clean
 
-test: $(BUILD)/integral_path_tb.vvp $(BUILD)/controller_tb.vvp
+test: $(BUILD)/integral_path_tb.vvp $(BUILD)/controller_tb.vvp $(BUILD)/controller_cosim_tb.vvp \
+      $(BUILD)/balance_monitor_tb.vvp
 	$(VVP) -n $(BUILD)/integral_path_tb.vvp
 	$(VVP) -n $(BUILD)/controller_tb.vvp
+	$(VVP) -n $(BUILD)/controller_cosim_tb.vvp
+	$(VVP) -n $(BUILD)/balance_monitor_tb.vvp
 
 reset: $(BUILD)/reset_tb.vvp
 	@$(VVP) -n $<
@@ -31,6 +35,12 @@ $(BUILD)/integral_path_tb.vvp: tb/integral_path_tb.sv $(SOURCES) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
 $(BUILD)/controller_tb.vvp: tb/controller_tb.sv $(CONTROLLER) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+$(BUILD)/controller_cosim_tb.vvp: tb/controller_cosim_tb.sv controller_cosim.sv $(CONTROLLER) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+$(BUILD)/balance_monitor_tb.vvp: tb/balance_monitor_tb.sv $(MONITOR) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
 $(BUILD)/reset_tb.vvp: tb/reset_tb.sv $(CONTROLLER) | $(BUILD)

@@ -358,3 +358,17 @@ def test_measure_stops_on_a_failed_run(monkeypatch, tmp_path):
     fake_runs(monkeypatch, kvp=-105e6)
     with pytest.raises(SimulationError, match="lowers the frequency"):
         blocks.measure(tmp_path, 27, vdd=1.2)
+
+
+def test_settled_level_adds_the_rest_of_a_geometric_settling():
+    cycles = np.arange(16)
+    for final, start, ratio in ((-14e-3, 20e-3, 0.8), (6e-3, -9e-3, 0.5), (2e-3, 1e-3, 0.3)):
+        assert blocks.settled_level(final + (start - final) * ratio ** cycles) == pytest.approx(final, abs=1e-6)
+    assert blocks.settled_level(np.full(5, 3e-3)) == pytest.approx(3e-3)
+
+
+def test_settled_level_refuses_what_does_not_settle():
+    for levels in ([1e-3, 2e-3, 3e-3], [0.0, 1e-3, -1e-3, 1e-3], [0.0, 1e-3], [0.0, np.nan, 1e-3, 2e-3],
+                   [0.0, 1e-3, 1.99e-3]):
+        with pytest.raises(ValueError):
+            blocks.settled_level(np.array(levels))

@@ -222,3 +222,22 @@ def test_compile_controller_cosim_rejects(tmp_path):
             controller.compile_controller_cosim(tmp_path, **bad)
     image = controller.compile_controller_cosim(tmp_path, code=100.25, write_ctrl=0x15)
     assert image.is_file() and image.stat().st_size > 0
+
+
+def test_compile_balance_cosim_rejects_bad_monitors_and_late_writes(tmp_path):
+    good = {"START": 22, "MIN_CYCLE": 8, "TOLERANCE": 164}
+    for bad in ({"monitor": {"START": 22, "MIN_CYCLE": 8}}, {"monitor": {**good, "TOLERANCE": 0}},
+                {"monitor": {**good, "START": 2.5}}, {"monitor": {**good, "SPAN": 3}},
+                {"late_loop": 0x3f, "late_edge": 1}, {"late_loop": 0x3f, "late_edge": 1001}, {"late_loop": 256}):
+        with pytest.raises(SimulationError):
+            controller.compile_controller_cosim(tmp_path, **bad)
+    image = controller.compile_controller_cosim(tmp_path, late_loop=0x3f, late_edge=20, monitor=good, name="balance.vvp")
+    assert image.is_file() and image.stat().st_size > 0
+
+
+def test_controller_lines_put_the_monitor_outputs_first():
+    lines = controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"settled": "done"}, monitor=True)
+    bridge = next(line for line in lines.splitlines() if line.startswith("actl_out"))
+    assert bridge.split("] [")[1].split()[:2] == ["done", "ctl_boundary"]
+    with pytest.raises(SimulationError):
+        controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"settled": "done"})

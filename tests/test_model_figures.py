@@ -258,3 +258,10 @@ def test_logic_bench_failures_are_counted_and_a_short_run_fails():
         logicbench.count_failures("case a: pass\n")
     with pytest.raises(ModelError):
         logicbench.count_failures("FATAL: params: no kvp line\ncases = 0\n")
+
+
+def test_a_binary_parameter_file_is_refused(tmp_path):
+    path = tmp_path / "loop.params"
+    path.write_bytes(b"temps -40 27 125\n\xff\xfe\x00kvp\n")
+    with pytest.raises(ModelError, match="not a text file"):
+        model.read_params(path)

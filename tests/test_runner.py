@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wakto import ngspice
+from wakto import cpu, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -169,3 +169,10 @@ def test_cpu_limit_passes_output_and_exit_code_and_refuses_no_limit():
     for limit in (0, -1, "ten", None):
         with pytest.raises(cpu.OverLimit, match="positive"):
             cpu.run([sys.executable, "-c", "pass"], limit)
+
+
+def test_children_minutes_count_an_ended_busy_child():
+    before = cpu.children_minutes()
+    cpu.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass"], 1)
+    used = cpu.children_minutes() - before
+    assert 0.5 / 60 < used < 3 / 60

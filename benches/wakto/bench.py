@@ -5,7 +5,7 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import blocks, controller, edges, model, oscfit, plots, settle, tencycle
+from . import blocks, controller, cpu, edges, model, oscfit, plots, settle, tencycle
 from .ngspice import SimulationError, corner, work_folder
 
 PLANTED = {32: 100e-12, 31: -100e-12}
@@ -14,11 +14,22 @@ LAST_CYCLES = 100
 # The lock flag can set 4 x 16 cycles after the 256-cycle acquisition, which ends at edge 258: at
 # edge 322; one more window is spare.
 SETTLING_CYCLES = 340
-# The spe bench writes a 64-cycle acquisition and reads the balance of the detector and pump after it,
-# over the last 40 of 110 cycles, before the integral path has taken up the pump's zero-error step.
-SPE_ACQUISITION = 64
-SPE_CYCLES = 110
-SPE_LAST = 40
+# The spe bench reads where the locked loop rests: the bang-bang flop's half-early point. It starts
+# at the rest code with no phase step, pulls in with a 16-cycle acquisition at KI 8, tracks at KI 63
+# from edge 20, and ends once the integral path's mean code over a whole limit cycle stays within
+# 0.02 code of the cycle before's; the balance is the mean error over those two limit cycles.
+SPE_SCHEDULE = {"start": "rest", "ki": 8, "acquisition": 16, "late_ki": 63, "late_edge": 20}
+SPE_MONITOR = {"MIN_CYCLE": 8, "TOLERANCE": 164}
+SPE_CYCLES = 300
+# The spe_convergence bench, run by hand at a corner: the same balance from code0, after the
+# product's 256-cycle acquisition at its KI of 3, and at KI 32 after the acquisition.
+SPE_VARIANTS = {
+    "bench": SPE_SCHEDULE,
+    "code0": {**SPE_SCHEDULE, "start": "code0"},
+    "acquisition256": {**SPE_SCHEDULE, "ki": 3, "acquisition": 256, "late_edge": 260},
+    "ki32": {**SPE_SCHEDULE, "late_ki": 32},
+}
+SPE_VARIANT_CYCLES = 600
 TEN_CYCLES = 10
 # ngspice runs at once, one thread each: both ten-cycle chains (closed and open runs side by side)
 # and both settling runs.
@@ -76,12 +87,61 @@ def report_fit(fit):
           f"Kvp {fit.kvp / 1e6:.2f} MHz/V, curvature {fit.kvp2 / 1e6:.2f} MHz/V^2")
 
 
-def spe(folder, vdd):
+def spe_rest(folder, temp, vdd, fit):
+    """The rest code of the spe bench's oscillator and vh's rest from vcm, from the proportional path's
+    zero-error deck at the corner's temperature with the tank's swing at the fit's code."""
+    work = blocks.folder_for(folder / "rest", temp)
+    _, swing = blocks.oscillator_run(work, temp, fit.coarse, round(fit.code0), fit.vcm)
+    level = blocks.propath_rest(work, temp, vdd, fit.vcm, swing)
+    return settle.rest_code(fit.code0, fit.kf, fit.kvp, level, 0.0), level
+
+
+def spe_balance(folder, name, fit, vdd, code, schedule, cycles, slots=None):
+    """One balance run: (balance, spread over its two limit cycles, cycles run) for a schedule of
+    SPE_SCHEDULE's keys, started at code."""
+    monitor = {"START": schedule["late_edge"] + 2, **SPE_MONITOR}
+    table, _, errors = settle.simulate(folder, name, fit, vdd, start_error=0.0, cycles=cycles, slots=slots, code=code,
+                                       loop_write=controller.loop_word(schedule["ki"], schedule["acquisition"]),
+                                       late_loop=controller.loop_word(schedule["late_ki"], schedule["acquisition"]),
+                                       late_edge=schedule["late_edge"], monitor=monitor)
+    balance, spread, span = settle.balance_at_rest(table, errors, vdd, cycles)
+    return balance, spread, span, len(errors)
+
+
+def describe(schedule):
+    return (f"start at the {'rest code' if schedule['start'] == 'rest' else 'fit code'}, {schedule['acquisition']}-cycle "
+            f"acquisition at KI {schedule['ki']}, KI {schedule['late_ki']} from edge {schedule['late_edge']}")
+
+
+def spe(folder, vdd, temp, variants=None):
+    started = time.time()
     fit = oscfit.gains(folder, 32, oscfit.vcm_level(folder))
     report_fit(fit)
-    _, _, errors = settle.simulate(folder, "spe32", fit, vdd, start_error=0.05e-9, cycles=SPE_CYCLES, acquisition=SPE_ACQUISITION)
-    say("phase_error_ps", settle.balance(errors, SPE_LAST) * 1e12)
-    say("phase_spread_ps", float(errors[-SPE_LAST:].std()) * 1e12)
+    code, level = spe_rest(folder, temp, vdd, fit)
+    print(f"* rest code {code:.4f} from code {fit.code0:.3f}, vh resting {level * 1e3:+.3f} mV from vcm at zero error", flush=True)
+    if variants is None:
+        print(f"* {describe(SPE_SCHEDULE)}", flush=True)
+        balance, spread, span, ran = spe_balance(folder, "spe32", fit, vdd, code, SPE_SCHEDULE, SPE_CYCLES)
+        print(f"* balance over the last two limit cycles, {span} reference cycles; the run ended after {ran} cycles")
+        say("phase_error_ps", balance * 1e12)
+        say("phase_spread_ps", spread * 1e12)
+        say("balance_cycles", ran)
+    else:
+        def one(item):
+            tag, schedule = item
+            return spe_balance(folder, f"spe32_{tag}", fit, vdd, code if schedule["start"] == "rest" else fit.code0,
+                               schedule, SPE_VARIANT_CYCLES)
+
+        with ThreadPoolExecutor(len(variants)) as pool:
+            results = list(pool.map(one, variants.items()))
+        for (tag, schedule), (balance, spread, span, ran) in zip(variants.items(), results):
+            print(f"* {tag}: {describe(schedule)}; ended after {ran} cycles, two limit cycles of {span}")
+            say(f"{tag}_phase_error_ps", balance * 1e12)
+            say(f"{tag}_phase_spread_ps", spread * 1e12)
+            say(f"{tag}_balance_cycles", ran)
+        balances = [balance for balance, *_ in results]
+        say("largest_difference_ps", (max(balances) - min(balances)) * 1e12)
+    print(f"* spe bench took {time.time() - started:.0f} s")
 
 
 # THE MODEL BESIDE THE TRANSISTORS
@@ -199,16 +259,20 @@ def loop(folder, vdd, name, temp):
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("spe", "loop"):
-        print("usage: python3 -m wakto.bench spe|loop (run through signoff, which sets the corner)", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("spe", "spe_convergence", "loop"):
+        print("usage: python3 -m wakto.bench spe|spe_convergence|loop (run through signoff, which sets the corner)",
+              file=sys.stderr)
         return 2
     try:
         name, vdd, temp = corner()
         folder = work_folder()
         if argv[0] == "spe":
-            spe(folder, vdd)
+            spe(folder, vdd, temp)
+        elif argv[0] == "spe_convergence":
+            spe(folder, vdd, temp, SPE_VARIANTS)
         else:
             loop(folder, vdd, name, temp)
+        cpu.report(argv[0])
     except (SimulationError, edges.MeasurementError, model.ModelError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

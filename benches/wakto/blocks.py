@@ -36,6 +36,11 @@ LARGE_ERRORS = (300e-12, -300e-12, 1e-9, -1e-9, 1.5e-9, -1.5e-9, 2e-9, -2e-9)
 SMALL_FIRST, SMALL_FILL = 16, 2
 LARGE_FIRST, LARGE_FILL = 2, 1
 SMALL_LIMIT = 0.15e-9
+# The zero-error deck of a bench that needs only vh's rest. At the slow corner the vcm node still
+# settles after 16 cycles, by about 0.85 of its step a cycle.
+REST_CYCLES = 16
+REST_SETTLED = 0.05e-3
+REST_RATIO = 0.95
 FIRST_EDGE = 0.95e-9
 # The reference source's edges and high time; the feedback source copies them.
 SOURCE_EDGE = 100e-12
@@ -378,6 +383,34 @@ def propath_run(folder, temp, vdd, vcm, swing, large):
         return cycle_readings(read_table(Path(folder) / f"{name}.txt"), len(planted), vdd, vcm)
     except edges.MeasurementError as error:
         raise SimulationError(f"{name} at {temp:g} C: {error}") from None
+
+
+def settled_level(levels, largest_ratio=REST_RATIO):
+    """The level that a geometric settling reaches, from its last three readings.
+
+    A run whose last step is under REST_SETTLED is taken as settled; otherwise the last two steps must
+    shrink by the same ratio (at most largest_ratio), and the rest of the series is added."""
+    levels = np.asarray(levels, float)
+    if levels.ndim != 1 or len(levels) < 3 or not np.all(np.isfinite(levels)):
+        raise ValueError("the settling needs three finite levels or more")
+    first, second = np.diff(levels[-3:])
+    if abs(second) < REST_SETTLED:
+        return float(levels[-1])
+    ratio = second / first if first != 0 else np.inf
+    if not 0 < ratio <= largest_ratio:
+        raise ValueError(f"the level moved by {first * 1e3:+.3f} and then {second * 1e3:+.3f} mV: no geometric settling")
+    return float(levels[-1] + second * ratio / (1 - ratio))
+
+
+def propath_rest(folder, temp, vdd, vcm, swing, cycles=REST_CYCLES):
+    """Where vh rests from vcm at zero error (V), from a deck of zero-error cycles: the vcm node's
+    settling under the switches' load carries vh with it, so its last readings are extrapolated."""
+    run(folder, "propath_rest", at_temperature(temp, propath_body([0.0] * cycles, swing, "propath_rest.txt")), cpu_minutes=60)
+    try:
+        _, levels, _ = cycle_readings(read_table(Path(folder) / "propath_rest.txt"), cycles, vdd, vcm)
+        return settled_level(levels)
+    except (edges.MeasurementError, ValueError) as error:
+        raise SimulationError(f"propath_rest at {temp:g} C: {error}") from None
 
 
 def propath_figures(small, large, temp=None):

@@ -70,6 +70,9 @@ CONTROLLER_SOURCES = ["rtl/controller_cosim.sv", "rtl/controller.sv", "rtl/contr
 # out[19:0] of controller_cosim, most significant bit first
 OUTPUTS = (["calfail", "lol", "locked", "vco_en", "pp_en", "ndiv31"]
            + [f"coarse{bit}" for bit in range(4, -1, -1)] + ["dith"] + [f"fine{bit}" for bit in range(7, -1, -1)])
+# balance_cosim puts the balance monitor's two outputs above them
+MONITOR_SOURCES = ["rtl/balance_cosim.sv", "rtl/balance_monitor.sv"]
+MONITOR_OUTPUTS = ["settled", "boundary"]
 
 # CTRL bits
 ENABLE = 0x01
@@ -115,23 +118,39 @@ def _byte(name, value, top=255):
 
 
 def compile_controller_cosim(folder, *, ctrl=ENABLE | MANUAL | WARM, loop=0x03, coarse=16, code=128.0,
-                             write_ctrl=None, write_loop=None, name="controller.vvp"):
+                             write_ctrl=None, write_loop=None, late_loop=None, late_edge=20, monitor=None,
+                             name="controller.vvp"):
     """Build controller_cosim for one run in the run's own folder and return the image's path.
 
     ctrl, loop, coarse and code (fine code with fraction) are the register values from reset;
     write_ctrl and write_loop are written through the register port at the first and second
-    rising clock edges after reset (None writes nothing)."""
+    rising clock edges after reset, and late_loop at edge late_edge (None writes nothing).
+    monitor, a dict of balance_monitor's START, MIN_CYCLE and TOLERANCE, builds balance_cosim,
+    whose outputs are MONITOR_OUTPUTS above OUTPUTS."""
     fine, frac = fine_registers(code)
     parameters = {"CTRL": _byte("CTRL", ctrl, 127), "LOOP": _byte("LOOP", loop), "COARSE": _byte("coarse", coarse, 31),
                   "FINE": fine, "FRAC": frac,
                   "WRITE_CTRL": -1 if write_ctrl is None else _byte("CTRL write", write_ctrl, 127),
-                  "WRITE_LOOP": -1 if write_loop is None else _byte("LOOP write", write_loop)}
+                  "WRITE_LOOP": -1 if write_loop is None else _byte("LOOP write", write_loop),
+                  "LATE_LOOP": -1 if late_loop is None else _byte("late LOOP write", late_loop),
+                  "LATE_EDGE": _byte("edge of the late write", late_edge, 1000)}
+    if parameters["LATE_LOOP"] >= 0 and late_edge < 2:
+        raise SimulationError(f"the late LOOP write at edge {late_edge} would meet the start-up writes")
+    top, sources = "controller_cosim", CONTROLLER_SOURCES
+    if monitor is not None:
+        if set(monitor) != {"START", "MIN_CYCLE", "TOLERANCE"}:
+            raise SimulationError(f"the balance monitor takes START, MIN_CYCLE and TOLERANCE, not {sorted(monitor)}")
+        for key, value in monitor.items():
+            if not isinstance(value, int) or isinstance(value, bool) or not 0 < value < 2 ** 20:
+                raise SimulationError(f"the balance monitor's {key} of {value!r} is not a positive count")
+        top, sources = "balance_cosim", MONITOR_SOURCES + CONTROLLER_SOURCES
+        parameters.update(monitor)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / name
-    command = ["iverilog", "-g2012", "-o", str(target), "-s", "controller_cosim",
-               *[f"-Pcontroller_cosim.{key}={value}" for key, value in parameters.items()],
-               *[str(ROOT / source) for source in CONTROLLER_SOURCES]]
+    command = ["iverilog", "-g2012", "-o", str(target), "-s", top,
+               *[f"-P{top}.{key}={value}" for key, value in parameters.items()],
+               *[str(ROOT / source) for source in sources]]
     try:
         done = cpu.run(command, cpu.COMPILE_CPU_MINUTES)
     except FileNotFoundError:
@@ -143,28 +162,30 @@ def compile_controller_cosim(folder, *, ctrl=ENABLE | MANUAL | WARM, loop=0x03, 
     return target
 
 
-def controller_lines(vvp, clock, early, fb, reset, outputs, supply="vdd", buffered=None):
+def controller_lines(vvp, clock, early, fb, reset, outputs, supply="vdd", buffered=None, monitor=False):
     """Deck lines: adc bridges on fb, early, reset and clock, controller_cosim, dac bridges into kit buffers.
 
     outputs maps output names (OUTPUTS: calfail, lol, locked, vco_en, pp_en, ndiv31, coarse4..0,
     dith, fine7..0) to the deck's nets; those not named drive a net ctl_<name>. The outputs in
     buffered (all if None) drive their nets through a kit sg13g2_buf_1, as the controller's cells
     drive a block; the others are the dac bridges' own nets, for a deck that only records them or
-    feeds them to a behavioural model."""
+    feeds them to a behavioural model. monitor takes balance_cosim's image, whose MONITOR_OUTPUTS
+    (never buffered) come first."""
     for role, net in (("clock", clock), ("early", early), ("fb", fb), ("reset", reset), ("supply", supply)):
         if not isinstance(net, str) or not net.strip():
             raise SimulationError(f"the controller's {role} net is missing")
-    unknown = sorted(set(outputs) - set(OUTPUTS))
+    names = MONITOR_OUTPUTS + OUTPUTS if monitor else OUTPUTS
+    unknown = sorted(set(outputs) - set(names))
     if unknown:
         raise SimulationError(f"controller_cosim has no output {', '.join(unknown)}")
     buffered = set(OUTPUTS if buffered is None else buffered)
     if unknown := sorted(buffered - set(OUTPUTS)):
         raise SimulationError(f"controller_cosim has no output {', '.join(unknown)} to buffer")
-    nets = {name: outputs.get(name, f"ctl_{name}") for name in OUTPUTS}
+    nets = {name: outputs.get(name, f"ctl_{name}") for name in names}
     if len(set(nets.values())) != len(nets):
         raise SimulationError("two controller outputs share a net")
-    digital = " ".join(f"ctl_d_{name}" for name in OUTPUTS)
-    analog = " ".join(f"ctl_a_{name}" if name in buffered else nets[name] for name in OUTPUTS)
+    digital = " ".join(f"ctl_d_{name}" for name in names)
+    analog = " ".join(f"ctl_a_{name}" if name in buffered else nets[name] for name in names)
     # d_cosim takes each vector most significant bit first: in[3:0] = {fb, early, rst_n, clk}.
     text = [
         "* CONTROLLER",
@@ -175,5 +196,5 @@ def controller_lines(vvp, clock, early, fb, reset, outputs, supply="vdd", buffer
         f"actl_out [{digital}] [{analog}] controller_dac",
         ".model controller_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
     ]
-    text += [f"xctl_{name} {nets[name]} ctl_a_{name} {supply} 0 sg13g2_buf_1" for name in OUTPUTS if name in buffered]
+    text += [f"xctl_{name} {nets[name]} ctl_a_{name} {supply} 0 sg13g2_buf_1" for name in names if name in buffered]
     return "\n".join(text) + "\n"

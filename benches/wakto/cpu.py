@@ -38,3 +38,14 @@ def run(command, cpu_minutes, cwd=None):
         raise OverLimit(f"{command[0]} was killed (SIGKILL): past its hard CPU limit of {cpu_minutes:g} minutes "
                         f"and {GRACE} s, or by the system")
     return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
+
+
+def children_minutes():
+    """CPU-minutes, user and system, that the ended child runs of this process have used."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def report(bench):
+    """A comment line for the bench's log with the CPU time of its child runs."""
+    print(f"* {bench} bench: {children_minutes():.2f} CPU-minutes in its child runs", flush=True)

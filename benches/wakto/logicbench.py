@@ -42,6 +42,7 @@ def main(argv):
         if done.returncode != 0:
             raise model.ModelError(f"vvp exited with {done.returncode}")
         print(f"failures = {failures}")
+        cpu.report("logic")
     except (model.ModelError, cpu.OverLimit, FileNotFoundError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

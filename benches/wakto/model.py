@@ -91,8 +91,12 @@ def read_params(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no parameter file {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise ModelError(f"{path} is not a text file") from None
     params = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue

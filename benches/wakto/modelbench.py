@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import model
+from . import cpu, model
 from .edges import MeasurementError
 from .ngspice import SimulationError, corner, work_folder
 
@@ -118,6 +118,7 @@ def main(argv):
                 print(line)
             source = f"measured on the schematic leaf cells at corner {name} by wakto.blocks"
         bench(folder, params, temp, source)
+        cpu.report("model")
     except (SimulationError, MeasurementError, model.ModelError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -55,12 +55,17 @@ def registers(fit, code, loop_write, extra=0, lock_window=LOCK_WINDOW):
     return dict(ctrl=ctrl, coarse=fit.coarse, code=code, write_ctrl=ctrl | controller.lock_window(lock_window), write_loop=loop_write)
 
 
-def deck(fit, vvp, theta, cycles, start_error, shunt=1e9):
+def deck(fit, vvp, theta, cycles, start_error, shunt=1e9, stop_level=None):
     """Deck body of the settling run. The reference's first rising edge comes at 2 ns, and its edges
-    from STEP_EDGE on come start_error earlier: a phase step one cycle after TRACK begins."""
+    from STEP_EDGE on come start_error earlier: a phase step one cycle after TRACK begins.
+
+    stop_level, when given, takes the balance monitor's image (vvp of balance_cosim) and ends the
+    run where its settled output passes that level (V)."""
     stop = cycles * PERIOD + 2e-9
     reference = reference_source(stepped_edges(2e-9, cycles, start_error, STEP_EDGE), stop)
-    outputs = controller_outputs(FINE_NETS, pp_en="pp_en", locked="locked", lol="lol")
+    monitor = stop_level is not None
+    watched = dict(settled="settled", boundary="boundary") if monitor else {}
+    outputs = controller_outputs(FINE_NETS, pp_en="pp_en", locked="locked", lol="lol", **watched)
     return f"""
 .include "{tank.stdcells()}"
 .include "{ROOT / 'benches' / 'phase_osc.spice'}"
@@ -97,7 +102,7 @@ cfb fb 0 10f
 
 * Only pp_en drives a block through a kit buffer: the code bits feed the phase-domain oscillator's
 * sum and locked and lol are only recorded, and twenty buffers were a fifth of the run's time.
-{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, buffered=('pp_en',))}
+{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, buffered=('pp_en',), monitor=monitor)}
 * A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
 .options rshunt={shunt:g}
 * The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.
@@ -108,8 +113,9 @@ cfb fb 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
+{f"stop when v(settled) > {stop_level:.4f}" if monitor else ""}
 run
-wrdata settle.txt v(ref) v(fb) v(vh) v(xosc.code) v(early) v(pp_en) v(locked) v(lol)
+wrdata settle.txt v(ref) v(fb) v(vh) v(xosc.code) v(early) v(pp_en) v(locked) v(lol){" v(settled) v(boundary)" if monitor else ""}
 .endc
 """
 
@@ -148,25 +154,32 @@ def rest_code(code0, kf, kvp, offset, pole):
     return float(code0 - kvp * offset / (1 - pole) / kf)
 
 
-def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None, acquisition=ACQUISITION, code=None):
+def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None, acquisition=ACQUISITION, code=None,
+             loop_write=None, late_loop=None, late_edge=20, monitor=None):
     """Run the settling run started start_error late; returns (table, reference edges, errors).
 
     The controller is in TRACK from the second reference edge at code (the fit's code0 if None),
-    with the acquisition phase's length and the lock window written at the first two. Each ngspice
+    with the lock window and the LOOP register (KI and the acquisition phase's length, or
+    loop_write) written at the first two, and late_loop at edge late_edge. monitor, the balance
+    monitor's parameters, ends the run once its settled output rises, within cycles. Each ngspice
     run holds slots, a context manager that bounds the runs at once across the bench."""
     slots = slots or contextlib.nullcontext()
     code = fit.code0 if code is None else code
-    vvp = controller.compile_controller_cosim(folder / name, **registers(fit, code, controller.loop_word(KI, acquisition)))
+    loop_write = controller.loop_word(KI, acquisition) if loop_write is None else loop_write
+    vvp = controller.compile_controller_cosim(folder / name, **registers(fit, code, loop_write), late_loop=late_loop,
+                                              late_edge=late_edge, monitor=monitor)
+    stop_level = vdd / 2 if monitor is not None else None
     theta = -125e6 * 2e-9
     for _ in range(2):
         # The refbuf and buffer delays move the first error: a short run measures it, and theta is
         # corrected until the feedback meets the reference before the step.
         with slots:
-            run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, start_error, shunt))
+            run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, start_error, shunt, stop_level))
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
         theta += 125e6 * errors[0]
     with slots:
-        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt), cpu_minutes=150)
+        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt, stop_level),
+                       cpu_minutes=150)
     table = read_table(folder / name / "settle.txt")
     reference, errors = phase_errors(table, vdd)
     return table, reference, errors
@@ -189,3 +202,28 @@ def lock_cycle(reference, table, vdd):
     if len(rises) == 0:
         return None
     return int(np.searchsorted(np.asarray(reference, float), rises[0]))
+
+
+def balance_at_rest(table, errors, vdd, cycles):
+    """Mean and standard deviation of the phase error over the two whole limit cycles that the balance
+    monitor last compared, and their length in reference cycles, from a run that the monitor ended.
+
+    The monitor's boundary output toggles one edge after each limit cycle closes, and its settled
+    output is high at the end; a run that reached its limit of cycles without settling fails."""
+    try:
+        time, boundary, settled = (np.asarray(table[key], float) for key in ("time", "v(boundary)", "v(settled)"))
+    except KeyError as missing:
+        raise edges.MeasurementError(f"the run recorded no {missing}") from None
+    if len(settled) == 0 or not np.isfinite(settled[-1]) or settled[-1] < vdd / 2:
+        raise edges.MeasurementError(f"the integral path's mean code still moved after {cycles} reference cycles")
+    reference = edges.crossings(time, table["v(ref)"], vdd / 2)
+    toggles = np.sort(np.concatenate([edges.crossings(time, boundary, vdd / 2),
+                                      edges.crossings(time, boundary, vdd / 2, rising=False)]))
+    if len(toggles) < 3:
+        raise edges.MeasurementError(f"the balance monitor closed {max(len(toggles) - 1, 0)} limit cycles, two needed")
+    # each toggle belongs to the reference edge just before it
+    marks = np.searchsorted(reference, toggles[-3:]) - 1
+    if marks[0] < 0 or marks[-1] > len(errors) or not (marks[0] < marks[1] < marks[2]):
+        raise edges.MeasurementError("the balance monitor's limit cycles do not lie on the run's reference edges")
+    window = np.asarray(errors, float)[marks[0]:marks[2]]
+    return float(window.mean()), float(window.std()), int(marks[2] - marks[0])
