@@ -162,3 +162,60 @@ work that follows was then read once more against the requirements (P1 to P5).
      - high
      - short tests of each measurement with known answers
      - pytest: bandwidth, peaking, model error, ramp extremes, lock flags, garbled inputs
+
+Review of the controller, model and corners
+-------------------------------------------
+
+The landed loop with its controller, model and three planted faults was read again: the cells,
+the spe and loop benches, the controller and model, the notes on CI time and the crossings, with
+short runs of the project's own decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R13
+     - sign-off holds about 570 CPU-minutes (CI 102.5 and 113.6 minutes of its 120), with the
+       drawn block, the spur bench and the jitter runs still to come; the fine bank alone is 512
+       of the whole deck's 900 transistors, one device a unit
+     - high
+     - each fine bit and each coarse bit's switch, driver and plate bias as the unit's own kit
+       devices at m = 2^k, every coarse unit's cmim pair kept as its own instance; a balance read
+       that ends by count (R14)
+     - tank bench at tt before and after, equal to four digits; each bench's CPU-minutes at each
+       corner in the notes; CI time
+   * - R14
+     - the spe bench read the last 40 of 110 cycles after a 64-cycle acquisition, before the
+       integral path had taken up the pump's zero-error step: +14.18 ps at slow where the locked
+       loop balances at +2.04 ps
+     - high
+     - start at the rest code from the bench's own zero-error deck, track at KI 63, end once the
+       integral path's mean code holds over two whole limit cycles, and read the mean error
+       there; a project row of ten mismatch samples at slow
+     - spe bench at every corner, samples at tt and slow; the spe_convergence bench at slow
+       (start, acquisition and KI)
+   * - R15
+     - the non-overlap phases hang on the reference's falling edge, so a 45 % reference narrows
+       phiT under 1.2 ns at slow and a 55 % one opens phiP only 0.08 ns before the edge at ss,
+       1.14 V, -40 C
+     - high
+     - every boundary timed from the rising edge; the accepted duty stated in the datasheet
+     - phases and transfer benches at 40 and 60 % high time (not built yet)
+   * - R16
+     - four times wider phiT switches for R9 add about 0.22 pF and take the fast corner's
+       bandwidth from 1.75 to about 1.4 MHz
+     - medium
+     - longer windows first, then bootstrapped switches, or wider ones with the pump current
+       raised with them
+     - transfer bench at ss, 1.14 V, -40 C; model bench at fast (not built yet)
+   * - R17
+     - the logic bench ran on parameters typed before the tuning range was narrowed
+       (3.501..4.455 GHz against 3.66..4.22 GHz)
+     - medium
+     - the parameter file generated from a named model bench run at tt by a committed generator
+     - logic bench on the generated file

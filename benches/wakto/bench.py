@@ -15,17 +15,20 @@ LAST_CYCLES = 100
 # edge 322; one more window is spare.
 SETTLING_CYCLES = 340
 # The spe bench reads where the locked loop rests: the bang-bang flop's half-early point. It starts
-# at the rest code with no phase step, pulls in with a 16-cycle acquisition at KI 8, tracks at KI 63
-# from edge 20, and ends once the integral path's mean code over a whole limit cycle stays within
-# 0.02 code of the cycle before's; the balance is the mean error over those two limit cycles.
-SPE_SCHEDULE = {"start": "rest", "ki": 8, "acquisition": 16, "late_ki": 63, "late_edge": 20}
+# at the rest code with no phase step and no acquisition pull (KI 0 for a 4-cycle acquisition, whose
+# x64 steps would throw the code off on the start's first signs), tracks at KI 63 from edge 6, and
+# ends once the integral path's mean code over a whole limit cycle stays within 0.02 code of the
+# cycle before's; the balance is the mean error over those two limit cycles.
+SPE_SCHEDULE = {"start": "rest", "ki": 0, "acquisition": 4, "late_ki": 63, "late_edge": 6}
 SPE_MONITOR = {"MIN_CYCLE": 8, "TOLERANCE": 164}
 SPE_CYCLES = 300
-# The spe_convergence bench, run by hand at a corner: the same balance from code0, after the
-# product's 256-cycle acquisition at its KI of 3, and at KI 32 after the acquisition.
+# The spe_convergence bench, run by hand at a corner: the same balance from the fit's code, after
+# a 16-cycle acquisition at KI 8 and after the product's 256-cycle acquisition at its KI of 3, and
+# at KI 32.
 SPE_VARIANTS = {
     "bench": SPE_SCHEDULE,
     "code0": {**SPE_SCHEDULE, "start": "code0"},
+    "acquisition16": {**SPE_SCHEDULE, "ki": 8, "acquisition": 16, "late_edge": 20},
     "acquisition256": {**SPE_SCHEDULE, "ki": 3, "acquisition": 256, "late_edge": 260},
     "ki32": {**SPE_SCHEDULE, "late_ki": 32},
 }
@@ -89,10 +92,8 @@ def report_fit(fit):
 
 def spe_rest(folder, temp, vdd, fit):
     """The rest code of the spe bench's oscillator and vh's rest from vcm, from the proportional path's
-    zero-error deck at the corner's temperature with the tank's swing at the fit's code."""
-    work = blocks.folder_for(folder / "rest", temp)
-    _, swing = blocks.oscillator_run(work, temp, fit.coarse, round(fit.code0), fit.vcm)
-    level = blocks.propath_rest(work, temp, vdd, fit.vcm, swing)
+    zero-error deck at the corner's temperature."""
+    level = blocks.propath_rest(blocks.folder_for(folder / "rest", temp), temp, vdd, fit.vcm)
     return settle.rest_code(fit.code0, fit.kf, fit.kvp, level, 0.0), level
 
 

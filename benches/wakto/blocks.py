@@ -51,6 +51,7 @@ SOURCE_HIGH = 3.9e-9
 MAX_ERROR = 2e-9
 ENABLE_AT = 12e-9
 MAX_STEP = 10e-12
+STILL_STEP = 50e-12
 # vh carries the varactor's ripple at twice the tank frequency: it is read as its mean over two
 # tank periods that end 0.25 ns before the reference edge, while the hold node is isolated.
 READ_AT = 0.5e-9
@@ -207,14 +208,25 @@ def feedback_lines(planted, vdd_name="{vdd}"):
 
 
 def propath_body(planted, swing, data):
-    """Deck body: reference and feedback buffers, bias, the detector, propath and the varactor on vh."""
-    if not 0.1 < swing < 2.0:
+    """Deck body: reference and feedback buffers, bias, the detector, propath and the varactor on vh.
+
+    swing None holds the varactor's gates at their bias with no tank swing, as the settling deck
+    does; the deck then takes the settling deck's 50 ps maximum step."""
+    if swing is not None and not 0.1 < swing < 2.0:
         raise ValueError(f"a differential tank swing of {swing} V is not an oscillating tank")
     if any(abs(error) > MAX_ERROR for error in planted):
         raise ValueError(f"a planted error beyond {MAX_ERROR * 1e9:g} ns does not give one detector pulse a cycle")
     fb = feedback_lines(planted)
     stop = FIRST_EDGE + (len(planted) + 2) * PERIOD
     tank_hz = 32 * REFERENCE_HZ
+    if swing is None:
+        tank_lines = (f"* The tank's nodes held at its common mode: no swing on the gates, as in the settling deck.\n"
+                      f"vtankp tankp 0 {TANK_CM}\nvtankn tankn 0 {TANK_CM}")
+    else:
+        tank_lines = ("* Two sine sources at the swing measured at this corner and temperature stand for the tank: the\n"
+                      "* varactor's charge, and its ripple at twice the tank frequency, follow the swing.\n"
+                      f"vtankp tankp 0 sin({TANK_CM} {swing / 2:.4f} {tank_hz:.4g})\n"
+                      f"vtankn tankn 0 sin({TANK_CM} {-swing / 2:.4f} {tank_hz:.4g})")
     return f"""
 .include "{tank.stdcells()}"
 * A 10 Gohm shunt on every node lets the operating point converge at the slow corner and -40 C.
@@ -266,8 +278,6 @@ xpfd ref fb up upb dn dnb vdd 0 pfd
 xprop up upb dn dnb ref enp vcm vh ibcp vdd 0 propath
 
 * VARACTOR ON THE HOLD NODE, BIASED AND COUPLED AS IN THE VCO LEVEL
-* Two sine sources at the swing measured at this corner and temperature stand for the tank: the
-* varactor's charge, and its ripple at twice the tank frequency, follow the swing.
 xpvar vh varp varn 0 pvar
 xccp tankp varp cap_cmim w=14u l=14u
 xccn tankn varn cap_cmim w=14u l=14u
@@ -278,10 +288,9 @@ xrb2 vb 0 0 rhigh w=0.5u l=47u
 xcb vb 0 cap_cmim w=8u l=8u
 cvp varp 0 2f  $ wire estimate
 cvn varn 0 2f  $ wire estimate
-vtankp tankp 0 sin({TANK_CM} {swing / 2:.4f} {tank_hz:.4g})
-vtankn tankn 0 sin({TANK_CM} {-swing / 2:.4f} {tank_hz:.4g})
+{tank_lines}
 
-.tran 5p {stop:.5e} 0 {MAX_STEP:.3g}
+.tran 5p {stop:.5e} 0 {MAX_STEP if swing is not None else STILL_STEP:.3g}
 .save v(vh) v(vcm) v(ref) v(fb) v(up) v(dn)
 .control
 run
@@ -402,10 +411,11 @@ def settled_level(levels, largest_ratio=REST_RATIO):
     return float(levels[-1] + second * ratio / (1 - ratio))
 
 
-def propath_rest(folder, temp, vdd, vcm, swing, cycles=REST_CYCLES):
-    """Where vh rests from vcm at zero error (V), from a deck of zero-error cycles: the vcm node's
-    settling under the switches' load carries vh with it, so its last readings are extrapolated."""
-    run(folder, "propath_rest", at_temperature(temp, propath_body([0.0] * cycles, swing, "propath_rest.txt")), cpu_minutes=60)
+def propath_rest(folder, temp, vdd, vcm, cycles=REST_CYCLES):
+    """Where vh rests from vcm at zero error (V), from a deck of zero-error cycles with the varactor's
+    gates held at their bias, as in the settling deck: the vcm node's settling under the switches'
+    load carries vh with it, so its last readings are extrapolated."""
+    run(folder, "propath_rest", at_temperature(temp, propath_body([0.0] * cycles, None, "propath_rest.txt")), cpu_minutes=60)
     try:
         _, levels, _ = cycle_readings(read_table(Path(folder) / "propath_rest.txt"), cycles, vdd, vcm)
         return settled_level(levels)
