@@ -33,10 +33,7 @@ def typical(source, run):
     run = run.strip()
     if not run or "\n" in run:
         raise InputError("the run text must be one line that names the bench, corner, commit and date")
-    try:
-        params = read_params(source)
-    except UnicodeDecodeError:
-        raise InputError(f"{source} is not a text parameter file") from None
+    params = read_params(source)
     if tuple(params["temps"]) != TEMPS:
         raise InputError(f"{source}: temps {params['temps']} are not the model bench's {list(TEMPS)}")
     return params, header(run, source)

@@ -52,7 +52,7 @@ def wrong_temps(path):
 @pytest.mark.parametrize("make_source, run, said", [
     (lambda path: path, RUN, "no parameter file"),
     (garbled, RUN, "are not numbers"),
-    (binary, RUN, "not a text parameter file"),
+    (binary, RUN, "is not a text file"),
     (wrong_temps, RUN, "temps"),
     (lambda path: CASE, " ", "run text"),
 ])
