@@ -15,20 +15,20 @@ LAST_CYCLES = 100
 # edge 322; one more window is spare.
 SETTLING_CYCLES = 340
 # The spe bench reads where the locked loop rests: the bang-bang flop's half-early point. It starts
-# at the rest code with no phase step and no acquisition pull (KI 0 for a 4-cycle acquisition, whose
-# x64 steps would throw the code off on the start's first signs), tracks at KI 63 from edge 6, and
-# ends once the integral path's mean code over a whole limit cycle stays within 0.02 code of the
-# cycle before's; the balance is the mean error over those two limit cycles.
-SPE_SCHEDULE = {"start": "rest", "ki": 0, "acquisition": 4, "late_ki": 63, "late_edge": 6}
+# at the rest code with no phase step, pulls in with the x64 steps of a 64-cycle acquisition at KI 6
+# (0.047 code a cycle, so that a mismatch sample's rest two codes away is reached in 40 cycles),
+# tracks at KI 63 from edge 40, where the write of a 4-cycle acquisition ends the pull, and ends
+# once the integral path's mean code over a whole limit cycle stays within 0.02 code of the cycle
+# before's; the balance is the mean error over those two limit cycles.
+SPE_SCHEDULE = {"start": "rest", "ki": 6, "acquisition": 64, "late_ki": 63, "late_acquisition": 4, "late_edge": 40}
 SPE_MONITOR = {"MIN_CYCLE": 8, "TOLERANCE": 164}
-SPE_CYCLES = 300
-# The spe_convergence bench, run by hand at a corner: the same balance from the fit's code, after
-# a 16-cycle acquisition at KI 8 and after the product's 256-cycle acquisition at its KI of 3, and
-# at KI 32.
+SPE_CYCLES = 400
+# The spe_convergence bench, run by hand at a corner: the same balance from the fit's code, with
+# no pull (KI 63 from edge 6), after the product's 256-cycle acquisition at its KI of 3, and at KI 32.
 SPE_VARIANTS = {
     "bench": SPE_SCHEDULE,
     "code0": {**SPE_SCHEDULE, "start": "code0"},
-    "acquisition16": {**SPE_SCHEDULE, "ki": 8, "acquisition": 16, "late_edge": 20},
+    "no_pull": {"start": "rest", "ki": 0, "acquisition": 4, "late_ki": 63, "late_acquisition": 4, "late_edge": 6},
     "acquisition256": {**SPE_SCHEDULE, "ki": 3, "acquisition": 256, "late_edge": 260},
     "ki32": {**SPE_SCHEDULE, "late_ki": 32},
 }
@@ -103,7 +103,7 @@ def spe_balance(folder, name, fit, vdd, code, schedule, cycles, slots=None):
     monitor = {"START": schedule["late_edge"] + 2, **SPE_MONITOR}
     table, _, errors = settle.simulate(folder, name, fit, vdd, start_error=0.0, cycles=cycles, slots=slots, code=code,
                                        loop_write=controller.loop_word(schedule["ki"], schedule["acquisition"]),
-                                       late_loop=controller.loop_word(schedule["late_ki"], schedule["acquisition"]),
+                                       late_loop=controller.loop_word(schedule["late_ki"], schedule["late_acquisition"]),
                                        late_edge=schedule["late_edge"], monitor=monitor)
     balance, spread, span = settle.balance_at_rest(table, errors, vdd, cycles)
     return balance, spread, span, len(errors)
@@ -111,7 +111,8 @@ def spe_balance(folder, name, fit, vdd, code, schedule, cycles, slots=None):
 
 def describe(schedule):
     return (f"start at the {'rest code' if schedule['start'] == 'rest' else 'fit code'}, {schedule['acquisition']}-cycle "
-            f"acquisition at KI {schedule['ki']}, KI {schedule['late_ki']} from edge {schedule['late_edge']}")
+            f"acquisition at KI {schedule['ki']}, KI {schedule['late_ki']} from edge {schedule['late_edge']} with a "
+            f"{schedule['late_acquisition']}-cycle acquisition written")
 
 
 def spe(folder, vdd, temp, variants=None):
