@@ -249,3 +249,58 @@ the whole run by about a quarter. A CI time measured on this machine therefore v
 quarter or more from run to run with no change to the project, and 76 to 79.5 minutes on the
 faster days is no margin: the 80-minute ceiling is missed on a slow day. ci_time stays listed
 as unmet with this run's figure.
+
+## The budget cut by exact means (2026-12-23 and 24)
+
+### Unit-cell groups as kit devices at m=
+Each fine bit is now the unit cell with `units = 2^k`, which the unit passes to its two kit MOS
+devices as their m; each coarse bit is one `coarse_switch` of 2^k units (switch, gate drive,
+plate bias and wire estimates at m = 2^k) and 2^k cmim pairs, each its own instance, since
+cap_cmim declares no m. The unit stays the unit: the same W, L and wiring.
+
+| run (tt, schematic) | before (ec22cc9) | after (9251ce1) |
+|---|---|---|
+| tank bench, `signoff sim signoff/wakto.toml tank --corner tt`, 2026-12-23 22:48 | 1174 CPU-s (beside the other run) | 238 CPU-s |
+| tank figures | fmin 3.6611, fmax 4.2148 GHz, overlap 0.9537, Kvp 104.49 MHz/V, Kf 0.8495 MHz, coarse step ratios 2.0063 / 2.016 / 2.0297 / 2.0604, fine step ratios 1.9928 / 1.9921 / 1.9937 / 1.9715 / 2.0016 / 2.0141 / 2.0345, duty 50.633 % | every figure the same to the digits printed |
+| loop bench | 5719 CPU-s (f8a99c6, four benches side by side) | 4267 CPU-s (22:50 to 23:14, beside the spe bench's eleven runs) |
+
+The loop bench's figures at tt, N = 32 / 31, before (CI run of fdcd3d2) and after (the run above):
+residual 4.30 / 3.90 and 3.30 / 3.90 ps; power 6.94 / 6.90 and 6.94 / 6.90 mW; open drift
++0.05 / +0.23 and +0.05 / +0.23 ps a cycle; model_error_pct 6.9 / 7.5 and 6.97 / 7.47 %;
+ten-cycle correction 43.5 / -57.2 and 44.2 / -57.2 ps against the model's 48.9 / -54.2 and
+48.9 / -54.2 ps; tencycle_model_pct 12.4 / 5.2 and 10.6 / 5.2 %. Only the residual at N = 32 moved,
+by 1 ps: it is the largest error of a bang-bang trajectory over 100 cycles, and the settling deck,
+which holds no bank, took its oscillator from tank fits that agree to the fourth digit. Why that
+trajectory moved was not examined further.
+
+### The spe bench at the loop's balance
+The spe bench now ends by count once the integral path's mean code holds (doc/notes/spe-balance.md),
+and a project row adds ten mismatch samples at slow, so the bench runs 23 times in place of 13.
+
+### A whole run on b051f07
+`.ci/run` on a fresh clone of b051f07 (2026-12-24, started 00:04, empty HOME, CI=true, nothing else
+on the machine but the hand runs of the spe_convergence bench at slow for its first 15 minutes).
+CPU-minutes of each command bench's child runs as the bench printed them:
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 76.5 | 72.5 | 82.8 |
+| spe | 7.7 | 6.2 | 6.4 |
+| spe, mismatch samples that ended | 89.4 (9 of 10) | 72.5 (9 of 10) | |
+| model | 23.5 | 23.1 | 23.5 |
+| tank | 4.7 | 5.6 | 6.9 |
+| logic | 0.2 | | |
+
+The command benches alone held about 500 CPU-minutes; with the deck benches (divider at five
+settings a corner, phases, bbflop, bias) and the pump-mirror fault's model benches about 590. The run
+did not pass: one mismatch sample at tt and one at slow had not settled in 300 cycles (a start more
+than two codes from the sample's rest), and a unit test expected the old message of the parameter
+generator. The spec check took about 90 minutes; the run was stopped in its fault check after 97.
+The spe bench's pull at KI 6 (46c3a0c) mends the samples; its runs take 90 to 139 cycles at tt.
+
+Against 570 CPU-minutes before, the groups cut the loop, tank and model benches by about 100 and the
+slow samples and the balance runs added about 80: the 360 CPU-minute aim and the 60-minute bound
+are not met. The rest of the cost is settling-deck cycles (2 x 340 a corner in the loop bench, whose
+length the product's acquisition and the residual row fix, and about 100 a spe run, each near
+3 CPU-s at xtrtol 1) and the proportional path's block decks of the model bench at a 10 ps step,
+run again under the pump-mirror fault.
