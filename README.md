@@ -29,77 +29,78 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit fdcd3d2, started
-2026-12-23 at 09:32 (empty HOME, `signoff run -j 22 signoff/wakto.toml`, one thread a
-simulation); sign-off's own readings of it are printed by `scripts/results_table.py`. Transistor rows are
-schematic (kit devices with junction areas and estimated wire loads; nothing is drawn or extracted
-yet); model rows are the real-number loop model with parameters measured from the schematic blocks
-at each corner. Corners: tt (1.2 V, 27 C); slow (ss, 1.14 V, 125 C, passives wcs); fast (ff,
-1.26 V, -40 C, passives bcs). Where a row prints a value for each divide ratio, the table gives
-N = 32 / 31. The spec check ended OPEN: every row was met but those listed in signoff/pending.
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 46c3a0c, started
+2026-12-24 at 01:49 (empty HOME, CI=true, `signoff run -j 22 signoff/wakto.toml`, one thread a simulation).
+The table is sign-off's own reading of every row and fault in that run's report, printed by
+`scripts/results_table.py`. Transistor rows are schematic (kit devices with junction areas and
+estimated wire loads; nothing is drawn or extracted yet); model rows are the real-number loop model
+with parameters measured from the schematic blocks at each corner. Corners: tt (1.2 V, 27 C); slow
+(ss, 1.14 V, 125 C, passives wcs); fast (ff, 1.26 V, -40 C, passives bcs). Rows printed for both
+divide ratios give every value. The spec check ended OPEN: every row was met but those listed in
+signoff/pending.
 
-| row | figure | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|---|
-| tuning_low | tank.fmin_ghz (schematic) | <= 3.86 GHz | 3.661 | 3.685 | 3.611 | met |
-| tuning_high | tank.fmax_ghz (schematic) | >= 4.04 GHz | 4.215 | 4.271 | 4.137 | met |
-| band_overlap | tank.overlap_frac (schematic) | >= 0.3334 | 0.954 | 0.944 | 0.965 | met |
-| static_phase_error | spe.phase_error_ps (schematic) | within 20 ps | +2.87 | +14.18 | -1.13 | met |
-| static_phase_error_mismatch | spe.phase_error_ps, 10 samples at tt (schematic) | within 20 ps | -1.38 to +8.52 | | | met |
-| bandwidth | model.bw_mhz at 1 / 3 / 10 ps, both N (model) | 1.4..2.8 MHz | 1.90..2.09 | 2.04..2.26 | 1.75..2.08 | met |
-| peaking | model.peaking_db (model) | <= 1.5 dB | 0.79 | 0.75 | 1.29 | met |
-| ramp_lock | model.ramp_lol, both ends, both N (model) | 0 | 0 | 0 | 0 | met |
-| ramp_fine_low, ramp_fine_high | model fine code during the ramps (model) | 5..95 % | 35.7..63.1 | 31.0..68.6 | 42.4..55.7 | met |
-| calibration_failure | model.calfail_flag (model) | 1 | 1 | 1 | 1 | met |
-| power | loop.power_mw, ten-cycle run (schematic) | <= 30 mW | 6.94 / 6.90 | 5.62 / 5.59 | 8.17 / 8.10 | met (judged at tt) |
-| lock_typical, lock | loop.residual_ps, last 100 of 340 settling cycles (schematic) | <= 20 ps | 4.30 / 3.90 | 3.98 / 3.45 | 2.39 / 2.58 | met |
-| count_typical, count | loop.count_error, ten-cycle run (schematic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| correction_typical, correction | loop.correction_sign, ten-cycle run (schematic) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
-| lock_flag | loop.lock_flag, settling run (schematic, controller in d_cosim) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
-| model_agreement | loop.model_error_pct (model against schematic) | <= 20 % | 6.9 / 7.5 | 7.1 / 7.2 | 17.4 / 18.4 | met |
-| logic_bench, logic_reset | logic.failures, logic.reset_unknowns (RTL around the model) | 0 | 0, 0 | | | met |
-| jitter | model.jitter_ps | <= 1.5 ps | | | | not built |
-| ref_spur | spur.ref_spur_dbc | <= -40 dBc | | | | not built |
-| flow rows | flow | | | | | not built |
+| row | state | sign-off's reading |
+|---|---|---|
+| tuning_low | met | 3.6847 GHz (at most 3.86) at slow; 3 values from 3.6114 to 3.6847 |
+| tuning_high | met | 4.1367 GHz (at least 4.04) at fast; 3 values from 4.1367 to 4.271 |
+| band_overlap | met | 0.9437 (at least 0.3334) at slow; 3 values from 0.9437 to 0.9649 |
+| static_phase_error | met | 2.11767 ps (at least -20, at most 20) at slow; 3 values from 1.3424 to 2.1177 |
+| static_phase_error_mismatch | met | 4.65274 ps (at least -20, at most 20) at tt sample 6; 10 values from -0.6175 to 4.6527 |
+| bandwidth | met | 1.74853 MHz (at least 1.4, at most 2.8) at fast; 18 values from 1.7485 to 2.2641 |
+| peaking | met | 1.28728 dB (at most 1.5) at fast; 18 values from 0.48439 to 1.2873 |
+| ramp_lock | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
+| ramp_fine_low | met | 30.9804 % (at least 5) at slow; 11 values from 30.98 to 52.157 |
+| ramp_fine_high | met | 68.6275 % (at most 95) at slow; 11 values from 48.627 to 68.627 |
+| calibration_failure | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| jitter | missed, listed pending | 1 of 1 runs gave no value: at tt, no line 'jitter_ps = number' was printed (only: bw_mhz, peaking_db, rms_error_ps, ramp_lol, ramp_fine_min_pct, ramp_fine_max_pct, calfail_flag, k and 4 more); see build/signoff/wakto/spec/model/tt/command.log |
+| ref_spur | missed, listed pending | there is no [[bench]] named spur yet |
+| ref_spur_mismatch | missed, listed pending | there is no [[bench]] named spur yet |
+| power | met | 6.93881 mW (at most 30) at tt; 2 values from 6.9014 to 6.9388 |
+| lock_typical | met | 3.89556 ps (at most 20) at tt; 2 values from 3.2981 to 3.8956 |
+| lock | met | 3.98472 ps (at most 20) at slow; 6 values from 2.3916 to 3.9847 |
+| count_typical | met | 0 (at most 0) at tt |
+| count | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
+| correction_typical | met | 1 (at least 1) at tt |
+| correction | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| lock_flag | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| model_agreement | met | 18.2366 % (at most 20) at fast; 6 values from 6.9691 to 18.237 |
+| logic_bench | met | 0 (at most 0) at tt |
+| logic_reset | met | 0 (at most 0) at tt |
+| flow_setup | missed, listed pending | there is no [[bench]] named flow yet |
+| flow_hold | missed, listed pending | there is no [[bench]] named flow yet |
+| flow_drc | missed, listed pending | there is no [[bench]] named flow yet |
+| flow_derate | missed, listed pending | there is no [[bench]] named flow yet |
+| divider_ratio | met | 0 (at most 0) at tt fin=4000000000.0; 6 values from 0 to 0 |
+| divider_range | missed, listed pending | 2 (at most 0) at slow fin=3600000000.0; 7 values from 0 to 2, 2 outside |
+| feedback_duty | met | 48.40829 % (at least 40, at most 60) at fast; 6 values from 48.408 to 50.032 |
+| transfer_width | met | 1.48937 ns (at least 1.2) at slow; 3 values from 1.4894 to 2.609 |
+| phase_gaps | met | 0.343594 ns (at least 0.25) at fast; 21 values from 0.34359 to 1.2908 |
+| bbflop_resolution | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| bbflop_clock_to_q | met | 0.71929 ns (at most 3.5) at slow; 6 values from 0.30273 to 0.71929 |
+| pump_reference | met | 18.6647 uA (at least 18, at most 22) at slow; 3 values from 18.665 to 20.713 |
+| clock_duty | met | 52.7531 % (at least 45, at most 55) at slow; 3 values from 50.136 to 52.753 |
+| open_loop_drift | met | 0.788027 ps (at least -1, at most 1) at fast; 6 values from 0.049907 to 0.78803 |
+| tencycle_model | met | 23.4843 % (at most 30) at fast; 6 values from 3.756 to 23.484 |
+| static_phase_error_slow_mismatch | met | 6.36281 ps (at least -20, at most 20) at slow sample 6; 10 values from -0.87753 to 6.3628 |
 
-Project rows for the plan's block budgets, same run (schematic):
+| fault | state | sign-off's reading |
+|---|---|---|
+| lol_cleared_by_read | caught | caught by spec:logic_bench: 1 (at most 0) at tt |
+| nonoverlap_gap_shorted | caught | caught by spec:phase_gaps: 0.171639 ns (at least 0.25) at fast; 21 values from 0.17164 to 1.3023, 2 outside |
+| pump_mirror_half | caught | caught by spec:bandwidth: 1.0099 MHz (at least 1.4, at most 2.8) at tt; 18 values from 1.0099 to 1.3545, 18 outside |
 
-| row | figure | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|---|
-| divider_ratio | divider.ratio_error, N = 32 and 31, 4.0 and 4.3 GHz | 0 | 0 | 0 | 0 | met |
-| divider_range | divider.ratio_error at 3.6 and 4.5 GHz, N = 32 / 31 | 0 | 0 | 2 / 2 at 3.6 GHz, 0 / 1 at 4.5 GHz | 0 | missed at slow, three attempts, open |
-| feedback_duty | divider.fb_duty_pct at 4 GHz | 40..60 % | 48.4..50.0 | 48.4..50.0 | 48.4..50.0 | met |
-| transfer_width | phases.phit_ns | >= 1.2 ns | 2.13 | 1.49 | 2.61 | met |
-| phase_gaps | phases.gap_ns (least) | >= 0.25 ns | 0.47 | 0.64 | 0.34 | met |
-| bbflop_resolution | bbflop.resolved at +-1 ps | 1 | 1 | 1 | 1 | met |
-| bbflop_clock_to_q | bbflop.clkq_ns (worst) | <= 3.5 ns | 0.50 | 0.72 | 0.35 | met |
-| pump_reference | bias.iref_ua | 18..22 uA | 19.76 | 18.66 | 20.71 | met |
-| clock_duty | tank.clk_duty_pct | 45..55 % | 50.6 | 52.8 | 50.1 | met |
-| open_loop_drift | loop.open_drift_ps, ten-cycle open run | within 1 ps | +0.05 / +0.23 | +0.18 / +0.28 | +0.18 / +0.67 | met |
-| tencycle_model | loop.tencycle_model_pct | <= 30 % | 12.4 / 5.2 | 8.9 / 3.6 | 23.3 / 18.9 | met |
+Verdict of the run: SIGNOFF OPEN.
 
-Other figures of the same run: Kvp 104.5 / 110.2 / 101.5 MHz/V and Kf 0.85 / 0.80 / 0.94 MHz
-(tank, tt / slow / fast); loop gain k 0.037..0.043 a cycle and hold pole 0.47..0.56 (model bench);
-rms phase error 0.73..0.93 / 1.74..1.79 / 5.52..5.59 ps at 1 / 3 / 10 ps modulation; the settling
-ten-cycle correction on transistors
-43.5 / -57.2, 36.0 / -69.9 and 63.2 / -49.9 ps against the model's 48.9 / -54.2, 39.2 / -67.3 and
-48.5 / -59.3 ps (tt / slow / fast). The settling run writes 16-cycle lock windows through the
-register port; its acquisition phase is the product's 256 cycles. The whole table of sign-off's
-readings, faults included, is printed from a run's report by `python3 scripts/results_table.py`.
-All three planted faults of that run were caught (tests/faults/): the loss-of-lock flag cleared by
-a read fails logic_bench (1 case), the shorted non-overlap gap fails phase_gaps (0.17 ns at fast),
-and the halved pump mirror fails bandwidth at every corner (1.01 to 1.35 MHz, model bench on the
-patched copy), and it is a sign-off fault again.
+The static phase error is read where the locked loop rests: the spe bench starts at its rest code,
+tracks until the integral path's mean code holds over two whole limit cycles and reads the mean
+error there (doc/notes/spe-balance.md); the project row static_phase_error_slow_mismatch adds ten
+mismatch samples at slow. The oscillator's fine bits and coarse switches are the unit cell's own kit
+devices at m = 2^k, which left every tank figure unchanged to the digits printed.
 
-CI's time: that run took 79.5 minutes (4769 s after the installs: the spec check 4276 s, the
-faults 491 s, the unit tests beside sign-off), against 93 minutes for ab88c7b. Child runs are
-limited by their own CPU time, not by the wall clock, and the whole transistor deck runs with
-ngspice's analog truncation tolerance, which ngspice tightens sevenfold once a deck holds the
-controller's bridges (doc/notes/xspice-trtol.md); each bench's time is in doc/notes/ci-time.md.
-The landing of f8a99c6 (the same product files) passed CI in 76 minutes, and a fresh clone of
-8eaa7aa (the same again) took 102.5 minutes on a day when the machine ran the same decks 35 to
-57 % slower: the 80-minute ceiling holds only on a fast day, and the specification's 30-minute
-aim is far off, so ci_time stays listed; the benches' CPU costs (about 570 CPU-minutes a run) are
-in that note.
+CI's time: that run took 85 minutes (5104 s after the installs: the spec check 4418 s,
+the faults 683 s, the unit tests beside sign-off). Sign-off holds about 590 CPU-minutes of
+simulation (doc/notes/ci-time.md gives each bench's CPU-minutes at each corner), so the
+specification's 30-minute aim and the 60-minute bound are missed and ci_time stays listed.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on 2026-12-22, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
@@ -109,8 +110,8 @@ Open items, all listed in `signoff/pending`: the divider's range at the slow cor
 attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault
 (R9), the controller's flow, the IP datasheet, the crossings that the pump reference and the
 proportional path miss (the model bench there puts the bandwidth at 3.6 to 3.8 MHz and 1.2 to
-1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 76 to 102.5
-minutes for the same product files, misses the 80-minute ceiling on a slow day (doc/notes/ci-time.md).
+1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 85 minutes
+for the run above, misses the 60-minute bound (doc/notes/ci-time.md).
 
 ## Set-up
 

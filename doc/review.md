@@ -14,7 +14,7 @@ are used.
 | R4 | tank bench (span, step ratios); model ramps from both ends at every corner | fine units of 0.85 / 0.80 / 0.94 MHz (tank, sign-off run); ramps: no loss of lock and fine codes within 29..68 % at every corner, both N and both directions (model, sign-off run) |
 | R5 | block decks of the model (step against error up to +-2 ns, clip); settling run started 0.2 ns off | clip at 0.8 to 1.3 ns of error over the corners (blocks, hand runs of 2026-12-22); the settling run's step settles within the residual row (sign-off run) |
 | R6 | bbflop bench (`resolved`, `clkq_ns` at 1 ps); RTL testbench (falling-edge capture, 1.5-cycle latency) | resolved at +-1 ps, clock-to-q 0.50 / 0.72 / 0.35 ns at tt / slow / fast (sign-off run); RTL testbenches 24 and 79 passed, 0 failed |
-| R7 | spe bench: the loop's balance (the bang-bang flop's half-early point) without mismatch at every corner, ten mismatch samples at tt and at slow | tt +1.34 ps, samples -0.62 to +4.65 ps (hand run of 46c3a0c, 2026-12-24); slow +2.12 ps (spe_convergence hand run of 46c3a0c); see R14 and the sign-off run of the README |
+| R7 | spe bench: the loop's balance (the bang-bang flop's half-early point) without mismatch at every corner, ten mismatch samples at tt and at slow | +1.34 / +2.12 / +1.64 ps at tt / slow / fast, samples -0.62 to +4.65 ps at tt and -0.88 to +6.36 ps at slow (CI run of 46c3a0c, 2026-12-24 01:49) |
 | R8 | loop bench run time | every loop bench finished inside its time-outs in the sign-off run (tt 6337 s, slow 5901 s, fast 6697 s with 22 runs at once on eight cores) and in the CI run of ab88c7b (3539 / 2934 / 3864 s, every bench at once, the loop benches at nice 0 and the rest at nice 10); the bench costs 107 / 90 CPU-minutes at tt / slow (hand runs of ea87f3d, 141 / 124 before); in the CI run of fdcd3d2 2787 / 2689 / 2915 s; at tt on f8a99c6 95 CPU-minutes, of which the two settling runs about 38 and the ten-cycle chain about 57 (hand run, 2026-12-23 15:19); open with R12 (doc/notes/ci-time.md) |
 | R9 | transfer and phases benches at -40 C and 125 C at every corner; model ramps | open, comes with the drawn proportional path: the hold pole reaches 0.85 at slow and -40 C (blocks, hand run) and 0.89 to 0.97 at ss, 1.14 V, -40 C (doc/crossings.md); the model ramps that cross -40 C at slow hold lock (sign-off run) |
 | R10 | divider rows `divider_ratio` (4.0, 4.3 GHz) and `divider_range` (3.6, 4.5 GHz); logic bench case top_band_start | tuning range narrowed to 3.61..4.27 GHz over the corners (tank, sign-off run); the divider miscounts at slow at 3.6 GHz and 4.5 GHz (sign-off run); attempt 3 (mc registered inside tspc23) counted right at every corner from 3.6 to 4.5 GHz in the divider bench (hand runs of 8d93cee) but stopped the operating point of the tank-level decks at tt in the CI run of a085826, and is not in the cells; three attempts recorded in doc/notes/divider-range.md, listed in signoff/pending. The divider bench runs to 60 ns, so its window holds four fb periods for every power-up phase. Logic bench top_band_start passes (model divider) |
@@ -29,6 +29,6 @@ are used.
 | P3 | R9 moved to the drawing of the proportional path | open with the layout |
 | P4 | fine and coarse groups as the unit's kit devices at m = 2^k (R13), complementary switches with half-size dummies | as S4; the proportional path keeps complementary switches with dummies |
 | P5 | pytest of every new measurement | bandwidth and peaking of a known second-order transfer (a 10 log and the unity crossing fail), model error both ways, ramp extremes, lock and loss flags, garbled logs and parameter files; 121 tests pass in `.ci/run` (sign-off run's clone) |
-| R13 | tank bench at tt before and after the groups; each bench's CPU-minutes; CI time | tank figures equal to every printed digit, 1174 -> 238 CPU-s; loop bench at tt 5719 -> 4267 CPU-s with its figures as before but the N = 32 residual (4.30 -> 3.30 ps); sign-off still about 590 CPU-minutes with the spe bench's 23 balance runs, over the 360 aim; CI over 60 minutes (doc/notes/ci-time.md); open, listed as ci_time |
+| R13 | tank bench at tt before and after the groups; each bench's CPU-minutes; CI time | tank figures equal to every printed digit, 1174 -> 238 CPU-s; loop bench at tt 5719 -> 4267 CPU-s with its figures as before but the N = 32 residual (4.30 -> 3.30 ps); sign-off still about 590 CPU-minutes with the spe bench's 23 balance runs, over the 360 aim; the CI run of 46c3a0c took 85 minutes (doc/notes/ci-time.md); open, listed as ci_time |
 | R14 | spe bench from the rest code, ended by the balance monitor once the mean code holds over two limit cycles; spe_convergence bench at slow; row static_phase_error_slow_mismatch | slow: +2.12 ps, and +1.69 to +2.01 ps from the fit's code, with no pull, after the product's 256-cycle acquisition and at KI 32, largest difference 0.42 ps (hand run of 46c3a0c, 2026-12-24); before: +14.18 ps at slow where the locked loop balanced at +2.04 ps (CI run of fdcd3d2); doc/notes/spe-balance.md |
 | R17 | model/typical.params generated by model/typical_params.py from the model bench at tt on 9251ce1; logic bench | 16 cases pass, failures 0, reset_unknowns 0 on the generated file; the generator's tests pass |

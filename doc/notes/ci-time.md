@@ -304,3 +304,13 @@ are not met. The rest of the cost is settling-deck cycles (2 x 340 a corner in t
 length the product's acquisition and the residual row fix, and about 100 a spe run, each near
 3 CPU-s at xtrtol 1) and the proportional path's block decks of the model bench at a 10 ps step,
 run again under the pump-mirror fault.
+
+### The run of 46c3a0c
+`.ci/run` on a fresh clone of 46c3a0c (2026-12-24, started 01:49, empty HOME, CI=true, nothing else
+on the machine): rc 0, SIGNOFF OPEN, every row met but those in signoff/pending, the three faults
+caught, 165 unit tests passed, 5104 s after the installs (85 minutes): spec check 4418 s, faults
+683 s. CPU-minutes of each command bench's child runs (tt / slow / fast): loop 74.5 / 70.3 / 80.5;
+spe 7.1 / 7.6 / 11.5, its ten mismatch samples 87.5 at tt and 85.1 at slow; model 22.0 / 21.7 / 22.0;
+tank 4.8 / 5.4 / 6.8; logic 0.1; 507 in all, before the deck benches (not timed alone) and the
+pump-mirror fault's model benches (about 66). This is the seventh attempt at the CI bound; it is
+missed, and ci_time stays listed.
