@@ -25,12 +25,11 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl test
 
-# Every bench starts at once. Sign-off starts runs in the order of the rows (tank, spe, model, loop,
-# then the deck benches), and the loop benches hold the longest chains, so the tank, spe and model
-# benches run at nice 10 (signoff/wakto.toml) and take the cores the loop benches leave
-# (doc/notes/ci-time.md).
+# Every run starts at once, the mismatch samples too, so that none starts late and ends alone. The
+# loop benches hold the longest chains, so the tank, spe and model benches run at nice 10
+# (signoff/wakto.toml) and take the cores the loop benches leave (doc/notes/ci-time.md).
 signoff:
-	$(SIGNOFF) run -j 22 $(CONFIG)
+	$(SIGNOFF) run -j 40 $(CONFIG)
 
 # ONE BENCH AT ONE CORNER: make bench B=divider CORNER=slow
 bench:

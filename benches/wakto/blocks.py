@@ -13,7 +13,8 @@ from .ngspice import SimulationError, read_table, run, run_converging
 REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
 COLD, MIDDLE, HOT = -40.0, 27.0, 125.0
-PROCESSES = 3
+# Six at once: the six proportional-path decks, the longest, start together.
+PROCESSES = 6
 
 # OSCILLATOR POINTS
 # The corners of the code plane, its middle and one point between; the middle also gives Kvp.
