@@ -314,3 +314,36 @@ spe 7.1 / 7.6 / 11.5, its ten mismatch samples 87.5 at tt and 85.1 at slow; mode
 tank 4.8 / 5.4 / 6.8; logic 0.1; 507 in all, before the deck benches (not timed alone) and the
 pump-mirror fault's model benches (about 66). This is the seventh attempt at the CI bound; it is
 missed, and ci_time stays listed.
+
+## Where the CPU time lies, and the packing of the runs (2026-12-24, morning)
+
+Each ngspice and Icarus run of three benches at tt, timed by `/usr/bin/time` around every child
+run (a copy of the tree of 6b7227e with that wrapper, `signoff sim signoff/wakto.toml BENCH
+--corner tt --samples 0`, the three benches side by side from 04:52, schematic):
+
+| bench at tt | CPU-minutes | its largest runs (CPU-s) |
+|---|---|---|
+| loop | 74.5 | settling runs 1168 and 1155 (340 cycles each, 3.4 CPU-s a cycle); ten-cycle closed and open runs 323, 310, 307, 302; aim runs 94, 88, 76, 71; start runs 59, 59; proportional-path decks 185 and 131 |
+| model | 20.7 | proportional-path decks 200, 189, 144 (small, at -40, 27, 125 C) and 139, 113, 97 (large); four Icarus compiles about 28 each; 256 model runs and 27 oscillator decks the rest |
+| spe | 6.6 | settling run 302 (90 cycles); zero-error deck 32; aim runs 22 and 20; oscillator gains 20 |
+
+The settling deck holds about 345 PSP transistors (detector 74, flop 58, proportional path 178,
+bias 17, the rest buffers) and takes about 330 time points a cycle: 160 at its 50 ps maximum step
+between edges and the rest around the reference, detector and phase edges, with a quarter of all
+steps rejected at its truncation tolerance. A proportional-path deck of the model bench took the
+same CPU time (166 s) with a 15 ps as with its 10 ps maximum step: the tank's 4 GHz swing on the
+varactor, not the maximum step, sets its time points. The settling runs (loop and spe benches)
+hold about 60 % of sign-off's CPU time, and their length follows from the product's acquisition,
+the lock windows and the residual row's last 100 cycles (loop) and from the balance monitor's two
+agreeing limit cycles after the pull (spe); neither was cut.
+
+Changes of this stop, none of which moves a figure:
+- Sign-off starts every run at once (`-j 40`, in place of 22). In the run of 46c3a0c the ten slow
+  mismatch samples started 40 to 60 minutes in, as places freed, and the last ended 14 minutes
+  after everything else, on a half-idle machine.
+- The model bench runs its block decks six at a time (three before), so its six
+  proportional-path decks start together and its wall time, which set the fault check's length,
+  shrinks.
+- The pump-mirror fault is judged on a new row, bandwidth_typical: the same limits as bandwidth,
+  at tt alone, as the specification's lock_typical and count_typical rows do. The fault check then
+  runs the model bench once (about 21 CPU-minutes) instead of at three corners (about 66).
