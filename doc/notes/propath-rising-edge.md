@@ -9,7 +9,7 @@ slow (0.75 ns at 50 %).
 ## First sizing, tried and not in the cells
 A frame refw rose with ref and fell a fixed RC delay later; every boundary was timed from it,
 so the phases no longer depended on the duty. `signoff sim signoff/wakto.toml phases --corner
-tt,slow,fast --at duty=0.4,0.6` (schematic, 2026-12-24 06:45) gave the same figures at 40 % and
+tt,slow,fast --at duty=0.4,0.6` (schematic, 2026-12-24 05:35) gave the same figures at 40 % and
 60 % to 0.01 ns (the circuit is kept on the branch propath-rising-edge):
 
 | corner | refd (ns) | phiP lead (ns) | phiT (ns) | phiR (ns) | least gap (ns) |
