@@ -1,37 +1,60 @@
 # Proportional path: phases from the reference's rising edge
 
 ## What failed
-The phase generator times phiT's end and phiR's start from the reference's falling edge
-(T = ref and refd, R = refd2 and not ref). With a 45 % reference phiT is 1.083 ns at slow, under the
-transfer_width row's 1.2 ns, and with 55 % phiP opens only 0.319 ns before the reference edge at
-slow (0.75 ns at 50 %).
+The phase generator of the cells times phiT's end and phiR's start from the reference's falling
+edge (T = ref and refd, R = refd2 and not ref). With a 45 % reference phiT is 1.083 ns at slow,
+under the transfer_width row's 1.2 ns, and with 55 % phiP opens only 0.319 ns before the reference
+edge at slow (0.75 ns at 50 %).
 
-## First sizing, tried and not in the cells
-A frame refw rose with ref and fell a fixed RC delay later; every boundary was timed from it,
-so the phases no longer depended on the duty. `signoff sim signoff/wakto.toml phases --corner
-tt,slow,fast --at duty=0.4,0.6` (schematic, 2026-12-24 05:35) gave the same figures at 40 % and
-60 % to 0.01 ns (the circuit is kept on the branch propath-rising-edge):
+## Tried on the branch propath-rising-edge, not in the cells
+A frame refw rises with ref and falls a fixed RC delay later, and every boundary is timed from it,
+so the phases do not depend on the duty. It is a NAND latch, set by a 0.3 ns pulse at ref's rising
+edge and reset by an RC-and-Schmitt delay of its own output that acts on the rising edge alone.
+
+Two tries came first (`signoff sim signoff/wakto.toml phases --corner tt,slow,fast --at
+duty=0.4,0.6`, schematic, 2026-12-24 05:25 to 05:35):
+- A kit flip-flop clocked by ref put its clock-to-q (0.38 ns at slow) in front of every boundary.
+- With the latch, the phases were equal at 40 and 60 % to 0.01 ns, but phiP opened 0.23 ns
+  before the edge at slow and phiT was 1.17 ns at fast. From the edge to phiP's opening the chain
+  took 5.96 ns at tt, 7.77 ns at slow and 4.51 ns at fast, a slow-to-fast ratio of 1.72, most of it
+  in the gap cells and the Schmitt and gate delays, while the cells' phiT ends on the falling edge, an
+  absolute 4 ns that no corner moves.
+
+Two changes take time off the chain where it binds. refd's RC is 2.4 kohm in place of 4.5 kohm, so
+phiT starts earlier and is longer at every corner while phiP's opening does not move; phiP then
+closes about 0.1 ns sooner after the edge, and the clip of the proportional step shrinks by about
+4 % (0.873 ns against 0.910 ns at tt, 27 C, model bench's block decks). phiR's delay into phiP is
+6 fF in place of 55 fF, the one gap with room at fast (0.33 ns against the row's 0.25 ns).
+
+## Runs
+`signoff sim signoff/wakto.toml phases --corner tt,slow,fast` at 50 % (schematic, 2026-12-24 06:00)
+and with `--at duty=0.4,0.6` (06:30); 40, 50 and 60 % gave the same figures to 0.01 ns:
 
 | corner | refd (ns) | phiP lead (ns) | phiT (ns) | phiR (ns) | least gap (ns) |
 |---|---|---|---|---|---|
-| tt | 1.08 | 2.04 | 1.46 | 0.64 | 0.47 |
-| slow | 1.44 | 0.23 | 1.80 | 0.78 | 0.64 |
-| fast | 0.82 | 3.49 | 1.17 | 0.51 | 0.34 |
+| tt | 0.86 (0.94) | 2.25 (1.47) | 1.70 (2.13) | 0.64 (0.67) | 0.46 (0.47) |
+| slow | 1.21 (1.25) | 0.50 (0.75) | 2.04 (1.49) | 0.78 (0.78) | 0.63 (0.64) |
+| fast | 0.63 (0.71) | 3.66 (2.08) | 1.36 (2.61) | 0.51 (0.57) | 0.33 (0.34) |
 
-The first frame, a kit flip-flop clocked by ref, put its clock-to-q (0.38 ns at slow) in front of
-every boundary; a NAND latch set by a 0.3 ns pulse at ref's rising edge replaced it.
+In brackets, the cells' falling-edge timing at 50 % (CI run of 46c3a0c). phiT is now longest at slow, where the
+switches are weakest, and shortest at fast, where they are strongest.
 
-## Cause
-Every boundary became an RC or gate delay from one edge. From the edge to phiP's opening the chain
-takes 5.96 ns at tt, 7.77 ns at slow and 4.51 ns at fast, a slow-to-fast ratio of 1.72, most of it
-in the gap cells and the Schmitt and gate delays. The phiT of the cells ends on the falling edge, an
-absolute 4 ns that no corner moves. With the chain scaled as a whole, phiP's lead of at least
-0.4 ns at slow caps the chain at tt at about 5.8 ns, which leaves phiT about 1.07 ns at fast, under
-1.2 ns. No frame length meets both.
+## The crossings, and why this sizing is not in the cells
+`signoff sim benches/crossings.toml phases transfer_duty --corner
+slow_cold,fast_hot_low,ss_passive_bcs,ff_passive_wcs` (schematic, 2026-12-24 06:35 to 06:55):
 
-## Next
-- Take the reset into the start of phiP, where the dump switch already holds pout at vcm, so that
-  the chain loses a phase and two gaps.
-- Gap cells whose delay is mostly the rppd and cmim, so that the gaps spread less than 1.7 times
-  between slow and fast while the least stays above 0.25 ns.
-- A phiT end from a delay trimmed to the 8 ns period.
+| crossing | refd (ns) | phiP lead (ns) | phiT (ns) | phiR (ns) | least gap (ns) | hold pole (+ / -) |
+|---|---|---|---|---|---|---|
+| slow_cold (ss, 1.14 V, -40 C, wcs) | 1.21 | -0.09 | 2.38 | no window | 0.64 | 0.90 / 0.87 |
+| fast_hot_low (ff, 1.14 V, 125 C, bcs) | 0.74 | 3.35 | 1.30 | 0.47 | 0.38 | |
+| ss_passive_bcs | 1.06 | 1.98 | 1.36 | 0.49 | 0.52 | 0.49 / 0.62 |
+| ff_passive_wcs | 0.75 | 2.37 | 1.99 | 0.74 | 0.34 | 0.34 / 0.38 |
+
+At ss, 1.14 V and -40 C the chain from the edge overruns the 8 ns period: phiP opens after the edge
+and the reset finds no window. The cells' falling-edge timing gives a 0.50 ns lead there. The slow
+corner's hold-pole row at -40 C is that same point, so the sizing cannot stand, and the cells keep
+the falling-edge timing until one of these is built:
+- the reset taken into the start of phiP, where the dump switch already holds pout at vcm, so that
+  the chain loses a phase and a gap;
+- gap cells whose delay is mostly the rppd and cmim, so that they spread less between corners;
+- a phiT end from a delay trimmed to the 8 ns period.
