@@ -205,14 +205,16 @@ short runs of the project's own decks.
        1.14 V, -40 C
      - high
      - every boundary timed from the rising edge; the accepted duty stated in the datasheet
-     - phases and transfer benches at 40 and 60 % high time (not built yet)
+     - phases bench at 40 and 60 % high time with phiP's lead, and a transfer_duty bench, on the
+       branch propath-rising-edge (not in the cells)
    * - R16
      - four times wider phiT switches for R9 add about 0.22 pF and take the fast corner's
        bandwidth from 1.75 to about 1.4 MHz
      - medium
      - longer windows first, then bootstrapped switches, or wider ones with the pump current
        raised with them
-     - transfer bench at ss, 1.14 V, -40 C; model bench at fast (not built yet)
+     - transfer bench at -40 and 125 C at every corner, on the branch propath-cold-switches;
+       model bench at fast (not run on it yet)
    * - R17
      - the logic bench ran on parameters typed before the tuning range was narrowed
        (3.501..4.455 GHz against 3.66..4.22 GHz)

@@ -29,8 +29,8 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 46c3a0c, started
-2026-12-24 at 01:49 (empty HOME, CI=true, `signoff run -j 22 signoff/wakto.toml`, one thread a simulation).
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 67f1f53, started
+2026-12-24 at 07:16 (empty HOME, CI=true, `signoff run -j 40 signoff/wakto.toml`, one thread a simulation).
 The table is sign-off's own reading of every row and fault in that run's report, printed by
 `scripts/results_table.py`. Transistor rows are schematic (kit devices with junction areas and
 estimated wire loads; nothing is drawn or extracted yet); model rows are the real-number loop model
@@ -81,13 +81,14 @@ signoff/pending.
 | clock_duty | met | 52.7531 % (at least 45, at most 55) at slow; 3 values from 50.136 to 52.753 |
 | open_loop_drift | met | 0.788027 ps (at least -1, at most 1) at fast; 6 values from 0.049907 to 0.78803 |
 | tencycle_model | met | 23.4843 % (at most 30) at fast; 6 values from 3.756 to 23.484 |
+| bandwidth_typical | met | 1.89784 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.8978 to 2.0927 |
 | static_phase_error_slow_mismatch | met | 6.36281 ps (at least -20, at most 20) at slow sample 6; 10 values from -0.87753 to 6.3628 |
 
 | fault | state | sign-off's reading |
 |---|---|---|
 | lol_cleared_by_read | caught | caught by spec:logic_bench: 1 (at most 0) at tt |
 | nonoverlap_gap_shorted | caught | caught by spec:phase_gaps: 0.171639 ns (at least 0.25) at fast; 21 values from 0.17164 to 1.3023, 2 outside |
-| pump_mirror_half | caught | caught by spec:bandwidth: 1.0099 MHz (at least 1.4, at most 2.8) at tt; 18 values from 1.0099 to 1.3545, 18 outside |
+| pump_mirror_half | caught | caught by spec:bandwidth_typical: 1.0099 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.0099 to 1.2885, 6 outside |
 
 Verdict of the run: SIGNOFF OPEN.
 
@@ -97,20 +98,23 @@ error there (doc/notes/spe-balance.md); the project row static_phase_error_slow_
 mismatch samples at slow. The oscillator's fine bits and coarse switches are the unit cell's own kit
 devices at m = 2^k, which left every tank figure unchanged to the digits printed.
 
-CI's time: that run took 85 minutes (5104 s after the installs: the spec check 4418 s,
-the faults 683 s, the unit tests beside sign-off). Sign-off holds about 590 CPU-minutes of
-simulation (doc/notes/ci-time.md gives each bench's CPU-minutes at each corner), so the
-specification's 30-minute aim and the 60-minute bound are missed and ci_time stays listed.
+CI's time: that run took 76 minutes (4561 s after the installs: the spec check 4299 s, the faults
+260 s, the unit tests beside sign-off), 85 before sign-off started every run at once and the
+pump-mirror fault moved to a typical-corner row. Sign-off still holds about 550 CPU-minutes of
+simulation, about half of it in the settling runs (doc/notes/ci-time.md gives each bench's CPU-minutes at
+each corner), so the specification's 30-minute aim and the 60-minute bound are missed and ci_time
+stays listed.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on 2026-12-22, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
 in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
-attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault
-(R9), the controller's flow, the IP datasheet, the crossings that the pump reference and the
+attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault,
+the phases timed from the reference's rising edge (R15) and the switches at slow and cold (R9), each
+begun on a branch of its own (propath-rising-edge, propath-cold-switches), the controller's flow, the IP datasheet, the crossings that the pump reference and the
 proportional path miss (the model bench there puts the bandwidth at 3.6 to 3.8 MHz and 1.2 to
-1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 85 minutes
+1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 76 minutes
 for the run above, misses the 60-minute bound (doc/notes/ci-time.md).
 
 ## Set-up

@@ -333,7 +333,7 @@ between edges and the rest around the reference, detector and phase edges, with 
 steps rejected at its truncation tolerance. A proportional-path deck of the model bench took the
 same CPU time (166 s) with a 15 ps as with its 10 ps maximum step: the tank's 4 GHz swing on the
 varactor, not the maximum step, sets its time points. The settling runs (loop and spe benches)
-hold about 60 % of sign-off's CPU time, and their length follows from the product's acquisition,
+hold about half of sign-off's CPU time, and their length follows from the product's acquisition,
 the lock windows and the residual row's last 100 cycles (loop) and from the balance monitor's two
 agreeing limit cycles after the pull (spe); neither was cut.
 
@@ -347,3 +347,18 @@ Changes of this stop, none of which moves a figure:
 - The pump-mirror fault is judged on a new row, bandwidth_typical: the same limits as bandwidth,
   at tt alone, as the specification's lock_typical and count_typical rows do. The fault check then
   runs the model bench once (about 21 CPU-minutes) instead of at three corners (about 66).
+
+### The run of 67f1f53
+`.ci/run` on a fresh clone of 67f1f53 (2026-12-24, started 07:16, empty HOME, CI=true; the machine
+otherwise idle but for one helper's transfer and phases decks, reniced to 19 for the whole run):
+rc 0, SIGNOFF OPEN, every row met but those in signoff/pending, the three faults caught (the
+halved pump mirror by bandwidth_typical, 1.01 to 1.29 MHz at tt), 165 unit tests passed (869 s
+beside sign-off), 4561 s after the installs (76 minutes, against 85): spec check 4299 s (4418),
+faults 260 s (683). Every figure equals the run of 46c3a0c to the digits printed. CPU-minutes of
+each command bench's child runs (tt / slow / fast): loop 78.4 / 75.0 / 83.1; spe 6.8 / 7.2 / 10.3,
+its ten mismatch samples 81.6 at tt and 78.3 at slow; model 21.2 / 20.9 / 21.5; tank
+4.9 / 5.5 / 6.5; logic 0.2; about 500 in all, with the deck benches and the fault's model bench
+about 550. With every run started at once the loop benches, at nice 0, ended 50 to 54 minutes in
+the tank benches 37 to 43 minutes in, and the model and spe benches in the last 11 minutes of the
+spec check, so the eight cores were busy to its end. This is the eighth attempt at the 60-minute bound; it is missed, and ci_time
+stays listed: what is left is CPU time, not the order of the runs.
