@@ -3,7 +3,7 @@ CONFIG  := signoff/wakto.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: lock test packages unit rtl-test signoff bench plots clean
+.PHONY: lock test packages unit rtl-test signoff bench sweeps plots clean
 
 # MAIN JOB: THE LOOP BENCH AT THE TYPICAL CORNER
 lock: packages
@@ -35,6 +35,11 @@ signoff:
 bench:
 	@test -n "$(B)" || { echo "give the bench as B=NAME (see the [[bench]] entries of $(CONFIG))"; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
+
+# SWEEPS TOO LONG FOR CI, RECORDED IN doc/sweeps.md
+# Ten mismatch samples of the spe bench at slow, about 80 CPU-minutes.
+sweeps: packages
+	$(SIGNOFF) sim benches/sweeps.toml spe --corner slow --samples 10 --out build/sweeps
 
 # PLOTS FROM THE LAST SIM RUNS INTO doc/plots
 plots:

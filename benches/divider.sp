@@ -42,7 +42,8 @@ XL31A pd31 fb31 vddt 0 sg13g2_inv_2
 XL31B bb31 fb31 vddt 0 sg13g2_inv_2
 CL31 fb31 0 10f
 
-.tran 4p 60n
+* 50 steps a cycle of the input at most
+.tran 4p 60n 0 {0.02/fin}
 * fb's phase at power-up is arbitrary (unreset flops), so the first fb rise after 14 ns can come
 * up to one fb period late: five rising edges after 14 ns need 14 + 5 x 8.9 ns = 58.4 ns at
 * N = 32, 3.6 GHz. The supply current is still read from 14 ns to 56 ns.
