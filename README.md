@@ -94,8 +94,9 @@ Verdict of the run: SIGNOFF OPEN.
 
 The static phase error is read where the locked loop rests: the spe bench starts at its rest code,
 tracks until the integral path's mean code holds over two whole limit cycles and reads the mean
-error there (doc/notes/spe-balance.md); the project row static_phase_error_slow_mismatch adds ten
-mismatch samples at slow. The oscillator's fine bits and coarse switches are the unit cell's own kit
+error there (doc/notes/spe-balance.md); the project row static_phase_error_slow_mismatch, ten
+mismatch samples at slow, ran inside sign-off until the run above and is now a sweep outside CI
+(`make sweeps`, doc/sweeps.md). The oscillator's fine bits and coarse switches are the unit cell's own kit
 devices at m = 2^k, which left every tank figure unchanged to the digits printed.
 
 CI's time: that run took 76 minutes (4561 s after the installs: the spec check 4299 s, the faults
@@ -127,9 +128,10 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 ```
 make lock     # the loop bench at the typical corner (settling run, ten-cycle run, model beside them)
 make test     # unit tests, the RTL testbenches, then signoff run signoff/wakto.toml (what .ci/run calls)
+make sweeps   # runs too long for CI (the spe bench's mismatch samples at slow), recorded in doc/sweeps.md
 ```
 
-Both targets install the Python packages of `requirements.txt` first. One bench at one corner:
+Each target installs the Python packages of `requirements.txt` first. One bench at one corner:
 `make bench B=divider CORNER=slow` (benches: tank, divider, phases, bbflop, bias, spe, model,
 logic, loop, and the unjudged transfer, pfd and bbflop_acq). The crossings of the corners run by
 hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (doc/crossings.md).
