@@ -362,3 +362,25 @@ about 550. With every run started at once the loop benches, at nice 0, ended 50 
 the tank benches 37 to 43 minutes in, and the model and spe benches in the last 11 minutes of the
 spec check, so the eight cores were busy to its end. This is the eighth attempt at the 60-minute bound; it is missed, and ci_time
 stays listed: what is left is CPU time, not the order of the runs.
+
+## The cuts of 0868fd8 (2026-12-24, midday)
+CPU time of the deck benches alone at tt (`/usr/bin/time signoff sim signoff/wakto.toml BENCH
+--corner tt`, 09:48 to 09:58, schematic, beside one spe run): divider 794 s (five runs of 60 ns at a
+4 ps step), bbflop 188 s, phases 64 s, logic 17 s, bias 3 s; transfer 214 s, pfd 72 s and
+bbflop_acq 39 s, which no row reads and sign-off does not run. The unit tests took 270 s alone,
+216 s of them the integral path's co-simulation. On a 25-cycle settling deck (10:00), KLU, the
+sparse solver and device bypass took 139, 137 and 133 CPU-s against 125 s: 88 % of the time is the
+devices' load, and 40408 Newton iterations over 10960 time points, a quarter of them rejected.
+
+Changes:
+- The project row static_phase_error_slow_mismatch (ten spe runs at slow, about 78 CPU-minutes)
+  is a sweep outside CI (`make sweeps`, benches/sweeps.toml, doc/sweeps.md).
+- feedback_duty reads the 4 GHz divider run, so the divider runs four times a corner, and the
+  divider deck steps at most a fiftieth of its input period: 559 CPU-s at tt (10:38) against 794,
+  every figure the same but fb_delay_ns (0.5232 to 0.5234 ns at 4 GHz).
+- The proportional path's small-error deck leads with eight zero-error cycles in place of
+  sixteen: 23 cycles in place of 31. The model bench at tt (10:35) gave bandwidth_typical 1.8976 to
+  2.1005 MHz against 1.8978 to 2.0927 MHz in the CI run of 67f1f53.
+
+Sign-off should hold about 480 CPU-minutes in place of about 580, near the 60-minute bound. The
+ninth attempt is the fresh-clone run of 0868fd8 (started 14:34).
