@@ -32,9 +32,9 @@ RESIDUAL_LIMIT = 5e6
 # ones (a deck of their own, run beside it) the clip.
 SMALL_ERRORS = (50e-12, -50e-12, 100e-12, -100e-12)
 LARGE_ERRORS = (300e-12, -300e-12, 1e-9, -1e-9, 1.5e-9, -1.5e-9, 2e-9, -2e-9)
-# The vcm node settles over about 40 ns from the start of switching, by up to 14 mV: eight zero-error
-# cycles (64 ns) come first, and the fit starts with the last of them.
-SMALL_FIRST, SMALL_FILL = 8, 2
+# The vcm node settles over about 40 ns from the start of switching, by up to 14 mV: the fit
+# starts with the last of the first zero-error cycles.
+SMALL_FIRST, SMALL_FILL = 16, 2
 LARGE_FIRST, LARGE_FILL = 2, 1
 SMALL_LIMIT = 0.15e-9
 # The zero-error deck of a bench that needs only vh's rest. At the slow corner the vcm node still
