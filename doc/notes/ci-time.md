@@ -382,5 +382,9 @@ Changes:
   sixteen: 23 cycles in place of 31. The model bench at tt (10:35) gave bandwidth_typical 1.8976 to
   2.1005 MHz against 1.8978 to 2.0927 MHz in the CI run of 67f1f53.
 
-Sign-off should hold about 480 CPU-minutes in place of about 580, near the 60-minute bound. The
-ninth attempt is the fresh-clone run of 0868fd8 (started 14:34).
+The fresh-clone `.ci/run` of 0868fd8 (2026-12-24, started 14:34, empty HOME, CI=true, nothing
+else running) took 4286 s (71 minutes) with the installs: spec check 4001 s (4299 s in the run of
+67f1f53), faults 280 s, unit tests 165 passed in 746 s beside sign-off. It FAILED: bandwidth
+3.200 MHz and peaking 1.725 dB at fast, from the shorter lead into the small-error deck
+(doc/notes/model-bench-lead.md), which is reverted in a280345. This ninth attempt misses the
+60-minute bound; ci_time stays listed.
