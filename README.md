@@ -143,7 +143,7 @@ hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (doc/crossing
 | cells/ | one SPICE subcircuit a block; `vco`, `divider` and `wakto` are the levels above the leaves |
 | rtl/ | the controller in SystemVerilog (sequencer, searches, feedback counter, lock detector, registers, integral path), its d_cosim wrapper and testbenches |
 | model/ | the real-number loop model in SystemVerilog around the controller's RTL, the logic bench and the typical parameters |
-| benches/ | ngspice decks, the tank bench script, the crossing corners, and `wakto/`: the Python that runs ngspice and the model for the spe, loop, model and logic benches, with its measurements |
+| benches/ | ngspice decks, the tank bench script, the crossing corners, and `wakto/`: the Python that runs ngspice and the model for the spe, spur, loop, model and logic benches, with its measurements |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | the design reviews and the review table, block datasheets, the model, the crossings, design notes, plots |
 | tests/ | unit tests of the project's own measurement code; cases in tests/cases, planted faults in tests/faults |

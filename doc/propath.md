@@ -141,6 +141,40 @@ Bias bench (`signoff sim signoff/wakto.toml bias --corner C`):
 | vcm_v | 0.602 | 0.572 | 0.632 | 0.571 | 0.574 | 0.601 | 0.603 |
 | power_uw (with both loads) | 272 | 282 | 298 | 196 | 379 | 230 | 351 |
 
+## Reference spur (spur bench)
+
+`signoff sim signoff/wakto.toml spur` (benches/wakto/spur.py): the bias block, the reference and
+feedback buffers, the detector and the proportional path, with the varactor on vh biased and coupled
+as in the vco level and two sine sources at the tank's measured swing standing for the running tank
+at 32 x fref, so that the varactor's 2f0 ripple and Cs's load on it during phiT are in the hold node.
+The feedback meets the reference at the detector's inputs (zero error); sixteen zero-error cycles
+bring vh to rest, and the last four whole reference periods are read. The slope of the periods'
+means (vh's remaining drift) is taken out, the harmonics k = 1..8 of fref are read from the
+transform, and each is taken to a sideband through Kvp from the bench's own tank runs at vcm +-
+0.1 V: 20 log10(Kvp V_k / (2 k fref)). ref_spur_dbc is the worst harmonic. tests/test_spur.py
+checks the conversion (25 mV at fref through 100 MHz/V is -40 dBc), the reading of known harmonics
+through a 2f0 ripple and a drift, a halved ripple (-6 dB), the worst harmonic in both orders, and
+missing or garbled records.
+
+Runs of 2026-12-24, 23:25 to 23:55, schematic (`--corner tt`, `--corner slow,fast`, `--corner tt
+--samples 10`):
+
+| figure | tt | slow | fast | tt, 10 mismatch samples |
+|---|---|---|---|---|
+| ref_spur_dbc (at most -40; stretch -45) | -69.9 | -70.8 | -61.1 | -72.5 to -66.7 |
+| fundamental on vh (uV peak) | 765 | 631 | 2208 | 566 to 1124 |
+| worst harmonic | 1 | 1 | 1 | 1 |
+| Kvp (MHz/V) | 104.3 | 114.1 | 99.9 | 102.4 to 105.2 |
+| vh rest from vcm (mV) / drift in the window (uV a cycle) | -4.9 / -2.3 | -12.8 / -271 | -4.5 / +4.5 | |
+| CPU-minutes a run | 2.2 | 2.1 | 3.0 | about 2.2 each |
+
+The ripple at fref is the transfer's spikes and the varactor ripple's shift while Cs hangs on vh
+during phiT. In lock the detector sees the balance (1.3 to 2.1 ps, spe bench) with the bang-bang
+dither about it: the same deck with +2 and -2 ps in every cycle (hand runs, 23:40, tt) gave -69.86
+and -69.79 dBc against -69.92 at zero error. At slow the vcm node still settles (0.27 mV a cycle
+in the window, a ratio of about 0.85 a cycle); the linear drift taken out leaves its curvature,
+a few percent of the fundamental. The row is judged on the schematic until the block is drawn.
+
 ## Run times
 
 One thread each: phases 36 to 42 s a corner, bias about 1 s, transfer 150 to 170 s and the pump

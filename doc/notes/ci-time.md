@@ -388,3 +388,13 @@ else running) took 4286 s (71 minutes) with the installs: spec check 4001 s (429
 3.200 MHz and peaking 1.725 dB at fast, from the shorter lead into the small-error deck
 (doc/notes/model-bench-lead.md), which is reverted in a280345. This ninth attempt misses the
 60-minute bound; ci_time stays listed.
+
+## The settling deck's maximum step (2026-12-24, night)
+
+The settling deck of the spe bench at tt (`signoff sim signoff/wakto.toml spe --corner tt --samples
+0`, 23:15, schematic; its `settle.sp` cut to 40 cycles, 322 ns, and run alone with `ngspice -b`, three
+at once, 23:22) took 143, 130 and 141 CPU-s at a maximum step of 50, 100 and 200 ps, with 331, 315
+and 299 time points a cycle. The points at the maximum step are about half of the cycle's but a
+small share of its Newton iterations: the edges of the reference, the detector, the flop, the
+phases and the controller's bridges hold the time. The 50 ps step stays; this is the tenth try at
+the CI bound, recorded without a whole CI run since it moved nothing.
