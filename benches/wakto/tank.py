@@ -31,14 +31,13 @@ def bits(value, width, name):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def deck(coarse, fine, dith, vh, cycles=30, data="tank.txt", shunt=None):
-    """Deck body: the vco level with its loads, started from a tank imbalance, run for about cycles periods.
+def circuit(coarse, fine, dith, vh, shunt=None, extra=""):
+    """The vco level with its supplies, bias, code drivers and loads; extra holds a bench's own lines.
 
     shunt, when given, is a resistance (ohm) from every node to ground for the operating point."""
     levels = bits(coarse, 5, "coarse") + bits(fine, 8, "fine") + bits(dith, 1, "dither")
     names = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(8)] + ["dith"]
     drivers = "\n".join(f"xd{name} {name} {'vdd' if level else '0'} vdd 0 sg13g2_buf_1" for name, level in zip(names, levels))
-    stop = cycles * PERIOD_GUESS
     return f"""\
 .include "{stdcells()}"
 .options method=trap{f" rshunt={shunt:g}" if shunt else ""}
@@ -75,12 +74,18 @@ cnext clk_next 0 2f
 xmc mc vdd 0 sg13g2_tielo
 xpre tankp tankn mc pre_out vdd 0 tspc23
 cpre pre_out 0 10f
+{extra}"""
 
+
+def deck(coarse, fine, dith, vh, cycles=30, data="tank.txt", shunt=None, extra="", max_step=STEP):
+    """Deck body: the vco level with its loads, started from a tank imbalance, run for about cycles periods."""
+    stop = cycles * PERIOD_GUESS
+    return circuit(coarse, fine, dith, vh, shunt, extra) + f"""
 * START
 * The coil is a DC short, so the imbalance sets its starting current (kick/2.5 ohm): +-40 mV
 * stores about the energy of the steady swing, and the tank starts near its final amplitude.
 .ic v(tankp)={TANK_CM + KICK:.3f} v(tankn)={TANK_CM - KICK:.3f}
-.tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}
+.tran {STEP:.3g} {stop:.4g} 0 {max_step:.3g}
 .save v(tankp) v(tankn) v(clk_out) i(vcore) i(vbuf)
 .control
 run
