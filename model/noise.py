@@ -205,15 +205,19 @@ def pump_charge(f, current_density, width, fref, aliases=ALIASES):
     return width ** 2 * fref * total
 
 
-def log_interpolator(frequencies, densities):
+class log_interpolator:
     """density(f) from measured points, log-log, held flat past the ends."""
-    frequencies, densities = np.asarray(frequencies, float), np.asarray(densities, float)
-    if frequencies.shape != densities.shape or len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
-        raise NoiseError("need two or more rising frequencies, one density each")
-    if np.any(densities <= 0) or not np.all(np.isfinite(densities)):
-        raise NoiseError("every density must be finite and above zero")
-    x, y = np.log10(frequencies), np.log10(densities)
-    return lambda f: 10 ** np.interp(np.log10(f), x, y)
+
+    def __init__(self, frequencies, densities):
+        frequencies, densities = np.asarray(frequencies, float), np.asarray(densities, float)
+        if frequencies.shape != densities.shape or len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
+            raise NoiseError("need two or more rising frequencies, one density each")
+        if np.any(densities <= 0) or not np.all(np.isfinite(densities)):
+            raise NoiseError("every density must be finite and above zero")
+        self.x, self.y = np.log10(frequencies), np.log10(densities)
+
+    def __call__(self, f):
+        return 10 ** np.interp(np.log10(f), self.x, self.y)
 
 
 # FOLDING AND INTEGRATION

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PLOTS = {"tank": "tuning.png", "loop": "lock.png"}
+PLOTS = {"tank": "tuning.png", "loop": "lock.png", "model": "phase_noise.png"}
 
 
 def main():

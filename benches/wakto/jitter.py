@@ -1,12 +1,17 @@
-"""The oscillator's impulse sensitivity from charge kicks in one transient, and its device noise from .noise at the cycle's bias points."""
+"""The oscillator's impulse sensitivity from charge kicks in one transient, its device noise from .noise at the cycle's bias points, the pump's noise, and the jitter estimate they give through the loop."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import edges, tank
-from .ngspice import SimulationError, read_table, run_converging
+from .ngspice import ROOT
+
+sys.path.insert(0, str(ROOT / "model"))
+import noise  # noqa: E402
+from .ngspice import SimulationError, read_table, run, run_converging, values
 
 # KICKS
 # Each kick is a trapezoid of charge between the tank's nodes, 1 ps edges and a 2 ps top: short
@@ -39,13 +44,17 @@ TANK_GROUPS = (("xvco.xcore.xmn", "core pair"), ("xvco.xcore.xmp", "core pair"),
 
 # PUMP
 PUMP_SWEEP = "dec 1 1e3 1e9"
-PUMP_WHITE_HZ = 100e6
 PUMP_PREFIXES = tuple(f"xprop.{name}" for name in ("xmpcs", "xmncs", "xmpsw", "xmnsw", "xmpen", "xmnen", "xmn0", "xmr", "xma",
                                                    "xcbn", "xcbp")) + ("xbias.", "xvcoload")
 
 # THE TANK'S CHARGE SWING
 # q_max = C*V of the differential tank, C from the coil and the frequency.
 COIL_HENRY = 2.0e-9
+
+
+def temperature_line(temp):
+    """A .temp line after the signoff header, which replaces the header's."""
+    return f".temp {temp:g}\n"
 
 
 class IsfError(edges.MeasurementError):
@@ -76,15 +85,15 @@ def kick_source(times, charge, name="ikick"):
             f"{name} tankn tankp pwl({' '.join(points)})\n")
 
 
-def kick_run(folder, coarse, fine, vh, period, charge, count=KICK_COUNT, name="isf_kicks"):
+def kick_run(folder, temp, coarse, fine, vh, period, charge, count=KICK_COUNT, name="isf_kicks"):
     """The tank deck with kicks of charge at kick_times(period); returns (table, kick times)."""
     times = kick_times(period, count)
     cycles = (times[-1] / period) + SPACING_CYCLES + 1
     data = f"{name}.txt"
     # The deck's own .tran runs about cycles*PERIOD_GUESS: stretch it to the measured period.
     guess = cycles * period / tank.PERIOD_GUESS
-    body = lambda shunt: tank.deck(coarse, fine, 0, vh, guess, data, shunt, extra=kick_source(times, charge),
-                                   max_step=KICK_STEP)
+    body = lambda shunt: temperature_line(temp) + tank.deck(coarse, fine, 0, vh, guess, data, shunt,
+                                                            extra=kick_source(times, charge), max_step=KICK_STEP)
     _, shunt = run_converging(folder, name, body, tank.SHUNTS, cpu_minutes=20, levels=("vco",))
     if shunt is not None:
         print(f"* {name}: operating point with a {shunt:g} ohm node shunt", flush=True)
@@ -255,11 +264,11 @@ def tank_group(device):
     return "loads and drivers"
 
 
-def tank_noise(folder, coarse, fine, vh, points, frequency, name="isf_noise"):
+def tank_noise(folder, temp, coarse, fine, vh, points, frequency, name="isf_noise"):
     """Per device at each bias point: the white density near the carrier (A^2/Hz) and the flicker
     coefficient (A^2, density F/f) of the sensed tank current."""
     phases, tankp, tankn = points
-    _, shunt = run_converging(folder, name, lambda shunt: tank_noise_body(coarse, fine, vh, tankp, tankn, frequency, shunt),
+    _, shunt = run_converging(folder, name, lambda shunt: temperature_line(temp) + tank_noise_body(coarse, fine, vh, tankp, tankn, frequency, shunt),
                               tank.SHUNTS, cpu_minutes=10, levels=("vco",))
     if shunt is not None:
         print(f"* {name}: operating point with a {shunt:g} ohm node shunt", flush=True)
@@ -325,11 +334,10 @@ write pump.raw
 """
 
 
-def pump_noise(folder, vdd, vcm, name="pump_noise"):
-    """(up current in A, white density of the pump's output current in A^2/Hz, flicker coefficient
-    in A^2) from the pump's devices and its bias; the switches' and clocks' noise into vcm is left out."""
-    from .ngspice import run, values
-    log = run(folder, name, pump_noise_body(vdd, vcm), cpu_minutes=5, levels=())
+def pump_noise(folder, vdd, vcm, temp, name="pump_noise"):
+    """(up current in A, frequencies, density of the pump's output current in A^2/Hz at each) from the
+    pump's devices and its bias; the switches' and clocks' noise into vcm is left out."""
+    log = run(folder, name, temperature_line(temp) + pump_noise_body(vdd, vcm), cpu_minutes=5)
     found = values(log)
     if "pump_up_current" not in found:
         raise SimulationError(f"no pump_up_current in {folder}/{name}.log")
@@ -338,18 +346,146 @@ def pump_noise(folder, vdd, vcm, name="pump_noise"):
         raise SimulationError(f"the pump's up source gives {current * 1e6:.1f} uA into vcm, not a pump current")
     raw = read_raw(Path(folder) / "pump.raw")
     devices, _ = device_densities(raw)
-    frequencies = raw["frequency"]
-    white_at = int(np.argmin(np.abs(frequencies - PUMP_WHITE_HZ)))
-    low, high = 0, int(np.argmin(np.abs(frequencies - 1e6)))
     pump = [device for device in devices if pump_device(device)]
     if not pump:
         raise SimulationError("no pump device in the pump's noise")
-    white = sum(devices[device][white_at] for device in pump)
-    flicker = sum(max(0.0, devices[device][low] - devices[device][high]) for device in pump) / (1 / frequencies[low] - 1 / frequencies[high])
-    return current, float(white), float(flicker)
+    return current, raw["frequency"], sum(devices[device] for device in pump)
 
 
 def pump_device(device):
     """True for the pump's sources, switches and enables, its mirror, replica and amplifier, and the bias block."""
     path = device.split(".", 1)[1] if "." in device else device
     return path.startswith(PUMP_PREFIXES)
+
+
+# THE SENSITIVITY AS A SERIES
+
+def isf_series(phases, values, harmonics=None):
+    """Fourier coefficients (a0, [a_h], [b_h]) of values(x) = a0 + sum a_h cos(h x) + b_h sin(h x),
+    least squares over the kicks' phases; harmonics defaults to a quarter of the kicks, at most 6."""
+    phases, values = np.asarray(phases, float), np.asarray(values, float)
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise IsfError("one value for each phase")
+    harmonics = min(6, len(phases) // 4) if harmonics is None else harmonics
+    if harmonics < 1 or len(phases) < 2 * harmonics + 2:
+        raise IsfError(f"{len(phases)} kicks cannot fit {harmonics} harmonics")
+    design = np.column_stack([np.ones_like(phases)] + [np.cos(h * phases) for h in range(1, harmonics + 1)]
+                             + [np.sin(h * phases) for h in range(1, harmonics + 1)])
+    solution, *_ = np.linalg.lstsq(design, values, rcond=None)
+    return solution[0], solution[1:harmonics + 1], solution[harmonics + 1:]
+
+
+def isf_at(series, phases):
+    """The series at the given phases."""
+    a0, cosines, sines = series
+    phases = np.asarray(phases, float)
+    return a0 + sum(a * np.cos(h * phases) + b * np.sin(h * phases) for h, (a, b) in enumerate(zip(cosines, sines), 1))
+
+
+def isf_rms(series):
+    """(rms over the cycle, mean) of the series."""
+    a0, cosines, sines = series
+    return math.sqrt(a0 ** 2 + sum(a * a + b * b for a, b in zip(cosines, sines)) / 2), a0
+
+
+# THE ESTIMATE
+
+# INPUTS THAT NO DECK GIVES, EACH AN ASSUMPTION
+# Reference: "Ultra Series Crystal Oscillator Si541 Data Sheet" (Silicon Labs), key features: 125 fs rms
+# typical from 12 kHz to 20 MHz, taken as a flat density over that band at 125 MHz.
+REFERENCE_JITTER = 125e-15
+REFERENCE_BAND = (12e3, 20e6)
+# Bang-bang flop: its decision noise is not simulated (the devices are silent in transient); 0.3 ps rms
+# a decision is assumed, against the 1 ps of skew it resolves in its bench.
+APERTURE = 0.3e-12
+# The proportional path's capacitors as the transfer sees them (cells/propath.spice) and the detector's
+# reset pulse at tt (doc/pfd.md), the time both pump sources are on in lock.
+SAMPLING_CAP = 0.40e-12
+HOLD_CAP = 0.20e-12
+PULSE_WIDTH = 266e-12
+KI = 3
+CENTRE = (16, 128)
+
+
+def reference_level(jitter=REFERENCE_JITTER, band=REFERENCE_BAND, fref=125e6):
+    """The flat phase noise (dBc/Hz) that gives the jitter over the band: (2 pi fref sigma)^2 = 2 L (f2 - f1)."""
+    return 10 * math.log10((2 * math.pi * fref * jitter) ** 2 / (2 * (band[1] - band[0])))
+
+
+class Oscillator:
+    """The oscillator's sensitivity and device noise at one corner, from one kick run and one .noise run."""
+
+    def __init__(self, folder, temp, vh, frequency, swing):
+        folder = Path(folder)
+        self.carrier = frequency
+        self.q_max = charge_swing(frequency, swing)
+        self.charge = KICK_SHARE * self.q_max
+        table, kicks = kick_run(folder, temp, *CENTRE, vh, 1 / frequency, self.charge)
+        try:
+            phases, steps = phase_steps(table["time"], table["v(tankp)"] - table["v(tankn)"], kicks)
+            self.kick_phases, self.sensitivity = sensitivity(phases, steps, self.charge)
+            self.series = isf_series(self.kick_phases, self.sensitivity)
+            points = bias_points(table, kicks[0])
+        except edges.MeasurementError as error:
+            raise SimulationError(f"isf_kicks at {temp:g} C: {error}") from None
+        self.phases = points[0]
+        self.white, self.flicker = tank_noise(folder, temp, *CENTRE, vh, points, frequency)
+        at_points = isf_at(self.series, self.phases)
+        self.a_w, self.a_f = noise.oscillator_sensitivity(at_points, self.white, self.flicker)
+
+    def figures(self):
+        """Gamma's rms and mean, the effective Gamma's rms at the largest density, that density, and the 1/f^3 corner."""
+        gamma_rms, gamma_mean = isf_rms(self.series)
+        total = sum(self.white.values())
+        peak = float(np.max(total))
+        effective = math.sqrt(sum(self.a_w.values()) / peak) * self.q_max
+        corner = sum(self.a_f.values()) / sum(self.a_w.values())
+        return {"gamma_rms": gamma_rms * self.q_max, "gamma_mean": gamma_mean * self.q_max, "gamma_eff_rms": effective,
+                "noise_peak": peak, "q_max": self.q_max, "corner_hz": corner}
+
+    def groups(self):
+        """(A_w, A_f) summed by part of the oscillator."""
+        white, flicker = {}, {}
+        for device, value in self.a_w.items():
+            white[tank_group(device)] = white.get(tank_group(device), 0.0) + value
+        for device, value in self.a_f.items():
+            flicker[tank_group(device)] = flicker.get(tank_group(device), 0.0) + value
+        return white, flicker
+
+
+class Pump:
+    """The pump's output current noise, from one .noise run with both sources on."""
+
+    def __init__(self, folder, temp, vdd, vcm):
+        self.current, self.frequencies, self.densities = pump_noise(folder, vdd, vcm, temp)
+        self.density = noise.log_interpolator(self.frequencies, self.densities)
+
+
+def sources(f, loop, oscillator, pump, pump_step, temp):
+    """{name: (edge-time density before the loop, transfer)} at the offsets f."""
+    fref = loop.fref
+    carrier = loop.ratio * fref
+    a_w, a_f = sum(oscillator.a_w.values()), sum(oscillator.a_f.values())
+    pump_time = noise.pump_charge(f, pump.density, PULSE_WIDTH, fref) / pump.current ** 2
+    sampling = noise.sampled_white(f, noise.sampling_variance(SAMPLING_CAP, HOLD_CAP, temp) / pump_step ** 2, fref)
+    reference = noise.reference_time(f, [(REFERENCE_BAND[0], reference_level(fref=fref))], fref)
+    return {
+        "oscillator": (noise.oscillator_time(f, carrier, a_w, a_f), loop.oscillator(f)),
+        "reference": (reference, loop.reference(f)),
+        "pump": (pump_time, loop.pump(f)),
+        "sampling kT/C": (sampling, loop.pump(f)),
+        "bang-bang": (noise.sampled_white(f, 1 - 2 / math.pi, fref), loop.bang_bang(f)),
+        "flop aperture": (noise.sampled_white(f, APERTURE ** 2, fref), loop.aperture(f)),
+        "sigma-delta": (noise.sampled_white(f, 1 / 12, fref), loop.modulator(f)),
+    }
+
+
+def loop_at(params, temp, ratio, sigma, ki=KI):
+    """The noise loop with the model's parameters at temp and the bang-bang gain at sigma."""
+    from . import model
+    fref = params["fref"]
+    step = (model.at_temperature(params, "pp_step_pos", temp) + model.at_temperature(params, "pp_step_neg", temp)) / 2
+    kvp = model.at_temperature(params, "kvp", temp)
+    return noise.Loop(fref=fref, ratio=ratio, k=kvp * step / (fref ** 2 * ratio),
+                      pole=model.at_temperature(params, "pp_pole", temp),
+                      kf=model.fine_gain(params, temp, ratio * fref), ki=ki, kbb=noise.bang_bang_gain(sigma)), step

@@ -2,19 +2,22 @@
 
 import argparse
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import cpu, model
+from . import cpu, jitter, model, plots
 from .edges import MeasurementError
 from .ngspice import SimulationError, corner, work_folder
 
 RATIOS = (32, 31)
 KI = 3
 FRACTION_LSB = 1 / 8192
+JITTER_CORNER = "tt"
+noise = jitter.noise
 
 
 def say(name, value):
@@ -45,10 +48,60 @@ def loop_figures(params, ratio, temp, sigma, bandwidth_hz, ki=KI):
             "slew_margin": slew / drift_rate}
 
 
-def bench(folder, params, temp, source):
+def jitter_decks(folder, params, temp, vdd):
+    """The oscillator's kick and .noise runs and the pump's .noise run at the corner's temperature."""
+    started = cpu.children_minutes()
+    index = params["temps"].index(temp)
+    oscillator = jitter.Oscillator(folder, temp, params["vcm"][index], params.measured["frequencies_hz"][index][0],
+                                   params.measured["swing_v"][index])
+    pump = jitter.Pump(folder, temp, vdd, params["vcm"][index])
+    return oscillator, pump, cpu.children_minutes() - started
+
+
+def jitter_report(folder, params, temp, sigmas, oscillator, pump, minutes, corner_name):
+    """Print the jitter estimate at each ratio, each source's share, and plot the phase noise at N = 32."""
+    figures = oscillator.figures()
+    white, flicker = oscillator.groups()
+    print(f"* jitter estimate at {temp:g} C: random jitter from the oscillator's sensitivity (kicks) and device noise "
+          f"(.noise), pump and sampling noise and stated inputs, folded through the model's loop; an estimate, no noise "
+          f"is simulated in transient. Its decks took {minutes:.2f} CPU-minutes.")
+    free = noise.phase_noise_dbc(1e6, noise.oscillator_time(1e6, oscillator.carrier, sum(oscillator.a_w.values()),
+                                                             sum(oscillator.a_f.values())), oscillator.carrier)
+    print(f"* oscillator (estimate): Gamma rms {figures['gamma_rms']:.3f}, mean {figures['gamma_mean']:+.3f}, "
+          f"Gamma_eff rms {figures['gamma_eff_rms']:.3f} at i_n^2/df {figures['noise_peak']:.3g} A^2/Hz, q_max "
+          f"{figures['q_max'] * 1e12:.3f} pC, 1/f^3 corner {figures['corner_hz'] / 1e3:.3g} kHz, free-running "
+          f"L(1 MHz) {float(free):.1f} dBc/Hz at {oscillator.carrier / 1e9:.3f} GHz")
+    total = sum(white.values())
+    print("* oscillator white noise by part (estimate): " + ", ".join(
+        f"{name} {100 * value / total:.1f} %" for name, value in sorted(white.items(), key=lambda item: -item[1])))
+    print(f"* pump (estimate): up source {pump.current * 1e6:.1f} uA, output current noise "
+          f"{float(pump.density(1e6)):.3g} A^2/Hz at 1 MHz and {float(pump.density(1e8)):.3g} at 100 MHz")
+    print(f"* assumed inputs: reference {jitter.reference_level(fref=params['fref']):.1f} dBc/Hz flat "
+          f"({jitter.REFERENCE_JITTER * 1e15:.0f} fs rms over {jitter.REFERENCE_BAND[0] / 1e3:g} kHz to "
+          f"{jitter.REFERENCE_BAND[1] / 1e6:g} MHz), flop aperture {jitter.APERTURE * 1e12:g} ps rms, Cs "
+          f"{jitter.SAMPLING_CAP * 1e12:g} pF, Ch {jitter.HOLD_CAP * 1e12:g} pF, pulse {jitter.PULSE_WIDTH * 1e12:g} ps")
+    offsets = noise.offsets()
+    for ratio in RATIOS:
+        loop, step = jitter.loop_at(params, temp, ratio, sigmas[ratio])
+        folded = noise.fold(offsets, jitter.sources(offsets, loop, oscillator, pump, step, temp))
+        rms, shares = noise.jitter(offsets, folded)
+        print(f"* jitter estimate, N = {ratio}, 10 kHz to 40 MHz, Kbb at sigma_e {sigmas[ratio] * 1e12:.3f} ps: shares "
+              + ", ".join(f"{name} {100 * share:.1f} %" for name, share in shares.items()))
+        say("jitter_ps", rms * 1e12)
+        if ratio == 32:
+            carrier = ratio * params["fref"]
+            levels = {name: noise.phase_noise_dbc(offsets, density, carrier) for name, density in folded.items()}
+            free_running = noise.phase_noise_dbc(offsets, noise.oscillator_time(
+                offsets, carrier, sum(oscillator.a_w.values()), sum(oscillator.a_f.values())), carrier)
+            plots.phase_noise(folder / "phase_noise.png", corner_name, offsets, levels,
+                              noise.phase_noise_dbc(offsets, sum(folded.values()), carrier), free_running, rms * 1e12, carrier)
+
+
+def bench(folder, params, temp, source, decks=None, corner_name=""):
     started = time.time()
     params_path = model.write_params(folder / "loop.params", params, comment=source)
     image = model.compile_model(folder)
+    sigmas = {}
     for ratio in RATIOS:
         coarse, fine, frac = model.preset(params, temp, ratio)
         print(f"* N = {ratio} at {temp:g} C: preset band {coarse}, fine {fine} + {frac}/256", flush=True)
@@ -84,11 +137,14 @@ def bench(folder, params, temp, source):
             print(f"* reference {model.BEYOND_BANDS:.0%} {'above the top' if above else 'below the bottom'} band, N = {ratio}")
             say("calfail_flag", flag)
         bandwidth_hz, sigma = sweeps[min(model.AMPLITUDES)]
+        sigmas[ratio] = sigma
         print(f"* loop figures at {temp:g} C, N = {ratio}, KI = {KI}, sigma_e {sigma * 1e12:.3f} ps from the "
               f"{min(model.AMPLITUDES) * 1e12:g} ps sweep")
         for name, value in loop_figures(params, ratio, temp, sigma, bandwidth_hz).items():
             say(name, value)
     print(f"* model runs took {time.time() - started:.0f} s")
+    if decks is not None:
+        jitter_report(folder, params, temp, sigmas, *decks.result(), corner_name)
 
 
 def main(argv):
@@ -117,9 +173,15 @@ def main(argv):
             for line in blocks.report(params):
                 print(line)
             source = f"measured on the schematic leaf cells at corner {name} by wakto.blocks"
-        bench(folder, params, temp, source)
+        # The specification sets jitter at the typical corner alone: its decks run there, beside the model runs.
+        if name == JITTER_CORNER:
+            with ThreadPoolExecutor(1) as pool:
+                decks = pool.submit(jitter_decks, folder / "jitter", params, temp, float(os.environ["SIGNOFF_VDD"]))
+                bench(folder, params, temp, source, decks, name)
+        else:
+            bench(folder, params, temp, source)
         cpu.report("model")
-    except (SimulationError, MeasurementError, model.ModelError, ValueError) as error:
+    except (SimulationError, MeasurementError, model.ModelError, noise.NoiseError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0
