@@ -190,11 +190,13 @@ def sampling_variance(cs, ch, temp_c):
 
 
 def pump_charge(f, current_density, width, fref, aliases=ALIASES):
-    """The density (C^2/Hz) of the charge that each detector pulse of width tau adds, both sources on:
+    """The density (C^2/Hz) of the charge sequence that the detector's pulses of width tau add, both
+    sources on, as the reference rate samples it:
 
-        S_q(f) = tau^2 fref sum_m S_i(|f + m fref|) sinc^2((f + m fref) tau)
+        S_q(f) = tau^2 sum_m S_i(|f + m fref|) sinc^2((f + m fref) tau)
 
-    current_density(f) is the single-sided current density (A^2/Hz) of the pump's output."""
+    current_density(f) is the single-sided current density (A^2/Hz) of the pump's output. Slow noise
+    reaches each pulse whole (tau^2 S_i); white noise W gives a white sequence of W tau/2 a pulse."""
     f = np.asarray(f, float)
     if not width > 0:
         raise NoiseError("the pulse width must be positive")
@@ -202,7 +204,7 @@ def pump_charge(f, current_density, width, fref, aliases=ALIASES):
     for alias in range(-aliases, aliases + 1):
         shifted = np.abs(f + alias * fref)
         total += current_density(np.maximum(shifted, 1.0)) * np.sinc(shifted * width) ** 2
-    return width ** 2 * fref * total
+    return width ** 2 * total
 
 
 class log_interpolator:

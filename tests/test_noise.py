@@ -126,17 +126,18 @@ def test_sampling_variance_of_equal_capacitors():
 
 
 def test_white_pump_current_over_a_pulse():
-    # A white current W over a pulse of width tau each cycle: a white charge sequence of density W tau.
+    # A white current W over a pulse of width tau each cycle: variance W tau/2 a pulse, a white
+    # sequence of density 2 (W tau/2)/fref.
     f = noise.offsets((1e4, 4e7), 5)
     charge = noise.pump_charge(f, lambda x: np.full(np.shape(x), 1e-22), 266e-12, 125e6)
-    assert np.allclose(charge, 1e-22 * 266e-12, rtol=0.02)
+    assert np.allclose(charge, noise.sampled_white(f, 1e-22 * 266e-12 / 2, 125e6), rtol=0.02)
 
 
 def test_slow_pump_current_is_kept_cycle_to_cycle():
-    # Noise far below fref reaches each pulse whole: S_q = tau^2 fref S_i.
+    # Noise far below fref reaches each pulse whole: S_q = tau^2 S_i.
     slow = noise.log_interpolator([1e3, 1e6, 2e6, 1e10], [1e-18, 1e-21, 1e-40, 1e-40])
     charge = noise.pump_charge(np.array([1e4]), slow, 266e-12, 125e6)
-    assert charge[0] == pytest.approx(266e-12 ** 2 * 125e6 * float(slow(1e4)), rel=0.02)
+    assert charge[0] == pytest.approx(266e-12 ** 2 * float(slow(1e4)), rel=0.02)
 
 
 def test_reference_level_gives_its_jitter():

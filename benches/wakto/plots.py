@@ -29,7 +29,7 @@ def lock_transient(path, corner, settled, transistors, models=None, step_edge=0)
 
 def phase_noise(path, corner, offsets, levels, total, free_running, jitter_ps, carrier):
     """Phase noise by source at the output (dBc/Hz), each an estimate, with the free-running oscillator."""
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    figure, axes = plt.subplots(figsize=(7.5, 4), dpi=80)
     for name, level in levels.items():
         axes.semilogx(offsets, level, label=name, linewidth=1)
     axes.semilogx(offsets, total, "k", label=f"total ({jitter_ps:.2f} ps rms)", linewidth=2)
@@ -39,7 +39,7 @@ def phase_noise(path, corner, offsets, levels, total, free_running, jitter_ps, c
     axes.set_ylim(max(-180, min(total) - 40), max(max(total), max(free_running[offsets >= 1e5])) + 10)
     axes.set_title(f"Phase noise by source at {carrier / 1e9:.3f} GHz, {corner} (estimate, model)", fontsize=9)
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
