@@ -50,21 +50,21 @@ def loop_figures(params, ratio, temp, sigma, bandwidth_hz, ki=KI):
 
 def jitter_decks(folder, params, temp, vdd):
     """The oscillator's kick and .noise runs and the pump's .noise run at the corner's temperature."""
-    started = cpu.children_minutes()
+    started = time.time()
     index = params["temps"].index(temp)
     oscillator = jitter.Oscillator(folder, temp, params["vcm"][index], params.measured["frequencies_hz"][index][0],
                                    params.measured["swing_v"][index])
     pump = jitter.Pump(folder, temp, vdd, params["vcm"][index])
-    return oscillator, pump, cpu.children_minutes() - started
+    return oscillator, pump, time.time() - started
 
 
-def jitter_report(folder, params, temp, sigmas, oscillator, pump, minutes, corner_name):
+def jitter_report(folder, params, temp, sigmas, oscillator, pump, seconds, corner_name):
     """Print the jitter estimate at each ratio, each source's share, and plot the phase noise at N = 32."""
     figures = oscillator.figures()
     white, flicker = oscillator.groups()
     print(f"* jitter estimate at {temp:g} C: random jitter from the oscillator's sensitivity (kicks) and device noise "
           f"(.noise), pump and sampling noise and stated inputs, folded through the model's loop; an estimate, no noise "
-          f"is simulated in transient. Its decks took {minutes:.2f} CPU-minutes.")
+          f"is simulated in transient. Its three decks took {seconds:.0f} s beside the model runs.")
     free = noise.phase_noise_dbc(1e6, noise.oscillator_time(1e6, oscillator.carrier, sum(oscillator.a_w.values()),
                                                              sum(oscillator.a_f.values())), oscillator.carrier)
     print(f"* oscillator (estimate): Gamma rms {figures['gamma_rms']:.3f}, mean {figures['gamma_mean']:+.3f}, "

@@ -32,7 +32,7 @@ def phase_noise(path, corner, offsets, levels, total, free_running, jitter_ps, c
     figure, axes = plt.subplots(figsize=(7.5, 4), dpi=80)
     for name, level in levels.items():
         axes.semilogx(offsets, level, label=name, linewidth=1)
-    axes.semilogx(offsets, total, "k", label=f"total ({jitter_ps:.2f} ps rms)", linewidth=2)
+    axes.semilogx(offsets, total, "k", label=f"total (estimate, {jitter_ps:.2f} ps rms)", linewidth=2)
     axes.semilogx(offsets, free_running, "k:", label="oscillator, free running", linewidth=1)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

@@ -106,12 +106,16 @@ simulation, about half of it in the settling runs (doc/notes/ci-time.md gives ea
 each corner), so the specification's 30-minute aim and the 60-minute bound are missed and ci_time
 stays listed.
 
+The jitter estimate is in the model bench at tt since the run above: 0.489 ps rms at N = 32 (estimate,
+model, hand run of `signoff sim signoff/wakto.toml model --corner tt`, doc/jitter.md), with its phase
+noise by source in `doc/plots/phase_noise_tt.png`; the table's jitter row waits for the next CI run.
+
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on 2026-12-22, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
 in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
-attempts), the jitter estimate, the reference-spur bench, the drawn proportional path and its fault,
+attempts), the reference-spur bench, the drawn proportional path and its fault,
 the phases timed from the reference's rising edge (R15) and the switches at slow and cold (R9), each
 begun on a branch of its own (propath-rising-edge, propath-cold-switches), the controller's flow, the IP datasheet, the crossings that the pump reference and the
 proportional path miss (the model bench there puts the bandwidth at 3.6 to 3.8 MHz and 1.2 to

@@ -101,6 +101,9 @@ folder, and runs each scenario as its own vvp process (at most four at once).
   the lowest and highest fine code from the ramp's start to its end, as a share of 255.
 - Step. model_error_pct(a, b, step) is the largest |a - b| over the cycles both responses hold, as a
   share of the step.
+- Jitter, at tt alone: jitter_ps, an estimate of the rms jitter from 10 kHz to 40 MHz at each ratio
+  from the oscillator's charge kicks and `.noise` at its bias points, the pump's `.noise`, kT/C and
+  stated inputs, folded through the loop with these parameters (doc/jitter.md).
 - Loop figures, at the corner's temperature: k and k with memory, hold_pole, fz_over_fbw with
   f_z = KI*(Kf/8192)*Kbb*fref/(2 pi kvp pp_step/(1 - pp_pole)) and Kbb = sqrt(2/pi)/sigma_e taken from
   the 1 ps sweep against its closed-loop bandwidth, and slew_margin, the integral slew
@@ -164,7 +167,6 @@ rule (doc/notes/model-ramp-slip.md, doc/notes/rtl-slip-rule.md).
 
 ## Not done
 
-- The jitter estimate (model.jitter_ps) is not part of this bench.
 - The results above come from block decks that drove the pump through a stand-in detector
   (pp_offset +8.9 mV at tt, 27 C). The deck now drives it from the pfd (-1.16 mV; model runs of
   b2aaa1c at tt, slow and fast in doc/notes/blocks-offset.md, every row met, peaking at fast,
