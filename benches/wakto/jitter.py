@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from . import edges, tank
-from .ngspice import ROOT
+from .ngspice import ROOT, SimulationError, read_table, run, run_converging, values
 
+# The noise budget's equations live beside the loop model.
 sys.path.insert(0, str(ROOT / "model"))
 import noise  # noqa: E402
-from .ngspice import SimulationError, read_table, run, run_converging, values
 
 # KICKS
 # Each kick is a trapezoid of charge between the tank's nodes, 1 ps edges and a 2 ps top: short

@@ -398,3 +398,13 @@ and 299 time points a cycle. The points at the maximum step are about half of th
 small share of its Newton iterations: the edges of the reference, the detector, the flop, the
 phases and the controller's bridges hold the time. The 50 ps step stays; this is the tenth try at
 the CI bound, recorded without a whole CI run since it moved nothing.
+
+## The jitter decks (2026-12-25)
+
+The jitter estimate adds three decks to the model bench at tt alone: one transient of 32 charge
+kicks on the vco level (about 205 cycles at 1.25 ps), 32 `.noise` analyses of the held tank in one
+ngspice process, and the pump's `.noise`. Run alone in a process of their own (00:00 and 00:03,
+beside other designers' runs), they took 2.46 and 2.80 CPU-minutes, of which the kick transient is
+about 2.4. They run in a thread beside the model's Icarus runs, so the bench's wall time grows little;
+the model bench at tt used 25.8 CPU-minutes in its run of 5b6f14d against 23 to 26 before. The
+pump-mirror fault's rerun of the model bench at tt runs them again.
