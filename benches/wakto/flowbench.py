@@ -138,7 +138,10 @@ def deck_markers(lyrdb):
     categories, items = root.find("categories"), root.find("items")
     if root.tag != "report-database" or categories is None or items is None or not len(categories):
         raise FlowError("a DRC report with no rules")
-    return len(items.findall("item"))
+    try:
+        return sum(int(item.findtext("multiplicity") or 1) for item in items.findall("item"))
+    except ValueError:
+        raise FlowError("a DRC report with a marker count that is no number") from None
 
 
 def deck_finished(output, name):
@@ -148,8 +151,10 @@ def deck_finished(output, name):
 
 
 # THE BENCH
-def figures(work=WORK):
-    """The flow's figures and the lines that tell where they came from, from the reports under work."""
+def figures(work=None):
+    """The flow's figures and the lines that tell where they came from, from the reports under work
+    (default build/flow)."""
+    work = work or WORK
     reports, logs, results = (work / part / DESIGN for part in ("reports", "logs", "results"))
     timing = read(reports / "6_figures.rpt")
     paths = path_slacks(timing)
