@@ -18,9 +18,11 @@ export CONTROLLER_SDC = $(SDC_FILE)
 export CORNERS = slow fast
 
 # FLOORPLAN
-# About 2,600 cells and 38,000 um2 after synthesis; a square core with the platform's ring margin.
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# About 2,600 cells and 38,400 um2 after synthesis: a square core of 63,000 um2 (61 %) inside the
+# platform's 17.5 um ring margin, a 288 um die. Half the utilisation took 10 % longer to route on a
+# 327 um die.
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.70
 
 # Tracks on the cells' grid (0.48 across, 0.42 up on Metal1 to Metal5) and a global-routing layer
 # adjustment of 0.3: the platform's own tracks miss the grid and routing took three times as long.
