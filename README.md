@@ -110,6 +110,11 @@ The jitter estimate is in the model bench at tt since the run above: 0.489 ps rm
 model, hand run of `signoff sim signoff/wakto.toml model --corner tt`, doc/jitter.md), with its phase
 noise by source in `doc/plots/phase_noise_tt.png`; the table's jitter row waits for the next CI run.
 
+The controller goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): routed with no
+violation on a 288 um die, 2519 cells, setup slack 0.0865 ns at slow and hold slack 0.0543 ns at
+fast with a 5 % derate, in about 8 minutes on 2 cores (run of 291f2aa, `signoff sim
+signoff/wakto.toml flow`); the table's flow rows wait for the next CI run.
+
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on 2026-12-22, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
 in each block's datasheet.
@@ -117,7 +122,7 @@ in each block's datasheet.
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
 attempts), the reference-spur bench, the drawn proportional path and its fault,
 the phases timed from the reference's rising edge (R15) and the switches at slow and cold (R9), each
-begun on a branch of its own (propath-rising-edge, propath-cold-switches), the controller's flow, the IP datasheet, the crossings that the pump reference and the
+begun on a branch of its own (propath-rising-edge, propath-cold-switches), the IP datasheet, the crossings that the pump reference and the
 proportional path miss (the model bench there puts the bandwidth at 3.6 to 3.8 MHz and 1.2 to
 1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 76 minutes
 for the run above, misses the 60-minute bound (doc/notes/ci-time.md).
@@ -125,7 +130,8 @@ for the run above, misses the 60-minute bound (doc/notes/ci-time.md).
 ## Set-up
 
 The project needs the machine's EDA tools (ngspice 45 with XSPICE d_cosim, Icarus Verilog,
-the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which judges every
+the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD,
+Yosys and KLayout) and the sign-off command `signoff`, which judges every
 figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -137,7 +143,7 @@ make sweeps   # runs too long for CI (the spe bench's mismatch samples at slow),
 
 Each target installs the Python packages of `requirements.txt` first. One bench at one corner:
 `make bench B=divider CORNER=slow` (benches: tank, divider, phases, bbflop, bias, spe, model,
-logic, loop, and the unjudged transfer, pfd and bbflop_acq). The crossings of the corners run by
+logic, loop, flow, and the unjudged transfer, pfd and bbflop_acq). The crossings of the corners run by
 hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (doc/crossings.md).
 
 ## Layout of the repository
@@ -146,8 +152,9 @@ hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (doc/crossing
 |---|---|
 | cells/ | one SPICE subcircuit a block; `vco`, `divider` and `wakto` are the levels above the leaves |
 | rtl/ | the controller in SystemVerilog (sequencer, searches, feedback counter, lock detector, registers, integral path), its d_cosim wrapper and testbenches |
+| flow/ | the controller through the kit's stock OpenROAD flow: the script, its ORFS settings, the SDC and the flow's hooks (doc/flow.md) |
 | model/ | the real-number loop model in SystemVerilog around the controller's RTL, the logic bench and the typical parameters |
-| benches/ | ngspice decks, the tank bench script, the crossing corners, and `wakto/`: the Python that runs ngspice and the model for the spe, spur, loop, model and logic benches, with its measurements |
+| benches/ | ngspice decks, the tank bench script, the crossing corners, and `wakto/`: the Python that runs ngspice and the model for the spe, spur, loop, model and logic benches and the flow for the flow bench, with its measurements |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | the design reviews and the review table, block datasheets, the model, the crossings, design notes, plots |
 | tests/ | unit tests of the project's own measurement code; cases in tests/cases, planted faults in tests/faults |
