@@ -131,7 +131,20 @@ gate-level simulation, coverage and mutants, equivalence and crossings, its own 
 timing at max and min RC with the port budgets, the grid and the kit's decks with LVS. The
 specification holds the controller to the four command-bench rows above (signoff/wakto.limits.toml,
 kind models), so the flow bench is what binds it; a kind block configuration would need a limits
-file of its own, with the controller's clocks, port budgets and crossings, from the specification's
-owner, and a bench in signoff's form. The flow's SDC is already written for it (port budgets from
-the mean clock arrival, bounds on the asynchronous reset and the crossing, a comment on each
-exception).
+file of its own from the specification's owner (the controller's cells, clocks, port budgets and
+crossings) and a bench in signoff's form (Verilator, BENCH PASS), which rtl/tb is not yet.
+
+As a cross-check, signoff ran on the routed controller of the run above by hand, with a trial
+kind-block configuration outside the repository (design.json with clk 8 ns and fb 6.88 ns, rst_n
+asynchronous; port budgets of 2.4 ns and 0.1 ns, fanout 8), groups timing, routing, antenna, grid
+and decks (`signoff run CONFIG --only ...`, 2026-12-25):
+
+- timing, its own extraction at slow with max RC and fast with min RC: setup slack 0.0817 ns at
+  slow (the flow 0.0865), hold slack 0.0545 ns at fast (the flow 0.0543); recovery of rst_n
+  1.875 ns, port skew 47 ps against the mean arrival; derates, exceptions with reasons, crossings
+  bounded, no unconstrained endpoint. Its one failure was the trial configuration's own: early's
+  3.5 ns and 0.3 ns budget against the trial's 2.4 and 0.1 ns for every input.
+- routing, antenna and grid: no open, short, rule violation or antenna net; VDD and VSS reach every
+  cell.
+- decks: 862 KLayout rules with no marker (density not checked), and LVS with Magic clean:
+  5497 instances, 2537 nets and 46 ports compared, no open, short or port fault.
