@@ -19,13 +19,14 @@ export CORNERS = slow fast
 
 # FLOORPLAN
 # About 2,600 cells and 38,400 um2 after synthesis: a square core of 63,000 um2 (61 %) inside the
-# platform's 17.5 um ring margin, a 288 um die. Half the utilisation took 10 % longer to route on a
-# 327 um die.
+# platform's 17.5 um ring margin, a 288 um die. At 45 % (a 327 um die) detailed routing took 302 s
+# against 280 s.
 export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.70
 
 # Tracks on the cells' grid (0.48 across, 0.42 up on Metal1 to Metal5) and a global-routing layer
-# adjustment of 0.3: the platform's own tracks miss the grid and routing took three times as long.
+# adjustment of 0.3. With the platform's tracks, which miss the grid, and its 0.05 the same design
+# took 143 s in global and 467 s in detailed routing, against 34 s and 280 s.
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

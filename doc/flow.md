@@ -49,9 +49,9 @@ build/flow/home while it runs). The flow's `make lvs` fails as installed and is 
 |---|---|---|
 | CORNERS | slow fast | the flow repairs and times both library corners in one session: setup at slow (1.08 V, 125 C), hold at fast (1.32 V, -40 C); the platform's Liberty for both |
 | derate (SDC) | 0.95 early, 1.05 late, cells and nets, clock and data | on-chip variation, row flow_derate |
-| CORE_UTILIZATION, PLACE_DENSITY | 60 %, 0.70 | a 288 um die; 45 % on a 327 um die routed 10 % slower |
-| MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's tracks miss the cells' pin grid (0.48 um sites, 3.78 um rows) |
-| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | the platform's 0.05 leaves the detailed router more to mend |
+| CORE_UTILIZATION, PLACE_DENSITY | 60 %, 0.70 | a 288 um die; at 45 % (327 um) detailed routing took 302 s against 280 s |
+| MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's tracks miss the cells' pin grid (0.48 um sites, 3.78 um rows); with them and the platform's layer adjustment, pin access took 130 s against 26 s, global routing 143 s against 34 s and detailed routing 467 s against 280 s (hand run of 291f2aa's settings less these two, 2026-12-25: 690 s wall, 1225 s CPU for ORFS alone, 0.0655 ns setup, 0.0613 ns hold) |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | 30 % of each layer held back for the detailed router (above) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the clock tree too |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the built tree's mean arrival, so the SDC is read again after the tree (`set ::clock_tree_built 1`, the SDC under the name CONTROLLER_SDC since SDC_FILE is unset by then, repair_timing_helper, detailed_placement) |
 | HOLD_SLACK_MARGIN | 0.05 ns | hold repaired with margin at the fast corner |
