@@ -116,7 +116,7 @@ unclocked register.
 | power (vectorless, default activity) | 3.8 mW at slow, 5.8 mW at fast: an estimate, not a workload |
 | run time | 497 s wall, 795 s CPU (user and system of all the flow's processes); ORFS 355 s of which detailed routing 280 s; DRC decks 31 s (main) and 98 s (extra) side by side |
 
-The same bench on commit d0cdc4b (the same flow, comments aside; 2026-12-25, ending 01:14) gave
+The same bench on commit d0cdc4b (the same flow, comments aside; 2026-12-25, ending 00:55) gave
 the same four figures to the digit, in 435 s wall and 689 s CPU with less else on the machine.
 
 The run before it, at 45 % utilisation on a 327 um die (commit 781a8af), gave 0.0776 ns setup,
