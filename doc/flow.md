@@ -119,7 +119,7 @@ unclocked register.
 The same bench on commit d0cdc4b (the same flow, comments aside; 2026-12-25, ending 00:55) gave
 the same four figures to the digit, in 435 s wall and 689 s CPU with less else on the machine.
 
-The run before it, at 45 % utilisation on a 327 um die (commit 781a8af), gave 0.0776 ns setup,
+An earlier run, at 45 % utilisation on a 327 um die (commit 781a8af), gave 0.0776 ns setup,
 0.0572 ns hold and no violation in 505 s wall and 782 s CPU, with the detailed router 302 s.
 
 ![routed controller](plots/controller_layout.png)
