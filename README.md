@@ -112,7 +112,7 @@ noise by source in `doc/plots/phase_noise_tt.png`; the table's jitter row waits 
 
 The controller goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): routed with no
 violation on a 288 um die, 2519 cells, setup slack 0.0865 ns at slow and hold slack 0.0543 ns at
-fast with a 5 % derate, in about 8 minutes on 2 cores (run of 291f2aa, `signoff sim
+fast with a 5 % derate, in about 8 minutes on 2 cores (run of 7e66af8, `signoff sim
 signoff/wakto.toml flow`); the table's flow rows wait for the next CI run.
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band

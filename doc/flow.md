@@ -50,7 +50,7 @@ build/flow/home while it runs). The flow's `make lvs` fails as installed and is 
 | CORNERS | slow fast | the flow repairs and times both library corners in one session: setup at slow (1.08 V, 125 C), hold at fast (1.32 V, -40 C); the platform's Liberty for both |
 | derate (SDC) | 0.95 early, 1.05 late, cells and nets, clock and data | on-chip variation, row flow_derate |
 | CORE_UTILIZATION, PLACE_DENSITY | 60 %, 0.70 | a 288 um die; at 45 % (327 um) detailed routing took 302 s against 280 s |
-| MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's tracks miss the cells' pin grid (0.48 um sites, 3.78 um rows); with them and the platform's layer adjustment, pin access took 130 s against 26 s, global routing 143 s against 34 s and detailed routing 467 s against 280 s (hand run of 291f2aa's settings less these two, 2026-12-25: 690 s wall, 1225 s CPU for ORFS alone, 0.0655 ns setup, 0.0613 ns hold) |
+| MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's tracks miss the cells' pin grid (0.48 um sites, 3.78 um rows); with them and the platform's layer adjustment, pin access took 130 s against 26 s, global routing 143 s against 34 s and detailed routing 467 s against 280 s (hand run of b10a2dc's settings less these two, 2026-12-25: 690 s wall, 1225 s CPU for ORFS alone, 0.0655 ns setup, 0.0613 ns hold) |
 | FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | 30 % of each layer held back for the detailed router (above) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the clock tree too |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the built tree's mean arrival, so the SDC is read again after the tree (`set ::clock_tree_built 1`, the SDC under the name CONTROLLER_SDC since SDC_FILE is unset by then, repair_timing_helper, detailed_placement) |
@@ -87,8 +87,9 @@ binary_fb[11] in the netlist.
 
 ## Figures
 
-Run of commit 291f2aa, `signoff sim signoff/wakto.toml flow`, 2026-12-25 00:16 to 00:24, on this
-machine beside two ngspice sessions (every row met):
+Run of commit b10a2dc, `signoff sim signoff/wakto.toml flow`, 2026-12-25 00:16 to 00:24, on this
+machine beside two ngspice sessions (every row met). Commits are named as on the branch after it
+took main's jitter work; the flow, RTL and bench files are those of the trees that ran.
 
 | figure | value | row |
 |---|---|---|
@@ -116,10 +117,11 @@ unclocked register.
 | power (vectorless, default activity) | 3.8 mW at slow, 5.8 mW at fast: an estimate, not a workload |
 | run time | 497 s wall, 795 s CPU (user and system of all the flow's processes); ORFS 355 s of which detailed routing 280 s; DRC decks 31 s (main) and 98 s (extra) side by side |
 
-The same bench on commit d0cdc4b (the same flow, comments aside; 2026-12-25, ending 00:55) gave
-the same four figures to the digit, in 435 s wall and 689 s CPU with less else on the machine.
+The same bench gave the same four figures to the digit on commit 0e2d446 (the same flow, comments
+aside; 2026-12-25, ending 00:55) in 435 s wall and 689 s CPU, and on 7e66af8 (ending 01:03) in
+463 s wall and 725 s CPU: the flow is deterministic, and its time follows the machine's load.
 
-An earlier run, at 45 % utilisation on a 327 um die (commit 781a8af), gave 0.0776 ns setup,
+An earlier run, at 45 % utilisation on a 327 um die (commit d4222c5), gave 0.0776 ns setup,
 0.0572 ns hold and no violation in 505 s wall and 782 s CPU, with the detailed router 302 s.
 
 ![routed controller](plots/controller_layout.png)
