@@ -4,9 +4,12 @@
 source /opt/signoff/sdc.tcl
 
 # CLOCKS
-# clk is the buffered 125 MHz reference.
+# clk is the buffered 125 MHz reference. The datasheet accepts a reference duty of 40 to 60 %, and
+# the controller captures early and the Gray count on the falling edge: the waveform puts that edge
+# at its earliest, 40 % of the period.
 set clk_period 8.0
-create_clock -name clk -period $clk_period [get_ports clk]
+set clk_high [expr {0.4 * $clk_period}]
+create_clock -name clk -period $clk_period -waveform [list 0 $clk_high] [get_ports clk]
 
 # fb is the divider's output and clocks only the feedback counter's binary and Gray registers. Its
 # shortest period is that of the highest input the divider counts right, 4.5 GHz, divided by 31
@@ -40,9 +43,10 @@ set_input_delay {*}$outside -max [expr {0.3 * $clk_period}] $host_inputs
 set_input_delay {*}$outside -min 0.1 $host_inputs
 
 # early comes from the bang-bang flop, clocked by the same reference on its rising edge, and is
-# captured on clk's falling edge (rtl/integral_path.sv). The bbflop_clock_to_q row bounds its
-# clock-to-q at 3.5 ns; the fastest measured is 0.30 ns (doc/pfd.md, fast corner).
-set_input_delay {*}$outside -max 3.5 [get_ports early]
+# captured on clk's falling edge (rtl/integral_path.sv), 3.2 ns later at a 40 % duty. The
+# bbflop_clock_to_q row bounds its clock-to-q at 2.0 ns; the slowest measured is 0.72 ns (slow
+# corner) and the fastest 0.30 ns (fast corner).
+set_input_delay {*}$outside -max 2.0 [get_ports early]
 set_input_delay {*}$outside -min 0.3 [get_ports early]
 
 # The codes, flags and rdata go to the oscillator banks, the divider, the proportional path and the

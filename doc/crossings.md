@@ -36,7 +36,7 @@ two loop benches), and only the deck of band 4 at fine code 255 took the 1 Gohm 
 | transfer | hold pole (+100 / -100 ps) | **0.89 / 0.97** | 0.36 / 0.40 | 0.55 / 0.59 | 0.34 / 0.38 | |
 | transfer | offset_mv | 3.26 | 2.92 | -0.23 | 2.95 | |
 | bbflop | resolved at +-1 ps | 1 | 1 | 1 | 1 | bbflop_resolution |
-| bbflop | clkq_ns (<= 3.5) | 0.77 | 0.45 | 0.72 | 0.35 | bbflop_clock_to_q |
+| bbflop | clkq_ns (<= 2.0; 3.5 when run) | 0.77 | 0.45 | 0.72 | 0.35 | bbflop_clock_to_q |
 | bbflop | threshold_ps | 0.16 | 0.02 | 0.04 | 0.04 | |
 | pfd | reset_ps | 362 | 243 | 373 | 192 | |
 | pfd | updn_skew_ps | 0.00 | 0.00 | 0.00 | 0.00 | |

@@ -63,12 +63,13 @@ build/flow/home while it runs). The flow's `make lvs` fails as installed and is 
 
 flow/controller.sdc, with its reasons beside each constraint:
 
-- **clk**, 8 ns: the buffered 125 MHz reference. **fb**, 6.88 ns: the divider's output at its highest,
+- **clk**, 8 ns: the buffered 125 MHz reference, high for 40 % of the period: the datasheet accepts a
+  reference duty of 40 to 60 %, and the falling-edge captures see the earliest falling edge, 3.2 ns. **fb**, 6.88 ns: the divider's output at its highest,
   4.5 GHz / 31 (the divider counts right to 4.485 GHz at N = 31, row divider_range); it clocks only
   the feedback counter's binary and Gray registers. Uncertainty 0.1 ns setup, 0.05 ns hold.
 - **Ports** count from the mean clock arrival at the registers (`at_mean_arrival clk` from signoff's
   sdc.tcl): the host's addr, wdata and we 2.4 ns (30 %) late and 0.1 ns early; early, from the
-  bang-bang flop on the same reference edge, 3.5 ns late (row bbflop_clock_to_q) and 0.3 ns early
+  bang-bang flop on the same reference edge, 2.0 ns late (row bbflop_clock_to_q) and 0.3 ns early
   (the fastest measured clock-to-q), captured on clk's falling edge; every output 2.4 ns before the
   next edge. Inputs are driven by sg13g2_buf_4, outputs load 10 fF.
 - **rst_n** is asynchronous in both directions: the first clk edge after its release only arms the
@@ -86,6 +87,12 @@ Synthesis merges the top Gray bit with the top binary bit, which are equal, so g
 binary_fb[11] in the netlist.
 
 ## Figures
+
+Run of the tree of 1efe63e with the clock at a 40 % duty, early's budget at 2.0 ns and the row
+bbflop_clock_to_q at 2.0 ns (`signoff sim signoff/wakto.toml flow --out build/flow_duty`,
+2026-12-25 01:05 to 01:16, beside the loop bench at fast): setup slack 0.7677 ns at slow (0.9702
+at fast), hold slack 0.0611 ns at fast (0.2138 at slow), drc_errors 0, derate_pct 5; 640 s wall,
+832 s CPU. The 50 % run below stands for the rest of this section.
 
 Run of commit b10a2dc, `signoff sim signoff/wakto.toml flow`, 2026-12-25 00:16 to 00:24, on this
 machine beside two ngspice sessions (every row met). Commits are named as on the branch after it
@@ -148,7 +155,7 @@ and decks (`signoff run CONFIG --only ...`, 2026-12-25):
   slow (the flow 0.0865), hold slack 0.0545 ns at fast (the flow 0.0543); recovery of rst_n
   1.875 ns, port skew 47 ps against the mean arrival; derates, exceptions with reasons, crossings
   bounded, no unconstrained endpoint. Its one failure was the trial configuration's own: early's
-  3.5 ns and 0.3 ns budget against the trial's 2.4 and 0.1 ns for every input.
+  3.5 ns (now 2.0 ns) and 0.3 ns budget against the trial's 2.4 and 0.1 ns for every input.
 - routing, antenna and grid: no open, short, rule violation or antenna net; VDD and VSS reach every
   cell.
 - decks: 862 KLayout rules with no marker (density not checked), and LVS with Magic clean:

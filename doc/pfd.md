@@ -65,7 +65,7 @@ falling edge, as the controller captures it.
 | up - dn width per ps of skew, at +-5 ps | 1.08 | 1.07 | 1.08 | pfd |
 
 The project's sign-off rows for this block are the bbflop's resolution (at least 1) and
-clock-to-q (at most 3.5 ns); both hold at every corner. The reset stays above the plan's 150 ps
+clock-to-q (at most 2.0 ns, so that it settles before a 40 % reference falls; 3.5 ns before the accepted duty reached 40 %); both hold at every corner. The reset stays above the plan's 150 ps
 dead-zone bound at the fast corner. The width difference grows a little faster than the skew
 (about 1.07 ps per ps at every corner), because the output of the flop that fired last rises a
 few picoseconds later and is cleared a few picoseconds sooner than the other (seen at 100 ps of
