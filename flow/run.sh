@@ -9,6 +9,11 @@ work=$root/build/flow
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 cores=${NUM_CORES:-2}
 
+# The flow's make is a make of its own: flags and a job server inherited from a calling make (make -j3
+# test) run ORFS's steps in parallel, which its Makefile does not allow ('No rule to make target
+# 2_1_floorplan.sdc' in the CI run of 3f24e75).
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 rm -rf "$work"
 mkdir -p "$work/home" "$work/drc"
 export HOME=$work/home

@@ -408,3 +408,22 @@ beside other designers' runs), they took 2.46 and 2.80 CPU-minutes, of which the
 about 2.4. They run in a thread beside the model's Icarus runs, so the bench's wall time grows little;
 the model bench at tt used 25.8 CPU-minutes in its run of 5b6f14d against 23 to 26 before. The
 pump-mirror fault's rerun of the model bench at tt runs them again.
+
+## The CI run of 3f24e75 (2026-12-25, started 01:50)
+
+`.ci/run` on a fresh clone of 3f24e75 (the spur bench, the jitter decks in the model bench at tt,
+the controller's flow bench, and the constraints at a 40 % reference duty added since 0868fd8; empty
+HOME, CI=true) took 5872 s (98 minutes): unit tests 231 passed in 977 s beside sign-off, spec check
+5553 s, faults 314 s with the three faults caught. The machine was not idle: another tree's
+proportional-path runs (phases, transfer, model and spe benches, two to six ngspice processes)
+ran beside it at nice 19 for its first 80 minutes, so the time is an upper bound. It FAILED:
+- ref_spur and ref_spur_mismatch: the spur bench's thirteen runs (about 2.2 CPU-minutes each) had
+  not ended after 60 minutes of wall time at nice 10, started with forty other runs; no spur deck
+  had finished. The bench now has the 120-minute wall limit of the other niced command benches.
+- the flow rows: the flow's own make inherited the job server and flags of `make -j3 test` and
+  ran ORFS's steps in parallel ('No rule to make target 2_1_floorplan.sdc'); flow/run.sh now
+  unsets them. A hand run of the flow with MAKEFLAGS="-j3 -s" set, as the CI's make sets it,
+  reproduced the failure before the change.
+Every other row was met but those in signoff/pending (divider_range at slow, as listed). This is
+the eleventh run against the CI bound, and the first with the spur, jitter and flow benches in it;
+the fixes since have not had a whole CI run.
