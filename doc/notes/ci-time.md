@@ -427,3 +427,10 @@ ran beside it at nice 19 for its first 80 minutes, so the time is an upper bound
 Every other row was met but those in signoff/pending (divider_range at slow, as listed). This is
 the eleventh run against the CI bound, and the first with the spur, jitter and flow benches in it;
 the fixes since have not had a whole CI run.
+
+On the same clone brought to 5eea798 (the two fixes), the failed rows were run again with the CI's
+make flags in the environment (`MAKEFLAGS="-j3 -s" signoff sim signoff/wakto.toml spur flow
+--samples 10`, 2026-12-25 03:29 to 03:48, schematic; the flow run once more alone after an earlier
+flow run of the same folder clashed with it): ref_spur -61.09 dBc at fast (3 values from -70.81),
+ref_spur_mismatch -66.66 dBc at worst over ten tt samples, the flow's setup slack 0.7677 ns, hold
+0.0611 ns, drc_errors 0, derate 5 %: every row met. The whole `.ci/run` has not run on the fixes.
