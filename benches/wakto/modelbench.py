@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -163,9 +162,11 @@ def main(argv):
             folder.mkdir(parents=True, exist_ok=True)
             params, temp = model.read_params(arguments.params), arguments.temp
             source = f"from {arguments.params}"
+            # a parameter file carries no corner: the jitter decks, which simulate the blocks, are left out
+            name = vdd = None
         else:
             from . import blocks
-            name, _, temp = corner()
+            name, vdd, temp = corner()
             folder = work_folder()
             started = time.time()
             params = blocks.measure(folder / "blocks", temp)
@@ -176,7 +177,7 @@ def main(argv):
         # The specification sets jitter at the typical corner alone: its decks run there, beside the model runs.
         if name == JITTER_CORNER:
             with ThreadPoolExecutor(1) as pool:
-                decks = pool.submit(jitter_decks, folder / "jitter", params, temp, float(os.environ["SIGNOFF_VDD"]))
+                decks = pool.submit(jitter_decks, folder / "jitter", params, temp, vdd)
                 bench(folder, params, temp, source, decks, name)
         else:
             bench(folder, params, temp, source)
