@@ -113,7 +113,15 @@ noise by source in `doc/plots/phase_noise_tt.png`; the table's jitter row waits 
 The controller goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): routed with no
 violation on a 288 um die, 2519 cells, setup slack 0.0865 ns at slow and hold slack 0.0543 ns at
 fast with a 5 % derate, in about 8 minutes on 2 cores (run of 7e66af8, `signoff sim
-signoff/wakto.toml flow`); the table's flow rows wait for the next CI run.
+signoff/wakto.toml flow`); with the reference's falling edge at the accepted 40 % duty, setup 0.768 ns
+and hold 0.061 ns (run of 3f24e75's tree, 2026-12-25 01:05, and again on a fresh clone of 5eea798 at
+03:38); the table's flow rows wait for the next CI run.
+
+The reference-spur bench (`signoff sim signoff/wakto.toml spur`, doc/propath.md) gives -69.9 / -70.8 /
+-61.1 dBc at tt / slow / fast and -72.5 to -66.7 dBc over ten tt mismatch samples (schematic, runs of
+2026-12-24 23:25 to 23:55, and the same figures on a fresh clone of 5eea798, 2026-12-25 03:29); the
+table's spur rows wait for the next CI run. The CI run of 3f24e75 failed on the spur bench's wall
+limit and the flow's inherited make flags, both mended since (doc/notes/ci-time.md).
 
 Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
 with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on 2026-12-22, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
