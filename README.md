@@ -29,15 +29,17 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 67f1f53, started
-2026-12-24 at 07:16 (empty HOME, CI=true, `signoff run -j 40 signoff/wakto.toml`, one thread a simulation).
-The table is sign-off's own reading of every row and fault in that run's report, printed by
-`scripts/results_table.py`. Transistor rows are schematic (kit devices with junction areas and
-estimated wire loads; nothing is drawn or extracted yet); model rows are the real-number loop model
-with parameters measured from the schematic blocks at each corner. Corners: tt (1.2 V, 27 C); slow
-(ss, 1.14 V, 125 C, passives wcs); fast (ff, 1.26 V, -40 C, passives bcs). Rows printed for both
-divide ratios give every value. The spec check ended OPEN: every row was met but those listed in
-signoff/pending.
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 82bcea6, started
+2026-12-25 at 06:36 (empty HOME, CI=true, `signoff run -j 40 signoff/wakto.toml`, one thread a
+simulation). The table is sign-off's own reading of every row and fault in that run's report,
+printed by `scripts/results_table.py`; the datasheet (doc/datasheet.md) gives the same run's figures
+corner by corner, with each figure's kind. Transistor rows are schematic (kit devices with junction
+areas and estimated wire loads; nothing in this run is drawn or extracted); model rows are the
+real-number loop model with parameters measured from the schematic blocks at each corner; the jitter
+row is an estimate (model with schematic block figures, doc/jitter.md); the flow rows are the routed
+controller. Corners: tt (1.2 V, 27 C); slow (ss, 1.14 V, 125 C, passives wcs); fast (ff, 1.26 V,
+-40 C, passives bcs). Rows printed for both divide ratios give every value. The spec check ended
+OPEN: every row was met but divider_range, listed in signoff/pending.
 
 | row | state | sign-off's reading |
 |---|---|---|
@@ -52,9 +54,9 @@ signoff/pending.
 | ramp_fine_low | met | 30.9804 % (at least 5) at slow; 11 values from 30.98 to 52.157 |
 | ramp_fine_high | met | 68.6275 % (at most 95) at slow; 11 values from 48.627 to 68.627 |
 | calibration_failure | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| jitter | missed, listed pending | 1 of 1 runs gave no value: at tt, no line 'jitter_ps = number' was printed (only: bw_mhz, peaking_db, rms_error_ps, ramp_lol, ramp_fine_min_pct, ramp_fine_max_pct, calfail_flag, k and 4 more); see build/signoff/wakto/spec/model/tt/command.log |
-| ref_spur | missed, listed pending | there is no [[bench]] named spur yet |
-| ref_spur_mismatch | missed, listed pending | there is no [[bench]] named spur yet |
+| jitter | met | 0.488758 ps (at most 1.5) at tt; 2 values from 0.46743 to 0.48876 |
+| ref_spur | met | -61.0871 dBc (at most -40) at fast; 3 values from -70.807 to -61.087 |
+| ref_spur_mismatch | met | -66.6624 dBc (at most -40) at tt sample 9; 10 values from -72.517 to -66.662 |
 | power | met | 6.93881 mW (at most 30) at tt; 2 values from 6.9014 to 6.9388 |
 | lock_typical | met | 3.89556 ps (at most 20) at tt; 2 values from 3.2981 to 3.8956 |
 | lock | met | 3.98472 ps (at most 20) at slow; 6 values from 2.3916 to 3.9847 |
@@ -66,23 +68,22 @@ signoff/pending.
 | model_agreement | met | 18.2366 % (at most 20) at fast; 6 values from 6.9691 to 18.237 |
 | logic_bench | met | 0 (at most 0) at tt |
 | logic_reset | met | 0 (at most 0) at tt |
-| flow_setup | missed, listed pending | there is no [[bench]] named flow yet |
-| flow_hold | missed, listed pending | there is no [[bench]] named flow yet |
-| flow_drc | missed, listed pending | there is no [[bench]] named flow yet |
-| flow_derate | missed, listed pending | there is no [[bench]] named flow yet |
+| flow_setup | met | 0.7677 ns (at least 0) at tt |
+| flow_hold | met | 0.0611 ns (at least 0) at tt |
+| flow_drc | met | 0 (at most 0) at tt |
+| flow_derate | met | 5 % (at least 5) at tt |
 | divider_ratio | met | 0 (at most 0) at tt fin=4000000000.0; 6 values from 0 to 0 |
 | divider_range | missed, listed pending | 2 (at most 0) at slow fin=3600000000.0; 7 values from 0 to 2, 2 outside |
-| feedback_duty | met | 48.40829 % (at least 40, at most 60) at fast; 6 values from 48.408 to 50.032 |
+| feedback_duty | met | 48.40877 % (at least 40, at most 60) at fast fin=4000000000.0; 6 values from 48.409 to 50.032 |
 | transfer_width | met | 1.48937 ns (at least 1.2) at slow; 3 values from 1.4894 to 2.609 |
 | phase_gaps | met | 0.343594 ns (at least 0.25) at fast; 21 values from 0.34359 to 1.2908 |
 | bbflop_resolution | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| bbflop_clock_to_q | met | 0.71929 ns (at most 3.5) at slow; 6 values from 0.30273 to 0.71929 |
+| bbflop_clock_to_q | met | 0.71929 ns (at most 2) at slow; 6 values from 0.30273 to 0.71929 |
 | pump_reference | met | 18.6647 uA (at least 18, at most 22) at slow; 3 values from 18.665 to 20.713 |
 | clock_duty | met | 52.7531 % (at least 45, at most 55) at slow; 3 values from 50.136 to 52.753 |
 | open_loop_drift | met | 0.788027 ps (at least -1, at most 1) at fast; 6 values from 0.049907 to 0.78803 |
 | tencycle_model | met | 23.4843 % (at most 30) at fast; 6 values from 3.756 to 23.484 |
 | bandwidth_typical | met | 1.89784 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.8978 to 2.0927 |
-| static_phase_error_slow_mismatch | met | 6.36281 ps (at least -20, at most 20) at slow sample 6; 10 values from -0.87753 to 6.3628 |
 
 | fault | state | sign-off's reading |
 |---|---|---|
@@ -92,48 +93,40 @@ signoff/pending.
 
 Verdict of the run: SIGNOFF OPEN.
 
-The static phase error is read where the locked loop rests: the spe bench starts at its rest code,
-tracks until the integral path's mean code holds over two whole limit cycles and reads the mean
-error there (doc/notes/spe-balance.md); the project row static_phase_error_slow_mismatch, ten
-mismatch samples at slow, ran inside sign-off until the run above and is now a sweep outside CI
-(`make sweeps`, doc/sweeps.md). The oscillator's fine bits and coarse switches are the unit cell's own kit
-devices at m = 2^k, which left every tank figure unchanged to the digits printed.
+CI's time: that run took 4730 s after the installs (79 minutes: the spec check 4441 s, the faults
+288 s, the unit tests beside sign-off), with about 30 CPU-minutes of runs of other trees on the machine
+beside it. The specification's 30-minute aim and the 60-minute bound are missed and ci_time stays
+listed; doc/notes/ci-time.md gives each bench's CPU-minutes at each corner and the twelve runs
+against the bound.
 
-CI's time: that run took 76 minutes (4561 s after the installs: the spec check 4299 s, the faults
-260 s, the unit tests beside sign-off), 85 before sign-off started every run at once and the
-pump-mirror fault moved to a typical-corner row. Sign-off still holds about 550 CPU-minutes of
-simulation, about half of it in the settling runs (doc/notes/ci-time.md gives each bench's CPU-minutes at
-each corner), so the specification's 30-minute aim and the 60-minute bound are missed and ci_time
-stays listed.
+- The static phase error is read where the locked loop rests: the spe bench starts at its rest code,
+  tracks until the integral path's mean code holds over two whole limit cycles and reads the mean
+  error there (doc/notes/spe-balance.md). The project row static_phase_error_slow_mismatch, ten
+  mismatch samples at slow, is a sweep outside CI (`make sweeps`, doc/sweeps.md).
+- The jitter estimate (0.489 ps rms at N = 32, model, estimate) and its phase noise by source:
+  doc/jitter.md and `doc/plots/phase_noise_tt.png`.
+- The controller through the kit's stock OpenROAD flow (flow/, doc/flow.md): 2519 cells on a 288 um
+  die, with the constraints at the accepted 40 % reference duty.
+- The reference-spur bench (benches/wakto/spur.py, doc/propath.md) runs the proportional path at
+  zero error with the tank's measured swing on the varactor and takes the hold node's harmonics of
+  fref through the bench's own Kvp to dBc.
 
-The jitter estimate is in the model bench at tt since the run above: 0.489 ps rms at N = 32 (estimate,
-model, hand run of `signoff sim signoff/wakto.toml model --corner tt`, doc/jitter.md), with its phase
-noise by source in `doc/plots/phase_noise_tt.png`; the table's jitter row waits for the next CI run.
-
-The controller goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): routed with no
-violation on a 288 um die, 2519 cells, setup slack 0.0865 ns at slow and hold slack 0.0543 ns at
-fast with a 5 % derate, in about 8 minutes on 2 cores (run of 7e66af8, `signoff sim
-signoff/wakto.toml flow`); with the reference's falling edge at the accepted 40 % duty, setup 0.768 ns
-and hold 0.061 ns (run of 3f24e75's tree, 2026-12-25 01:05, and again on a fresh clone of 5eea798 at
-03:38); the table's flow rows wait for the next CI run.
-
-The reference-spur bench (`signoff sim signoff/wakto.toml spur`, doc/propath.md) gives -69.9 / -70.8 /
--61.1 dBc at tt / slow / fast and -72.5 to -66.7 dBc over ten tt mismatch samples (schematic, runs of
-2026-12-24 23:25 to 23:55, and the same figures on a fresh clone of 5eea798, 2026-12-25 03:29); the
-table's spur rows wait for the next CI run. The CI run of 3f24e75 failed on the spur bench's wall
-limit and the flow's inherited make flags, both mended since (doc/notes/ci-time.md).
-
-Plots (schematic): `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band
-with the fine bank at both ends, tank bench), `doc/plots/lock_tt.png` (the settling runs with the model beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on 2026-12-22, written by benches/wakto/plots.py) and the block plots in `doc/plots/` named
-in each block's datasheet.
+Plots: `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band with the fine
+bank at both ends, tank bench, schematic), `doc/plots/lock_tt.png` (the settling runs with the model
+beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on 2026-12-22, written
+by benches/wakto/plots.py), `doc/plots/phase_noise_tt.png` (estimate), `doc/plots/controller_layout.png`
+(routed controller) and the block plots in `doc/plots/` named in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
-attempts), the reference-spur bench, the drawn proportional path and its fault,
-the phases timed from the reference's rising edge (R15) and the switches at slow and cold (R9), each
-begun on a branch of its own (propath-rising-edge, propath-cold-switches), the IP datasheet, the crossings that the pump reference and the
-proportional path miss (the model bench there puts the bandwidth at 3.6 to 3.8 MHz and 1.2 to
-1.5 MHz), and the loop bench's misses at two crossings (doc/crossings.md). CI's time, 76 minutes
-for the run above, misses the 60-minute bound (doc/notes/ci-time.md).
+attempts); CI's time; the crossings where the pump reference leaves its window and the loop
+bench's misses at two crossings (doc/crossings.md); and two branches not yet merged.
+- propath-r14 times the proportional path's phases from the reference's rising edge (R15, accepted
+  duty 40 to 60 %) and puts its switches on an n-well at vcm (R9, R16). Its phases and transfer
+  rows are met at every corner and crossing, but its loop bench missed the model's agreement at
+  fast. The cause found is the comparison model's zero-error offset, taken with sine sources on the
+  varactor; the mend is on the branch and has not yet run whole.
+- propath-layout draws that cell (layout/propath.py): 0 DRC errors, an LVS match, 17478 um2, and
+  `signoff run signoff/propath.toml` ends SIGNOFF PASS.
 
 ## Set-up
 

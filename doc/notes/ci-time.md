@@ -404,7 +404,7 @@ the CI bound, recorded without a whole CI run since it moved nothing.
 The jitter estimate adds three decks to the model bench at tt alone: one transient of 32 charge
 kicks on the vco level (about 205 cycles at 1.25 ps), 32 `.noise` analyses of the held tank in one
 ngspice process, and the pump's `.noise`. Run alone in a process of their own (00:00 and 00:03,
-beside other designers' runs), they took 2.46 and 2.80 CPU-minutes, of which the kick transient is
+beside runs of other trees), they took 2.46 and 2.80 CPU-minutes, of which the kick transient is
 about 2.4. They run in a thread beside the model's Icarus runs, so the bench's wall time grows little;
 the model bench at tt used 25.8 CPU-minutes in its run of 5b6f14d against 23 to 26 before. The
 pump-mirror fault's rerun of the model bench at tt runs them again.
@@ -434,3 +434,36 @@ make flags in the environment (`MAKEFLAGS="-j3 -s" signoff sim signoff/wakto.tom
 flow run of the same folder clashed with it): ref_spur -61.09 dBc at fast (3 values from -70.81),
 ref_spur_mismatch -66.66 dBc at worst over ten tt samples, the flow's setup slack 0.7677 ns, hold
 0.0611 ns, drc_errors 0, derate 5 %: every row met. The whole `.ci/run` has not run on the fixes.
+
+## The CI runs of 517148d and 82bcea6 (2026-12-25)
+
+The CI run of 517148d (the fixes above) failed after 4123 s in the spec check. A fresh-clone
+`.ci/run` of the same commit on this machine (04:59) showed why: the flow bench was stopped at its
+40-minute wall limit while its steps, at nice 10 behind the loop benches, had reached clock-tree
+synthesis (doc/notes/flow-wall-limit.md). That run was stopped after 65 minutes, with the loop
+benches of another tree started beside it at nice 0. The flow bench now has the 120-minute limit of
+the other niced benches (867393e).
+
+`.ci/run` on a fresh clone of 82bcea6 (06:36, empty HOME, CI=true; beside it about 30 CPU-minutes
+of single decks of other trees and Icarus runs, and for its last ten minutes a loop bench at
+nice 19): rc 0, SIGNOFF OPEN, every row met but divider_range (listed), the three faults caught,
+241 unit tests passed, 4730 s after the installs (79 minutes): spec check 4441 s, faults 288 s.
+CPU-minutes of each command bench's child runs as the benches printed them (tt / slow / fast):
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 74.9 | 70.6 | 79.0 |
+| spe | 6.4 | 7.0 | 9.8 |
+| spe, ten mismatch samples at tt | 77.7 | | |
+| model (jitter decks at tt) | 22.4 | 20.3 | 20.8 |
+| tank | 4.2 | 4.9 | 6.1 |
+| spur | 2.3 | 2.1 | 2.6 |
+| spur, ten mismatch samples at tt | 23.2 | | |
+| flow (no corner; user and system of all its processes) | 13.7 | | |
+
+With every run started at once, the loop benches ended 58 to 61 minutes in, the spur runs 57 to 59,
+the model benches 66 to 68, and the spe runs and the flow (4356 s of wall time for 819 CPU-s at
+nice 10) in the last three minutes of the spec check. The command benches hold about 510
+CPU-minutes, with the deck benches and the pump-mirror fault's model bench about 560: the eight
+cores are busy to the end, so the time follows the CPU-minutes, not the order of the runs. This is
+the twelfth run against the 60-minute bound; it is missed, and ci_time stays listed.
