@@ -25,9 +25,9 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl test
 
-# Every run starts at once, the mismatch samples too, so that none starts late and ends alone. The
-# loop benches hold the longest chains, so the tank, spe and model benches run at nice 10
-# (signoff/wakto.toml) and take the cores the loop benches leave (doc/notes/ci-time.md).
+# Sign-off starts every command bench at once (37 runs with the mismatch samples), and their
+# simulations share one slot a core of the machine's pool, the loop benches' first
+# (benches/wakto/cpu.py); the deck benches follow as the first benches end (doc/notes/ci-time.md).
 signoff:
 	$(SIGNOFF) run -j 40 $(CONFIG)
 

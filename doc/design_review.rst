@@ -221,3 +221,30 @@ short runs of the project's own decks.
      - medium
      - the parameter file generated from a named model bench run at tt by a committed generator
      - logic bench on the generated file
+
+Review of CI on a slower machine
+--------------------------------
+
+A fresh clone of fe525a1 was run through ``.ci/run`` on a slower machine of the same kind (eight
+cores, about 1.4 times slower than the developers' machine, nothing else running).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R24
+     - the spec check stopped at its 7200 s bound with the spe bench and the flow unfinished; the
+       loop bench at tt took 156.6 CPU-minutes inside the run and 105.4 alone on that machine, with
+       48 simulations on eight cores and the niced benches starved
+     - high
+     - every simulation of a command bench takes a slot of one machine-wide pool, one slot a core,
+       the loop bench's chains first, and nothing runs niced; the settling run writes a 64-cycle
+       acquisition and ends 102 cycles after the lock flag rises; the loop bench's comparison
+       model takes the proportional path from decks with the settling deck's still varactor
+     - each bench's CPU-minutes at each corner alone and in the whole run, and the whole
+       ``.ci/run`` on a fresh clone (doc/notes/ci-time.md)

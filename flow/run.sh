@@ -18,7 +18,7 @@ rm -rf "$work"
 mkdir -p "$work/home" "$work/drc"
 export HOME=$work/home
 cd "$work"
-nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES="$cores" finish
 
 # The decks as the kit runs them, flat, one thread each and side by side. Density is left to the
@@ -26,7 +26,7 @@ nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WO
 gds=$work/results/ihp-sg13g2/controller/base/6_final.gds
 decks=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc
 deck() {
-  nice -n 10 klayout -b -r "$1" -rd input="$gds" -rd topcell=controller -rd run_mode=flat -rd threads=1 \
+  klayout -b -r "$1" -rd input="$gds" -rd topcell=controller -rd run_mode=flat -rd threads=1 \
     -rd report="$work/drc/$2.lyrdb" -rd log="$work/drc/$2.log" > "$work/drc/$2.out" 2>&1
 }
 deck "$decks/ihp-sg13g2.drc" main &

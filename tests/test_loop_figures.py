@@ -310,3 +310,42 @@ def test_rest_code_refuses_garbled_figures():
                  (np.nan, 0.8e6, 120e6, 1e-3, 0.5), (127.0, 0.8e6, 120e6, None, 0.5)):
         with pytest.raises((edges.MeasurementError, TypeError)):
             settle.rest_code(*args)
+
+
+def deck_with_lock_stop(folder, rise, level, cycles, stop):
+    from wakto import cpu
+    before, after = settle.lock_lines(level, cycles)
+    (folder / "lock.sp").write_text(f"""* lock stop
+vlocked locked 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} 1.2)
+r1 locked 0 1k
+.tran 1n {stop:.4e} 0 1n
+.control
+set wr_singlescale
+set wr_vecnames
+{before}
+run
+{after}
+wrdata lock.txt v(locked)
+.endc
+.end
+""")
+    done = cpu.run(["ngspice", "-b", "lock.sp"], 1, cwd=folder)
+    assert done.returncode == 0 and "Error" not in done.stdout + done.stderr
+    return settle.read_table(folder / "lock.txt")["time"][-1]
+
+
+def test_lock_stop_ends_the_run_its_cycles_after_the_rise(tmp_path):
+    # 102 cycles of 8 ns after a rise at 100 ns, within a run of 2 us; the rise half way up its edge
+    end = deck_with_lock_stop(tmp_path, 100e-9, 0.6, 102, 2e-6)
+    assert abs(end - (100.05e-9 + 816e-9)) < 3e-9
+
+
+def test_lock_stop_runs_to_the_end_when_locked_never_rises(tmp_path):
+    end = deck_with_lock_stop(tmp_path, 100e-9, 1.5, 10, 400e-9)
+    assert abs(end - 400e-9) < 2e-9
+
+
+def test_lock_stop_refuses_a_garbled_level_or_count():
+    for level, cycles in ((0.0, 10), (-1, 10), (0.6, 0), (0.6, 2.5), (0.6, "ten")):
+        with pytest.raises(SimulationError, match="lock stop"):
+            settle.lock_lines(level, cycles)

@@ -120,39 +120,6 @@ def test_only_an_operating_point_failure_is_retried(monkeypatch, tmp_path):
     assert shunt == 1e9
 
 
-def test_slots_bound_the_runs_and_serve_the_lower_rank_first():
-    import threading
-    import time
-
-    from wakto import bench
-
-    slots = bench.Slots(1)
-    order, running, peak = [], [0], [0]
-    guard = threading.Lock()
-
-    def job(name, rank):
-        with slots.ranked(rank):
-            with guard:
-                running[0] += 1
-                peak[0] = max(peak[0], running[0])
-            order.append(name)
-            time.sleep(0.05)
-            with guard:
-                running[0] -= 1
-
-    first = threading.Thread(target=job, args=("holder", 1))
-    first.start()
-    time.sleep(0.01)
-    waiting = [threading.Thread(target=job, args=(name, rank)) for name, rank in (("late", 2), ("settle", 1), ("ten", 0))]
-    for thread in waiting:
-        thread.start()
-        time.sleep(0.005)
-    for thread in [first, *waiting]:
-        thread.join()
-    assert order == ["holder", "ten", "settle", "late"]
-    assert peak[0] == 1
-
-
 def test_cpu_limit_stops_a_busy_run_but_not_a_waiting_one():
     from wakto import cpu
     with pytest.raises(cpu.OverLimit, match="CPU-minutes"):

@@ -1,7 +1,6 @@
 """The spe and loop benches: block measurements at the corner, the settling run, the ten-cycle run and the model beside them."""
 
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,8 +10,13 @@ from .ngspice import SimulationError, corner, work_folder
 PLANTED = {32: 100e-12, 31: -100e-12}
 STEP = 0.2e-9
 LAST_CYCLES = 100
-# The lock flag can set 4 x 16 cycles after the 256-cycle acquisition, which ends at edge 258: at
-# edge 322; one more window is spare.
+# The settling run writes a 64-cycle acquisition through the register port, as a host can (LOOP.acq),
+# so the lock flag can set 4 x 16 cycles after edge 66, at edge 130. The run ends LAST_CYCLES + 2
+# cycles after the flag rises, so that the residual's window lies in lock, and after 340 cycles at
+# the latest. A 16-cycle acquisition locked at edge 114 at tt but only at 242 and 290 at fast, where
+# the flop's balance lies 1.6 ps from the detector's zero and KI alone takes that up slowly.
+SETTLING_ACQUISITION = 64
+AFTER_LOCK = LAST_CYCLES + 2
 SETTLING_CYCLES = 340
 # The spe bench reads where the locked loop rests: the bang-bang flop's half-early point. It starts
 # at the rest code with no phase step, pulls in with the x64 steps of a 64-cycle acquisition at KI 6
@@ -34,43 +38,7 @@ SPE_VARIANTS = {
 }
 SPE_VARIANT_CYCLES = 600
 TEN_CYCLES = 10
-# ngspice runs at once, one thread each: both ten-cycle chains (closed and open runs side by side)
-# and both settling runs.
-PROCESSES = 6
 PROPATH_NAMES = ("pp_step_pos", "pp_step_neg", "pp_offset", "pp_clip", "pp_pole")
-
-
-class Slots:
-    """At most count ngspice runs at once; a waiting run of lower rank goes first.
-
-    slots.ranked(rank) is a context manager that holds one slot."""
-
-    def __init__(self, count):
-        self.free = count
-        self.waiting = []
-        self.lock = threading.Condition()
-        self.order = 0
-
-    def ranked(self, rank):
-        slots = self
-
-        class Hold:
-            def __enter__(self):
-                with slots.lock:
-                    slots.order += 1
-                    ticket = (rank, slots.order)
-                    slots.waiting.append(ticket)
-                    slots.lock.wait_for(lambda: slots.free > 0 and min(slots.waiting) == ticket)
-                    slots.waiting.remove(ticket)
-                    slots.free -= 1
-                    slots.lock.notify_all()
-
-            def __exit__(self, *exc):
-                with slots.lock:
-                    slots.free += 1
-                    slots.lock.notify_all()
-
-        return Hold()
 
 
 def say(name, value):
@@ -149,14 +117,15 @@ def spe(folder, vdd, temp, variants=None):
 # THE MODEL BESIDE THE TRANSISTORS
 
 def propath_parameters(folder, temp, vdd, fit, slots):
-    """The proportional path's model parameters at the corner's temperature, from the block decks."""
+    """The proportional path's model parameters at the corner's temperature, from the block decks.
+
+    The decks hold the varactor's gates at their bias with no tank swing, as the settling deck that
+    the model is compared with does: with the swing, vh rests up to about 14 mV elsewhere."""
     work = blocks.folder_for(folder / "model", temp)
-    with slots:
-        _, swing = blocks.oscillator_run(work, temp, fit.coarse, round(fit.code0), fit.vcm)
 
     def part(large):
         with slots:
-            return blocks.propath_run(work, temp, vdd, fit.vcm, swing, large)
+            return blocks.propath_run(work, temp, vdd, fit.vcm, None, large)
 
     with ThreadPoolExecutor(2) as pool:
         small, large = pool.map(part, (False, True))
@@ -177,7 +146,8 @@ def model_runs(folder, found, propath, temp, settling_cycles, rest):
     """Step responses of the model for each ratio: the settling run's step and the ten-cycle start."""
     work = folder / "model"
     image = model.compile_model(work)
-    acq = controller.ACQ_CYCLES[settle.ACQUISITION]
+    acq = controller.ACQ_CYCLES[SETTLING_ACQUISITION]
+    ten_acq = controller.ACQ_CYCLES[settle.ACQUISITION]
     runs = {}
     for ratio, fit in found.items():
         params = model_parameters(fit, propath, temp)
@@ -187,7 +157,7 @@ def model_runs(folder, found, propath, temp, settling_cycles, rest):
         codes = (fit.coarse, *controller.fine_registers(rest[ratio]))
         step = model.step(work, image, path, params, ratio, temp, STEP, settling_cycles, codes, settle.KI, acq, f"step{ratio}")
         codes = (fit.coarse, *controller.fine_registers(fit.code0))
-        ten = model.step(work, image, path, params, ratio, temp, PLANTED[ratio], TEN_CYCLES, codes, settle.KI, acq, f"ten{ratio}")
+        ten = model.step(work, image, path, params, ratio, temp, PLANTED[ratio], TEN_CYCLES, codes, settle.KI, ten_acq, f"ten{ratio}")
         runs[ratio] = step, ten
     return runs
 
@@ -197,7 +167,7 @@ def loop(folder, vdd, name, temp):
     found = fits(folder, [32, 31], oscfit.vcm_level(folder))
     for fit in found.values():
         report_fit(fit)
-    slots = Slots(PROCESSES)
+    chain = cpu.ranked(cpu.CHAIN)
 
     def rest(ratio, propath):
         fit = found[ratio]
@@ -205,16 +175,16 @@ def loop(folder, vdd, name, temp):
 
     def settling(ratio, propath_job):
         # The settling run starts where the loop rests, which the proportional path's block decks give.
-        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, slots.ranked(1),
-                               code=rest(ratio, propath_job.result()))
+        return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, chain,
+                               acquisition=SETTLING_ACQUISITION, code=rest(ratio, propath_job.result()), after_lock=AFTER_LOCK)
 
     def ten(ratio):
-        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], TEN_CYCLES, slots.ranked(0))
+        return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], TEN_CYCLES, chain)
 
-    # The ten-cycle chains are the longest: a free slot goes to them first.
+    # Both chains of each ratio side by side; their runs take the machine's free slots first.
     with ThreadPoolExecutor(5) as pool:
         ten_cycle = {ratio: pool.submit(ten, ratio) for ratio in (32, 31)}
-        propath_job = pool.submit(propath_parameters, folder, temp, vdd, found[32], slots.ranked(0))
+        propath_job = pool.submit(propath_parameters, folder, temp, vdd, found[32], chain)
         settling_run = {ratio: pool.submit(settling, ratio, propath_job) for ratio in (32, 31)}
         settled = {ratio: job.result() for ratio, job in settling_run.items()}
         transistors = {ratio: job.result() for ratio, job in ten_cycle.items()}
@@ -223,9 +193,10 @@ def loop(folder, vdd, name, temp):
     rests = {ratio: rest(ratio, propath) for ratio in (32, 31)}
     print(f"* settling run: the controller in TRACK from the rest code (fit code0 less Kvp x pp_offset / (1 - pp_pole) / Kf: "
           + ", ".join(f"N = {ratio} {found[ratio].code0:.3f} -> {rests[ratio]:.3f}" for ratio in (32, 31))
-          + f"), with the product's {settle.ACQUISITION}-cycle acquisition "
+          + f"), with a {SETTLING_ACQUISITION}-cycle acquisition (LOOP.acq) "
           f"and {settle.LOCK_WINDOW}-cycle lock windows written through its register port; "
-          f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}")
+          f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}; the run ends {AFTER_LOCK} cycles "
+          f"after the lock flag rises, or after {SETTLING_CYCLES}")
     for ratio in (32, 31):
         table, reference, errors = settled[ratio]
         rose = settle.lock_cycle(reference, table, vdd)
@@ -265,6 +236,8 @@ def main(argv):
         print("usage: python3 -m wakto.bench spe|spe_convergence|loop (run through signoff, which sets the corner)",
               file=sys.stderr)
         return 2
+    # Every run of the loop bench belongs to its chains, the fits that start them too.
+    cpu.RANK = cpu.CHAIN if argv[0] == "loop" else cpu.LONG
     try:
         name, vdd, temp = corner()
         folder = work_folder()

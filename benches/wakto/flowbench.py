@@ -25,6 +25,8 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from . import cpu as pool
+
 ROOT = Path(__file__).resolve().parents[2]
 WORK = ROOT / "build" / "flow"
 DESIGN = "ihp-sg13g2/controller/base"
@@ -186,10 +188,12 @@ def figures(work=None):
 
 
 def run_flow(log):
-    """flow/run.sh, its output in log: (exit code, wall seconds, CPU seconds of its processes)."""
+    """flow/run.sh, its output in log: (exit code, wall seconds, CPU seconds of its processes).
+
+    The flow runs two threads (NUM_CORES), so it holds two slots of the machine's pool."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    with open(log, "w") as output:
+    with pool.slots(2, pool.LONG), open(log, "w") as output:
         code = subprocess.run(["bash", str(ROOT / "flow" / "run.sh")], cwd=ROOT, stdout=output,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     wall = time.monotonic() - start

@@ -153,6 +153,7 @@ def main(argv):
     parser.add_argument("--temp", type=float, help="die temperature of the transfer and calibration runs (C)")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
+    cpu.RANK = cpu.LONG
     try:
         if arguments.params:
             if arguments.temp is None or not arguments.folder:

@@ -192,7 +192,7 @@ def settled_feedback(table, vdd, ratio):
 def simulate(folder, name, fit, ndiv31, vdd, planted, cycles=10, slots=None):
     """Aim runs, then the open and closed runs side by side; returns the figures and both runs' errors.
 
-    slots is a context manager that each ngspice run holds, to bound the runs at once across the bench."""
+    slots is a context manager (cpu.ranked) around each ngspice run that sets its rank in the machine's pool."""
     slots = slots or contextlib.nullcontext()
     work = folder / name
     ratio = 31 if ndiv31 else 32

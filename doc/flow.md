@@ -57,7 +57,7 @@ build/flow/home while it runs). The flow's `make lvs` fails as installed and is 
 | HOLD_SLACK_MARGIN | 0.05 ns | hold repaired with margin at the fast corner |
 | FILL_CELLS, PRE_DETAIL_ROUTE_TCL | sg13g2_fill_1/2/4/8, flow/fill.tcl | no decap cells (they break M1.b); placed before detailed routing, so the router sees them |
 | DETAILED_ROUTE_END_ITERATION | 20 | the router ends clean at its fifth iteration; the bound keeps a bad run short |
-| NUM_CORES, nice | 2, 10 | the machine is shared with the analog benches |
+| NUM_CORES | 2 | the flow holds two slots of the machine's pool that the analog benches share (benches/wakto/cpu.py) |
 
 ## Constraints
 

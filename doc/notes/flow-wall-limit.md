@@ -17,3 +17,7 @@ the CI run of 3f24e75, where the flow failed earlier on the calling make's flags
 The flow bench has the 120-minute wall limit of the tank, spe, spur and model benches, which run
 the same way (signoff/wakto.toml). The flow's steps stay at nice 10, so the loop benches, which
 hold the longest chains, keep the cores first.
+
+Since then no bench runs niced: the flow holds two slots of the machine's pool, which every
+command bench's simulations share one a core, with the loop benches' runs first
+(doc/notes/ci-time.md).

@@ -14,3 +14,6 @@ from the bench's time alone, not from where it runs in the spec check.
 The bench has the 120-minute wall limit of the tank, spe and model benches, which run the same
 way. Run again on a fresh clone of 5eea798 (`signoff sim signoff/wakto.toml spur --samples 10`,
 2026-12-25 03:29), every spur row was met with the same figures as before.
+
+Since then no bench runs niced: the spur bench's runs take slots of the machine's pool, one a core,
+after the loop, model, spe and flow benches' waiting runs (doc/notes/ci-time.md).
