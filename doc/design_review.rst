@@ -243,8 +243,8 @@ cores, about 1.4 times slower than the developers' machine, nothing else running
        48 simulations on eight cores and the niced benches starved
      - high
      - every simulation of a command bench takes a slot of one machine-wide pool, one slot a core,
-       the loop bench's chains first, and nothing runs niced; the settling run writes a 64-cycle
-       acquisition and ends 102 cycles after the lock flag rises; the loop bench's comparison
-       model takes the proportional path from decks with the settling deck's still varactor
+       the loop bench's chains first, and nothing runs niced; the loop bench's comparison model
+       takes the proportional path from decks with the settling deck's still varactor, with no
+       oscillator run before them
      - each bench's CPU-minutes at each corner alone and in the whole run, and the whole
        ``.ci/run`` on a fresh clone (doc/notes/ci-time.md)

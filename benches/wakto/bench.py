@@ -10,13 +10,10 @@ from .ngspice import SimulationError, corner, work_folder
 PLANTED = {32: 100e-12, 31: -100e-12}
 STEP = 0.2e-9
 LAST_CYCLES = 100
-# The settling run writes a 64-cycle acquisition through the register port, as a host can (LOOP.acq),
-# so the lock flag can set 4 x 16 cycles after edge 66, at edge 130. The run ends LAST_CYCLES + 2
-# cycles after the flag rises, so that the residual's window lies in lock, and after 340 cycles at
-# the latest. A 16-cycle acquisition locked at edge 114 at tt but only at 242 and 290 at fast, where
-# the flop's balance lies 1.6 ps from the detector's zero and KI alone takes that up slowly.
-SETTLING_ACQUISITION = 64
-AFTER_LOCK = LAST_CYCLES + 2
+# The lock flag can set 4 x 16 cycles after the 256-cycle acquisition, which ends at edge 258: at
+# edge 322; one more window is spare. A 64-cycle acquisition (LOOP.acq = 1) with a stop 102 cycles
+# after the flag was tried and not kept: at tt the flag of N = 32 had not risen after 340 cycles
+# (doc/notes/ci-time.md).
 SETTLING_CYCLES = 340
 # The spe bench reads where the locked loop rests: the bang-bang flop's half-early point. It starts
 # at the rest code with no phase step, pulls in with the x64 steps of a 64-cycle acquisition at KI 6
@@ -146,8 +143,7 @@ def model_runs(folder, found, propath, temp, settling_cycles, rest):
     """Step responses of the model for each ratio: the settling run's step and the ten-cycle start."""
     work = folder / "model"
     image = model.compile_model(work)
-    acq = controller.ACQ_CYCLES[SETTLING_ACQUISITION]
-    ten_acq = controller.ACQ_CYCLES[settle.ACQUISITION]
+    acq = controller.ACQ_CYCLES[settle.ACQUISITION]
     runs = {}
     for ratio, fit in found.items():
         params = model_parameters(fit, propath, temp)
@@ -157,7 +153,7 @@ def model_runs(folder, found, propath, temp, settling_cycles, rest):
         codes = (fit.coarse, *controller.fine_registers(rest[ratio]))
         step = model.step(work, image, path, params, ratio, temp, STEP, settling_cycles, codes, settle.KI, acq, f"step{ratio}")
         codes = (fit.coarse, *controller.fine_registers(fit.code0))
-        ten = model.step(work, image, path, params, ratio, temp, PLANTED[ratio], TEN_CYCLES, codes, settle.KI, ten_acq, f"ten{ratio}")
+        ten = model.step(work, image, path, params, ratio, temp, PLANTED[ratio], TEN_CYCLES, codes, settle.KI, acq, f"ten{ratio}")
         runs[ratio] = step, ten
     return runs
 
@@ -176,7 +172,7 @@ def loop(folder, vdd, name, temp):
     def settling(ratio, propath_job):
         # The settling run starts where the loop rests, which the proportional path's block decks give.
         return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, chain,
-                               acquisition=SETTLING_ACQUISITION, code=rest(ratio, propath_job.result()), after_lock=AFTER_LOCK)
+                               code=rest(ratio, propath_job.result()))
 
     def ten(ratio):
         return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], TEN_CYCLES, chain)
@@ -193,10 +189,9 @@ def loop(folder, vdd, name, temp):
     rests = {ratio: rest(ratio, propath) for ratio in (32, 31)}
     print(f"* settling run: the controller in TRACK from the rest code (fit code0 less Kvp x pp_offset / (1 - pp_pole) / Kf: "
           + ", ".join(f"N = {ratio} {found[ratio].code0:.3f} -> {rests[ratio]:.3f}" for ratio in (32, 31))
-          + f"), with a {SETTLING_ACQUISITION}-cycle acquisition (LOOP.acq) "
+          + f"), with the product's {settle.ACQUISITION}-cycle acquisition "
           f"and {settle.LOCK_WINDOW}-cycle lock windows written through its register port; "
-          f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}; the run ends {AFTER_LOCK} cycles "
-          f"after the lock flag rises, or after {SETTLING_CYCLES}")
+          f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}")
     for ratio in (32, 31):
         table, reference, errors = settled[ratio]
         rose = settle.lock_cycle(reference, table, vdd)

@@ -55,14 +55,12 @@ def registers(fit, code, loop_write, extra=0, lock_window=LOCK_WINDOW):
     return dict(ctrl=ctrl, coarse=fit.coarse, code=code, write_ctrl=ctrl | controller.lock_window(lock_window), write_loop=loop_write)
 
 
-def deck(fit, vvp, theta, cycles, start_error, shunt=1e9, stop_level=None, lock_stop=None):
+def deck(fit, vvp, theta, cycles, start_error, shunt=1e9, stop_level=None):
     """Deck body of the settling run. The reference's first rising edge comes at 2 ns, and its edges
     from STEP_EDGE on come start_error earlier: a phase step one cycle after TRACK begins.
 
     stop_level, when given, takes the balance monitor's image (vvp of balance_cosim) and ends the
-    run where its settled output passes that level (V). lock_stop, a (level, cycles) pair, ends the
-    run that many reference cycles after the controller's locked output passes the level; either
-    way the run ends after cycles at the latest."""
+    run where its settled output passes that level (V)."""
     stop = cycles * PERIOD + 2e-9
     reference = reference_source(stepped_edges(2e-9, cycles, start_error, STEP_EDGE), stop)
     monitor = stop_level is not None
@@ -116,21 +114,10 @@ cfb fb 0 10f
 set wr_singlescale
 set wr_vecnames
 {f"stop when v(settled) > {stop_level:.4f}" if monitor else ""}
-{lock_lines(*lock_stop)[0] if lock_stop else ""}
 run
-{lock_lines(*lock_stop)[1] if lock_stop else ""}
 wrdata settle.txt v(ref) v(fb) v(vh) v(xosc.code) v(early) v(pp_en) v(locked) v(lol){" v(settled) v(boundary)" if monitor else ""}
 .endc
 """
-
-
-def lock_lines(level, cycles):
-    """Control lines around the run's first run command: it pauses where locked passes level, and
-    goes on to cycles later."""
-    if not level > 0 or not (isinstance(cycles, int) and cycles > 0):
-        raise SimulationError(f"a lock stop needs a level above 0 V and a whole number of cycles, not {level!r}, {cycles!r}")
-    return (f"stop when v(locked) > {level:.4f}",
-            f"let lock_stop = time[length(time) - 1] + {cycles * PERIOD:.4e}\ndelete all\nstop when time > $&lock_stop\nresume")
 
 
 def phase_errors(table, vdd):
@@ -168,14 +155,13 @@ def rest_code(code0, kf, kvp, offset, pole):
 
 
 def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None, acquisition=ACQUISITION, code=None,
-             loop_write=None, late_loop=None, late_edge=20, monitor=None, after_lock=None):
+             loop_write=None, late_loop=None, late_edge=20, monitor=None):
     """Run the settling run started start_error late; returns (table, reference edges, errors).
 
     The controller is in TRACK from the second reference edge at code (the fit's code0 if None),
     with the lock window and the LOOP register (KI and the acquisition phase's length, or
     loop_write) written at the first two, and late_loop at edge late_edge. monitor, the balance
-    monitor's parameters, ends the run once its settled output rises, within cycles; after_lock ends
-    it that many cycles after the lock flag rises, within cycles. Each ngspice
+    monitor's parameters, ends the run once its settled output rises, within cycles. Each ngspice
     run is started inside slots, a context manager (cpu.ranked) that sets its rank in the machine's pool."""
     slots = slots or contextlib.nullcontext()
     code = fit.code0 if code is None else code
@@ -192,9 +178,8 @@ def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None,
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
         theta += 125e6 * errors[0]
     with slots:
-        lock_stop = (vdd / 2, after_lock) if after_lock else None
-        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt, stop_level,
-                                                                   lock_stop), cpu_minutes=150)
+        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt, stop_level),
+                       cpu_minutes=150)
     table = read_table(folder / name / "settle.txt")
     reference, errors = phase_errors(table, vdd)
     return table, reference, errors
