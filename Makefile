@@ -26,8 +26,8 @@ rtl-test:
 	$(MAKE) -C rtl test
 
 # Sign-off starts every command bench at once (37 runs with the mismatch samples), and their
-# simulations share one slot a core of the machine's pool, the loop benches' first
-# (benches/wakto/cpu.py); the deck benches follow as the first benches end (doc/notes/ci-time.md).
+# simulations share one slot a core of the machine's pool, the logic bench's short run and then the
+# loop benches' first (benches/wakto/cpu.py); the unit tests take slots of a pool of their own.
 signoff:
 	$(SIGNOFF) run -j 40 $(CONFIG)
 

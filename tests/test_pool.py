@@ -137,3 +137,31 @@ def test_each_ended_run_leaves_a_line_with_its_cpu_time(tmp_path, monkeypatch):
     lines = (tmp_path / "runs_cpu.txt").read_text().splitlines()
     seconds = [float(line.split()[0]) for line in lines[-2:]]
     assert 0.5 < seconds[0] < 1.5 and 0.05 < seconds[1] < 0.5
+
+
+def test_the_counted_commands_come_from_the_environment(monkeypatch):
+    monkeypatch.delenv("WAKTO_UNMANAGED", raising=False)
+    assert cpu.unmanaged_names() == ("ngspice",)
+    monkeypatch.setenv("WAKTO_UNMANAGED", "")
+    assert cpu.unmanaged_names() == ()
+    monkeypatch.setenv("WAKTO_UNMANAGED", "ngspice, vvp")
+    assert cpu.unmanaged_names() == ("ngspice", "vvp")
+    monkeypatch.setenv("WAKTO_UNMANAGED", "ngspice;rm -rf")
+    with pytest.raises(cpu.OverLimit, match="WAKTO_UNMANAGED"):
+        cpu.unmanaged_names()
+
+
+def test_the_logic_bench_waits_ahead_of_the_loop_chains(tmp_path):
+    assert cpu.QUICK < cpu.CHAIN < cpu.LONG < cpu.SHORT
+    pool, log = cpu.Pool(tmp_path, 1, unmanaged=()), []
+    holder = threading.Thread(target=hold, args=(pool, cpu.SHORT, 0.6, log, "holder"))
+    holder.start()
+    time.sleep(0.2)
+    chain = threading.Thread(target=hold, args=(pool, cpu.CHAIN, 0.1, log, "chain"))
+    chain.start()
+    time.sleep(0.2)
+    quick = threading.Thread(target=hold, args=(pool, cpu.QUICK, 0.1, log, "quick"))
+    quick.start()
+    for thread in (holder, chain, quick):
+        thread.join()
+    assert [name for kind, name, _ in sorted(log, key=lambda item: item[2]) if kind == "in"] == ["holder", "quick", "chain"]

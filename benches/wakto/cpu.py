@@ -27,13 +27,15 @@ GRACE = 30
 COMPILE_CPU_MINUTES = 5
 
 # SLOT POOL
-# WAKTO_CORES sets the pool's size (default: the cores this process may use), WAKTO_SLOTS its folder.
+# WAKTO_CORES sets the pool's size (default: the cores this process may use), WAKTO_SLOTS its folder,
+# and WAKTO_UNMANAGED the comma-separated command names counted against it (default: ngspice).
 SLOTS_FOLDER = "/tmp/wakto-slots"
 POLL_SECONDS = 0.5
 UNMANAGED = ("ngspice",)
-# Ranks: the loop bench's chains first, then the flow and the model, spe and logic benches, then the
-# short tank and spur benches and anything else.
-CHAIN, LONG, SHORT = 0, 1, 2
+# Ranks: first the logic bench's one run of seconds, whose bench has a 20-minute wall limit; then
+# the loop bench's chains; then the flow and the model and spe benches; then the short tank and spur
+# benches and anything else.
+QUICK, CHAIN, LONG, SHORT = 0, 1, 2, 3
 RANK = SHORT
 _local = threading.local()
 
@@ -49,6 +51,16 @@ def pool_size():
     if not value.isdigit() or int(value) < 1:
         raise OverLimit(f"WAKTO_CORES must be a whole number of cores, 1 or more, not {value!r}")
     return int(value)
+
+
+def unmanaged_names():
+    value = os.environ.get("WAKTO_UNMANAGED")
+    if value is None:
+        return UNMANAGED
+    names = tuple(name.strip() for name in value.split(",") if name.strip())
+    if any(not name.replace("_", "").replace("-", "").replace(".", "").isalnum() for name in names):
+        raise OverLimit(f"WAKTO_UNMANAGED must be command names separated by commas, not {value!r}")
+    return names
 
 
 def pool_folder():
@@ -88,7 +100,7 @@ class Pool:
         self.count = pool_size() if count is None else count
         if not isinstance(self.count, int) or self.count < 1:
             raise OverLimit(f"a slot pool needs one slot or more, not {self.count!r}")
-        self.unmanaged = UNMANAGED if unmanaged is None else unmanaged
+        self.unmanaged = unmanaged_names() if unmanaged is None else unmanaged
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def _tickets(self):

@@ -27,6 +27,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m wakto.logicbench", description="the controller's logic bench")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
+    cpu.RANK = cpu.QUICK
     try:
         folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
