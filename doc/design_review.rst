@@ -243,8 +243,9 @@ cores, about 1.4 times slower than the developers' machine, nothing else running
        48 simulations on eight cores and the niced benches starved
      - high
      - every simulation of a command bench takes a slot of one machine-wide pool, one slot a core,
-       the loop bench's chains first, and nothing runs niced; the loop bench's comparison model
-       takes the proportional path from decks with the settling deck's still varactor, with no
-       oscillator run before them
-     - each bench's CPU-minutes at each corner alone and in the whole run, and the whole
-       ``.ci/run`` on a fresh clone (doc/notes/ci-time.md)
+       the logic bench's short run and the loop bench's chains first, and nothing runs niced; the
+       unit tests take a pool of their own; the loop bench's comparison model takes the
+       proportional path from decks with the settling deck's still varactor, with no oscillator
+       run before them. The 300 CPU-minute budget is not met: that needs cheaper decks
+     - each bench's CPU-minutes at each corner in the whole run, the loop bench at tt alone and
+       in the whole run, and the whole ``.ci/run`` on a fresh clone (doc/notes/ci-time.md)

@@ -117,7 +117,7 @@ def propath_parameters(folder, temp, vdd, fit, slots):
     """The proportional path's model parameters at the corner's temperature, from the block decks.
 
     The decks hold the varactor's gates at their bias with no tank swing, as the settling deck that
-    the model is compared with does: with the swing, vh rests up to about 14 mV elsewhere."""
+    the model is compared with does (doc/notes/loop-model-varactor-swing.md)."""
     work = blocks.folder_for(folder / "model", temp)
 
     def part(large):

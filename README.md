@@ -29,8 +29,8 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 82bcea6, started
-2026-12-25 at 06:36 (empty HOME, CI=true, `signoff run -j 40 signoff/wakto.toml`, one thread a
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 4169e29, started
+2026-12-25 at 18:59 (empty HOME, CI=true, `signoff run -j 40 signoff/wakto.toml`, one thread a
 simulation). The table is sign-off's own reading of every row and fault in that run's report,
 printed by `scripts/results_table.py`; the datasheet (doc/datasheet.md) gives the same run's figures
 corner by corner, with each figure's kind. Transistor rows are schematic (kit devices with junction
@@ -58,14 +58,14 @@ OPEN: every row was met but divider_range, listed in signoff/pending.
 | ref_spur | met | -61.0871 dBc (at most -40) at fast; 3 values from -70.807 to -61.087 |
 | ref_spur_mismatch | met | -66.6624 dBc (at most -40) at tt sample 9; 10 values from -72.517 to -66.662 |
 | power | met | 6.93881 mW (at most 30) at tt; 2 values from 6.9014 to 6.9388 |
-| lock_typical | met | 3.89556 ps (at most 20) at tt; 2 values from 3.2981 to 3.8956 |
-| lock | met | 3.98472 ps (at most 20) at slow; 6 values from 2.3916 to 3.9847 |
+| lock_typical | met | 3.45558 ps (at most 20) at tt; 2 values from 3.3026 to 3.4556 |
+| lock | met | 3.97045 ps (at most 20) at fast; 6 values from 3.3026 to 3.9705 |
 | count_typical | met | 0 (at most 0) at tt |
 | count | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | correction_typical | met | 1 (at least 1) at tt |
 | correction | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | lock_flag | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| model_agreement | met | 18.2366 % (at most 20) at fast; 6 values from 6.9691 to 18.237 |
+| model_agreement | met | 10.9408 % (at most 20) at tt; 6 values from 5.4317 to 10.941 |
 | logic_bench | met | 0 (at most 0) at tt |
 | logic_reset | met | 0 (at most 0) at tt |
 | flow_setup | met | 0.7677 ns (at least 0) at tt |
@@ -82,7 +82,7 @@ OPEN: every row was met but divider_range, listed in signoff/pending.
 | pump_reference | met | 18.6647 uA (at least 18, at most 22) at slow; 3 values from 18.665 to 20.713 |
 | clock_duty | met | 52.7531 % (at least 45, at most 55) at slow; 3 values from 50.136 to 52.753 |
 | open_loop_drift | met | 0.788027 ps (at least -1, at most 1) at fast; 6 values from 0.049907 to 0.78803 |
-| tencycle_model | met | 23.4843 % (at most 30) at fast; 6 values from 3.756 to 23.484 |
+| tencycle_model | met | 3.9594 % (at most 30) at tt; 6 values from 0.035529 to 3.9594 |
 | bandwidth_typical | met | 1.89784 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.8978 to 2.0927 |
 
 | fault | state | sign-off's reading |
@@ -93,11 +93,14 @@ OPEN: every row was met but divider_range, listed in signoff/pending.
 
 Verdict of the run: SIGNOFF OPEN.
 
-CI's time: that run took 4730 s after the installs (79 minutes: the spec check 4441 s, the faults
-288 s, the unit tests beside sign-off), with about 30 CPU-minutes of runs of other trees on the machine
-beside it. The specification's 30-minute aim and the 60-minute bound are missed and ci_time stays
-listed; doc/notes/ci-time.md gives each bench's CPU-minutes at each corner and the twelve runs
-against the bound.
+CI's time: that run took 3770 s after the installs (62.8 minutes: the spec check 3412 s, the faults
+327 s, 255 unit tests in 248 s beside sign-off), with nothing else on the machine. Every
+simulation of the command benches takes a slot of one pool for the machine, one a core, with the
+loop benches' chains first. The 60-minute bound and the specification's 30-minute aim are missed,
+and ci_time stays listed; doc/notes/ci-time.md gives each bench's CPU-minutes at each corner
+before and after. The rows lock, model_agreement and tencycle_model moved against the run of
+82bcea6 when the loop bench's comparison model took the proportional path from decks with the
+varactor still (doc/notes/loop-model-varactor-swing.md gives both values).
 
 - The static phase error is read where the locked loop rests: the spe bench starts at its rest code,
   tracks until the integral path's mean code holds over two whole limit cycles and reads the mean
