@@ -25,11 +25,11 @@ what else runs, and a crowded machine pays for the crowding in CPU time as well.
   no outside simulation, so that they do not wait behind sign-off.
 - The loop bench's comparison model takes the proportional path from block decks with the
   varactor held at its bias, as in the settling deck, so the oscillator run that gave them the tank's
-  swing is gone (doc/notes/loop-model-agreement.md). This moves the loop rows below.
+  swing is gone. This moves three loop rows (doc/notes/loop-model-varactor-swing.md).
 
 The first whole run of the pool (347e448) failed only on the logic bench. Its run waited behind the
 loop chains until the bench's 20-minute limit had passed, and the unit tests took 3934 s in place of
-about 230, since their own short runs waited in the same pool. Both were mended in 4169e29.
+184 to 327 alone, since their own short runs waited in the same pool. Both were mended in 4169e29.
 
 ## Tried and not kept
 
