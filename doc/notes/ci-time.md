@@ -91,6 +91,48 @@ specification's 30-minute aim by more than half.
 | 347e448 (pool, logic bench starved) | 4268 s with the installs | 3943 s | 318 s | SIGNOFF FAIL, rc 2 |
 | 4169e29 (after) | 3770 s | 3412 s | 327 s | SIGNOFF OPEN, rc 0 |
 
+## Where the CPU time goes, and why exact cuts stop short of the budget
+
+The child runs of the command benches in the fresh-clone run of 4169e29, from each bench's
+runs_cpu.txt (CPU-minutes; the flow's 13.9 comes on top):
+
+| runs | CPU-minutes | what fixes their length |
+|---|---|---|
+| loop settling runs, six of 340 cycles | 86.4 | the product's 256-cycle acquisition, then four 16-cycle lock windows: the flag rose at edge 322, the first it can, at every corner and both ratios in the run of 81ddf21 |
+| spe mismatch samples, settling runs | 60.8 | the pull to each sample's rest (40 cycles) and two limit cycles of the balance monitor: 90 to 136 cycles |
+| loop ten-cycle open and closed runs, twelve | 57.8 | ten counted cycles after a 20 ns lead, on the whole deck at 5 ps |
+| model bench, proportional-path decks with the tank's sine, 18 | 42.3 | sixteen zero-error cycles before the small errors, for the vcm node's slow mode |
+| spur mismatch samples | 25.0 | |
+| loop ten-cycle start and aim runs | 21.2 | 13 ns, then 24 ns for each aim |
+| spe nominal settling runs | 18.9 | as the samples |
+| tank bench | 18.3 | |
+| everything else | 57.0 | |
+| all | 387.7 | |
+
+The settling deck is limited by its events, not by its maximum step. In the settling run of
+81ddf21 at tt (N = 32), one locked cycle (edge 300) took 333 time points: 70 of them where the
+50 ps maximum step rules, the rest at the edges of ref, the delayed references, the three phases,
+the detector pulses and fb. A larger maximum step saves at most a fifth of the points, and the
+cosim's adc bridges need it at 100 ps or less (doc/notes/rtl-cosim.md). The cuts that remain
+exact have each been run and not kept:
+- a shorter acquisition written through LOOP.acq (above): the flag comes later, not sooner;
+- xtrtol 7 in the settling decks (doc/notes/xspice-trtol.md): it moves static figures, so it is a
+  tolerance, not a time point;
+- an eight-cycle lead in the model bench's small-error deck (doc/notes/model-bench-lead.md): the
+  fast corner's bandwidth and peaking failed;
+- the spe samples with no pull from a start code (doc/notes/spe-balance.md): a sample more than
+  two codes from its start had not settled in 300 cycles, since the zero-error deck that gives the
+  start draws its own mismatch. Starting every sample at the nominal rest instead would put the
+  samples' spread of about 2.6 codes into the start, so it is not shorter either.
+
+What exact cuts are left (one aim run in place of two for the spe runs, which start with no phase
+step, about 4 CPU-minutes; the ten-cycle start run on the oscillator level, about 3) sum to under
+a tenth of the 100 CPU-minutes that the 300 CPU-minute budget needs. Reaching it takes a change of
+the design or of the benches' structure: a stiffer vcm node (a buffer or more decoupling, open
+in doc/notes/blocks-vcm-memory.md) would shorten every proportional-path deck's lead, and the
+settling runs are bound to the product's acquisition length. The budget and the 60-minute bound
+stay open in signoff/pending under ci_time with the figures of the run of 4169e29.
+
 ## What is left
 
 Sign-off still holds about 400 CPU-minutes in its command benches, so the 300 CPU-minute budget and the 60-minute
