@@ -101,29 +101,31 @@ xmpp cst phipb pout vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 
 * PHIT: TOP PLATE TO HOLD NODE
 * wide, since a mid-rail switch is weak (8u NMOS is 1.4 kohm at tt, 3.9 kohm at slow); complementary,
-* with half-size dummies on both sides to cancel injection and feedthrough
+* with half-size dummies on both sides to cancel injection and feedthrough. Every PMOS that switches
+* Cs sits in an n-well tied to vcm, so it has no body effect at mid-rail: with its well on vdd it was
+* nearly off at ss, 1.14 V, -40 C, and the hold pole there was 0.89 / 0.97
 xmnt vh phit cst vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmpt vh phitb cst vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmpt vh phitb cst vcm sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xmndc cst phitb cst vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpdc cst phit cst vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpdc cst phit cst vcm sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmndh vh phitb vh vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpdh vh phit vh vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpdh vh phit vh vcm sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * PHIR: TOP PLATE TO VCM
-* wider still: Cs must lose its charge within a phiR of about 1.2 ns
-xmnr cst phir vcm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmpr cst phirb vcm vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* twice the transfer pair: at ss, 1.14 V, -40 C Cs must lose its charge within a phiR of 0.87 ns
+xmnr cst phir vcm vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmpr cst phirb vcm vcm sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 * BOTTOM PLATE TO VCM
 * at the end of phiP the bottom plate opens first (phipe), so pump-side injection finds no path onto Cs;
 * at the end of phiT it opens last (phitl), after the hold node is already isolated, because a floating
 * bottom plate couples its own switch's injection straight through Cs onto vh
 xmnbp csb phipe vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmpbp csb phipeb vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmpbp csb phipeb vcm vcm sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xmnbt csb phitl vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmpbt csb phitlb vcm vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xmnbr csb phir vcm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmpbr csb phirb vcm vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xmpbt csb phitlb vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmnbr csb phir vcm vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmpbr csb phirb vcm vcm sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 * HOLD CAPACITOR
 * Ch budget 0.20 pF: 0.114 pF cmim, about 46 fF of switch junctions, dummy channels and wire (small-signal

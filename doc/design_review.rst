@@ -104,9 +104,9 @@ work that follows was then read once more against the requirements (P1 to P5).
      - at ss, 1.14 V and -40 C the mid-rail switch pair of the proportional path is about
        72 kohm, so the hold pole reaches 0.89 to 0.97 and the path nearly integrates
      - high
-     - longer transfer and reset windows, wider or bootstrapped complementary switches with
-       half-size dummies, made when the block is drawn
-     - transfer and phases benches at -40 C and 125 C at every corner; model ramps
+     - the PMOS that switch Cs in n-wells on vcm, free of body effect at mid-rail, and the reset
+       pairs twice as wide; complementary, with half-size dummies
+     - row hold_pole: the transfer bench at -40 C and 125 C at every corner; model ramps
    * - R10
      - at slow the oscillator reaches 4.555 GHz while the divider miscounts from 4.45 GHz, so a
        search or preset in the top bands counts wrong
@@ -205,16 +205,16 @@ short runs of the project's own decks.
        1.14 V, -40 C
      - high
      - every boundary timed from the rising edge; the accepted duty stated in the datasheet
-     - phases bench at 40 and 60 % high time with phiP's lead, and a transfer_duty bench, on the
-       branch propath-rising-edge (not in the cells)
+     - open: the budget of a rising-edge frame at each corner (doc/notes/propath-rising-edge.md);
+       the phases bench at 40 and 60 % with phiP's lead comes with the timing
    * - R16
      - four times wider phiT switches for R9 add about 0.22 pF and take the fast corner's
        bandwidth from 1.75 to about 1.4 MHz
      - medium
      - longer windows first, then bootstrapped switches, or wider ones with the pump current
        raised with them
-     - transfer bench at -40 and 125 C at every corner, on the branch propath-cold-switches;
-       model bench at fast (not run on it yet)
+     - row hold_pole at -40 and 125 C at every corner; model bench at fast, both N, on the
+       mended cell (bandwidth 1.78 to 2.00 MHz)
    * - R17
      - the logic bench ran on parameters typed before the tuning range was narrowed
        (3.501..4.455 GHz against 3.66..4.22 GHz)

@@ -122,14 +122,12 @@ by benches/wakto/plots.py), `doc/plots/phase_noise_tt.png` (estimate), `doc/plot
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
 attempts); CI's time; the crossings where the pump reference leaves its window and the loop
-bench's misses at two crossings (doc/crossings.md); and two branches not yet merged.
-- propath-r14 times the proportional path's phases from the reference's rising edge (R15, accepted
-  duty 40 to 60 %) and puts its switches on an n-well at vcm (R9, R16). Its phases and transfer
-  rows are met at every corner and crossing, but its loop bench missed the model's agreement at
-  fast. The cause found is the comparison model's zero-error offset, taken with sine sources on the
-  varactor; the mend is on the branch and has not yet run whole.
-- propath-layout draws that cell (layout/propath.py): 0 DRC errors, an LVS match, 17478 um2, and
-  `signoff run signoff/propath.toml` ends SIGNOFF PASS.
+bench's misses at two crossings (doc/crossings.md); the proportional path's phases, which still
+take phiT's end and phiR's start from the reference's falling edge, so the accepted duty is 50 %
+(R15, doc/notes/propath-rising-edge.md); and the drawing of the proportional path with its layout
+fault. Since the run that made the table above, the proportional path's switches that meet Cs sit
+in n-wells on vcm and its reset pairs are twice as wide (R9, doc/notes/propath-cold-slow-switches.md),
+and the transfer bench's hold pole at -40 C and 125 C is a row at every corner.
 
 ## Set-up
 

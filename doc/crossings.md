@@ -80,9 +80,12 @@ schematic at every crossing (slow_cold in the run of 2026-12-23). No tank row mi
   The mend is the plan's fallback, a 3-bit pump setting chosen by the controller from counts at
   two forced vh values (loop-gain calibration). It is not built; the case stands in
   `signoff/pending` as crossing_pump_reference.
-- At slow_cold the proportional path's mid-rail switches are weak (R9), and the hold pole reaches
-  0.89 to 0.97: the proportional path nearly integrates. The redrawn block mends it with the
-  layout; the case stands in `signoff/pending` as crossing_propath_cold.
+- At slow_cold the proportional path's mid-rail switches were weak (R9), and the hold pole reached
+  0.89 to 0.97: the proportional path nearly integrated. With the PMOS that switch Cs in n-wells on
+  vcm and the reset pairs twice as wide it is 0.52 / 0.56 there (`signoff sim
+  benches/crossings.toml transfer --corner slow_cold`, schematic, 2026-12-25 22:59), and the row
+  hold_pole holds it at the slow corner at -40 C, which is the same point. The other crossings and
+  the other rows of this table have not been run on that cell.
 - The divider fails where its transistors are slow: at 3.6 GHz with slow transistors (both
   slow crossings) and at 4.5 GHz with slow transistors and fast passives, the same race of the mc
   path with the prescaler that the slow corner shows (doc/notes/divider-range.md). It stands in

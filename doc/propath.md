@@ -122,6 +122,13 @@ and 0.5 ns before the next one. offset_mv is the step at zero error; hold_pole i
 | slope over +-300 ps (mV/ps) | 0.199 | 0.169 | 0.232 |
 | hold_pole, +100 / -100 ps | 0.39 / 0.42 | 0.46 / 0.50 | 0.35 / 0.39 |
 
+The table is of the cell before its switches were mended for the cold end. With the PMOS that
+switch Cs in n-wells on vcm and the phiR pairs twice as wide (doc/notes/propath-cold-slow-switches.md),
+the slope is 0.162 mV/ps at slow (125 C) and 0.223 mV/ps at fast (-40 C), and the hold pole is
+0.33 to 0.37 at every corner at -40 C and 125 C except slow at -40 C, where it is 0.52 / 0.56
+(row hold_pole, at most 0.6; `signoff sim signoff/wakto.toml transfer --corner tt,slow,fast`,
+schematic, 2026-12-25 23:16 to 23:21).
+
 The tt slope is 76 % of Icp/Cs x Cs/(Cs+Ch) = 0.262 mV/ps at the measured 157 uA. The pump
 output's own 40 fF, dumped every cycle, takes 9 %, and part of each sample leaks into vcm with the
 reset; the loop model must use the measured transfer. The zero-error step came down from about
@@ -185,12 +192,11 @@ sweep about 2 s (hand runs).
 - No layout, extraction or mismatch samples yet; the pump mismatch above is systematic only.
 - Icp at vcm moves -8 % (slow) to +7 % (fast) with the pump reference and the mirror, and up and dn
   part by 6 to 8 % at vcm +- 0.2 V from the sources' output resistance; cascodes would cost compliance.
-- phiR is 0.52 to 0.87 ns, about two time constants of the reset switches, so about 8 % of the
-  previous sample stays on Cs at tt (transfer hold pole 0.39 to 0.42 at tt and up to 0.50 at slow,
-  against 1/3).
+- phiR is 0.52 to 0.87 ns. With the reset pairs twice as wide the hold pole is 0.33 to 0.37 against
+  1/3 at every corner and end but slow at -40 C (0.52 / 0.56), where the reset is still short.
 - The zero-error step is 2.4 mV at tt, -0.5 mV at slow and 4.1 mV at fast. It moves by 2 to 5 mV
   with the pump's pulse history (the first pulse after enable differs from later ones), because the
   source nodes recover over tens of ns and each tail depends on where its node starts. The transfer
   bench has no case with pulses in every cycle yet, as in lock.
-- At the slow corner taken to -40 C the mid-rail switches lose most of their overdrive and both the
-  transfer and the reset are far from settled; bootstrapped switch gates are the likely remedy.
+- The phases end phiT and start phiR on the reference's falling edge, so the accepted reference duty
+  is 50 % (doc/notes/propath-rising-edge.md).

@@ -58,3 +58,28 @@ the falling-edge timing until one of these is built:
   the chain loses a phase and a gap;
 - gap cells whose delay is mostly the rppd and cmim, so that they spread less between corners;
 - a phiT end from a delay trimmed to the 8 ns period.
+
+## The budget of a frame from the rising edge
+Neither branch is on main any more, so the cells still time phiT's end and phiR's start from the
+falling edge. Whatever the frame, each corner bounds it. Take a frame that rises with ref and
+falls a fixed W later, with ref replaced by it in the cells' phase logic. Then phiT is W - C1 and
+phiP's lead before the next edge is 8 ns - W - C2, where C1 and C2 are the cells' delays ahead of
+phiT's start and behind phiT's end. The phases bench at 50 % (`signoff sim signoff/wakto.toml
+phases --corner tt,slow,fast` and `signoff sim benches/crossings.toml phases --corner slow_cold`,
+schematic, cells of b81af3b, 2026-12-25 22:50 to 23:00) gives them, and with them the window
+that W must fall in for phiT of at least 1.2 ns and a lead of at least 0.4 ns:
+
+| corner | C1 (ns) | C2 (ns) | W (ns) |
+|---|---|---|---|
+| tt | 1.87 | 2.53 | 3.07 to 5.07 |
+| slow | 2.51 | 3.25 | 3.71 to 4.35 |
+| fast | 1.39 | 1.92 | 2.59 to 5.68 |
+| ss, 1.14 V, -40 C | 2.62 | 3.50 | 3.82 to 4.10 |
+
+The windows meet only between 3.82 and 4.10 ns, so W would have to hold within 3.5 % over process,
+supply, temperature and the passives. An rppd-cmim RC into a Schmitt trigger, as refd is, spans
+0.71 ns at fast to 1.30 ns at ss, 1.14 V, -40 C; a W built that way that is 4.0 ns at the cold end
+is about 2.2 ns at fast, where phiT would be 0.8 ns. The rising-edge timing therefore needs a
+shorter chain at the cold end first (one phase and its gaps fewer, for instance the reset taken
+into the start of phiP), or a frame that does not follow the corner. It stays open as
+propath_rising_edge.
