@@ -232,6 +232,9 @@ def propath_body(planted, swing, data):
 .include "{tank.stdcells()}"
 * A 10 Gohm shunt on every node lets the operating point converge at the slow corner and -40 C.
 .options method=trap rshunt=1e10
+* With the switch wells on vcm, some mismatch draws find no operating point without a hint on vcm
+* and on the nodes that the switches join to it.
+.nodeset v(vcm)={{0.5*vdd}} v(vh)={{0.5*vdd}} v(xprop.cst)={{0.5*vdd}} v(xprop.csb)={{0.5*vdd}}
 
 * SUPPLY AND ENABLES
 * en rises at 12 ns, so vh starts from vcm.

@@ -83,3 +83,18 @@ is about 2.2 ns at fast, where phiT would be 0.8 ns. The rising-edge timing ther
 shorter chain at the cold end first (one phase and its gaps fewer, for instance the reset taken
 into the start of phiP), or a frame that does not follow the corner. It stays open as
 propath_rising_edge.
+
+What limits each of those, as read from the kit and the cells (no deck was run for them):
+- The passives alone spread an RC delay by about 1.5 times: rppd is 234 to 286 ohm per square from
+  bcs to wcs, and cmim moves the same way, so no rppd-cmim frame holds 3.5 %.
+- The chain between phiT and phiR holds two gap delays, phiT to its late copy phitl and phitl to
+  phiR, since the locked nonoverlap_gap row judges every gap between the transfer and reset phases
+  and between an early phase and its late copy; both are 0.35 ns at fast and 0.66 ns at the cold end.
+- The reset through the pump-side switch and the dump switch at the start of phiP would need both as
+  wide as the reset pairs, which would load pout, whose own charge already takes 9 % of the step.
+- The divider's feedback is high for 50.03 % of its period at N = 32 (doc/divider.md), a frame of
+  4.0 ns at 4 GHz, but it lines up with the reference only in lock, and TRACK starts with any
+  phase error.
+The branch propath-r14 met the phases and transfer rows at 40, 50 and 60 % at every corner and
+crossing (schematic, as signoff/pending recorded it), so a chain that fits exists, but its
+structure was not written down on main and went with the branch.
