@@ -51,6 +51,9 @@ SOURCE_HIGH = 3.9e-9
 # reading windows (one rise and one fall of each output within half a period of its reference edge).
 MAX_ERROR = 2e-9
 ENABLE_AT = 12e-9
+# Node shunts tried in turn while only the operating point fails: with the switch wells on vcm some
+# mismatch draws converge at one shunt and not at another (doc/notes/propath-well-operating-point.md).
+PROPATH_SHUNTS = (1e10, 3e9, 1e9)
 MAX_STEP = 10e-12
 STILL_STEP = 50e-12
 # vh carries the varactor's ripple at twice the tank frequency: it is read as its mean over two
@@ -208,7 +211,7 @@ def feedback_lines(planted, vdd_name="{vdd}"):
     return " ".join(points)
 
 
-def propath_body(planted, swing, data):
+def propath_body(planted, swing, data, shunt=PROPATH_SHUNTS[0]):
     """Deck body: reference and feedback buffers, bias, the detector, propath and the varactor on vh.
 
     swing None holds the varactor's gates at their bias with no tank swing, as the settling deck
@@ -230,8 +233,8 @@ def propath_body(planted, swing, data):
                       f"vtankn tankn 0 sin({TANK_CM} {-swing / 2:.4f} {tank_hz:.4g})")
     return f"""
 .include "{tank.stdcells()}"
-* A 10 Gohm shunt on every node lets the operating point converge at the slow corner and -40 C.
-.options method=trap rshunt=1e10
+* A shunt of about 10 Gohm on every node lets the operating point converge at the slow corner and -40 C.
+.options method=trap rshunt={shunt:g}
 * With the switch wells on vcm, some mismatch draws find no operating point without a hint on vcm
 * and on the nodes that the switches join to it.
 .nodeset v(vcm)={{0.5*vdd}} v(vh)={{0.5*vdd}} v(xprop.cst)={{0.5*vdd}} v(xprop.csb)={{0.5*vdd}}
@@ -391,7 +394,8 @@ def propath_run(folder, temp, vdd, vcm, swing, large):
     """Run the small-error or the large-error deck at temp; returns its per-cycle errors and levels."""
     name = "propath_large" if large else "propath_small"
     planted = cycle_errors(*((LARGE_ERRORS, LARGE_FIRST, LARGE_FILL) if large else (SMALL_ERRORS, SMALL_FIRST, SMALL_FILL)))
-    run(folder, name, at_temperature(temp, propath_body(planted, swing, f"{name}.txt")), cpu_minutes=60)
+    run_converging(folder, name, lambda shunt: at_temperature(temp, propath_body(planted, swing, f"{name}.txt", shunt)),
+                   PROPATH_SHUNTS, 60)
     try:
         return cycle_readings(read_table(Path(folder) / f"{name}.txt"), len(planted), vdd, vcm)
     except edges.MeasurementError as error:
@@ -419,7 +423,8 @@ def propath_rest(folder, temp, vdd, vcm, cycles=REST_CYCLES):
     """Where vh rests from vcm at zero error (V), from a deck of zero-error cycles with the varactor's
     gates held at their bias, as in the settling deck: the vcm node's settling under the switches'
     load carries vh with it, so its last readings are extrapolated."""
-    run(folder, "propath_rest", at_temperature(temp, propath_body([0.0] * cycles, None, "propath_rest.txt")), cpu_minutes=60)
+    run_converging(folder, "propath_rest", lambda shunt: at_temperature(temp, propath_body([0.0] * cycles, None, "propath_rest.txt", shunt)),
+                   PROPATH_SHUNTS, 60)
     try:
         _, levels, _ = cycle_readings(read_table(Path(folder) / "propath_rest.txt"), cycles, vdd, vcm)
         return settled_level(levels)

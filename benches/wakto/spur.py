@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, cpu, edges
-from .ngspice import SimulationError, corner, read_table, run, work_folder
+from .ngspice import SimulationError, corner, read_table, run_converging, work_folder
 
 # Zero-error cycles before the window: the hold pole (0.3 to 0.6 a cycle) leaves a millionth of vh's
 # start after sixteen, and the vcm node's slower settling is a drift that the reading takes out.
@@ -85,8 +85,9 @@ def simulate(folder, temp, vdd):
     except ValueError as error:
         raise SimulationError(f"the oscillator at {temp:g} C: {error}") from None
     swing = middle[1]
-    run(folder, "spur", blocks.at_temperature(temp, blocks.propath_body([0.0] * (SETTLE_CYCLES + WINDOW_CYCLES), swing, "spur.txt")),
-        cpu_minutes=30)
+    planted = [0.0] * (SETTLE_CYCLES + WINDOW_CYCLES)
+    run_converging(folder, "spur", lambda shunt: blocks.at_temperature(temp, blocks.propath_body(planted, swing, "spur.txt", shunt)),
+                   blocks.PROPATH_SHUNTS, 30)
     return read_table(Path(folder) / "spur.txt"), vcm, swing, kvp
 
 

@@ -13,7 +13,13 @@ both plates of Cs, nodes that the open switches leave nearly floating at the ope
 
 ## Fix
 The proportional path's block decks (benches/wakto/blocks.py, which the spe bench's zero-error deck,
-the spur bench and the model bench use) set a nodeset of vdd/2 on vcm, vh and both plates of Cs.
-Rerun by hand on the decks of that CI run (ngspice alone, 2026-12-26 00:44 to 00:47): a nodeset on
-vcm alone let sample 1 converge but not sample 9; with all four nodes, the spe deck of sample 9 and
-the spur decks of samples 1 and 9 converged.
+the spur bench and the model bench use) set a nodeset of vdd/2 on vcm, vh and both plates of Cs,
+and a deck whose operating point fails is run again with the node shunt at 3 Gohm and then 1 Gohm
+in place of 10 Gohm, as the settling and ten-cycle decks already do.
+
+Which hint converges is a matter of the draw. By hand on the decks of the run of 0d75a14 (ngspice
+alone, 2026-12-26 00:44 to 00:47), a nodeset on vcm alone let sample 1 converge but not sample 9,
+and with all four nodes the spe deck of sample 9 and the spur decks of samples 1 and 9 converged.
+The fresh-clone `.ci/run` of 1441ae3 (the four nodes, 10 Gohm) then failed on the spe decks of
+samples 1 and 10 (stopped at 01:46 once they had failed). Those two decks converged with the shunt
+at 3 Gohm and at 1 Gohm (by hand, 01:44).
