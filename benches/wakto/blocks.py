@@ -233,7 +233,8 @@ def propath_body(planted, swing, data, shunt=PROPATH_SHUNTS[0]):
                       f"vtankn tankn 0 sin({TANK_CM} {-swing / 2:.4f} {tank_hz:.4g})")
     return f"""
 .include "{tank.stdcells()}"
-* A shunt of about 10 Gohm on every node lets the operating point converge at the slow corner and -40 C.
+* A shunt on every node lets the operating point converge at the slow corner and -40 C: 10 Gohm, and
+* 3 or 1 Gohm for a mismatch draw that finds no operating point at 10 Gohm.
 .options method=trap rshunt={shunt:g}
 * With the switch wells on vcm, some mismatch draws find no operating point without a hint on vcm
 * and on the nodes that the switches join to it.

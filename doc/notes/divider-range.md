@@ -258,3 +258,136 @@ found in the time left (the register's dynamic nodes have no DC path at the oper
 the prescaler's own, and the tank decks carry no node shunt); tspc23 went back to the cells before
 attempt 3, and divider_range stays listed with its three attempts.
 
+
+## Attempt 4: the registered mc with a defined mcb (not in the cells)
+
+This attempt is kept off the cells: the model, loop, spe and spur benches and a whole sign-off
+run have not been run with it. Where the text below says "the cell", it means this candidate.
+
+The cells of attempt 3 (8d93cee: mc registered at the fall of Q2, the register's third stage
+driving mcb) were restored, and mcb, which floats while the register clock rck is low, was given
+a static level there. Input stage, counter and counter clock chain unchanged. Four ways were run
+(schematic, 2026-12-26, divider bench three decks at a time, tank bench three decks at a time in a
+pool of its own, on a machine shared with other runs); the fourth is in the cells.
+
+| mcb's static means | commit | MOS | divider bench, 3.6 to 4.5 GHz | tank bench |
+|---|---|---|---|---|
+| keeper latch: sense inverter 0.15 n / 0.3 p, feedback 0.15 / 0.5 um p and 0.15 / 1 um n | 2db09cc | 65 | 0 / 0 everywhere, three corners | tt: 32 decks need a node shunt, c26_f0 hung; slow, fast not run |
+| pmos 0.15 / 8 um from vdd, gate on vss (always on) | 537e64d | 62 | 0 / 0 everywhere, three corners | tt clean; slow: 7 decks need a shunt, c2_f0 hung; fast not run |
+| the same pmos with its gate on rck | 59543d9 | 62 | slow: 1 / 1 at 4.3 GHz, 1 in one divider at 4.5 GHz | clean at three corners |
+| pmos 0.15 / 0.13 um, gate on rck, in series with the 0.15 / 8 um pmos, gate on vss | a3a2adf | 63 | 0 / 0 everywhere, three corners | clean at three corners |
+
+(ratio_error, N = 32 / N = 31.) "Need a shunt": without a node shunt the deck found no operating
+point and the bench ran it again at 1 Gohm, where it converged; "hung": ngspice stayed more than
+six minutes in its transient operating point, and the run was stopped. The decks that needed a
+shunt at tt with the latch were every one with coarse bit 1 set (bands 2, 3, 6, 7 ... 30, 31,
+both fine ends, and the dither deck); at slow with the always-on pmos, c2_f255, c10_f0,
+c10_f255, c18_f0, c18_f255, c26_f0 and c26_f255. The commands:
+
+    signoff sim signoff/wakto.toml divider --corner slow --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9 -j 3
+    signoff sim signoff/wakto.toml divider --corner tt --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9 -j 3
+    signoff sim signoff/wakto.toml divider --corner fast --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9 -j 3
+    signoff sim signoff/wakto.toml tank --corner tt     (slow, fast)
+
+Divider runs: 5.8, 5.8 and 6.1 minutes a corner with the latch and 5.3, 4.6 and 5.0 with the
+always-on pmos (slow, tt, fast); the gated long pmos was stopped after the slow corner (4.2
+minutes: ratio_error 0 / 0 from 3.6 to 4.0 GHz, duty down to 46.7 % at 4.3 GHz). Its gate of
+1.2 um2 puts an estimated 10 fF on rck, about twice the register's own clock load, which
+delays rck; this was not traced in a waveform.
+
+### Hand runs of the tank decks
+
+Each bench's own decks (node shunt taken out, tspc23 swapped in the deck's cell file, `ngspice
+-b`, three at a time, a limit of 60 to 150 s each):
+
+| tspc23 in the deck | tt: c2_f0, c10_f0 | tt: c26_f0, c31_f255_d1 | slow: c2_f0, c10_f0, c26_f0, c2_f255 |
+|---|---|---|---|
+| cells before attempt 3 (46 MOS) | ok | | ok |
+| attempt 3, mcb floating (61 MOS) | ok | | ok |
+| keeper latch | no operating point | | |
+| keeper latch, feedback devices 2 um long | no operating point | no operating point | |
+| sense inverter and p keeper only | ok | ok | |
+| always-on pmos, 0.15 / 4 um | ok | ok | |
+| always-on pmos, 0.15 / 8 um | ok | ok | no operating point (c2_f0: transient operating point over 60 s) |
+| long pmos gated by rck | ok | ok | ok |
+
+Nine more tt decks (c0_f0, c8_f0, c7_f255, c19_f0, c23_f255, c30_f0, c31_f255, c16_f128,
+c16_f128_vl) converged with the cells before attempt 3 and with the 4 um pmos. The gated long
+pmos, and then the cell's series pair, each ran all 75 deck bodies at tt, slow and fast (225
+decks each: the slow run's decks with each corner's model header), and every deck found its
+operating point without a shunt, in 4 to 14 s. Which change of the matrix stops Newton's method
+is not understood: the latch fails at tt and the always-on pmos at slow in decks where the
+floating mcb converges, and attempt 3's failure in its sign-off run at c8_f0 (22 December, with
+that day's oscillator cells) was not reproduced with today's cells. A pull-up switched by rck is
+off wherever stage 3 drives mcb, so it alters the operating point only where mcb floats.
+
+### The cell: a pull-up on mcb while rck is low
+
+mcb takes a 0.15 / 0.13 um pmos from vdd with its gate on rck, in series with a 0.15 / 8 um
+pmos with its gate on vss (commit a3a2adf): while rck is low mcb has a defined level, high (mc
+low, divide by 2), at the operating point and with the clock stopped; while rck is high stage 3
+drives it and the pull-up is off. The long device alone draws 0.41, 0.72 and 1.19 uA at slow, tt
+and fast into a low mcb (operating points of the one device with 0.1 V on its drain), which lifts
+a held-low mcb by under 60 mV in the input cycle that rck is low (an estimated 6 fF on mcb); the
+short device adds 0.2 fF to rck. 63 MOS devices (46 before attempt 3).
+
+### Runs of the cell
+
+Divider bench (schematic, 2026-12-26, commit a3a2adf, three decks at a time; slow in two runs of
+2.4 and 2.1 minutes, tt 5.0 and fast 5.7 minutes):
+
+    signoff sim signoff/wakto.toml divider --corner slow --at fin=4.3e9,4.5e9,3.6e9 -j 3
+    signoff sim signoff/wakto.toml divider --corner slow --at fin=3.7e9,3.8e9,4.0e9 -j 3
+    signoff sim signoff/wakto.toml divider --corner tt --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9 -j 3
+    signoff sim signoff/wakto.toml divider --corner fast --at fin=3.6e9,3.7e9,3.8e9,4.0e9,4.3e9,4.5e9 -j 3
+
+| corner | 3.6 | 3.7 | 3.8 | 4.0 | 4.3 | 4.5 GHz | duty (%) | fb delay (ns) | power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.28..50.03 | 0.680..0.707 | 1.43..1.62 |
+| tt | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.42..50.03 | 0.516..0.528 | 1.69..2.09 |
+| fast | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 48.41..50.02 | 0.389..0.391 | 1.99..2.47 |
+
+(ratio_error, N = 32 / N = 31; duty over both dividers and the list, power of one divider.) These
+agree with the always-on pmos within 0.02 mW and 0.01 % of duty; attempt 3's cell gave
+1.43..1.62, 1.69..2.09 and 1.99..2.47 mW, so the pull-up costs no measurable power.
+
+Tank bench (schematic, 2026-12-26, commit a3a2adf, three decks at a time in a pool of its own on
+a shared machine; 2.5, 2.8 and 4.3 minutes):
+
+    signoff sim signoff/wakto.toml tank --corner tt
+    signoff sim signoff/wakto.toml tank --corner slow
+    signoff sim signoff/wakto.toml tank --corner fast
+
+All 75 decks at each corner found their operating point without a node shunt, and every figure
+reads as in oscillator.md at its rounding:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fmin (GHz) | 3.6611 | 3.6847 | 3.6114 |
+| fmax (GHz) | 4.2148 | 4.2710 | 4.1367 |
+| least band overlap | 0.9537 | 0.9437 | 0.9649 |
+| code sense | 1 | 1 | 1 |
+| mean coarse step (MHz) | 9.959 | 11.396 | 8.353 |
+| Kf (MHz) | 0.8496 | 0.7997 | 0.9397 |
+| dither unit (MHz) | 1.086 | 1.025 | 1.140 |
+| Kvp (MHz/V) | 104.50 | 110.21 | 101.47 |
+| coarse step ratios b1..b4 | 2.007..2.060 | 2.007..2.067 | 2.003..2.054 |
+| fine step ratios b1..b7 | 1.972..2.035 | 1.982..2.035 | 1.990..2.042 |
+| clk_out duty (%) | 50.63 | 52.75 | 50.14 |
+| least swing (V peak) | 0.986 | 0.796 | 1.097 |
+| core and bias leg, output buffer (mW) | 2.723, 1.892 | 2.072, 1.481 | 3.410, 2.178 |
+
+The input stage, the tank's load, is the same as before, so no figure moved. The runs of 59543d9
+(the long pmos on rck; 2.4, 2.3 and 3.8 minutes) gave the same fmin, fmax, swing, duty and power,
+and the rest within 0.004 MHz of the dither unit, 0.04 MHz/V of Kvp and 0.015 of a step ratio.
+The model, loop and spe benches, which also load the tank with tspc23, were not run with this
+cell.
+
+The crossing ss, 1.14 V, -40 C (schematic, 2026-12-26, commit a3a2adf; 2.7 and 2.4 minutes):
+
+    signoff sim benches/crossings.toml divider --corner slow_cold --at fin=3.6e9,3.8e9,4.5e9 -j 3
+    signoff sim benches/crossings.toml divider --corner slow_cold --at fin=3.7e9,4.0e9,4.3e9 -j 3
+
+ratio_error 0 / 0 at 3.6, 3.7, 3.8, 4.0, 4.3 and 4.5 GHz, duty 48.42..50.04 %, fb delay
+0.680..0.702 ns, 1.41..1.62 mW. The cold "no fb" of N = 31 at 3.6 GHz in divider.md was the
+56 ns window. The other crossings were not run with this cell.

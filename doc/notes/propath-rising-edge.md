@@ -98,3 +98,102 @@ What limits each of those, as read from the kit and the cells (no deck was run f
 The branch propath-r14 met the phases and transfer rows at 40, 50 and 60 % at every corner and
 crossing (schematic, as signoff/pending recorded it), so a chain that fits exists, but its
 structure was not written down on main and went with the branch.
+
+## A rising-edge frame built and run whole, not in the cells
+
+The frame below was built on a copy of the cells (2026-12-26) with its rows, the transfer_duty
+bench and the fault transfer_end_on_ref_fall. Its whole sign-off run failed (last section), so the
+cells here keep the falling-edge timing; none of its rows, benches or faults is in this tree.
+
+### The frame
+Three changes, all in cells/propath.spice:
+- **A frame f from the rising edge alone.** A NAND latch is set by a 0.2 ns pulse at ref's rising
+  edge and reset when its own delayed copy crosses an inverter's threshold. Every boundary is timed
+  from f (refd, refd2 and the raw phases), so the reference's falling edge moves nothing.
+- **The frame's width mostly RC.** A buffer drives 7.8 kohm of rppd into 0.47 pF of cmim (tau about
+  3.7 ns), read by an inverter; an NMOS empties the capacitor when f falls. Kit delay cells measured
+  on their own (a hand-run deck of inverter, rppd and cmim at the corners and crossings) grow 1.55 to
+  1.67 times from the fast corner to ss, 1.14 V, -40 C when the RC is four times their gate delay, and
+  1.9 times when it is not. The frame grows 1.69 times (2.77 to 4.69 ns), the gate chain around it
+  1.9 times, which is what opens a window.
+- **A shorter chain behind phiT.** phitl, the bottom-plate switch of the transfer, now stays closed
+  through phiR (it is held by er before d2t lets go), so phiR starts one gap delay after phit falls
+  in place of two, and the phitl-to-phiR gap is gone: both switches tie the bottom plate to vcm. phiR
+  ends earlier (refd2's rppd 5 kohm in place of 9), and its delay into phiP is the short gap cell
+  (20 fF in place of 55 fF). refd's rppd is 3 kohm in place of 4.5, for the latch's delay in front
+  of it: phiP still closes at about the same time after the edge (refd 0.91 ns at tt against 0.94).
+
+### Runs
+`signoff sim signoff/wakto.toml phases --corner tt,slow,fast --at duty=0.4,0.6` and `signoff sim
+benches/crossings.toml phases --corner slow_cold,fast_hot_low,ss_passive_bcs,ff_passive_wcs`
+(schematic, 2026-12-26 04:41 to 04:46). At 40 and 60 % every figure agreed to 1e-3 ns:
+
+| corner | frame (ns) | refd (ns) | phiP lead (ns) | phiT (ns) | phiR (ns) | least gap (ns) | propath (uW) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.56 | 0.91 | 2.48 | 1.73 | 0.72 | 0.47 | 349 |
+| slow | 4.56 | 1.26 | 0.79 | 2.05 | 0.94 | 0.64 | 315 |
+| fast | 2.77 | 0.68 | 3.80 | 1.42 | 0.55 | 0.35 | 388 |
+| slow_cold (ss, 1.14 V, -40 C) | 4.69 | 1.27 | 0.57 | 2.11 | 1.01 | 0.66 | 313 |
+| fast_hot_low (ff, 1.14 V, 125 C) | 2.97 | 0.79 | 3.40 | 1.42 | 0.56 | 0.38 | 329 |
+| ss_passive_bcs | 3.42 | 1.10 | 2.30 | 1.24 | 0.68 | 0.53 | 300 |
+| ff_passive_wcs | 3.84 | 0.83 | 2.43 | 2.20 | 0.75 | 0.39 | 410 |
+
+Rows transfer_width (at least 1.2 ns), phase_gaps (at least 0.25 ns) and the new phip_lead (at
+least 0.4 ns) run the phases bench at 40, 50 and 60 %. The binding ends are phiT at the fast corner
+(1.42 ns) and at ss_passive_bcs (1.24 ns), and phiP's lead at ss, 1.14 V, -40 C (0.57 ns). The
+frame's capacitor costs about 85 uW (0.47 pF x 1.2 V^2 x 125 MHz): the cell draws 349 uW at tt
+against 272 uW before.
+
+Transfer bench (`signoff sim signoff/wakto.toml transfer --corner tt,slow,fast --at
+temp=-40,125`, schematic, 2026-12-26 04:46 to 04:52): hold pole 0.42 / 0.44 at slow and -40 C (0.52
+/ 0.56 with the falling-edge timing and the same switches; 0.89 / 0.97 before the switches were
+mended), 0.33 to 0.38 at every other corner and end. The step for +-100 ps at slow and -40 C is
+15.5 / -16.4 mV (15.2 / -15.7 before); at tt and -40 C 20.3 / -17.6 mV, as before.
+
+The new bench transfer_duty runs two copies of the transfer bench's set-up side by side, one at the
+row's duty and one at 50 %, with the same detector pulses, and prints how far the step for +-100 ps
+and the hold pole lie from the 50 % copy (rows transfer_duty_slope and transfer_duty_pole, at most
+5 %). At 40 and 60 % at tt, slow and fast every figure lay within 2e-5 % of the 50 % copy (`signoff
+sim signoff/wakto.toml transfer_duty --corner tt,slow,fast --at duty=0.4,0.6`, schematic, 2026-12-26
+04:48 to 05:00).
+
+### The planted case
+tests/faults/transfer_end_on_ref_fall.patch takes ref in place of f into phiT's raw term, so phiT
+ends on the reference's falling edge again. On a copy with the patch, the phases bench at 40 % gave
+phiT 0.69 ns at slow and 1.37 ns at tt (`signoff sim signoff/wakto.toml phases --corner slow,tt --at
+duty=0.4`, 2026-12-26 05:00), and row transfer_width fails; sign-off runs it as a fault.
+
+### The whole run, and what it found
+A fresh-clone `.ci/run` of c40a4e3 (this timing, the drawn block's configuration and the banks'
+rows; 2026-12-26 06:36 to about 08:40, crowded by other decks for its first hour) gave SIGNOFF FAIL
+on three things the single benches above had not reached:
+- The model bench at tt stopped in its pump-noise deck: "the pump's up source gives 0.1 uA into
+  vcm". That deck holds ref high at its operating point so that phiT holds the dump switch on. With
+  every boundary timed from the frame, a held reference no longer selects a phase: the frame's
+  only operating point has f low, which is phiP, and the pump then charges the floating top plate.
+  The deck needs another way to carry the pump's current into vcm (slow and fast do not run it).
+- Three of the spe bench's ten mismatch samples at tt stopped in the rest-level deck (propath_rest
+  at 27 C): the level moved by +0.014 then +0.163 mV, +0.129 then +0.428, -0.464 then +0.909 mV
+  between windows, not a geometric settling. Not yet run down.
+- The loop bench at fast, N = 31: the ten-cycle closed run went from -97.6 to -75.7 ps against
+  -96.9 to -91.6 ps open, so correction_sign was 0 and tencycle_model read 110 % (N = 32 at fast
+  5.1 %; tt 5.3 / 21.2 %, slow 15.1 / 2.6 %). Every settling run locked (flag at 2.57 us).
+These keep the timing off main until they are mended.
+
+After that run, jitter.py's pump-noise deck holds the top plate of Cs at vcm with a source and
+reads the pump's current there, since the held path now sits in phiP (the phiP switch is the dump
+switch's size). The model bench at tt then ran through (`signoff sim signoff/wakto.toml model
+--corner tt`, 2026-12-26 08:19 to 08:35): up current 151.7 uA in a hand run of the deck, jitter
+estimate 0.46 / 0.48 ps, but bandwidth 1.40 to 1.79 MHz against 1.63 to 1.86 in the run of 058b7ce
+(k 0.0377 / 0.0389 against 0.0386 / 0.0399, pole 0.453 against 0.458, fz over the bandwidth 0.129 /
+0.101 against 0.105 / 0.095): the lowest case sits on the row's 1.4 MHz and is not yet explained.
+The spe samples that failed show the detector's pulse widths moving by up to 12 ps from cycle to
+cycle in the rest deck (sample 9: 289.5 to 302.2 ps; nominal 283.2 ps every cycle), and the rest
+level with them.
+
+A copy of sample 9's rest deck with more vectors saved (hand run, 08:36) gave detector pulses of
+265 to 268 ps, not the 289 to 302 ps of the whole run, and every edge, the reference's own among
+them (driven by an ideal source through refbuf), moved by 1 to 4 ps from cycle to cycle: 3311 time
+points in 145 ns at the deck's 50 ps maximum step. The cycle-to-cycle spread follows the deck's time
+step rather than the circuit, it seems (not proven), so the rest deck likely needs a finer step around the edges (or tighter
+tolerances) before its geometric-settling test can judge this cell.
