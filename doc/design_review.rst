@@ -205,8 +205,9 @@ short runs of the project's own decks.
        1.14 V, -40 C
      - high
      - every boundary timed from the rising edge; the accepted duty stated in the datasheet
-     - open: the budget of a rising-edge frame at each corner (doc/notes/propath-rising-edge.md);
-       the phases bench at 40 and 60 % with phiP's lead comes with the timing
+     - phases bench at 40, 50 and 60 % at every corner with phiP's lead (rows transfer_width,
+       phase_gaps, phip_lead, one_phip); transfer_duty bench at 40 and 60 % against 50 %; made with
+       the two sampling halves (R25)
    * - R16
      - four times wider phiT switches for R9 add about 0.22 pF and take the fast corner's
        bandwidth from 1.75 to about 1.4 MHz
@@ -249,3 +250,61 @@ cores, about 1.4 times slower than the developers' machine, nothing else running
        run before them. The 300 CPU-minute budget is not met: that needs cheaper decks
      - each bench's CPU-minutes at each corner in the whole run, the loop bench at tt alone and
        in the whole run, and the whole ``.ci/run`` on a fresh clone (doc/notes/ci-time.md)
+
+Review of the proportional path's two capacitors
+------------------------------------------------
+
+The rising-edge frame and the first drawing of the single-capacitor cell showed that one sampling
+capacitor cannot carry its pump, transfer and reset phases inside one reference period once the
+wires are drawn. The plan changed to two sampling capacitors in turn, and the change was read for
+faults across the whole design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R25
+     - timed from the rising edge, the single capacitor's chain needs a frame within 3.82 to
+       4.10 ns at every corner; the frame cell built anyway opened phiP 0.68 ns after the edge at
+       slow once drawn and extracted, with 40 to 90 fF on each clock trunk
+     - high
+     - two sampling halves that take turns a cycle each, so the reset leaves the cycle's chain;
+       every boundary from the rising edge; the schematic carries the drawn wire loads
+     - phases bench at 40, 50 and 60 % at every corner and the four crossings: phiT, gaps, lead
+       and one pump phase across each edge
+   * - R26
+     - a reset no longer than the transfer leaves about 21 % on Cs, which returns two cycles
+       later as a second pole outside the model's 20 % agreement
+     - high
+     - the reset runs from the other half's selection until the toggle flips again, about 7.5 ns,
+       plate to plate with the bottom plate on vcm
+     - transfer bench: the remnant two cycles after a lone step, and each half's capacitor after
+       its reset, at every corner, -40 and 125 C
+   * - R27
+     - a pump phase set by a level that spans the reference edge can open the half that has just
+       transferred while the detector's pulse lands
+     - high
+     - no term of any phase changes at the reference edge: the toggle flips at the fall of the
+       frame and its delayed copy must agree before a half is selected
+     - phases bench: exactly one pump phase open from 0.4 ns before each edge to refd; planted
+       case tests/faults/toggle_on_reference_edge.patch
+   * - R28
+     - the two halves' charge differences make vh alternate, a tone at fref/2 that the spur bench
+       did not read, and the specification binds the spur at slow with mismatch
+     - high
+     - the spur bench reads an even window and converts each tone at its own offset; ten
+       mismatch samples at slow as well as tt
+     - spur bench at three corners, ten samples at tt and ten at slow; tests/test_spur.py
+   * - R29
+     - the simulation budget could not take a second sampling network in every proportional-path
+       deck
+     - high
+     - a stiffer vcm (the bias divider at 1.5 kohm), so the block decks lead with eight zero-error
+       cycles in place of sixteen; each bench's CPU-minutes before and after recorded
+     - each bench's CPU-minutes at each corner in the fresh-clone run of the change
+       (doc/notes/ci-time.md)

@@ -4,9 +4,11 @@ Wakto is a 4 GHz clock-generator PLL for a system-on-chip on IHP SG13G2, built f
 devices on a 1.2 V supply (5 % either way) over a junction range of -40 to 125 C. A 125 MHz
 reference and a divide ratio of 31 or 32 give 3.875 or 4.000 GHz with a loop bandwidth of 2 MHz.
 It is a hybrid loop. A sampled analog proportional path sets the bandwidth: a source-switched
-charge pump dumps the detector's pulse onto a sampling capacitor, and a non-overlapping two-phase
-clock moves that charge by bottom-plate sampling onto the hold node of the proportional varactor,
-then resets the sampling capacitor. A digital integral path accumulates the bang-bang sign and
+charge pump dumps the detector's pulse onto a sampling capacitor, and a non-overlapping clock moves
+that charge by bottom-plate sampling onto the hold node of the proportional varactor. Two sampling
+capacitors take turns a reference cycle each, so one is reset for most of a period while the other
+samples and transfers, and every phase is timed from the reference's rising edge (any duty from 40
+to 60 %). A digital integral path accumulates the bang-bang sign and
 drives a fine capacitor bank through a first-order sigma-delta modulator. A controller on the
 reference clock starts the loop, finds the coarse band and fine code by frequency counts, tracks,
 reports lock, loss of lock and calibration failure, and holds a small register block
@@ -15,9 +17,9 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 ```
  ref_in 125M ->[refbuf]--ref--+-----------------------------+---------------+
                               |                             |               |
-                            [pfd]--up/dn-->[propath: pump -> Cs ==phiT==> Ch]--vh-->(pvar)
-                              ^        phiP/phiT/phiR from ref (RC + Schmitt)    ^      |
-                              |                                          pp_en  |      v
+                            [pfd]--up/dn-->[propath: pump -> Cs_a|Cs_b ==phiT==> Ch]--vh-->(pvar)
+                              ^   phiP/phiT/phiR per half from ref's rising edge       ^      |
+                              |                                               pp_en  |      v
    fb <--[counter]<--[tspc23]<---------- [vco: coil + core + coarse 5b + fine 255+1 + pvar] --> [outbuf] -> clk_out
     |  \-->[bbflop: D=fb, CK=ref]--early--+                  ^ coarse[4:0], fine[7:0], dith
     |                                     v                  |
@@ -111,8 +113,8 @@ varactor still (doc/notes/loop-model-varactor-swing.md gives both values).
 - The controller through the kit's stock OpenROAD flow (flow/, doc/flow.md): 2519 cells on a 288 um
   die, with the constraints at the accepted 40 % reference duty.
 - The reference-spur bench (benches/wakto/spur.py, doc/propath.md) runs the proportional path at
-  zero error with the tank's measured swing on the varactor and takes the hold node's harmonics of
-  fref through the bench's own Kvp to dBc.
+  zero error with the tank's measured swing on the varactor and takes the hold node's tones at fref/2
+  and the harmonics of fref, each at its own offset, through the bench's own Kvp to dBc.
 
 Plots: `doc/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png` (every band with the fine
 bank at both ends, tank bench, schematic), `doc/plots/lock_tt.png` (the settling runs with the model

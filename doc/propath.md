@@ -2,14 +2,29 @@
 
 The proportional path turns each reference cycle's phase error into a step on the hold node vh of
 the proportional varactor. A source-switched charge pump dumps the detector's up and dn pulses onto
-the sampling capacitor Cs during phiP. During phiT the top plate of Cs is joined to the hold
-capacitor Ch while its bottom plate sits on vcm, so the two share charge. During phiR both plates of
-Cs return to vcm. The three phases come from the reference and two RC-timed copies of it (refd and
-refd2, each an rppd*cmim RC into a Schmitt trigger) through a ring of three NOR gates with RC gap
-delays, so no phase ever overlaps another.
+a sampling capacitor, and a transfer phase then joins that capacitor's top plate to the hold
+capacitor Ch while its bottom plate sits on vcm, so that the two share charge. There are two
+sampling capacitors, Cs_a and Cs_b, each in a half of its own with its pump-side, transfer,
+bottom-plate and reset switches. They take turns a reference cycle each: while one samples and
+transfers, the other is reset, plate to plate, for about 7.5 ns.
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire loads).
-Nothing here has been drawn or extracted yet, and no mismatch run has been made.
+Every boundary is timed from the reference's rising edge. A kit flip-flop clocked by ref raises a
+frame f, which an rppd-cmim RC into a Schmitt trigger clears a time W later (about 3.9 ns at tt).
+refd, an RC and Schmitt delay of f's rise (about 1.1 ns after the edge at tt), ends the pulse
+window, and two gap cells give refd2 and refd3. A toggle clocked by the fall of f selects the half
+for the next cycle, and a gap-cell copy of it (ud) must agree before a half is selected. The
+reference's falling edge moves nothing, so any duty from 40 to 60 % is accepted.
+
+| window | selected half | other half | pump output |
+|---|---|---|---|
+| from the selection (W + gap of the cycle before) to refd2 | phiP: top plate to the pump; bottom plate on vcm until refd | phiR | on the selected half |
+| refd to refd3 | bottom plate open, then (refd2) the top plate leaves the pump | phiR | dump switch to vcm |
+| refd3 to W | phiT: top plate to vh, bottom plate on vcm | phiR | dump switch to vcm |
+| W to the next selection | both switches open, the bottom plate on vcm | phiR ends as the toggle flips | dump switch to vcm |
+
+Each half therefore runs P, T and R over two cycles, and exactly one pump phase is open across
+each reference edge. The figures below are schematic (kit devices with junction areas and the wire
+loads that the first drawing of the block measured). Nothing here is drawn or extracted.
 
 ## Ports
 
@@ -19,7 +34,7 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 | refbuf | ref | out | buffered reference to pfd, bbflop, propath and the controller |
 | propath | up, upb | in | detector's up pulse (ref leads) and its complement; upb drives the PMOS source switch |
 | propath | dn, dnb | in | detector's dn pulse and its complement; dn drives the NMOS source switch |
-| propath | ref | in | buffered reference, times the phases |
+| propath | ref | in | buffered reference; its rising edge times every phase |
 | propath | en | in | high: pump and transfer active; low: pump off, vh held at vcm |
 | propath | vcm | in | 0.6 V reference from the bias cell |
 | propath | vh | out | hold node, to the proportional varactor |
@@ -27,30 +42,41 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 | bias | en | in | high: bias on; low: all currents off |
 | bias | ibias_cp | out | 20 uA sourced into propath's ibias diode |
 | bias | ibias_vco | out | about 100 uA sourced into the oscillator's tail diode |
-| bias | vcm | out | vdd/2 from an rppd divider with 4 pF of cmim decap |
+| bias | vcm | out | vdd/2 from an rppd divider (1.5 kohm Thevenin) with 4 pF of cmim decap |
 
 ## Design
 
-- Pump: Icp is eight copies (m=8) of a unit source, switch and enable device on each side, mirrored
-  from the 20 uA diode. A 1/8 replica pump with both sources on and an OTA that holds its midpoint at
-  vcm sets the PMOS gate, so up equals dn at vs = vcm at every corner.
+- Pump: Icp is ten copies (m=10) of a unit source, switch and enable device on each side, mirrored
+  from the 20 uA diode, 200 uA in all. A replica pump of one unit a side with both sources on and an
+  OTA that holds its midpoint at vcm sets the PMOS gate, so up equals dn at vs = vcm at every corner.
+  The pump was eight copies until the two halves came in: a complete reset removed the memory that
+  the single capacitor's short reset had added to the loop gain, and the bandwidth at slow would
+  have fallen under its 1.4 MHz floor.
 - After each pulse the source nodes sp and sn drift back through their current sources, and that
-  charge reaches the pump output. A 32 fF cmim on sn makes the dn tail carry as much as the up tail,
+  charge reaches the pump output. A 40 fF cmim on sn makes the dn tail carry as much as the up tail,
   so the reset pulse that the detector puts on both sides leaves no step on vh
   (doc/notes/propath-offset.md).
-- Cs = 0.40 pF and Ch = 0.20 pF as the transfer sees them: 0.33 pF of cmim plus about 70 fF of
-  top-plate parasitics, and 0.114 pF of cmim plus about 46 fF of switch parasitics and the varactor's
-  40 fF (small-signal AC at 10 MHz: 0.440 pF on the pump output with Cs joined, 0.201 pF on vh;
-  doc/notes/propath-parasitic-capacitance.md).
-- Switches are complementary. The hold-node switch carries half-size dummies on both sides, and
-  each phase has a complementary driver whose two outputs cross mid-rail together.
-- At the end of phiP the bottom plate opens first (phipe, then phip). At the end of phiT the hold-node
-  switch opens first (phit, then phitl), because a floating bottom plate would carry its switch's
-  injection onto vh (doc/notes/propath-transfer-order.md).
-- refd lags ref by about 0.9 ns and refd2 by about 1.6 ns at tt, shorter than the plan's 1.6 ns for
-  refd, so that phiT keeps 1.2 ns at the slow corner (doc/notes/propath-transfer-window.md).
+- Cs is 0.40 pF as a transfer sees it in each half (0.33 pF of cmim with the switch junctions and
+  30 fF of wire on its top plate) and Ch about 0.2 pF with both halves' transfer switches, 17 fF of
+  wire and the varactor, so that the hold pole a = Ch/(Cs + Ch) stays near 1/3.
+- Switches are complementary. The transfer switch carries half-size dummies on both sides, and each
+  phase has a complementary driver whose two outputs cross mid-rail together. The PMOS that switch
+  Cs sit in n-wells on vcm, so they have no body effect at mid-rail (doc/notes/propath-cold-slow-switches.md);
+  the pump-side PMOS keeps its well on vdd.
+- The bottom plate opens at refd, before the top plate leaves the pump at refd2, and closes again at
+  refd3 with the transfer, so at the end of phiT the hold-node switch always opens first
+  (doc/notes/propath-transfer-order.md).
+- phiR shorts the two plates while the bottom plate sits on vcm, so a reset moves no net charge into
+  vcm. It runs from the next half's selection until the toggle flips again, about 7.5 ns, and its
+  16 um and 24 um pair empties Cs (the transfer bench's reading of each half's capacitor after its
+  reset follows what it held by about 0.03 %, doc/notes/propath-remnant.md).
+- Every phase is the AND of the toggle, its delayed copy and one window (x = not (f and refd2),
+  bo = refd and not refd3, w3 = f and refd3). The toggle flips at the fall of f and ud follows one
+  gap later, so no term of any phase changes at the reference edge, where f rises while refd2 and
+  refd3 are low.
 - The bias is a constant-gm core on rppd plus a threshold-referenced branch (Vgs/R); the pump
-  reference sums a rising and a falling share and stays within 4 % from -40 to 125 C.
+  reference sums a rising and a falling share and stays within 4 % from -40 to 125 C. Its vcm
+  divider settles a kick from the switches within about four cycles.
 
 ## Figures (schematic)
 
@@ -83,7 +109,7 @@ rest within the run, so the bench's ratio there means nothing.
 
 The peak-to-peak ripple on vh is mostly spikes shorter than 100 ps at the transfer edges; one such
 spike of 17 mV for about 50 ps holds 0.2 mV at the reference frequency. The spur bench judges the
-fundamental.
+fundamental beside the other tones.
 
 Pump currents (a hand-run DC sweep, since retired, of of the pump output on a copy of the cell with
 that node brought out as a port, ref held low so that phiP is on and the dump switch off; no bench
@@ -155,16 +181,24 @@ feedback buffers, the detector and the proportional path, with the varactor on v
 as in the vco level and two sine sources at the tank's measured swing standing for the running tank
 at 32 x fref, so that the varactor's 2f0 ripple and Cs's load on it during phiT are in the hold node.
 The feedback meets the reference at the detector's inputs (zero error); sixteen zero-error cycles
-bring vh to rest, and the last four whole reference periods are read. The slope of the periods'
-means (vh's remaining drift) is taken out, the harmonics k = 1..8 of fref are read from the
-transform, and each is taken to a sideband through Kvp from the bench's own tank runs at vcm +-
-0.1 V: 20 log10(Kvp V_k / (2 k fref)). ref_spur_dbc is the worst harmonic. tests/test_spur.py
-checks the conversion (25 mV at fref through 100 MHz/V is -40 dBc), the reading of known harmonics
-through a 2f0 ripple and a drift, a halved ripple (-6 dB), the worst harmonic in both orders, and
-missing or garbled records.
+bring vh to rest, and the last four whole reference periods are read. The window holds an even
+number of periods, as two sampling capacitors taking turns a cycle each make vh alternate when
+their charges differ, a tone at fref/2 that only pairs of periods hold whole; an odd window fails.
+vh's remaining drift is the slope of the means of pairs of periods, which neither the alternation
+nor a harmonic moves, and is taken out before the transform. The tones at m fref/2, m = 1..16
+(fref/2, fref, 3 fref/2 .. 8 fref), are read from the transform, and each is taken to a sideband at
+its own offset f through Kvp from the bench's own tank runs at vcm +- 0.1 V: 20 log10(Kvp V / (2 f)).
+The same ripple is 6 dB more of a spur at fref/2 than at fref: -40 dBc is 12.5 mV of fref/2 against
+25 mV of fref at 100 MHz/V. ref_spur_dbc is the largest tone, spur_tone_mhz its frequency, and
+ripple_half_uv and ripple_fund_uv the fref/2 and fref amplitudes on vh. tests/test_spur.py checks
+the conversion (25 mV at fref and 12.5 mV at fref/2 through 100 MHz/V are -40 dBc), the reading of
+known harmonics through a 2f0 ripple and a drift with no fref/2 tone from them, an alternating
+cosine and a +-6 mV square at fref/2 under a drift (4/pi x 6 mV, -44.28 dBc), a halved ripple
+(-6 dB), the largest tone in both orders (fref/2 the larger spur from the smaller ripple, and the
+reverse), odd windows, and missing or garbled records.
 
 Runs of 2026-12-24, 23:25 to 23:55, schematic (`--corner tt`, `--corner slow,fast`, `--corner tt
---samples 10`):
+--samples 10`), before the bench read the fref/2 tone (R28); the harmonics there are those of fref:
 
 | figure | tt | slow | fast | tt, 10 mismatch samples |
 |---|---|---|---|---|

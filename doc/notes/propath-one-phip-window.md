@@ -1,0 +1,26 @@
+# Phases bench: the one-phiP check looked at too short a window
+
+## What failed
+The phases bench's one_phip figure first sampled both pump phases at 0.4 ns before each reference
+edge, at the edge and at 0.6 ns after it. Two slips planted on copies of the cell both passed it at
+tt (`signoff sim signoff/wakto.toml phases --corner tt --at duty=0.5` on each copy, 2026-12-26
+12:55 to 13:00):
+- half a's pump phase gated by the frame's level (f low) in place of its window, so that it closes
+  as the frame rises at the edge;
+- the toggle clocked by the frame's rise in place of its fall, so that the selection moves at the
+  reference edge.
+
+## Cause
+Both slips close the old pump phase late enough after the edge to pass a 0.6 ns look. The frame
+rises 0.33 ns after the reference at tt (the kit flip-flop's clock-to-q), and the gates and driver
+add about 0.6 ns more, so the pump phase closed about 1.0 ns after the edge. The detector's pulse
+lands well before that, but the window it must land in runs until refd, where the bottom plate
+opens, 1.1 ns after the edge at tt and 1.6 ns at slow.
+
+## Fix
+The last sample is taken 50 ps before refd rises in the same cycle, so the check covers the whole
+pulse window. The toggle slip then gives one_phip = 0 at tt and fast (and phiP's lead -1.5 to
+-1.1 ns), and is the planted case tests/faults/toggle_on_reference_edge.patch. The level slip
+reverses the bottom plate's order at the end of the pump phase (the pump phase closes 1.0 ns before
+the bottom plate opens), which the phase_gaps row caught at -1.01 ns; it is not kept as a planted
+case, since the gap row's own planted case already covers that row.

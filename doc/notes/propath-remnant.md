@@ -1,0 +1,43 @@
+# Proportional path: what vh keeps two cycles after a lone step
+
+## What failed
+The transfer bench's remnant figure (vh two cycles after a lone 100 ps step, less the hold pole's
+a^2 of the step, as a share of the step) read 1.65 % for +100 ps and 2.91 % for -100 ps at tt and
+125 C on the two-half cell, against the remnant row's 1 % (`signoff sim signoff/wakto.toml transfer
+--corner tt --at temp=125`, schematic, 2026-12-26 13:15). The first cut gave 1.6 to 4.0 % at every
+corner and end of the temperature range.
+
+## Cause
+It is not the reset. Each half's capacitor read at the end of its transfer and at the end of the
+reset that follows (the same run) held 30.58 mV and 14.20 mV after the transfers, and 2.234 mV
+and 2.239 mV after the resets: what a reset leaves does not follow what the capacitor held (about
+0.03 % of the difference), so the plate-to-plate reset of about 7.5 ns empties Cs. The 2.2 mV left
+on both is the reset switch's own charge as it opens, the same every cycle.
+
+What the figure reads is memory outside Cs. Hand runs of copies of that deck (tt, 125 C) took it
+apart:
+- with 1 uF on vcm the remnant fell to 0.56 % and 1.33 %: the bias block's vcm node, then 7.5 kohm
+  into 4 pF, takes the pump's charge through the bottom plate in each pulse and the transfer's
+  charge in each phiT, and gives it back over about 30 ns;
+- with 1 uF on vcm and on the pump's two bias nodes (vbp and ibias) it was 0.46 % and 1.75 %, so
+  the pump's bias is not the rest of it;
+- with no pulses after the first zero-error cycles, vh - vcm held 7.875 mV within +-5 uV at every
+  read, so the drift seen between the cases comes from the pulses themselves. The likeliest store
+  is the pump's source nodes, which float while their switches are open and drain through their
+  current sources into the pump output for several cycles, more after a long dn pulse.
+
+## Fix
+- The bias block's vcm divider is 3 kohm a side in place of 15 kohm (1.5 kohm into the same 4 pF),
+  so vcm settles within about four cycles. It costs about 0.19 mW. In a copy of the model bench's
+  small-error deck at slow and 125 C the node then started 2.2 mV off its rest against 15.2 mV, and
+  the fitted hold pole from the fourth cycle on was 0.421 against 0.420 from the sixteenth (0.524
+  against 0.449 before). The proportional-path block decks therefore lead with eight zero-error
+  cycles in place of sixteen, the rest deck runs ten, and the spur bench settles eight.
+- On the cell with that divider the remnant figure is 0.71 to 2.88 % over the three corners at
+  -40 C and 125 C, 1.53 % and 2.63 % at tt and 125 C (`signoff sim signoff/wakto.toml transfer
+  --corner tt,slow,fast`, schematic, 2026-12-26 14:05), so 1.5 kohm is still far from the ideal
+  vcm's 0.56 % and 1.33 %. The halves' capacitors after their resets agree within 12 uV (slow,
+  125 C: 1.632 against 1.644 mV) where they held 11.5 and 24.8 mV before them, under 0.1 % of the
+  difference, and the bench now prints that share as reset_kept_pct.
+- The pump's source-node memory and the rest of vcm's are not mended. The row is listed in
+  signoff/pending with its figures.
