@@ -25,11 +25,13 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl test
 
-# Sign-off starts every command bench at once (37 runs with the mismatch samples), and their
-# simulations share one slot a core of the machine's pool, the logic bench's short run and then the
-# loop benches' first (benches/wakto/cpu.py); the unit tests take slots of a pool of their own.
+# Sign-off starts every command bench at once (47 runs with the mismatch samples, beside the decks),
+# and their simulations share one slot a core of the machine's pool, the logic bench's short run and
+# then the loop benches' first (benches/wakto/cpu.py); the unit tests take slots of a pool of their
+# own. Sign-off's -j must hold every run: a loop bench left behind the spur bench's samples would
+# start its chains late.
 signoff:
-	$(SIGNOFF) run -j 40 $(CONFIG)
+	$(SIGNOFF) run -j 96 $(CONFIG)
 
 # ONE BENCH AT ONE CORNER: make bench B=divider CORNER=slow
 bench:
