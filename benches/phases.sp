@@ -58,7 +58,8 @@ xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 
 .control
 set noaskquit
-tran 5p 74n
+* a 20 ps largest step: against 5 ps it moved every phase figure at fast by under 10 ps
+tran 5p 74n 0 20p
 let half = 0.5*@vdd[dc]
 
 * EACH HALF IN ITS FIRST TRANSFER AFTER 40.5 NS (CYCLES 5 AND 6)

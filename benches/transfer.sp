@@ -54,7 +54,8 @@ xdn2 dn dnb vdd 0 sg13g2_inv_2
 x1 up upb dn dnb ref enp vcm vh ibcp vdd 0 propath
 xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 
-.tran 5p 266n
+* a 20 ps largest step: against 5 ps it moved the steps and poles by under 1 % (tt, 125 C) at under half the CPU time
+.tran 5p 266n 0 20p
 
 * HOLD NODE FROM VCM 0.5 NS BEFORE THE EDGE AND 0.5 NS BEFORE THE NEXT; ERROR AS THE WIDTH DIFFERENCE
 * Both reads fall at the same point of the cycle, because vcm carries a kick of a few mV from the reset

@@ -66,7 +66,8 @@ xvar1 vh1 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 x2 up upb dn dnb ref2 enp vcm2 vh2 ibcp2 vdd 0 propath
 xvar2 vh2 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 
-.tran 5p 114n
+* a 20 ps largest step, as in the transfer bench
+.tran 5p 114n 0 20p
 
 * HOLD NODES FROM VCM 0.5 NS BEFORE THE EDGE, BEFORE THE NEXT AND ONE CYCLE LATER
 .meas tran b1_p find par('v(vh1)-v(vcm1)') at=64.45n

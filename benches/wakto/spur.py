@@ -101,7 +101,8 @@ def simulate(folder, temp, vdd):
     except ValueError as error:
         raise SimulationError(f"the oscillator at {temp:g} C: {error}") from None
     swing = middle[1]
-    planted = [0.0] * (SETTLE_CYCLES + WINDOW_CYCLES)
+    # one cycle past the window, so that the record holds the window's end whatever the rounding
+    planted = [0.0] * (SETTLE_CYCLES + WINDOW_CYCLES + 1)
     run_converging(folder, "spur", lambda shunt: blocks.at_temperature(temp, blocks.propath_body(planted, swing, "spur.txt", shunt)),
                    blocks.PROPATH_SHUNTS, 30)
     return read_table(Path(folder) / "spur.txt"), vcm, swing, kvp

@@ -123,13 +123,11 @@ by benches/wakto/plots.py), `doc/plots/phase_noise_tt.png` (estimate), `doc/plot
 (routed controller) and the block plots in `doc/plots/` named in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
-attempts); CI's time; the crossings where the pump reference leaves its window and the loop
-bench's misses at two crossings (doc/crossings.md); the proportional path's phases, which still
-take phiT's end and phiR's start from the reference's falling edge, so the accepted duty is 50 %
-(R15, doc/notes/propath-rising-edge.md); and the drawing of the proportional path with its layout
-fault. Since the run that made the table above, the proportional path's switches that meet Cs sit
-in n-wells on vcm and its reset pairs are twice as wide (R9, doc/notes/propath-cold-slow-switches.md),
-and the transfer bench's hold pole at -40 C and 125 C is a row at every corner.
+attempts); the proportional path's remnant row, where vh two cycles after a lone step keeps 0.7 to
+2.9 % of it through vcm and the pump's source nodes (doc/notes/propath-remnant.md); CI's time; the
+crossings where the pump reference leaves its window and the loop bench's misses at two crossings
+(doc/crossings.md); and the drawing of the proportional path with its layout fault, which is to
+be made of the cell with two sampling halves.
 
 ## Set-up
 
@@ -146,8 +144,8 @@ make sweeps   # runs too long for CI (the spe bench's mismatch samples at slow),
 ```
 
 Each target installs the Python packages of `requirements.txt` first. One bench at one corner:
-`make bench B=divider CORNER=slow` (benches: tank, divider, phases, bbflop, bias, spe, model,
-logic, loop, flow, and the unjudged transfer, pfd and bbflop_acq). The crossings of the corners run by
+`make bench B=divider CORNER=slow` (benches: tank, divider, phases, transfer, transfer_duty,
+bbflop, bias, spe, spur, model, logic, loop, flow, and the unjudged pfd and bbflop_acq). The crossings of the corners run by
 hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (doc/crossings.md).
 
 ## Layout of the repository
