@@ -205,9 +205,8 @@ short runs of the project's own decks.
        1.14 V, -40 C
      - high
      - every boundary timed from the rising edge; the accepted duty stated in the datasheet
-     - phases bench at 40, 50 and 60 % at every corner with phiP's lead (rows transfer_width,
-       phase_gaps, phip_lead, one_phip); transfer_duty bench at 40 and 60 % against 50 %; made with
-       the two sampling halves (R25)
+     - open: the budget of a rising-edge frame at each corner (doc/notes/propath-rising-edge.md);
+       the phases bench at 40 and 60 % with phiP's lead comes with the timing
    * - R16
      - four times wider phiT switches for R9 add about 0.22 pF and take the fast corner's
        bandwidth from 1.75 to about 1.4 MHz
@@ -257,7 +256,8 @@ Review of the proportional path's two capacitors
 The rising-edge frame and the first drawing of the single-capacitor cell showed that one sampling
 capacitor cannot carry its pump, transfer and reset phases inside one reference period once the
 wires are drawn. The plan changed to two sampling capacitors in turn, and the change was read for
-faults across the whole design.
+faults across the whole design. The cell built on it is recorded in doc/notes/propath-halves.md and
+is not yet in the cells.
 
 .. list-table::
    :header-rows: 1

@@ -70,35 +70,6 @@ tank ff_passive_wcs: fmin_ghz=3.4877, fmax_ghz=4.0403, overlap_frac=0.9552, code
 Each of the rows tuning_low, tuning_high, band_overlap and clock_duty was reported met on the
 schematic at every crossing (slow_cold in the run of 2026-12-23). No tank row misses at a crossing.
 
-The phases and transfer rows above are of the single-capacitor cell. The cell with two sampling
-halves ran the phases bench at 40, 50 and 60 % and the transfer bench at every crossing
-(`signoff sim benches/crossings.toml phases transfer --corner
-slow_cold,fast_hot_low,ss_passive_bcs,ff_passive_wcs`, schematic, 2026-12-26 14:00 to 14:10, bias
-with the vcm divider at 3 kohm a side). The transfer rows run at -40 C and 125 C, which replace the
-crossing's temperature, so the table takes the run at each crossing's own temperature. At 40 and
-60 % the phase figures agreed with 50 % within 0.01 ns.
-
-| figure | slow_cold | fast_hot_low | ss_passive_bcs | ff_passive_wcs | row |
-|---|---|---|---|---|---|
-| refd after the edge (ns) | 1.55 | 0.97 | 1.47 | 0.87 | |
-| frame W (ns) | 5.43 | 3.17 | 3.99 | 3.94 | |
-| phiT (ns) | 2.47 | 1.36 | **1.29** | 2.21 | transfer_width, at least 1.2 |
-| phiP open before the edge (ns) | **0.87** | 3.78 | 2.41 | 3.13 | phip_lead, at least 0.4 |
-| least gap (ns) | 0.52 | 0.32 | 0.42 | 0.36 | phase_gaps, at least 0.25 |
-| one pump phase across each edge | 1 | 1 | 1 | 1 | one_phip |
-| phiR (ns) | 7.36 | 7.65 | 7.47 | 7.61 | |
-| propath power (uW) | 466 | 495 | 466 | 593 | |
-| vh step at +100 / -100 ps (mV) | 18.7 / -20.2 | 28.3 / -23.5 | 27.2 / -27.2 | 20.6 / -16.6 | |
-| hold pole (+100 / -100 ps) | 0.361 / 0.386 | 0.353 / 0.394 | 0.370 / 0.394 | 0.330 / 0.377 | hold_pole, at most 0.6 |
-| remnant (+100 / -100 ps, %) | **2.57** / 0.71 | **1.07 / 2.83** | **1.39 / 2.34** | **1.69 / 2.88** | remnant, at most 1 |
-| offset_mv | 0.04 | 3.45 | 0.44 | 2.88 | |
-
-Every phase row holds at every crossing and duty. The binding ends are phiT where slow
-transistors meet fast passives (the frame is an RC, the chain before the transfer is gates) and
-phiP's lead at the cold end of the slow corner. The hold pole is 0.33 to 0.39 at every crossing,
-where the single capacitor gave 0.89 / 0.97 at slow_cold. The remnant misses as at the three
-corners (doc/notes/propath-remnant.md).
-
 ## Findings
 
 - The pump reference leaves its 18..22 uA window where the passives cross the transistors:

@@ -16,7 +16,7 @@ are used.
 | R6 | bbflop bench (`resolved`, `clkq_ns` at 1 ps); RTL testbench (falling-edge capture, 1.5-cycle latency) | resolved at +-1 ps, clock-to-q 0.50 / 0.72 / 0.35 ns at tt / slow / fast (sign-off run); RTL testbenches 24 and 79 passed, 0 failed |
 | R7 | spe bench: the loop's balance (the bang-bang flop's half-early point) without mismatch at every corner, ten mismatch samples at tt and at slow | +1.34 / +2.12 / +1.64 ps at tt / slow / fast, samples -0.62 to +4.65 ps at tt and -0.88 to +6.36 ps at slow (CI run of 46c3a0c, 2026-12-24 01:49) |
 | R8 | loop bench run time | every loop bench finished inside its time-outs in the sign-off run (tt 6337 s, slow 5901 s, fast 6697 s with 22 runs at once on eight cores) and in the CI run of ab88c7b (3539 / 2934 / 3864 s, every bench at once, the loop benches at nice 0 and the rest at nice 10); the bench costs 107 / 90 CPU-minutes at tt / slow (hand runs of ea87f3d, 141 / 124 before); in the CI run of fdcd3d2 2787 / 2689 / 2915 s; at tt on f8a99c6 95 CPU-minutes, of which the two settling runs about 38 and the ten-cycle chain about 57 (hand run, 2026-12-23 15:19); open with R12 (doc/notes/ci-time.md) |
-| R9 | row hold_pole: the transfer bench at -40 C and 125 C at every corner, at most 0.6; model, spe and loop benches on the mended cell | with the two sampling halves and a reset of about 7.5 ns the hold pole is 0.33 to 0.39 at every corner and end, 0.361 / 0.386 at slow and -40 C (0.52 / 0.56 with the single capacitor; 0.89 / 0.97 before the switches were mended) (`signoff sim signoff/wakto.toml transfer --corner tt,slow,fast`, schematic, 2026-12-26 13:50 to 14:05) |
+| R9 | row hold_pole: the transfer bench at -40 C and 125 C at every corner, at most 0.6; model, spe and loop benches on the mended cell | the PMOS that switch Cs in n-wells on vcm and the phiR pairs twice as wide (doc/notes/propath-cold-slow-switches.md): hold pole 0.52 / 0.56 at slow and -40 C (0.89 / 0.97 before), 0.33 to 0.37 at every other corner and end (`signoff sim signoff/wakto.toml transfer --corner tt,slow,fast --at temp=-40,125`, schematic, 2026-12-25 23:08); the loop rows in the next whole run |
 | R10 | divider rows `divider_ratio` (4.0, 4.3 GHz) and `divider_range` (3.6, 4.5 GHz); logic bench case top_band_start | tuning range narrowed to 3.61..4.27 GHz over the corners (tank, sign-off run); the divider miscounts at slow at 3.6 GHz and 4.5 GHz (sign-off run); attempt 3 (mc registered inside tspc23) counted right at every corner from 3.6 to 4.5 GHz in the divider bench (hand runs of 8d93cee) but stopped the operating point of the tank-level decks at tt in the CI run of a085826, and is not in the cells; three attempts recorded in doc/notes/divider-range.md, listed in signoff/pending. The divider bench runs to 60 ns, so its window holds four fb periods for every power-up phase. Logic bench top_band_start passes (model divider) |
 | R11 | aim runs for the preset code with fraction (the second at the nearest integer code, on the whole deck's gain); `loop.open_drift_ps` held within +-1 ps by the row open_loop_drift; `loop.tencycle_model_pct` held within 30 % by the row tencycle_model | open drift -0.14 / +0.27, +0.31 / +0.65 and +0.32 / +0.58 ps a cycle at tt / slow / fast; ten-cycle correction on transistors 46.3 / -58.5, 36.4 / -71.1 and 64.5 / -51.7 ps against the model started on the same code, 5.8 / 7.2, 7.8 / 5.2 and 24.8 / 14.6 % (sign-off run) |
 | R12 | the tree and CI time | one doc/ folder; README results from one run (the sign-off run), with `scripts/results_table.py` printing sign-off's readings from a report; benches only through `signoff sim`; the bench harness in benches/wakto, the loop model in model/; `make lock` and `make test` install the Python packages. CI time: the sign-off run took 125 minutes (7488 s: unit tests and RTL testbenches about 5, the spec check 112, the faults 10) with 22 runs at once and the pump-mirror fault; the CI run of e369312 (twelve at once, no pump-mirror fault) 115 minutes; since then kit buffers only on controller outputs that drive a block, shorter aim runs, the tank bench four decks at once, loop benches first, the pump-mirror fault back: loop bench 107 / 90 CPU-minutes at tt / slow against 141 / 124 (hand runs of ea87f3d); the CI run of ab88c7b took 93 minutes with the three faults (spec check 5054 s, faults 525 s), over the 80-minute aim; the CI run of fdcd3d2 (CPU-time limits, the whole deck at xtrtol 7) took 79.5 minutes (spec check 4276 s, faults 491 s, three faults caught), under the aim with no margin; the landing of f8a99c6 76 minutes; a fresh clone of 8eaa7aa (same product files) 102.5 minutes with the machine 35 to 57 % slower on the same decks; listed (doc/notes/ci-time.md, doc/notes/xspice-trtol.md) |
@@ -31,12 +31,12 @@ are used.
 | P5 | pytest of every new measurement | bandwidth and peaking of a known second-order transfer (a 10 log and the unity crossing fail), model error both ways, ramp extremes, lock and loss flags, garbled logs and parameter files; 121 tests pass in `.ci/run` (sign-off run's clone) |
 | R13 | tank bench at tt before and after the groups; each bench's CPU-minutes; CI time | tank figures equal to every printed digit, 1174 -> 238 CPU-s; loop bench at tt 5719 -> 4267 CPU-s with its figures as before but the N = 32 residual (4.30 -> 3.30 ps); sign-off still about 590 CPU-minutes with the spe bench's 23 balance runs, over the 360 aim; the CI run of 46c3a0c took 85 minutes, that of 67f1f53 (every run at once, the pump-mirror fault on a typical-corner row) 76 minutes (doc/notes/ci-time.md); open, listed as ci_time |
 | R14 | spe bench from the rest code, ended by the balance monitor once the mean code holds over two limit cycles; spe_convergence bench at slow; row static_phase_error_slow_mismatch | slow: +2.12 ps, and +1.69 to +2.01 ps from the fit's code, with no pull, after the product's 256-cycle acquisition and at KI 32, largest difference 0.42 ps (hand run of 46c3a0c, 2026-12-24); before: +14.18 ps at slow where the locked loop balanced at +2.04 ps (CI run of fdcd3d2); doc/notes/spe-balance.md |
-| R15 | phases bench with the reference's high time as a deck parameter (rows transfer_width, phase_gaps, phip_lead and one_phip at 40, 50 and 60 %); transfer_duty bench at 40 and 60 % | the two sampling halves, every boundary from the rising edge: phiT at least 1.48 ns (fast), phiP's lead at least 1.30 ns (slow), least gap 0.28 ns (fast) at every duty, the figures at 40 and 60 % within 0.01 ns of 50 %; steps and poles within 0.01 and 0.02 % of the 50 % copy (`signoff sim signoff/wakto.toml phases transfer_duty --corner tt,slow,fast`, schematic, 2026-12-26 13:50 to 14:05) |
+| R15 | phases bench with the reference's high time as a deck parameter and phiP's lead, with the timing | open: the two rising-edge frames tried on branches that were never merged and no longer exist; a frame must fall within 3.82 to 4.10 ns of the rising edge at every corner and at ss, 1.14 V, -40 C, from the phases bench at 50 % (schematic, 2026-12-25 22:50 to 23:00, doc/notes/propath-rising-edge.md); listed as propath_rising_edge |
 | R16 | row hold_pole; model bench at fast, both N | the switches mended by n-wells on vcm and wider phiR pairs, not by a wider phiT pair, so the vh step per ps at -40 C and fast moved from 25.7 / -20.3 to 24.7 / -19.7 mV at +-100 ps; model bench at fast on the mended cell: bandwidth 1.78 to 2.00 MHz and peaking at most 0.79 dB over both N and 1, 3 and 10 ps (`signoff sim signoff/wakto.toml model --corner fast`, schematic, 2026-12-25 23:10 to 23:24) |
 | R17 | model/typical.params generated by model/typical_params.py from the model bench at tt on 9251ce1; logic bench | 16 cases pass, failures 0, reset_unknowns 0 on the generated file; the generator's tests pass |
 | R24 | each command bench's CPU-minutes at each corner in the whole `.ci/run`; the loop bench at tt alone and in the whole run; the whole `.ci/run` on a fresh clone (doc/notes/ci-time.md) | `.ci/run` of 4169e29 (2026-12-25 18:59, idle machine): rc 0, SIGNOFF OPEN, 3770 s after the installs (spec check 3412 s, faults 327 s); command benches 401.7 CPU-minutes against 448.0 in the run of 82bcea6, the loop benches 59.6 / 57.6 / 59.1 at tt / slow / fast; the loop bench at tt of fe525a1 alone 135.2 CPU-minutes that afternoon. The 60-minute bound (by 2.8 minutes) and the 300 CPU-minute budget are missed |
-| R25 | phases bench at 40, 50 and 60 % at every corner and crossing, with the drawn wire loads in the schematic | as R15; at the crossings (doc/crossings.md) phiT at least 1.29 ns (ss_passive_bcs) and phiP's lead at least 0.87 ns (slow_cold), one pump phase across each edge at every crossing and duty (`signoff sim benches/crossings.toml phases transfer`, schematic, 2026-12-26 14:00 to 14:10); the extracted block waits for its drawing |
-| R26 | transfer bench: remnant_pct two cycles after a lone 100 ps step (row remnant, at most 1 %) and reset_kept_pct, at every corner, -40 and 125 C | each half's reset keeps under 0.1 % of what its capacitor held; the remnant figure reads 0.71 to 2.88 %, from vcm and the pump's source nodes, not the reset, and is listed in signoff/pending (doc/notes/propath-remnant.md) |
-| R27 | row one_phip at 40, 50 and 60 %; planted case tests/faults/toggle_on_reference_edge.patch | one_phip 1 at every corner and duty; the planted toggle on the frame's rise gives 0 at tt and fast (hand run on a copy, 2026-12-26 13:00; doc/notes/propath-one-phip-window.md) |
-| R28 | spur bench: an even window, each tone (fref/2 and the harmonics of fref) at its own offset, the largest as ref_spur_dbc; ten mismatch samples at tt and at slow; tests/test_spur.py | -64.0 dBc at tt, the fref tone, fref/2 at 1.2 uV (-120 dBc) (`signoff sim signoff/wakto.toml spur --corner tt --samples 0`, schematic, 2026-12-26 12:40); 29 tests pass |
-| R29 | each bench's CPU-minutes at each corner in the fresh-clone run of the change; the bias block's vcm at 1.5 kohm and the block decks' leads at eight cycles | the settling deck costs about 1.5 times the single capacitor's (344 MOS in the cell against 178); doc/notes/ci-time.md |
+| R25 | phases bench at 40, 50 and 60 % at every corner and crossing, with the drawn wire loads in the schematic, on the cell with two sampling halves | open in the cells. The two-half cell (commits c9c7161 and 6dc93e7, doc/notes/propath-halves.md) gave phiT at least 1.48 ns, phiP's lead at least 1.29 ns, least gap 0.28 ns and one pump phase across each edge at every corner and duty (fresh-clone run of 113856f), and phiT 1.29 ns and the lead 0.87 ns at the worst crossings (hand runs, schematic, 2026-12-26 14:00 to 14:10); it is not in the cells, as its whole run took 6473 s of spec check |
+| R26 | transfer bench's remnant two cycles after a lone step, on the two-half cell | each half's reset kept under 0.1 % of what its capacitor held; the remnant figure read 0.71 to 2.88 % from vcm and the pump's source nodes (doc/notes/propath-remnant.md); the hold pole 0.33 to 0.39 everywhere; not in the cells |
+| R27 | one-phiP figure and the planted toggle on the frame's rise, on the two-half cell | one_phip 1 at every corner and duty; the planted toggle gave 0 at tt and fast (doc/notes/propath-one-phip-window.md); not in the cells |
+| R28 | spur bench: an even window, each tone (fref/2 and the harmonics of fref) at its own offset, the largest as ref_spur_dbc; ten mismatch samples at tt and at slow (row ref_spur_mismatch_slow); tests/test_spur.py | on the cells: -69.74 dBc at tt and -59.33 dBc at fast, the fref tone (`signoff sim signoff/wakto.toml spur --corner tt,fast --samples 0`, schematic, 2026-12-26 16:10); the slow corner's samples in the run below |
+| R29 | each bench's CPU-minutes at each corner in a fresh-clone run of the change | the two-half cell's fresh-clone run of 113856f: loop 115.6 / 108.3 / 119.6, spe 16.1 / 9.9 / 14.4 and 9.4 to 18.6 a sample, model 28.2 / 28.3 / 27.8, tank 5.0 / 5.6 / 6.6 CPU-minutes at tt / slow / fast, spec check 6473 s; too close to CI's bound, so not in the cells (doc/notes/propath-halves.md) |

@@ -141,3 +141,26 @@ product's acquisition and the lock detector fix their length) and the ten-cycle 
 whole deck are nearly all of each loop bench's 58 to 60 CPU-minutes, and the spe bench's thirteen
 settling runs hold 96. The earlier log of twelve whole runs and ten attempts, the spe deck at xtrtol 7 among
 them (attempt 5), is in this note's history at fe525a1.
+
+## The two-half proportional path
+
+The cell with two sampling halves (doc/notes/propath-halves.md) was run whole on a fresh clone of
+113856f (2026-12-26, idle machine but for that run; spec check 6473 s). CPU-minutes of the command
+benches' child runs, before (the fresh-clone run of 058b7ce) and with the two halves, tt / slow /
+fast:
+
+| bench | 058b7ce | 113856f |
+|---|---|---|
+| loop | 74.7 / 72.3 / 83.1 | 115.6 / 108.3 / 119.6 |
+| spe | 8.6 / 7.7 / 12.2 | 16.1 / 9.9 / 14.4 |
+| spe, ten samples at tt | 87.7 | 127.3 |
+| model | 25.8 / 21.7 / 23.0 | 28.2 / 28.3 / 27.8 |
+| tank | 4.8 / 5.3 / 6.4 | 5.0 / 5.6 / 6.6 |
+
+The spur bench's runs stopped on an error of its window there (mended since), so its CPU is not
+given; alone on the cells it took 2.2 to 4.2 CPU-minutes a run. The settling runs of the loop and
+spe benches carry the cost: 344 MOS in the two-half cell against 178, at about 30 CPU-minutes a
+340-cycle run. The block decks' lead was cut from sixteen cycles to eight with the stiffer vcm, which
+the model bench's 28 CPU-minutes include. The deck benches there also ran at a 5 ps largest step
+at first; a 20 ps step halved the transfer bench's CPU with its figures within 1 %. The cells keep
+the single capacitor until its clock generator costs less.

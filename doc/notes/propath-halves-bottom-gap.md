@@ -1,5 +1,8 @@
 # Proportional path: the bottom plate opened too late in the two-half cell
 
+This note is of the cell with two sampling halves (commits c9c7161 and 6dc93e7), which is not in
+the cells; doc/notes/propath-halves.md says why.
+
 ## What failed
 In the first cut of the cell with two sampling halves, the phases bench put the gap between a
 half's bottom plate opening (phib falling) and its pump phase ending (phip falling) at 0.15 ns at tt

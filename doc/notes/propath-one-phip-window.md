@@ -1,5 +1,8 @@
 # Phases bench: the one-phiP check looked at too short a window
 
+This note is of the cell with two sampling halves (commits c9c7161 and 6dc93e7), which is not in
+the cells; doc/notes/propath-halves.md says why.
+
 ## What failed
 The phases bench's one_phip figure first sampled both pump phases at 0.4 ns before each reference
 edge, at the edge and at 0.6 ns after it. Two slips planted on copies of the cell both passed it at

@@ -1,5 +1,8 @@
 # Proportional path: what vh keeps two cycles after a lone step
 
+This note is of the cell with two sampling halves (commits c9c7161 and 6dc93e7), which is not in
+the cells; doc/notes/propath-halves.md says why.
+
 ## What failed
 The transfer bench's remnant figure (vh two cycles after a lone 100 ps step, less the hold pole's
 a^2 of the step, as a share of the step) read 1.65 % for +100 ps and 2.91 % for -100 ps at tt and
