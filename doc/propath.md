@@ -184,6 +184,11 @@ Runs of 2026-12-24, 23:25 to 23:55, schematic (`--corner tt`, `--corner slow,fas
 | vh rest from vcm (mV) / drift in the window (uV a cycle) | -4.9 / -2.3 | -12.8 / -271 | -4.5 / +4.5 | |
 | CPU-minutes a run | 2.2 | 2.1 | 3.0 | about 2.2 each |
 
+With the fref/2 reading and the locked slow samples (`signoff sim signoff/wakto.toml spur --corner
+tt,fast --samples 0` and `--corner slow`, schematic, 2026-12-26 16:06 to 16:14): -69.74 dBc at tt,
+-69.18 dBc at slow and -59.33 dBc at fast, the fref tone every time, and -70.83 to -67.97 dBc over
+ten mismatch samples at slow (row ref_spur_mismatch_slow).
+
 The ripple at fref is the transfer's spikes and the varactor ripple's shift while Cs hangs on vh
 during phiT. In lock the detector sees the balance (1.3 to 2.1 ps, spe bench) with the bang-bang
 dither about it: the same deck with +2 and -2 ps in every cycle (hand runs, 23:40, tt) gave -69.86

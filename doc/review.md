@@ -38,5 +38,5 @@ are used.
 | R25 | phases bench at 40, 50 and 60 % at every corner and crossing, with the drawn wire loads in the schematic, on the cell with two sampling halves | open in the cells. The two-half cell (commits c9c7161 and 6dc93e7, doc/notes/propath-halves.md) gave phiT at least 1.48 ns, phiP's lead at least 1.29 ns, least gap 0.28 ns and one pump phase across each edge at every corner and duty (fresh-clone run of 113856f), and phiT 1.29 ns and the lead 0.87 ns at the worst crossings (hand runs, schematic, 2026-12-26 14:00 to 14:10); it is not in the cells, as its whole run took 6473 s of spec check |
 | R26 | transfer bench's remnant two cycles after a lone step, on the two-half cell | each half's reset kept under 0.1 % of what its capacitor held; the remnant figure read 0.71 to 2.88 % from vcm and the pump's source nodes (doc/notes/propath-remnant.md); the hold pole 0.33 to 0.39 everywhere; not in the cells |
 | R27 | one-phiP figure and the planted toggle on the frame's rise, on the two-half cell | one_phip 1 at every corner and duty; the planted toggle gave 0 at tt and fast (doc/notes/propath-one-phip-window.md); not in the cells |
-| R28 | spur bench: an even window, each tone (fref/2 and the harmonics of fref) at its own offset, the largest as ref_spur_dbc; ten mismatch samples at tt and at slow (row ref_spur_mismatch_slow); tests/test_spur.py | on the cells: -69.74 dBc at tt and -59.33 dBc at fast, the fref tone (`signoff sim signoff/wakto.toml spur --corner tt,fast --samples 0`, schematic, 2026-12-26 16:10); the slow corner's samples in the run below |
+| R28 | spur bench: an even window, each tone (fref/2 and the harmonics of fref) at its own offset, the largest as ref_spur_dbc; ten mismatch samples at tt and at slow (row ref_spur_mismatch_slow); tests/test_spur.py | on the cells: -69.74 dBc at tt, -69.18 dBc at slow and -59.33 dBc at fast, the fref tone; ten mismatch samples at slow -70.83 to -67.97 dBc (`signoff sim signoff/wakto.toml spur --corner tt,fast --samples 0` and `--corner slow`, schematic, 2026-12-26 16:06 to 16:14) |
 | R29 | each bench's CPU-minutes at each corner in a fresh-clone run of the change | the two-half cell's fresh-clone run of 113856f: loop 115.6 / 108.3 / 119.6, spe 16.1 / 9.9 / 14.4 and 9.4 to 18.6 a sample, model 28.2 / 28.3 / 27.8, tank 5.0 / 5.6 / 6.6 CPU-minutes at tt / slow / fast, spec check 6473 s; too close to CI's bound, so not in the cells (doc/notes/propath-halves.md) |
