@@ -42,5 +42,5 @@ apart:
   vcm's 0.56 % and 1.33 %. The halves' capacitors after their resets agree within 12 uV (slow,
   125 C: 1.632 against 1.644 mV) where they held 11.5 and 24.8 mV before them, under 0.1 % of the
   difference, and the bench now prints that share as reset_kept_pct.
-- The pump's source-node memory and the rest of vcm's are not mended. The row is listed in
+- The pump's source-node memory and the rest of vcm's are not mended. The row stood in
   signoff/pending with its figures while that cell was in the tree (113856f, 6dc93e7).
