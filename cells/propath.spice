@@ -162,20 +162,13 @@ xhb pout vh vcm phipb phipbb phitb phitbb phibo phibob phirb phirbb vdd vss prop
 
 * FRAME
 * f rises at ref's rising edge and falls a mostly-RC time W later; the reference's falling edge moves
-* nothing. A NAND latch holds f: a short low pulse on pn sets it at the edge, frst clears it at W.
-* pn lasts an inverter plus an RC (about 0.4 ns), long enough to set the latch at every corner and far
-* shorter than the 3.2 ns a 40 % reference stays high. fb is f's complement but for the instant of
-* the clear, when it rises one gate before f falls.
-xpi rpn ref vdd vss sg13g2_inv_1
-xpr rpn rpd vss rppd w=0.5e-6 l=9e-6 b=0  $ about 4.8 kohm
-xpc rpd vss cap_cmim w=6e-6 l=6e-6  $ about 55 fF: pn ends about 0.3 ns after ref rises
-xpn pn ref rpd vdd vss sg13g2_nand2_1
-xfl f pn fb vdd vss sg13g2_nand2_2  $ drives the RC's buffer, the windows and the toggle's gates
-xfk fb f frst vdd vss sg13g2_nand2_2  $ drives the RC's discharge NMOS and the toggle's gates
+* nothing. An NMOS empties the RC while f is low, so each frame starts from the same level.
+xff f fq ref vdd frst vdd vss sg13g2_dfrbp_1
+xfn fn f vdd vss sg13g2_inv_1
 xfbuf fdrv f vdd vss sg13g2_buf_2
 xrf fdrv frc vss rppd w=0.5e-6 l=21e-6 b=0  $ about 11.2 kohm
 xcf frc vss cap_cmim w=11.5e-6 l=11.5e-6  $ about 0.2 pF
-xmfe frc fb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ empties the RC while f is low, so each frame starts from the same level
+xmfe frc fn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsf frc frst vdd vss propath_schmitt
 
 * PULSE WINDOW AND ITS GAPS
@@ -190,40 +183,24 @@ xd2 refd refd2 vdd vss propath_delay cw=5e-6
 xd3 refd2 refd3 vdd vss propath_delay cw=3.5e-6
 
 * TOGGLE
-* a master-slave pair of static latches on f and fb: the master follows s while f is high, the
-* slave takes the master's complement once f falls, so u flips once a cycle, at W, after the transfer
-* has ended; the reference edge moves nothing in it. Pass gates at the smallest width; the
-* clocked feedback inverters hold each latch while its pass gate is off.
-xmtn s f m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtp s fb m vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-xmi mb m vdd vss sg13g2_inv_1
-xmfp1 mf1 mb vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
-xmfp2 m f mf1 vdd sg13_lv_pmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
-xmfn2 m fb mf2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmfn1 mf2 mb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstn mb fb s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xstp mb f s vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-xsi u s vdd vss sg13g2_inv_1
-xsfp1 sf1 u vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
-xsfp2 s fb sf1 vdd sg13_lv_pmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
-xsfn2 s f sf2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsfn1 sf2 u vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* SELECTION
-* ud follows u one gap later; a half is selected only while u and ud agree, so the two selections
-* never overlap
+* flips at the fall of f, after the transfer has ended, and ud follows one gap later; a half is
+* selected only while u and ud agree, so the two selections never overlap
+xtg u ub fn ub vdd vdd vss sg13g2_dfrbp_1
 xdu u ud vdd vss propath_delay cw=5e-6
+xdub ub udb vdd vss propath_delay cw=5e-6
 xsa sela u ud vdd vss sg13g2_and2_2
-xsb selb u ud vdd vss sg13g2_nor2_2
+xsb selb ub udb vdd vss sg13g2_and2_2
 
 * WINDOWS
-* x: pump window, closed from refd2 until refd2 falls again, about a gap after W, by which time the
-* toggle has deselected the half that just transferred (at slow it does so 0.6 ns after W, refd2
-* falls 1.2 ns after W), so that half's pump phase cannot open for an instant at W; the next half's
-* pump phase waits a gap after the toggle anyway. bo: bottom plates open, refd until refd3; w3:
-* transfer, refd3 until W. bo needs no f, since refd always falls before refd3.
+* x: pump window, closed from refd2 until rx, a short gap copy of refd, falls 0.2 to 0.45 ns after
+* refd does. By then the toggle has deselected the half that just transferred (0.7 ns after W at
+* slow and -40 C, where x rises 1.0 ns after W), so that half's pump phase cannot open for an
+* instant at W; and x is high again before the next half is selected, a gap after the toggle
+* (1.2 ns after W there). bo: bottom plates open, refd until refd3; w3: transfer, refd3 until W.
+* bo needs no f, since refd always falls before refd3.
 xrdb refdb refd vdd vss sg13g2_inv_2
-xwx x refd2 vdd vss sg13g2_inv_2
+xdx refd rx vdd vss propath_delay cw=3e-6
+xwx x rx refd2 vdd vss sg13g2_nand2_2
 xwbo bo refdb refd3 vdd vss sg13g2_nor2_2
 xww3 w3 f refd3 vdd vss sg13g2_and2_2
 
@@ -285,15 +262,13 @@ cw31 refd vss 20f  $ wire estimate
 cw32 refd2 vss 20f  $ wire estimate
 cw33 refd3 vss 20f  $ wire estimate
 cw34 x vss 25f  $ wire estimate
+cw36 rx vss 10f  $ wire estimate
 cw35 w3 vss 25f  $ wire estimate
 cw37 u vss 15f  $ wire estimate
-cw38 fb vss 20f  $ wire estimate
+cw38 ub vss 15f  $ wire estimate
 cw39 tdrc vss 12f  $ wire estimate
 cw40 frc vss 12f  $ wire estimate
 cw41 sp vss 2f  $ wire estimate
 cw42 sn vss 2f  $ wire estimate
 cw43 vr vss 3f  $ wire estimate
-cw44 pn vss 5f  $ wire estimate
-cw45 s vss 5f  $ wire estimate
-cw46 m vss 5f  $ wire estimate
 .ends propath

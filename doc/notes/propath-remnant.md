@@ -1,7 +1,8 @@
 # Proportional path: what vh keeps two cycles after a lone step
 
-This note is of the cell with two sampling halves (commits c9c7161 and 6dc93e7), which is not in
-the cells; doc/notes/propath-halves.md says why.
+This note began on the first cell with two sampling halves (commits c9c7161 and 6dc93e7); the
+cell in the tree keeps its switches, pump and bias and has a lighter clock generator
+(doc/notes/propath-halves-clock.md).
 
 ## What failed
 The transfer bench's remnant figure (vh two cycles after a lone 100 ps step, less the hold pole's
