@@ -8,48 +8,61 @@ Every deck that holds the cell paid for it, and its spec check took 6473 s on th
 (doc/notes/propath-halves.md, doc/notes/ci-time.md).
 
 ## Fix
-The cell keeps its windows and its order of events, and its clock generator now holds 219 MOS
-(counted by expanding every kit cell of cells/propath.spice):
-- the frame is a NAND latch, set by a short low pulse pn (ref and its inverted RC copy, about 0.3 ns)
-  and cleared by the RC and Schmitt trigger as before; its other output fb is f's complement and
-  drives the RC's discharge NMOS;
-- the toggle is a master-slave pair of static latches with pass gates and clocked feedback
-  inverters on f and fb (16 MOS), and one gap-cell copy ud with an AND and a NOR gives the two
-  selections;
-- each phase is one kit NAND of a selection and a window, which enters its driver with the two
-  outputs swapped;
+The cell keeps its frame, toggle, windows and order of events, and holds 279 MOS (counted by
+expanding every kit cell of cells/propath.spice):
+- each phase is one double-strength kit NAND of a selection and a window (4 MOS in place of 8),
+  which enters its driver with the driver's two outputs swapped;
 - one bottom-plate phase serves both halves: the half in reset has its plates shorted and touches
-  neither pout nor vh, so its bottom plate may float with the other's;
-- the drivers of the pump, reset, bottom-plate and dump switches lose the cross-coupled pair; the
-  transfer drivers keep it, since their edges reach vh.
+  neither pout nor vh, so its bottom plate may float with the other's for the 0.5 to 0.9 ns of
+  the opening (one driver and two gates fewer);
+- the drivers of the pump, reset, bottom-plate and dump switches lose the cross-coupled pair (8 MOS
+  in place of 12); the transfer drivers keep it, since their edges reach vh;
+- the pump window x closes at refd2 and opens again when rx, a short gap copy of refd, falls; the
+  first cell opened it at W (below).
 
 ## What failed on the way, and its fix
-- Single-strength NANDs (sg13g2_nand2_1 and nand3_1) for the phases, each driving its wire, a
+Hand runs of the phases bench (`signoff sim signoff/wakto.toml phases --corner tt,slow,fast` and
+`signoff sim benches/crossings.toml phases --corner ...`, schematic, 2026-12-26 18:30 to 19:25):
+- Single-strength NANDs (sg13g2_nand2_1, nand3_1) for the phases, each driving its wire, a
   driver's input stage and the pass-gate node behind it (about 80 fF), took 0.6 ns at slow: the
-  transfer opened 4.1 ns after the edge, past the phases bench's search window of 4 ns, and phiT
-  at fast fell to 1.20 ns, as a three-high NMOS stack opened it slowly and a PMOS closed it fast
-  (hand runs at slow and fast, 2026-12-26 18:30 to 18:36). Fix: double-strength NAND2s, the transfer
-  window w3 = f and refd3 in one AND as before, and the bench finds the edge before each transfer
-  within a whole period. phiT at fast is then 1.38 ns.
-- A pump window x = not (f and refd2) rises at W, while the half that has just transferred stays
-  selected until the toggle flips about 0.3 ns (fast) to 0.6 ns (slow) later: its pump NAND then
-  pulsed low for 0.24 ns at slow at each W (hand run at slow, 60 % duty, 18:40), onto the
-  capacitor that had just left vh. The driver filtered it there, but nothing holds that at every
-  corner. Fix: x = not refd2, which falls about a gap after W (1.2 ns at slow), when the toggle has
-  deselected the old half; the next half waits a gap after the toggle anyway. The lead at slow went
-  from 1.05 to 0.96 ns with it, and to 1.00 ns with a 4 um refill PMOS on refd's RC.
-- The toggle clocked by the frame's rise (the planted case tests/faults/toggle_on_reference_edge.patch,
-  now f and fb swapped on all of the toggle's clocked devices) left one_phip at 1 at every corner:
-  the selection changes 0.6 to 1.1 ns after the edge, after refd, so the three reads of the figure
-  (0.4 ns before the edge, at it, just before refd) all saw the old half. The phiP lead and the
-  gap rows failed, but the figure that the planted case is for did not. The half must still be on
-  the pump when its bottom plate opens at refd and until refd2 closes the pump phase, so the
-  figure now reads a fourth time, just before refd2; it then gives 0 at every corner and duty under
-  the planted case, and 1 on the cell (phases bench, tt, slow and fast, 2026-12-26 18:57).
-- The transfer bench read vh - vcm 0.5 ns before each edge. At slow and -40 C each reset now starts
-  about 0.3 ns before that read (frame 4.86 ns), and the reset's start kicks vcm by about a
-  millivolt in proportion to what the half held, so the remnant read 7.6 % and -4.4 % and the hold
-  pole 0.346 and 0.408. The same reads of vh itself gave 1.7 % and 2.2 % and 0.388 and 0.412, and
-  moving the read within the cycle moved the figures of vh itself by at most 0.25 points against up to 9 for vh - vcm (hand
-  runs of copies of the deck, old and new cell, 18:50). vh is what the varactor sees, so the
-  transfer and transfer_duty benches now read vh as it stands (doc/notes/propath-remnant.md).
+  transfer opened 4.1 ns after the edge, past the bench's search window of 4 ns, and phiT at fast
+  fell to 1.20 ns, as a three-high NMOS stack opened it slowly and a PMOS closed it fast. Fix:
+  double-strength NAND2s and the transfer window w3 = f and refd3 in one AND as before; the bench
+  now finds the edge before each transfer within a whole period.
+- The pump window x = not (f and refd2) of the first cell rises at W, while the half that has just
+  transferred stays selected until the toggle flips: its pump NAND pulsed low for 0.24 ns at slow
+  at each W (60 % duty), onto the capacitor that had just left vh. The driver filtered it there,
+  and the first cell's three-input ANDs filtered it too, but nothing held that at every corner.
+  x = not refd2 removed it, but the next half's pump phase then waited for refd2 to fall and the
+  lead at slow and -40 C fell by 0.3 to 0.5 ns. Fix: x opens when rx, refd through a gap cell of
+  3 um (0.2 to 0.45 ns), falls: after the old half is deselected (0.7 ns after W at slow and -40 C,
+  x opens at 1.0 ns) and before the next is selected (1.2 ns). In the phases decks of the cell at
+  tt, slow and fast and at the four crossings (one duty each), no phase NAND, dump NAND or pump
+  phase stayed across mid-rail for less than 1.28 ns, the shortest being the transfer's own NAND
+  at ss_passive_bcs.
+- A NAND latch in place of the frame flip-flop, set by a pulse of ref and its inverted RC copy
+  (about 0.3 ns), did not set at ss with fast passives: the pulse ended before f reached
+  mid-rail, and the cell made no phases (crossing ss_passive_bcs). Made self-ending (a third input
+  on fb), it set everywhere, but its direct clear shortened W by 0.14 ns and phiT at that crossing
+  fell to 1.09 ns.
+- A master-slave toggle of two static latches on f and fb (16 MOS) flipped one way 0.1 ns after W
+  and the other 0.34 ns after (slow and -40 C): the slave's clocked feedback held s low against the
+  NMOS of its pass gate until f fell. With the NOR that selected the second half, that half's pump
+  phase opened 0.5 ns later than the first's, and the lead at slow_cold was 0.44 ns.
+- Both went back to the first cell's kit flip-flops (54 MOS more than the latch and static toggle),
+  with which the crossings read phiT at least 1.23 ns (ss_passive_bcs) and the lead at least 0.61
+  ns (slow_cold).
+- With the static toggle, the planted case tests/faults/toggle_on_reference_edge.patch (its f and
+  fb swapped) left one_phip at 1 at every corner: the selection changed 0.6 to 1.1 ns after the
+  edge, after refd, so the figure's three reads (0.4 ns before the edge, at it, just before refd)
+  all saw the old half, though the lead and gap rows failed. The half must still be on the pump
+  when its bottom plate opens at refd and until refd2 closes the pump phase, so the figure now
+  reads a fourth time, just before refd2. With the kit toggle back, the planted case (the toggle
+  clocked by f's rise) gives one_phip 0 at tt, slow and fast at every duty, and the cell gives 1.
+- The transfer bench read vh - vcm 0.5 ns before each edge. With the static toggle at slow and
+  -40 C each reset started about 0.3 ns before that read, and the reset's start kicks vcm by about
+  a millivolt in proportion to what the half held: the remnant read 7.6 % and -4.4 % and the hold
+  pole 0.346 and 0.408, where the same reads of vh itself gave 1.7 % and 2.2 % and 0.388 and 0.412;
+  moving the read within the cycle moved the figures of vh itself by at most 0.25 points against
+  up to 9 for vh - vcm (copies of the deck, both cells, 18:50). vh is what the varactor sees, so
+  the transfer and transfer_duty benches now read vh as it stands (doc/notes/propath-remnant.md).
