@@ -45,3 +45,21 @@ apart:
   difference, and the bench now prints that share as reset_kept_pct.
 - The pump's source-node memory and the rest of vcm's are not mended. The row stood in
   signoff/pending with its figures while that cell was in the tree (113856f, 6dc93e7).
+
+## The cell with the lighter clock generator
+- The bench read vh - vcm. On a variant of the cell with a static-latch toggle (not kept,
+  doc/notes/propath-halves-clock.md) each reset at slow and -40 C started about 0.3 ns before the
+  read, and its kick on vcm, about a millivolt and in proportion to what the half held, came into
+  the figure: 7.6 % and -4.4 % (`signoff sim signoff/wakto.toml transfer --corner slow`,
+  schematic, 2026-12-26 18:42), where reads of vh itself gave 1.7 % and 2.2 % and moved by at most
+  0.25 points over the cycle. The transfer and transfer_duty benches now read vh as it stands,
+  which is what the varactor sees.
+- On the cell in the tree the remnant is 1.09 to 2.73 % and the hold pole 0.355 to 0.406 over the
+  three corners at -40 C and 125 C with that read (`signoff sim signoff/wakto.toml transfer
+  --corner tt,slow,fast`, schematic, 2026-12-26 19:28). A copy of the bench with the old read gave
+  1.56 to 2.71 % and 0.330 to 0.381 at tt and slow (same hour): on this cell the two reads differ
+  by the part of vh that follows vcm, not by a kick.
+- The row stays in signoff/pending with one attempt recorded (the stiffer vcm). With 1 uF on vcm in
+  a copy of the deck (tt, 125 C, the static-toggle variant) the remnant was 0.29 % for +100 ps and
+  1.66 % for -100 ps: vcm holds most of the positive sign's remnant, and the pump's down side most
+  of the rest.
