@@ -63,3 +63,12 @@ apart:
   a copy of the deck (tt, 125 C, the static-toggle variant) the remnant was 0.29 % for +100 ps and
   1.66 % for -100 ps: vcm holds most of the positive sign's remnant, and the pump's down side most
   of the rest.
+- The down side's share is the source node sn. Copies of the transfer deck of this cell at tt and
+  125 C, each with 1 uF on vcm (hand runs, 2026-12-26 19:35 to 19:44): as built 0.60 % and 1.33 %;
+  with the dump switch on an ideal 0.601 V source 0.61 % and 1.32 %; with 1 uF also on the pump's
+  bias nodes 0.40 % and 1.96 %; with sn's 40 fF cmim cut to 1.5 fF -0.70 % and 7.34 %. sn recovers
+  through its current source over more than a cycle after a pulse, so each pulse's tail depends on
+  the pulses before it, and the cmim that matches the two tails of the detector's reset pulse
+  (doc/notes/propath-offset.md) sets how long that lasts. A pump whose source nodes are held
+  between pulses, or one that steers its current instead of switching it off, would remove it;
+  neither is built.
