@@ -72,3 +72,8 @@ apart:
   (doc/notes/propath-offset.md) sets how long that lasts. A pump whose source nodes are held
   between pulses, or one that steers its current instead of switching it off, would remove it;
   neither is built.
+- Second attempt, sn's cmim sized for the remnant in place of the offset (copies of the same deck,
+  tt, 125 C, 19:50): 40 fF (as built) 1.59 % / 2.55 % with offset 1.7 mV; 60 fF 3.27 % / 1.09 %
+  with -3.9 mV; 80 fF 5.86 % / 0.07 % with -9.0 mV; 60 fF with 1 uF on vcm 1.80 % / 0.24 %. The
+  two signs trade against each other and against the offset, and no size meets 1 % for both, so
+  the cell keeps 40 fF; two attempts recorded.
