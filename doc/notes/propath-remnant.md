@@ -59,8 +59,8 @@ apart:
   --corner tt,slow,fast`, schematic, 2026-12-26 19:28). A copy of the bench with the old read gave
   1.56 to 2.71 % and 0.330 to 0.381 at tt and slow (same hour): on this cell the two reads differ
   by the part of vh that follows vcm, not by a kick.
-- The row stays in signoff/pending with one attempt recorded (the stiffer vcm). With 1 uF on vcm in
-  a copy of the deck (tt, 125 C, the static-toggle variant) the remnant was 0.29 % for +100 ps and
+- The row stays in signoff/pending (attempts below). With 1 uF on vcm in a copy of the deck (tt,
+  125 C, the static-toggle variant) the remnant was 0.29 % for +100 ps and
   1.66 % for -100 ps: vcm holds most of the positive sign's remnant, and the pump's down side most
   of the rest.
 - The down side's share is the source node sn. Copies of the transfer deck of this cell at tt and
