@@ -1,0 +1,68 @@
+# Proportional path: the two halves' clock generator made lighter
+
+## Cause
+The first cell with two sampling halves (commits c9c7161 and 6dc93e7) held 344 MOS against the
+single capacitor's 178: two kit flip-flops (sg13g2_dfrbp_1, 34 MOS each) for the frame and the
+toggle, six three-input ANDs (8 MOS each) for the phases and nine complementary drivers of 12 MOS.
+Every deck that holds the cell paid for it, and its spec check took 6473 s on the idle machine
+(doc/notes/propath-halves.md, doc/notes/ci-time.md).
+
+## Fix
+The cell keeps its frame, toggle, windows and order of events, and holds 279 MOS (counted by
+expanding every kit cell of cells/propath.spice):
+- each phase is one double-strength kit NAND of a selection and a window (4 MOS in place of 8),
+  which enters its driver with the driver's two outputs swapped;
+- one bottom-plate phase serves both halves: the half in reset has its plates shorted and touches
+  neither pout nor vh, so its bottom plate may float with the other's for the 0.5 to 0.9 ns of
+  the opening (one driver and two gates fewer);
+- the drivers of the pump, reset, bottom-plate and dump switches lose the cross-coupled pair (8 MOS
+  in place of 12); the transfer drivers keep it, since their edges reach vh;
+- the pump window x closes at refd2 and opens again when rx, a short gap copy of refd, falls; the
+  first cell opened it at W (below).
+
+## What failed on the way, and its fix
+Hand runs of the phases bench (`signoff sim signoff/wakto.toml phases --corner tt,slow,fast` and
+`signoff sim benches/crossings.toml phases --corner ...`, schematic, 2026-12-26 18:30 to 19:25):
+- Single-strength NANDs (sg13g2_nand2_1, nand3_1) for the phases, each driving its wire, a
+  driver's input stage and the pass-gate node behind it (about 80 fF), took 0.6 ns at slow: the
+  transfer opened 4.1 ns after the edge, past the bench's search window of 4 ns, and phiT at fast
+  fell to 1.20 ns, as a three-high NMOS stack opened it slowly and a PMOS closed it fast. Fix:
+  double-strength NAND2s and the transfer window w3 = f and refd3 in one AND as before; the bench
+  now finds the edge before each transfer within a whole period.
+- The pump window x = not (f and refd2) of the first cell rises at W, while the half that has just
+  transferred stays selected until the toggle flips: its pump NAND pulsed low for 0.24 ns at slow
+  at each W (60 % duty), onto the capacitor that had just left vh. The driver filtered it there,
+  and the first cell's three-input ANDs filtered it too, but nothing held that at every corner.
+  x = not refd2 removed it, but the next half's pump phase then waited for refd2 to fall and the
+  lead at slow and -40 C fell by 0.3 to 0.5 ns. Fix: x opens when rx, refd through a gap cell of
+  3 um (0.2 to 0.45 ns), falls: after the old half is deselected (0.7 ns after W at slow and -40 C,
+  x opens at 1.0 ns) and before the next is selected (1.2 ns). In the phases decks of the cell at
+  tt, slow and fast and at the four crossings (one duty each), no phase NAND, dump NAND or pump
+  phase stayed across mid-rail for less than 1.28 ns, the shortest being the transfer's own NAND
+  at ss_passive_bcs.
+- A NAND latch in place of the frame flip-flop, set by a pulse of ref and its inverted RC copy
+  (about 0.3 ns), did not set at ss with fast passives: the pulse ended before f reached
+  mid-rail, and the cell made no phases (crossing ss_passive_bcs). Made self-ending (a third input
+  on fb), it set everywhere, but its direct clear shortened W by 0.14 ns and phiT at that crossing
+  fell to 1.09 ns.
+- A master-slave toggle of two static latches on f and fb (16 MOS) flipped one way 0.1 ns after W
+  and the other 0.34 ns after (slow and -40 C): the slave's clocked feedback held s low against the
+  NMOS of its pass gate until f fell. With the NOR that selected the second half, that half's pump
+  phase opened 0.5 ns later than the first's, and the lead at slow_cold was 0.44 ns.
+- Both went back to the first cell's kit flip-flops (54 MOS more than the latch and static toggle),
+  with which the crossings read phiT at least 1.23 ns (ss_passive_bcs) and the lead at least 0.61
+  ns (slow_cold).
+- With the static toggle, the planted case tests/faults/toggle_on_reference_edge.patch (its f and
+  fb swapped) left one_phip at 1 at every corner: the selection changed 0.6 to 1.1 ns after the
+  edge, after refd, so the figure's three reads (0.4 ns before the edge, at it, just before refd)
+  all saw the old half, though the lead and gap rows failed. The half must still be on the pump
+  when its bottom plate opens at refd and until refd2 closes the pump phase, so the figure now
+  reads a fourth time, just before refd2. With the kit toggle back, the planted case (the toggle
+  clocked by f's rise) gives one_phip 0 at tt, slow and fast at every duty, and the cell gives 1.
+- The transfer bench read vh - vcm 0.5 ns before each edge. With the static toggle at slow and
+  -40 C each reset started about 0.3 ns before that read, and the reset's start kicks vcm by about
+  a millivolt in proportion to what the half held: the remnant read 7.6 % and -4.4 % and the hold
+  pole 0.346 and 0.408, where the same reads of vh itself gave 1.7 % and 2.2 % and 0.388 and 0.412;
+  moving the read within the cycle moved the figures of vh itself by at most 0.25 points against
+  up to 9 for vh - vcm (copies of the deck, both cells, 18:50). vh is what the varactor sees, so
+  the transfer and transfer_duty benches now read vh as it stands (doc/notes/propath-remnant.md).
