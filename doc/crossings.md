@@ -70,37 +70,6 @@ tank ff_passive_wcs: fmin_ghz=3.4877, fmax_ghz=4.0403, overlap_frac=0.9552, code
 Each of the rows tuning_low, tuning_high, band_overlap and clock_duty was reported met on the
 schematic at every crossing (slow_cold in the run of 2026-12-23). No tank row misses at a crossing.
 
-The phases and transfer rows above are of the single-capacitor cell. The cell with two sampling
-halves ran the phases bench at 40, 50 and 60 % and the transfer bench at every crossing
-(`signoff sim benches/crossings.toml phases --corner slow_cold,fast_hot_low,ss_passive_bcs,ff_passive_wcs`,
-schematic, 2026-12-26 19:24, and the same for transfer at 19:30 to 19:44, bias with the vcm
-divider at 3 kohm a side). The transfer rows run at -40 C and 125 C, which replace the crossing's
-temperature, so the table takes the run at each crossing's own temperature. At 40 and 60 % the
-phase figures agreed with 50 % within 0.01 ns.
-
-| figure | slow_cold | fast_hot_low | ss_passive_bcs | ff_passive_wcs | row |
-|---|---|---|---|---|---|
-| refd after the edge (ns) | 1.57 | 1.00 | 1.50 | 0.89 | |
-| frame W (ns) | 5.42 | 3.17 | 3.97 | 3.93 | |
-| phiT (ns) | 2.42 | 1.30 | **1.23** | 2.17 | transfer_width, at least 1.2 |
-| phiP open before the edge (ns) | **0.61** | 3.60 | 2.14 | 3.00 | phip_lead, at least 0.4 |
-| least gap (ns) | 0.58 | 0.37 | 0.48 | 0.40 | phase_gaps, at least 0.25 |
-| one pump phase across each edge | 1 | 1 | 1 | 1 | one_phip |
-| phiR (ns) | 7.46 | 7.70 | 7.56 | 7.67 | |
-| propath power (uW) | 455 | 480 | 451 | 576 | |
-| vh step at +100 / -100 ps (mV) | 19.5 / -21.3 | 29.3 / -24.8 | 28.9 / -28.5 | 21.9 / -17.5 | |
-| hold pole (+100 / -100 ps) | 0.383 / 0.406 | 0.363 / 0.406 | 0.380 / 0.407 | 0.350 / 0.401 | hold_pole, at most 0.6 |
-| remnant (+100 / -100 ps, %) | **1.58 / 2.18** | **1.08 / 2.59** | **1.33 / 2.26** | **1.83 / 2.91** | remnant, at most 1 |
-| offset_mv | 0.01 | 3.69 | 0.51 | 2.84 | |
-
-Every phase row holds at every crossing and duty. The binding ends are phiT where slow
-transistors meet fast passives (the frame is an RC, the chain before the transfer is gates) and
-phiP's lead at the cold end of the slow corner; both are nearer their rows than on the first
-two-half cell (1.29 ns and 0.87 ns, doc/notes/propath-halves.md), whose pump window opened at W
-(doc/notes/propath-halves-clock.md). The hold pole is 0.35 to 0.41 at every crossing (0.45 at
-ss_passive_bcs and -40 C), where the single capacitor gave 0.89 / 0.97 at slow_cold. The remnant
-misses as at the three corners (doc/notes/propath-remnant.md).
-
 ## Findings
 
 - The pump reference leaves its 18..22 uA window where the passives cross the transistors:

@@ -164,3 +164,14 @@ spe benches carry the cost: 344 MOS in the two-half cell against 178, at about 3
 the model bench's 28 CPU-minutes include. The deck benches there also ran at a 5 ps largest step
 at first; a 20 ps step halved the transfer bench's CPU with its figures within 1 %. The cells keep
 the single capacitor until its clock generator costs less.
+
+The second build with a lighter clock generator (279 MOS, commit 07861b0,
+doc/notes/propath-halves-clock.md) was not run whole. Its loop benches, run with the spe, model,
+spur and tank benches and hand runs on the same machine (`signoff sim signoff/wakto.toml loop
+--corner tt,slow,fast`, 2026-12-26 19:28 to 20:30), took 114.0 / 109.4 / 116.9 CPU-minutes, as
+much as the first build's 115.6 / 108.3 / 119.6. A 340-cycle settling run there took 335 time
+points a cycle, as the single capacitor's (333 at edge 300, 81ddf21): the cost of the two halves is
+in each time point, where every device of the deck is evaluated, not in the number of points. The
+settling deck holds 434 MOS with that cell against 333 with the single capacitor, of which the
+detector and the decision flop are 132 in either. What the cut of 65 MOS did not buy back needs a deck of about the single
+capacitor's size, or loop benches that hold fewer devices in their long runs.

@@ -1,7 +1,7 @@
 # Proportional path: the bottom plate opened too late in the two-half cell
 
-This note is of the first cell with two sampling halves (commits c9c7161 and 6dc93e7); the cell in
-the tree keeps its windows and has lighter phase gates and drivers (doc/notes/propath-halves-clock.md).
+This note is of the cell with two sampling halves (commits c9c7161 and 6dc93e7), which is not in
+the cells; doc/notes/propath-halves.md says why.
 
 ## What failed
 In the first cut of the cell with two sampling halves, the phases bench put the gap between a

@@ -1,15 +1,16 @@
-# Proportional path: the two halves' clock generator made lighter
+# Proportional path: the two halves' clock generator made lighter, built and run, not in the cells
 
 ## Cause
 The first cell with two sampling halves (commits c9c7161 and 6dc93e7) held 344 MOS against the
 single capacitor's 178: two kit flip-flops (sg13g2_dfrbp_1, 34 MOS each) for the frame and the
 toggle, six three-input ANDs (8 MOS each) for the phases and nine complementary drivers of 12 MOS.
 Every deck that holds the cell paid for it, and its spec check took 6473 s on the idle machine
-(doc/notes/propath-halves.md, doc/notes/ci-time.md).
+(doc/notes/propath-halves.md, doc/notes/ci-time.md). The aim was a clock generator cheap enough
+for the cell to land.
 
-## Fix
-The cell keeps its frame, toggle, windows and order of events, and holds 279 MOS (counted by
-expanding every kit cell of cells/propath.spice):
+## What was built (commit 07861b0, in main's history)
+The cell kept its frame, toggle, windows and order of events, and held 279 MOS (counted by
+expanding every kit cell of its cells/propath.spice):
 - each phase is one double-strength kit NAND of a selection and a window (4 MOS in place of 8),
   which enters its driver with the driver's two outputs swapped;
 - one bottom-plate phase serves both halves: the half in reset has its plates shorted and touches
@@ -20,6 +21,37 @@ expanding every kit cell of cells/propath.spice):
 - the pump window x closes at refd2 and opens again when rx, a short gap copy of refd, falls; the
   first cell opened it at W (below).
 
+## What it measured (schematic, hand runs of 2026-12-26)
+- phases (`signoff sim signoff/wakto.toml phases --corner tt,slow,fast`, 19:20): every row met at
+  40, 50 and 60 %: phiT at least 1.44 ns (fast), phiP's lead at least 1.03 ns (slow), least gap
+  0.32 ns (fast), one pump phase across each edge; at the four crossings (19:24) phiT 1.23 ns
+  (ss_passive_bcs) and the lead 0.61 ns (slow_cold) at worst, against 1.29 and 0.87 ns on the first
+  cell; propath 508 uW at tt;
+- transfer (19:28): hold pole 0.355 to 0.406, remnant 1.09 to 2.73 % (doc/notes/propath-remnant.md);
+  transfer_duty within 0.003 % (step) and 0.01 % (pole) of 50 %;
+- loop (`signoff sim signoff/wakto.toml loop --corner tt,slow,fast`, 19:28 to 20:30): every row
+  met: lock residual at most 3.89 ps (slow), lock flag, count and ten-cycle correction right at
+  both ratios, model_agreement 3.5 to 4.5 %, tencycle_model at most 18.8 % (fast), open drift
+  -0.21 to +0.66 ps, power 5.96 to 8.66 mW;
+- the planted cases: the gap case (transfer window from refd2) gave a least gap of 0.11 ns at tt,
+  the toggle clocked by f's rise gave one_phip 0 at tt, slow and fast at every duty.
+
+## Why it is not in the cells either
+The loop bench took 114.0 / 109.4 / 116.9 CPU-minutes at tt / slow / fast, each 340-cycle settling
+run about 33 CPU-minutes (1997 s at tt, N = 32), against 115.6 / 108.3 / 119.6 for the first cell
+in its fresh-clone run. The runs shared the machine with the spe, model, spur and tank benches and
+hand runs, so the figures carry the crowding, but they show no gain from the 65 MOS cut. The
+settling run took 335 time points a cycle, as the single capacitor's did (333 at edge 300 in the
+run of 81ddf21): the second half adds no time points, it makes each one dearer, and each point
+evaluates every device of the deck. The settling deck holds 434 MOS with this cell (refbuf 4, bias
+17, pfd 74, bbflop 58, propath 279, varactor 2) against 333 with the single capacitor and 499 with
+the first two-half cell. The cell was not run whole: with loop benches as costly as the first
+cell's, whose spec check took 108 minutes without its spur runs (doc/notes/propath-halves.md), a
+whole `.ci/run` would come to CI's 120-minute bound on the idle machine. The cells therefore keep the single capacitor, and the
+two-half cell waits for a deck of about the single capacitor's size: a lighter detector and
+decision flop (132 MOS between them) as well as a lighter clock generator, or a change in how the
+loop benches hold the blocks (doc/notes/ci-time.md).
+
 ## What failed on the way, and its fix
 Hand runs of the phases bench (`signoff sim signoff/wakto.toml phases --corner tt,slow,fast` and
 `signoff sim benches/crossings.toml phases --corner ...`, schematic, 2026-12-26 18:30 to 19:25):
@@ -28,7 +60,7 @@ Hand runs of the phases bench (`signoff sim signoff/wakto.toml phases --corner t
   transfer opened 4.1 ns after the edge, past the bench's search window of 4 ns, and phiT at fast
   fell to 1.20 ns, as a three-high NMOS stack opened it slowly and a PMOS closed it fast. Fix:
   double-strength NAND2s and the transfer window w3 = f and refd3 in one AND as before; the bench
-  now finds the edge before each transfer within a whole period.
+  then found the edge before each transfer within a whole period.
 - The pump window x = not (f and refd2) of the first cell rises at W, while the half that has just
   transferred stays selected until the toggle flips: its pump NAND pulsed low for 0.24 ns at slow
   at each W (60 % duty), onto the capacitor that had just left vh. The driver filtered it there,
@@ -39,7 +71,7 @@ Hand runs of the phases bench (`signoff sim signoff/wakto.toml phases --corner t
   x opens at 1.0 ns) and before the next is selected (1.2 ns). In the phases decks of the cell at
   tt, slow and fast and at the four crossings (one duty each), no phase NAND, dump NAND or pump
   phase stayed across mid-rail for less than 1.28 ns, the shortest being the transfer's own NAND
-  at ss_passive_bcs.
+  at ss_passive_bcs. The first cell's glitch stands as found; it is not in the cells.
 - A NAND latch in place of the frame flip-flop, set by a pulse of ref and its inverted RC copy
   (about 0.3 ns), did not set at ss with fast passives: the pulse ended before f reached
   mid-rail, and the cell made no phases (crossing ss_passive_bcs). Made self-ending (a third input
@@ -50,19 +82,17 @@ Hand runs of the phases bench (`signoff sim signoff/wakto.toml phases --corner t
   NMOS of its pass gate until f fell. With the NOR that selected the second half, that half's pump
   phase opened 0.5 ns later than the first's, and the lead at slow_cold was 0.44 ns.
 - Both went back to the first cell's kit flip-flops (54 MOS more than the latch and static toggle),
-  with which the crossings read phiT at least 1.23 ns (ss_passive_bcs) and the lead at least 0.61
-  ns (slow_cold).
-- With the static toggle, the planted case tests/faults/toggle_on_reference_edge.patch (its f and
-  fb swapped) left one_phip at 1 at every corner: the selection changed 0.6 to 1.1 ns after the
-  edge, after refd, so the figure's three reads (0.4 ns before the edge, at it, just before refd)
-  all saw the old half, though the lead and gap rows failed. The half must still be on the pump
-  when its bottom plate opens at refd and until refd2 closes the pump phase, so the figure now
-  reads a fourth time, just before refd2. With the kit toggle back, the planted case (the toggle
-  clocked by f's rise) gives one_phip 0 at tt, slow and fast at every duty, and the cell gives 1.
+  with which the crossings read the figures above.
+- With the static toggle, the planted toggle case (its f and fb swapped) left one_phip at 1 at
+  every corner: the selection changed 0.6 to 1.1 ns after the edge, after refd, so the figure's
+  three reads (0.4 ns before the edge, at it, just before refd) all saw the old half, though the
+  lead and gap rows failed. The half must still be on the pump when its bottom plate opens at
+  refd and until refd2 closes the pump phase, so that cell's phases bench read a fourth time,
+  just before refd2.
 - The transfer bench read vh - vcm 0.5 ns before each edge. With the static toggle at slow and
   -40 C each reset started about 0.3 ns before that read, and the reset's start kicks vcm by about
   a millivolt in proportion to what the half held: the remnant read 7.6 % and -4.4 % and the hold
   pole 0.346 and 0.408, where the same reads of vh itself gave 1.7 % and 2.2 % and 0.388 and 0.412;
   moving the read within the cycle moved the figures of vh itself by at most 0.25 points against
-  up to 9 for vh - vcm (copies of the deck, both cells, 18:50). vh is what the varactor sees, so
-  the transfer and transfer_duty benches now read vh as it stands (doc/notes/propath-remnant.md).
+  up to 9 for vh - vcm (copies of the deck, 18:50). That cell's transfer and transfer_duty benches
+  read vh as it stands (doc/notes/propath-remnant.md).

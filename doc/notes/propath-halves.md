@@ -1,7 +1,7 @@
-# Proportional path with two sampling capacitors in turn: the first build
+# Proportional path with two sampling capacitors in turn: built, run whole, not in the cells
 
 ## What was built
-The first cell with two sampling halves, of commits c9c7161 and 6dc93e7, which stand in main's history (`git show
+The cell of commits c9c7161 and 6dc93e7, which stand in main's history (`git show
 6dc93e7:cells/propath.spice`), has two sampling halves, Cs_a and Cs_b, that take turns a reference cycle each, so that one is
 reset plate to plate for about 7.5 ns while the other samples and transfers (R25, R26). A kit
 flip-flop clocked by ref raises a frame f that an rppd-cmim RC into a Schmitt trigger clears W
@@ -30,13 +30,16 @@ The fresh-clone `.ci/run` of 113856f (2026-12-26, spec check from 14:15 for 6473
 - the remnant row missed (0.71 to 2.88 %, doc/notes/propath-remnant.md), and the spur bench gave
   no value, as its window ended on the record's last point (mended in 6dc93e7, not rerun whole).
 
-## Why it did not land as built
-The cell held 344 MOS against the single capacitor's 178, and every deck that holds it paid: the
+## Why it is not in the cells
+The cell holds 344 MOS against the single capacitor's 178, and every deck that holds it pays: the
 settling runs took about 30 CPU-minutes each, the loop benches 108 to 120 CPU-minutes a corner
 against 72 to 83, and the spe bench 168 CPU-minutes with its samples against 116 (the fresh-clone
-run of 058b7ce), the model bench 28 a corner. The spec check took 108 minutes on the idle machine,
-with the faults still to run and the spur bench's 23 runs cut short by its error, so a whole
-`.ci/run` would have reached CI's 120-minute bound. The cells kept the single capacitor until the
-clock generator cost less: the two kit flip-flops were 68 of its MOS, the six three-input ANDs 48
-and the nine complementary drivers 108. The cell in the tree is this one with cheaper phase gates
-and drivers and one bottom-plate phase for both halves, 279 MOS (doc/notes/propath-halves-clock.md).
+run of 058b7ce), the model bench 28 a corner. The spec check took 108 minutes on the idle machine, with the faults still to run and
+the spur bench's 23 runs cut short by its error, so a whole `.ci/run` would have reached CI's
+120-minute bound. The cells therefore keep the single capacitor with the falling-edge timing
+(R15 and propath_rising_edge stay listed), and the two-half cell waits for a cheaper clock
+generator: the two kit flip-flops are 68 of its MOS, the nine complementary drivers 108.
+
+A second build with lighter phase gates and drivers and one bottom-plate phase for both halves
+(279 MOS, commit 07861b0) met the same rows and cost the loop bench as much; it is not in the cells
+either (doc/notes/propath-halves-clock.md).

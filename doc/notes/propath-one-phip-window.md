@@ -1,7 +1,8 @@
 # Phases bench: the one-phiP check looked at too short a window
 
-This note is of the first cell with two sampling halves (commits c9c7161 and 6dc93e7); the cell in
-the tree keeps its windows and has lighter phase gates and drivers (doc/notes/propath-halves-clock.md).
+This note is of the cell with two sampling halves (commits c9c7161 and 6dc93e7, and the lighter
+version of 07861b0), which is not in the cells; doc/notes/propath-halves.md and
+doc/notes/propath-halves-clock.md say why.
 
 ## What failed
 The phases bench's one_phip figure first sampled both pump phases at 0.4 ns before each reference
@@ -28,6 +29,6 @@ reverses the bottom plate's order at the end of the pump phase (the pump phase c
 the bottom plate opens), which the phase_gaps row caught at -1.01 ns; it is not kept as a planted
 case, since the gap row's own planted case already covers that row.
 
-On the cell with lighter phase gates the figure reads a fourth time, just before refd2, since a
+On the cell with lighter phase gates (07861b0) the figure read a fourth time, just before refd2, since a
 toggle of static latches that flipped at the reference edge moved the selection only after refd
 and escaped the three reads (doc/notes/propath-halves-clock.md).

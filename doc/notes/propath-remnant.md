@@ -1,8 +1,9 @@
 # Proportional path: what vh keeps two cycles after a lone step
 
-This note began on the first cell with two sampling halves (commits c9c7161 and 6dc93e7); the
-cell in the tree keeps its switches, pump and bias and has a lighter clock generator
-(doc/notes/propath-halves-clock.md).
+This note is of the cells with two sampling halves (commits c9c7161 and 6dc93e7, and the lighter
+version of 07861b0), which are not in the cells; doc/notes/propath-halves.md and
+doc/notes/propath-halves-clock.md say why. The remnant row stood in signoff/pending while each was
+in the tree.
 
 ## What failed
 The transfer bench's remnant figure (vh two cycles after a lone 100 ps step, less the hold pole's
@@ -46,20 +47,20 @@ apart:
 - The pump's source-node memory and the rest of vcm's are not mended. The row stood in
   signoff/pending with its figures while that cell was in the tree (113856f, 6dc93e7).
 
-## The cell with the lighter clock generator
+## The cell with the lighter clock generator (07861b0)
 - The bench read vh - vcm. On a variant of the cell with a static-latch toggle (not kept,
   doc/notes/propath-halves-clock.md) each reset at slow and -40 C started about 0.3 ns before the
   read, and its kick on vcm, about a millivolt and in proportion to what the half held, came into
   the figure: 7.6 % and -4.4 % (`signoff sim signoff/wakto.toml transfer --corner slow`,
   schematic, 2026-12-26 18:42), where reads of vh itself gave 1.7 % and 2.2 % and moved by at most
-  0.25 points over the cycle. The transfer and transfer_duty benches now read vh as it stands,
-  which is what the varactor sees.
-- On the cell in the tree the remnant is 1.09 to 2.73 % and the hold pole 0.355 to 0.406 over the
+  0.25 points over the cycle. The transfer and transfer_duty benches of 07861b0 read vh as it
+  stands, which is what the varactor sees.
+- On the cell of 07861b0 the remnant was 1.09 to 2.73 % and the hold pole 0.355 to 0.406 over the
   three corners at -40 C and 125 C with that read (`signoff sim signoff/wakto.toml transfer
   --corner tt,slow,fast`, schematic, 2026-12-26 19:28). A copy of the bench with the old read gave
   1.56 to 2.71 % and 0.330 to 0.381 at tt and slow (same hour): on this cell the two reads differ
   by the part of vh that follows vcm, not by a kick.
-- The row stays in signoff/pending (attempts below). With 1 uF on vcm in a copy of the deck (tt,
+- The row stood in signoff/pending (attempts below). With 1 uF on vcm in a copy of the deck (tt,
   125 C, the static-toggle variant) the remnant was 0.29 % for +100 ps and
   1.66 % for -100 ps: vcm holds most of the positive sign's remnant, and the pump's down side most
   of the rest.
@@ -76,4 +77,4 @@ apart:
   tt, 125 C, 19:50): 40 fF (as built) 1.59 % / 2.55 % with offset 1.7 mV; 60 fF 3.27 % / 1.09 %
   with -3.9 mV; 80 fF 5.86 % / 0.07 % with -9.0 mV; 60 fF with 1 uF on vcm 1.80 % / 0.24 %. The
   two signs trade against each other and against the offset, and no size meets 1 % for both, so
-  the cell keeps 40 fF; two attempts recorded.
+  that cell kept 40 fF; two attempts recorded.
