@@ -33,6 +33,14 @@ expanding every kit cell of its cells/propath.spice):
   met: lock residual at most 3.89 ps (slow), lock flag, count and ten-cycle correction right at
   both ratios, model_agreement 3.5 to 4.5 %, tencycle_model at most 18.8 % (fast), open drift
   -0.21 to +0.66 ps, power 5.96 to 8.66 mW;
+- spe (`signoff sim signoff/wakto.toml spe --corner tt,slow,fast`, 19:28 to 20:58): -1.71 to -0.40 ps
+  at the corners and -4.11 to +2.12 ps over the seven mismatch samples at tt that had finished when
+  the run was stopped for CI (samples 8 to 10 did not finish);
+- model (same hours): bandwidth 1.70 to 2.52 MHz and peaking at most 1.08 dB at every corner and
+  temperature, the ramp and calibration-failure rows met, jitter 0.478 ps at tt (estimate);
+- spur (`signoff sim signoff/wakto.toml spur --corner tt,slow,fast --samples 0`, 20:58 to 21:00):
+  -78.6 / -76.5 / -77.8 dBc at tt / slow / fast, the fref tone each time, with 8 to 20 uV of fref/2
+  on vh; the single capacitor gives -69.7 / -69.2 / -59.3 dBc. No mismatch sample was run;
 - the planted cases: the gap case (transfer window from refd2) gave a least gap of 0.11 ns at tt,
   the toggle clocked by f's rise gave one_phip 0 at tt, slow and fast at every duty.
 
