@@ -90,6 +90,7 @@ specification's 30-minute aim by more than half.
 | fe525a1 on the slower machine (R24) | stopped at 130 minutes | 7200 s bound | 564 s | SIGNOFF FAIL |
 | 347e448 (pool, logic bench starved) | 4268 s with the installs | 3943 s | 318 s | SIGNOFF FAIL, rc 2 |
 | 4169e29 (after) | 3770 s | 3412 s | 327 s | SIGNOFF OPEN, rc 0 |
+| 811b2b7 (the single capacitor with the slow spur samples and `-j 96`, 2026-12-26 21:02, idle machine) | 5341 s | 4975 s | 363 s | SIGNOFF OPEN, rc 0 |
 
 ## Where the CPU time goes, and why exact cuts stop short of the budget
 
