@@ -130,8 +130,8 @@ the schematic and met every phase and loop row at every corner, but its whole ru
 of spec check, too close to CI's 120-minute bound to land, so the cells keep the single capacitor
 (doc/notes/propath-halves.md). A second build with lighter phase gates and drivers met the same rows
 in hand runs and cost the loop bench as much, since every time point of a settling run evaluates
-every device of its deck (doc/notes/propath-halves-clock.md). Since the run that made the table above, the proportional path's
-switches that meet Cs sit in n-wells on vcm and its reset pairs are twice as wide (R9,
+every device of its deck (doc/notes/propath-halves-clock.md). Since the run that made the table
+above, the proportional path's switches that meet Cs sit in n-wells on vcm and its reset pairs are twice as wide (R9,
 doc/notes/propath-cold-slow-switches.md), and the transfer bench's hold pole at -40 C and 125 C is
 a row at every corner.
 

@@ -174,5 +174,28 @@ much as the first build's 115.6 / 108.3 / 119.6. A 340-cycle settling run there 
 points a cycle, as the single capacitor's (333 at edge 300, 81ddf21): the cost of the two halves is
 in each time point, where every device of the deck is evaluated, not in the number of points. The
 settling deck holds 434 MOS with that cell against 333 with the single capacitor, of which the
-detector and the decision flop are 132 in either. What the cut of 65 MOS did not buy back needs a deck of about the single
-capacitor's size, or loop benches that hold fewer devices in their long runs.
+detector and the decision flop are 132 in either. What the cut of 65 MOS did not buy back needs a
+deck of about the single capacitor's size, or loop benches that hold fewer devices in their long
+runs.
+
+CPU-minutes of the command benches' child runs in the fresh-clone `.ci/run` of 811b2b7 (the single
+capacitor, 2026-12-26 21:02 to 22:32, idle machine but for that run; from each run's
+runs_cpu.txt), tt / slow / fast:
+
+| bench | tt | slow | fast | sum |
+|---|---|---|---|---|
+| loop | 93.0 | 84.5 | 102.8 | 280.3 |
+| spe | 7.9 | 6.7 | 10.4 | 25.0 |
+| spe, ten mismatch samples at tt | 5.8 to 10.1 a sample | | | 77.7 |
+| model | 23.4 | 22.1 | 22.1 | 67.6 |
+| tank | 5.1 | 5.8 | 7.2 | 18.1 |
+| spur | 2.5 | 2.5 | 2.8 | 7.8 |
+| spur, ten mismatch samples at tt and at slow | 2.5 to 3.0 a sample | 2.3 to 2.6 a sample | | 27.2 + 24.0 |
+| flow (no corner; the CPU lines of its logs) | about 11.8 | | | 11.8 |
+| logic (no corner) | 0.1 | | | 0.1 |
+| all command benches | | | | 539.6 |
+
+The single capacitor's loop benches there took 93.0 / 84.5 / 102.8 CPU-minutes against 74.7 /
+72.3 / 83.1 in the run of 058b7ce on the same cells and benches: the later run holds the slow spur
+samples and starts every run at once (`-j 96`), and the machine's speed moves from day to day, so
+the two-half builds' 114 to 120 a corner compare with these only roughly.
