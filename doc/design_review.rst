@@ -205,8 +205,9 @@ short runs of the project's own decks.
        1.14 V, -40 C
      - high
      - every boundary timed from the rising edge; the accepted duty stated in the datasheet
-     - open: the budget of a rising-edge frame at each corner (doc/notes/propath-rising-edge.md);
-       the phases bench at 40 and 60 % with phiP's lead comes with the timing
+     - phases bench at 40, 50 and 60 % at every corner with phiP's lead (rows transfer_width,
+       phase_gaps, phip_lead, one_phip); transfer_duty bench at 40 and 60 % against 50 %; made with
+       the two sampling halves (R25)
    * - R16
      - four times wider phiT switches for R9 add about 0.22 pF and take the fast corner's
        bandwidth from 1.75 to about 1.4 MHz
@@ -257,7 +258,7 @@ The rising-edge frame and the first drawing of the single-capacitor cell showed 
 capacitor cannot carry its pump, transfer and reset phases inside one reference period once the
 wires are drawn. The plan changed to two sampling capacitors in turn, and the change was read for
 faults across the whole design. The cells built on it are recorded in doc/notes/propath-halves.md and
-doc/notes/propath-halves-clock.md; neither is in the cells yet.
+doc/notes/propath-halves-clock.md; the third build is in the cells.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +292,7 @@ doc/notes/propath-halves-clock.md; neither is in the cells yet.
      - high
      - no term of any phase changes at the reference edge: the toggle flips at the fall of the
        frame and its delayed copy must agree before a half is selected
-     - phases bench: exactly one pump phase open from 0.4 ns before each edge to refd; planted
+     - phases bench: exactly one pump phase open from 0.4 ns before each edge to refd2; planted
        case tests/faults/toggle_on_reference_edge.patch
    * - R28
      - the two halves' charge differences make vh alternate, a tone at fref/2 that the spur bench
@@ -305,6 +306,9 @@ doc/notes/propath-halves-clock.md; neither is in the cells yet.
        deck
      - high
      - a stiffer vcm (the bias divider at 1.5 kohm), so the block decks lead with eight zero-error
-       cycles in place of sixteen; each bench's CPU-minutes before and after recorded
+       cycles in place of sixteen; one-stage phase gates, lighter drivers, one bottom-plate
+       phase for both halves, and the frame and toggle as true single-phase flops of the cell's
+       own (221 MOS against the first two-half cell's 344; a settling run's time point costs 1.08
+       times the single capacitor's); each bench's CPU-minutes before and after recorded
      - each bench's CPU-minutes at each corner in the fresh-clone run of the change
        (doc/notes/ci-time.md)

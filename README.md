@@ -4,9 +4,11 @@ Wakto is a 4 GHz clock-generator PLL for a system-on-chip on IHP SG13G2, built f
 devices on a 1.2 V supply (5 % either way) over a junction range of -40 to 125 C. A 125 MHz
 reference and a divide ratio of 31 or 32 give 3.875 or 4.000 GHz with a loop bandwidth of 2 MHz.
 It is a hybrid loop. A sampled analog proportional path sets the bandwidth: a source-switched
-charge pump dumps the detector's pulse onto a sampling capacitor, and a non-overlapping two-phase
-clock moves that charge by bottom-plate sampling onto the hold node of the proportional varactor,
-then resets the sampling capacitor. A digital integral path accumulates the bang-bang sign and
+charge pump dumps the detector's pulse onto a sampling capacitor, and a non-overlapping clock moves
+that charge by bottom-plate sampling onto the hold node of the proportional varactor. Two sampling
+capacitors take turns a reference cycle each, so one is reset for most of a period while the other
+samples and transfers, and every phase is timed from the reference's rising edge (any duty from 40
+to 60 %). A digital integral path accumulates the bang-bang sign and
 drives a fine capacitor bank through a first-order sigma-delta modulator. A controller on the
 reference clock starts the loop, finds the coarse band and fine code by frequency counts, tracks,
 reports lock, loss of lock and calibration failure, and holds a small register block
@@ -15,9 +17,9 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 ```
  ref_in 125M ->[refbuf]--ref--+-----------------------------+---------------+
                               |                             |               |
-                            [pfd]--up/dn-->[propath: pump -> Cs ==phiT==> Ch]--vh-->(pvar)
-                              ^        phiP/phiT/phiR from ref (RC + Schmitt)    ^      |
-                              |                                          pp_en  |      v
+                            [pfd]--up/dn-->[propath: pump -> Cs_a|Cs_b ==phiT==> Ch]--vh-->(pvar)
+                              ^   phiP/phiT/phiR per half from ref's rising edge       ^      |
+                              |                                               pp_en  |      v
    fb <--[counter]<--[tspc23]<---------- [vco: coil + core + coarse 5b + fine 255+1 + pvar] --> [outbuf] -> clk_out
     |  \-->[bbflop: D=fb, CK=ref]--early--+                  ^ coarse[4:0], fine[7:0], dith
     |                                     v                  |
@@ -121,19 +123,11 @@ by benches/wakto/plots.py), `doc/plots/phase_noise_tt.png` (estimate), `doc/plot
 (routed controller) and the block plots in `doc/plots/` named in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
-attempts); CI's time; the crossings where the pump reference leaves its window and the loop
-bench's misses at two crossings (doc/crossings.md); the proportional path's phases, which still
-take phiT's end and phiR's start from the reference's falling edge, so the accepted duty is 50 %
-(R15); and the drawing of the proportional path with its layout fault. A proportional path with two
-sampling capacitors in turn, timed from the rising edge (R25 to R29), was built and run whole on
-the schematic and met every phase and loop row at every corner, but its whole run took 108 minutes
-of spec check, too close to CI's 120-minute bound to land, so the cells keep the single capacitor
-(doc/notes/propath-halves.md). A second build with lighter phase gates and drivers met the same rows
-in hand runs and cost the loop bench as much, since every time point of a settling run evaluates
-every device of its deck (doc/notes/propath-halves-clock.md). Since the run that made the table
-above, the proportional path's switches that meet Cs sit in n-wells on vcm and its reset pairs are twice as wide (R9,
-doc/notes/propath-cold-slow-switches.md), and the transfer bench's hold pole at -40 C and 125 C is
-a row at every corner.
+attempts); the proportional path's remnant row, where vh two cycles after a lone step keeps 1.0 to
+3.0 % of it through vcm and the pump's source nodes (doc/notes/propath-remnant.md); CI's time; the
+crossings where the pump reference leaves its window and the loop bench's misses at two crossings
+(doc/crossings.md); and the drawing of the proportional path with its layout fault, which is to
+be made of the cell with two sampling halves.
 
 ## Set-up
 
@@ -150,8 +144,8 @@ make sweeps   # runs too long for CI (the spe bench's mismatch samples at slow),
 ```
 
 Each target installs the Python packages of `requirements.txt` first. One bench at one corner:
-`make bench B=divider CORNER=slow` (benches: tank, divider, phases, transfer, bbflop, bias, spe,
-spur, model, logic, loop, flow, and the unjudged pfd and bbflop_acq). The crossings of the corners run by
+`make bench B=divider CORNER=slow` (benches: tank, divider, phases, transfer, transfer_duty,
+bbflop, bias, spe, spur, model, logic, loop, flow, and the unjudged pfd and bbflop_acq). The crossings of the corners run by
 hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (doc/crossings.md).
 
 ## Layout of the repository

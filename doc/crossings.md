@@ -70,6 +70,40 @@ tank ff_passive_wcs: fmin_ghz=3.4877, fmax_ghz=4.0403, overlap_frac=0.9552, code
 Each of the rows tuning_low, tuning_high, band_overlap and clock_duty was reported met on the
 schematic at every crossing (slow_cold in the run of 2026-12-23). No tank row misses at a crossing.
 
+The phases and transfer rows above are of the single-capacitor cell. The cell with two sampling
+halves, in the cells since the third build of its clock generator (true single-phase frame and
+toggle, doc/notes/propath-halves-clock.md), ran the phases bench at 40, 50 and 60 % and the
+transfer bench at every crossing (`signoff sim benches/crossings.toml phases --corner
+slow_cold,fast_hot_low,ss_passive_bcs,ff_passive_wcs`, schematic, 2026-12-27 00:39, and the same for
+transfer at 01:12 to 01:25). The transfer rows run at -40 C and 125 C, which replace the
+crossing's temperature, so the table takes the run at each crossing's own temperature. At 40 and
+60 % the phase figures agreed with 50 % within 0.13 ns (the frame's end moves by up to that much
+with the reference's falling edge; the rows hold at every duty).
+
+| figure | slow_cold | fast_hot_low | ss_passive_bcs | ff_passive_wcs | row |
+|---|---|---|---|---|---|
+| refd after the edge (ns) | 1.37 | 0.87 | 1.28 | 0.79 | |
+| frame W (ns) | 5.61 | 3.19 | 3.82 | 4.19 | |
+| phiT (ns) | 2.73 | 1.40 | **1.20** | 2.48 | transfer_width, at least 1.2 |
+| phiP open before the edge (ns) | **0.64** | 3.78 | 2.65 | 2.86 | phip_lead, at least 0.4 |
+| least gap (ns) | 0.56 | 0.34 | 0.44 | 0.39 | phase_gaps, at least 0.25 |
+| one pump phase across each edge | 1 | 1 | 1 | 1 | one_phip |
+| phiR (ns) | 7.34 | 7.62 | 7.47 | 7.57 | |
+| propath power at 50 % (uW) | 451 | 456 | 433 | 565 | |
+| vh step at +100 / -100 ps (mV) | 19.2 / -21.4 | 29.3 / -24.7 | 28.8 / -28.6 | 21.8 / -17.5 | |
+| hold pole (+100 / -100 ps) | 0.378 / 0.395 | 0.362 / 0.407 | 0.382 / 0.407 | 0.350 / 0.398 | hold_pole, at most 0.6 |
+| remnant (+100 / -100 ps, %) | **1.12 / 2.59** | **1.60 / 2.09** | **1.16 / 2.39** | **1.75 / 3.06** | remnant, at most 1 |
+| offset_mv | -0.1 | 3.7 | 0.4 | 2.8 | |
+
+Each timing figure is the least over both halves and the three duties.
+Every phase row holds at every crossing and duty. The binding ends are phiT where slow
+transistors meet fast passives (the frame is an RC, the chain before the transfer is gates) and
+phiP's lead at the cold end of the slow corner: 1.20 ns and 0.64 ns, against 1.23 and 0.61 ns on
+the second build with kit flip-flops and 1.29 and 0.87 ns on the first
+(doc/notes/propath-halves.md). The hold pole is 0.34 to 0.41 at every crossing (0.45 at
+ss_passive_bcs and -40 C), where the single capacitor gave 0.89 / 0.97 at slow_cold. The remnant
+misses as at the three corners (doc/notes/propath-remnant.md).
+
 ## Findings
 
 - The pump reference leaves its 18..22 uA window where the passives cross the transistors:

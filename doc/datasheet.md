@@ -25,7 +25,7 @@ See the README's diagram; the blocks and their documents:
 | refbuf | reference input buffer | doc/propath.md |
 | pfd | tri-state phase-frequency detector | doc/pfd.md |
 | bbflop | bang-bang decision flop on fb at the reference edge | doc/pfd.md |
-| propath | source-switched pump, Cs, Ch, complementary switches with half-size dummies (the PMOS that meet Cs in n-wells on vcm), non-overlap clock from the reference and two RC-timed copies of it | doc/propath.md |
+| propath | source-switched pump, two sampling halves (Cs_a, Cs_b) in turn and Ch, complementary switches with half-size dummies (the PMOS that meet Cs in n-wells on vcm), non-overlap clock timed from the reference's rising edge by a frame, RC-timed copies of it and a toggle | doc/propath.md |
 | bias | constant-gm core on rppd, pump reference, vcm | doc/propath.md |
 | vco (vco_core, pvar, coarse_unit, fine_unit, outbuf) | LC oscillator, 5-bit coarse bank, 8-bit fine bank with a dither unit, proportional varactor, output buffer | doc/oscillator.md |
 | divider (tspc23, counter) | 2/3 prescaler and program/swallow counter, N = 2P + S | doc/divider.md |
@@ -77,7 +77,7 @@ Field by field, with the states and their sequence: doc/controller.md.
 | supply | 1.14 to 1.26 V | corners slow (1.14 V) and fast (1.26 V) |
 | junction temperature | -40 to 125 C | slow at 125 C, fast at -40 C; the model bench's blocks at -40, 27 and 125 C at every corner |
 | process | tt, ss, ff; passives typical, wcs, bcs | the three corners; the four crossings of transistor and passive corners in doc/crossings.md |
-| reference | 125 MHz, high time 50 % | the phases end phiT and start phiR on the reference's falling edge, so the accepted duty is 50 %: a 45 % reference takes phiT under its 1.2 ns row at slow; the timing from the rising edge that would accept 40 to 60 % is listed in signoff/pending (propath_rising_edge); the controller's constraints already hold at 40 % (doc/flow.md) |
+| reference | 125 MHz, high time 40 to 60 % | every phase of the proportional path is timed from the reference's rising edge, and the phases bench holds its rows at 40, 50 and 60 % at every corner (doc/propath.md); the controller's constraints hold at 40 % (doc/flow.md) |
 | divide ratio | 31 and 32 | every loop figure at both |
 | output | 3.875 and 4.000 GHz; tuning range in the table below | tank bench |
 
@@ -155,7 +155,8 @@ figure is the loop bench's power row in the table above.
 | oscillator core and its bias leg | 2.7 mW | doc/oscillator.md |
 | output buffer | 1.9 mW | doc/oscillator.md |
 | divider (tspc23 and counter), N = 32 | 1.74 mW | doc/divider.md |
-| proportional path | 0.27 mW | doc/propath.md |
+| proportional path (two sampling halves) | 0.50 mW | doc/propath.md |
+| bias cell with both loads (its 97 uA into the oscillator tail among them), vcm divider at 1.5 kohm | 0.46 mW | doc/propath.md |
 | reference buffer | 0.02 mW | doc/propath.md |
 | controller | 3.8 mW at slow, 5.8 mW at fast (vectorless estimate of the routed block, default activity, not a workload) | doc/flow.md |
 

@@ -2,14 +2,30 @@
 
 The proportional path turns each reference cycle's phase error into a step on the hold node vh of
 the proportional varactor. A source-switched charge pump dumps the detector's up and dn pulses onto
-the sampling capacitor Cs during phiP. During phiT the top plate of Cs is joined to the hold
-capacitor Ch while its bottom plate sits on vcm, so the two share charge. During phiR both plates of
-Cs return to vcm. The three phases come from the reference and two RC-timed copies of it (refd and
-refd2, each an rppd*cmim RC into a Schmitt trigger) through a ring of three NOR gates with RC gap
-delays, so no phase ever overlaps another.
+a sampling capacitor, and a transfer phase then joins that capacitor's top plate to the hold
+capacitor Ch while its bottom plate sits on vcm, so that the two share charge. There are two
+sampling capacitors, Cs_a and Cs_b, each in a half of its own with its pump-side, transfer,
+bottom-plate and reset switches. They take turns a reference cycle each: while one samples and
+transfers, the other is reset, plate to plate, for about 7.5 ns.
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire loads).
-Nothing here has been drawn or extracted yet, and no mismatch run has been made.
+Every boundary is timed from the reference's rising edge. A true single-phase flop clocked by ref
+(D tied high) raises a frame f, which an rppd-cmim RC into a Schmitt trigger clears a time W
+later (about 4.0 ns at tt). refd, an RC and Schmitt delay of f's rise (about 1.0 ns after the edge
+at tt), ends the pulse window, and gap cells give refd2, refd3 and a short copy rx. A
+nine-transistor true single-phase toggle clocked by the fall of f selects the half for the next
+cycle, and a gap-cell copy of it (ud) must agree before a half is
+selected. The reference's falling edge moves nothing, so any duty from 40 to 60 % is accepted.
+
+| window | selected half | other half | pump output |
+|---|---|---|---|
+| from the selection (W + gap of the cycle before) to refd2 | phiP: top plate to the pump; bottom plate on vcm until refd | phiR | on the selected half |
+| refd to refd3 | bottom plate open, then (refd2) the top plate leaves the pump | phiR; its bottom plate floats with the other's | dump switch to vcm from refd2 |
+| refd3 to W | phiT: top plate to vh, bottom plate on vcm | phiR | dump switch to vcm |
+| W to the next selection | both switches open, the bottom plate on vcm | phiR ends as the toggle flips | dump switch to vcm |
+
+Each half therefore runs P, T and R over two cycles, and exactly one pump phase is open across
+each reference edge. The figures below are schematic (kit devices with junction areas and the wire
+loads that the first drawing of the block measured). Nothing here is drawn or extracted.
 
 ## Ports
 
@@ -19,7 +35,7 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 | refbuf | ref | out | buffered reference to pfd, bbflop, propath and the controller |
 | propath | up, upb | in | detector's up pulse (ref leads) and its complement; upb drives the PMOS source switch |
 | propath | dn, dnb | in | detector's dn pulse and its complement; dn drives the NMOS source switch |
-| propath | ref | in | buffered reference, times the phases |
+| propath | ref | in | buffered reference; its rising edge times every phase |
 | propath | en | in | high: pump and transfer active; low: pump off, vh held at vcm |
 | propath | vcm | in | 0.6 V reference from the bias cell |
 | propath | vh | out | hold node, to the proportional varactor |
@@ -27,67 +43,109 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 | bias | en | in | high: bias on; low: all currents off |
 | bias | ibias_cp | out | 20 uA sourced into propath's ibias diode |
 | bias | ibias_vco | out | about 100 uA sourced into the oscillator's tail diode |
-| bias | vcm | out | vdd/2 from an rppd divider with 4 pF of cmim decap |
+| bias | vcm | out | vdd/2 from an rppd divider (1.5 kohm Thevenin) with 4 pF of cmim decap |
 
 ## Design
 
-- Pump: Icp is eight copies (m=8) of a unit source, switch and enable device on each side, mirrored
-  from the 20 uA diode. A 1/8 replica pump with both sources on and an OTA that holds its midpoint at
-  vcm sets the PMOS gate, so up equals dn at vs = vcm at every corner.
+- Pump: Icp is ten copies (m=10) of a unit source, switch and enable device on each side, mirrored
+  from the 20 uA diode, 200 uA in all. A replica pump of one unit a side with both sources on and an
+  OTA that holds its midpoint at vcm sets the PMOS gate, so up equals dn at vs = vcm at every corner.
+  The pump was eight copies until the two halves came in: a complete reset removed the memory that
+  the single capacitor's short reset had added to the loop gain, and the bandwidth at slow would
+  have fallen under its 1.4 MHz floor.
 - After each pulse the source nodes sp and sn drift back through their current sources, and that
-  charge reaches the pump output. A 32 fF cmim on sn makes the dn tail carry as much as the up tail,
+  charge reaches the pump output. A 40 fF cmim on sn makes the dn tail carry as much as the up tail,
   so the reset pulse that the detector puts on both sides leaves no step on vh
   (doc/notes/propath-offset.md).
-- Cs = 0.40 pF and Ch = 0.20 pF as the transfer sees them: 0.33 pF of cmim plus about 70 fF of
-  top-plate parasitics, and 0.114 pF of cmim plus about 46 fF of switch parasitics and the varactor's
-  40 fF (small-signal AC at 10 MHz: 0.440 pF on the pump output with Cs joined, 0.201 pF on vh;
-  doc/notes/propath-parasitic-capacitance.md).
-- Switches are complementary. The hold-node switch carries half-size dummies on both sides, and
-  each phase has a complementary driver whose two outputs cross mid-rail together.
-- At the end of phiP the bottom plate opens first (phipe, then phip). At the end of phiT the hold-node
-  switch opens first (phit, then phitl), because a floating bottom plate would carry its switch's
-  injection onto vh (doc/notes/propath-transfer-order.md).
-- refd lags ref by about 0.9 ns and refd2 by about 1.6 ns at tt, shorter than the plan's 1.6 ns for
-  refd, so that phiT keeps 1.2 ns at the slow corner (doc/notes/propath-transfer-window.md).
+- Cs is 0.40 pF as a transfer sees it in each half (0.33 pF of cmim with the switch junctions and
+  30 fF of wire on its top plate) and Ch about 0.2 pF with both halves' transfer switches, 17 fF of
+  wire and the varactor, so that the hold pole a = Ch/(Cs + Ch) stays near 1/3.
+- Switches are complementary. The transfer switch carries half-size dummies on both sides, and each
+  phase has a complementary driver. The PMOS that switch
+  Cs sit in n-wells on vcm, so they have no body effect at mid-rail (doc/notes/propath-cold-slow-switches.md);
+  the pump-side PMOS keeps its well on vdd.
+- The bottom plate opens at refd, before the top plate leaves the pump at refd2, and closes again at
+  refd3 with the transfer, so at the end of phiT the hold-node switch always opens first
+  (doc/notes/propath-transfer-order.md).
+- phiR shorts the two plates while the bottom plate sits on vcm, so a reset moves no net charge into
+  vcm. It runs from the next half's selection until the toggle flips again, about 7.5 ns, and its
+  16 um and 24 um pair empties Cs (the transfer bench's reading of each half's capacitor after its
+  reset follows what it held by 0.05 to 0.19 %, doc/notes/propath-remnant.md).
+- Each half's pump and transfer phases are one NAND of its selection (sela = u and ud, selb = not
+  u and not ud) and a window: x for the pump (closed from refd2 until rx falls, a short gap after
+  refd does at W) and w3 = f and refd3 for the transfer; its reset is the other half's selection,
+  and the dump switch is on while neither pump phase is. The toggle flips at the fall of f and ud
+  follows one gap later, so no term of any phase changes at the reference edge, where f rises
+  while refd2, refd3 and rx are low. x stays closed after W until the half that has just
+  transferred is deselected, so its pump phase cannot open for an instant there
+  (doc/notes/propath-halves-clock.md).
+- One bottom-plate phase, bo = refd and not refd3, serves both halves: the half in reset has its
+  plates shorted and touches neither pout nor vh, so its bottom plate may float with the other's.
+- Drivers: the transfer switches' drivers have a cross-coupled pair that pulls their two outputs'
+  crossings into line; the pump, reset, bottom-plate and dump drivers take qb from one inverter and
+  q from two, since their edges land while vh is cut off from them. An active-low phase enters its
+  driver with the outputs swapped.
+- The frame flop and the toggle are the cell's own true single-phase flops with weak keepers on
+  their outputs (18 and 15 MOS with their inverters, against 34 for the kit's sg13g2_dfrbp_1): the
+  frame's reset pulls its precharge node low, its evaluation node high and its output low whatever
+  level ref has, so a reference still high after W cannot set it again. The cell holds 221 MOS,
+  against 178 for the single capacitor, 344 for the first two-half cell and 279 for the second; each
+  time point of a settling run costs 1.08 times the single capacitor's, against 1.41 with the kit
+  flops (doc/notes/propath-halves-clock.md).
 - The bias is a constant-gm core on rppd plus a threshold-referenced branch (Vgs/R); the pump
-  reference sums a rising and a falling share and stays within 4 % from -40 to 125 C.
+  reference sums a rising and a falling share and stays within 4 % from -40 to 125 C. Its vcm
+  divider settles a kick from the switches within about four cycles.
 
-## Figures (schematic)
+## Phase windows (phases bench)
 
-Phases bench (`signoff sim signoff/wakto.toml phases --corner C`). Windows are at mid-supply and
-relative to the rising edge of ref.
+`signoff sim signoff/wakto.toml phases --corner tt,slow,fast` with the rows' duties of 40, 50 and
+60 % (schematic, 2026-12-27 00:44, the cell in this tree). Times are at mid-supply from the
+rising edge of ref; each half gives its own figures, and the table gives the smaller of the two
+and the least over the three duties. At 40 and 60 % the frame W moved from 50 % by up to 0.09 ns
+(slow), as the Schmitt trigger on the frame's RC tripped that much apart, and phiT and the lead
+with it; every other figure moved by under 0.01 ns, and ref's high time read 40.0, 50.0 and 60.0 %
+(ref_duty_pct).
 
-| figure | tt | slow | fast | slow, -40 C | fast, 125 C, 1.14 V |
-|---|---|---|---|---|---|
-| phit_ns (at least 1.2) | 2.13 | 1.49 | 2.61 | 1.38 | 2.45 |
-| smallest gap_ns (at least 0.25) | 0.47 | 0.64 | 0.34 | 0.66 | 0.38 |
-| td_ns / td2_ns | 0.94 / 1.55 | 1.25 / 1.99 | 0.71 / 1.18 | 1.30 / 2.27 | 0.78 / 1.21 |
-| phiP starts at (ns) | -1.47 | -0.75 | -2.08 | -0.50 | -1.95 |
-| phir_ns | 0.67 | 0.78 | 0.57 | 0.87 | 0.52 |
-| dvh_mv, 100 ps up pulse | 41.9 | 31.7 | 49.0 | 15.4 | 52.7 |
-| hold_pole (vh decay in the next cycle) | 0.50 | 0.53 | 0.45 | 1.07 | 0.43 |
-| vh - vcm with no pulse (mV) | 1.2 | 6.3 | 1.4 | -5.7 | 4.7 |
-| vh peak-to-peak, no pulse (mV) | 22.3 | 22.5 | 26.6 | 21.0 | 23.2 |
-| propath power (uW) | 272 | 241 | 306 | 241 | 260 |
-| refbuf power (uW) | 20 | 18 | 23 | 18 | 19 |
-| ref rise 20-80 % (ps) | 61 | 84 | 45 | 73 | 59 |
+| figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| refd after the edge (ns) | 0.98 | 1.39 | 0.71 | |
+| frame W (ns) | 3.97 | 5.00 | 3.10 | |
+| phiT (ns) | 1.91 | 2.11 | 1.60 | transfer_width, at least 1.2 |
+| phiP open before the edge (ns) | 2.80 | 1.28 | 4.05 | phip_lead, at least 0.4 |
+| bottom plates open to pump phase closed (ns) | 0.49 | 0.69 | 0.36 | phase_gaps, at least 0.25 |
+| pump phase closed to transfer (ns) | 0.64 | 0.90 | 0.47 | phase_gaps |
+| transfer to reset (ns) | 0.40 | 0.54 | 0.30 | phase_gaps |
+| reset to the next pump phase (ns) | 0.41 | 0.58 | 0.31 | phase_gaps |
+| one pump phase closed to the other's opening at pout (ns) | 3.06 | 3.72 | 2.45 | phase_gaps |
+| one transfer to the other's at vh (ns) | 6.01 | 5.78 | 6.39 | phase_gaps |
+| bottom plates open (ns) | 0.75 | 1.04 | 0.55 | |
+| phiR (ns) | 7.54 | 7.37 | 7.66 | |
+| one pump phase across each edge | 1 | 1 | 1 | one_phip, at least 1 |
+| propath power at 50 % (uW) | 491 | 449 | 543 | |
+| refbuf power (uW) | 19 | 17 | 22 | |
+| ref rise 20-80 % (ps) | 60 | 90 | 42 | |
+| vh peak-to-peak, no pulse (mV) | 20.9 | 16.6 | 23.0 | |
 
-The tt, slow and fast columns are from the cell with the source-node cap; the two crossing columns
-were run before it was added. propath's en rises at 12 ns in the bench, so vh starts from vcm; the hold-node figures are taken
-from vcm. The 100 ps pulse carries more than Icp x 100 ps because the source switches add their own
-charge at each edge. A hold pole above a = 1/3 is the part of the previous sample that the reset
-leaves on Cs: about 25 % at tt and 30 % at the slow corner, where phiR is only 0.6 to 0.8 ns. At the
-slow corner taken to -40 C the mid-rail switches are six times weaker than at 125 C (a 1 um NMOS and
-1 um PMOS pair is 72 kohm), vh closes only about a third of its error each cycle and had not reached
-rest within the run, so the bench's ratio there means nothing.
+The transfer-to-reset and reset-to-pump gaps differ by about 0.15 ns between the halves: the
+toggle's second output is one inverter behind its first, and one half's reset starts from each.
+The slow corner's short lead and the fast corner's short phiT are the two ends that the frame W
+is set between: W spreads 1.61 times from fast to slow, and the chain around it about as much. The
+cell draws about 1.8 times the single capacitor's 272 uW at tt, mostly the drivers into the drawn
+clock trunks (60 to 120 fF each). The crossings are in doc/crossings.md.
 
-The peak-to-peak ripple on vh is mostly spikes shorter than 100 ps at the transfer edges; one such
-spike of 17 mV for about 50 ps holds 0.2 mV at the reference frequency. The spur bench judges the
-fundamental beside the other tones.
+The one_phip figure samples both pump phases at 0.4 ns before each reference edge of cycles 2 to
+8, at the edge, 50 ps before refd ends the pulse window and 50 ps before refd2 ends the pump phase.
+The planted case tests/faults/toggle_on_reference_edge.patch clocks the toggle by the frame's rise,
+at the reference edge, and gives one_phip 0 at tt at every duty, with phiP's lead -1.51 to -1.37 ns
+(hand run on a copy, `--corner tt`, 2026-12-27 00:50; doc/notes/propath-one-phip-window.md). The
+planted gap case (the transfer window from refd2) gives a pump-to-transfer gap of 0.27 ns at tt, 0.39 ns at slow and
+0.20 ns at fast (hand runs on a copy, 00:53 to 00:58): since the light drivers close the pump phase
+one inverter sooner, a transfer from refd2 follows it by more than a gate delay, and the row catches
+the case at the fast corner only.
 
-Pump currents (a hand-run DC sweep, since retired, of of the pump output on a copy of the cell with
-that node brought out as a port, ref held low so that phiP is on and the dump switch off; no bench
-runs this sweep now):
+Pump currents of the eight-unit pump before the two halves (a hand-run DC sweep, since retired, of
+the pump output on a copy of the cell with that node brought out as a port; no bench runs this
+sweep now, and the ten-unit pump has not been swept):
 
 | corner | vs | up (uA) | dn (uA) | up - dn |
 |---|---|---|---|---|
@@ -101,52 +159,56 @@ runs this sweep now):
 | fast | vcm | 171.1 | 171.3 | -0.1 % |
 | fast | vcm + 0.2 V | 167.2 | 177.6 | -6.1 % |
 
-Charge transfer (`signoff sim signoff/wakto.toml transfer --corner C`; the table was made by an
-earlier hand-run script with the same deck): the detector's pulses as a tri-state
-detector makes them (both end 200 ps after the lagging edge), one error every fourth cycle from
-cycle 8 after zero-error pulses in cycles 2 to 4, vh read from vcm 0.5 ns before the reference edge
-and 0.5 ns before the next one. offset_mv is the step at zero error; hold_pole is the part of the
-+-100 ps steps left one cycle later.
+Charge transfer (`signoff sim signoff/wakto.toml transfer --corner tt,slow,fast`, which the rows
+run at -40 C and 125 C; schematic, 2026-12-26 19:28 to 19:32, the cell of the landing): the
+detector's pulses as a tri-state detector makes them (both end 200 ps after the lagging edge), one
+error every fourth cycle from cycle 8 after zero-error pulses in cycles 2 to 4, so every case lands
+on the same half. vh is read as it stands, as the varactor sees it, 0.5 ns before the reference
+edge, before the next, one cycle later and two cycles later (a read from vcm takes in vcm's kick
+at a reset's start, doc/notes/propath-remnant.md). offset_mv is the step at zero error, hold_pole the part of the +-100 ps
+steps left one cycle later, and remnant_pct what is left two cycles later beyond the hold pole's
+a^2, as a share of the step.
 
-| corner | -300 | -100 | -50 | 0 (offset_mv) | +50 | +100 | +300 |
+| corner, temperature | -300 ps | -100 ps | 0 (offset) | +100 ps | +300 ps | hold_pole + / - | remnant + / - (%) |
 |---|---|---|---|---|---|---|---|
-| tt, error (ps) | -303 | -103 | -53 | -3 | 47 | 97 | 297 |
-| tt, step (mV) | -60.0 | -18.5 | -8.0 | 2.4 | 11.6 | 21.2 | 59.3 |
-| slow, error (ps) | -305 | -105 | -55 | -4 | 46 | 96 | 296 |
-| slow, step (mV) | -52.1 | -18.0 | -9.2 | -0.5 | 8.3 | 17.1 | 49.4 |
-| fast, error (ps) | -302 | -102 | -52 | -2 | 48 | 98 | 298 |
-| fast, step (mV) | -69.5 | -20.3 | -8.1 | 4.1 | 14.6 | 25.7 | 69.5 |
+| tt, -40 C | -71.4 | -22.2 | 2.7 | 25.2 | 70.5 | 0.355 / 0.392 | 1.59 / 2.69 |
+| tt, 125 C | -72.9 | -23.5 | 1.7 | 25.7 | 71.8 | 0.357 / 0.399 | 1.59 / 2.55 |
+| slow, -40 C | -64.3 | -21.3 | 0.0 | 19.5 | 59.7 | 0.383 / 0.406 | 1.58 / 2.18 |
+| slow, 125 C | -63.2 | -22.5 | -0.7 | 20.8 | 60.1 | 0.355 / 0.388 | 2.22 / 2.51 |
+| fast, -40 C | -81.2 | -24.0 | 4.1 | 30.0 | 80.9 | 0.363 / 0.400 | 1.23 / 2.73 |
+| fast, 125 C | -85.9 | -26.3 | 3.7 | 31.5 | 85.3 | 0.364 / 0.405 | 1.09 / 2.65 |
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| slope over +-300 ps (mV/ps) | 0.199 | 0.169 | 0.232 |
-| hold_pole, +100 / -100 ps | 0.39 / 0.42 | 0.46 / 0.50 | 0.35 / 0.39 |
+Steps in mV. The hold pole is 0.36 to 0.41 everywhere, against 1/3 for a whole transfer and reset,
+where the single capacitor gave 0.52 / 0.56 at slow and -40 C: the reset now has about 7.5 ns, and
+each half's capacitor after it keeps 0.05 to 0.19 % of what it held (reset_kept_pct). The read
+of vh as it stands puts the poles about 0.02 above a read from vcm, the part of vh that follows
+vcm. The remnant
+figure misses its 1 % row at most corners: it reads vh's other memory, the vcm node and the pump's
+source nodes, not the reset (doc/notes/propath-remnant.md). The steps are about a fifth larger than
+the single capacitor's, with the pump at ten units in place of eight.
 
-The table is of the cell before its switches were mended for the cold end. With the PMOS that
-switch Cs in n-wells on vcm and the phiR pairs twice as wide (doc/notes/propath-cold-slow-switches.md),
-the slope is 0.162 mV/ps at slow (125 C) and 0.223 mV/ps at fast (-40 C), and the hold pole is
-0.33 to 0.37 at every corner at -40 C and 125 C except slow at -40 C, where it is 0.52 / 0.56
-(row hold_pole, at most 0.6; `signoff sim signoff/wakto.toml transfer --corner tt,slow,fast`,
-schematic, 2026-12-25 23:16 to 23:21).
+transfer_duty (`signoff sim signoff/wakto.toml transfer_duty --corner tt,slow,fast`, whose rows run
+at 40 and 60 %, 2026-12-26 19:35) runs two copies of the path side by side with the same detector pulses,
+one at the row's duty and one at 50 %, each with its own bias and reference buffer. The steps for
++-100 ps lay within 0.003 % and the hold poles within 0.01 % of the 50 % copy at every corner
+(rows transfer_duty_step and transfer_duty_pole, at most 5 %).
 
-The tt slope is 76 % of Icp/Cs x Cs/(Cs+Ch) = 0.262 mV/ps at the measured 157 uA. The pump
-output's own 40 fF, dumped every cycle, takes 9 %, and part of each sample leaks into vcm with the
-reset; the loop model must use the measured transfer. The zero-error step came down from about
-11 mV with the source-node charge match (doc/notes/propath-offset.md) but still exceeds 2 mV at tt
-and fast. The hold pole with pulses on both sides is 0.35 to 0.50; the phases bench's planted pulse
-on up alone reads higher because the up tail is not balanced there.
+The plots below are of the single-capacitor cell, before the two halves; no plot of the two-half cell is made yet.
 
 ![phases](plots/propath_phases_tt.png)
 ![transfer](plots/propath_transfer_tt.png)
 
-Bias bench (`signoff sim signoff/wakto.toml bias --corner C`):
+Bias bench (`signoff sim signoff/wakto.toml bias --corner tt,slow,fast`, schematic, 2026-12-26
+18:59, with the vcm divider at 3 kohm a side):
 
-| figure | tt | slow | fast | slow, -40 C | fast, 125 C, 1.14 V | tt, -40 C | tt, 125 C |
-|---|---|---|---|---|---|---|---|
-| iref_ua (18 to 22) | 19.77 | 18.67 | 20.71 | 18.67 | 21.48 | 20.58 | 20.48 |
-| ivco_ua | 97.1 | 114.2 | 93.2 | 61.5 | 160.3 | 75.9 | 138.5 |
-| vcm_v | 0.602 | 0.572 | 0.632 | 0.571 | 0.574 | 0.601 | 0.603 |
-| power_uw (with both loads) | 272 | 282 | 298 | 196 | 379 | 230 | 351 |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| iref_ua (18 to 22) | 19.84 | 18.76 | 21.08 |
+| ivco_ua | 97.2 | 114.2 | 92.3 |
+| vcm_v | 0.601 | 0.571 | 0.632 |
+| power_uw (with both loads) | 456 | 437 | 521 |
+
+The divider costs about 0.19 mW more than at 15 kohm a side (272 uW at tt before).
 
 ## Reference spur (spur bench)
 
@@ -154,8 +216,9 @@ Bias bench (`signoff sim signoff/wakto.toml bias --corner C`):
 feedback buffers, the detector and the proportional path, with the varactor on vh biased and coupled
 as in the vco level and two sine sources at the tank's measured swing standing for the running tank
 at 32 x fref, so that the varactor's 2f0 ripple and Cs's load on it during phiT are in the hold node.
-The feedback meets the reference at the detector's inputs (zero error); sixteen zero-error cycles
-bring vh to rest, four whole reference periods are read, and the run goes one cycle past them. The
+The feedback meets the reference at the detector's inputs (zero error); eight zero-error cycles
+bring vh to rest (the hold pole leaves under a thousandth of its start after them, and what is left
+of vcm's settling is a drift that the reading takes out), four whole reference periods are read, and the run goes one cycle past them. The
 window holds an even number of periods, so that a hold node that alternates from cycle to cycle, a
 tone at fref/2 such as two sampling capacitors taking turns would make from their charge
 difference, is read whole; an odd window fails.
@@ -184,10 +247,12 @@ Runs of 2026-12-24, 23:25 to 23:55, schematic (`--corner tt`, `--corner slow,fas
 | vh rest from vcm (mV) / drift in the window (uV a cycle) | -4.9 / -2.3 | -12.8 / -271 | -4.5 / +4.5 | |
 | CPU-minutes a run | 2.2 | 2.1 | 3.0 | about 2.2 each |
 
-With the fref/2 reading and the locked slow samples (`signoff sim signoff/wakto.toml spur --corner
-tt,fast --samples 0` and `--corner slow`, schematic, 2026-12-26 16:06 to 16:14): -69.74 dBc at tt,
--69.18 dBc at slow and -59.33 dBc at fast, the fref tone every time, and -70.83 to -67.97 dBc over
-ten mismatch samples at slow (row ref_spur_mismatch_slow).
+On the single-capacitor cell with the fref/2 reading and the locked slow samples (`signoff sim
+signoff/wakto.toml spur --corner tt,fast --samples 0` and `--corner slow`, schematic, 2026-12-26
+16:06 to 16:14): -69.74 dBc at tt, -69.18 dBc at slow and -59.33 dBc at fast, the fref tone every
+time, and -70.83 to -67.97 dBc over ten mismatch samples at slow (row ref_spur_mismatch_slow).
+
+SPURTABLE
 
 The ripple at fref is the transfer's spikes and the varactor ripple's shift while Cs hangs on vh
 during phiT. In lock the detector sees the balance (1.3 to 2.1 ps, spe bench) with the bang-bang
@@ -198,19 +263,22 @@ a few percent of the fundamental. The row is judged on the schematic until the b
 
 ## Run times
 
-One thread each: phases 36 to 42 s a corner, bias about 1 s, transfer 150 to 170 s and the pump
-sweep about 2 s (hand runs).
+CPU-minutes of each bench at each corner, before and after the two halves: doc/notes/ci-time.md.
+One thread each, elapsed on a machine with about twice as many runs as cores (2026-12-26 19:20 to
+19:35): phases about 40 s a duty, transfer and transfer_duty about 2 to 4 minutes a run, bias about
+2 s.
 
 ## Open items
 
-- No layout, extraction or mismatch samples yet; the pump mismatch above is systematic only.
-- Icp at vcm moves -8 % (slow) to +7 % (fast) with the pump reference and the mirror, and up and dn
-  part by 6 to 8 % at vcm +- 0.2 V from the sources' output resistance; cascodes would cost compliance.
-- phiR is 0.52 to 0.87 ns. With the reset pairs twice as wide the hold pole is 0.33 to 0.37 against
-  1/3 at every corner and end but slow at -40 C (0.52 / 0.56), where the reset is still short.
-- The zero-error step is 2.4 mV at tt, -0.5 mV at slow and 4.1 mV at fast. It moves by 2 to 5 mV
-  with the pump's pulse history (the first pulse after enable differs from later ones), because the
-  source nodes recover over tens of ns and each tail depends on where its node starts. The transfer
-  bench has no case with pulses in every cycle yet, as in lock.
-- The phases end phiT and start phiR on the reference's falling edge, so the accepted reference duty
-  is 50 % (doc/notes/propath-rising-edge.md).
+- No layout, extraction or mismatch samples of the phases yet; the pump mismatch above is
+  systematic only.
+- Icp at vcm moves with the pump reference and the mirror (-8 % at slow and +7 % at fast on the
+  eight-unit pump), and up and dn part by 6 to 8 % at vcm +- 0.2 V from the sources' output
+  resistance; cascodes would cost compliance.
+- The remnant row: vh keeps 1.1 to 2.7 % of a lone step two cycles later beyond the hold pole,
+  from vcm and the pump's source nodes (doc/notes/propath-remnant.md), listed in signoff/pending.
+- The zero-error step is 0 to 4 mV over the corners. It moves with the pump's pulse history, because
+  the source nodes recover over tens of ns and each tail depends on where its node starts. The
+  transfer bench has no case with pulses in every cycle, as in lock.
+- A mismatch between the halves puts a tone at fref/2 on vh, which the spur bench reads with ten
+  mismatch samples at tt and at slow.

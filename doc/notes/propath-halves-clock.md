@@ -1,4 +1,4 @@
-# Proportional path: the two halves' clock generator made lighter, built and run, not in the cells
+# Proportional path: the two halves' clock generator made lighter
 
 ## Cause
 The first cell with two sampling halves (commits c9c7161 and 6dc93e7) held 344 MOS against the
@@ -104,3 +104,61 @@ Hand runs of the phases bench (`signoff sim signoff/wakto.toml phases --corner t
   moving the read within the cycle moved the figures of vh itself by at most 0.25 points against
   up to 9 for vh - vcm (copies of the deck, 18:50). That cell's transfer and transfer_duty benches
   read vh as it stands (doc/notes/propath-remnant.md).
+
+## Third build: the frame and the toggle as true single-phase flops (in the cells)
+
+### Cause
+The second build's settling decks were dearer a time point than their device count says. A
+40-cycle piece of the settling run at tt (N = 32, the deck of the loop bench with its controller,
+`.tran` cut to 322 ns, ngspice alone with one thread, 2026-12-27 00:30) took 441.8 CPU-s with the
+second build's cell (13654 time points; the deck and cells of its loop bench's hand run at tt,
+19:40) against 312.6 CPU-s with the single capacitor (13425 points; the deck of the fresh-clone
+run of 811b2b7): 1.41 times the cost for 1.30 times the MOS (442 against 340 in the deck's blocks,
+counted by expanding every kit cell of each run's cells.spice). The two kit flip-flops (sg13g2_dfrbp_1) were
+68 of the cell's 279 MOS, with a dozen internal nodes each, and both only switch once a cycle.
+
+### Fix
+- The frame is a flop of the cell's own, propath_frame: D tied high, so its first stage is one
+  precharge PMOS; x precharges while ref is low, y evaluates on ref's rise and q follows y. The
+  Schmitt trigger's reset pulls x low, y high and q low whatever level ref has, so that a
+  reference still high after W cannot set it again, and a weak keeper from qn holds q through ref's
+  low phase. 18 MOS with its reset inverter and two output inverters, against 34 and an inverter.
+- The toggle is a nine-transistor true single-phase flop with its inverted output fed back,
+  clocked by fn, with a keeper and two output inverters: 15 MOS against 34.
+- The light drivers of the pump, reset, bottom-plate and dump switches take qb from one inverter
+  and q from two (6 MOS against 8): qb leads q by one inverter, which moves no charge that reaches
+  vh, since those edges land while vh is cut off from them.
+- The new frame sets f about 0.2 ns sooner after the edge and clears it sooner after the RC
+  trips, so W came out 0.3 to 0.6 ns shorter: phiT at ss_passive_bcs read 0.99 ns. The frame's
+  rppd went from 21 to 25 um (about 13.4 kohm), and the toggle's two gap cells from 5 to 6 um of
+  cmim, since the faster toggle had left 0.23 ns from a transfer's end to the other half's
+  selection at fast (row phase_gaps, at least 0.25).
+- The cell holds 221 MOS, 381 in the deck's blocks (refbuf 4, bias 22, pfd 74, bbflop 58 and
+  varactor 2 besides) against 340 with the single capacitor, counted the same way. The
+  same 40-cycle piece took 338.1 CPU-s (13709 points), 1.08 times the single capacitor's; run side
+  by side on a loaded machine, 575.6 against 533.7 CPU-s, again 1.08.
+
+### What failed on the way, and its fix
+- The reference spur bench on the first form of this build (`signoff sim signoff/wakto.toml spur
+  --corner tt,slow,fast --samples 0`, schematic, 2026-12-27 01:40 to 02:00) met its row, but read
+  183 to 328 uV of fref/2 on vh, where the second build read 8 to 20 uV. Copies of the cell, each
+  changed in one thing, in the spur bench at tt (02:00 to 02:10):
+
+  | cell | fref/2 on vh (uV) | fref on vh (uV) | ref_spur_dbc |
+  |---|---|---|---|
+  | as first built: both flops of the cell's own, the toggle clocked by fn | 328 | 1551 | -63.8 |
+  | the toggle's two outputs made equal in delay (a pass gate before one inverter) | 305 | 1570 | -63.7 |
+  | the second build's light drivers | 254 | 1486 | -64.1 |
+  | the kit flip-flop as the frame, the new toggle | 265 | 667 | -71.1 |
+  | the new frame, the kit flip-flop as the toggle | 19 | 1653 | -63.2 |
+  | the new toggle clocked by an inverter of its own from f | 9.6 | 1431 | -64.5 |
+
+  Cause: the true single-phase toggle's clock load changes with its state, and it sat on fn, which
+  also drives the frame's RC (through its own inverter) and the NMOS that empties it. Every other
+  cycle the RC started a little differently, W moved by about a picosecond, and the transfer ended
+  at another point of the 8 GHz ripple that the tank puts on vh through the varactor. Fix: the
+  toggle is clocked by an inverter of its own from f (2 MOS; the cell holds 223).
+- The fref tone itself follows where in the tank's cycle the transfer ends: 667 uV with the kit
+  flop's frame, about 1.5 mV with the new one at tt, against 765 uV for the single capacitor in its
+  runs of 2026-12-24 and 2208 uV at fast there. It is not a fault of either frame; the loop's lock
+  fixes the tank's phase at the reference edge, and W sets the sampled point.
