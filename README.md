@@ -124,10 +124,10 @@ by benches/wakto/plots.py), `doc/plots/phase_noise_tt.png` (estimate), `doc/plot
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
 attempts); the proportional path's remnant row, where vh two cycles after a lone step keeps 1.0 to
-3.0 % of it through vcm and the pump's source nodes (doc/notes/propath-remnant.md); CI's time; the
-crossings where the pump reference leaves its window and the loop bench's misses at two crossings
-(doc/crossings.md); and the drawing of the proportional path with its layout fault, which is to
-be made of the cell with two sampling halves.
+3.1 % of it through vcm and the pump's source nodes (doc/notes/propath-remnant.md); CI's time; the
+crossings where the pump reference leaves its window, the loop bench's misses at two crossings and
+phiT 0.01 ns short of its row at one (doc/crossings.md); and the drawing of the proportional path
+with its layout fault, which is to be made of the cell with two sampling halves.
 
 ## Set-up
 

@@ -74,32 +74,35 @@ The phases and transfer rows above are of the single-capacitor cell. The cell wi
 halves, in the cells since the third build of its clock generator (true single-phase frame and
 toggle, doc/notes/propath-halves-clock.md), ran the phases bench at 40, 50 and 60 % and the
 transfer bench at every crossing (`signoff sim benches/crossings.toml phases --corner
-slow_cold,fast_hot_low,ss_passive_bcs,ff_passive_wcs`, schematic, 2026-12-27 00:39, and the same for
-transfer at 01:12 to 01:25). The transfer rows run at -40 C and 125 C, which replace the
+slow_cold,fast_hot_low,ss_passive_bcs,ff_passive_wcs`, schematic, 2026-12-27 02:17 to 02:21, and the same for
+transfer at 02:25 to 02:36). The transfer rows run at -40 C and 125 C, which replace the
 crossing's temperature, so the table takes the run at each crossing's own temperature. At 40 and
 60 % the phase figures agreed with 50 % within 0.13 ns (the frame's end moves by up to that much
-with the reference's falling edge; the rows hold at every duty).
+with the reference's falling edge).
 
 | figure | slow_cold | fast_hot_low | ss_passive_bcs | ff_passive_wcs | row |
 |---|---|---|---|---|---|
-| refd after the edge (ns) | 1.37 | 0.87 | 1.28 | 0.79 | |
-| frame W (ns) | 5.61 | 3.19 | 3.82 | 4.19 | |
-| phiT (ns) | 2.73 | 1.40 | **1.20** | 2.48 | transfer_width, at least 1.2 |
-| phiP open before the edge (ns) | **0.64** | 3.78 | 2.65 | 2.86 | phip_lead, at least 0.4 |
-| least gap (ns) | 0.56 | 0.34 | 0.44 | 0.39 | phase_gaps, at least 0.25 |
+| refd after the edge (ns) | 1.37 | 0.86 | 1.28 | 0.79 | |
+| frame W (ns) | 5.61 | 3.19 | 3.81 | 4.19 | |
+| phiT (ns) | 2.72 | 1.40 | **1.19** | 2.48 | transfer_width, at least 1.2 |
+| phiP open before the edge (ns) | **0.66** | 3.79 | 2.67 | 2.88 | phip_lead, at least 0.4 |
+| least gap (ns) | 0.54 | 0.33 | 0.42 | 0.38 | phase_gaps, at least 0.25 |
 | one pump phase across each edge | 1 | 1 | 1 | 1 | one_phip |
-| phiR (ns) | 7.34 | 7.62 | 7.47 | 7.57 | |
-| propath power at 50 % (uW) | 451 | 456 | 433 | 565 | |
-| vh step at +100 / -100 ps (mV) | 19.2 / -21.4 | 29.3 / -24.7 | 28.8 / -28.6 | 21.8 / -17.5 | |
-| hold pole (+100 / -100 ps) | 0.378 / 0.395 | 0.362 / 0.407 | 0.382 / 0.407 | 0.350 / 0.398 | hold_pole, at most 0.6 |
-| remnant (+100 / -100 ps, %) | **1.12 / 2.59** | **1.60 / 2.09** | **1.16 / 2.39** | **1.75 / 3.06** | remnant, at most 1 |
+| phiR (ns) | 7.34 | 7.61 | 7.47 | 7.57 | |
+| propath power at 50 % (uW) | 452 | 456 | 434 | 566 | |
+| vh step at +100 / -100 ps (mV) | 19.2 / -21.4 | 29.3 / -24.7 | 28.8 / -28.6 | 21.7 / -17.5 | |
+| hold pole (+100 / -100 ps) | 0.379 / 0.395 | 0.362 / 0.408 | 0.382 / 0.407 | 0.350 / 0.398 | hold_pole, at most 0.6 |
+| remnant (+100 / -100 ps, %) | **0.99 / 2.70** | **1.61 / 2.07** | **1.11 / 2.43** | **1.63 / 3.23** | remnant, at most 1 |
 | offset_mv | -0.1 | 3.7 | 0.4 | 2.8 | |
 
 Each timing figure is the least over both halves and the three duties.
-Every phase row holds at every crossing and duty. The binding ends are phiT where slow
-transistors meet fast passives (the frame is an RC, the chain before the transfer is gates) and
-phiP's lead at the cold end of the slow corner: 1.20 ns and 0.64 ns, against 1.23 and 0.61 ns on
-the second build with kit flip-flops and 1.29 and 0.87 ns on the first
+phiT misses its 1.2 ns row by 0.01 ns where slow transistors meet fast passives (the frame is an
+RC, the chain before the transfer is gates), at 50 and 60 %; every other phase row holds at every
+crossing and duty, and phiP's lead at the cold end of the slow corner, the other binding end, is
+0.66 ns. The frame's rppd at 25.5 um in place of 25 (2 % more RC) gave phiT 1.24 ns at
+ss_passive_bcs and the lead 0.58 ns at slow_cold (hand run on a copy, 02:28); it is not in the cell,
+which was run whole at 25 um, and the miss is listed in signoff/pending (crossing_transfer_width).
+The second build with kit flip-flops gave 1.23 ns and 0.61 ns, the first 1.29 and 0.87 ns
 (doc/notes/propath-halves.md). The hold pole is 0.34 to 0.41 at every crossing (0.45 at
 ss_passive_bcs and -40 C), where the single capacitor gave 0.89 / 0.97 at slow_cold. The remnant
 misses as at the three corners (doc/notes/propath-remnant.md).
@@ -124,7 +127,9 @@ misses as at the three corners (doc/notes/propath-remnant.md).
   slow crossings) and at 4.5 GHz with slow transistors and fast passives, the same race of the mc
   path with the prescaler that the slow corner shows (doc/notes/divider-range.md). It stands in
   `signoff/pending` under the row divider_range.
-- The phases, the bang-bang flop and the detector hold their rows at every crossing.
+- The bang-bang flop and the detector hold their rows at every crossing. The phases of the
+  single-capacitor cell held theirs; the two-half cell's phiT misses by 0.01 ns at ss_passive_bcs
+  (above).
 - At slow_cold the tank deck of band 4 at fine code 255 finds no operating point from its start
   levels ("Transient op failed, timestep too small ... trouble with node vh", after gmin and source
   stepping fail), and the bench used to stop there. The tank decks now retry a failed operating

@@ -155,7 +155,7 @@ figure is the loop bench's power row in the table above.
 | oscillator core and its bias leg | 2.7 mW | doc/oscillator.md |
 | output buffer | 1.9 mW | doc/oscillator.md |
 | divider (tspc23 and counter), N = 32 | 1.74 mW | doc/divider.md |
-| proportional path (two sampling halves) | 0.50 mW | doc/propath.md |
+| proportional path (two sampling halves) | 0.49 mW | doc/propath.md |
 | bias cell with both loads (its 97 uA into the oscillator tail among them), vcm divider at 1.5 kohm | 0.46 mW | doc/propath.md |
 | reference buffer | 0.02 mW | doc/propath.md |
 | controller | 3.8 mW at slow, 5.8 mW at fast (vectorless estimate of the routed block, default activity, not a workload) | doc/flow.md |

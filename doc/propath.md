@@ -99,7 +99,7 @@ loads that the first drawing of the block measured). Nothing here is drawn or ex
 ## Phase windows (phases bench)
 
 `signoff sim signoff/wakto.toml phases --corner tt,slow,fast` with the rows' duties of 40, 50 and
-60 % (schematic, 2026-12-27 00:44, the cell in this tree). Times are at mid-supply from the
+60 % (schematic, 2026-12-27 02:17, the cell in this tree). Times are at mid-supply from the
 rising edge of ref; each half gives its own figures, and the table gives the smaller of the two
 and the least over the three duties. At 40 and 60 % the frame W moved from 50 % by up to 0.09 ns
 (slow), as the Schmitt trigger on the frame's RC tripped that much apart, and phiT and the lead
@@ -108,28 +108,28 @@ with it; every other figure moved by under 0.01 ns, and ref's high time read 40.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
-| refd after the edge (ns) | 0.98 | 1.39 | 0.71 | |
-| frame W (ns) | 3.97 | 5.00 | 3.10 | |
-| phiT (ns) | 1.91 | 2.11 | 1.60 | transfer_width, at least 1.2 |
-| phiP open before the edge (ns) | 2.80 | 1.28 | 4.05 | phip_lead, at least 0.4 |
+| refd after the edge (ns) | 0.99 | 1.39 | 0.71 | |
+| frame W (ns) | 3.97 | 5.00 | 3.09 | |
+| phiT (ns) | 1.90 | 2.10 | 1.60 | transfer_width, at least 1.2 |
+| phiP open before the edge (ns) | 2.82 | 1.30 | 4.07 | phip_lead, at least 0.4 |
 | bottom plates open to pump phase closed (ns) | 0.49 | 0.69 | 0.36 | phase_gaps, at least 0.25 |
 | pump phase closed to transfer (ns) | 0.64 | 0.90 | 0.47 | phase_gaps |
-| transfer to reset (ns) | 0.40 | 0.54 | 0.30 | phase_gaps |
-| reset to the next pump phase (ns) | 0.41 | 0.58 | 0.31 | phase_gaps |
-| one pump phase closed to the other's opening at pout (ns) | 3.06 | 3.72 | 2.45 | phase_gaps |
-| one transfer to the other's at vh (ns) | 6.01 | 5.78 | 6.39 | phase_gaps |
+| transfer to reset (ns) | 0.38 | 0.52 | 0.29 | phase_gaps |
+| reset to the next pump phase (ns) | 0.42 | 0.59 | 0.31 | phase_gaps |
+| one pump phase closed to the other's opening at pout (ns) | 3.05 | 3.71 | 2.43 | phase_gaps |
+| one transfer to the other's at vh (ns) | 6.01 | 5.78 | 6.40 | phase_gaps |
 | bottom plates open (ns) | 0.75 | 1.04 | 0.55 | |
-| phiR (ns) | 7.54 | 7.37 | 7.66 | |
+| phiR (ns) | 7.53 | 7.37 | 7.65 | |
 | one pump phase across each edge | 1 | 1 | 1 | one_phip, at least 1 |
-| propath power at 50 % (uW) | 491 | 449 | 543 | |
+| propath power at 50 % (uW) | 492 | 449 | 544 | |
 | refbuf power (uW) | 19 | 17 | 22 | |
 | ref rise 20-80 % (ps) | 60 | 90 | 42 | |
-| vh peak-to-peak, no pulse (mV) | 20.9 | 16.6 | 23.0 | |
+| vh peak-to-peak, no pulse (mV) | 20.5 | 16.3 | 22.6 | |
 
-The transfer-to-reset and reset-to-pump gaps differ by about 0.15 ns between the halves: the
-toggle's second output is one inverter behind its first, and one half's reset starts from each.
+The transfer-to-reset and reset-to-pump gaps differ by about 0.15 to 0.2 ns between the halves:
+the toggle's second output is one inverter behind its first, and one half's reset starts from each.
 The slow corner's short lead and the fast corner's short phiT are the two ends that the frame W
-is set between: W spreads 1.61 times from fast to slow, and the chain around it about as much. The
+is set between: W spreads 1.62 times from fast to slow, and the chain around it about as much. The
 cell draws about 1.8 times the single capacitor's 272 uW at tt, mostly the drivers into the drawn
 clock trunks (60 to 120 fF each). The crossings are in doc/crossings.md.
 
@@ -160,7 +160,7 @@ sweep now, and the ten-unit pump has not been swept):
 | fast | vcm + 0.2 V | 167.2 | 177.6 | -6.1 % |
 
 Charge transfer (`signoff sim signoff/wakto.toml transfer --corner tt,slow,fast`, which the rows
-run at -40 C and 125 C; schematic, 2026-12-26 19:28 to 19:32, the cell of the landing): the
+run at -40 C and 125 C; schematic, 2026-12-27 02:17 to 02:25, the cell in this tree): the
 detector's pulses as a tri-state detector makes them (both end 200 ps after the lagging edge), one
 error every fourth cycle from cycle 8 after zero-error pulses in cycles 2 to 4, so every case lands
 on the same half. vh is read as it stands, as the varactor sees it, 0.5 ns before the reference
@@ -171,16 +171,16 @@ a^2, as a share of the step.
 
 | corner, temperature | -300 ps | -100 ps | 0 (offset) | +100 ps | +300 ps | hold_pole + / - | remnant + / - (%) |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | -71.4 | -22.2 | 2.7 | 25.2 | 70.5 | 0.355 / 0.392 | 1.59 / 2.69 |
-| tt, 125 C | -72.9 | -23.5 | 1.7 | 25.7 | 71.8 | 0.357 / 0.399 | 1.59 / 2.55 |
-| slow, -40 C | -64.3 | -21.3 | 0.0 | 19.5 | 59.7 | 0.383 / 0.406 | 1.58 / 2.18 |
-| slow, 125 C | -63.2 | -22.5 | -0.7 | 20.8 | 60.1 | 0.355 / 0.388 | 2.22 / 2.51 |
-| fast, -40 C | -81.2 | -24.0 | 4.1 | 30.0 | 80.9 | 0.363 / 0.400 | 1.23 / 2.73 |
-| fast, 125 C | -85.9 | -26.3 | 3.7 | 31.5 | 85.3 | 0.364 / 0.405 | 1.09 / 2.65 |
+| tt, -40 C | -71.4 | -22.1 | 2.6 | 25.0 | 70.1 | 0.356 / 0.391 | 1.54 / 2.73 |
+| tt, 125 C | -72.7 | -23.4 | 1.8 | 25.8 | 71.8 | 0.356 / 0.401 | 2.01 / 2.19 |
+| slow, -40 C | -64.7 | -21.4 | -0.1 | 19.2 | 59.5 | 0.379 / 0.395 | 0.99 / 2.70 |
+| slow, 125 C | -63.1 | -22.4 | -0.6 | 20.7 | 60.0 | 0.354 / 0.388 | 2.13 / 2.60 |
+| fast, -40 C | -81.4 | -24.2 | 3.9 | 29.7 | 80.3 | 0.365 / 0.398 | 0.99 / 3.11 |
+| fast, 125 C | -85.7 | -26.2 | 3.8 | 31.5 | 85.3 | 0.363 / 0.407 | 1.72 / 1.99 |
 
-Steps in mV. The hold pole is 0.36 to 0.41 everywhere, against 1/3 for a whole transfer and reset,
+Steps in mV. The hold pole is 0.35 to 0.41 everywhere, against 1/3 for a whole transfer and reset,
 where the single capacitor gave 0.52 / 0.56 at slow and -40 C: the reset now has about 7.5 ns, and
-each half's capacitor after it keeps 0.05 to 0.19 % of what it held (reset_kept_pct). The read
+each half's capacitor after it keeps -0.30 to +0.59 % of what it held (reset_kept_pct). The read
 of vh as it stands puts the poles about 0.02 above a read from vcm, the part of vh that follows
 vcm. The remnant
 figure misses its 1 % row at most corners: it reads vh's other memory, the vcm node and the pump's
@@ -188,9 +188,9 @@ source nodes, not the reset (doc/notes/propath-remnant.md). The steps are about 
 the single capacitor's, with the pump at ten units in place of eight.
 
 transfer_duty (`signoff sim signoff/wakto.toml transfer_duty --corner tt,slow,fast`, whose rows run
-at 40 and 60 %, 2026-12-26 19:35) runs two copies of the path side by side with the same detector pulses,
+at 40 and 60 %, 2026-12-27 02:17 to 02:25) runs two copies of the path side by side with the same detector pulses,
 one at the row's duty and one at 50 %, each with its own bias and reference buffer. The steps for
-+-100 ps lay within 0.003 % and the hold poles within 0.01 % of the 50 % copy at every corner
++-100 ps lay within 0.05 % and the hold poles within 0.22 % of the 50 % copy at every corner
 (rows transfer_duty_step and transfer_duty_pole, at most 5 %).
 
 The plots below are of the single-capacitor cell, before the two halves; no plot of the two-half cell is made yet.
