@@ -252,7 +252,22 @@ signoff/wakto.toml spur --corner tt,fast --samples 0` and `--corner slow`, schem
 16:06 to 16:14): -69.74 dBc at tt, -69.18 dBc at slow and -59.33 dBc at fast, the fref tone every
 time, and -70.83 to -67.97 dBc over ten mismatch samples at slow (row ref_spur_mismatch_slow).
 
-SPURTABLE
+On the cell with two sampling halves in this tree (`signoff sim signoff/wakto.toml spur --corner
+tt,slow,fast --samples 0`, schematic, 2026-12-27 03:18 to 03:25):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| ref_spur_dbc (at most -40; stretch -45) | -63.5 | -69.8 | -62.8 |
+| fref/2 on vh (uV peak) | 38 | 353 | 903 |
+| fref on vh (uV peak) | 1604 | 443 | 1515 |
+| Kvp (MHz/V) | 104.4 | 114.2 | 99.9 |
+| CPU-minutes a run | 3.1 | 2.8 | 3.4 |
+
+The fref/2 tone is the two halves' difference: the toggle's clock load, which changes with its
+state, reaches the frame's RC through the frame flop's output and moves W by a fraction of a
+picosecond every other cycle (doc/notes/propath-halves-clock.md). The fref tone follows where in
+the tank's cycle the transfer ends, so it moves with W from build to build (667 uV at tt with a
+kit flip-flop as the frame, about 1.5 mV with the cell's own).
 
 The ripple at fref is the transfer's spikes and the varactor ripple's shift while Cs hangs on vh
 during phiT. In lock the detector sees the balance (1.3 to 2.1 ps, spe bench) with the bang-bang

@@ -138,6 +138,34 @@ counted by expanding every kit cell of each run's cells.spice). The two kit flip
   same 40-cycle piece took 338.1 CPU-s (13709 points), 1.08 times the single capacitor's; run side
   by side on a loaded machine, 575.6 against 533.7 CPU-s, again 1.08.
 
+### What it measured (schematic, hand runs of 2026-12-27 on the cell in this tree)
+- phases (`signoff sim signoff/wakto.toml phases --corner tt,slow,fast`, 02:17): every row met at
+  40, 50 and 60 %: phiT at least 1.60 ns (fast), the lead at least 1.30 ns (slow), least gap 0.29 ns
+  (fast), one pump phase across each edge; propath 492 uW at tt. At the four crossings (02:17 to
+  02:21) phiT 1.19 ns at ss_passive_bcs, 0.01 ns short of its row, and the lead 0.66 ns at
+  slow_cold (doc/crossings.md); the frame's rppd at 25.5 um gave 1.24 and 0.58 ns on a copy;
+- transfer (02:17 to 02:25): hold pole 0.354 to 0.407, remnant 0.99 to 3.11 %; transfer_duty within
+  0.05 % (step) and 0.22 % (pole) of 50 %;
+- loop (`signoff sim signoff/wakto.toml loop --corner tt,slow,fast`, 02:17 to 03:37): every row
+  met: lock residual at most 3.46 ps (slow), lock flag from reference edge 322, count and ten-cycle
+  correction right at both ratios, model_agreement 3.0 to 4.9 %, tencycle_model at most 24.5 %
+  (fast, N = 32), open drift +0.02 to +0.45 ps, power 5.95 to 8.63 mW;
+- spur (`signoff sim signoff/wakto.toml spur --corner tt,slow,fast --samples 0`, 03:18 to 03:25):
+  -63.5 / -69.8 / -62.8 dBc at tt / slow / fast, with 38 / 353 / 903 uV of fref/2 and 1604 / 443 /
+  1515 uV of fref on vh. The toggle's clock inverter on the frame flop's output (where it keeps the
+  lead at slow_cold) lets the toggle's state reach W again at slow and fast, less than on fn; on f
+  (one gate later, the lead at slow_cold 0.47 ns) it gave 9.6 uV at tt (02:10);
+- spe and model on the cell whose toggle was clocked from fn (the same cell but for that wire;
+  `signoff sim signoff/wakto.toml spe|model --corner tt,slow,fast`, 00:45 to 02:00): static phase
+  error 0.46 / 1.27 / 0.77 ps at tt / slow / fast; bandwidth 1.70 to 2.18 MHz and peaking at most
+  1.00 dB at every corner and temperature, the ramp and calibration-failure rows met, jitter 0.479 ps
+  at tt, N = 32 (model, estimate); the same benches on the final cell ran in its whole run;
+- the planted cases on the first form of this build (hand runs on a copy, `phases --corner tt`,
+  00:50 to 00:58): the toggle clocked at the frame's rise gave one_phip 0 and a lead of -1.51 to
+  -1.37 ns at every duty; the transfer window from refd2 gave a pump-to-transfer gap of 0.27 ns at
+  tt, 0.39 ns at slow and 0.20 ns at fast, so the gap row catches it at the fast corner: the light
+  drivers close the pump phase one inverter sooner than the second build's, which left 0.11 ns.
+
 ### What failed on the way, and its fix
 - The reference spur bench on the first form of this build (`signoff sim signoff/wakto.toml spur
   --corner tt,slow,fast --samples 0`, schematic, 2026-12-27 01:40 to 02:00) met its row, but read
@@ -157,7 +185,11 @@ counted by expanding every kit cell of each run's cells.spice). The two kit flip
   also drives the frame's RC (through its own inverter) and the NMOS that empties it. Every other
   cycle the RC started a little differently, W moved by about a picosecond, and the transfer ended
   at another point of the 8 GHz ripple that the tank puts on vh through the varactor. Fix: the
-  toggle is clocked by an inverter of its own from f (2 MOS; the cell holds 223).
+  toggle is clocked by an inverter of its own (2 MOS; the cell holds 223). On f it took two gates
+  off the lead at slow_cold (0.47 ns at the crossing, 02:17), so the inverter sits on the frame
+  flop's output fx beside fn's; there it leaves 38 / 353 / 903 uV of fref/2 at tt / slow / fast
+  (above), where f's left 9.6 uV at tt. A stronger separation of the toggle's clock from the frame
+  is open.
 - The fref tone itself follows where in the tank's cycle the transfer ends: 667 uV with the kit
   flop's frame, about 1.5 mV with the new one at tt, against 765 uV for the single capacitor in its
   runs of 2026-12-24 and 2208 uV at fast there. It is not a fault of either frame; the loop's lock
