@@ -121,19 +121,22 @@ by benches/wakto/plots.py), `doc/plots/phase_noise_tt.png` (estimate), `doc/plot
 (routed controller) and the block plots in `doc/plots/` named in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
-attempts); CI's time; the crossings where the pump reference leaves its window and the loop
-bench's misses at two crossings (doc/crossings.md); the proportional path's phases, which still
-take phiT's end and phiR's start from the reference's falling edge, so the accepted duty is 50 %
-(R15); and the drawing of the proportional path with its layout fault. A proportional path with two
-sampling capacitors in turn, timed from the rising edge (R25 to R29), was built and run whole on
-the schematic and met every phase and loop row at every corner, but its whole run took 108 minutes
-of spec check, too close to CI's 120-minute bound to land, so the cells keep the single capacitor
+attempts); CI's time; the crossings where the pump reference leaves its window and the loop bench's
+misses at two crossings (doc/crossings.md); the proportional path's phases, which still take phiT's
+end and phiR's start from the reference's falling edge, so the accepted duty is 50 % (R15); and the
+drawing of the proportional path with its layout fault. A proportional path with two sampling
+capacitors in turn, timed from the rising edge (R25 to R29), was built and run whole on the
+schematic and met every phase and loop row at every corner, but its whole run took 108 minutes of
+spec check, too close to CI's 120-minute bound to land, so the cells keep the single capacitor
 (doc/notes/propath-halves.md). A second build with lighter phase gates and drivers met the same rows
 in hand runs and cost the loop bench as much, since every time point of a settling run evaluates
-every device of its deck (doc/notes/propath-halves-clock.md). Since the run that made the table
-above, the proportional path's switches that meet Cs sit in n-wells on vcm and its reset pairs are twice as wide (R9,
-doc/notes/propath-cold-slow-switches.md), and the transfer bench's hold pole at -40 C and 125 C is
-a row at every corner.
+every device of its deck (doc/notes/propath-halves-clock.md). A third build with the frame and
+toggle as true single-phase flops of the cell's own costs 1.08 times the single capacitor a time
+point and met every phase and loop row at every corner in hand runs; its whole run did not end
+inside the session. Since the run that made the table above, the proportional path's switches that
+meet Cs sit in n-wells on vcm and its reset pairs are twice as wide (R9,
+doc/notes/propath-cold-slow-switches.md), and the transfer bench's hold pole at -40 C and 125 C is a
+row at every corner.
 
 ## Set-up
 

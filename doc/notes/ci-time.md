@@ -199,3 +199,24 @@ The single capacitor's loop benches there took 93.0 / 84.5 / 102.8 CPU-minutes a
 72.3 / 83.1 in the run of 058b7ce on the same cells and benches: the later run holds the slow spur
 samples and starts every run at once (`-j 96`), and the machine's speed moves from day to day, so
 the two-half builds' 114 to 120 a corner compare with these only roughly.
+
+## The third two-half build
+
+The third build (true single-phase frame flop and toggle of the cell's own, 223 MOS, commit
+e9cfa54, doc/notes/propath-halves-clock.md) was measured against the single capacitor on the
+loop bench's settling deck cut to its first 40 cycles (`.tran` to 322 ns, N = 32, tt, each deck
+with its cells and controller image copied from a run folder, ngspice with one thread):
+
+| deck | time points | CPU-s alone (2026-12-27 00:30 to 00:40) | CPU-s side by side under load (00:50) |
+|---|---|---|---|
+| single capacitor (fresh-clone run of 811b2b7) | 13425 | 312.6 | 533.7 |
+| second build, kit flip-flops (hand run of 07861b0's cell) | 13654 | 441.8 | |
+| third build | 13709 | 338.1 | 575.6 |
+
+The same decks cost 1.7 times as much CPU a point when the machine was loaded, so CPU-minutes
+compare only between runs side by side. The hand runs of the third build's loop bench, crowded
+with its other benches, took 145.8 / 139.4 / 152.1 CPU-minutes at tt / slow / fast (2026-12-27
+02:17 to 03:37). Its fresh-clone `.ci/run` (started 03:18) had not ended when the session did; its
+settling runs took 1969 to 2069 CPU-s against 1231 to 1678 in the run of 811b2b7, and its whole-IP
+aim runs, where the cell is a small part, 1.25 to 1.6 times as long as in that run, so the machine
+itself ran slower that day. The cell is not in the cells until a whole run ends inside the bound.

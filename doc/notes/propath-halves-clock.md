@@ -1,4 +1,4 @@
-# Proportional path: the two halves' clock generator made lighter, built and run, not in the cells
+# Proportional path: the two halves' clock generator made lighter
 
 ## Cause
 The first cell with two sampling halves (commits c9c7161 and 6dc93e7) held 344 MOS against the
@@ -104,3 +104,113 @@ Hand runs of the phases bench (`signoff sim signoff/wakto.toml phases --corner t
   moving the read within the cycle moved the figures of vh itself by at most 0.25 points against
   up to 9 for vh - vcm (copies of the deck, 18:50). That cell's transfer and transfer_duty benches
   read vh as it stands (doc/notes/propath-remnant.md).
+
+## Third build: the frame and the toggle as true single-phase flops (commit e9cfa54, in main's history)
+
+### Cause
+The second build's settling decks were dearer a time point than their device count says. A
+40-cycle piece of the settling run at tt (N = 32, the deck of the loop bench with its controller,
+`.tran` cut to 322 ns, ngspice alone with one thread, 2026-12-27 00:30) took 441.8 CPU-s with the
+second build's cell (13654 time points; the deck and cells of its loop bench's hand run at tt,
+19:40) against 312.6 CPU-s with the single capacitor (13425 points; the deck of the fresh-clone
+run of 811b2b7): 1.41 times the cost for 1.30 times the MOS (442 against 340 in the deck's blocks,
+counted by expanding every kit cell of each run's cells.spice). The two kit flip-flops (sg13g2_dfrbp_1) were
+68 of the cell's 279 MOS, with a dozen internal nodes each, and both only switch once a cycle.
+
+### Fix
+- The frame is a flop of the cell's own, propath_frame: D tied high, so its first stage is one
+  precharge PMOS; x precharges while ref is low, y evaluates on ref's rise and q follows y. The
+  Schmitt trigger's reset pulls x low, y high and q low whatever level ref has, so that a
+  reference still high after W cannot set it again, and a weak keeper from qn holds q through ref's
+  low phase. 18 MOS with its reset inverter and two output inverters, against 34 and an inverter.
+- The toggle is a nine-transistor true single-phase flop with its inverted output fed back,
+  clocked by fn, with a keeper and two output inverters: 15 MOS against 34.
+- The light drivers of the pump, reset, bottom-plate and dump switches take qb from one inverter
+  and q from two (6 MOS against 8): qb leads q by one inverter, which moves no charge that reaches
+  vh, since those edges land while vh is cut off from them.
+- The new frame sets f about 0.2 ns sooner after the edge and clears it sooner after the RC
+  trips, so W came out 0.3 to 0.6 ns shorter: phiT at ss_passive_bcs read 0.99 ns. The frame's
+  rppd went from 21 to 25 um (about 13.4 kohm), and the toggle's two gap cells from 5 to 6 um of
+  cmim, since the faster toggle had left 0.23 ns from a transfer's end to the other half's
+  selection at fast (row phase_gaps, at least 0.25).
+- The cell holds 221 MOS, 381 in the deck's blocks (refbuf 4, bias 22, pfd 74, bbflop 58 and
+  varactor 2 besides) against 340 with the single capacitor, counted the same way. The
+  same 40-cycle piece took 338.1 CPU-s (13709 points), 1.08 times the single capacitor's; run side
+  by side on a loaded machine, 575.6 against 533.7 CPU-s, again 1.08.
+
+### What it measured (schematic, hand runs of 2026-12-27 on the cell of e9cfa54)
+- phases (`signoff sim signoff/wakto.toml phases --corner tt,slow,fast`, 02:17): every row met at
+  40, 50 and 60 %: phiT at least 1.60 ns (fast), the lead at least 1.30 ns (slow), least gap 0.29 ns
+  (fast), one pump phase across each edge; propath 492 uW at tt. At the four crossings (02:17 to
+  02:21) phiT 1.19 ns at ss_passive_bcs, 0.01 ns short of its row, and the lead 0.66 ns at
+  slow_cold (doc/crossings.md); the frame's rppd at 25.5 um gave 1.24 and 0.58 ns on a copy;
+- transfer (02:17 to 02:25): hold pole 0.354 to 0.407, remnant 0.99 to 3.11 %; transfer_duty within
+  0.05 % (step) and 0.22 % (pole) of 50 %;
+- loop (`signoff sim signoff/wakto.toml loop --corner tt,slow,fast`, 02:17 to 03:37): every row
+  met: lock residual at most 3.46 ps (slow), lock flag from reference edge 322, count and ten-cycle
+  correction right at both ratios, model_agreement 3.0 to 4.9 %, tencycle_model at most 24.5 %
+  (fast, N = 32), open drift +0.02 to +0.45 ps, power 5.95 to 8.63 mW;
+- spur (`signoff sim signoff/wakto.toml spur --corner tt,slow,fast --samples 0`, 03:18 to 03:25):
+  -63.5 / -69.8 / -62.8 dBc at tt / slow / fast, with 38 / 353 / 903 uV of fref/2 and 1604 / 443 /
+  1515 uV of fref on vh. The toggle's clock inverter on the frame flop's output (where it keeps the
+  lead at slow_cold) lets the toggle's state reach W again at slow and fast, less than on fn; on f
+  (one gate later, the lead at slow_cold 0.47 ns) it gave 9.6 uV at tt (02:10);
+- spe and model on the cell whose toggle was clocked from fn (the same cell but for that wire;
+  `signoff sim signoff/wakto.toml spe|model --corner tt,slow,fast`, 00:45 to 02:00): static phase
+  error 0.46 / 1.27 / 0.77 ps at tt / slow / fast; bandwidth 1.70 to 2.18 MHz and peaking at most
+  1.00 dB at every corner and temperature, the ramp and calibration-failure rows met, jitter 0.479 ps
+  at tt, N = 32 (model, estimate); the same benches on the final cell ran in its whole run;
+- the planted cases on the first form of this build (hand runs on a copy, `phases --corner tt`,
+  00:50 to 00:58): the toggle clocked at the frame's rise gave one_phip 0 and a lead of -1.51 to
+  -1.37 ns at every duty; the transfer window from refd2 gave a pump-to-transfer gap of 0.27 ns at
+  tt, 0.39 ns at slow and 0.20 ns at fast, so the gap row catches it at the fast corner: the light
+  drivers close the pump phase one inverter sooner than the second build's, which left 0.11 ns.
+
+### Why it is not in the cells yet
+The fresh-clone `.ci/run` of e9cfa54 (empty HOME, CI=true, started 2026-12-27 03:18, nothing else
+on the machine after 03:38) had not ended when the session did:
+- its 281 unit tests passed (869 s beside sign-off, which shared the machine's first 20 minutes
+  with the hand runs above);
+- its loop benches at tt and slow gave the same figures as the hand runs (they are deterministic)
+  and took 3460 s and 3770 s; at 04:23 the fast loop bench was in its last ten-cycle runs and the
+  spe, model, spur and tank benches had only begun;
+- its settling runs took 1969 to 2069 CPU-s against 1231 to 1678 in the fresh-clone run of 811b2b7
+  (the single capacitor, 2026-12-26), but the ten-cycle aim runs, whole-IP decks in which the cell
+  is a small part, took 1.25 to 1.6 times as long as there too: the machine ran slower that day, so
+  these figures measure the machine as much as the cell. The side-by-side runs of the settling
+  deck's first 40 cycles (above) give the cell 1.08 times the single capacitor's cost a time
+  point.
+
+At that pace the whole run would have ended after the session's end and near two hours, over CI's
+120-minute bound on a machine of CI's speed, so the cells keep the single capacitor. The cell
+waits for a whole run inside that bound: on a faster day of this machine, or with less in the
+settling decks (the detector and the decision flop are 132 MOS of the 383 in its blocks).
+
+### What failed on the way, and its fix
+- The reference spur bench on the first form of this build (`signoff sim signoff/wakto.toml spur
+  --corner tt,slow,fast --samples 0`, schematic, 2026-12-27 01:40 to 02:00) met its row, but read
+  183 to 328 uV of fref/2 on vh, where the second build read 8 to 20 uV. Copies of the cell, each
+  changed in one thing, in the spur bench at tt (02:00 to 02:10):
+
+  | cell | fref/2 on vh (uV) | fref on vh (uV) | ref_spur_dbc |
+  |---|---|---|---|
+  | as first built: both flops of the cell's own, the toggle clocked by fn | 328 | 1551 | -63.8 |
+  | the toggle's two outputs made equal in delay (a pass gate before one inverter) | 305 | 1570 | -63.7 |
+  | the second build's light drivers | 254 | 1486 | -64.1 |
+  | the kit flip-flop as the frame, the new toggle | 265 | 667 | -71.1 |
+  | the new frame, the kit flip-flop as the toggle | 19 | 1653 | -63.2 |
+  | the new toggle clocked by an inverter of its own from f | 9.6 | 1431 | -64.5 |
+
+  Cause: the true single-phase toggle's clock load changes with its state, and it sat on fn, which
+  also drives the frame's RC (through its own inverter) and the NMOS that empties it. Every other
+  cycle the RC started a little differently, W moved by about a picosecond, and the transfer ended
+  at another point of the 8 GHz ripple that the tank puts on vh through the varactor. Fix: the
+  toggle is clocked by an inverter of its own (2 MOS; the cell holds 223). On f it took two gates
+  off the lead at slow_cold (0.47 ns at the crossing, 02:17), so the inverter sits on the frame
+  flop's output fx beside fn's; there it leaves 38 / 353 / 903 uV of fref/2 at tt / slow / fast
+  (above), where f's left 9.6 uV at tt. A stronger separation of the toggle's clock from the frame
+  is open.
+- The fref tone itself follows where in the tank's cycle the transfer ends: 667 uV with the kit
+  flop's frame, about 1.5 mV with the new one at tt, against 765 uV for the single capacitor in its
+  runs of 2026-12-24 and 2208 uV at fast there. It is not a fault of either frame; the loop's lock
+  fixes the tank's phase at the reference edge, and W sets the sampled point.
