@@ -216,7 +216,7 @@ with its cells and controller image copied from a run folder, ngspice with one t
 The same decks cost 1.7 times as much CPU a point when the machine was loaded, so CPU-minutes
 compare only between runs side by side. The hand runs of the third build's loop bench, crowded
 with its other benches, took 145.8 / 139.4 / 152.1 CPU-minutes at tt / slow / fast (2026-12-27
-02:17 to 03:37). Its fresh-clone `.ci/run` (started 03:18) had not ended when the session did; its
+02:17 to 03:37). Its fresh-clone `.ci/run` (started 03:18) had not ended at 04:53, 95 minutes in; its
 settling runs took 1969 to 2069 CPU-s against 1231 to 1678 in the run of 811b2b7, and its whole-IP
 aim runs, where the cell is a small part, 1.25 to 1.6 times as long as in that run, so the machine
 itself ran slower that day. The cell is not in the cells until a whole run ends inside the bound.

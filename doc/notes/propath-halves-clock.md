@@ -168,7 +168,7 @@ counted by expanding every kit cell of each run's cells.spice). The two kit flip
 
 ### Why it is not in the cells yet
 The fresh-clone `.ci/run` of e9cfa54 (empty HOME, CI=true, started 2026-12-27 03:18, nothing else
-on the machine after 03:38) had not ended when the session did:
+on the machine after 03:38) had not ended at 04:53, 95 minutes in:
 - its 281 unit tests passed (869 s beside sign-off, which shared the machine's first 20 minutes
   with the hand runs above);
 - its loop benches at tt and slow gave the same figures as the hand runs (they are deterministic)
@@ -181,7 +181,7 @@ on the machine after 03:38) had not ended when the session did:
   deck's first 40 cycles (above) give the cell 1.08 times the single capacitor's cost a time
   point.
 
-At that pace the whole run would have ended after the session's end and near two hours, over CI's
+At that pace the whole run would take near two hours (an estimate from the runs still to come), over CI's
 120-minute bound on a machine of CI's speed, so the cells keep the single capacitor. The cell
 waits for a whole run inside that bound: on a faster day of this machine, or with less in the
 settling decks (the detector and the decision flop are 132 MOS of the 383 in its blocks).
