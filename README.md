@@ -131,12 +131,13 @@ spec check, too close to CI's 120-minute bound to land, so the cells keep the si
 (doc/notes/propath-halves.md). A second build with lighter phase gates and drivers met the same rows
 in hand runs and cost the loop bench as much, since every time point of a settling run evaluates
 every device of its deck (doc/notes/propath-halves-clock.md). A third build with the frame and
-toggle as true single-phase flops of the cell's own costs 1.08 times the single capacitor a time
-point and met every phase and loop row at every corner in hand runs; its fresh-clone run of
-2026-12-27 03:18 had not ended 95 minutes in. Since the run that made the table above, the
-proportional path's switches that meet Cs sit in n-wells on vcm and its reset pairs are twice as
-wide (R9, doc/notes/propath-cold-slow-switches.md), and the transfer bench's hold pole at -40 C and
-125 C is a row at every corner.
+toggle as true single-phase flops of the cell's own costs 1.08 times the single capacitor a
+settling-deck time point and met every phase and loop row at every corner in hand runs (schematic,
+2026-12-27 00:30 to 03:37, doc/notes/propath-halves-clock.md); its fresh-clone run of 2026-12-27
+03:18 had not ended 95 minutes in. Since the run that made the table above, the proportional path's
+switches that meet Cs sit in n-wells on vcm and its reset pairs are twice as wide (R9,
+doc/notes/propath-cold-slow-switches.md), and the transfer bench's hold pole at -40 C and 125 C is a
+row at every corner.
 
 ## Set-up
 
