@@ -1,4 +1,4 @@
-Wakto bbflop: resolution, clock-to-q and balance point against the pfd
+Wakto bbflop: resolution and clock-to-q, with the pfd beside it
 * ref and fb come from pulse sources with 60 ps edges behind kit inverters (sg13g2_inv_2), as
 * from the refbuf and the divider, and each drives both the pfd and the bbflop as in the loop.
 * q goes to a kit sg13g2_dfrbp_1 clocked on the falling edge of ref, as in the controller.
@@ -113,36 +113,7 @@ set portdelta = "$&portdelta"
 let pfdzerops = pfdzero*1e12 + portdelta
 set pfdzero = "$&pfdzerops"
 
-* BALANCE SEARCH
-* The balance point is found by bisection on the skew of one cycle (s1), after a cycle at
-* -20 ps that sets q = 1: a run whose q falls marks a skew above the threshold. Twelve runs
-* from +-20 ps leave it to 0.01 ps; a threshold outside that range already fails resolved.
-* The offset is the threshold less the pfd's zero.
-* Loop state is kept in shell variables, since every run opens a new plot.
-set lo = -20
-set hi = 20
-set n = 0
-alterparam s0 = -20
-while $n < 12
-  let mid = ($lo + $hi)/2
-  set mid = "$&mid"
-  alterparam s1 = $mid
-  reset
-  tran 0.5p 14n 0 3p
-  let half = 0.5*@vdd[dc]
-  meas tran qend find v(q) at=13.5e-9
-  if qend lt half
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-  let n = $n + 1
-  set n = "$&n"
-end
-let threshold = ($lo + $hi)/2 + $portdelta
-let offset = threshold - $pfdzero
-echo "threshold_ps = $&threshold"
-echo "pfd_zero_ps = $pfdzero"
-echo "offset_ps = $&offset"
+* The balance point's bisection (threshold_ps, pfd_zero_ps, offset_ps) is the bbflop_balance bench,
+* run by hand: no row reads it.
 .endc
 .end

@@ -1,4 +1,6 @@
-Wakto proportional path: hold-node step against phase error, both signs
+Wakto proportional path: hold pole after a 100 ps step of each sign (row hold_pole)
+* The cases of -300 to +300 ps, with the step at zero error, are the transfer_curve bench, run by
+* hand: this deck keeps the lead and the two cases that the row reads, at their own times.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -38,14 +40,14 @@ cwref ref 0 30f  $ wire estimate
 
 * DETECTOR OUTPUTS THROUGH KIT CELLS
 * as a tri-state detector drives them: the leading input's pulse starts first, both end together
-* 200 ps after the lagging edge; one error every fourth cycle from cycle 8, so vh has settled back
+* 200 ps after the lagging edge; +100 ps in cycle 8 and -100 ps in cycle 12, so vh has settled back
 * Zero-error pulses in cycles 2 to 4 give the pump the same history before every case: the first pulse
 * after enable leaves a different step (2.5 mV more at the slow corner, 2.6 mV less at tt).
-vup upsrc 0 pwl(0 0 16.935n 0 16.965n {vdd} 17.135n {vdd} 17.165n 0 24.935n 0 24.965n {vdd} 25.135n {vdd} 25.165n 0 32.935n 0 32.965n {vdd} 33.135n {vdd} 33.165n 0 64.935n 0 64.965n {vdd} 65.135n {vdd} 65.165n 0 96.935n 0 96.965n {vdd} 97.185n {vdd} 97.215n 0 128.985n 0 129.015n {vdd} 129.185n {vdd} 129.215n 0 160.935n 0 160.965n {vdd} 161.235n {vdd} 161.265n 0 193.035n 0 193.065n {vdd} 193.235n {vdd} 193.265n 0 224.935n 0 224.965n {vdd} 225.435n {vdd} 225.465n 0 257.235n 0 257.265n {vdd} 257.435n {vdd} 257.465n 0)
+vup upsrc 0 pwl(0 0 16.935n 0 16.965n {vdd} 17.135n {vdd} 17.165n 0 24.935n 0 24.965n {vdd} 25.135n {vdd} 25.165n 0 32.935n 0 32.965n {vdd} 33.135n {vdd} 33.165n 0 64.935n 0 64.965n {vdd} 65.235n {vdd} 65.265n 0 97.035n 0 97.065n {vdd} 97.235n {vdd} 97.265n 0)
 rup upsrc upin 50
 xup1 upb upin vdd 0 sg13g2_inv_2
 xup2 up upb vdd 0 sg13g2_inv_2
-vdn dnsrc 0 pwl(0 0 16.935n 0 16.965n {vdd} 17.135n {vdd} 17.165n 0 24.935n 0 24.965n {vdd} 25.135n {vdd} 25.165n 0 32.935n 0 32.965n {vdd} 33.135n {vdd} 33.165n 0 64.935n 0 64.965n {vdd} 65.135n {vdd} 65.165n 0 96.985n 0 97.015n {vdd} 97.185n {vdd} 97.215n 0 128.935n 0 128.965n {vdd} 129.185n {vdd} 129.215n 0 161.035n 0 161.065n {vdd} 161.235n {vdd} 161.265n 0 192.935n 0 192.965n {vdd} 193.235n {vdd} 193.265n 0 225.235n 0 225.265n {vdd} 225.435n {vdd} 225.465n 0 256.935n 0 256.965n {vdd} 257.435n {vdd} 257.465n 0)
+vdn dnsrc 0 pwl(0 0 16.935n 0 16.965n {vdd} 17.135n {vdd} 17.165n 0 24.935n 0 24.965n {vdd} 25.135n {vdd} 25.165n 0 32.935n 0 32.965n {vdd} 33.135n {vdd} 33.165n 0 65.035n 0 65.065n {vdd} 65.235n {vdd} 65.265n 0 96.935n 0 96.965n {vdd} 97.235n {vdd} 97.265n 0)
 rdn dnsrc dnin 50
 xdn1 dnb dnin vdd 0 sg13g2_inv_2
 xdn2 dn dnb vdd 0 sg13g2_inv_2
@@ -54,58 +56,27 @@ xdn2 dn dnb vdd 0 sg13g2_inv_2
 x1 up upb dn dnb ref enp vcm vh ibcp vdd 0 propath
 xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 
-.tran 5p 266n
+.tran 5p 114n
 
 * HOLD NODE FROM VCM 0.5 NS BEFORE THE EDGE AND 0.5 NS BEFORE THE NEXT; ERROR AS THE WIDTH DIFFERENCE
 * Both reads fall at the same point of the cycle, because vcm carries a kick of a few mV from the reset
 * and dump switches in mid-cycle that a read there would count as a step.
-.meas tran wu_z0 trig v(up) val='vdd/2' rise=1 td=63.95n targ v(up) val='vdd/2' fall=1 td=63.95n
-.meas tran wd_z0 trig v(dn) val='vdd/2' rise=1 td=63.95n targ v(dn) val='vdd/2' fall=1 td=63.95n
-.meas tran b_z0 find par('v(vh)-v(vcm)') at=64.45n
-.meas tran a_z0 find par('v(vh)-v(vcm)') at=72.45n
-.meas tran wu_p50 trig v(up) val='vdd/2' rise=1 td=95.95n targ v(up) val='vdd/2' fall=1 td=95.95n
-.meas tran wd_p50 trig v(dn) val='vdd/2' rise=1 td=95.95n targ v(dn) val='vdd/2' fall=1 td=95.95n
-.meas tran b_p50 find par('v(vh)-v(vcm)') at=96.45n
-.meas tran a_p50 find par('v(vh)-v(vcm)') at=104.45n
-.meas tran wu_m50 trig v(up) val='vdd/2' rise=1 td=127.95n targ v(up) val='vdd/2' fall=1 td=127.95n
-.meas tran wd_m50 trig v(dn) val='vdd/2' rise=1 td=127.95n targ v(dn) val='vdd/2' fall=1 td=127.95n
-.meas tran b_m50 find par('v(vh)-v(vcm)') at=128.45n
-.meas tran a_m50 find par('v(vh)-v(vcm)') at=136.45n
-.meas tran wu_p100 trig v(up) val='vdd/2' rise=1 td=159.95n targ v(up) val='vdd/2' fall=1 td=159.95n
-.meas tran wd_p100 trig v(dn) val='vdd/2' rise=1 td=159.95n targ v(dn) val='vdd/2' fall=1 td=159.95n
-.meas tran b_p100 find par('v(vh)-v(vcm)') at=160.45n
-.meas tran a_p100 find par('v(vh)-v(vcm)') at=168.45n
-.meas tran n_p100 find par('v(vh)-v(vcm)') at=176.45n
-.meas tran wu_m100 trig v(up) val='vdd/2' rise=1 td=191.95n targ v(up) val='vdd/2' fall=1 td=191.95n
-.meas tran wd_m100 trig v(dn) val='vdd/2' rise=1 td=191.95n targ v(dn) val='vdd/2' fall=1 td=191.95n
-.meas tran b_m100 find par('v(vh)-v(vcm)') at=192.45n
-.meas tran a_m100 find par('v(vh)-v(vcm)') at=200.45n
-.meas tran n_m100 find par('v(vh)-v(vcm)') at=208.45n
-.meas tran wu_p300 trig v(up) val='vdd/2' rise=1 td=223.95n targ v(up) val='vdd/2' fall=1 td=223.95n
-.meas tran wd_p300 trig v(dn) val='vdd/2' rise=1 td=223.95n targ v(dn) val='vdd/2' fall=1 td=223.95n
-.meas tran b_p300 find par('v(vh)-v(vcm)') at=224.45n
-.meas tran a_p300 find par('v(vh)-v(vcm)') at=232.45n
-.meas tran wu_m300 trig v(up) val='vdd/2' rise=1 td=255.95n targ v(up) val='vdd/2' fall=1 td=255.95n
-.meas tran wd_m300 trig v(dn) val='vdd/2' rise=1 td=255.95n targ v(dn) val='vdd/2' fall=1 td=255.95n
-.meas tran b_m300 find par('v(vh)-v(vcm)') at=256.45n
-.meas tran a_m300 find par('v(vh)-v(vcm)') at=264.45n
+.meas tran wu_p100 trig v(up) val='vdd/2' rise=1 td=63.95n targ v(up) val='vdd/2' fall=1 td=63.95n
+.meas tran wd_p100 trig v(dn) val='vdd/2' rise=1 td=63.95n targ v(dn) val='vdd/2' fall=1 td=63.95n
+.meas tran b_p100 find par('v(vh)-v(vcm)') at=64.45n
+.meas tran a_p100 find par('v(vh)-v(vcm)') at=72.45n
+.meas tran n_p100 find par('v(vh)-v(vcm)') at=80.45n
+.meas tran wu_m100 trig v(up) val='vdd/2' rise=1 td=95.95n targ v(up) val='vdd/2' fall=1 td=95.95n
+.meas tran wd_m100 trig v(dn) val='vdd/2' rise=1 td=95.95n targ v(dn) val='vdd/2' fall=1 td=95.95n
+.meas tran b_m100 find par('v(vh)-v(vcm)') at=96.45n
+.meas tran a_m100 find par('v(vh)-v(vcm)') at=104.45n
+.meas tran n_m100 find par('v(vh)-v(vcm)') at=112.45n
 
 * FIGURES
-.meas tran error_z0_ps param='(wu_z0-wd_z0)*1e12'
-.meas tran dvh_z0_mv param='(a_z0-b_z0)*1e3'
-.meas tran offset_mv param='(a_z0-b_z0)*1e3'
-.meas tran error_p50_ps param='(wu_p50-wd_p50)*1e12'
-.meas tran dvh_p50_mv param='(a_p50-b_p50)*1e3'
-.meas tran error_m50_ps param='(wu_m50-wd_m50)*1e12'
-.meas tran dvh_m50_mv param='(a_m50-b_m50)*1e3'
 .meas tran error_p100_ps param='(wu_p100-wd_p100)*1e12'
 .meas tran dvh_p100_mv param='(a_p100-b_p100)*1e3'
 .meas tran error_m100_ps param='(wu_m100-wd_m100)*1e12'
 .meas tran dvh_m100_mv param='(a_m100-b_m100)*1e3'
-.meas tran error_p300_ps param='(wu_p300-wd_p300)*1e12'
-.meas tran dvh_p300_mv param='(a_p300-b_p300)*1e3'
-.meas tran error_m300_ps param='(wu_m300-wd_m300)*1e12'
-.meas tran dvh_m300_mv param='(a_m300-b_m300)*1e3'
 
 * HOLD POLE: THE PART OF A STEP LEFT ONE CYCLE LATER, NEITHER PUMP SIDE PULSING
 .meas tran hold_pole param='(n_p100-b_p100)/(a_p100-b_p100)'

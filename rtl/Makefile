@@ -9,15 +9,17 @@ CONTROLLER = controller.sv controller_registers.sv feedback_counter.sv code_sear
              $(SOURCES)
 COSIM      = integral_cosim.sv controller_cosim.sv $(CONTROLLER)
 MONITOR    = balance_monitor.sv
+HOLD       = lock_hold_cosim.sv controller_cosim.sv $(CONTROLLER)
 
 .PHONY: test reset synth cosim clean
 
 test: $(BUILD)/integral_path_tb.vvp $(BUILD)/controller_tb.vvp $(BUILD)/controller_cosim_tb.vvp \
-      $(BUILD)/balance_monitor_tb.vvp
+      $(BUILD)/balance_monitor_tb.vvp $(BUILD)/lock_hold_cosim_tb.vvp
 	$(VVP) -n $(BUILD)/integral_path_tb.vvp
 	$(VVP) -n $(BUILD)/controller_tb.vvp
 	$(VVP) -n $(BUILD)/controller_cosim_tb.vvp
 	$(VVP) -n $(BUILD)/balance_monitor_tb.vvp
+	$(VVP) -n $(BUILD)/lock_hold_cosim_tb.vvp
 
 reset: $(BUILD)/reset_tb.vvp
 	@$(VVP) -n $<
@@ -41,6 +43,9 @@ $(BUILD)/controller_cosim_tb.vvp: tb/controller_cosim_tb.sv controller_cosim.sv 
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
 $(BUILD)/balance_monitor_tb.vvp: tb/balance_monitor_tb.sv $(MONITOR) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+$(BUILD)/lock_hold_cosim_tb.vvp: tb/lock_hold_cosim_tb.sv $(HOLD) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
 $(BUILD)/reset_tb.vvp: tb/reset_tb.sv $(CONTROLLER) | $(BUILD)

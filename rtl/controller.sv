@@ -315,6 +315,7 @@ module controller #(
   ) u_lock_detector (
     .clk           (clk),
     .rst_n         (rst_n),
+    .track         (state == TRACK),
     .run           ((state == TRACK) && !acq && !acq_end),
     .lock_win      (lock_win),
     .sign_early    (sign_early),

@@ -6,7 +6,8 @@ module lock_detector #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        run,            // tracking after the acquisition phase
+  input  logic        track,          // tracking, acquisition phase included: the lock windows
+  input  logic        run,            // tracking after the acquisition phase: the frequency guards
   input  logic [1:0]  lock_win,       // window of 32 >> lock_win cycles
   input  logic        sign_early,
   input  logic        sign_valid,
@@ -69,8 +70,11 @@ module lock_detector #(
   assign count_error   = (count >= 12'(TARGET)) ? count - 12'(TARGET) : 12'(TARGET) - count;
   assign count_lost    = count_done && run_q && !count_restart && (count_error > 12'(COUNT_TOL));
 
-  // A slip is expected while the loop pulls in, so it is a loss only in lock.
-  assign lost = run && ((locked && slip) || rail_lost || count_lost);
+  // A slip is expected while the loop pulls in, so it is a loss only in lock. Lock is decided from
+  // the windows from the start of tracking, so that it sets within about 100 cycles while the
+  // acquisition phase's x64 steps still run; the count and rail guards judge the frequency only
+  // once the acquisition phase has ended.
+  assign lost = (track && locked && slip) || (run && (rail_lost || count_lost));
 
   // STATE
   always_ff @(posedge clk or negedge rst_n)
@@ -85,16 +89,15 @@ module lock_detector #(
       rail_cycles  <= 8'd0;
     end else begin
       run_q <= run;
-      if (!run || lost) begin
+      rail_cycles <= (!run || lost) ? 8'd0 : (at_rail ? rail_cycles + 8'd1 : 8'd0);
+      if (!track || lost) begin
         window_cycle <= 5'd0;
         window_base  <= edges;
         seen_early   <= 1'b0;
         seen_late    <= 1'b0;
         good_windows <= 2'd0;
         locked       <= 1'b0;
-        rail_cycles  <= 8'd0;
       end else begin
-        rail_cycles <= at_rail ? rail_cycles + 8'd1 : 8'd0;
         if (window_end) begin
           window_cycle <= 5'd0;
           window_base  <= edges;

@@ -241,3 +241,23 @@ def test_controller_lines_put_the_monitor_outputs_first():
     assert bridge.split("] [")[1].split()[:2] == ["done", "ctl_boundary"]
     with pytest.raises(SimulationError):
         controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"settled": "done"})
+
+
+def test_compile_lock_hold_cosim_rejects_bad_counts_and_a_second_watch(tmp_path):
+    monitor = {"START": 22, "MIN_CYCLE": 8, "TOLERANCE": 164}
+    for bad in ({"hold": 0}, {"hold": 1024}, {"hold": 100.0}, {"hold": True}, {"hold": 100, "monitor": monitor}):
+        with pytest.raises(SimulationError):
+            controller.compile_controller_cosim(tmp_path, **bad)
+    image = controller.compile_controller_cosim(tmp_path, hold=100, name="hold.vvp")
+    assert image.is_file() and image.stat().st_size > 0
+
+
+def test_controller_lines_put_the_held_output_first():
+    lines = controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"held": "done"}, monitor="hold")
+    bridge = next(line for line in lines.splitlines() if line.startswith("actl_out"))
+    assert bridge.split("] [")[1].split()[:2] == ["done", "ctl_a_calfail"]
+    for monitor in ("lock", "held"):
+        with pytest.raises(SimulationError):
+            controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {}, monitor=monitor)
+    with pytest.raises(SimulationError):
+        controller.controller_lines("x.vvp", "ref", "early", "fb", "rst_n", {"held": "done"}, monitor="balance")

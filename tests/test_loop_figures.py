@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -310,3 +312,15 @@ def test_rest_code_refuses_garbled_figures():
                  (np.nan, 0.8e6, 120e6, 1e-3, 0.5), (127.0, 0.8e6, 120e6, None, 0.5)):
         with pytest.raises((edges.MeasurementError, TypeError)):
             settle.rest_code(*args)
+
+
+def test_settling_deck_ends_on_the_watched_output():
+    fit = types.SimpleNamespace(fc=4e9, ratio=32, kf=9e5, code0=128.0, kvp=1.2e8, kvp2=0.0, vcm=0.6)
+    held = settle.deck(fit, "/x/hold.vvp", -0.25, 10, 0.2e-9, stop_level=0.6, watch="hold")
+    assert "stop when v(held) > 0.6000" in held and "v(lol) v(held)" in held and "v(settled)" not in held
+    balanced = settle.deck(fit, "/x/balance.vvp", -0.25, 10, 0.2e-9, stop_level=0.6)
+    assert "stop when v(settled) > 0.6000" in balanced and "v(settled) v(boundary)" in balanced
+    plain = settle.deck(fit, "/x/controller.vvp", -0.25, 10, 0.2e-9)
+    assert "stop when" not in plain and "v(held)" not in plain
+    with pytest.raises(SimulationError):
+        settle.deck(fit, "/x/hold.vvp", -0.25, 10, 0.2e-9, stop_level=0.6, watch="lock")

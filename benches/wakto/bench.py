@@ -10,10 +10,12 @@ from .ngspice import SimulationError, corner, work_folder
 PLANTED = {32: 100e-12, 31: -100e-12}
 STEP = 0.2e-9
 LAST_CYCLES = 100
-# The lock flag can set 4 x 16 cycles after the 256-cycle acquisition, which ends at edge 258: at
-# edge 322; one more window is spare. A 64-cycle acquisition (LOOP.acq = 1) with a stop 102 cycles
-# after the flag was tried and not kept: at tt the flag of N = 32 had not risen after 340 cycles
-# (doc/notes/ci-time.md).
+# The lock windows run from the start of tracking, so the flag can set four 16-cycle windows after
+# the step has settled, inside the 256-cycle acquisition phase, and the run ends LAST_CYCLES cycles
+# after it. SETTLING_CYCLES bounds a run in which lock does not last: four windows after the
+# acquisition phase, which ends at edge 258, end at edge 322, and one more window is spare.
+# A 64-cycle acquisition (LOOP.acq = 1) with a stop 102 cycles after the flag was tried and not
+# kept: at tt the flag of N = 32 had not risen after 340 cycles (doc/notes/ci-time.md).
 SETTLING_CYCLES = 340
 # The spe bench reads where the locked loop rests: the bang-bang flop's half-early point. It starts
 # at the rest code with no phase step, pulls in with the x64 steps of a 64-cycle acquisition at KI 6
@@ -171,8 +173,10 @@ def loop(folder, vdd, name, temp):
 
     def settling(ratio, propath_job):
         # The settling run starts where the loop rests, which the proportional path's block decks give.
+        # It ends LAST_CYCLES reference cycles after lock sets (lock_hold_cosim), so that the cycles
+        # it judges are all in lock, or at SETTLING_CYCLES if lock never lasts that long.
         return settle.simulate(folder, f"settle{ratio}", found[ratio], vdd, STEP, SETTLING_CYCLES, chain,
-                               code=rest(ratio, propath_job.result()))
+                               code=rest(ratio, propath_job.result()), hold=LAST_CYCLES)
 
     def ten(ratio):
         return tencycle.simulate(folder, f"ten{ratio}", found[ratio], ratio == 31, vdd, PLANTED[ratio], TEN_CYCLES, chain)
@@ -191,7 +195,8 @@ def loop(folder, vdd, name, temp):
           + ", ".join(f"N = {ratio} {found[ratio].code0:.3f} -> {rests[ratio]:.3f}" for ratio in (32, 31))
           + f"), with the product's {settle.ACQUISITION}-cycle acquisition "
           f"and {settle.LOCK_WINDOW}-cycle lock windows written through its register port; "
-          f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}")
+          f"reference step of {STEP * 1e12:.0f} ps at its edge {settle.STEP_EDGE}; the run ends {LAST_CYCLES} "
+          f"cycles after lock sets, or at {SETTLING_CYCLES} cycles")
     for ratio in (32, 31):
         table, reference, errors = settled[ratio]
         rose = settle.lock_cycle(reference, table, vdd)

@@ -73,6 +73,10 @@ OUTPUTS = (["calfail", "lol", "locked", "vco_en", "pp_en", "ndiv31"]
 # balance_cosim puts the balance monitor's two outputs above them
 MONITOR_SOURCES = ["rtl/balance_cosim.sv", "rtl/balance_monitor.sv"]
 MONITOR_OUTPUTS = ["settled", "boundary"]
+# lock_hold_cosim puts its held output above them: high once lock has lasted HOLD reference cycles
+HOLD_SOURCES = ["rtl/lock_hold_cosim.sv"]
+HOLD_OUTPUTS = ["held"]
+WATCHED = {"balance": MONITOR_OUTPUTS, "hold": HOLD_OUTPUTS}
 
 # CTRL bits
 ENABLE = 0x01
@@ -119,14 +123,15 @@ def _byte(name, value, top=255):
 
 def compile_controller_cosim(folder, *, ctrl=ENABLE | MANUAL | WARM, loop=0x03, coarse=16, code=128.0,
                              write_ctrl=None, write_loop=None, late_loop=None, late_edge=20, monitor=None,
-                             name="controller.vvp"):
+                             hold=None, name="controller.vvp"):
     """Build controller_cosim for one run in the run's own folder and return the image's path.
 
     ctrl, loop, coarse and code (fine code with fraction) are the register values from reset;
     write_ctrl and write_loop are written through the register port at the first and second
     rising clock edges after reset, and late_loop at edge late_edge (None writes nothing).
     monitor, a dict of balance_monitor's START, MIN_CYCLE and TOLERANCE, builds balance_cosim,
-    whose outputs are MONITOR_OUTPUTS above OUTPUTS."""
+    whose outputs are MONITOR_OUTPUTS above OUTPUTS. hold, a count of reference cycles, builds
+    lock_hold_cosim, whose HOLD_OUTPUTS rise once lock has lasted that many cycles."""
     fine, frac = fine_registers(code)
     parameters = {"CTRL": _byte("CTRL", ctrl, 127), "LOOP": _byte("LOOP", loop), "COARSE": _byte("coarse", coarse, 31),
                   "FINE": fine, "FRAC": frac,
@@ -137,6 +142,13 @@ def compile_controller_cosim(folder, *, ctrl=ENABLE | MANUAL | WARM, loop=0x03, 
     if parameters["LATE_LOOP"] >= 0 and late_edge < 2:
         raise SimulationError(f"the late LOOP write at edge {late_edge} would meet the start-up writes")
     top, sources = "controller_cosim", CONTROLLER_SOURCES
+    if monitor is not None and hold is not None:
+        raise SimulationError("a run takes the balance monitor or the lock-hold counter, not both")
+    if hold is not None:
+        if not isinstance(hold, int) or isinstance(hold, bool) or not 0 < hold < 1024:
+            raise SimulationError(f"the lock-hold count of {hold!r} is not a count of 1 to 1023 cycles")
+        top, sources = "lock_hold_cosim", HOLD_SOURCES + CONTROLLER_SOURCES
+        parameters["HOLD"] = hold
     if monitor is not None:
         if set(monitor) != {"START", "MIN_CYCLE", "TOLERANCE"}:
             raise SimulationError(f"the balance monitor takes START, MIN_CYCLE and TOLERANCE, not {sorted(monitor)}")
@@ -169,12 +181,17 @@ def controller_lines(vvp, clock, early, fb, reset, outputs, supply="vdd", buffer
     dith, fine7..0) to the deck's nets; those not named drive a net ctl_<name>. The outputs in
     buffered (all if None) drive their nets through a kit sg13g2_buf_1, as the controller's cells
     drive a block; the others are the dac bridges' own nets, for a deck that only records them or
-    feeds them to a behavioural model. monitor takes balance_cosim's image, whose MONITOR_OUTPUTS
-    (never buffered) come first."""
+    feeds them to a behavioural model. monitor names the image's watch outputs, which come first
+    and are never buffered: "balance" (or True) for balance_cosim's MONITOR_OUTPUTS, "hold" for
+    lock_hold_cosim's HOLD_OUTPUTS."""
     for role, net in (("clock", clock), ("early", early), ("fb", fb), ("reset", reset), ("supply", supply)):
         if not isinstance(net, str) or not net.strip():
             raise SimulationError(f"the controller's {role} net is missing")
-    names = MONITOR_OUTPUTS + OUTPUTS if monitor else OUTPUTS
+    if monitor is True:
+        monitor = "balance"
+    if monitor not in (False, None, *WATCHED):
+        raise SimulationError(f"no controller image watches {monitor!r}: it is balance or hold")
+    names = WATCHED[monitor] + OUTPUTS if monitor else OUTPUTS
     unknown = sorted(set(outputs) - set(names))
     if unknown:
         raise SimulationError(f"controller_cosim has no output {', '.join(unknown)}")

@@ -10,9 +10,10 @@ from .ngspice import ROOT, SimulationError, read_table, run_converging
 PERIOD = 8e-9
 FINE_NETS = [f"f{bit}" for bit in range(8)] + ["dith"]
 # The product's 256-cycle acquisition phase (x64, then x8 for its last quarter), and 16-cycle lock
-# windows written through the register port, so that lock can set 64 cycles after the acquisition
-# phase. The run starts at the code where the loop rests (rest_code), so that the acquisition phase
-# takes up the phase step rather than the pump's zero-error step (doc/notes/loop-lock-slow.md).
+# windows written through the register port. The windows run from the start of tracking, so that lock
+# can set while the acquisition phase still runs, four windows after the step has settled. The run
+# starts at the code where the loop rests (rest_code), so that the acquisition phase takes up the
+# phase step rather than the pump's zero-error step (doc/notes/loop-lock-slow.md).
 ACQUISITION = 256
 LOCK_WINDOW = 16
 KI = 3
@@ -55,16 +56,20 @@ def registers(fit, code, loop_write, extra=0, lock_window=LOCK_WINDOW):
     return dict(ctrl=ctrl, coarse=fit.coarse, code=code, write_ctrl=ctrl | controller.lock_window(lock_window), write_loop=loop_write)
 
 
-def deck(fit, vvp, theta, cycles, start_error, shunt=1e9, stop_level=None):
+def deck(fit, vvp, theta, cycles, start_error, shunt=1e9, stop_level=None, watch="balance"):
     """Deck body of the settling run. The reference's first rising edge comes at 2 ns, and its edges
     from STEP_EDGE on come start_error earlier: a phase step one cycle after TRACK begins.
 
-    stop_level, when given, takes the balance monitor's image (vvp of balance_cosim) and ends the
-    run where its settled output passes that level (V)."""
+    stop_level, when given, ends the run where the image's watch output passes that level (V): with
+    watch "balance" the balance monitor's settled output (vvp of balance_cosim), with "hold" the
+    lock-hold counter's held output (vvp of lock_hold_cosim)."""
     stop = cycles * PERIOD + 2e-9
     reference = reference_source(stepped_edges(2e-9, cycles, start_error, STEP_EDGE), stop)
     monitor = stop_level is not None
-    watched = dict(settled="settled", boundary="boundary") if monitor else {}
+    if watch not in controller.WATCHED:
+        raise SimulationError(f"the settling run watches balance or hold, not {watch!r}")
+    watched = {name: name for name in controller.WATCHED[watch]} if monitor else {}
+    ending = watched and controller.WATCHED[watch][0]
     outputs = controller_outputs(FINE_NETS, pp_en="pp_en", locked="locked", lol="lol", **watched)
     return f"""
 .include "{tank.stdcells()}"
@@ -102,7 +107,7 @@ cfb fb 0 10f
 
 * Only pp_en drives a block through a kit buffer: the code bits feed the phase-domain oscillator's
 * sum and locked and lol are only recorded, and twenty buffers were a fifth of the run's time.
-{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, buffered=('pp_en',), monitor=monitor)}
+{controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, buffered=('pp_en',), monitor=monitor and watch)}
 * A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
 .options rshunt={shunt:g}
 * The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.
@@ -113,9 +118,9 @@ cfb fb 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-{f"stop when v(settled) > {stop_level:.4f}" if monitor else ""}
+{f"stop when v({ending}) > {stop_level:.4f}" if monitor else ""}
 run
-wrdata settle.txt v(ref) v(fb) v(vh) v(xosc.code) v(early) v(pp_en) v(locked) v(lol){" v(settled) v(boundary)" if monitor else ""}
+wrdata settle.txt v(ref) v(fb) v(vh) v(xosc.code) v(early) v(pp_en) v(locked) v(lol){"".join(f" v({name})" for name in watched)}
 .endc
 """
 
@@ -155,30 +160,32 @@ def rest_code(code0, kf, kvp, offset, pole):
 
 
 def simulate(folder, name, fit, vdd, start_error=0.2e-9, cycles=200, slots=None, acquisition=ACQUISITION, code=None,
-             loop_write=None, late_loop=None, late_edge=20, monitor=None):
+             loop_write=None, late_loop=None, late_edge=20, monitor=None, hold=None):
     """Run the settling run started start_error late; returns (table, reference edges, errors).
 
     The controller is in TRACK from the second reference edge at code (the fit's code0 if None),
     with the lock window and the LOOP register (KI and the acquisition phase's length, or
     loop_write) written at the first two, and late_loop at edge late_edge. monitor, the balance
-    monitor's parameters, ends the run once its settled output rises, within cycles. Each ngspice
+    monitor's parameters, ends the run once its settled output rises, within cycles; hold, a count of
+    reference cycles, ends it once lock has lasted that many (lock_hold_cosim). Each ngspice
     run is started inside slots, a context manager (cpu.ranked) that sets its rank in the machine's pool."""
     slots = slots or contextlib.nullcontext()
     code = fit.code0 if code is None else code
     loop_write = controller.loop_word(KI, acquisition) if loop_write is None else loop_write
     vvp = controller.compile_controller_cosim(folder / name, **registers(fit, code, loop_write), late_loop=late_loop,
-                                              late_edge=late_edge, monitor=monitor)
-    stop_level = vdd / 2 if monitor is not None else None
+                                              late_edge=late_edge, monitor=monitor, hold=hold)
+    stop_level = vdd / 2 if monitor is not None or hold is not None else None
+    watch = "hold" if hold is not None else "balance"
     theta = -125e6 * 2e-9
     for _ in range(2):
         # The refbuf and buffer delays move the first error: a short run measures it, and theta is
         # corrected until the feedback meets the reference before the step.
         with slots:
-            run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, start_error, shunt, stop_level))
+            run_converging(folder / name, "aim", lambda shunt: deck(fit, vvp, theta, 4, start_error, shunt, stop_level, watch))
         _, errors = phase_errors(read_table(folder / name / "settle.txt"), vdd)
         theta += 125e6 * errors[0]
     with slots:
-        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt, stop_level),
+        run_converging(folder / name, "settle", lambda shunt: deck(fit, vvp, theta, cycles, start_error, shunt, stop_level, watch),
                        cpu_minutes=150)
     table = read_table(folder / name / "settle.txt")
     reference, errors = phase_errors(table, vdd)

@@ -411,6 +411,23 @@ module controller_tb;
     cycles(2200);
     check(locked && !lol, "fb edges on the reference edges are no slip");
 
+    // LOCK DURING THE ACQUISITION PHASE
+    // With the product's 256-cycle acquisition phase and 16-cycle windows, both signs in every
+    // window set lock after four windows, while the x64 steps still run; the count guard starts
+    // only at the phase's end, so no count window has closed.
+    reset_all();
+    early_mode = ALTERNATE;
+    write_reg(FINE_SET, 8'd128);
+    write_reg(FRAC_SET, 8'd0);
+    write_reg(COARSE_SET, 8'd9);
+    write_reg(LOOP, 8'h03);  // acq 0: 256 cycles, ki 3
+    write_reg(CTRL, ENABLE | MANUAL | WARM | 8'h20);  // lock_win 1: windows of 16 cycles
+    wait_state(TRACK, 10, taken);
+    cycles(70);
+    check(locked && !lol && dut.acq, "lock after four 16-cycle windows, inside the acquisition phase");
+    cycles(200);
+    check(locked && !lol && !dut.acq && !dut.acq_end, "lock held through the x8 quarter into x1 tracking");
+
     // A CYCLE SLIP IN LOCK
     // fb 0.17 % slow: the edge crosses the falling-edge sample about 350 cycles in.
     reset_all();
@@ -434,7 +451,7 @@ module controller_tb;
     windows_all = 0;
     repeat (3000) begin
       @(posedge clk);
-      if (dut.u_lock_detector.run && dut.u_lock_detector.window_end) begin
+      if (dut.u_lock_detector.track && dut.u_lock_detector.window_end) begin
         windows_all++;
         if (dut.u_lock_detector.any_early && dut.u_lock_detector.any_late) windows_both++;
       end

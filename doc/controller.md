@@ -169,8 +169,9 @@ the accumulator step at 64 KI for its first three quarters and 8 KI for its last
 step is KI after it. The x8 quarter shrinks the x64 limit cycle (about 0.1 code) before the x1
 step takes over: in the loop bench's settling run at slow the x1 step alone needed about 270
 cycles of one bang-bang sign to work it off, and no lock window held both signs
-(doc/notes/loop-lock-slow.md). The lock detector and the loss-of-lock
-checks start when the acquisition phase ends and stop when TRACK is left.
+(doc/notes/loop-lock-slow.md). The lock windows, and the slip check in lock, run from the edge
+that enters TRACK; the count and rail checks start when the acquisition phase ends. All stop when
+TRACK is left.
 
 After the acquisition phase the step is 8 KI from the 512th equal sign in a row until the sign
 reverses. A start phase near half a cycle off is pulled in by x64 late in the acquisition phase
@@ -186,9 +187,12 @@ Lock is decided from the tracking loop itself, so that it can set within about 1
 detector works in windows of 32 >> lock_win cycles that run back to back. In each window it
 collects the retimed signs that the accumulator uses, and it counts the feedback edges as the
 difference of `edges` at the window's two ends. A window is exact when it holds as many feedback
-edges as it ran cycles, and good when it is exact and holds both signs. After the acquisition
-phase, four good windows in a row set locked. Any other window clears the run of good windows but
-not locked.
+edges as it ran cycles, and good when it is exact and holds both signs. From the start of TRACK,
+four good windows in a row set locked, so lock can set while the acquisition phase's x64 steps
+still run: their limit cycle crosses zero every few cycles once the step has settled. Any other
+window clears the run of good windows but not locked. Until 2026-12-27 the windows started only
+when the acquisition phase ended, so lock could not set before edge 322 of a 256-cycle
+acquisition with 16-cycle windows (doc/notes/lock-in-acquisition.md).
 
 A window that is not exact is a slip: the feedback has gained or lost a whole cycle against the
 reference. A held sign alone is no slip. Near an integer fine code the sigma-delta pulses only
@@ -246,6 +250,12 @@ the d_cosim model of ngspice, whose port order then cannot depend on the tool:
 | CTRL, LOOP, COARSE, FINE, FRAC | 8'h00, 8'h03, 16, 128, 0 | register reset values |
 | WRITE_CTRL | -1 | CTRL value written at the first rising edge after reset (-1: none) |
 | WRITE_LOOP | -1 | LOOP value written at the second rising edge after reset (-1: none) |
+
+rtl/lock_hold_cosim.sv wraps controller_cosim for the loop bench's settling run with one more
+output above out[19:0], held, which rises once locked has stayed high with lol low for HOLD
+reference edges (default 100); the deck stops there, so the run's last HOLD cycles are all in
+lock. The counter is a bench instrument, no part of the controller
+(rtl/tb/lock_hold_cosim_tb.sv).
 
 The writes go through the register port, so a deck can shorten the acquisition phase and the lock
 window as a host would. benches/wakto/controller.py builds the image (`compile_controller_cosim`)

@@ -55,9 +55,9 @@ falling edge, as the controller captures it.
 |---|---|---|---|---|
 | bbflop resolved at +1 ps and -1 ps | 1, 1 | 1, 1 | 1, 1 | bbflop |
 | bbflop clock-to-q at +1 ps / -1 ps (ns) | 0.43 / 0.50 | 0.62 / 0.72 | 0.30 / 0.35 | bbflop |
-| bbflop threshold at the ports (ps) | 0.01 | 0.04 | 0.04 | bbflop |
-| pfd zero at the ports (ps) | -0.01 | 0.01 | 0.02 | bbflop |
-| balance offset, threshold less pfd zero (ps) | 0.02 | 0.03 | 0.02 | bbflop |
+| bbflop threshold at the ports (ps) | 0.01 | 0.04 | 0.04 | bbflop_balance |
+| pfd zero at the ports (ps) | -0.01 | 0.01 | 0.02 | bbflop_balance |
+| balance offset, threshold less pfd zero (ps) | 0.02 | 0.03 | 0.02 | bbflop_balance |
 | pfd reset, up and dn width at zero skew (ps) | 266 | 373 | 192 | pfd |
 | up/dn rising-edge skew at zero skew (ps) | 0.00 | 0.00 | 0.00 | pfd |
 | upb falling after up rising (ps) | 6.2 | 7.2 | 3.4 | pfd |
@@ -107,14 +107,16 @@ Neither cell is drawn; the gate area is the sum of W x L.
 
 | bench | how it is run | time a corner |
 |---|---|---|
-| benches/bbflop.sp | `signoff sim signoff/wakto.toml bbflop --corner tt` (slow, fast) | 130 s |
+| benches/bbflop.sp | `signoff sim signoff/wakto.toml bbflop --corner tt` (slow, fast): the six cycles, rows bbflop_resolution and bbflop_clock_to_q | about 60 s (2026-12-27, loaded machine) |
+| benches/bbflop_balance.sp | `signoff sim signoff/wakto.toml bbflop_balance --corner tt` (slow, fast), run by hand: the six cycles and the bisection; no row judges it | 130 s |
 | benches/pfd.sp | `signoff sim signoff/wakto.toml pfd --corner tt` (slow, fast); no row judges it | 55 to 70 s |
 | benches/bbflop_acq.sp | a deck in the bbflop bench's form, not yet listed in sign-off | 50 s |
-| mismatch | `signoff sim signoff/wakto.toml bbflop --corner tt --samples 10` (the figures below came from an earlier hand run of the same deck on seeds 11 to 20) | 140 s a sample |
+| mismatch | `signoff sim signoff/wakto.toml bbflop_balance --corner tt --samples 10` (the figures below came from an earlier hand run of the same deck on seeds 11 to 20) | 140 s a sample |
 | plots | `python3 scripts/pfd_plots.py` after those runs | |
 
 The bbflop bench runs six reference cycles with skews of +20, -20, +5, -5, +1 and -1 ps, so that
-every decision turns q over, then finds the threshold by bisection: each of twelve short runs
+every decision turns q over. The bbflop_balance bench, run by hand, runs the same cycles and then
+finds the threshold by bisection: each of twelve short runs
 sets q with a cycle at -20 ps and then tries one skew, and the interval from -20 to +20 ps is
 halved each time. The pfd's zero comes from the up and dn widths at +5 and -5 ps, interpolated.
 Both are referred to the skew at the cell ports.

@@ -101,8 +101,10 @@ runs this sweep now):
 | fast | vcm | 171.1 | 171.3 | -0.1 % |
 | fast | vcm + 0.2 V | 167.2 | 177.6 | -6.1 % |
 
-Charge transfer (`signoff sim signoff/wakto.toml transfer --corner C`; the table was made by an
-earlier hand-run script with the same deck): the detector's pulses as a tri-state
+Charge transfer (`signoff sim signoff/wakto.toml transfer_curve --corner C`, run by hand: the
+deck with all seven cases; the table was made by an earlier hand-run script with the same deck).
+Row hold_pole reads benches/transfer.sp, which keeps the lead and only the +100 and -100 ps cases,
+in cycles 8 and 12 (2026-12-27). The detector's pulses come as a tri-state
 detector makes them (both end 200 ps after the lagging edge), one error every fourth cycle from
 cycle 8 after zero-error pulses in cycles 2 to 4, vh read from vcm 0.5 ns before the reference edge
 and 0.5 ns before the next one. offset_mv is the step at zero error; hold_pole is the part of the
