@@ -29,8 +29,8 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 4169e29, started
-2026-12-25 at 18:59 (empty HOME, CI=true, `signoff run -j 40 signoff/wakto.toml`, one thread a
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 9aa0459, started
+2026-12-27 at 08:37 (empty HOME, CI=true, `signoff run -j 96 signoff/wakto.toml`, one thread a
 simulation). The table is sign-off's own reading of every row and fault in that run's report,
 printed by `scripts/results_table.py`; the datasheet (doc/datasheet.md) gives the same run's figures
 corner by corner, with each figure's kind. Transistor rows are schematic (kit devices with junction
@@ -46,61 +46,66 @@ OPEN: every row was met but divider_range, listed in signoff/pending.
 | tuning_low | met | 3.6847 GHz (at most 3.86) at slow; 3 values from 3.6114 to 3.6847 |
 | tuning_high | met | 4.1367 GHz (at least 4.04) at fast; 3 values from 4.1367 to 4.271 |
 | band_overlap | met | 0.9437 (at least 0.3334) at slow; 3 values from 0.9437 to 0.9649 |
-| static_phase_error | met | 2.11767 ps (at least -20, at most 20) at slow; 3 values from 1.3424 to 2.1177 |
-| static_phase_error_mismatch | met | 4.65274 ps (at least -20, at most 20) at tt sample 6; 10 values from -0.6175 to 4.6527 |
-| bandwidth | met | 1.74853 MHz (at least 1.4, at most 2.8) at fast; 18 values from 1.7485 to 2.2641 |
-| peaking | met | 1.28728 dB (at most 1.5) at fast; 18 values from 0.48439 to 1.2873 |
+| static_phase_error | met | 2.10442 ps (at least -20, at most 20) at slow; 3 values from 1.1365 to 2.1044 |
+| static_phase_error_mismatch | met | 4.86645 ps (at least -20, at most 20) at tt sample 6; 10 values from -1.1088 to 4.8665 |
+| bandwidth | met | 1.53293 MHz (at least 1.4, at most 2.8) at slow; 18 values from 1.5329 to 1.993 |
+| peaking | met | 1.00046 dB (at most 1.5) at slow; 18 values from 0.57197 to 1.0005 |
 | ramp_lock | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
-| ramp_fine_low | met | 30.9804 % (at least 5) at slow; 11 values from 30.98 to 52.157 |
-| ramp_fine_high | met | 68.6275 % (at most 95) at slow; 11 values from 48.627 to 68.627 |
+| ramp_fine_low | met | 30.5882 % (at least 5) at slow; 11 values from 30.588 to 51.765 |
+| ramp_fine_high | met | 68.2353 % (at most 95) at slow; 11 values from 48.235 to 68.235 |
 | calibration_failure | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| jitter | met | 0.488758 ps (at most 1.5) at tt; 2 values from 0.46743 to 0.48876 |
-| ref_spur | met | -61.0871 dBc (at most -40) at fast; 3 values from -70.807 to -61.087 |
-| ref_spur_mismatch | met | -66.6624 dBc (at most -40) at tt sample 9; 10 values from -72.517 to -66.662 |
-| power | met | 6.93881 mW (at most 30) at tt; 2 values from 6.9014 to 6.9388 |
-| lock_typical | met | 3.45558 ps (at most 20) at tt; 2 values from 3.3026 to 3.4556 |
-| lock | met | 3.97045 ps (at most 20) at fast; 6 values from 3.3026 to 3.9705 |
+| jitter | met | 0.485169 ps (at most 1.5) at tt; 2 values from 0.46364 to 0.48517 |
+| ref_spur | met | -59.3287 dBc (at most -40) at fast; 3 values from -69.743 to -59.329 |
+| ref_spur_mismatch | met | -65.6018 dBc (at most -40) at tt sample 10; 10 values from -73.166 to -65.602 |
+| ref_spur_mismatch_slow | met | -67.9676 dBc (at most -40) at slow sample 4; 10 values from -70.832 to -67.968 |
+| power | met | 6.95447 mW (at most 30) at tt; 2 values from 6.9174 to 6.9545 |
+| lock_typical | met | 4.0473 ps (at most 20) at tt; 2 values from 2.7448 to 4.0473 |
+| lock | met | 4.90301 ps (at most 20) at fast; 6 values from 2.7448 to 4.903 |
 | count_typical | met | 0 (at most 0) at tt |
 | count | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | correction_typical | met | 1 (at least 1) at tt |
 | correction | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | lock_flag | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| model_agreement | met | 10.9408 % (at most 20) at tt; 6 values from 5.4317 to 10.941 |
+| model_agreement | met | 11.3652 % (at most 20) at slow; 6 values from 6.9357 to 11.365 |
 | logic_bench | met | 0 (at most 0) at tt |
 | logic_reset | met | 0 (at most 0) at tt |
-| flow_setup | met | 0.7677 ns (at least 0) at tt |
-| flow_hold | met | 0.0611 ns (at least 0) at tt |
+| flow_setup | met | 0.7824 ns (at least 0) at tt |
+| flow_hold | met | 0.0593 ns (at least 0) at tt |
 | flow_drc | met | 0 (at most 0) at tt |
 | flow_derate | met | 5 % (at least 5) at tt |
 | divider_ratio | met | 0 (at most 0) at tt fin=4000000000.0; 6 values from 0 to 0 |
 | divider_range | missed, listed pending | 2 (at most 0) at slow fin=3600000000.0; 7 values from 0 to 2, 2 outside |
 | feedback_duty | met | 48.40877 % (at least 40, at most 60) at fast fin=4000000000.0; 6 values from 48.409 to 50.032 |
-| transfer_width | met | 1.48937 ns (at least 1.2) at slow; 3 values from 1.4894 to 2.609 |
-| phase_gaps | met | 0.343594 ns (at least 0.25) at fast; 21 values from 0.34359 to 1.2908 |
+| transfer_width | met | 1.48903 ns (at least 1.2) at slow; 3 values from 1.489 to 2.6087 |
+| hold_pole | met | 0.547623 (at most 0.6) at slow temp=-40; 12 values from 0.31605 to 0.54762 |
+| phase_gaps | met | 0.343804 ns (at least 0.25) at fast; 21 values from 0.3438 to 1.3198 |
 | bbflop_resolution | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | bbflop_clock_to_q | met | 0.71929 ns (at most 2) at slow; 6 values from 0.30273 to 0.71929 |
 | pump_reference | met | 18.6647 uA (at least 18, at most 22) at slow; 3 values from 18.665 to 20.713 |
 | clock_duty | met | 52.7531 % (at least 45, at most 55) at slow; 3 values from 50.136 to 52.753 |
-| open_loop_drift | met | 0.788027 ps (at least -1, at most 1) at fast; 6 values from 0.049907 to 0.78803 |
-| tencycle_model | met | 3.9594 % (at most 30) at tt; 6 values from 0.035529 to 3.9594 |
-| bandwidth_typical | met | 1.89784 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.8978 to 2.0927 |
+| open_loop_drift | met | 0.587544 ps (at least -1, at most 1) at fast; 6 values from -0.072219 to 0.58754 |
+| tencycle_model | met | 15.9989 % (at most 30) at fast; 6 values from 2.6335 to 15.999 |
+| bandwidth_typical | met | 1.62575 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.6258 to 1.8574 |
 
 | fault | state | sign-off's reading |
 |---|---|---|
 | lol_cleared_by_read | caught | caught by spec:logic_bench: 1 (at most 0) at tt |
-| nonoverlap_gap_shorted | caught | caught by spec:phase_gaps: 0.171639 ns (at least 0.25) at fast; 21 values from 0.17164 to 1.3023, 2 outside |
-| pump_mirror_half | caught | caught by spec:bandwidth_typical: 1.0099 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.0099 to 1.2885, 6 outside |
+| nonoverlap_gap_shorted | caught | caught by spec:phase_gaps: 0.172231 ns (at least 0.25) at fast; 21 values from 0.17223 to 1.3314, 2 outside |
+| pump_mirror_half | caught | caught by spec:bandwidth_typical: 0.880812 MHz (at least 1.4, at most 2.8) at tt; 6 values from 0.88081 to 1.1941, 6 outside |
 
 Verdict of the run: SIGNOFF OPEN.
 
-CI's time: that run took 3770 s after the installs (62.8 minutes: the spec check 3412 s, the faults
-327 s, 255 unit tests in 248 s beside sign-off), with nothing else on the machine. Every
-simulation of the command benches takes a slot of one pool for the machine, one a core, with the
-loop benches' chains first. The 60-minute bound and the specification's 30-minute aim are missed,
-and ci_time stays listed; doc/notes/ci-time.md gives each bench's CPU-minutes at each corner
-before and after. The rows lock, model_agreement and tencycle_model moved against the run of
-82bcea6 when the loop bench's comparison model took the proportional path from decks with the
-varactor still (doc/notes/loop-model-varactor-swing.md gives both values).
+CI's time: that run took 6733 s after the installs (112 minutes: the spec check 6260 s, the faults
+469 s, 279 unit tests in 546 s beside sign-off). Hand runs shared the machine at nice 19 for part of
+it (deck benches of another tree, 08:39 to 09:30; two divider runs, 10:01 to 10:14). The machine ran
+slow that day: runs that this landing did not touch took 1.35 to 1.6 times their CPU in the idle
+run of 811b2b7 (2026-12-26, 5341 s): the spe bench's ten samples 123.3 against 77.7 CPU-minutes,
+the model bench at tt 35.3 against 23.4. CI's run of the same cells before this landing (86af421)
+did not end within its 7200 s, so this landing cuts what the runs simulate: the settling runs end
+100 reference cycles after lock, which the lock detector now decides from the start of tracking
+(doc/notes/lock-in-acquisition.md), and the transfer and bbflop decks keep only the cases their
+rows read (doc/notes/ci-time.md). The 60-minute bound and the specification's 30-minute aim are
+missed, and ci_time stays listed.
 
 - The static phase error is read where the locked loop rests: the spe bench starts at its rest code,
   tracks until the integral path's mean code holds over two whole limit cycles and reads the mean
@@ -155,7 +160,7 @@ make sweeps   # runs too long for CI (the spe bench's mismatch samples at slow),
 
 Each target installs the Python packages of `requirements.txt` first. One bench at one corner:
 `make bench B=divider CORNER=slow` (benches: tank, divider, phases, transfer, bbflop, bias, spe,
-spur, model, logic, loop, flow, and the unjudged pfd and bbflop_acq). The crossings of the corners run by
+spur, model, logic, loop, flow, and the unjudged pfd, bbflop_acq, bbflop_balance and transfer_curve). The crossings of the corners run by
 hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (doc/crossings.md).
 
 ## Layout of the repository

@@ -266,7 +266,7 @@ d_cosim instance, and dac bridges into one kit sg13g2_buf_1 on every output.
 
 | command | what it checks | result (2026-12-22, commit dfd2aa1) |
 |---|---|---|
-| `make -C rtl test` | rtl/tb/controller_tb.sv: reset values, register access, manual start through BIAS_WAIT and VCO_START and from reset values, pp_off, lock; a held sign with exact counts is no slip, a window with a missing or an extra fb edge is; a cycle slip in lock before any count; fb edges 2 ps either side of the rising clk edge hold lock; a beat sets no lock; sticky lol with addr held at STATUS, rail and count losses, band and fine search on a behavioural oscillator, ratio changes, loss of lock in automatic mode, calfail too slow, too fast and with fb stopped, counts at four fb periods and one Gray bit per fb edge | 79 passed, 0 failed |
+| `make -C rtl test` | rtl/tb/controller_tb.sv: reset values, register access, manual start through BIAS_WAIT and VCO_START and from reset values, pp_off, lock; a held sign with exact counts is no slip, a window with a missing or an extra fb edge is; a cycle slip in lock before any count; fb edges 2 ps either side of the rising clk edge hold lock; a beat sets no lock; sticky lol with addr held at STATUS, rail and count losses, band and fine search on a behavioural oscillator, ratio changes, loss of lock in automatic mode, calfail too slow, too fast and with fb stopped, counts at four fb periods and one Gray bit per fb edge; lock after four 16-cycle windows inside a 256-cycle acquisition phase, held into x1 tracking. rtl/tb/lock_hold_cosim_tb.sv: held rises 20 edges after lock and falls with reset | 85 passed, 0 failed; lock_hold_cosim_tb 4 passed (2026-12-27, fresh-clone run of 9aa0459) |
 | `make -C rtl reset` | rtl/tb/reset_tb.sv: every output bit of three controllers (product defaults, enabled from reset, manual warm start) in reset and at both clock edges of the first 400 cycles | reset_unknowns = 0 |
 | `make -C rtl synth` | yosys (read_slang, generic synth): no latch, design check clean | 1827 cells, 325 flops |
 | `make -C model logic` | the controller closed around the loop model, 16 cases (doc/model.md) | failures = 0 |

@@ -24,7 +24,7 @@ are used.
 | S2 | divider bench (`fb_duty_pct`); logic bench with TRACK entered from eight phases across the cycle | fb high 48.4 to 50.0 % of its period at both N, every corner; track_phase_0..7 pass (model, sign-off run). They failed at 3.5 ns off in the CI run of f09d397 after the x8 quarter of the acquisition phase, and pass since the x8 step on a run of 512 equal signs (doc/notes/logic-track-phase.md) |
 | S3 | logic bench, addr held at STATUS while lock is lost; planted fault tests/faults/lol_cleared_by_read.patch | lol_sticky passes; the planted fault fails logic_bench (1 case) in the sign-off run's fault check |
 | S4 | vco level: fine bits and coarse switches as the unit's kit devices at m = 2^k, every coarse unit's cmim pair its own instance; tank bench step ratios | no m= on any project subcircuit (the unit cells take a units parameter that they pass to their kit devices' m); coarse step ratios 2.006 to 2.060, fine 1.972 to 2.035 at tt (tank bench, 9251ce1) |
-| P1 | `loop.lock_flag` at every corner | 1 / 1 at tt, slow and fast, set at reference edge 322 (tt N = 31: 338) with the settling run started at the rest code, the product's 256-cycle acquisition and 16-cycle lock windows (sign-off run) |
+| P1 | `loop.lock_flag` at every corner; controller testbench case of lock inside the acquisition phase | 1 / 1 at tt, slow and fast, set at reference edges 114 / 98, 194 / 114 and 114 / 146 (N = 32 / 31) with the settling run started at the rest code, the product's 256-cycle acquisition and 16-cycle lock windows, which now run from the start of tracking; the run ends 100 cycles after lock (fresh-clone run of 9aa0459; doc/notes/lock-in-acquisition.md). Before 9aa0459 the windows started after the acquisition phase and lock set at edge 322 |
 | P2 | model bench at 1, 3 and 10 ps with the rms error printed | rms error 0.73..0.93 / 1.74..1.79 / 5.52..5.59 ps at 1 / 3 / 10 ps over the corners (model, sign-off run) |
 | P3 | R9 moved to the drawing of the proportional path | R9 made in the cells ahead of the drawing, so the drawing starts from the mended switches (row hold_pole) |
 | P4 | fine and coarse groups as the unit's kit devices at m = 2^k (R13), complementary switches with half-size dummies | as S4; the proportional path keeps complementary switches with dummies |

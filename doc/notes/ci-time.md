@@ -220,3 +220,64 @@ with its other benches, took 145.8 / 139.4 / 152.1 CPU-minutes at tt / slow / fa
 settling runs took 1969 to 2069 CPU-s against 1231 to 1678 in the run of 811b2b7, and its whole-IP
 aim runs, where the cell is a small part, 1.25 to 1.6 times as long as in that run, so the machine
 itself ran slower that day. The cell is not in the cells until a whole run ends inside the bound.
+
+## CI's run of 86af421 ended at its 7200 s bound
+
+CI passed 814fa13 in 6319 s. Its run of 86af421, whose cells, benches, rows and tests are those
+of 814fa13 (only docs and signoff/pending differ), did not end within the 7200 s bound: the same
+work took at least 14 % longer on CI's machine that day. An idle fresh-clone run of the same
+cells here took 5341 s after the installs (811b2b7). The margin to the bound was too small to
+survive the machine's variation, so the work of a run was cut, in what the runs simulate and not in
+any tolerance or row:
+
+- **Settling runs end 100 cycles after lock** (doc/notes/lock-in-acquisition.md). The lock windows
+  now run from the start of tracking, as the architecture has them, and the loop bench's settling
+  run stops 100 reference cycles after lock sets. Its six runs hold 1262 reference cycles in the hand
+  runs against 2040 (38 % fewer time points; they were about 144 of the 280 loop CPU-minutes).
+- **Transfer deck**: row hold_pole reads only the +100 and -100 ps cases. benches/transfer.sp now
+  holds the lead and those two cases (114 ns against 266 ns); the seven-case curve of doc/propath.md is
+  the transfer_curve bench, run by hand. Hand run of all six corner-temperature pairs (2026-12-27
+  07:25, schematic, loaded machine): 123 to 142 s a run against 499 to 525 s in the run of 811b2b7.
+  The hold pole moved by -0.02 to +0.01 (worst 0.548 at slow, -40 C, against 0.558; limit 0.6),
+  since each case now follows the lead and not the earlier cases; both decks read the same pole.
+- **bbflop deck**: rows bbflop_resolution and bbflop_clock_to_q read the six-cycle sweep; the
+  bisection of the balance point (twelve more runs, no row) is the bbflop_balance bench, run by hand.
+  Hand run at tt, slow and fast (2026-12-27 07:27, loaded machine): 57 to 59 s a run against 472 to
+  479 s, with both rows' figures as before (clock-to-q 0.30273 to 0.71929 ns, resolved 1).
+
+Estimated from the idle run of 811b2b7, the three cuts take about 110 CPU-minutes from about 680
+(command benches 540; deck benches about 160 from each run's file times: divider 75, transfer 51,
+bbflop 24, phases 11): transfer about 38, bbflop about 21, the settling runs about 54.
+
+The fresh-clone `.ci/run` of 9aa0459 (empty HOME, CI=true, 2026-12-27 08:37 to 10:30) took 6733 s
+after the installs: spec check 6260 s, faults 469 s (three caught), 279 unit tests in 546 s beside
+sign-off, SIGNOFF OPEN with divider_range alone open. Hand runs of another tree shared the machine
+at nice 19 for part of it (deck benches 08:39 to 09:30, two divider runs 10:01 to 10:14). The
+machine ran slow that day: runs this change did not touch took 1.35 to 1.6 times their CPU in the
+run of 811b2b7. CPU-minutes of the command benches' child runs (runs_cpu.txt), tt / slow / fast,
+and of the deck benches (file times):
+
+| bench | 811b2b7 (2026-12-26, idle) | 9aa0459 (2026-12-27) | ratio |
+|---|---|---|---|
+| loop | 93.0 / 84.5 / 102.8 | 91.8 / 95.6 / 107.4 | 1.05 (with its cut) |
+| spe, ten samples at tt | 77.7 | 123.3 | 1.59 |
+| model | 23.4 / 22.1 / 22.1 | 35.3 / 32.8 / 31.7 | 1.51 |
+| tank | 5.1 / 5.8 / 7.2 | 6.9 / 7.9 / 9.6 | 1.35 |
+| spur, ten samples at tt / at slow | 27.2 / 24.0 | 38.4 / 34.9 | 1.44 |
+| flow | 11.8 | 25.0 | 2.1 (its wall 3823 s, mostly waiting for slots) |
+| all command benches | 539.6 | 667.9 | 1.24 |
+| divider (deck) | 75 | 81 | 1.07 |
+| transfer (deck) | 51 | 35 | 0.69 (with its cut) |
+| bbflop (deck) | 24 | 8 | 0.34 (with its cut) |
+
+Taken at the untouched benches' 1.35 to 1.6, the loop bench's 295 CPU-minutes stand for 185 to 220
+on the idle day against 280, and the whole run for about 4200 to 5000 s against 5341. The cuts
+hold back about a fifth of the work, but a day this slow takes back what they save: this landing
+ends inside CI's bound only if CI's machine is no slower than this one was. The next cuts,
+measured and not yet in the tree:
+
+- the divider deck's largest step at 25 steps a cycle of the input in place of 50 (tt, 4 GHz,
+  hand run on a copy at nice 19, 2026-12-27 10:01): half the time points, duty within 0.002
+  points, delay within 0.3 %, power within 0.1 %; at 12.5 steps a cycle the delay moved 1.3 %;
+- the two-half proportional path brings the stiffer vcm, which halves the leads of the model
+  bench's block decks and of the spur bench (doc/notes/propath-remnant.md).
