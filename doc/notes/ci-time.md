@@ -276,8 +276,17 @@ hold back about a fifth of the work, but a day this slow takes back what they sa
 ends inside CI's bound only if CI's machine is no slower than this one was. The next cuts,
 measured and not yet in the tree:
 
-- the divider deck's largest step at 25 steps a cycle of the input in place of 50 (tt, 4 GHz,
-  hand run on a copy at nice 19, 2026-12-27 10:01): half the time points, duty within 0.002
-  points, delay within 0.3 %, power within 0.1 %; at 12.5 steps a cycle the delay moved 1.3 %;
+- the divider deck's largest step at 25 steps a cycle of the input in place of 50 gave half the
+  time points with duty within 0.002 points, delay within 0.3 % and power within 0.1 % at tt and
+  4 GHz (hand run on a copy at nice 19, 2026-12-27 10:01; at 12.5 steps a cycle the delay moved
+  1.3 %), but not kept: at the three corners (10:31) it moved the slow corner's miscounts where
+  the divider's race is marginal (ratio error 1 / 1 at 3.6 GHz and 0 / 4 at 4.5 GHz, N = 32 / 31,
+  against 2 / 2 and 0 / 1 at 50 steps), so the step there is part of the accuracy, not a cut;
+- the ten-cycle runs' largest step at 10 ps in place of 5 ps (loop bench at tt on a copy,
+  2026-12-27 10:31 to 10:54) halved their time points (10.8k against 20.5k a run) with every row
+  met (count 0, correction 1, drift -0.010 / +0.096 ps a cycle, tencycle_model 7.8 / 1.8 %, power
+  6.959 mW), but not kept: trapezoidal integration at 40 points a cycle runs the transistor tank
+  0.35 % slow (8034 against 8006 ps at fine 122, N = 32), which moved the aimed preset by 16 codes;
+  the step there sets the oscillator's frequency, so it is part of the accuracy, not a cut;
 - the two-half proportional path brings the stiffer vcm, which halves the leads of the model
   bench's block decks and of the spur bench (doc/notes/propath-remnant.md).
