@@ -1,4 +1,4 @@
-Wakto proportional path: hold-node step against phase error, seven cases from -300 to +300 ps (run by hand)
+Wakto proportional path: hold-node step against phase error, seven cases from -300 to +300 ps, hold pole and remnant (run by hand)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -54,41 +54,53 @@ xdn2 dn dnb vdd 0 sg13g2_inv_2
 x1 up upb dn dnb ref enp vcm vh ibcp vdd 0 propath
 xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 
-.tran 5p 266n
+* a 20 ps largest step: against 5 ps it moved the steps and poles by under 1 % (tt, 125 C) at under half the CPU time
+.tran 5p 266n 0 20p
 
-* HOLD NODE FROM VCM 0.5 NS BEFORE THE EDGE AND 0.5 NS BEFORE THE NEXT; ERROR AS THE WIDTH DIFFERENCE
-* Both reads fall at the same point of the cycle, because vcm carries a kick of a few mV from the reset
-* and dump switches in mid-cycle that a read there would count as a step.
+* HOLD NODE 0.5 NS BEFORE THE EDGE AND 0.5 NS BEFORE THE NEXT; ERROR AS THE WIDTH DIFFERENCE
+* Both reads fall at the same point of the cycle. vh is read as it stands, as the varactor sees it:
+* vcm carries a kick of about a millivolt from each reset's start, which at slow and -40 C comes
+* 0.3 ns before the read and scales with what the half held, so vh - vcm there read 7.6 % and -4.4 %
+* for the remnant where vh itself reads 1.7 % and 2.2 % (doc/notes/propath-remnant.md).
 .meas tran wu_z0 trig v(up) val='vdd/2' rise=1 td=63.95n targ v(up) val='vdd/2' fall=1 td=63.95n
 .meas tran wd_z0 trig v(dn) val='vdd/2' rise=1 td=63.95n targ v(dn) val='vdd/2' fall=1 td=63.95n
-.meas tran b_z0 find par('v(vh)-v(vcm)') at=64.45n
-.meas tran a_z0 find par('v(vh)-v(vcm)') at=72.45n
+.meas tran b_z0 find v(vh) at=64.45n
+.meas tran a_z0 find v(vh) at=72.45n
 .meas tran wu_p50 trig v(up) val='vdd/2' rise=1 td=95.95n targ v(up) val='vdd/2' fall=1 td=95.95n
 .meas tran wd_p50 trig v(dn) val='vdd/2' rise=1 td=95.95n targ v(dn) val='vdd/2' fall=1 td=95.95n
-.meas tran b_p50 find par('v(vh)-v(vcm)') at=96.45n
-.meas tran a_p50 find par('v(vh)-v(vcm)') at=104.45n
+.meas tran b_p50 find v(vh) at=96.45n
+.meas tran a_p50 find v(vh) at=104.45n
 .meas tran wu_m50 trig v(up) val='vdd/2' rise=1 td=127.95n targ v(up) val='vdd/2' fall=1 td=127.95n
 .meas tran wd_m50 trig v(dn) val='vdd/2' rise=1 td=127.95n targ v(dn) val='vdd/2' fall=1 td=127.95n
-.meas tran b_m50 find par('v(vh)-v(vcm)') at=128.45n
-.meas tran a_m50 find par('v(vh)-v(vcm)') at=136.45n
+.meas tran b_m50 find v(vh) at=128.45n
+.meas tran a_m50 find v(vh) at=136.45n
 .meas tran wu_p100 trig v(up) val='vdd/2' rise=1 td=159.95n targ v(up) val='vdd/2' fall=1 td=159.95n
 .meas tran wd_p100 trig v(dn) val='vdd/2' rise=1 td=159.95n targ v(dn) val='vdd/2' fall=1 td=159.95n
-.meas tran b_p100 find par('v(vh)-v(vcm)') at=160.45n
-.meas tran a_p100 find par('v(vh)-v(vcm)') at=168.45n
-.meas tran n_p100 find par('v(vh)-v(vcm)') at=176.45n
+.meas tran b_p100 find v(vh) at=160.45n
+.meas tran a_p100 find v(vh) at=168.45n
+.meas tran n_p100 find v(vh) at=176.45n
+.meas tran r_p100 find v(vh) at=184.45n
 .meas tran wu_m100 trig v(up) val='vdd/2' rise=1 td=191.95n targ v(up) val='vdd/2' fall=1 td=191.95n
 .meas tran wd_m100 trig v(dn) val='vdd/2' rise=1 td=191.95n targ v(dn) val='vdd/2' fall=1 td=191.95n
-.meas tran b_m100 find par('v(vh)-v(vcm)') at=192.45n
-.meas tran a_m100 find par('v(vh)-v(vcm)') at=200.45n
-.meas tran n_m100 find par('v(vh)-v(vcm)') at=208.45n
+.meas tran b_m100 find v(vh) at=192.45n
+.meas tran a_m100 find v(vh) at=200.45n
+.meas tran n_m100 find v(vh) at=208.45n
+.meas tran r_m100 find v(vh) at=216.45n
 .meas tran wu_p300 trig v(up) val='vdd/2' rise=1 td=223.95n targ v(up) val='vdd/2' fall=1 td=223.95n
 .meas tran wd_p300 trig v(dn) val='vdd/2' rise=1 td=223.95n targ v(dn) val='vdd/2' fall=1 td=223.95n
-.meas tran b_p300 find par('v(vh)-v(vcm)') at=224.45n
-.meas tran a_p300 find par('v(vh)-v(vcm)') at=232.45n
+.meas tran b_p300 find v(vh) at=224.45n
+.meas tran a_p300 find v(vh) at=232.45n
 .meas tran wu_m300 trig v(up) val='vdd/2' rise=1 td=255.95n targ v(up) val='vdd/2' fall=1 td=255.95n
 .meas tran wd_m300 trig v(dn) val='vdd/2' rise=1 td=255.95n targ v(dn) val='vdd/2' fall=1 td=255.95n
-.meas tran b_m300 find par('v(vh)-v(vcm)') at=256.45n
-.meas tran a_m300 find par('v(vh)-v(vcm)') at=264.45n
+.meas tran b_m300 find v(vh) at=256.45n
+.meas tran a_m300 find v(vh) at=264.45n
+
+* EACH HALF'S CAPACITOR AT THE END OF ITS TRANSFER AFTER 160.5 NS AND AT THE END OF THE RESET THAT FOLLOWS
+* the half that takes the +100 ps step of cycle 20 transfers first; the other transfers in cycle 21
+.meas tran csa_t find par('v(x1.xha.cst)-v(x1.xha.csb)') when v(x1.phita)='vdd/2' fall=1 td=160.5n
+.meas tran csa_r find par('v(x1.xha.cst)-v(x1.xha.csb)') when v(x1.phira)='vdd/2' fall=1 td=168.95n
+.meas tran csb_t find par('v(x1.xhb.cst)-v(x1.xhb.csb)') when v(x1.phitb)='vdd/2' fall=1 td=160.5n
+.meas tran csb_r find par('v(x1.xhb.cst)-v(x1.xhb.csb)') when v(x1.phirb)='vdd/2' fall=1 td=168.95n
 
 * FIGURES
 .meas tran error_z0_ps param='(wu_z0-wd_z0)*1e12'
@@ -110,4 +122,13 @@ xvar vh 0 cap_cmim w=5.1e-6 l=5.1e-6  $ 40 fF standing for the varactor
 * HOLD POLE: THE PART OF A STEP LEFT ONE CYCLE LATER, NEITHER PUMP SIDE PULSING
 .meas tran hold_pole param='(n_p100-b_p100)/(a_p100-b_p100)'
 .meas tran hold_pole param='(n_m100-b_m100)/(a_m100-b_m100)'
+
+* WHAT A RESET KEEPS OF WHAT ITS CAPACITOR HELD: THE HALVES' DIFFERENCE AFTER THEIR RESETS AGAINST
+* THEIR DIFFERENCE AFTER THEIR TRANSFERS (each also keeps the reset switch's own charge, the same in both)
+.meas tran reset_kept_pct param='100*(csa_r-csb_r)/(csa_t-csb_t)'
+
+* REMNANT: WHAT THE SAME HALF STILL HOLDS OF ITS SAMPLE TWO CYCLES LATER, AS A SHARE OF THE STEP
+* (1 - a) r in vh[n+2] = a^2 s + (1 - a) r s, where a is the hold pole read from the same step
+.meas tran remnant_pct param='100*((r_p100-b_p100)/(a_p100-b_p100) - ((n_p100-b_p100)/(a_p100-b_p100))**2)'
+.meas tran remnant_pct param='100*((r_m100-b_m100)/(a_m100-b_m100) - ((n_m100-b_m100)/(a_m100-b_m100))**2)'
 .end

@@ -38,11 +38,12 @@ xmen3 vgn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xmen4 st enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * VCM DIVIDER
-* about 15 kohm each side, so the Thevenin source is 7.5 kohm into 4 pF of decap
-xmvp vtop enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ matches the NMOS switch resistance
-xrv1 vtop vcm vss rppd w=1e-6 l=58e-6 b=0
-xrv2 vcm vbot vss rppd w=1e-6 l=58e-6 b=0
-xmvn vbot en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* about 3 kohm each side, so the Thevenin source is 1.5 kohm into 4 pF of decap: a kick from the
+* proportional path's switches has settled within about four reference cycles, where 7.5 kohm took twenty
+xmvp vtop enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u  $ matches the NMOS switch resistance
+xrv1 vtop vcm vss rppd w=1e-6 l=11.6e-6 b=0
+xrv2 vcm vbot vss rppd w=1e-6 l=11.6e-6 b=0
+xmvn vbot en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xcv1 vcm vss cap_cmim w=36.46e-6 l=36.46e-6  $ 2 pF
 xcv2 vdd vcm cap_cmim w=36.46e-6 l=36.46e-6  $ 2 pF, so vcm follows vdd/2 at speed too
 

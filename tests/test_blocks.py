@@ -372,3 +372,24 @@ def test_settled_level_refuses_what_does_not_settle():
                    [0.0, 1e-3, 1.99e-3]):
         with pytest.raises(ValueError):
             blocks.settled_level(np.array(levels))
+
+
+def test_pair_means_take_out_an_alternation_between_the_halves():
+    final, start, ratio = 2e-3, 5e-3, 0.6
+    pairs = final + (start - final) * ratio ** np.arange(8)
+    alternating = np.repeat(pairs, 2) + np.tile([0.4e-3, -0.4e-3], 8)
+    assert blocks.pair_means(alternating) == pytest.approx(pairs)
+    assert blocks.settled_level(blocks.pair_means(alternating)) == pytest.approx(final, abs=1e-6)
+    with pytest.raises(ValueError):
+        blocks.settled_level(alternating)
+
+
+def test_pair_means_count_back_from_the_last_reading():
+    assert blocks.pair_means([9.0, 1.0, 3.0, 5.0, 7.0]) == pytest.approx([2.0, 6.0])
+    assert blocks.pair_means([7.0, 1.0, 3.0, 5.0]) == pytest.approx([4.0, 4.0])
+
+
+@pytest.mark.parametrize("levels", [[], [1.0], [[1.0, 2.0], [3.0, 4.0]]])
+def test_pair_means_refuse_too_few_or_garbled_readings(levels):
+    with pytest.raises(ValueError):
+        blocks.pair_means(levels)

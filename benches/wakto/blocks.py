@@ -32,14 +32,15 @@ RESIDUAL_LIMIT = 5e6
 # ones (a deck of their own, run beside it) the clip.
 SMALL_ERRORS = (50e-12, -50e-12, 100e-12, -100e-12)
 LARGE_ERRORS = (300e-12, -300e-12, 1e-9, -1e-9, 1.5e-9, -1.5e-9, 2e-9, -2e-9)
-# The vcm node settles over about 40 ns from the start of switching, by up to 14 mV: the fit
-# starts with the last of the first zero-error cycles.
-SMALL_FIRST, SMALL_FILL = 16, 2
+# The vcm node settles within about four cycles from the start of switching (by 2 mV at the slow
+# corner and 125 C), and vh then moves by under 0.1 mV a cycle: the fit starts with the last of the
+# first zero-error cycles.
+SMALL_FIRST, SMALL_FILL = 8, 2
 LARGE_FIRST, LARGE_FILL = 2, 1
 SMALL_LIMIT = 0.15e-9
-# The zero-error deck of a bench that needs only vh's rest. At the slow corner the vcm node still
-# settles after 16 cycles, by about 0.85 of its step a cycle.
-REST_CYCLES = 16
+# The zero-error deck of a bench that needs only vh's rest: five pairs of cycles, of which the last
+# three give the settling's ratio.
+REST_CYCLES = 10
 REST_SETTLED = 0.05e-3
 REST_RATIO = 0.95
 FIRST_EDGE = 0.95e-9
@@ -238,7 +239,7 @@ def propath_body(planted, swing, data, shunt=PROPATH_SHUNTS[0]):
 .options method=trap rshunt={shunt:g}
 * With the switch wells on vcm, some mismatch draws find no operating point without a hint on vcm
 * and on the nodes that the switches join to it.
-.nodeset v(vcm)={{0.5*vdd}} v(vh)={{0.5*vdd}} v(xprop.cst)={{0.5*vdd}} v(xprop.csb)={{0.5*vdd}}
+.nodeset v(vcm)={{0.5*vdd}} v(vh)={{0.5*vdd}} v(xprop.xha.cst)={{0.5*vdd}} v(xprop.xha.csb)={{0.5*vdd}} v(xprop.xhb.cst)={{0.5*vdd}} v(xprop.xhb.csb)={{0.5*vdd}}
 
 * SUPPLY AND ENABLES
 * en rises at 12 ns, so vh starts from vcm.
@@ -420,15 +421,25 @@ def settled_level(levels, largest_ratio=REST_RATIO):
     return float(levels[-1] + second * ratio / (1 - ratio))
 
 
+def pair_means(levels):
+    """Means of whole pairs of readings, counted back from the last: the two sampling halves take turns,
+    so a mismatch between them makes the readings alternate about the level that the loop sees."""
+    levels = np.asarray(levels, float)
+    if levels.ndim != 1 or len(levels) < 2:
+        raise ValueError("pairs need two readings or more")
+    whole = len(levels) - len(levels) % 2
+    return levels[len(levels) - whole:].reshape(-1, 2).mean(axis=1)
+
+
 def propath_rest(folder, temp, vdd, vcm, cycles=REST_CYCLES):
     """Where vh rests from vcm at zero error (V), from a deck of zero-error cycles with the varactor's
     gates held at their bias, as in the settling deck: the vcm node's settling under the switches'
-    load carries vh with it, so its last readings are extrapolated."""
+    load carries vh with it, so the last pairs of readings are extrapolated."""
     run_converging(folder, "propath_rest", lambda shunt: at_temperature(temp, propath_body([0.0] * cycles, None, "propath_rest.txt", shunt)),
                    PROPATH_SHUNTS, 60)
     try:
         _, levels, _ = cycle_readings(read_table(Path(folder) / "propath_rest.txt"), cycles, vdd, vcm)
-        return settled_level(levels)
+        return settled_level(pair_means(levels))
     except (edges.MeasurementError, ValueError) as error:
         raise SimulationError(f"propath_rest at {temp:g} C: {error}") from None
 

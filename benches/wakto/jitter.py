@@ -292,8 +292,9 @@ def tank_noise(folder, temp, coarse, fine, vh, points, frequency, name="isf_nois
 
 def pump_noise_body(vdd, vcm):
     """Deck body: the bias block and propath with both pump sources on, as through the detector's
-    reset pulse, and the reference high, so the dump switch carries the pump's output into a held vcm.
-    The log gives the up source's current; the raw file the noise of the current into vcm."""
+    reset pulse, at the operating point, where the frame is low and the selected half samples: its
+    top plate is held at vcm and carries the pump's output. The log gives the up source's current;
+    the raw file the noise of that current."""
     return f"""
 .include "{tank.stdcells()}"
 vsup vdd 0 {{vdd}}
@@ -302,17 +303,22 @@ xbias en ibcp ibvco vcmb vdd 0 bias
 xvcoload ibvco ibvco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * DETECTOR OUTPUTS AND REFERENCE HELD
-* Both sources on; ref high puts the path in phiT, where the dump switch ties pout to vcm.
+* Both sources on. With the reference still the frame is low, so one half samples (phiP) and the
+* dump switch is open; which half depends on the toggle's state at the operating point.
 vup up 0 dc {vdd:.4f}
 vupb upb 0 dc 0
 vdn dn 0 dc {vdd:.4f}
 vdnb dnb 0 dc 0
-vref ref 0 dc {vdd:.4f}
+vref ref 0 dc 0
 
-* VCM HELD AND SENSED
-* The bias block's vcm is replaced by a source at its level, whose current is the pump's output.
-vvcm vcm 0 dc {vcm:.4f} ac 1
-hsense sense 0 vvcm 1
+* VCM AND THE SAMPLING PLATES HELD, THE PLATES SENSED
+* The bias block's vcm is replaced by a source at its level. Both halves' top plates sit on a second
+* source at that level, so the sampling half's plate carries the pump's output into it.
+vvcm vcm 0 dc {vcm:.4f}
+vplate plate 0 dc {vcm:.4f} ac 1
+vplatea xprop.xha.cst plate 0
+vplateb xprop.xhb.cst plate 0
+hsense sense 0 vplate 1
 
 xprop up upb dn dnb ref en vcm vh ibcp vdd 0 propath
 
@@ -323,11 +329,11 @@ set filetype=ascii
 alter vdn dc=0
 alter vdnb dc={vdd:.4f}
 op
-let pump_up_current = i(vvcm)
+let pump_up_current = i(vplate)
 print pump_up_current
 alter vdn dc={vdd:.4f}
 alter vdnb dc=0
-noise v(sense) vvcm {PUMP_SWEEP} 1
+noise v(sense) vplate {PUMP_SWEEP} 1
 setplot noise1
 write pump.raw
 .endc
@@ -343,7 +349,7 @@ def pump_noise(folder, vdd, vcm, temp, name="pump_noise"):
         raise SimulationError(f"no pump_up_current in {folder}/{name}.log")
     current = found["pump_up_current"]
     if not 50e-6 < current < 500e-6:
-        raise SimulationError(f"the pump's up source gives {current * 1e6:.1f} uA into vcm, not a pump current")
+        raise SimulationError(f"the pump's up source gives {current * 1e6:.1f} uA into the sampling plate, not a pump current")
     raw = read_raw(Path(folder) / "pump.raw")
     devices, _ = device_densities(raw)
     pump = [device for device in devices if pump_device(device)]

@@ -112,8 +112,8 @@ cfb fb 0 10f
 .options rshunt={shunt:g}
 * The bias block's vcm divider needs a hint, or the operating point fails with some mismatch draws.
 .nodeset v(vcm)={{0.5*vdd}}
-* vh and both plates of Cs start from vcm, as they leave the fine search.
-.ic v(vh)={fit.vcm:.5f} v(xprop.cst)={fit.vcm:.5f} v(xprop.csb)={fit.vcm:.5f}
+* vh and both plates of each Cs start from vcm, as they leave the fine search.
+.ic v(vh)={fit.vcm:.5f} v(xprop.xha.cst)={fit.vcm:.5f} v(xprop.xha.csb)={fit.vcm:.5f} v(xprop.xhb.cst)={fit.vcm:.5f} v(xprop.xhb.csb)={fit.vcm:.5f}
 .tran 5p {stop:.4e} 0 50p
 .control
 set wr_singlescale

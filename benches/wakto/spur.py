@@ -19,10 +19,10 @@ import numpy as np
 from . import blocks, cpu, edges
 from .ngspice import SimulationError, corner, read_table, run_converging, work_folder
 
-# Zero-error cycles before the window, an even count: the hold pole (0.3 to 0.6 a cycle) leaves a
-# millionth of vh's start after sixteen, and the vcm node's slower settling is a drift that the
-# reading takes out.
-SETTLE_CYCLES = 16
+# Zero-error cycles before the window, even so that the window starts on the same half: the hold
+# pole (0.3 to 0.5 a cycle) leaves under a thousandth of vh's start after eight, and what is left of
+# the vcm node's settling is a drift that the reading takes out.
+SETTLE_CYCLES = 8
 # Even: two pairs of periods, the fewest that hold fref/2 whole and give the drift a slope.
 WINDOW_CYCLES = 4
 HARMONICS = 8

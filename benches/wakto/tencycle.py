@@ -67,8 +67,8 @@ xrst_buf rst_n rst_src vdig 0 sg13g2_buf_1
 {controller.controller_lines(vvp, 'ref', 'early', 'fb', 'rst_n', outputs, supply='vdig', buffered=DRIVING)}
 * The coil is a DC short: a small imbalance starts the tank near its final amplitude.
 .ic v(xtop.tankp)=0.69 v(xtop.tankn)=0.61
-* vh and both plates of Cs start from vcm, as in lock.
-.ic v(vh)={fit.vcm:.5f} v(xtop.xprop.cst)={fit.vcm:.5f} v(xtop.xprop.csb)={fit.vcm:.5f}
+* vh and both plates of each Cs start from vcm, as in lock.
+.ic v(vh)={fit.vcm:.5f} v(xtop.xprop.xha.cst)={fit.vcm:.5f} v(xtop.xprop.xha.csb)={fit.vcm:.5f} v(xtop.xprop.xhb.cst)={fit.vcm:.5f} v(xtop.xprop.xhb.csb)={fit.vcm:.5f}
 * The tank's start kicks the AC-coupled varactor gates, which recover through their bias resistors
 * over tens of ns; starting them above their rest by the kick puts them at rest once the tank runs.{start}
 * A shunt of about 1 Gohm on every node lets the operating point of the dynamic and switched nodes converge.
