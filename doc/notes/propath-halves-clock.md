@@ -214,3 +214,26 @@ settling decks (the detector and the decision flop are 132 MOS of the 383 in its
   flop's frame, about 1.5 mV with the new one at tt, against 765 uV for the single capacitor in its
   runs of 2026-12-24 and 2208 uV at fast there. It is not a fault of either frame; the loop's lock
   fixes the tank's phase at the reference edge, and W sets the sampled point.
+
+## The third build on the CI cuts, the frame's rppd at 25.5 um (branch halves-v4)
+
+The cell of e9cfa54 with the frame's rppd at 25.5 um in place of 25, on the tree of main after
+9aa0459 (lock windows from the start of tracking, the settling run ending 100 cycles after lock,
+the transfer deck cut to the rows' two cases). Hand runs, schematic, 2026-12-27, each at nice 19
+beside main's fresh-clone run until 10:30:
+
+- phases at tt, slow and fast (08:50 to 09:00): every row met at 40, 50 and 60 %: phiT at least
+  1.643 ns (fast, 40 %), the lead at least 1.237 ns (slow, 50 %), least gap 0.289 ns (fast, 50 %),
+  one pump phase across each edge. At the four crossings (09:30): phiT at least 1.241 ns
+  (ss_passive_bcs, 50 %), where 25 um gave 1.19 ns, and the lead at least 0.580 ns (slow_cold);
+  least gap 0.328 ns (fast_hot_low): crossing_transfer_width is met.
+- transfer at tt, slow and fast, -40 C and 125 C (the short deck, 09:00 to 09:10): hold pole 0.336
+  to 0.407; remnant 0.03 to 3.10 % (8 of 12 values over 1 %, worst fast, -40 C): still missed.
+- transfer_duty (09:10 to 09:20): step within 0.071 % and pole within 0.166 % of 50 %.
+- loop at tt (10:31 to 11:05): every row met: lock 3.09 / 4.48 ps with the flag set at edges
+  130 / 178 (N = 31 / 32), model_agreement 4.06 / 4.14 %, tencycle_model 0.73 / 5.53 %, drift
+  -0.033 / +0.085 ps a cycle, power 7.31 / 7.35 mW; 107.7 CPU-minutes on a machine shared with
+  another loop bench.
+
+Not yet run on this branch: loop at slow and fast, spe, model and spur at every corner, and a
+fresh-clone `.ci/run`; the cell is not in main's cells until that run ends inside CI's bound.
