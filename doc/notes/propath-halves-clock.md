@@ -235,5 +235,12 @@ beside main's fresh-clone run until 10:30:
   -0.033 / +0.085 ps a cycle, power 7.31 / 7.35 mW; 107.7 CPU-minutes on a machine shared with
   another loop bench.
 
-Not yet run on this branch: loop at slow and fast, spe, model and spur at every corner, and a
-fresh-clone `.ci/run`; the cell is not in main's cells until that run ends inside CI's bound.
+- loop at slow and fast (10:57 to 11:28): every row met: lock 4.12 / 3.04 ps (slow, N = 32 / 31)
+  and 3.83 / 4.14 ps (fast), the flag set at edge 146 (slow) and 130 (fast), model_agreement at most
+  5.10 %, tencycle_model at most 22.3 % (fast), drift at most +0.83 ps a cycle (fast), power 5.95
+  to 8.63 mW.
+- spur at tt, slow and fast with no mismatch samples (10:57 to 11:28): ref_spur -69.0 / -69.7 /
+  -61.6 dBc; the hold node's fref/2 ripple 188 / 358 / 1044 uV.
+
+Not yet run on this branch: spe and model at every corner, the mismatch samples, and a fresh-clone
+`.ci/run`; the cell is not in main's cells until that run ends inside CI's bound.
