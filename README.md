@@ -142,10 +142,10 @@ settling-deck time point and met every phase and loop row at every corner in han
 03:18 had not ended 95 minutes in. The same cell on the cuts of 9aa0459, with the frame's rppd
 at 25.5 um, met every phase row at the corners and the four crossings and every loop and spur
 row at tt, slow and fast in hand runs (schematic, 2026-12-27 08:50 to 11:28, commit 53e6ce1 in
-main's history); its remnant row still misses, and its whole run is not yet made. Since the run that made the table above, the proportional path's
-switches that meet Cs sit in n-wells on vcm and its reset pairs are twice as wide (R9,
-doc/notes/propath-cold-slow-switches.md), and the transfer bench's hold pole at -40 C and 125 C is a
-row at every corner.
+main's history); its remnant row still misses, and its whole run is not yet made.
+The proportional path's switches that meet Cs sit in n-wells on vcm and its reset pairs are twice
+as wide (R9, doc/notes/propath-cold-slow-switches.md), and the transfer bench's hold pole at -40 C
+and 125 C is a row at every corner; the table above includes both.
 
 ## Set-up
 
