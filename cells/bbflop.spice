@@ -1,6 +1,7 @@
 * BANG-BANG DECISION FLOP
 * A NAND mutex decides which of d and ck rose first. Both inputs reach it through equal inverter
-* pairs with equal loads, so its threshold sits at zero skew without a delay to match. A window
+* pairs with equal loads, so its threshold sits at zero skew, without a delay to match, when both
+* nets carry the same edge (in the IP ref comes from the refbuf, fb from the counter). A window
 * of about 0.6 ns (tt) after each ck rising edge lets the decision into an SR latch, which then
 * holds q until the next rising edge. The window keeps a later level change of d or ck out of q.
 

@@ -41,6 +41,14 @@ def test_samples_give_their_range_and_count():
     assert row[5] == "schematic"
 
 
+def test_bench_limit_follows_the_rows_words():
+    table = built()
+    about = table["static_phase_error_mismatch"][6]
+    assert "kit sg13g2_buf_4" in about and "counter's output stage" in about
+    # a row without a bench limit keeps its own words alone
+    assert "buf_4" not in table["power"][6]
+
+
 def test_range_in_both_orders():
     assert datasheet.span([3.0, -1.0]) == datasheet.span([-1.0, 3.0]) == "-1 .. 3"
     assert datasheet.span([]) == "-"
