@@ -46,17 +46,20 @@ sweeps: packages
 # The divider over the oscillator's range at five junction temperatures and both supply ends,
 # driven at the tank's least swing at slow (0.8 V peak differential). The slow process at 1.14 V,
 # where the swallow control's path is longest, takes 50 MHz steps from 3.6 to 4.5 GHz; the slow
-# process at 1.26 V, the fast one at both ends and tt at 1.2 V take five frequencies. 195 decks, about 5 CPU-hours; each run's table
-# is in build/divider-sweep/*/spec/table.md.
+# process at 1.26 V, the fast one at both ends and tt at 1.2 V take five frequencies. 195 decks,
+# about 5 CPU-hours; every part runs, and the target fails at the end if any row missed; each
+# run's table is in build/divider-sweep/*/spec/table.md.
 SWEEP_TEMPS  := -40,0,40,80,125
 SWEEP_FINE   := 3.6e9,3.65e9,3.7e9,3.75e9,3.8e9,3.85e9,3.9e9,3.95e9,4.0e9,4.05e9,4.1e9,4.15e9,4.2e9,4.25e9,4.3e9,4.35e9,4.4e9,4.45e9,4.5e9
 SWEEP_COARSE := 3.6e9,3.875e9,4.0e9,4.25e9,4.5e9
 JOBS ?= 7
 divider-sweep: packages
-	$(SIGNOFF) sim $(CONFIG) divider -j $(JOBS) --corner slow --at vdd=1.14 --at temp=$(SWEEP_TEMPS) --at amp=0.4 --at fin=$(SWEEP_FINE) --out build/divider-sweep/slow-1.14
-	$(SIGNOFF) sim $(CONFIG) divider -j $(JOBS) --corner slow --at vdd=1.26 --at temp=$(SWEEP_TEMPS) --at amp=0.4 --at fin=$(SWEEP_COARSE) --out build/divider-sweep/slow-1.26
-	$(SIGNOFF) sim $(CONFIG) divider -j $(JOBS) --corner fast --at vdd=1.14,1.26 --at temp=$(SWEEP_TEMPS) --at amp=0.4 --at fin=$(SWEEP_COARSE) --out build/divider-sweep/fast
-	$(SIGNOFF) sim $(CONFIG) divider -j $(JOBS) --corner tt --at temp=$(SWEEP_TEMPS) --at amp=0.4 --at fin=$(SWEEP_COARSE) --out build/divider-sweep/tt
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) divider -j $(JOBS) --corner slow --at vdd=1.14 --at temp=$(SWEEP_TEMPS) --at amp=0.4 --at fin=$(SWEEP_FINE) --out build/divider-sweep/slow-1.14 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) divider -j $(JOBS) --corner slow --at vdd=1.26 --at temp=$(SWEEP_TEMPS) --at amp=0.4 --at fin=$(SWEEP_COARSE) --out build/divider-sweep/slow-1.26 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) divider -j $(JOBS) --corner fast --at vdd=1.14,1.26 --at temp=$(SWEEP_TEMPS) --at amp=0.4 --at fin=$(SWEEP_COARSE) --out build/divider-sweep/fast || status=1; \
+	$(SIGNOFF) sim $(CONFIG) divider -j $(JOBS) --corner tt --at temp=$(SWEEP_TEMPS) --at amp=0.4 --at fin=$(SWEEP_COARSE) --out build/divider-sweep/tt || status=1; \
+	exit $$status
 
 # PLOTS FROM THE LAST SIM RUNS INTO doc/plots
 plots:

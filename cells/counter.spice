@@ -20,7 +20,7 @@ CW2 q vss 1f        ; wire estimate
 .ends cdff
 
 * CLOCK
-* ck rises with Q1 of the prescaler, two input cycles before the prescaler samples mc.
+* ck rises with Q1 of the prescaler; tspc23 registers mc one prescaler cycle later, at the fall of Q2.
 XM1 ck in vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u      ; ten flops, ~45 fF
 XM2 ck in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
 XM3 ndiv31b ndiv31 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -30,8 +30,37 @@ XM15 ckd cn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.02p pd=5.52u ps
 XM16 ckd cn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.04p pd=9.52u ps=14u
 
 * MODULUS CONTROL
-XM17 mcb mc vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XM18 mcb mc vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* mc is registered once more here, at the fall of Q2, which comes two input cycles after the rise
+* of Q1 that made mc and at least two before flop 1 next samples mcb; the counter's own mc path
+* (0.9 to 2.4 input cycles) then lands in one known prescaler cycle at every corner. The clock
+* taps o2 with 2 um of gate: every tap on o1, b1 or a1 slowed the counter clock or flop 1.
+XM17 r1 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u      ; high trip: o2 stops at 0.35..0.5 V
+XM18 r1 o2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u      ; after a divide-by-3 cycle
+XM47 r2 r1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM48 r2 r1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM49 r3 r2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u      ; delay, about 120 ps at slow
+XM50 r3 r2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u       ; from o2 to rck
+XM51 rck r3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u      ; register clock, ~5 fF
+XM52 rck r3 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* TSPC register at the rise of rck; its inverting last stage is mcb itself. With mc low, stage 3
+* conducts through its clocked stack until br falls: stage 2's wide n stack and stage 3's narrow
+* one let br fall before mcb dips far. With 1.2 um in both, mcb dipped to 0.67 V of 1.14 V at each
+* rck rise (slow, 4.5 GHz), inside the Q2-high window where flop 1 reads it; these hold 0.91 V,
+* and mcb's last edge still leads flop 1's clock edge by 64 ps.
+XM53 ur rck vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM54 ar mc ur vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM55 ar mc vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XM56 br rck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM57 br ar er vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u         ; wide: br falls fast
+XM58 er rck vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM59 mcb br vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     ; 3.5 um of gate in flop 1
+XM60 mcb rck fr vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u    ; narrow: small dip of mcb
+XM61 fr br vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* While rck is low, stage 3 leaves mcb with no path to either rail, and at the operating point the
+* tank-level decks then found no solution. A weak pull-up switched by rck gives mcb a level there
+* (high: mc low, divide by 2); while rck is high stage 3 drives mcb and the pull-up is off.
+XM62 pu rck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; switch, 0.2 fF on rck
+XM63 mcb vss pu vdd sg13_lv_pmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u      ; 0.4..1.2 uA, lifts a low mcb < 60 mV a cycle
 
 * FLOP 1, Q1 <= NOR(Q1, Q2 & MC)
 * The flop inverts, so o1 = /Q1 takes a1 = Q1 + Q2*mc at the rising edge and no gate sits in

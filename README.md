@@ -125,8 +125,10 @@ beside them and the ten-cycle runs, loop bench at tt in the CI run of 5955ce8 on
 by benches/wakto/plots.py), `doc/plots/phase_noise_tt.png` (estimate), `doc/plots/controller_layout.png`
 (routed controller) and the block plots in `doc/plots/` named in each block's datasheet.
 
-Open items, all listed in `signoff/pending`: the divider's range at the slow corner (R10, three
-attempts); CI's time; the crossings where the pump reference leaves its window and the loop bench's
+Open items, all listed in `signoff/pending`: the divider's one-count miss at 4.5 GHz at ss, 1.14 V
+from 0 to 80 C, above the oscillator's range, made inside the counter (doc/divider.md); the
+oscillator's tail, which the tank bench and the model's fit take from an ideal source, not the bias
+cell; CI's time; the crossings where the pump reference leaves its window and the loop bench's
 misses at two crossings (doc/crossings.md); the proportional path's phases, which still take phiT's
 end and phiR's start from the reference's falling edge, so the accepted duty is 50 % (R15); and the
 drawing of the proportional path with its layout fault. A proportional path with two sampling
@@ -159,6 +161,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 make lock     # the loop bench at the typical corner (settling run, ten-cycle run, model beside them)
 make test     # unit tests, the RTL testbenches, then signoff run signoff/wakto.toml (what .ci/run calls)
 make sweeps   # runs too long for CI (the spe bench's mismatch samples at slow), recorded in doc/sweeps.md
+make divider-sweep   # the divider over the oscillator's range at five temperatures and both supply ends, recorded in doc/divider.md
 ```
 
 Each target installs the Python packages of `requirements.txt` first. One bench at one corner:

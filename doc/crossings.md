@@ -13,9 +13,9 @@ block's shortest bench was run once at four more corners, outside CI, with
 | ff_passive_wcs | ff | 1.26 V | -40 C | wcs |
 
 Every figure here is schematic. The bias, phases, transfer, bbflop and pfd runs were made on
-commit e7d322b on 2026-12-22 (one ngspice at a time). The divider ran at slow_cold and
-fast_hot_low with the oscillator's earlier range (doc/divider.md) and at the two passive crossings
-on commit ddfacf5 (`--at fin=3.6e9,4.0e9,4.5e9`, the narrowed range).
+commit e7d322b on 2026-12-22 (one ngspice at a time). The divider, with mc registered in
+tspc23, ran at the four crossings on 2026-12-27 (`--at fin=3.6e9,4.0e9,4.5e9 --at amp=0.35`,
+doc/divider.md).
 The oscillator's tuning bench (tank) ran on commit 08de764 on 2026-12-22 with
 `signoff sim benches/crossings.toml tank --corner NAME -j 1`, one corner a command, two at a
 time (75 decks of 16 cycles; 1084 s at fast_hot_low, 1103 s at ss_passive_bcs, 1212 s at
@@ -40,9 +40,9 @@ two loop benches), and only the deck of band 4 at fine code 255 took the 1 Gohm 
 | bbflop | threshold_ps | 0.16 | 0.02 | 0.04 | 0.04 | |
 | pfd | reset_ps | 362 | 243 | 373 | 192 | |
 | pfd | updn_skew_ps | 0.00 | 0.00 | 0.00 | 0.00 | |
-| divider | ratio_error at 3.6 GHz, N = 32 / 31 | 0 / **no fb** | 0 / 0 | **no fb / 2** | 0 / 0 | divider_range |
+| divider | ratio_error at 3.6 GHz, N = 32 / 31 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | divider_range |
 | divider | ratio_error at 4.0 GHz | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | divider_ratio |
-| divider | ratio_error at 4.5 GHz | 0 / 0 | 0 / 0 | **0 / 1** | 0 / 0 | divider_range |
+| divider | ratio_error at 4.5 GHz | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | divider_range |
 | tank | fmin_ghz (<= 3.86) | 3.728 | 3.636 | 3.828 | 3.488 | tuning_low |
 | tank | fmax_ghz (>= 4.04) | 4.294 | 4.182 | 4.384 | 4.0403 | tuning_high |
 | tank | overlap_frac (>= 0.3334) | 0.933 | 0.966 | 0.956 | 0.955 | band_overlap |
@@ -86,10 +86,8 @@ schematic at every crossing (slow_cold in the run of 2026-12-23). No tank row mi
   benches/crossings.toml transfer --corner slow_cold`, schematic, 2026-12-25 22:59), and the row
   hold_pole holds it at the slow corner at -40 C, which is the same point. The other crossings and
   the other rows of this table have not been run on that cell.
-- The divider fails where its transistors are slow: at 3.6 GHz with slow transistors (both
-  slow crossings) and at 4.5 GHz with slow transistors and fast passives, the same race of the mc
-  path with the prescaler that the slow corner shows (doc/notes/divider-range.md). It stands in
-  `signoff/pending` under the row divider_range.
+- The divider counts right at every crossing from 3.6 to 4.5 GHz with mc registered in tspc23
+  (doc/divider.md, doc/notes/divider-range.md).
 - The phases, the bang-bang flop and the detector hold their rows at every crossing.
 - At slow_cold the tank deck of band 4 at fine code 255 finds no operating point from its start
   levels ("Transient op failed, timestep too small ... trouble with node vh", after gmin and source

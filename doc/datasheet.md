@@ -158,7 +158,7 @@ figure is the loop bench's power row in the table above.
 |---|---|---|
 | oscillator core and its bias leg | 2.7 mW | doc/oscillator.md |
 | output buffer | 1.9 mW | doc/oscillator.md |
-| divider (tspc23 and counter), N = 32 | 1.74 mW | doc/divider.md |
+| divider (tspc23 and counter), N = 32 at 4.0 GHz | 1.87 mW | doc/divider.md |
 | proportional path | 0.27 mW | doc/propath.md |
 | reference buffer | 0.02 mW | doc/propath.md |
 | controller | 3.8 mW at slow, 5.8 mW at fast (vectorless estimate of the routed block, default activity, not a workload) | doc/flow.md |

@@ -16,3 +16,11 @@ until the CI run of 67f1f53, which gave these figures (schematic):
 
 The specification's own mismatch row, static_phase_error_mismatch, keeps its ten samples at the
 typical corner inside sign-off.
+
+## The divider over temperature and supply
+
+`make divider-sweep` runs the divider bench at 0.4 V peak a node over the oscillator's range at
+-40, 0, 40, 80 and 125 C: the slow process at 1.14 V in 50 MHz steps from 3.6 to 4.5 GHz, and at
+3.6, 3.875, 4.0, 4.25 and 4.5 GHz the slow process at 1.26 V, the fast process at 1.14 and 1.26 V
+and tt at 1.2 V (195 decks, about 5 CPU-hours). Its results are in doc/divider.md (Temperature and
+supply).

@@ -391,3 +391,70 @@ The crossing ss, 1.14 V, -40 C (schematic, 2026-12-26, commit a3a2adf; 2.7 and 2
 ratio_error 0 / 0 at 3.6, 3.7, 3.8, 4.0, 4.3 and 4.5 GHz, duty 48.42..50.04 %, fb delay
 0.680..0.702 ns, 1.41..1.62 mW. The cold "no fb" of N = 31 at 3.6 GHz in divider.md was the
 56 ns window. The other crossings were not run with this cell.
+
+## The band moves with temperature: attempt 4 goes into the cells
+
+### What was seen
+
+The vco level as the top level wires it (bias cell on the tail, divider and output buffer as
+loads, ss, 1.14 V, passives wcs) was kicked and run 100 ns with N = 31 at band codes around
+3.875 GHz and five temperatures. A band of wrong counts 20 to 90 MHz wide slid from about 3.76 to
+3.86 GHz at 125 C up to about 3.90 to 3.94 GHz at -40 C; near 40 C it sat on 3.875 GHz, where the
+divider counted 34 for 31, so a loop at N = 31 could not hold its lock frequency there, and the
+2 ms ramp at the slow corner carries the band through it. The divider bench had missed it: it
+drove six frequencies (none at 3.875 GHz with N = 31) at each corner's own temperature only.
+
+### Cause
+
+The race above: at the slow process the counter's mc path is about two input periods long, so it
+lands on flop 1's sampling edge in some band of frequencies, and the band moves with the gates'
+delay, that is with temperature and supply.
+
+### The row that shows it
+
+Row divider_temperature (signoff/wakto.toml) counts N = 31 and 32 at 3.875 and 4.000 GHz at ss,
+1.14 V, passives wcs, at -40, 0, 40, 80 and 125 C, driven at 0.4 V peak a node (0.8 V peak
+differential, the tank bench's least swing at slow). On the cells of 6714cad (`signoff sim
+signoff/wakto.toml divider --corner slow --at temp=-40,0,40,80,125 --at fin=3.875e9,4.0e9 --at
+amp=0.4 -j 3`, schematic, 2026-12-27 23:22):
+
+| fin | -40 C | 0 C | 40 C | 80 C | 125 C |
+|---|---|---|---|---|---|
+| 3.875 GHz, worst of N = 32 / 31 | 1 | 1 | **3** | 0 | 0 |
+| 4.000 GHz | 0 | 0 | 0 | 0 | 0 |
+
+(At 40 C a second hand run at 0.35 V and one at 0.8 V peak gave 3 and 1.)
+
+### Fix
+
+Attempt 4's cell, rebuilt from 8d93cee's register with the pull-up on mcb described above (its
+commit a3a2adf did not reach main): mc registered at the fall of Q2, so each swallow lands one
+prescaler cycle after the counter's request, whatever the path's delay between 0.9 and 2.4 input
+periods. Why the tank-level decks found no operating point with attempt 3: while rck is low the
+register's last stage turns off both its paths, and mcb, which gates flop 1's mc branch, had no
+DC path at all; the operating point then rested on gmin at that node. The pull-up switched by rck
+is on exactly when mcb would float, and with it all 75 tank decks converged at tt, slow and fast
+on 2026-12-26 and again in the runs below. Why the keeper latch and the always-on pmos, which
+also define mcb, left some decks without an operating point was not found.
+
+### Runs of the cells (schematic, 2026-12-27)
+
+- Divider bench at the three corners, the rows' points (`signoff sim signoff/wakto.toml divider
+  --corner tt,slow,fast -j 3`, 23:35 to 00:03): divider_ratio, divider_range, divider_temperature
+  (at slow) and feedback_duty met; ratio_error 0 / 0 everywhere, duty 48.28 to 50.04 %.
+- The crossings at 3.6, 4.0 and 4.5 GHz: 0 / 0 at all four (doc/divider.md).
+- `make divider-sweep` (doc/divider.md, Temperature and supply): 0 / 0 from 3.6 to 4.45 GHz at
+  every temperature and supply end run; at 4.5 GHz, ss, 1.14 V, 0 to 80 C, N = 31 counts 32. The
+  waveform shows the counter's mc high for two prescaler cycles, so that miss is made inside the
+  counter, after the register has removed the race; it is listed as divider_top.
+- Tank bench at tt, slow and fast (`signoff sim signoff/wakto.toml tank --corner tt,slow,fast`):
+  every deck found its operating point without a node shunt; tuning_low, tuning_high,
+  band_overlap and clock_duty met with the figures of doc/oscillator.md (fmin 3.6847 GHz at slow,
+  fmax 4.1367 GHz at fast, overlap 0.9437, duty 52.75 % at slow).
+- Loop bench at tt, slow and fast (`--samples 0`): every row met; lock residual 3.86 to 5.59 ps,
+  model_agreement 7.26 to 11.32 %, tencycle_model 2.87 to 15.75 %, open drift 0.005 to 0.578 ps,
+  power 5.72 to 8.32 mW (7.04 to 7.08 at tt, 0.13 mW above the cells before, the register's share);
+  66.1, 65.0 and 71.5 CPU-minutes.
+- Model bench at three corners: bandwidth 1.532 to 2.031 MHz, peaking at most 1.000 dB, ramp fine
+  code 30.6 to 68.2 %, no loss of lock, calibration_failure met; spe bench: 1.361 to 2.010 ps; spur
+  bench: -69.74 to -59.33 dBc (all `--samples 0`; the mismatch samples run in the whole run).
