@@ -29,8 +29,8 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 9aa0459, started
-2026-12-27 at 08:37 (empty HOME, CI=true, `signoff run -j 96 signoff/wakto.toml`, one thread a
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 84f10f0, started
+2026-12-28 at 01:30 (empty HOME, CI=true, `signoff run -j 96 signoff/wakto.toml`, one thread a
 simulation). The table is sign-off's own reading of every row and fault in that run's report,
 printed by `scripts/results_table.py`; the datasheet (doc/datasheet.md) gives the same run's figures
 corner by corner, with each figure's kind. Transistor rows are schematic (kit devices with junction
@@ -38,35 +38,36 @@ areas and estimated wire loads; nothing in this run is drawn or extracted); mode
 real-number loop model with parameters measured from the schematic blocks at each corner; the jitter
 row is an estimate (model with schematic block figures, doc/jitter.md); the flow rows are the routed
 controller. Corners: tt (1.2 V, 27 C); slow (ss, 1.14 V, 125 C, passives wcs); fast (ff, 1.26 V,
--40 C, passives bcs). Rows printed for both divide ratios give every value. The spec check ended
-OPEN: every row was met but divider_range, listed in signoff/pending.
+-40 C, passives bcs). Rows printed for both divide ratios give every value. Every row and fault
+was met, and the run ended SIGNOFF PASS; the open items below are parts of the specification not
+built yet and figures outside the rows, all listed in signoff/pending.
 
 | row | state | sign-off's reading |
 |---|---|---|
 | tuning_low | met | 3.6847 GHz (at most 3.86) at slow; 3 values from 3.6114 to 3.6847 |
 | tuning_high | met | 4.1367 GHz (at least 4.04) at fast; 3 values from 4.1367 to 4.271 |
 | band_overlap | met | 0.9437 (at least 0.3334) at slow; 3 values from 0.9437 to 0.9649 |
-| static_phase_error | met | 2.10442 ps (at least -20, at most 20) at slow; 3 values from 1.1365 to 2.1044 |
-| static_phase_error_mismatch | met | 4.86645 ps (at least -20, at most 20) at tt sample 6; 10 values from -1.1088 to 4.8665 |
-| bandwidth | met | 1.53293 MHz (at least 1.4, at most 2.8) at slow; 18 values from 1.5329 to 1.993 |
-| peaking | met | 1.00046 dB (at most 1.5) at slow; 18 values from 0.57197 to 1.0005 |
+| static_phase_error | met | 2.00973 ps (at least -20, at most 20) at slow; 3 values from 1.3612 to 2.0097 |
+| static_phase_error_mismatch | met | 4.94086 ps (at least -20, at most 20) at tt sample 6; 10 values from -1.0043 to 4.9409 |
+| bandwidth | met | 1.532 MHz (at least 1.4, at most 2.8) at slow; 18 values from 1.532 to 2.0305 |
+| peaking | met | 1.00044 dB (at most 1.5) at slow; 18 values from 0.5717 to 1.0004 |
 | ramp_lock | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | ramp_fine_low | met | 30.5882 % (at least 5) at slow; 11 values from 30.588 to 51.765 |
 | ramp_fine_high | met | 68.2353 % (at most 95) at slow; 11 values from 48.235 to 68.235 |
 | calibration_failure | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| jitter | met | 0.485169 ps (at most 1.5) at tt; 2 values from 0.46364 to 0.48517 |
-| ref_spur | met | -59.3287 dBc (at most -40) at fast; 3 values from -69.743 to -59.329 |
-| ref_spur_mismatch | met | -65.6018 dBc (at most -40) at tt sample 10; 10 values from -73.166 to -65.602 |
-| ref_spur_mismatch_slow | met | -67.9676 dBc (at most -40) at slow sample 4; 10 values from -70.832 to -67.968 |
-| power | met | 6.95447 mW (at most 30) at tt; 2 values from 6.9174 to 6.9545 |
-| lock_typical | met | 4.0473 ps (at most 20) at tt; 2 values from 2.7448 to 4.0473 |
-| lock | met | 4.90301 ps (at most 20) at fast; 6 values from 2.7448 to 4.903 |
+| jitter | met | 0.485175 ps (at most 1.5) at tt; 2 values from 0.46365 to 0.48518 |
+| ref_spur | met | -59.3307 dBc (at most -40) at fast; 3 values from -69.742 to -59.331 |
+| ref_spur_mismatch | met | -65.6016 dBc (at most -40) at tt sample 10; 10 values from -73.166 to -65.602 |
+| ref_spur_mismatch_slow | met | -67.9676 dBc (at most -40) at slow sample 4; 10 values from -70.831 to -67.968 |
+| power | met | 7.08157 mW (at most 30) at tt; 2 values from 7.0396 to 7.0816 |
+| lock_typical | met | 4.48435 ps (at most 20) at tt; 2 values from 3.8647 to 4.4844 |
+| lock | met | 5.59169 ps (at most 20) at slow; 6 values from 3.8647 to 5.5917 |
 | count_typical | met | 0 (at most 0) at tt |
 | count | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | correction_typical | met | 1 (at least 1) at tt |
 | correction | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | lock_flag | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| model_agreement | met | 11.3652 % (at most 20) at slow; 6 values from 6.9357 to 11.365 |
+| model_agreement | met | 11.323 % (at most 20) at slow; 6 values from 7.2582 to 11.323 |
 | logic_bench | met | 0 (at most 0) at tt |
 | logic_reset | met | 0 (at most 0) at tt |
 | flow_setup | met | 0.7824 ns (at least 0) at tt |
@@ -74,38 +75,35 @@ OPEN: every row was met but divider_range, listed in signoff/pending.
 | flow_drc | met | 0 (at most 0) at tt |
 | flow_derate | met | 5 % (at least 5) at tt |
 | divider_ratio | met | 0 (at most 0) at tt fin=4000000000.0; 6 values from 0 to 0 |
-| divider_range | missed, listed pending | 2 (at most 0) at slow fin=3600000000.0; 7 values from 0 to 2, 2 outside |
-| feedback_duty | met | 48.40877 % (at least 40, at most 60) at fast fin=4000000000.0; 6 values from 48.409 to 50.032 |
+| divider_range | met | 0 (at most 0) at tt fin=3600000000.0; 6 values from 0 to 0 |
+| divider_temperature | met | 0 (at most 0) at slow amp=0.4 fin=3875000000.0 temp=-40; 10 values from 0 to 0 |
+| feedback_duty | met | 48.40873 % (at least 40, at most 60) at fast fin=4000000000.0; 6 values from 48.409 to 50.032 |
 | transfer_width | met | 1.48903 ns (at least 1.2) at slow; 3 values from 1.489 to 2.6087 |
 | hold_pole | met | 0.547623 (at most 0.6) at slow temp=-40; 12 values from 0.31605 to 0.54762 |
 | phase_gaps | met | 0.343804 ns (at least 0.25) at fast; 21 values from 0.3438 to 1.3198 |
 | bbflop_resolution | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | bbflop_clock_to_q | met | 0.71929 ns (at most 2) at slow; 6 values from 0.30273 to 0.71929 |
 | pump_reference | met | 18.6647 uA (at least 18, at most 22) at slow; 3 values from 18.665 to 20.713 |
-| clock_duty | met | 52.7531 % (at least 45, at most 55) at slow; 3 values from 50.136 to 52.753 |
-| open_loop_drift | met | 0.587544 ps (at least -1, at most 1) at fast; 6 values from -0.072219 to 0.58754 |
-| tencycle_model | met | 15.9989 % (at most 30) at fast; 6 values from 2.6335 to 15.999 |
-| bandwidth_typical | met | 1.62575 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.6258 to 1.8574 |
+| clock_duty | met | 52.7532 % (at least 45, at most 55) at slow; 3 values from 50.136 to 52.753 |
+| open_loop_drift | met | 0.577742 ps (at least -1, at most 1) at fast; 6 values from 0.004587 to 0.57774 |
+| tencycle_model | met | 15.7542 % (at most 30) at fast; 6 values from 2.865 to 15.754 |
+| bandwidth_typical | met | 1.6261 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.6261 to 1.8522 |
 
 | fault | state | sign-off's reading |
 |---|---|---|
 | lol_cleared_by_read | caught | caught by spec:logic_bench: 1 (at most 0) at tt |
 | nonoverlap_gap_shorted | caught | caught by spec:phase_gaps: 0.172231 ns (at least 0.25) at fast; 21 values from 0.17223 to 1.3314, 2 outside |
-| pump_mirror_half | caught | caught by spec:bandwidth_typical: 0.880812 MHz (at least 1.4, at most 2.8) at tt; 6 values from 0.88081 to 1.1941, 6 outside |
+| pump_mirror_half | caught | caught by spec:bandwidth_typical: 0.87974 MHz (at least 1.4, at most 2.8) at tt; 6 values from 0.87974 to 1.1566, 6 outside |
 
-Verdict of the run: SIGNOFF OPEN.
+Verdict of the run: SIGNOFF PASS.
 
-CI's time: that run took 6733 s after the installs (112 minutes: the spec check 6260 s, the faults
-469 s, 279 unit tests in 546 s beside sign-off). Hand runs shared the machine at nice 19 for part of
-it (deck benches of another tree, 08:39 to 09:30; two divider runs, 10:01 to 10:14). The machine ran
-slow that day: runs that this landing did not touch took 1.35 to 1.6 times their CPU in the idle
-run of 811b2b7 (2026-12-26, 5341 s): the spe bench's ten samples 123.3 against 77.7 CPU-minutes,
-the model bench at tt 35.3 against 23.4. CI's run of the same cells before this landing (86af421)
-did not end within its 7200 s, so this landing cuts what the runs simulate: the settling runs end
-100 reference cycles after lock, which the lock detector now decides from the start of tracking
-(doc/notes/lock-in-acquisition.md), and the transfer and bbflop decks keep only the cases their
-rows read (doc/notes/ci-time.md). The 60-minute bound and the specification's 30-minute aim are
-missed, and ci_time stays listed.
+CI's time: that run took 4819 s after the installs (80 minutes: the spec check 4430 s, the faults
+385 s, 284 unit tests in 669 s beside sign-off), on a machine with no other runs. The command
+benches held 470.5 CPU-minutes: the loop benches 62.6 / 60.3 / 69.8 at tt / slow / fast, the model
+benches 24.9 / 23.3 / 24.5, the spe benches 9.7 / 7.2 / 12.3 and its ten samples 95.0, the tank
+benches 6.0 / 6.8 / 10.6, the spur benches 2.8 / 2.5 / 3.2 and its samples 25.9 (tt) and 22.9
+(slow). The 60-minute bound, the specification's 30-minute aim and the 300 CPU-minute budget are
+missed, and ci_time stays listed (doc/notes/ci-time.md).
 
 - The static phase error is read where the locked loop rests: the spe bench starts at its rest code,
   tracks until the integral path's mean code holds over two whole limit cycles and reads the mean

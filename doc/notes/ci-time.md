@@ -290,3 +290,26 @@ measured and not yet in the tree:
   the step there sets the oscillator's frequency, so it is part of the accuracy, not a cut;
 - the two-half proportional path brings the stiffer vcm, which halves the leads of the model
   bench's block decks and of the spur bench (doc/notes/propath-remnant.md).
+
+## The fresh-clone run of 84f10f0 on an idle machine
+
+`.ci/run` on a fresh clone of 84f10f0 (2026-12-28 01:30 to 02:51, empty HOME, CI=true, no other
+runs on the machine) took 4819 s after the installs: spec check 4430 s, faults 385 s, 284 unit
+tests in 669 s beside sign-off; SIGNOFF PASS. That landing adds the row divider_temperature (ten
+divider decks at slow) and the registered-mc tspc23 (17 MOS more in every tank-level deck). CPU-minutes
+of the command benches, from each run's own count:
+
+| bench | tt / slow / fast |
+|---|---|
+| loop | 62.6 / 60.3 / 69.8 |
+| model | 24.9 / 23.3 / 24.5 |
+| spe | 9.7 / 7.2 / 12.3; ten samples at tt 95.0 |
+| tank | 6.0 / 6.8 / 10.6 |
+| spur | 2.8 / 2.5 / 3.2; ten samples at tt 25.9, at slow 22.9 |
+| logic | 0.13 |
+| all command benches | 470.5 |
+
+Against the slow day's run of 9aa0459 (667.9 CPU-minutes, 6733 s) the loop, model and spe benches
+took 0.63 to 0.77 of their CPU, and the tank bench, whose decks carry the larger tspc23, 0.86 to
+1.10. The run is still 20 minutes over the 60-minute bound and 170 CPU-minutes over the budget;
+ci_time stays listed.
