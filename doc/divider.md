@@ -135,9 +135,13 @@ and 4.384 GHz at the crossing ss_passive_bcs (doc/crossings.md). At 4.5 GHz, ss,
 simulation, the same cells) shows the counter's own mc high for two prescaler cycles, 0.13 to 4.89
 input periods after an fb rise, where N = 31 asks for one; the register took it at two rck edges,
 0.84 and 2.87 periods after mc rose, so the extra swallow comes from inside the counter, not from
-the prescaler's race. That path is not traced yet; the miss stands in signoff/pending as
-divider_top, and the rows divider_range (4.5 GHz at the slow corner's 125 C) and
-divider_temperature hold.
+the prescaler's race. A second copy that writes the counter's nodes (2026-12-28 03:05) traces it:
+j1 rises 0.90 input periods after the counter clock, the decode mcd falls 0.80 periods later
+through its two-high 0.6 um nmos stack, only 0.31 periods before the next counter clock, and the
+mc flop's first stage has then risen only to 0.45 V, so the flop misses the fall and mc stays high
+a second cycle: a setup miss of the counter's mc flop in a divide-by-2 cycle. The miss stands in
+signoff/pending as divider_top, and the rows divider_range (4.5 GHz at the slow corner's 125 C)
+and divider_temperature hold.
 
 ## Crossings
 

@@ -446,7 +446,9 @@ also define mcb, left some decks without an operating point was not found.
 - `make divider-sweep` (doc/divider.md, Temperature and supply): 0 / 0 from 3.6 to 4.45 GHz at
   every temperature and supply end run; at 4.5 GHz, ss, 1.14 V, 0 to 80 C, N = 31 counts 32. The
   waveform shows the counter's mc high for two prescaler cycles, so that miss is made inside the
-  counter, after the register has removed the race; it is listed as divider_top.
+  counter, after the register has removed the race: the decode mcd falls only 0.31 input periods
+  before the counter clock that should clear mc, and the mc flop misses it (doc/divider.md). It is
+  listed as divider_top.
 - Tank bench at tt, slow and fast (`signoff sim signoff/wakto.toml tank --corner tt,slow,fast`):
   every deck found its operating point without a node shunt; tuning_low, tuning_high,
   band_overlap and clock_duty met with the figures of doc/oscillator.md (fmin 3.6847 GHz at slow,
