@@ -8,8 +8,8 @@ Reads each [[spec]] row (the locked limits and the project's own) and the values
 wrote in spec/values.csv, and writes a Markdown table between the datasheet's two marker lines:
 the row, its limit, the figure at tt, slow and fast (the range where a corner has several values:
 both divide ratios, both ramp directions, or mismatch samples), the kind of each figure and what
-the row judges, with what its bench leaves out of the IP where that moves the figure. The kind is 'model' for the loop model's and the logic bench's figures, 'routed
-layout' for the controller's flow, and otherwise the netlist sign-off simulated (schematic or
+the row judges, with what its bench leaves out of the IP where that moves the figure. The kind is
+'model' for the loop model's and the logic bench's figures, 'routed layout' for the controller's flow, and otherwise the netlist sign-off simulated (schematic or
 extracted); a jitter figure is marked an estimate. TEXT names the run that made the values. A row with no value says so. A missing or
 garbled file, a value that is not a number, or a datasheet without both markers is an error, and
 the datasheet is left as it was.
@@ -27,10 +27,8 @@ END = "<!-- end of generated figures -->"
 CORNERS = ("tt", "slow", "fast")
 KIND_BY_BENCH = {"model": "model", "logic": "model", "flow": "routed layout"}
 # What a row's bench does not hold of the IP, added to the row's own words in the last column.
-BENCH_LIMITS = {
-    "static_phase_error": "fb comes from a kit sg13g2_buf_4 in the deck, not from the counter's output stage",
-    "static_phase_error_mismatch": "fb comes from a kit sg13g2_buf_4 in the deck, not from the counter's output stage",
-}
+SPE_FB = "fb comes from a kit sg13g2_buf_4 in the deck, not from the counter's output stage"
+BENCH_LIMITS = {"static_phase_error": SPE_FB, "static_phase_error_mismatch": SPE_FB}
 
 
 class DatasheetError(Exception):

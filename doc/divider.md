@@ -34,7 +34,8 @@ counter made one prescaler cycle earlier, and the counter's next change comes af
 waveforms of the slow corner at 4.5 GHz (notes/divider-range.md) mc led rck by at least 177 ps and
 mcb settled at least 64 ps before the edge of flop 1 that reads it; both margins grow with the
 input period. Each swallow thus comes one prescaler cycle after the counter asks for it, inside
-fb's high time, and the sweep below counts right wherever it was run. While rck is low
+fb's high time; the sweep below finds no race of the prescaler, and its one miss, at 4.5 GHz,
+comes from inside the counter. While rck is low
 the register's last stage drives mcb to neither rail; a weak pull-up that conducts only then
 (0.15 / 0.13 um on rck in series with 0.15 / 8 um, 0.4 to 1.2 uA) gives mcb a level at the
 operating point, which the tank-level decks need to converge.

@@ -30,14 +30,14 @@ transfer gate and one inverter, so the complementary switch gates of the pump cr
 
 A NAND mutex decides which of d (fb) and ck (ref) rose first. Both inputs reach it through equal
 inverter pairs with equal loads, so its threshold sits at zero skew only when both nets carry the
-same edge, and no delay on d has to track the decision time over corners. In the IP they do not:
-ref comes from the refbuf and fb from the counter's output stage (a 1 um / 2 um and then a 3 um /
-6 um inverter), whose slower edge moves the threshold. The spe bench drives fb from a kit
-sg13g2_buf_4 (benches/phase_osc.spice), so its balance point does not include that shift. A filter after each half of the mutex (a pmos fed
-from the other half) keeps both grants low while the pair is metastable. A window after each ck
-rising edge (0.56 ns at tt, 0.83 ns slow, 0.40 ns fast) lets the grant into an SR latch, which
-holds q until the next window. The window keeps a later change of d or ck (ck falling while d
-waits, or d falling while ck is high) out of q.
+same edge, and no delay on d has to track the decision time over corners. In the IP they do not: ref
+comes from the refbuf and fb from the counter's output stage (a 1 um / 2 um and then a 3 um / 6 um
+inverter), whose slower edge moves the threshold. The spe bench drives fb from a kit sg13g2_buf_4
+(benches/phase_osc.spice), so its balance point does not include that shift. A filter after each
+half of the mutex (a pmos fed from the other half) keeps both grants low while the pair is
+metastable. A window after each ck rising edge (0.56 ns at tt, 0.83 ns slow, 0.40 ns fast) lets the
+grant into an SR latch, which holds q until the next window. The window keeps a later change of d or
+ck (ck falling while d waits, or d falling while ck is high) out of q.
 
 | port | direction | function |
 |---|---|---|

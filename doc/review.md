@@ -17,7 +17,7 @@ are used.
 | R7 | spe bench: the loop's balance (the bang-bang flop's half-early point) without mismatch at every corner, ten mismatch samples at tt and at slow | +1.34 / +2.12 / +1.64 ps at tt / slow / fast, samples -0.62 to +4.65 ps at tt and -0.88 to +6.36 ps at slow (CI run of 46c3a0c, 2026-12-24 01:49) |
 | R8 | loop bench run time | every loop bench finished inside its time-outs in the sign-off run (tt 6337 s, slow 5901 s, fast 6697 s with 22 runs at once on eight cores) and in the CI run of ab88c7b (3539 / 2934 / 3864 s, every bench at once, the loop benches at nice 0 and the rest at nice 10); the bench costs 107 / 90 CPU-minutes at tt / slow (hand runs of ea87f3d, 141 / 124 before); in the CI run of fdcd3d2 2787 / 2689 / 2915 s; at tt on f8a99c6 95 CPU-minutes, of which the two settling runs about 38 and the ten-cycle chain about 57 (hand run, 2026-12-23 15:19); open with R12 (doc/notes/ci-time.md) |
 | R9 | row hold_pole: the transfer bench at -40 C and 125 C at every corner, at most 0.6; model, spe and loop benches on the mended cell | the PMOS that switch Cs in n-wells on vcm and the phiR pairs twice as wide (doc/notes/propath-cold-slow-switches.md): hold pole 0.52 / 0.56 at slow and -40 C (0.89 / 0.97 before), 0.33 to 0.37 at every other corner and end (`signoff sim signoff/wakto.toml transfer --corner tt,slow,fast --at temp=-40,125`, schematic, 2026-12-25 23:08); the loop rows in the next whole run |
-| R10 | divider rows `divider_ratio`, `divider_range`, `divider_temperature` (-40..125 C at ss, 1.14 V); `make divider-sweep`; logic bench case top_band_start | mc registered in tspc23 at the fall of Q2, mcb pulled up while its clock is low: ratio error 0 at every corner, crossing and temperature run, 3.6 to 4.5 GHz (schematic, 2026-12-27) |
+| R10 | divider rows `divider_ratio`, `divider_range`, `divider_temperature` (-40..125 C at ss, 1.14 V); `make divider-sweep`; logic bench case top_band_start | mc registered in tspc23, mcb pulled up while rck is low: rows met (CI run of 84f10f0); sweep right to 4.45 GHz; 4.5 GHz, ss, 1.14 V, 0..80 C: N = 31 counts 32, a counter setup miss (divider_top) |
 | R11 | aim runs for the preset code with fraction (the second at the nearest integer code, on the whole deck's gain); `loop.open_drift_ps` held within +-1 ps by the row open_loop_drift; `loop.tencycle_model_pct` held within 30 % by the row tencycle_model | open drift -0.14 / +0.27, +0.31 / +0.65 and +0.32 / +0.58 ps a cycle at tt / slow / fast; ten-cycle correction on transistors 46.3 / -58.5, 36.4 / -71.1 and 64.5 / -51.7 ps against the model started on the same code, 5.8 / 7.2, 7.8 / 5.2 and 24.8 / 14.6 % (sign-off run) |
 | R12 | the tree and CI time | one doc/ folder; README results from one run (the sign-off run), with `scripts/results_table.py` printing sign-off's readings from a report; benches only through `signoff sim`; the bench harness in benches/wakto, the loop model in model/; `make lock` and `make test` install the Python packages. CI time: the sign-off run took 125 minutes (7488 s: unit tests and RTL testbenches about 5, the spec check 112, the faults 10) with 22 runs at once and the pump-mirror fault; the CI run of e369312 (twelve at once, no pump-mirror fault) 115 minutes; since then kit buffers only on controller outputs that drive a block, shorter aim runs, the tank bench four decks at once, loop benches first, the pump-mirror fault back: loop bench 107 / 90 CPU-minutes at tt / slow against 141 / 124 (hand runs of ea87f3d); the CI run of ab88c7b took 93 minutes with the three faults (spec check 5054 s, faults 525 s), over the 80-minute aim; the CI run of fdcd3d2 (CPU-time limits, the whole deck at xtrtol 7) took 79.5 minutes (spec check 4276 s, faults 491 s, three faults caught), under the aim with no margin; the landing of f8a99c6 76 minutes; a fresh clone of 8eaa7aa (same product files) 102.5 minutes with the machine 35 to 57 % slower on the same decks; listed (doc/notes/ci-time.md, doc/notes/xspice-trtol.md) |
 | S1 | logic bench, a ratio change each way | ratio_32_to_31 and ratio_31_to_32 pass: TRACK left for BAND_SEARCH within 4 cycles and relocked at the new ratio (model, sign-off run) |
