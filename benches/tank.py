@@ -77,6 +77,8 @@ def main():
     print(f"swing_min_v = {min(swings):.3f}")
     print(f"vco_mw = {tank.current(centre_table, 'vcore') * vdd * 1e3:.3f}")
     print(f"outbuf_mw = {tank.current(centre_table, 'vbuf') * vdd * 1e3:.3f}")
+    print(f"bias_mw = {tank.current(centre_table, 'vbias') * vdd * 1e3:.3f}")
+    print(f"tail_ua = {-tank.current(centre_table, 'vitail') * 1e6:.2f}")
 
     plot(folder / "tuning.png", low, high, fine_codes, fine_freqs, name)
     print(f"tank: {runs} decks of {CYCLES} cycles in {time.time() - started:.0f} s", file=sys.stderr)

@@ -259,6 +259,7 @@ def test_read_raw_and_devices(tmp_path):
     assert set(devices) == {"n.xvco.xcore.xmn1.nsg13_lv_nmos", "r.xvco.rcoil"}
     assert np.allclose(total, [25e-22, 25e-24])
     assert jitter.tank_group("n.xvco.xcore.xmn1.nsg13_lv_nmos") == "core pair"
+    assert jitter.tank_group("n.xbias.xm6.nsg13_lv_pmos") == "tail, its bias and enable"
     assert jitter.tank_group("r.xvco.rcoil") == "coil and substrate"
     assert jitter.tank_group("n.xbuf.xm1n.nsg13_lv_nmos") == "loads and drivers"
 

@@ -120,6 +120,22 @@ def test_only_an_operating_point_failure_is_retried(monkeypatch, tmp_path):
     assert shunt == 1e9
 
 
+def test_a_transient_op_counts_as_a_failed_operating_point_where_the_deck_starts_from_ic(monkeypatch, tmp_path):
+    tried = []
+
+    def fake(folder, name, body, cpu_minutes=60, levels=()):
+        tried.append(body)
+        return "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+    monkeypatch.setattr(ngspice, "run", fake)
+    held = lambda shunt: f".options rshunt={shunt:g}\n.ic v(a)=0.1\n.tran 1n 10n\n"
+    with pytest.raises(ngspice.SimulationError, match="drops the deck's .ic"):
+        ngspice.run_converging(tmp_path, "held", held, shunts=(1e9, 1e8))
+    assert len(tried) == 2
+    log, shunt = ngspice.run_converging(tmp_path, "free", lambda shunt: f".options rshunt={shunt:g}\n.tran 1n 10n\n", shunts=(1e9, 1e8))
+    assert shunt == 1e9 and len(tried) == 3
+
+
 def test_cpu_limit_stops_a_busy_run_but_not_a_waiting_one():
     from wakto import cpu
     with pytest.raises(cpu.OverLimit, match="CPU-minutes"):

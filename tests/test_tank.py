@@ -54,6 +54,15 @@ def test_codes_reach_the_right_drivers():
         tank.deck(coarse=0, fine=256, dith=0, vh=0.6)
 
 
+def test_the_tail_comes_from_the_bias_block_through_a_reader():
+    body = tank.deck(coarse=16, fine=128, dith=0, vh=0.6)
+    lines = [line.split("$")[0].split() for line in body.splitlines() if line and not line.startswith("*")]
+    assert ["xbias", "en", "ibias_cp", "ibias_vco", "vcm", "vddb", "0", "bias"] in lines
+    assert ["vitail", "ibias_vco", "itail", "0"] in lines
+    assert not any(words[0].lower().startswith("i") for words in lines if words)
+    assert "i(vitail)" in body.split("wrdata")[1]
+
+
 def test_node_shunt_only_when_asked():
     assert "rshunt" not in tank.deck(coarse=4, fine=255, dith=0, vh=0.6)
     assert ".options method=trap rshunt=1e+09\n" in tank.deck(coarse=4, fine=255, dith=0, vh=0.6, shunt=1e9)

@@ -37,7 +37,8 @@ BACKGROUND_DEGREE = 4
 # BIAS POINTS AND .NOISE
 NOISE_POINTS = 16
 LOW_SWEEP = "dec 1 1e3 1e6"
-TANK_GROUPS = (("xvco.xcore.xmn", "core pair"), ("xvco.xcore.xmp", "core pair"), ("xvco.xcore.", "tail and enable"),
+TANK_GROUPS = (("xvco.xcore.xmn", "core pair"), ("xvco.xcore.xmp", "core pair"), ("xvco.xcore.", "tail, its bias and enable"),
+               ("xbias.", "tail, its bias and enable"),
                ("xvco.rcoil", "coil and substrate"), ("xvco.rsub", "coil and substrate"),
                ("xvco.xpvar", "varactor and its bias"), ("xvco.xrb", "varactor and its bias"),
                ("xvco.xc", "capacitor banks"), ("xvco.xf", "capacitor banks"), ("xvco.xdith", "capacitor banks"))

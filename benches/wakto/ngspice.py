@@ -14,6 +14,9 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulati
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ROOT = Path(__file__).resolve().parents[2]
+# ngspice's last resort for the operating point, a transient from its own start, which drops .ic
+TRANSIENT_OP = "Transient op started"
+HELD_START = re.compile(r"(?im)^\s*\.ic\b")
 
 
 class SimulationError(RuntimeError):
@@ -84,15 +87,24 @@ def run_converging(folder, name, body, shunts=(1e9, 3e9, 1e8), cpu_minutes=60, l
     Returns the log and the shunt that converged, so that a later deck can start from the same one.
 
     Whole-transistor decks hold dynamic and switched nodes with no DC path; which shunt lets
-    Newton's method find the operating point is a matter of chance, not of the circuit."""
+    Newton's method find the operating point is a matter of chance, not of the circuit. A deck that
+    starts from .ic and finds its operating point only by ngspice's transient op has lost its start,
+    and counts as a failed operating point."""
     for shunt in shunts:
+        text = body(shunt)
         try:
-            return run(folder, name, body(shunt), cpu_minutes, levels), shunt
+            log = run(folder, name, text, cpu_minutes, levels)
         except SimulationError as error:
             log = Path(folder) / f"{name}.log"
             if not log.is_file() or "operating point could not be simulated" not in log.read_text():
                 raise
             failed = error
+            continue
+        if HELD_START.search(text) and TRANSIENT_OP in log:
+            failed = SimulationError(f"{name}: only ngspice's transient op found the operating point, and it drops the "
+                                     f"deck's .ic start; see {name}.log")
+            continue
+        return log, shunt
     raise failed
 
 

@@ -43,15 +43,20 @@ def circuit(coarse, fine, dith, vh, shunt=None, extra=""):
 .options method=trap{f" rshunt={shunt:g}" if shunt else ""}
 
 * SUPPLIES
-* The core, the output buffer and the rest have their own sources so that each power is read alone.
+* The core, the bias block, the output buffer and the rest have their own sources so that each
+* power is read alone.
 vsup vdd 0 {{vdd}}
 vcore vddc 0 {{vdd}}
+vbias vddb 0 {{vdd}}
 vbuf vddo 0 {{vdd}}
 
 * BIAS
-* A 100 uA source stands for the bias block's tail reference; vh comes through the hold node's
-* impedance (its switch resistance and 0.2 pF).
-iref vddc itail 100u
+* The bias block feeds the tail as in the IP; vitail reads its current. The pump reference drives a
+* replica of the proportional path's mirror diode. vh comes through the hold node's impedance (its
+* switch resistance and 0.2 pF).
+xbias en ibias_cp ibias_vco vcm vddb 0 bias
+vitail ibias_vco itail 0
+xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 vhold vhs 0 {vh:.4f}
 xrh vhs vh 0 rppd w=0.5u l=2u
 xch vh 0 cap_cmim w=11.5u l=11.5u
@@ -86,12 +91,12 @@ def deck(coarse, fine, dith, vh, cycles=30, data="tank.txt", shunt=None, extra="
 * stores about the energy of the steady swing, and the tank starts near its final amplitude.
 .ic v(tankp)={TANK_CM + KICK:.3f} v(tankn)={TANK_CM - KICK:.3f}
 .tran {STEP:.3g} {stop:.4g} 0 {max_step:.3g}
-.save v(tankp) v(tankn) v(clk_out) i(vcore) i(vbuf)
+.save v(tankp) v(tankn) v(clk_out) i(vcore) i(vbuf) i(vbias) i(vitail)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(tankp) v(tankn) v(clk_out) i(vcore) i(vbuf)
+wrdata {data} v(tankp) v(tankn) v(clk_out) i(vcore) i(vbuf) i(vbias) i(vitail)
 .endc
 """
 
