@@ -1,6 +1,6 @@
 .subckt bias en ibias_cp ibias_vco vcm vdd vss
 * CONSTANT-GM CORE
-* gm set by rs with a 1:4 pair; this current rises about x1.9 from -40 to 125 C
+* gm set by rs with a 1:4 pair; this current rises about x1.9 from -40 to 125 C, so no output takes it alone
 xm1 vgn vgn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2 vgp vgn ns2 vss sg13_lv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrs ns2 vss vss rppd w=0.5e-6 l=12e-6 b=0  $ about 6.3 kohm
@@ -24,10 +24,14 @@ xms2 st vgn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms3 vgp st vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT MIRRORS
-* the pump reference sums a rising core share and a falling threshold share, flat within a few per cent
+* each output sums a rising core share and a falling threshold share, flat within a few per cent
 xm5 ibias_cp vgp vdd vdd sg13_lv_pmos w=1.71u l=1u as=0.581p ad=0.581p ps=4.1u pd=4.1u  $ core share, about 5 uA
 xm7 ibias_cp z vdd vdd sg13_lv_pmos w=6.24u l=1u as=2.122p ad=2.122p ps=13.16u pd=13.16u  $ threshold share, about 15 uA
-xm6 ibias_vco vgp vdd vdd sg13_lv_pmos w=6u l=1u m=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 100 uA to the oscillator tail
+* the oscillator's tail reference sums the same two shares with more of the rising one, so it rises
+* about x1.2 from -40 to 125 C against x1.8 for the core share alone: the hot slow corner keeps 0.8 V
+* of swing (117 uA) and the cold fast corner is not over-driven
+xm6 ibias_vco vgp vdd vdd sg13_lv_pmos w=1.71u l=1u m=10 as=0.581p ad=0.581p ps=4.1u pd=4.1u  $ core share, about 50 uA
+xm12 ibias_vco z vdd vdd sg13_lv_pmos w=6.24u l=1u m=4 as=2.122p ad=2.122p ps=13.16u pd=13.16u  $ threshold share, about 65 uA
 
 * ENABLE
 xmen0 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -9,8 +9,8 @@ xmtp itail enb tg vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmoff tg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAIL MIRROR
-* 100 uA into the diode, 32 units in the tail. The swing squeezes the tail into triode, so
-* about 2.2 mA flows at tt; the ratio is set for 0.8 V of differential swing at the slow corner.
+* The bias cell's 116 uA (tt) into the diode, 32 units in the tail. The swing squeezes the tail
+* into triode, so far less than 32 times flows; the ratio is set for 0.8 V of swing at slow.
 xmd itail itail vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmt tail tg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=32 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 cti itail vss 2f                                                  $ wire estimate

@@ -124,9 +124,7 @@ by benches/wakto/plots.py), `doc/plots/phase_noise_tt.png` (estimate), `doc/plot
 (routed controller) and the block plots in `doc/plots/` named in each block's datasheet.
 
 Open items, all listed in `signoff/pending`: the divider's one-count miss at 4.5 GHz at ss, 1.14 V
-from 0 to 80 C, above the oscillator's range, made inside the counter (doc/divider.md); the
-oscillator's tail, which the tank bench and the model's fit take from an ideal source, not the bias
-cell; CI's time; the crossings where the pump reference leaves its window and the loop bench's
+from 0 to 80 C, above the oscillator's range, made inside the counter (doc/divider.md); CI's time; the crossings where the pump reference leaves its window and the loop bench's
 misses at two crossings (doc/crossings.md); the proportional path's phases, which still take phiT's
 end and phiR's start from the reference's falling edge, so the accepted duty is 50 % (R15); and the
 drawing of the proportional path with its layout fault. A proportional path with two sampling

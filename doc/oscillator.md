@@ -15,7 +15,7 @@ wire loads) unless it is marked otherwise. Nothing here has been drawn or extrac
 | cell | ports | contents |
 |---|---|---|
 | vco | vh c0..c4 f0..f7 dith itail en tankp tankn vdd vss | coil, core, banks, varactor and its bias; defines the fine groups |
-| vco_core | tankp tankn itail en vdd vss | NMOS 2 x 64/0.26 um, PMOS 2 x 96/0.26 um, tail mirror 32:1 from the 100 uA diode on itail |
+| vco_core | tankp tankn itail en vdd vss | NMOS 2 x 64/0.26 um, PMOS 2 x 96/0.26 um, tail mirror 32:1 from the diode on itail |
 | coarse_unit | tankp tankn b vdd vss | 2 x 12 fF cmim, 3/0.13 um NMOS switch driven by an inverter of b, plates biased from b through 100 kohm rhigh |
 | fine_unit | tankp tankn b vdd vss | 2 x NMOS 0.4/0.28 um, gates on the tank, source and drain on b |
 | pvar | vh tankp tankn vss | 2 x NMOS 13/0.5 um (rfmode=1), source and drain on vh |
@@ -37,6 +37,14 @@ without its hold capacitor, not part of the bench). This capacitance is part of 
 
 `en` low turns the tail off: the tail gate is switched from the diode to vss.
 
+The tail's reference current comes from the bias cell (cells/bias.spice, ibias_vco): a rising core
+share and a falling threshold share, like the pump reference but with more of the rising one, so
+that the hot slow corner keeps its swing: 115.8 / 118.3 / 120.5 uA at tt / slow / fast, and 108.8 to
+133.4 uA (x1.23) from -40 to 125 C at tt (bias bench, schematic, 2026-12-28;
+doc/notes/bias-temperature.md). The tank bench, the loop model's oscillator fit and the jitter decks
+hold the bias cell on its own supply, as the IP does
+(doc/notes/oscillator-tail-bias.md).
+
 ## Figures
 
 Tank bench (`benches/tank.py`) at band 16 for the gains, the output buffer into 100 fF plus a
@@ -46,38 +54,37 @@ does, so that the loop's oscillator fit sees the same tank.
 The coarse bank was halved (12 fF units in place of 24 fF) and the fixed capacitor raised from
 57 to 155 fF, so that the range covers 3.86..4.04 GHz at every corner with about 100 MHz to spare
 at its tightest end, and no further: the divider must count right up to 1.05 x fmax
-(`notes/divider-range.md`). Band 16 at fine code 128 stays near 3.9 GHz, so the fine and
-varactor gains did not move. The table is from one run of the three corners side by side on
-2026-12-22 (`signoff sim signoff/wakto.toml tank -j 3 --corner tt,slow,fast`, the cells of commit
-e2a9cee); the range before the change was 3.501..4.456 GHz at tt, 3.508..4.555 GHz at slow and
-3.472..4.336 GHz at fast.
+(`notes/divider-range.md`). The table is from the tank bench with the tail on the bias cell
+(schematic, 2026-12-28: slow with `signoff sim signoff/wakto.toml tank --corner slow`, ended 08:05,
+tt and fast with `-j 2 --corner tt,fast`, ended 08:31, on a copy of the tree whose bias cell held
+the devices of the cells).
 
 | figure | tt | slow | fast | limit or target |
 |---|---|---|---|---|
-| fmin (GHz), band 0, fine 0 | 3.661 | 3.685 | 3.611 | at most 3.86 |
-| fmax (GHz), band 31, fine 255, dither on | 4.215 | 4.271 | 4.137 | at least 4.04 |
-| least band overlap (share of a band) | 0.954 | 0.944 | 0.965 | at least 0.3334 |
+| fmin (GHz), band 0, fine 0 | 3.659 | 3.682 | 3.609 | at most 3.86 |
+| fmax (GHz), band 31, fine 255, dither on | 4.209 | 4.265 | 4.128 | at least 4.04 |
+| least band overlap (share of a band) | 0.953 | 0.943 | 0.964 | at least 0.3334 |
 | code sense (1 = every band and fine bit goes up) | 1 | 1 | 1 | 1 |
-| mean coarse step (MHz) | 9.96 | 11.40 | 8.35 | about 10 |
-| Kf (MHz a fine unit) | 0.85 | 0.80 | 0.94 | 1.0 +-30 % |
-| dither unit (MHz), band 31 | 1.08 | 1.02 | 1.14 |  |
-| Kvp (MHz/V) at vh = 0.6 V | 104.5 | 110.2 | 101.5 | about 100 |
-| coarse step ratios b1..b4 | 2.01..2.06 | 2.01..2.07 | 2.00..2.05 | 2.0 +-10 % |
-| fine step ratios b1..b7 | 1.97..2.03 | 1.98..2.03 | 1.99..2.04 | 2.0 +-10 % |
-| clk_out duty (%) | 50.6 | 52.8 | 50.1 | 45..55 |
-| least differential swing over the band runs (V peak) | 0.99 | 0.80 | 1.10 | at least 0.8 |
-| core and bias leg (mW) | 2.7 | 2.1 | 3.4 | about 4 |
-| output buffer (mW) | 1.9 | 1.5 | 2.2 | about 4 |
+| mean coarse step (MHz) | 9.97 | 11.40 | 8.37 | about 10 |
+| Kf (MHz a fine unit) | 0.84 | 0.79 | 0.91 | 1.0 +-30 % |
+| dither unit (MHz), band 31 | 1.07 | 1.00 | 1.15 |  |
+| Kvp (MHz/V) at vh = 0.6 V | 103.2 | 108.2 | 100.1 | about 100 |
+| coarse step ratios b1..b4 | 2.01..2.06 | 2.01..2.07 | 2.01..2.05 | 2.0 +-10 % |
+| fine step ratios b1..b7 | 1.97..2.03 | 1.98..2.03 | 1.97..2.03 | 2.0 +-10 % |
+| clk_out duty (%) | 50.7 | 52.8 | 50.3 | 45..55 |
+| least differential swing over the band runs (V peak) | 1.008 | 0.818 | 1.140 | at least 0.8 |
+| tail reference from the bias cell (uA) | 115.1 | 117.0 | 119.4 |  |
+| core (mW) | 2.68 | 2.02 | 3.49 | about 4 |
+| bias cell, whole (mW) | 0.30 | 0.29 | 0.33 | 0.3 |
+| output buffer (mW) | 1.90 | 1.49 | 2.18 | about 4 |
 
 Run with `signoff sim signoff/wakto.toml tank --corner tt` (slow, fast), or `make tank
-CORNER=slow`. The bench runs 75 decks, 14 to 16 minutes a corner on one thread on a quiet machine
-(919 s at tt, 822 s at slow, 958 s at fast before the change); the run above, three corners side by
-side on a machine shared with other runs, took 1599 s at tt, 1750 s at slow and 1941 s at fast.
+CORNER=slow`. The bench runs 75 decks of 16 cycles, four at a time; its CPU-minutes at each corner
+in the whole run are in doc/notes/ci-time.md.
 
-The least swing at the slow corner is 0.796 V in band 0, just below the 0.8 V target (0.73 V
-before the coarse bank was halved). A tail mirror of 40:1 raised the
-old band-0 swing only to 0.78 V (hand run), since the tail is already near triode, so the fix
-needs more headroom in the core and is open.
+The least swing at the slow corner is 0.818 V, in band 0 at 125 C, where the tank's losses are
+highest; it was 0.788 V with a flat 95 uA tail and 0.814 V with a flat 113 uA tail
+(doc/notes/oscillator-tail-bias.md).
 
 Each band's fine span (193 MHz in band 0 to 244 MHz in band 31 at tt) is far wider than the band
 step of about 10 MHz, so adjacent bands overlap by 0.95 of a band. The band search runs with the
@@ -85,8 +92,8 @@ fine code at 128, where bands 0 and 31 sit about 95 and 120 MHz above fmin and b
 binary step ratios of the coarse bank rise to 2.06 for bit 4 because the frequency is a convex
 function of the capacitance removed; each ratio stays within 10 % of 2.
 
-Power is 2.7 mW for the core and its bias leg and 1.9 mW for the output buffer at tt, below the
-4 mW budgets. The tank's loss (Q about 8 with the banks, an estimate) makes the swing voltage limited near
+Power is 2.7 mW for the core and 1.9 mW for the output buffer at tt, below the 4 mW budgets; the
+whole bias cell takes 0.30 mW. The tank's loss (Q about 8 with the banks, an estimate) makes the swing voltage limited near
 2 mA, so more tail current would not raise it (see `doc/notes/vco-tail-headroom.md`).
 
 ![Bands at tt](plots/tuning_tt.png)
@@ -107,12 +114,9 @@ share of each clk_out period above vdd/2 over the last 10 cycles at band 16, fin
 `benches/wakto/tank.py` writes the deck (`deck`) and reads the frequency (`frequency`); the loop's
 oscillator fit uses the same functions.
 
+Phase noise and the impulse sensitivity function are in doc/jitter.md, and the tank bench at the
+crossings of the corners in doc/crossings.md.
+
 ## Not done
 
-- The swing at the slow corner falls below 0.8 V in the lowest bands (above).
-- Phase noise and the impulse sensitivity function have not been simulated.
 - No mismatch run: the banks' step ratios are from nominal devices.
-- The blocks have not been run at the crossings of the corners (slow and cold, fast and hot at
-  low supply).
-- The tail current reference is an ideal 100 uA source in the tank bench; the bias block replaces
-  it in the loop.

@@ -26,7 +26,7 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 | propath | ibias | in | 20 uA from the bias cell into an NMOS diode |
 | bias | en | in | high: bias on; low: all currents off |
 | bias | ibias_cp | out | 20 uA sourced into propath's ibias diode |
-| bias | ibias_vco | out | about 100 uA sourced into the oscillator's tail diode |
+| bias | ibias_vco | out | about 116 uA at tt sourced into the oscillator's tail diode, from the same two shares as ibias_cp |
 | bias | vcm | out | vdd/2 from an rppd divider with 4 pF of cmim decap |
 
 ## Design
@@ -50,7 +50,9 @@ Nothing here has been drawn or extracted yet, and no mismatch run has been made.
 - refd lags ref by about 0.9 ns and refd2 by about 1.6 ns at tt, shorter than the plan's 1.6 ns for
   refd, so that phiT keeps 1.2 ns at the slow corner (doc/notes/propath-transfer-window.md).
 - The bias is a constant-gm core on rppd plus a threshold-referenced branch (Vgs/R); the pump
-  reference sums a rising and a falling share and stays within 4 % from -40 to 125 C.
+  reference sums a rising and a falling share and stays within 4 % from -40 to 125 C; the
+  oscillator's tail reference sums the same shares with more of the rising one (x1.23 over the
+  range at tt).
 
 ## Figures (schematic)
 
@@ -141,14 +143,16 @@ on up alone reads higher because the up tail is not balanced there.
 ![phases](plots/propath_phases_tt.png)
 ![transfer](plots/propath_transfer_tt.png)
 
-Bias bench (`signoff sim signoff/wakto.toml bias --corner C`):
+Bias bench (`signoff sim signoff/wakto.toml bias --corner C`; the two crossings with
+`signoff sim benches/crossings.toml bias`, slow_cold and fast_hot_low, and tt with `--at
+temp=-40,125`; schematic, 2026-12-28, the cell whose oscillator tail sums two shares):
 
 | figure | tt | slow | fast | slow, -40 C | fast, 125 C, 1.14 V | tt, -40 C | tt, 125 C |
 |---|---|---|---|---|---|---|---|
-| iref_ua (18 to 22) | 19.77 | 18.67 | 20.71 | 18.67 | 21.48 | 20.58 | 20.48 |
-| ivco_ua | 97.1 | 114.2 | 93.2 | 61.5 | 160.3 | 75.9 | 138.5 |
+| iref_ua (18 to 22) | 19.84 | 18.84 | 21.23 | 19.02 | 21.59 | 20.03 | 20.42 |
+| ivco_ua | 115.8 | 118.3 | 120.5 | 99.8 | 146.7 | 108.8 | 133.4 |
 | vcm_v | 0.602 | 0.572 | 0.632 | 0.571 | 0.574 | 0.601 | 0.603 |
-| power_uw (with both loads) | 272 | 282 | 298 | 196 | 379 | 230 | 351 |
+| power_uw (with both loads) | 288 | 287 | 327 | 234 | 365 | 272 | 345 |
 
 ## Reference spur (spur bench)
 

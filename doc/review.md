@@ -40,4 +40,5 @@ are used.
 | R27 | one-phiP figure and the planted toggle on the frame's rise, on the two-half cell | one_phip 1 at every corner and duty; the planted toggle gave 0 at tt and fast (doc/notes/propath-one-phip-window.md); not in the cells. On the second build the figure read up to refd2, and the planted toggle gave 0 at tt, slow and fast at every duty (19:25) |
 | R28 | spur bench: an even window, each tone (fref/2 and the harmonics of fref) at its own offset, the largest as ref_spur_dbc; ten mismatch samples at tt and at slow (row ref_spur_mismatch_slow); tests/test_spur.py | on the cells: -69.74 dBc at tt, -69.18 dBc at slow and -59.33 dBc at fast, the fref tone; ten mismatch samples at slow -70.83 to -67.97 dBc (`signoff sim signoff/wakto.toml spur --corner tt,fast --samples 0` and `--corner slow`, schematic, 2026-12-26 16:06 to 16:14) |
 | R29 | each bench's CPU-minutes at each corner in a fresh-clone run of the change | the two-half cell's fresh-clone run of 113856f: loop 115.6 / 108.3 / 119.6, spe 16.1 / 9.9 / 14.4 and 9.4 to 18.6 a sample, model 28.2 / 28.3 / 27.8, tank 5.0 / 5.6 / 6.6 CPU-minutes at tt / slow / fast, spec check 6473 s; too close to CI's bound, so not in the cells (doc/notes/propath-halves.md). The second build (07861b0): loop 114.0 / 109.4 / 116.9 CPU-minutes at tt / slow / fast in a crowded hand run (19:28 to 20:30), as much as the first; the cost is per time point, with 434 MOS in the settling deck against 333 (doc/notes/ci-time.md). The third build (e9cfa54): a settling deck's first 40 cycles cost 1.08 times the single capacitor's side by side (1.41 with the kit flip-flops); its fresh-clone run (03:18) had not ended 95 minutes in, on a day the machine ran 1.25 to 1.6 times slower on whole-IP decks (doc/notes/ci-time.md) |
+| R30 | tank bench, model fit, jitter decks on the bias cell; tank at corners and crossings; aim runs print preset against fit | tail from two shares, x1.23 over -40..125 C; least swing 0.818 V (slow); model rows met (doc/notes/oscillator-tail-bias.md) |
 | P6 | datasheet rows static_phase_error and static_phase_error_mismatch; doc/pfd.md; doc/crossings.md | the datasheet and pfd.md say the spe deck's fb comes from a kit buffer, not the counter's output stage; the slow mismatch claim from the xtrtol 7 deck gives way to the sweep's -0.88 to +6.36 ps |
