@@ -29,8 +29,8 @@ reports lock, loss of lock and calibration failure, and holds a small register b
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 84f10f0, started
-2026-12-28 at 01:30 (empty HOME, CI=true, `signoff run -j 96 signoff/wakto.toml`, one thread a
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 2fd2623, started
+2026-12-28 at 08:34 (empty HOME, CI=true, `signoff run -j 96 signoff/wakto.toml`, one thread a
 simulation). The table is sign-off's own reading of every row and fault in that run's report,
 printed by `scripts/results_table.py`; the datasheet (doc/datasheet.md) gives the same run's figures
 corner by corner, with each figure's kind. Transistor rows are schematic (kit devices with junction
@@ -44,30 +44,30 @@ built yet and figures outside the rows, all listed in signoff/pending.
 
 | row | state | sign-off's reading |
 |---|---|---|
-| tuning_low | met | 3.6847 GHz (at most 3.86) at slow; 3 values from 3.6114 to 3.6847 |
-| tuning_high | met | 4.1367 GHz (at least 4.04) at fast; 3 values from 4.1367 to 4.271 |
-| band_overlap | met | 0.9437 (at least 0.3334) at slow; 3 values from 0.9437 to 0.9649 |
-| static_phase_error | met | 2.00973 ps (at least -20, at most 20) at slow; 3 values from 1.3612 to 2.0097 |
-| static_phase_error_mismatch | met | 4.94086 ps (at least -20, at most 20) at tt sample 6; 10 values from -1.0043 to 4.9409 |
-| bandwidth | met | 1.532 MHz (at least 1.4, at most 2.8) at slow; 18 values from 1.532 to 2.0305 |
-| peaking | met | 1.00044 dB (at most 1.5) at slow; 18 values from 0.5717 to 1.0004 |
+| tuning_low | met | 3.6824 GHz (at most 3.86) at slow; 3 values from 3.6085 to 3.6824 |
+| tuning_high | met | 4.1276 GHz (at least 4.04) at fast; 3 values from 4.1276 to 4.265 |
+| band_overlap | met | 0.9427 (at least 0.3334) at slow; 3 values from 0.9427 to 0.9638 |
+| static_phase_error | met | 2.02252 ps (at least -20, at most 20) at slow; 3 values from 1.0551 to 2.0225 |
+| static_phase_error_mismatch | met | 3.90161 ps (at least -20, at most 20) at tt sample 10; 10 values from -1.4195 to 3.9016 |
+| bandwidth | met | 1.52453 MHz (at least 1.4, at most 2.8) at slow; 18 values from 1.5245 to 1.9446 |
+| peaking | met | 0.956461 dB (at most 1.5) at slow; 18 values from 0.55297 to 0.95646 |
 | ramp_lock | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
-| ramp_fine_low | met | 30.5882 % (at least 5) at slow; 11 values from 30.588 to 51.765 |
-| ramp_fine_high | met | 68.2353 % (at most 95) at slow; 11 values from 48.235 to 68.235 |
+| ramp_fine_low | met | 27.0588 % (at least 5) at slow; 11 values from 27.059 to 55.294 |
+| ramp_fine_high | met | 74.1176 % (at most 95) at slow; 11 values from 49.412 to 74.118 |
 | calibration_failure | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| jitter | met | 0.485175 ps (at most 1.5) at tt; 2 values from 0.46365 to 0.48518 |
-| ref_spur | met | -59.3307 dBc (at most -40) at fast; 3 values from -69.742 to -59.331 |
-| ref_spur_mismatch | met | -65.6016 dBc (at most -40) at tt sample 10; 10 values from -73.166 to -65.602 |
-| ref_spur_mismatch_slow | met | -67.9676 dBc (at most -40) at slow sample 4; 10 values from -70.831 to -67.968 |
-| power | met | 7.08157 mW (at most 30) at tt; 2 values from 7.0396 to 7.0816 |
-| lock_typical | met | 4.48435 ps (at most 20) at tt; 2 values from 3.8647 to 4.4844 |
-| lock | met | 5.59169 ps (at most 20) at slow; 6 values from 3.8647 to 5.5917 |
+| jitter | met | 0.47919 ps (at most 1.5) at tt; 2 values from 0.45809 to 0.47919 |
+| ref_spur | met | -59.059 dBc (at most -40) at fast; 3 values from -69.651 to -59.059 |
+| ref_spur_mismatch | met | -64.6538 dBc (at most -40) at tt sample 2; 10 values from -78.493 to -64.654 |
+| ref_spur_mismatch_slow | met | -67.6227 dBc (at most -40) at slow sample 7; 10 values from -72.026 to -67.623 |
+| power | met | 7.20779 mW (at most 30) at tt; 2 values from 7.1801 to 7.2078 |
+| lock_typical | met | 3.65279 ps (at most 20) at tt; 2 values from 2.8831 to 3.6528 |
+| lock | met | 4.84279 ps (at most 20) at slow; 6 values from 2.8831 to 4.8428 |
 | count_typical | met | 0 (at most 0) at tt |
 | count | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | correction_typical | met | 1 (at least 1) at tt |
 | correction | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | lock_flag | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| model_agreement | met | 11.323 % (at most 20) at slow; 6 values from 7.2582 to 11.323 |
+| model_agreement | met | 11.4004 % (at most 20) at slow; 6 values from 7.0454 to 11.4 |
 | logic_bench | met | 0 (at most 0) at tt |
 | logic_reset | met | 0 (at most 0) at tt |
 | flow_setup | met | 0.7824 ns (at least 0) at tt |
@@ -83,26 +83,24 @@ built yet and figures outside the rows, all listed in signoff/pending.
 | phase_gaps | met | 0.343804 ns (at least 0.25) at fast; 21 values from 0.3438 to 1.3198 |
 | bbflop_resolution | met | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | bbflop_clock_to_q | met | 0.71929 ns (at most 2) at slow; 6 values from 0.30273 to 0.71929 |
-| pump_reference | met | 18.6647 uA (at least 18, at most 22) at slow; 3 values from 18.665 to 20.713 |
-| clock_duty | met | 52.7532 % (at least 45, at most 55) at slow; 3 values from 50.136 to 52.753 |
-| open_loop_drift | met | 0.577742 ps (at least -1, at most 1) at fast; 6 values from 0.004587 to 0.57774 |
-| tencycle_model | met | 15.7542 % (at most 30) at fast; 6 values from 2.865 to 15.754 |
-| bandwidth_typical | met | 1.6261 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.6261 to 1.8522 |
+| pump_reference | met | 21.22588 uA (at least 18, at most 22) at fast; 3 values from 18.842 to 21.226 |
+| clock_duty | met | 52.8171 % (at least 45, at most 55) at slow; 3 values from 50.303 to 52.817 |
+| open_loop_drift | met | 0.434188 ps (at least -1, at most 1) at fast; 6 values from -0.12643 to 0.43419 |
+| tencycle_model | met | 18.6177 % (at most 30) at fast; 6 values from 2.9058 to 18.618 |
+| bandwidth_typical | met | 1.59872 MHz (at least 1.4, at most 2.8) at tt; 6 values from 1.5987 to 1.788 |
 
 | fault | state | sign-off's reading |
 |---|---|---|
 | lol_cleared_by_read | caught | caught by spec:logic_bench: 1 (at most 0) at tt |
 | nonoverlap_gap_shorted | caught | caught by spec:phase_gaps: 0.172231 ns (at least 0.25) at fast; 21 values from 0.17223 to 1.3314, 2 outside |
-| pump_mirror_half | caught | caught by spec:bandwidth_typical: 0.87974 MHz (at least 1.4, at most 2.8) at tt; 6 values from 0.87974 to 1.1566, 6 outside |
+| pump_mirror_half | caught | caught by spec:bandwidth_typical: 0.852509 MHz (at least 1.4, at most 2.8) at tt; 6 values from 0.85251 to 1.1648, 6 outside |
 
 Verdict of the run: SIGNOFF PASS.
 
-CI's time: that run took 4819 s after the installs (80 minutes: the spec check 4430 s, the faults
-385 s, 284 unit tests in 669 s beside sign-off), on a machine with no other runs. The command
-benches held 470.5 CPU-minutes: the loop benches 62.6 / 60.3 / 69.8 at tt / slow / fast, the model
-benches 24.9 / 23.3 / 24.5, the spe benches 9.7 / 7.2 / 12.3 and its ten samples 95.0, the tank
-benches 6.0 / 6.8 / 10.6, the spur benches 2.8 / 2.5 / 3.2 and its samples 25.9 (tt) and 22.9
-(slow). The 60-minute bound, the specification's 30-minute aim and the 300 CPU-minute budget are
+CI's time: that run took 4890 s after the installs (82 minutes: the spec check 4446 s, the faults
+442 s, 286 unit tests in 588 s beside sign-off), on a machine with no other runs. The loop benches
+took 66.2 / 64.6 / 71.9 CPU-minutes at tt / slow / fast and the model benches 23.6 to 24.3. The
+60-minute bound, the specification's 30-minute aim and the 300 CPU-minute budget are
 missed, and ci_time stays listed (doc/notes/ci-time.md).
 
 - The static phase error is read where the locked loop rests: the spe bench starts at its rest code,

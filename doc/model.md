@@ -61,8 +61,8 @@ and `$SIGNOFF_NETLIST` at the corner's process and supply, at -40 C, the corner'
 the header sets each run's temperature (`.options temp` does not). vcm is the bias block's operating
 point with its two loads.
 
-The oscillator is the tank deck (16 cycles from a kick) at six codes spanning both banks, with
-vh = vcm. A least-squares fit of 1/f^2 = osc_a + osc_b*coarse + osc_c*fine, weighted so that the
+The oscillator is the tank deck (16 cycles from a kick, the tail fed by the bias cell as in the
+IP) at six codes spanning both banks, with vh = vcm. A least-squares fit of 1/f^2 = osc_a + osc_b*coarse + osc_c*fine, weighted so that the
 residuals are frequency errors, gives the three terms; a residual above 5 MHz stops the measurement.
 kvp and kvp2 come from vh = vcm +-0.1 V at band 16, fine 128.
 
@@ -127,37 +127,38 @@ case and `failures = N`. A run that stops before its last case is an error.
 
 ## Results
 
-Model, block parameters measured at each corner (schematic leaf cells), KI = 3, from the sign-off
-run of `.ci/run` on a fresh clone of ddfacf5 (2026-12-22). The transfer and the loop figures are at
-the corner's own temperature; the ramps cross -40..125 C.
+Model, block parameters measured at each corner (schematic leaf cells, the oscillator's tail on the
+bias cell), KI = 3, from the fresh-clone `.ci/run` of 2fd2623 (2026-12-28, started 08:34); the hand
+runs of the same cells (08:05 to 08:13) gave the same figures to every digit printed. The transfer
+and the loop figures are at the corner's own temperature; the ramps cross -40..125 C.
 
 | figure | tt, N = 32 / 31 | slow, N = 32 / 31 | fast, N = 32 / 31 |
 |---|---|---|---|
-| bw_mhz at 1 ps | 1.88 / 1.93 | 2.09 / 2.13 | 1.57 / 1.97 |
-| bw_mhz at 3 ps | 1.77 / 1.83 | 1.97 / 2.03 | 1.70 / 1.86 |
-| bw_mhz at 10 ps | 1.70 / 1.77 | 1.92 / 1.98 | 1.74 / 1.80 |
-| peaking_db at 1 / 3 / 10 ps, N = 32 | 0.88 / 0.86 / 0.61 | 0.81 / 0.74 / 0.55 | 0.83 / 0.90 / 0.57 |
-| peaking_db at 1 / 3 / 10 ps, N = 31 | 0.79 / 0.79 / 0.57 | 0.66 / 0.68 / 0.51 | 0.85 / 0.79 / 0.59 |
-| rms_error_ps at 1 / 3 / 10 ps, N = 32 | 0.78 / 1.78 / 5.63 | 0.75 / 1.76 / 5.62 | 0.88 / 1.80 / 5.61 |
+| bw_mhz at 1 ps | 1.79 / 1.69 | 1.70 / 1.74 | 1.89 / 1.94 |
+| bw_mhz at 3 ps | 1.66 / 1.69 | 1.58 / 1.63 | 1.81 / 1.86 |
+| bw_mhz at 10 ps | 1.60 / 1.66 | 1.52 / 1.57 | 1.73 / 1.79 |
+| peaking_db at 1 / 3 / 10 ps, N = 32 | 0.88 / 0.95 / 0.64 | 0.95 / 0.96 / 0.65 | 0.86 / 0.84 / 0.62 |
+| peaking_db at 1 / 3 / 10 ps, N = 31 | 0.82 / 0.83 / 0.55 | 0.96 / 0.90 / 0.61 | 0.70 / 0.71 / 0.57 |
+| rms_error_ps at 1 / 3 / 10 ps, N = 32 | 0.77 / 1.78 / 5.63 | 0.75 / 1.78 / 5.67 | 0.83 / 1.79 / 5.59 |
 | ramp_lol, up / down | 0 / 0, 0 / 0 | 0 / 0, 0 / 0 | 0 / 0, 0 / 0 |
-| fine code during the ramps (%) | 34.9..62.4 | 29.4..67.5 | 42.0..55.3 |
+| fine code during the ramps (%) | 34.1..65.1 | 27.1..74.1 | 44.3..56.9 |
 | calfail_flag, above / below | 1 / 1 | 1 / 1 | 1 / 1 |
-| k, with memory | 0.037 / 0.038, 0.074 / 0.077 | 0.036 / 0.037, 0.081 / 0.083 | 0.039 / 0.041, 0.075 / 0.078 |
-| hold_pole | 0.50 | 0.55 | 0.48 |
-| fz_over_fbw | 0.096 / 0.088 | 0.076 / 0.069 | 0.117 / 0.092 |
-| slew_margin | 1.32 | 0.86 / 0.83 | 2.48 / 2.46 |
+| k, with memory | 0.038 / 0.039, 0.070 / 0.072 | 0.036 / 0.037, 0.066 / 0.069 | 0.040 / 0.042, 0.075 / 0.077 |
+| hold_pole | 0.46 | 0.46 | 0.46 |
+| fz_over_fbw | 0.106 / 0.100 | 0.111 / 0.101 | 0.102 / 0.089 |
+| slew_margin | 1.28 / 1.24 | 0.82 / 0.79 | 2.34 / 2.27 |
 
 At slow the integral path's slew is below the oscillator's fastest drift over the ramp (margin
-0.83 to 0.86), yet both ramps hold lock with the fine code within 29..68 %: the proportional path
-carries the rest while the drift is fastest. The ramps at -40 C cross the slow corner's weak
-mid-rail switches (hold pole 0.85 there, R9).
+0.79 to 0.82), yet both ramps hold lock with the fine code within 27..74 %: the proportional path
+carries the rest while the drift is fastest. With the tail on the core share alone the ramp at slow
+reached 85.9 % (doc/notes/oscillator-tail-bias.md).
 
 The 1 ps transfer depends on where the fine code settles. With the first-order modulator a
-settled code within about 0.04 of an integer gives a dither pulse only every 25 to 60 cycles, an
-idle tone at 2 to 5 MHz inside the loop's band. An earlier block measurement at fast put N = 32 there
-(127.02) and read 3.18 MHz and 1.36 dB at 1 ps (doc/notes/model-transfer-fast.md); the sign-off
-run's measurement settles at another code and reads 1.57 MHz. The loop keeps that weakness until
-the modulator changes (second order or shaped dither).
+settled code within a few hundredths of an integer flips the integer code every few cycles, an idle
+tone inside the loop's band. An earlier block measurement at fast put N = 32 at 127.02 and read
+3.18 MHz and 1.36 dB at 1 ps (doc/notes/model-transfer-fast.md), and a build of the tail not kept put
+it near 134.0 and read 2.05 dB, over the 1.5 dB row (doc/notes/oscillator-tail-bias.md). The loop keeps
+that weakness until the modulator changes (second order or shaped dither).
 
 Logic bench, in the same run: 16 cases, failures = 0; reset test reset_unknowns = 0. The planted
 fault tests/faults/lol_cleared_by_read.patch fails lol_sticky (hand run, doc/notes/rtl-slip-rule.md).
@@ -167,8 +168,5 @@ rule (doc/notes/model-ramp-slip.md, doc/notes/rtl-slip-rule.md).
 
 ## Not done
 
-- The results above come from block decks that drove the pump through a stand-in detector
-  (pp_offset +8.9 mV at tt, 27 C). The deck now drives it from the pfd (-1.16 mV; model runs of
-  b2aaa1c at tt, slow and fast in doc/notes/blocks-offset.md, every row met, peaking at fast,
-  N = 32, 1 ps up to 1.33 dB); the loop bench's comparison with the settling run is still to be run
-  on it.
+- The modulator is first order, so a settled fine code within a few hundredths of an integer gives
+  an idle tone in the loop's band (above).
