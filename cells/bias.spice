@@ -24,7 +24,8 @@ xms2 st vgn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms3 vgp st vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT MIRRORS
-* each output sums a rising core share and a falling threshold share, flat within a few per cent
+* each output sums a rising core share and a falling threshold share; the pump reference's is flat
+* within a few per cent
 xm5 ibias_cp vgp vdd vdd sg13_lv_pmos w=1.71u l=1u as=0.581p ad=0.581p ps=4.1u pd=4.1u  $ core share, about 5 uA
 xm7 ibias_cp z vdd vdd sg13_lv_pmos w=6.24u l=1u as=2.122p ad=2.122p ps=13.16u pd=13.16u  $ threshold share, about 15 uA
 * the oscillator's tail reference sums the same two shares with more of the rising one, so it rises

@@ -313,3 +313,10 @@ Against the slow day's run of 9aa0459 (667.9 CPU-minutes, 6733 s) the loop, mode
 took 0.63 to 0.77 of their CPU, and the tank bench, whose decks carry the larger tspc23, 0.86 to
 1.10. The run is still 20 minutes over the 60-minute bound and 170 CPU-minutes over the budget;
 ci_time stays listed.
+
+## The run of 2fd2623 (the oscillator's tail on two shares)
+Fresh-clone `.ci/run`, 2026-12-28 08:34 to 09:56, empty HOME, CI=true, no other runs: 4890 s after
+the installs (spec check 4446 s, faults 442 s, 286 unit tests in 588 s), SIGNOFF PASS. CPU-minutes
+at tt / slow / fast: loop 66.2 / 64.6 / 71.9, model 23.6 / 24.0 / 24.3, spe 7.8 / 6.7 / 13.7 and
+its ten samples at tt 97.7, tank 6.4 / 7.3 / 11.2, spur 2.4 / 2.2 / 2.9 and its samples 26.8 (tt)
+and 25.0 (slow), logic 0.16; 484.9 in all, against 470.5 in the run of 84f10f0.
